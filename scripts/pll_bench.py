@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+VVP = ROOT / "build/model/logic_cosim.vvp"
+
+F_REF = 50e6
+N_INT = 19
+FRAC = 20480
+F_TARGET = F_REF * (N_INT + FRAC / 65536)
+ICP_CODE = 8
+C1, C2, C3 = 1.4e-12, 67e-12, 0.47e-12
+CLOCK_LOAD = "200f"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def seconds(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+class Bench:
+    def __init__(self, work):
+        self.work = Path(work)
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.runs = 0
+
+    def prologue(self, title):
+        return [
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {KIT_CELLS}",
+            f".include {ROOT}/spice/divider.spice",
+            f".include {ROOT}/spice/pll_core.spice",
+            f".include {ROOT}/benches/logic_ports.spice",
+            "vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+        ]
+
+    def ties(self, names, value):
+        return [f"xtie_{name} vdd vss {name} {'logic_high' if level else 'logic_low'}"
+                for name, level in zip(names, bits(value, len(names)))]
+
+    def ring_ties(self, band):
+        return self.ties(["band4", "band3", "band2", "band1", "band0"], band)
+
+    def run(self, name, lines, vectors, tstop, step="10p", maxstep="20p"):
+        data = self.work / f"{name}.txt"
+        if data.exists():
+            data.unlink()
+        deck = self.work / f"{name}.spice"
+        control = [
+            ".option method=trap",
+            ".control",
+            "set num_threads=1",
+            "set numdgt=15",
+            f"tran {step} {tstop} 0 {maxstep}",
+            f"wrdata {data} " + " ".join(vectors),
+            ".endc",
+            ".end",
+        ]
+        deck.write_text("\n".join(lines + control) + "\n")
+        log = self.work / f"{name}.log"
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.work, stdout=out,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0 or not data.exists():
+            raise BenchError(f"ngspice failed on {deck}, see {log}")
+        names = [v.replace("v(", "").replace("i(", "i_").rstrip(")") for v in vectors]
+        waves = measure.read_wrdata(data, names)
+        t_end = waves[names[0]][0][-1]
+        if t_end < 0.999 * seconds(tstop):
+            raise BenchError(f"{name}: stopped at {t_end:.4g} s of {tstop}")
+        self.runs += 1
+        return waves
+
+    def ring_frequency(self, band, vctrl):
+        lines = self.prologue(f"ring at band {band}, vctrl {vctrl}")
+        lines += self.ring_ties(band)
+        lines += [
+            "xtie_pd vdd vss pd logic_high",
+            "xtie_sel1 vdd vss sel1 logic_low",
+            "xtie_sel0 vdd vss sel0 logic_high",
+            "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
+            "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+            "xbuffer vdd vss ringout ck buffer",
+            f"cload ck vss {CLOCK_LOAD}",
+            "cdivider ck vss 60f",
+            f"vctrl vctrl 0 {vctrl}",
+            ".ic v(xring.n1)=0",
+        ]
+        waves = self.run(f"ring_b{band}_v{int(round(vctrl * 1000))}", lines, ["v(ck)"], "40n")
+        edges = measure.crossings(*waves["ck"], self.vdd / 2, "rise")
+        edges = edges[edges > 15e-9]
+        if edges.size < 5:
+            raise BenchError(f"ring at band {band}, vctrl {vctrl}: {edges.size} edges after 15 ns")
+        return (edges.size - 1) / (edges[-1] - edges[0])
+
+    def choose_band(self):
+        low, high = 0, 31
+        tried = {}
+        while low < high:
+            band = (low + high) // 2
+            tried[band] = self.ring_frequency(band, 0.85)
+            if tried[band] > F_TARGET:
+                low = band + 1
+            else:
+                high = band
+        for band in (low - 1, low):
+            if 0 <= band <= 31 and band not in tried:
+                tried[band] = self.ring_frequency(band, 0.85)
+        near = min((b for b in tried if b in (low - 1, low)), key=lambda b: abs(tried[b] - F_TARGET))
+        return near
+
+    def fit_ring(self, band):
+        points = [0.60, 0.75, 0.90, 1.05, 1.20]
+        freqs = [self.ring_frequency(band, v) for v in points]
+        if np.any(np.diff(freqs) <= 0):
+            raise BenchError(f"band {band}: frequency not rising with vctrl: {freqs}")
+        if not freqs[0] < F_TARGET < freqs[-1]:
+            raise BenchError(f"band {band}: {F_TARGET / 1e6:.3f} MHz outside {freqs[0] / 1e6:.1f} to "
+                             f"{freqs[-1] / 1e6:.1f} MHz")
+        vlock = float(np.interp(F_TARGET, freqs, points))
+        return points, freqs, vlock
+
+    def logic(self, cancel, divider_delay):
+        args = ", ".join(f'"{a}"' for a in [str(VVP), f"+word={N_INT * 65536 + FRAC}", f"+cancel={cancel}",
+                                              f"+divider_delay={divider_delay:.4f}"])
+        outs = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)] \
+            + [f"p{k}" for k in range(4, -1, -1)]
+        lines = [
+            f".model to_digital adc_bridge(in_low={self.vdd / 2} in_high={self.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
+            f".model to_analog dac_bridge(out_low=0 out_high={self.vdd} t_rise=50e-12 t_fall=50e-12)",
+            f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
+            "adigital [dck ck] [dck_d ck_d] to_digital",
+            "alogic [dck_d ck_d] [" + " ".join(f"{o}_d" for o in outs) + " divraw_d] logic_model",
+            "aanalog [" + " ".join(f"{o}_d" for o in outs) + " divraw_d] ["
+            + " ".join(f"{o}_l" for o in outs) + " divraw_l] to_analog",
+        ]
+        lines += [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in outs]
+        return lines
+
+    def controls(self):
+        lines = self.ties(["icp3", "icp2", "icp1", "icp0"], ICP_CODE)
+        lines += self.ties(["g5", "g4", "g3", "g2", "g1", "g0"], 0)
+        lines += self.ties(["pd", "sel1", "sel0", "hold", "en"], 0b10101)
+        return lines
+
+
+def logic_log(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4:
+            raise BenchError(f"{path}: garbled line {line!r}")
+        rows.append([float(fields[0]) * 1e-9, int(fields[1]), int(fields[2]), int(fields[3])])
+    if len(rows) < 3:
+        raise BenchError(f"{path}: {len(rows)} modulator steps")
+    return np.array(rows)
+
+
+def last_before(log, times):
+    index = np.searchsorted(log[:, 0], times) - 1
+    if np.any(index < 0):
+        raise BenchError("a comparison precedes the first modulator step")
+    return log[index]
+
+
+def period_near(edges, times):
+    periods = np.diff(edges)
+    index = np.clip(np.searchsorted(edges, times), 1, periods.size) - 1
+    return periods[index]
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def loop_bench(bench, tstop, step_ps, cancel):
+    band = bench.choose_band()
+    points, freqs, vlock = bench.fit_ring(band)
+    slope = (freqs[-1] - freqs[0]) / (points[-1] - points[0])
+    cntl = [0.0] + points + [bench.vdd]
+    freq = [max(1e6, freqs[0] - slope * points[0])] + freqs + [freqs[-1] + slope * (bench.vdd - points[-1])]
+    ring = [
+        ".model ring_model d_osc(cntl_array=[" + " ".join(f"{c:.4f}" for c in cntl) + "] freq_array=["
+        + " ".join(f"{f:.6e}" for f in freq) + "] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+        f".model ring_edge dac_bridge(out_low=0 out_high={bench.vdd} t_rise=100e-12 t_fall=100e-12)",
+        "aring vctrl ringout_d ring_model",
+        "aringout [ringout_d] [ringout] ring_edge",
+        "cw_ring vctrl vss 30f",
+    ]
+    divider_delay = 0.15
+
+    lines = bench.prologue("timing of the first comparison")
+    lines += bench.controls() + bench.ring_ties(band) + ring + bench.logic(cancel, divider_delay)
+    lines += [
+        "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
+        "xbuffer vdd vss ringout ck buffer",
+        f"cload ck vss {CLOCK_LOAD}",
+        "xretimer vdd vss ck divraw_l div dnoff dacen sa sb dck retimer",
+        f"vctrl vctrl 0 {vlock:.5f}",
+    ]
+    first = bench.run("loop_start", lines, ["v(ck)", "v(div)"], "40n")
+    ck_edges = measure.crossings(*first["ck"], bench.vdd / 2, "rise")
+    div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
+    period = 1 / F_TARGET
+    t_ref0 = div_edges[0] - 2 * period + step_ps * 1e-12
+
+    lines = bench.prologue("closed loop, behavioural ring and divider")
+    lines += bench.controls() + bench.ring_ties(band) + ring + bench.logic(cancel, divider_delay)
+    lines += [
+        "xloop vdd vss ref ringout ck divraw_l vctrl iref_ring pd sel1 sel0 hold en icp3 icp2 icp1 icp0"
+        " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 dck sign fg4 fg3 fg2 fg1 fg0 cp pll_loop",
+        f"cload ck vss {CLOCK_LOAD}",
+        f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
+        "rref refsource ref 200",
+        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xloop.xfilter.zero)={vlock:.5f}",
+    ]
+    waves = bench.run("loop", lines, ["v(ck)", "v(ref)", "v(xloop.div)", "v(cp)", "v(vctrl)"], tstop)
+    t_stop = waves["ck"][0][-1]
+    ck_edges = measure.crossings(*waves["ck"], bench.vdd / 2, "rise")
+    lock_ppm, _ = measure.frequency_error_ppm(ck_edges, F_TARGET, t_stop - 1e-6, t_stop, 16 / F_REF)
+    t, cp = waves["cp"]
+    peak, low, high = measure.swing(t, cp, waves["vctrl"][1], t_stop - 1e-6, t_stop)
+    ref_edges = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")
+    div_edges = measure.crossings(*waves["xloop.div"], bench.vdd / 2, "rise")
+    late = div_edges > t_stop - 1e-6
+    offset = measure.mean_offset_periods(ref_edges[ref_edges > t_stop - 1e-6], div_edges[late] - 2 * period, period)
+    report({
+        "lock_ppm": lock_ppm,
+        "cp_swing_mv": peak * 1e3,
+        "cp_above_vctrl_mv": high * 1e3,
+        "cp_below_vctrl_mv": low * 1e3,
+        "ref_from_r3_periods": offset,
+        "band": band,
+        "vctrl_preset_v": vlock,
+        "ring_kvco_mhz_per_v": slope / 1e6,
+        "vctrl_end_v": waves["vctrl"][1][-1],
+        "phase_step_ps": step_ps,
+    })
+
+
+def cycles_bench(bench, cycles, step_ps, cancel):
+    band = bench.choose_band()
+    _, _, vlock = bench.fit_ring(band)
+    core = ("xcore vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0"
+            " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0"
+            " vctrl cp pll_core")
+
+    lines = bench.prologue("timing of the first comparison")
+    lines += bench.controls() + bench.ring_ties(band) + bench.logic(cancel, 0.15)
+    lines += [
+        "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
+        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+        "xbuffer vdd vss ringout ck buffer",
+        f"cload ck vss {CLOCK_LOAD}",
+        "xdivider vdd vss ck p4 p3 p2 p1 p0 divraw divider",
+        "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
+        f"vctrl vctrl 0 {vlock:.5f}",
+        ".ic v(xring.n1)=0",
+    ]
+    first = bench.run("cycles_start", lines, ["v(ck)", "v(div)"], "45n")
+    div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
+    period = 1 / F_TARGET
+    t_ref0 = div_edges[0] - 2 * period + step_ps * 1e-12
+    tstop = t_ref0 + (cycles + 0.6) / F_REF
+
+    lines = bench.prologue("ten reference cycles on transistors")
+    lines += bench.controls() + bench.ring_ties(band) + bench.logic(cancel, 0.15)
+    lines += [
+        core,
+        f"cload ck vss {CLOCK_LOAD}",
+        f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
+        "rref refsource ref 200",
+        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcore.xloop.xfilter.zero)={vlock:.5f} v(xcore.xring.n1)=0",
+    ]
+    vectors = ["v(ck)", "v(ref)", "v(xcore.divraw)", "v(xcore.xloop.div)", "v(xcore.xloop.sa)", "v(cp)",
+               "v(vctrl)", "v(xcore.xloop.xfilter.zero)", "i(vdd)"]
+    waves = bench.run("cycles", lines, vectors, f"{tstop * 1e9:.3f}n")
+    log = logic_log(bench.work / "logic.txt")
+
+    start_check = abs(measure.crossings(*waves["xcore.xloop.div"], bench.vdd / 2, "rise")[0] - div_edges[0])
+    if start_check > 30e-12:
+        raise BenchError(f"first comparison moved by {start_check * 1e12:.1f} ps between the two runs")
+
+    ck_edges = measure.crossings(*waves["ck"], bench.vdd / 2, "rise")
+    raw_edges = measure.crossings(*waves["xcore.divraw"], bench.vdd / 2, "rise")[: cycles + 1]
+    if raw_edges.size < cycles + 1:
+        raise BenchError(f"{raw_edges.size} divider edges, {cycles + 1} needed")
+    counts = measure.division_counts(ck_edges, raw_edges)
+    asked = last_before(log, raw_edges[:-1])[:, 1]
+    count_errors = int(np.sum(counts != asked))
+
+    div_edges = measure.crossings(*waves["xcore.xloop.div"], bench.vdd / 2, "rise")[:cycles]
+    ref_edges = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")[:cycles]
+    if div_edges.size < cycles or ref_edges.size < cycles:
+        raise BenchError(f"{div_edges.size} feedback and {ref_edges.size} reference edges, {cycles} needed")
+    code = last_before(log, div_edges)[:, 2]
+    local = period_near(ck_edges, div_edges)
+    late = div_edges - local - code * local / 32 - ref_edges
+
+    sa_edges = measure.crossings(*waves["xcore.xloop.sa"], bench.vdd / 2, "rise")
+    sa_edges = sa_edges[sa_edges < div_edges[0]][-1:].tolist() + sa_edges[sa_edges > div_edges[0]].tolist()
+    if len(sa_edges) < cycles + 1:
+        raise BenchError(f"{len(sa_edges)} sampling edges, {cycles + 1} needed")
+    sa_edges = np.array(sa_edges[: cycles + 1])
+    t = waves["cp"][0]
+    charge = sum(c * np.diff(np.interp(sa_edges, t, waves[n][1]))
+                 for c, n in ((C1, "cp"), (C2, "xcore.xloop.xfilter.zero"), (C3, "vctrl")))
+    wrong = measure.wrong_signed(-late, charge, 20e-12)
+
+    t_supply, current = waves["i_vdd"]
+    power = measure.mean_power_mw(t_supply, current, bench.vdd, sa_edges[0], sa_edges[-1])
+    report({
+        "errors": count_errors + wrong,
+        "count_errors": count_errors,
+        "wrong_signed": wrong,
+        "power_mw": power,
+        "phase_first_ps": late[0] * 1e12,
+        "phase_last_ps": late[-1] * 1e12,
+        "charge_first_fc": charge[0] * 1e15,
+        "charge_last_fc": charge[-1] * 1e15,
+        "band": band,
+        "vctrl_preset_v": vlock,
+    })
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["loop", "cycles"])
+    parser.add_argument("--tstop", default="3u")
+    parser.add_argument("--cycles", type=int, default=10)
+    parser.add_argument("--step-ps", type=float, default=None)
+    parser.add_argument("--cancel", type=int, default=1)
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
+    args = parser.parse_args()
+    if not VVP.exists():
+        raise BenchError(f"{VVP} is missing: run make build")
+    bench = Bench(args.work)
+    if args.mode == "loop":
+        loop_bench(bench, args.tstop, 100.0 if args.step_ps is None else args.step_ps, args.cancel)
+    else:
+        cycles_bench(bench, args.cycles, 250.0 if args.step_ps is None else args.step_ps, args.cancel)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, KeyError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
