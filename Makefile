@@ -8,9 +8,13 @@ BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
 all: build
 
-build: build/model/logic_cosim.vvp build/model/loop_model.vvp
+build: build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp
 
 build/model/logic_cosim.vvp: $(MODEL_RTL) model/logic_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/model/loop_cosim.vvp: $(MODEL_RTL) model/retimer_model.sv model/loop_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

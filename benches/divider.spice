@@ -4,10 +4,11 @@ divider and retimer at 1.1 and 0.55 GHz, modulus from the loop's stimulus
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* ring-like clock: 1.1 GHz, then 0.55 GHz from 301.55 ns, switched while both sources are low
+* ring-like clock: 1.1 GHz, then 0.55 GHz; switched while both sources are low
+.param tswitch=283.37n
 vfast fast 0 pulse(0 {vdd} 0 50p 50p 404.5p 909.1p)
 vslow slow 0 pulse(0 {vdd} 0 50p 50p 859.1p 1818.2p)
-vsel sel 0 pwl(0 0 301.5n 0 301.55n {vdd})
+vsel sel 0 pwl(0 0 {tswitch} 0 {tswitch+50p} {vdd})
 xmux fast slow sel vss vss vdd vdd ckm sky130_fd_sc_hd__mux2_1
 xck1 ckm vss vss vdd vdd ck1 sky130_fd_sc_hd__clkbuf_4
 xck2 ck1 vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_8
@@ -50,8 +51,136 @@ cw_p0 p0 vss 5f
 set num_threads=1
 shell mkdir -p $ROOT/build
 shell iverilog -g2012 -o $ROOT/build/divider_stimulus.vvp $ROOT/benches/divider_stimulus.sv
-tran 20p 20n 0 18p
-rusage
-wrdata /tmp/dv/dbg2.txt v(xdiv.ck3) v(xdiv.ck4) v(xdiv.mod4) v(xdiv.xc3.mx) v(xdiv.xc3.my) v(xdiv.xc3.mz) v(xdiv.mod3) v(xdiv.hold) v(xdiv.xc3.ms2) v(xdiv.xc3.ms3)
+let tswitch = 283.37n
+let tstop = 590n
+tran 20p $&tstop 0 18p
+let tfast = 909.1p
+let tslow = 1818.2p
+
+* edge indicators between time points; an edge is placed at the later point
+let npts = length(time)
+let t1 = time[1,npts-1]
+let hdiv = v(divraw) gt 0.9
+let hdck = v(dck) gt 0.9
+let hck = v(ck) gt 0.9
+let hck3 = v(xdiv.ck3) gt 0.9
+let hpck = v(xdiv.pck) gt 0.9
+let divrise = hdiv[1,npts-1] gt hdiv[0,npts-2]
+let divfall = hdiv[1,npts-1] lt hdiv[0,npts-2]
+let dckrise = hdck[1,npts-1] gt hdck[0,npts-2]
+let ckrise = hck[1,npts-1] gt hck[0,npts-2]
+let ck3rise = hck3[1,npts-1] gt hck3[0,npts-2]
+let pckrise = hpck[1,npts-1] gt hpck[0,npts-2]
+let pv = (v(p4) gt 0.9)*16 + (v(p3) gt 0.9)*8 + (v(p2) gt 0.9)*4 + (v(p1) gt 0.9)*2 + (v(p0) gt 0.9)
+let pmove = pv[1,npts-1] ne pv[0,npts-2]
+
+* divider edges
+let rise = vector(100)
+let nrise = 0
+let tfrom = 0
+let more = 1
+while more gt 0
+  let tnext = vecmin(t1 + 1 - divrise*(t1 gt tfrom))
+  if tnext lt tstop
+    let rise[nrise] = tnext
+    let nrise = nrise + 1
+    let tfrom = tnext + 1p
+  else
+    let more = 0
+  end
+end
+
+* each division against the modulus given at the dck after the edge before it
+let errors = 0
+let checked = 0
+let widthmin = 100
+let widthmax = 0
+let pearly = 1
+let plate = 0
+let pmargin = 1
+let ck3delay = 0
+let pckdelay = 0
+let outdelay = 0
+let k = 2
+while k lt nrise - 1
+  let ta = rise[k-1]
+  let tb = rise[k]
+  let tc = rise[k+1]
+  let period = 0
+  if tc lt tswitch
+    let period = tfast
+  end
+  if tb gt tswitch + 2*tslow
+    let period = tslow
+  end
+  if period gt 0
+    let tdck = vecmin(t1 + 1 - dckrise*(t1 gt ta))
+    let tread = tdck + 1.2n
+    let asked = vecmax(pv*(time le tread)*(time gt tread - 100p))
+    let count = floor((tc - tb)/period + 0.5)
+    if count ne asked
+      let errors = errors + 1
+      echo "division at $&tb counted $&count, asked $&asked"
+    end
+    let checked = checked + 1
+    let tfall = vecmin(t1 + 1 - divfall*(t1 gt tb))
+    let width = (tfall - tb)/period
+    if width lt widthmin
+      let widthmin = width
+    end
+    if width gt widthmax
+      let widthmax = width
+    end
+    if period eq tfast
+      let tchange = vecmax(t1*pmove*(t1 gt tdck)*(t1 lt tread))
+      if tchange gt 0
+        if tchange - ta lt pearly
+          let pearly = tchange - ta
+        end
+        if tchange - ta gt plate
+          let plate = tchange - ta
+        end
+        if tb - tchange lt pmargin
+          let pmargin = tb - tchange
+        end
+      end
+      let tck3 = vecmin(t1 + 1 - ck3rise*(t1 gt tb))
+      let tck = vecmax(t1*ckrise*(t1 lt tck3))
+      if tck3 - tck gt ck3delay
+        let ck3delay = tck3 - tck
+      end
+      let tlaunch = vecmax(t1*ckrise*(t1 lt tb))
+      if tb - tlaunch gt outdelay
+        let outdelay = tb - tlaunch
+      end
+      let tpck = vecmin(t1 + 1 - pckrise*(t1 gt tb))
+      if tpck - tb gt pckdelay
+        let pckdelay = tpck - tb
+      end
+    end
+  end
+  let k = k + 1
+end
+
+if checked lt 20
+  echo "error: only $&checked divisions were checked"
+  quit 1
+end
+let window_early = (4*tfast + ck3delay)/1n
+let window_late = (10*tfast + pckdelay)/1n
+let change_early = pearly/1n
+let change_late = plate/1n
+let margin = pmargin/1n
+let out_delay = outdelay/1p
+echo "count_errors = $&errors"
+echo "divisions_checked = $&checked"
+echo "out_high_min_periods = $&widthmin"
+echo "out_high_max_periods = $&widthmax"
+echo "out_delay_max_ps = $&out_delay"
+echo "p_window_early_ns = $&window_early"
+echo "p_window_late_ns = $&window_late"
+echo "p_change_min_ns = $&change_early"
+echo "p_change_max_ns = $&change_late"
+echo "p_margin_ns = $&margin"
 .endc
 .end

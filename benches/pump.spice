@@ -110,8 +110,8 @@ foreach c 0 15
   tran 10p 20n
   let ib = vhold#branch
   let id = -ib[length(ib)-1]*1e6
-  echo "i_up_code$c""_ua = $iu_c"
-  echo "i_dn_code$c""_ua = $&id"
+  echo "i_up_code{$c}_ua = $iu_c"
+  echo "i_dn_code{$c}_ua = $&id"
 end
 
 * matched 1 ns up and dn pulses at code 8
@@ -124,8 +124,7 @@ alter @vpd[pulse] = [ 0 $&vh 5n 50p 50p 1n 1u ]
 alter @vpdb[pulse] = [ $&vh 0 5n 50p 50p 1n 1u ]
 tran 2p 20n
 meas tran q_pair integ vhold#branch from=4n to=14n
-meas tran q_rest integ vhold#branch from=14n to=20n
-let q_pair_fc = (q_pair - q_rest*10/6)*1e15
+let q_pair_fc = q_pair*1e15
 echo "q_pair_fc = $&q_pair_fc"
 alter @vpd[pulse] = [ 0 0 5n 50p 50p 1n 1u ]
 alter @vpdb[pulse] = [ $&vh $&vh 5n 50p 50p 1n 1u ]

@@ -1,5 +1,5 @@
 `timescale 1ns/1fs
-module divider_model #(parameter int WIDTH = 5) (
+module divider_model #(parameter int WIDTH = 1) (
   input  logic       ck,
   input  logic [4:0] p,
   output logic       out

@@ -25,6 +25,7 @@ module logic_cosim (
     log = $fopen("logic.txt", "w");
     #0.1 rst_n = 0;
     #0.9 rst_n = 1;
+    begin $fwrite(log, "%.6f %0d %0d %0d\n", $realtime, p, code, err); $fflush(log); end
   end
 
   dsm modulator (.clk(dck), .rst_n, .word, .cancel, .therm, .bin, .p, .code, .err);
@@ -32,7 +33,7 @@ module logic_cosim (
   // behavioural divider, used where the bench fits it in place of the transistors
   divider_model divider (.ck, .p, .out(divraw));
 
-  always @(posedge dck) #0.01 $fwrite(log, "%.6f %0d %0d %0d\n", $realtime, p, code, err);
+  always @(posedge dck) #0.01 begin $fwrite(log, "%.6f %0d %0d %0d\n", $realtime, p, code, err); $fflush(log); end
 
   assign outs = {therm, bin, p, divraw};
 endmodule

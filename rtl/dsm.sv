@@ -25,7 +25,7 @@ module dsm (
   logic signed [18:0] target;
   logic signed [18:0] level_exact;
   logic signed [18:0] level;
-  logic [5:0]  level_sat;
+  logic [5:0]  level_saturated;
   logic signed [18:0] residue_next;
   logic [5:0]  code_next;
   logic [6:0]  therm_next;
@@ -49,12 +49,12 @@ module dsm (
   assign level_exact = target + code_residue;
   assign level       = (level_exact + 19'sd1024) >>> 11;
 
-  assign level_sat = level < 0  ? 6'd0
-                   : level > 63 ? 6'd63
-                   : level[5:0];
+  assign level_saturated = level < 0  ? 6'd0
+                         : level > 63 ? 6'd63
+                         : level[5:0];
 
-  assign residue_next = level_exact - $signed({2'b00, level_sat, 11'b0});
-  assign code_next    = cancel ? level_sat : 6'd32;
+  assign residue_next = level_exact - $signed({2'b00, level_saturated, 11'b0});
+  assign code_next    = cancel ? level_saturated : 6'd32;
 
   assign therm_next = 7'b1111111 >> (3'd7 - code_next[5:3]);
 

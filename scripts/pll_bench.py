@@ -13,6 +13,7 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VVP = ROOT / "build/model/logic_cosim.vvp"
+LOOP_VVP = ROOT / "build/model/loop_cosim.vvp"
 
 F_REF = 50e6
 N_INT = 19
@@ -44,8 +45,10 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.runs = 0
+        self.static = {}
 
     def prologue(self, title):
+        self.static = {}
         return [
             title,
             f".include {self.header}",
@@ -56,14 +59,23 @@ class Bench:
             f".include {ROOT}/benches/logic_ports.spice",
             "vdd vdd 0 {vdd}",
             "vss vss 0 0",
+            "xtiehigh vdd vss tiehigh logic_high",
+            "xtielow vdd vss tielow logic_low",
         ]
 
     def ties(self, names, value):
-        return [f"xtie_{name} vdd vss {name} {'logic_high' if level else 'logic_low'}"
-                for name, level in zip(names, bits(value, len(names)))]
+        for name, level in zip(names, bits(value, len(names))):
+            self.static[name] = "tiehigh" if level else "tielow"
+        return []
 
     def ring_ties(self, band):
         return self.ties(["band4", "band3", "band2", "band1", "band0"], band)
+
+    def tied(self, line):
+        if not line.startswith("x") or line.startswith(("xtiehigh", "xtielow")):
+            return line
+        words = line.split()
+        return " ".join(words[:1] + [self.static.get(word, word) for word in words[1:-1]] + words[-1:])
 
     def run(self, name, lines, vectors, tstop, step="10p", maxstep="20p"):
         data = self.work / f"{name}.txt"
@@ -80,6 +92,7 @@ class Bench:
             ".endc",
             ".end",
         ]
+        lines = [self.tied(line) for line in lines]
         deck.write_text("\n".join(lines + control) + "\n")
         log = self.work / f"{name}.log"
         with open(log, "w") as out:
@@ -97,11 +110,8 @@ class Bench:
 
     def ring_frequency(self, band, vctrl):
         lines = self.prologue(f"ring at band {band}, vctrl {vctrl}")
-        lines += self.ring_ties(band)
+        lines += self.ring_ties(band) + self.ties(["pd", "sel1", "sel0"], 0b101)
         lines += [
-            "xtie_pd vdd vss pd logic_high",
-            "xtie_sel1 vdd vss sel1 logic_low",
-            "xtie_sel0 vdd vss sel0 logic_high",
             "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
             "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
             "xbuffer vdd vss ringout ck buffer",
@@ -180,6 +190,16 @@ def logic_log(path):
     return np.array(rows)
 
 
+def edge_log(path):
+    try:
+        times = np.loadtxt(path, ndmin=1) * 1e-9
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if times.size < 100 or np.any(np.diff(times) <= 0):
+        raise BenchError(f"{path}: {times.size} edges, or not increasing")
+    return times
+
+
 def last_before(log, times):
     index = np.searchsorted(log[:, 0], times) - 1
     if np.any(index < 0):
@@ -198,58 +218,93 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div", "rise", "div_delay"),
+                 ("dnoff", "rise", "dnoff_rise"), ("dnoff", "fall", "dnoff_fall"),
+                 ("dacen", "rise", "dacen_rise"), ("dacen", "fall", "dacen_fall")]
+
+
+def fit_retimer(bench, band, vlock):
+    lines = bench.prologue("retimer delays")
+    lines += bench.ring_ties(band) + bench.ties(["pd", "sel1", "sel0"], 0b101)
+    lines += [
+        "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
+        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+        "xbuffer vdd vss ringout ck buffer",
+        f"cload ck vss {CLOCK_LOAD}",
+        "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
+        "xdiv vdd vss div dummy_div logic_out",
+        "cdacen dacen vss 30f",
+        "csa sa vss 10f",
+        "csb sb vss 10f",
+        f"vctrl vctrl 0 {vlock:.5f}",
+        f"vdivraw divrawsource 0 pulse(0 {bench.vdd} 15.3n 60p 60p {0.9 / F_TARGET:.4e} {20 / F_TARGET:.4e})",
+        "rdivraw divrawsource divraw 300",
+        ".ic v(xring.n1)=0",
+    ]
+    waves = bench.run("retimer_fit", lines, ["v(ck)", "v(sa)", "v(sb)", "v(div)", "v(dnoff)", "v(dacen)"], "45n")
+    ck_edges = measure.crossings(*waves["ck"], bench.vdd / 2, "rise")
+    delays = {}
+    for name, edge, key in RETIMER_EDGES:
+        times = measure.crossings(*waves[name], bench.vdd / 2, edge)
+        times = times[times > 16e-9]
+        index = np.searchsorted(ck_edges, times) - 1
+        delays[key] = float(np.mean(times - ck_edges[index]))
+    return delays
+
+
 def loop_bench(bench, tstop, step_ps, cancel):
     band = bench.choose_band()
     points, freqs, vlock = bench.fit_ring(band)
+    delays = fit_retimer(bench, band, vlock)
     slope = (freqs[-1] - freqs[0]) / (points[-1] - points[0])
     cntl = [0.0] + points + [bench.vdd]
     freq = [max(1e6, freqs[0] - slope * points[0])] + freqs + [freqs[-1] + slope * (bench.vdd - points[-1])]
-    ring = [
+    plusargs = [f"+word={N_INT * 65536 + FRAC}", f"+cancel={cancel}", "+divider_delay=0.15"]
+    plusargs += [f"+{key}={value * 1e9:.5f}" for key, value in delays.items()]
+    outs = ["div", "dnoff", "dacen", "sa", "sb"] + [f"t{k}" for k in range(6, -1, -1)] \
+        + [f"b{k}" for k in range(2, -1, -1)]
+    ports = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
+    args = ", ".join(f'"{a}"' for a in [str(LOOP_VVP)] + plusargs)
+    behavioural = [
         ".model ring_model d_osc(cntl_array=[" + " ".join(f"{c:.4f}" for c in cntl) + "] freq_array=["
         + " ".join(f"{f:.6e}" for f in freq) + "] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
-        f".model ring_edge dac_bridge(out_low=0 out_high={bench.vdd} t_rise=100e-12 t_fall=100e-12)",
-        "aring vctrl ringout_d ring_model",
-        "aringout [ringout_d] [ringout] ring_edge",
+        "aring vctrl ck_d ring_model",
         "cw_ring vctrl vss 30f",
+        f".model to_analog dac_bridge(out_low=0 out_high={bench.vdd} t_rise=50e-12 t_fall=50e-12)",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
+        "alogic [ck_d] [" + " ".join(f"{o}_d" for o in outs) + "] logic_model",
+        "aanalog [" + " ".join(f"{o}_d" for o in outs) + "] ["
+        + " ".join(f"{o}_l" if o in ports else o for o in outs) + "] to_analog",
     ]
-    divider_delay = 0.15
-
-    lines = bench.prologue("timing of the first comparison")
-    lines += bench.controls() + bench.ring_ties(band) + ring + bench.logic(cancel, divider_delay)
-    lines += [
-        "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
-        "xbuffer vdd vss ringout ck buffer",
-        f"cload ck vss {CLOCK_LOAD}",
-        "xretimer vdd vss ck divraw_l div dnoff dacen sa sb dck retimer",
-        f"vctrl vctrl 0 {vlock:.5f}",
-    ]
-    first = bench.run("loop_start", lines, ["v(ck)", "v(div)"], "40n")
-    ck_edges = measure.crossings(*first["ck"], bench.vdd / 2, "rise")
-    div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
+    behavioural += [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ports]
     period = 1 / F_TARGET
+
+    lines = bench.prologue("timing of the first comparison") + behavioural + [f"vctrl vctrl 0 {vlock:.5f}"]
+    first = bench.run("loop_start", lines, ["v(div)"], "40n")
+    div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
     t_ref0 = div_edges[0] - 2 * period + step_ps * 1e-12
 
-    lines = bench.prologue("closed loop, behavioural ring and divider")
-    lines += bench.controls() + bench.ring_ties(band) + ring + bench.logic(cancel, divider_delay)
+    lines = bench.prologue("closed loop, behavioural oscillator and dividers")
+    lines += bench.controls() + behavioural
     lines += [
-        "xloop vdd vss ref ringout ck divraw_l vctrl iref_ring pd sel1 sel0 hold en icp3 icp2 icp1 icp0"
-        " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 dck sign fg4 fg3 fg2 fg1 fg0 cp pll_loop",
-        f"cload ck vss {CLOCK_LOAD}",
+        "xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold icp3 icp2 icp1 icp0"
+        " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge",
+        "xring_load vdd vss iref_ring ring_bias_load",
         f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
         "rref refsource ref 200",
-        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xloop.xfilter.zero)={vlock:.5f}",
+        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f}",
     ]
-    waves = bench.run("loop", lines, ["v(ck)", "v(ref)", "v(xloop.div)", "v(cp)", "v(vctrl)"], tstop)
-    t_stop = waves["ck"][0][-1]
-    ck_edges = measure.crossings(*waves["ck"], bench.vdd / 2, "rise")
+    waves = bench.run("loop", lines, ["v(ref)", "v(div)", "v(cp)", "v(vctrl)"], tstop, maxstep="100p")
+    t_stop = waves["ref"][0][-1]
+    ck_edges = edge_log(bench.work / "ck_edges.txt")
     lock_ppm, _ = measure.frequency_error_ppm(ck_edges, F_TARGET, t_stop - 1e-6, t_stop, 16 / F_REF)
     t, cp = waves["cp"]
     peak, low, high = measure.swing(t, cp, waves["vctrl"][1], t_stop - 1e-6, t_stop)
     ref_edges = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")
-    div_edges = measure.crossings(*waves["xloop.div"], bench.vdd / 2, "rise")
-    late = div_edges > t_stop - 1e-6
-    offset = measure.mean_offset_periods(ref_edges[ref_edges > t_stop - 1e-6], div_edges[late] - 2 * period, period)
-    report({
+    div_edges = measure.crossings(*waves["div"], bench.vdd / 2, "rise")
+    offset = measure.mean_offset_periods(ref_edges[ref_edges > t_stop - 1e-6],
+                                         div_edges[div_edges > t_stop - 1e-6] - 2 * period, period)
+    figures = {
         "lock_ppm": lock_ppm,
         "cp_swing_mv": peak * 1e3,
         "cp_above_vctrl_mv": high * 1e3,
@@ -260,7 +315,9 @@ def loop_bench(bench, tstop, step_ps, cancel):
         "ring_kvco_mhz_per_v": slope / 1e6,
         "vctrl_end_v": waves["vctrl"][1][-1],
         "phase_step_ps": step_ps,
-    })
+    }
+    figures.update({f"retimer_{key}_ps": value * 1e12 for key, value in delays.items()})
+    report(figures)
 
 
 def cycles_bench(bench, cycles, step_ps, cancel):
@@ -295,14 +352,14 @@ def cycles_bench(bench, cycles, step_ps, cancel):
         f"cload ck vss {CLOCK_LOAD}",
         f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
         "rref refsource ref 200",
-        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcore.xloop.xfilter.zero)={vlock:.5f} v(xcore.xring.n1)=0",
+        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcore.xcharge.xfilter.zero)={vlock:.5f} v(xcore.xring.n1)=0",
     ]
-    vectors = ["v(ck)", "v(ref)", "v(xcore.divraw)", "v(xcore.xloop.div)", "v(xcore.xloop.sa)", "v(cp)",
-               "v(vctrl)", "v(xcore.xloop.xfilter.zero)", "i(vdd)"]
+    vectors = ["v(ck)", "v(ref)", "v(xcore.divraw)", "v(xcore.div)", "v(xcore.sa)", "v(cp)",
+               "v(vctrl)", "v(xcore.xcharge.xfilter.zero)", "i(vdd)"]
     waves = bench.run("cycles", lines, vectors, f"{tstop * 1e9:.3f}n")
     log = logic_log(bench.work / "logic.txt")
 
-    start_check = abs(measure.crossings(*waves["xcore.xloop.div"], bench.vdd / 2, "rise")[0] - div_edges[0])
+    start_check = abs(measure.crossings(*waves["xcore.div"], bench.vdd / 2, "rise")[0] - div_edges[0])
     if start_check > 30e-12:
         raise BenchError(f"first comparison moved by {start_check * 1e12:.1f} ps between the two runs")
 
@@ -314,7 +371,7 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     asked = last_before(log, raw_edges[:-1])[:, 1]
     count_errors = int(np.sum(counts != asked))
 
-    div_edges = measure.crossings(*waves["xcore.xloop.div"], bench.vdd / 2, "rise")[:cycles]
+    div_edges = measure.crossings(*waves["xcore.div"], bench.vdd / 2, "rise")[:cycles]
     ref_edges = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")[:cycles]
     if div_edges.size < cycles or ref_edges.size < cycles:
         raise BenchError(f"{div_edges.size} feedback and {ref_edges.size} reference edges, {cycles} needed")
@@ -322,14 +379,14 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     local = period_near(ck_edges, div_edges)
     late = div_edges - local - code * local / 32 - ref_edges
 
-    sa_edges = measure.crossings(*waves["xcore.xloop.sa"], bench.vdd / 2, "rise")
+    sa_edges = measure.crossings(*waves["xcore.sa"], bench.vdd / 2, "rise")
     sa_edges = sa_edges[sa_edges < div_edges[0]][-1:].tolist() + sa_edges[sa_edges > div_edges[0]].tolist()
     if len(sa_edges) < cycles + 1:
         raise BenchError(f"{len(sa_edges)} sampling edges, {cycles + 1} needed")
     sa_edges = np.array(sa_edges[: cycles + 1])
     t = waves["cp"][0]
     charge = sum(c * np.diff(np.interp(sa_edges, t, waves[n][1]))
-                 for c, n in ((C1, "cp"), (C2, "xcore.xloop.xfilter.zero"), (C3, "vctrl")))
+                 for c, n in ((C1, "cp"), (C2, "xcore.xcharge.xfilter.zero"), (C3, "vctrl")))
     wrong = measure.wrong_signed(-late, charge, 20e-12)
 
     t_supply, current = waves["i_vdd"]
@@ -357,8 +414,9 @@ def main():
     parser.add_argument("--cancel", type=int, default=1)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
     args = parser.parse_args()
-    if not VVP.exists():
-        raise BenchError(f"{VVP} is missing: run make build")
+    for vvp in (VVP, LOOP_VVP):
+        if not vvp.exists():
+            raise BenchError(f"{vvp} is missing: run make build")
     bench = Bench(args.work)
     if args.mode == "loop":
         loop_bench(bench, args.tstop, 100.0 if args.step_ps is None else args.step_ps, args.cancel)

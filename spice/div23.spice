@@ -1,12 +1,14 @@
 .subckt div23 vdd vss ckin modin p ckout modout hold
 
-* next count state: ckout toggles, held low one more period when modout and p
+* next count state: ckout toggles, held low one more period when modout and p.
+* qz and mz (stage-three nodes, not ckout and not modout) feed stage one directly; their dip at the
+* clock edge only weakens a pull-down while stage one is already sampled.
 xpi1 pb p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static input
 xpi2 pb p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static input
-xqu1 qs1 ckin vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ stage one pull-up, rises within half a period
-xqu2 qx qz qs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ toggle path, two in series
-xqu3 qs2 mz qs1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series, not on the toggle path
-xqu4 qx pb qs2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series, not on the toggle path
+xqu1 qx ckin qs1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ clock next to the node, no charge sharing into it
+xqu2 qs1 qz vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ toggle path, two in series
+xqu3 qs2 mz vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series, not on the toggle path
+xqu4 qs1 pb qs2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series, not on the toggle path
 xqd1 qx qz qs3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ two in series
 xqd2 qs3 mz vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ two in series
 xqd3 qs3 pb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ two in series
@@ -23,10 +25,10 @@ cw_pb pb vss 0.5f
 cw_ckout ckout vss 2f
 
 * end of cycle: modout is modin taken while ckout is high, or set by hold
-xmu1 ms1 ckin vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stage one pull-up, not on the toggle path
-xmu2 ms2 hold ms1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pull-up
-xmu3 mx ckout ms2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pull-up
-xmu4 mx modin ms2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pull-up
+xmu1 mx ckin ms2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clock next to the node, no charge sharing into it
+xmu2 ms1 hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series, not on the toggle path
+xmu3 ms2 ckout ms1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series, not on the toggle path
+xmu4 ms2 modin ms1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ three in series, not on the toggle path
 xmd1 mx ckout ms3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ two in series
 xmd2 ms3 modin vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ two in series
 xmd3 mx hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static hold

@@ -1,33 +1,32 @@
 .subckt pfd vdd vss ref div dnoff up upb dn dnb
 
 * tie cells
-xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
+xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1 $ d of both flip-flops, spare gate input
 
 * phase flip-flops
-xfup ref hi rstb vss vss vdd vdd upq sky130_fd_sc_hd__dfrtp_1
-xfdn div hi rstb vss vss vdd vdd dnq sky130_fd_sc_hd__dfrtp_1
+xfup ref hi rstb vss vss vdd vdd upq upqn sky130_fd_sc_hd__dfrbp_1 $ q_n feeds the output gate, q the reset
+xfdn div hi rstb vss vss vdd vdd dnq dnqn sky130_fd_sc_hd__dfrbp_1 $ matches up
 
-* reset with delay
-xrst upq dnq vss vss vdd vdd rstn sky130_fd_sc_hd__nand2_1
-xdly1 rstn vss vss vdd vdd rstd1 sky130_fd_sc_hd__inv_1
-xdly2 rstd1 vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
+* reset
+xrst upq dnq vss vss vdd vdd rstb sky130_fd_sc_hd__nand2_2 $ with the reset-to-q of the flip-flops gives the 150 to 250 ps loop
 
-* dn is pfd dn or dnoff; up takes a matched gate with its spare input low
-xorup upq lo vss vss vdd vdd upn sky130_fd_sc_hd__nor2_2
-xordn dnq dnoff vss vss vdd vdd dnn sky130_fd_sc_hd__nor2_2
+* dn is pfd dn or dnoff; up takes a matched gate with its spare input high
+xindnoff dnoff vss vss vdd vdd dnoffn sky130_fd_sc_hd__inv_1 $ minimum, dnoff edges are not critical
+xorup upqn hi vss vss vdd vdd upn sky130_fd_sc_hd__nand2_2 $ same gate as dn for equal delay
+xordn dnqn dnoffn vss vss vdd vdd dnn sky130_fd_sc_hd__nand2_2 $ drives a pass gate and an inverter
 
-* complementary outputs, a pass gate in the true path matches the extra inverter
-xtgun upn vdd upt vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ inv_1 nmos size, matches its delay
-xtgup upn vss upt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inv_1 pmos size, matches its delay
-xdrup upt vss vss vdd vdd up sky130_fd_sc_hd__inv_4
-xinup upn vss vss vdd vdd upc sky130_fd_sc_hd__inv_1
-xdrupb upc vss vss vdd vdd upb sky130_fd_sc_hd__inv_4
+* complementary outputs, a pass gate in the inverted path matches the extra inverter
+xtgun upn vdd upt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized against the inv_2 path
+xtgup upn vss upt vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ sized against the inv_2 path
+xdrup upt vss vss vdd vdd upb sky130_fd_sc_hd__inv_4 $ drives the 20 fF pump switch gate
+xinup upn vss vss vdd vdd upc sky130_fd_sc_hd__inv_2 $ sharp edge into the driver, matched by the pass gate
+xdrupb upc vss vss vdd vdd up sky130_fd_sc_hd__inv_4 $ drives the 20 fF pump switch gate
 
-xtgdn dnn vdd dnt vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ inv_1 nmos size, matches its delay
-xtgdp dnn vss dnt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inv_1 pmos size, matches its delay
-xdrdn dnt vss vss vdd vdd dn sky130_fd_sc_hd__inv_4
-xindn dnn vss vss vdd vdd dnc sky130_fd_sc_hd__inv_1
-xdrdnb dnc vss vss vdd vdd dnb sky130_fd_sc_hd__inv_4
+xtgdn dnn vdd dnt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized against the inv_2 path
+xtgdp dnn vss dnt vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ sized against the inv_2 path
+xdrdn dnt vss vss vdd vdd dnb sky130_fd_sc_hd__inv_4 $ drives the 20 fF pump switch gate
+xindn dnn vss vss vdd vdd dnc sky130_fd_sc_hd__inv_2 $ sharp edge into the driver, matched by the pass gate
+xdrdnb dnc vss vss vdd vdd dn sky130_fd_sc_hd__inv_4 $ drives the 20 fF pump switch gate
 
 * wire loads
 cw_upq upq vss 2f

@@ -1,17 +1,33 @@
-.subckt pll_loop vdd vss ref ringout ck divraw vctrl iref_ring pd sel1 sel0 hold en
-+ icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 dck sign fg4 fg3 fg2 fg1 fg0 cp
+.subckt pll_charge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold
++ icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl
 xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias
 xpfd vdd vss ref div dnoff up upb dn dnb pfd
 xpump vdd vss up upb dn dnb icp3 icp2 icp1 icp0 iref_cp cp pump
 xdac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_dac cp dac
 xfilter vdd vss hold vpre cp vctrl filter
-xbuffer vdd vss ringout ck buffer
-xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer
 xsigndet vdd vss cp sa sb sign signdet
-xfcount vdd vss ck en fg4 fg3 fg2 fg1 fg0 fcount
 
 * spare sink, held for a later signdet bias
 csd iref_sd vss 1f
+
+* wires
+cw_up up vss 4f
+cw_upb upb vss 4f
+cw_dn dn vss 4f
+cw_dnb dnb vss 4f
+cw_cp cp vss 10f
+cw_vpre vpre vss 10f
+.ends pll_charge
+
+.subckt pll_core vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0
++ g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0 vctrl cp
+xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold
++ icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge
+xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring
+xbuffer vdd vss ringout ck buffer
+xdivider vdd vss ck p4 p3 p2 p1 p0 divraw divider
+xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer
+xfcount vdd vss ck en fg4 fg3 fg2 fg1 fg0 fcount
 
 * wires between blocks
 cw_ringout ringout vss 5f
@@ -21,18 +37,4 @@ cw_dnoff dnoff vss 3f
 cw_dacen dacen vss 8f
 cw_sa sa vss 5f
 cw_sb sb vss 5f
-cw_up up vss 4f
-cw_upb upb vss 4f
-cw_dn dn vss 4f
-cw_dnb dnb vss 4f
-cw_cp cp vss 10f
-cw_vpre vpre vss 10f
-.ends pll_loop
-
-.subckt pll_core vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0
-+ g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0 vctrl cp
-xloop vdd vss ref ringout ck divraw vctrl iref_ring pd sel1 sel0 hold en
-+ icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 dck sign fg4 fg3 fg2 fg1 fg0 cp pll_loop
-xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring
-xdivider vdd vss ck p4 p3 p2 p1 p0 divraw divider
 .ends pll_core

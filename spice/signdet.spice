@@ -1,0 +1,68 @@
+.subckt signdet vdd vss in sa sb sign
+
+* tie cell
+xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1 $ d input of the sample flip-flops
+
+* sample state, set by the sa and sb edges and cleared after each decision
+xfa sa hi clrb vss vss vdd vdd ha sky130_fd_sc_hd__dfrtp_1 $ edge holds a, whatever the width of sa
+xfb sb hi clrb vss vss vdd vdd hb sky130_fd_sc_hd__dfrtp_1 $ edge holds b, whatever the width of sb
+xita ha vss vss vdd vdd tra sky130_fd_sc_hd__inv_1 $ switch gate a
+xida tra vss vss vdd vdd dma sky130_fd_sc_hd__inv_1 $ dummy gate a, turns on after the switch opens
+xitb hb vss vss vdd vdd trb sky130_fd_sc_hd__inv_1 $ switch gate b, matches a
+xidb trb vss vss vdd vdd dmb sky130_fd_sc_hd__inv_1 $ dummy gate b, matches a
+
+* sampling capacitors, bottom plate on in, top plates reset to vss while tracking
+xca pa in sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, kT/C 144 uV a sample
+xcb pb in sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, matches a
+xsa pa tra vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ settles 200 fF in 0.2 ns
+xsb pb trb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches a
+xda pa dma pa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half width, takes back the switch charge
+xdb pb dmb pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches a
+
+* bias
+xbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for mirror accuracy
+xrbias pbias vss vss sky130_fd_pr__res_high_po_0p35 l=27 $ 25 kohm sets about 24 uA
+
+* preamplifier, pmos pair at a common mode near vss
+xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
+xpa oa pa tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for gain, long for matching
+xpb ob pb tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches a
+xra oa vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ 42 kohm, 0.5 V common mode keeps the pair saturated
+xrb ob vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ matches a
+xeq oa trb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equalises until b is held
+
+* latch clock and clear
+xdclk hb vss vss vdd vdd hbd sky130_fd_sc_hd__dlygate4sd3_1 $ preamplifier settles after b is held
+xclk hbd vss vss vdd vdd latb sky130_fd_sc_hd__inv_2 $ drives the latch tail and resets
+xdclr latb vss vss vdd vdd clrb sky130_fd_sc_hd__dlygate4sd3_1 $ holds the latch clock long enough to decide
+
+* strongarm latch, pmos input for the low common mode
+xlt lt latb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast evaluation
+xla xa oa lt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, less kick into the preamplifier
+xlb xb ob lt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
+xpca la lb xa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+xpcb lb la xb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
+xnca la lb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ regeneration
+xncb lb la vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ matches a
+xrxa xa latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
+xrxb xb latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
+xrla la latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
+xrlb lb latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
+
+* set-reset latch holds the decision until the next one
+xsra lb signb vss vss vdd vdd signq sky130_fd_sc_hd__nor2_1 $ equal loads on both latch outputs
+xsrb la signq vss vss vdd vdd signb sky130_fd_sc_hd__nor2_1 $ equal loads on both latch outputs
+xout signq vss vss vdd vdd sign sky130_fd_sc_hd__buf_2 $ drives the logic input
+xoutb signb vss vss vdd vdd signd sky130_fd_sc_hd__buf_1 $ matches the load of signq
+
+* wire loads
+cw_pa pa vss 2f
+cw_pb pb vss 2f
+cw_oa oa vss 2f
+cw_ob ob vss 2f
+cw_la la vss 1f
+cw_lb lb vss 1f
+cw_latb latb vss 3f
+cw_clrb clrb vss 3f
+cw_tail tail vss 2f
+.ends signdet
