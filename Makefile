@@ -8,7 +8,7 @@ BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
 all: build
 
-build: build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp
+build: build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp
 
 build/model/logic_cosim.vvp: $(MODEL_RTL) model/logic_cosim.sv
 	@mkdir -p $(dir $@)
@@ -19,6 +19,10 @@ build/model/loop_cosim.vvp: $(MODEL_RTL) model/retimer_model.sv model/loop_cosim
 	iverilog -g2012 -o $@ $^
 
 build/model/loop_model.vvp: $(MODEL_RTL) model/retimer_model.sv model/pfd_model.sv model/loop_model.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/divider_stimulus.vvp: benches/divider_stimulus.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
@@ -40,7 +44,7 @@ lock: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt/loop.txt doc/lock_transient.png
 
-blocks:
+blocks: build
 	for block in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $${block}_block --corner tt || exit 1; done
 
 behavioural: build

@@ -101,6 +101,8 @@ let pmargin = 1
 let ck3delay = 0
 let pckdelay = 0
 let outdelay = 0
+let crossings = 0
+let previous = 0
 let k = 2
 while k lt nrise - 1
   let ta = rise[k-1]
@@ -123,6 +125,20 @@ while k lt nrise - 1
       echo "division at $&tb counted $&count, asked $&asked"
     end
     let checked = checked + 1
+    echo "division $&checked: asked $&asked, counted $&count, period $&period"
+    if checked gt 1
+      if previous lt 16
+        if asked gt 15
+          let crossings = crossings + 1
+        end
+      end
+      if previous gt 15
+        if asked lt 16
+          let crossings = crossings + 1
+        end
+      end
+    end
+    let previous = asked
     let tfall = vecmin(t1 + 1 - divfall*(t1 gt tb))
     let width = (tfall - tb)/period
     if width lt widthmin
@@ -174,6 +190,7 @@ let margin = pmargin/1n
 let out_delay = outdelay/1p
 echo "count_errors = $&errors"
 echo "divisions_checked = $&checked"
+echo "crossings_15_16 = $&crossings"
 echo "out_high_min_periods = $&widthmin"
 echo "out_high_max_periods = $&widthmax"
 echo "out_delay_max_ps = $&out_delay"

@@ -22,3 +22,211 @@ Modulator held in reset
    rail. The reset of the d_cosim wrapper started low, so no falling edge reached the
    modulator's asynchronous reset and its registers stayed unknown. The wrapper now drives
    the reset high, then low, then high.
+
+Bias
+----
+
+Operating point did not converge
+   The bias core gave a singular matrix at vcn. The drain of the cascode bias device was
+   named nc, so vcn floated. It is now named vcn.
+
+Buffers without headroom at 1.71 V
+   An NMOS source-follower vpre buffer cannot reach 1.00 V at 1.71 V, since its gate would
+   need about 1.8 V, and a five-transistor OTA with a source follower in the V/R core leaves
+   its input pair in triode. Both loops now use PMOS common-source stages, with the OTA input
+   at 20/36 of VDD.
+
+Sink headroom at 1.71 V (open)
+   With a 4/1 µm diode load, v(iref) is 0.46 V at 1.71 V, close to the 0.4 to 0.5 V that
+   the cascoded sink needs. The current still tracks the supply ratio within 0.27 %. The
+   blocks' iref diodes must keep their Vsg below about 1.2 V.
+
+Hold PMOS drains forward-biased (open)
+   The hold PMOS wells sit on vpre. With hold low and the vpre buffer still on, cp more than
+   about 0.5 V above vpre forward-biases their drains. pd must rise when hold falls, or hold
+   must be released from the 0.85 or 1.00 V preset.
+
+Filter
+------
+
+C2 settling through R1
+   With a hold switch on cp alone, C2 would settle through R1, and R1·C2 is 0.56 µs. Hold
+   had been planned as cp to vpre only. A second, larger switch now ties the node between
+   R1 and C2 to vpre.
+
+Slow preset step to 1.00 V
+   The 0.70 to 1.00 V preset step took 300 ns to settle to 0.1 % with a 48/16 µm switch.
+   Near 1.00 V the transmission gate is weakest, about 480 Ω. The switch is now 120/40 µm,
+   which settles in 181 ns.
+
+Preset short at −40 °C
+   At −40 °C cp was still 3 mV short of 1.00 V 300 ns after the step, with the switch near
+   1.1 kΩ. With the PMOS wells on vdd, body effect left the PMOS near threshold. The wells
+   now sit on vpre, and the step settles in 214 ns at −40 °C and 139 ns at 27 °C.
+
+PFD
+---
+
+Minimum pulse 413 ps
+   A nand2 and two inverters sat in the reset loop on top of the flip-flops' reset-to-Q of
+   158 ps. The reset now comes from the nand2 alone, and the loop is 246 ps.
+
+Pulses widened in the output gate
+   A nor2 for the dnoff OR widened the pulses by 90 ps through its slow series PMOS on the
+   falling edge. The flip-flop's q_n now goes into a nand2 with inverted dnoff.
+
+Skew between up and upb
+   The skew was 41 ps with a pass gate sized like an inv_1 against an inv_1 path, then
+   14 ps against an inv_2 path. An inv_2 path with a 1/1.5 µm pass gate gives 8 ps.
+
+Larger reset gate made the loop longer
+   A nand2_4 for the reset loaded the Q edge and slowed it. The reset gate is a nand2_2.
+
+Reset loop at ss (open)
+   At ss the reset loop is 341 ps, above the 150 to 250 ps window.
+
+Pump
+----
+
+Cascode bias at 0.18 V
+   In the first pump vcp sat at 0.18 V. The PMOS cascode bias diode was far too narrow for
+   its 20 µA. It is now 0.84 µm wide.
+
+Current tail after each UP pulse
+   Steering between source and cascode left a 15 ns tail after each UP pulse and a −40 µA
+   spike. The main cascode's source floated when off and had to recharge from out. The
+   switches now sit above the cascode, and the off switch is a follower to the opposite
+   rail.
+
+Charge on a matched UP and DN pair
+   A matched UP and DN pulse pair gave −17 fC when dnb came from an inv_2 and dn from a
+   buf_2, one stage apart. Both NMOS switches were open together and the cascode drain
+   discharged. Driven from identical cells the pair gives −0.9 fC, so the PFD must align
+   its complements the same way.
+
+UP current high at 1.71 V (open)
+   At 1.71 V UP is 5.8 % high at v(cp) 1.25 V, which misses the 5 % flatness row. The UP
+   stack has only 0.44 V over source, cascode and switch, and the replica loop no longer
+   matches the main source. A vcp bias width of 0.6 to 1.2 µm moves it only between 5.3 and
+   6.3 %, so the fix needs a wider UP source and cascode or a lower-drop UP switch.
+
+Ring
+----
+
+Tuning too weak
+   The first ring tuned only 34 MHz/V at 1.33 GHz. Its tuning current was a quarter of
+   4 µA against 47 µA fixed, and the ring, not limited by its starving devices, moved only
+   about 0.35 times the relative bias change. The tuning current is now mirrored by 5.5,
+   with a larger fixed current.
+
+Band steps twice too large
+   Band 8 and above fell below the measurement window. The 8 fF unit was 9 % of the 92 fF
+   node. The inverters were widened to 34/14 µm and a fixed capacitor added, so the unit is
+   4.5 % of the node.
+
+Top band too slow
+   The second ring topped out at 994 MHz, with 60 fF of fixed capacitance on each node. The
+   fixed capacitor is now 35 fF and the fixed current 80 µA.
+
+Top of the window squeezed
+   The 4/1 µm diode of the tuning current left the V-to-I NMOS with 0.3 V at 1.10 V. The
+   diode is now 8/1 µm.
+
+K_VCO above the plan (open)
+   K_VCO is 188 MHz/V at band 7 against the planned 150 MHz/V. With 32 binary bands the top
+   band step is 4.3 %, and at 150 MHz/V the top overlap would be about 2.9 %, below the 3 %
+   row. The pump code trims the loop gain instead.
+
+Supply sensitivity (open)
+   The lightly starved ring moves +117 %/V with the supply. At tt and 1.89 V the lowest
+   band is already 571.9 MHz, so ff will miss 550 MHz and ss will probably miss 1.1 GHz. A
+   supply-regulated ring or a more heavily starved one is needed.
+
+Buffer
+------
+
+Duty 48.2 %
+   A P/N of 2 in the taper made the rising edge 107 ps against 72 ps falling. The taper now
+   has a P/N of 3 with the last PMOS trimmed to 32 µm, and the duty is 49.96 %.
+
+Divider
+-------
+
+A 16 after a 15 ended early
+   The fourth cell was clocked but free while bypassed, so a 16 after a 15 ended about
+   eight periods early. hold now sets its modout and, with p3 high, keeps its ckout low.
+   hold comes from p4 registered at the divider edge.
+
+First cell stuck with ckout high
+   Stage one of a TSPC flip-flop inverts, so its pull-down must be a positive function of
+   the inputs, and it had been built from ckout, modout and p. The stage now takes the
+   complements qz, mz and an inverted p.
+
+Fourth cell's modout fell after rising
+   modout fell about 0.35 ns after rising. With the clock PMOS at the supply end of the
+   stage-one stack, the precharged stack node shared charge into mx when ckout fell. Every
+   flip-flop now has its clock PMOS next to the stage-one node.
+
+Output edge too late
+   The third cell's pulse as out came 0.59 ns after ck, 0.3 ns before the retimer's next
+   sample at 1.1 GHz, after three TSPC delays. out is now the first cell's modout, one TSPC
+   delay after ck, and the retimer works on a one-period pulse.
+
+Modulus registered too early
+   With p registered at the third cell's edge, a division of 10 needs p three periods
+   before the next edge, but the modulator gives it 1.3 periods. p3 and p4 are read up to
+   eight periods after the edge, p0 to p2 up to four. p0 to p2 are now used directly, and
+   p3 and p4 are registered at the divider edge.
+
+Retimer
+-------
+
+dacen through a gate between flip-flops
+   dacen as a flip-flop behind an OR gate would need clock-to-Q, a gate and setup in one
+   period at 1.1 GHz. dacen is now a nand2 latch set by r1 and reset by r5.
+
+DAC window late against the reference (open)
+   The dacen edges come about 200 ps after the single-tap windows, through one latch gate
+   and a buf_4 on 30 fF. The charge does not move, but the DAC window sits about 200 ps
+   later than the centring at r3 − e·T_VCO. The settling run fits these delays.
+
+Sign detector
+-------------
+
+Second decision wrong
+   The latch clock came 0.15 ns after b was held through a dlygate4sd1_1, before the
+   preamplifier had settled from its equaliser, and the clear came before the latch
+   resolved. Clock and clear now go through dlygate4sd3_1.
+
+Preamplifier gain near 4
+   The output common mode was 0.14 V because the bias gave half the intended current. The
+   bias resistor is now 25 kΩ and the loads 42 kΩ.
+
+Kickback above 0.5 mV (open)
+   The kickback peak on cp is 0.66 mV because the switch edge reaches cp before the dummy,
+   one inverter later, compensates. Driving the dummy from the flip-flop output lowered the
+   sb spike to 0.3 mV but raised the closing spike to 1.1 mV, so the first version stays.
+
+Offset under mismatch (open)
+   The offset under mismatch is not simulated. The 4/0.5 µm pair is likely to have several
+   mV of random offset, above the 0.5 mV resolution, and an offset-cancelled preamplifier
+   would be needed.
+
+Bench scripts
+-------------
+
+Bench mistakes that were not design failures, all fixed:
+
+- ngspice takes ``$``, not ``*``, for a comment after a device.
+- Each ac or tran run opens a new plot, so vectors are referenced by plot name or carried
+  as control variables, and ``destroy all`` no longer removes results.
+- Sense-source signs gave a negative I_CP·R1 and a −11 fF vctrl capacitance, and a ``-`` in
+  a figure name was rejected.
+- ``{vdd}`` in a control section printed power as a vector, and ``compose`` with one value
+  gives a scalar.
+- The pump bench reference gave 8.5 µA until the resistor's end resistance was counted, and
+  the DAC bench had a dacen source with both levels at 0 and the wrong bits for g = −20.
+- Indexing vectors in a while loop made the divider analysis take minutes, and ngspice's
+  shell line does not take ``&&``.
+- The ring bench loads the clock with a capacitor, since nine transistor-level flip-flops
+  made each transient four times slower.

@@ -163,8 +163,8 @@ class Bench:
             f".model to_digital adc_bridge(in_low={self.vdd / 2} in_high={self.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
             f".model to_analog dac_bridge(out_low=0 out_high={self.vdd} t_rise=50e-12 t_fall=50e-12)",
             f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
-            "adigital [dck ck] [dck_d ck_d] to_digital",
-            "alogic [dck_d ck_d] [" + " ".join(f"{o}_d" for o in outs) + " divraw_d] logic_model",
+            "adigital [dck] [dck_d] to_digital",
+            "alogic [dck_d dck_d] [" + " ".join(f"{o}_d" for o in outs) + " divraw_d] logic_model",
             "aanalog [" + " ".join(f"{o}_d" for o in outs) + " divraw_d] ["
             + " ".join(f"{o}_l" for o in outs) + " divraw_l] to_analog",
         ]
@@ -412,11 +412,16 @@ def main():
     parser.add_argument("--cycles", type=int, default=10)
     parser.add_argument("--step-ps", type=float, default=None)
     parser.add_argument("--cancel", type=int, default=1)
+    parser.add_argument("--any-corner", action="store_true")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
     args = parser.parse_args()
     for vvp in (VVP, LOOP_VVP):
         if not vvp.exists():
             raise BenchError(f"{vvp} is missing: run make build")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner != "tt" and not args.any_corner:
+        raise BenchError(f"corner {corner}: the loop is designed and preset at tt only so far; "
+                         "this corner's run comes with the corner work")
     bench = Bench(args.work)
     if args.mode == "loop":
         loop_bench(bench, args.tstop, 100.0 if args.step_ps is None else args.step_ps, args.cancel)

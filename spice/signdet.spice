@@ -14,20 +14,20 @@ xidb trb vss vss vdd vdd dmb sky130_fd_sc_hd__inv_1 $ dummy gate b, matches a
 * sampling capacitors, bottom plate on in, top plates reset to vss while tracking
 xca pa in sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, kT/C 144 uV a sample
 xcb pb in sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, matches a
-xsa pa tra vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ settles 200 fF in 0.2 ns
+xsa pa tra vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low resistance against 200 fF
 xsb pb trb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches a
 xda pa dma pa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half width, takes back the switch charge
 xdb pb dmb pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches a
 
 * bias
 xbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for mirror accuracy
-xrbias pbias vss vss sky130_fd_pr__res_high_po_0p35 l=27 $ 25 kohm sets about 24 uA
+xrbias pbias vss vss sky130_fd_pr__res_high_po_0p35 l=27 $ 25 kohm sets the bias current
 
 * preamplifier, pmos pair at a common mode near vss
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
 xpa oa pa tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for gain, long for matching
 xpb ob pb tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches a
-xra oa vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ 42 kohm, 0.5 V common mode keeps the pair saturated
+xra oa vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ 42 kohm, 0.3 V common mode keeps the pair saturated
 xrb ob vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ matches a
 xeq oa trb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equalises until b is held
 

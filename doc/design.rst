@@ -1,0 +1,1032 @@
+Design
+======
+
+diptych is a fractional-N charge-pump PLL on SKY130. It locks a three-stage ring oscillator
+to a 50 MHz reference and cancels the modulator's quantization error with a DAC, so that the
+loop can keep a 2 MHz bandwidth.
+
+Every figure in this document comes from a simulation of the schematic with estimated wire
+loads. No layout exists yet. Each table names the run that produced it. Block figures are at
+tt (1.8 V, 27 °C) unless the table says otherwise.
+
+How the loop works
+------------------
+
+The modulator (``rtl/dsm.sv``) turns the 21-bit frequency word into one division a
+reference cycle, 10 to 24 VCO periods, and presents it to the divider as p[4:0]. The divider
+is four TSPC 2/3 cells clocked by the buffered ring. Its raw edge is retimed by eight
+flip-flops on the same clock, taps r0 to r7, so every window of one comparison is a whole
+number of VCO periods and tracks T_VCO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Window
+     - Purpose
+   * - sa
+     - rising at r0
+     - the sign detector samples v(cp) before any current flows
+   * - dacen
+     - r1 to r5, four periods
+     - DAC pulse
+   * - dnoff
+     - r4 to r5, one period
+     - fixed DN offset, ORed into DN in the PFD
+   * - div
+     - rising at r5
+     - PFD feedback edge
+   * - sb, dck
+     - rising at r7
+     - second sample of v(cp), and the clock of the modulator
+
+The divider edge is late by e·T_VCO, where e is the modulator's accumulated error, bounded in
+(−1, +1). In lock the reference edge sits near r3 − e·T_VCO. UP runs from the reference edge
+to r5, so its excess is (2 + e)·T_VCO, between one and three periods, and the pump never
+works near its dead zone. DN adds one period through dnoff. The DAC sinks code·I_LSB during
+dacen, with code = 32 + 32e and I_LSB = I_CP/128, which is (1 + e)·T_VCO of pump charge.
+Pump and DAC charge then balance for every e, and what is left on cp is the gain error
+between pump and DAC. The sign detector compares v(cp) at sa and sb, and the plan's sign-LMS
+logic uses that decision to trim the DAC gain (g5..g0, 1 % a step) during start-up.
+
+The filter takes the net charge on C1 in parallel with R1 and C2, then R3 and C3 to vctrl.
+The bias derives the pump reference from a supply tap forced across a resistor of the R1
+unit, so I_CP·R1 follows the supply ratio only. Before the loop closes, hold ties cp and
+the node between R1 and C2 to vpre, one of three presets (0.70, 0.85 or 1.00 V). fcount
+counts ring periods for the band search and the K_VCO measurement, and the 4-bit pump code
+trims the loop gain.
+
+Loop values at tt
+-----------------
+
+The plan sets the loop for 2.0 MHz open-loop unity gain and 59° of phase margin with
+I_CP 200 µA, K_VCO 150 MHz/V and N 19.3125. The block benches give the values below.
+
+.. list-table:: Loop values, plan and schematic block benches at tt
+   :header-rows: 1
+
+   * - Quantity
+     - Plan
+     - Block bench (schematic, tt)
+     - Run
+   * - f_ref, N, f_VCO
+     - 50 MHz, 19.3125, 965.625 MHz
+     -
+     -
+   * - I_CP at code 8, v(cp) 0.85 V
+     - 200 µA
+     - 196.91 µA up, 196.97 µA down, from a 9.867 µA bench sink
+     - pump_block
+   * - K_VCO, band 7, 0.80 to 0.90 V
+     - 150 MHz/V
+     - 188.0 MHz/V
+     - ring_block
+   * - C1
+     - 1.4 pF
+     - 1.405 pF, with 40 fF of bench load
+     - filter_block
+   * - R1
+     - 8.3 kΩ
+     - 8.296 kΩ
+     - filter_block
+   * - C2
+     - 67 pF
+     - 67.16 pF
+     - filter_block
+   * - R3, C3
+     -
+     - 20.00 kΩ, 0.504 pF with the ring load
+     - filter_block
+   * - zero, pole
+     -
+     - 285.7 kHz, 13.94 MHz
+     - filter_block
+   * - ripple pole R3 C3
+     - near 16 MHz
+     - 15.79 MHz
+     - filter_block
+   * - MIM area
+     - about 69 pF
+     - 34091 µm²
+     - filter_block
+   * - DAC charge at code 32 against the pump
+     - equal after trim
+     - 97.16 %, untrimmed
+     - dac_block
+   * - lock window v(vctrl)
+     - 0.60 to 1.10 V
+     -
+     -
+
+K_VCO misses the plan's 150 MHz/V. The higher gain keeps the top band overlap above 3 %,
+and the pump code can take the loop gain back (code 4 to 5 at band 7).
+
+Blocks
+------
+
+Each block is one subcircuit in ``spice/`` with its bench in ``benches/``. A bench runs only
+through signoff, which supplies models, corner, temperature and kit cells. The 10 µA bias
+sinks in the benches are kit resistors into NMOS mirrors unless a table says otherwise.
+
+bias
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - pd
+     - input
+     - high turns the vpre buffer off
+   * - sel1, sel0
+     - input
+     - vpre preset, 00 for 0.70 V, 01 for 0.85 V, 10 and 11 for 1.00 V
+   * - iref_cp, iref_dac, iref_ring, iref_sd
+     - output
+     - 10 µA sinks for the pump, DAC, ring and a spare
+   * - vpre
+     - output
+     - buffered preset for the filter in hold
+
+A five-transistor OTA forces tap 20 of a 36-unit supply ladder across 12 units of the R1
+resistor, so the current is 10 µA and I_CP·R1 follows VDD only. The OTA tail comes from a
+400 kΩ resistor, so the core has no zero-current state and needs no start-up circuit. A
+PMOS copy feeds a wide-swing cascoded NMOS mirror with four sinks. The vpre buffer is a
+two-stage amplifier in unity gain with a 40/0.5 µm PMOS output, and pd cuts its bias.
+
+.. list-table:: bias, schematic, ``signoff sim signoff/diptych.toml bias_block --corner tt``, supply columns with ``--at vdd=1.71,1.89``
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.8 V
+     - tt 1.71 V
+     - tt 1.89 V
+   * - i_cp_ua, i_dac_ua, i_ring_ua, i_sd_ua, each
+     - 10.034
+     - 9.507
+     - 10.546
+   * - v_iref_cp, V (4/1 µm diode load)
+     - 0.542
+     - 0.460
+     - 0.625
+   * - vpre_00, vpre_01, vpre_10, V
+     - 0.6993, 0.8495, 0.9994
+     - 0.6641, 0.8069, 0.9494
+     - 0.7345, 0.8920, 1.0494
+   * - rout_ohm, 106 µA step at 1.00 V
+     - 14.2
+     - 16.3
+     - 12.7
+   * - start_settle_ns, C2 from 0 to 0.70 V, 0.1 %
+     - 81.9
+     - 121.5
+     - 61.3
+   * - step_01_settle_ns, step_10_settle_ns
+     - 148.1, 148.6
+     - 159.9, 160.6
+     - 139.9, 140.0
+   * - power_on_mw, power_off_mw
+     - 0.288, 0.070
+     - 0.259, 0.063
+     - 0.319, 0.078
+   * - icp_r1_drift_pct, −40 to 125 °C
+     - 0.13
+     - 0.38
+     - 0.08
+
+At ss and ff (``--corner ss``, ``--corner ff``) I_CP·R1 stays within 1576 to 1581 mV and
+1749 to 1750 mV over −40 to 125 °C, while the sink current moves from 8.19 µA to 12.25 µA.
+The pump code trims that out. Sink mismatch is not simulated. At 1.71 V v(iref) is 0.46 V,
+close to the 0.4 to 0.5 V that the cascoded sink needs.
+
+pfd
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - ref
+     - input
+     - reference edge
+   * - div
+     - input
+     - feedback edge from the retimer (r5)
+   * - dnoff
+     - input
+     - one-period DN offset from the retimer, ORed into DN
+   * - up, upb
+     - output
+     - pump UP switch and its complement
+   * - dn, dnb
+     - output
+     - pump DN switch and its complement
+
+Two kit dfrbp_1 flip-flops are reset by one nand2_2, and their own reset-to-Q sets the reset
+loop with no added delay gate. DN is the OR of its flip-flop and dnoff, made as a nand2_2 of
+the inverted signals, and UP takes the same gate. Each output pair splits into an inv_2 path
+and a pass-gate path into inv_4 drivers, so true and complement switch together.
+
+.. list-table:: pfd, schematic, ``signoff sim signoff/diptych.toml pfd_block --corner tt`` (ss and ff with ``--corner``), outputs loaded with 20 fF and 3 fF of wire
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - min_pulse_ps
+     - 247.3
+     - 372.0
+     - 171.2
+   * - reset_loop_ps
+     - 245.6
+     - 341.0
+     - 184.5
+   * - skew_up_ps, up against upb
+     - 7.9
+     - 8.2
+     - 8.8
+   * - skew_dn_ps
+     - 7.9
+     - 8.7
+     - 8.8
+   * - idd_ua, with the three stimulus buffers
+     - 34.1
+     -
+     -
+
+.. list-table:: pfd pulse widths, same run at tt, positive delay means div lags ref
+   :header-rows: 1
+
+   * - Case
+     - up, ps
+     - dn, ps
+   * - same edge
+     - 262.8
+     - 262.7
+   * - div lags 50 ps, 500 ps, 2 ns
+     - 311.4, 773.1, 2273.5
+     - 247.3, 251.5, 252.0
+   * - div leads 50 ps, 500 ps, 2 ns
+     - 250.1, 248.1, 248.1
+     - 313.8, 771.4, 2271.5
+   * - lock, ref then dnoff 1 ns ending at div 2 ns later
+     - 2273.4
+     - 1474.8
+   * - dnoff alone (1125 ps at the pin)
+     -
+     - 1143.7
+
+The reset loop misses the 150 to 250 ps window at ss, where it is 341 ps.
+
+pump
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - up, upb, dn, dnb
+     - input
+     - switch drives from the pfd
+   * - icp3..icp0
+     - input
+     - pump code, I_CP = 100 + 12.5·code µA
+   * - iref
+     - input
+     - 10 µA sink from the bias into a diode PMOS
+   * - out
+     - output
+     - pump current into cp
+
+The current sources sit on the rails and are cascoded, with 0.5 µm sources and 0.3 µm
+cascodes. Current is steered at the cascode drain, and the off switch is a follower to the
+opposite rail, so source and cascode never switch off. Code legs of 8, 4, 2 and 1 units add
+to a fixed 8, and the DN sink is ten times the reference stack. A one-tenth replica branch
+has its drain held at v(out) by a five-transistor amplifier on the UP source gate, with
+0.8 pF of Miller capacitance.
+
+.. list-table:: pump, schematic, ``signoff sim signoff/diptych.toml pump_block --corner tt``, and the same with ``--at vdd=1.71``
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.8 V
+     - tt 1.71 V
+   * - iref_ua, bench sink
+     - 9.867
+     - 9.024
+   * - i_up_045_ua, i_up_085_ua, i_up_125_ua
+     - 196.39, 196.91, 197.30
+     - 176.80, 177.19, 187.45
+   * - i_dn_045_ua, i_dn_085_ua, i_dn_125_ua
+     - 196.31, 196.97, 197.05
+     - 176.77, 177.28, 177.33
+   * - updn_mismatch_pct, 0.85 V
+     - −0.030
+     - −0.051
+   * - updn_mismatch_max_pct, 0.45 to 1.25 V
+     - 0.127
+     - 5.55
+   * - i_flat_pct
+     - 0.333
+     - 5.79
+   * - i_up_code0_ua, i_up_code15_ua
+     - 98.748, 282.38
+     - 90.117, 242.57
+   * - i_dn_code0_ua, i_dn_code15_ua
+     - 98.767, 282.66
+     -
+   * - q_pair_fc, 1 ns UP and DN together
+     - −0.886
+     - −3.55
+   * - q_up_fc, q_dn_fc, 1 ns alone
+     - 199.24, 198.99
+     -
+
+The bench reference is a resistor from vdd, so every current falls with vdd. The pump
+misses the 5 % flatness row at 1.71 V. UP is 5.8 % high at 1.25 V because the UP stack has
+only 0.44 V over source, cascode and switch, and the replica loop no longer matches the main
+source. The true and complement drives must arrive together. A one-stage lead of dnb over dn
+leaves both NMOS switches open and costs −17 fC on a matched pair.
+
+dac
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - dacen
+     - input
+     - DAC window from the retimer, r1 to r5
+   * - t6..t0
+     - input
+     - thermometer units of 8 LSB, t0 first
+   * - b2, b1, b0
+     - input
+     - binary units of 4, 2 and 1 LSB
+   * - g5..g0
+     - input
+     - gain trim, two's complement, 1 % a step
+   * - icp3..icp0
+     - input
+     - pump code, so that I_LSB = I_CP/128
+   * - iref
+     - input
+     - 10 µA sink from the bias into a diode PMOS
+   * - out
+     - output
+     - sink current from cp
+
+The DAC copies the pump reference with the same code legs. A trim stage of 100 NMOS units,
+68 fixed and switched legs of 32, 16, 8, 4, 2 and 1, gives (100 + g) %, and 5/8 of it feeds
+an 8-LSB reference stack. Seven thermometer sinks and three binary sinks use the pump DN
+device with a 0.3 µm cascode and are steered at the drain between out and a follower to vdd.
+Each segment's gates come from nand2, inv and nand2 cells, so the on switch closes before
+the off switch opens at the rising dacen edge.
+
+.. list-table:: dac, schematic, ``signoff sim signoff/diptych.toml dac_block --corner tt``, dacen 4.142 ns, out held at 0.85 V, pump code 8
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - q_dac_code0_fc
+     - 0.00012
+   * - q_dac_code16_fc, q_dac_code32_fc, q_dac_code48_fc, q_dac_code63_fc
+     - 100.19, 200.46, 300.80, 393.41
+   * - i_off_code63_na, dacen low
+     - 0.0085
+   * - gain_p1_pct, gain_m1_pct
+     - 0.991, −0.870
+   * - gain_m20_pct, gain_p19_pct
+     - −19.70, 18.73
+   * - q_pump_1tvco_fc, bench pump, UP for 1.0356 ns
+     - 206.32
+   * - dac_pump_ratio_pct
+     - 97.16
+
+The DAC is 2.8 % short of the pump at code 32, inside the trim range. The steps differ from
+1 % because the trim units' drain voltages differ from the diode's.
+
+filter
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - hold
+     - input
+     - high ties cp and the node between R1 and C2 to vpre
+   * - vpre
+     - input
+     - preset from the bias
+   * - cp
+     - inout
+     - pump, DAC and sign detector node
+   * - vctrl
+     - output
+     - ring control voltage
+
+C1 is one 1.36 pF MIM, C2 is 37 MIM units of 29.9 by 30 µm, and R1 and R3 are
+res_high_po_0p35. A small transmission gate ties cp to vpre and a large one (40 µm NMOS,
+120 µm PMOS) ties the node between R1 and C2, since R1·C2 is 0.56 µs. The hold PMOS wells
+sit on vpre.
+
+.. list-table:: filter, schematic, ``signoff sim signoff/diptych.toml filter_block --corner tt``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - c1_pf, with 40 fF of bench load
+     - 1.405
+   * - c2_pf
+     - 67.16
+   * - c3_pf, with ring load
+     - 0.504
+   * - ctot_pf
+     - 69.07
+   * - r1_kohm, r3_kohm
+     - 8.296, 20.00
+   * - f_zero_khz, f_pole_mhz
+     - 285.7, 13.94
+   * - f_ripple_mhz, R3 and C3
+     - 15.79
+   * - hold_settle_ns, 0 to 0.70 V, 0.1 %, from 170 Ω
+     - 106
+   * - step_settle_ns, 0.70 to 1.00 V, 0.1 %
+     - 139
+   * - release_step_mv
+     - 0.17
+   * - mim_area_um2
+     - 34091
+
+At ss and ff (``--corner ss``, ``--corner ff``) the zero moves to 218.9 and 375.5 kHz and
+the pole to 10.71 and 18.27 MHz. At −40 °C (``--at temp=-40``) the preset step settles in
+214 ns. With hold low and the vpre buffer still on, cp more than about 0.5 V above vpre
+forward-biases the hold PMOS drains, so pd must rise when hold falls, or hold must be
+released from the 0.85 or 1.00 V preset. Leakage of the hold gates at hot corners is not
+measured.
+
+ring
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - vctrl
+     - input
+     - tuning voltage, lock window 0.60 to 1.10 V, frequency rises with vctrl
+   * - band4..band0
+     - input
+     - band code, 0 fastest, 31 slowest
+   * - iref
+     - input
+     - 10 µA sink from the bias into a diode PMOS
+   * - out
+     - output
+     - third ring node, full swing, about 46 % duty at vdd/2
+
+Three current-starved inverters with 0.30 µm devices run from a stage bias of a fixed part
+(8 times iref, about 80 µA) and a tuning part from a degenerated NMOS on vctrl, mirrored by
+5.5. The stages are lightly starved, so the tuning part is large, about 4 to 48 µA over the
+window. Each node carries a fixed 35 fF MIM and a binary bank of 1 to 16 units of 8 fF,
+switched to vss by NMOS switches sized with their capacitor.
+
+.. list-table:: ring, schematic, ``signoff sim signoff/diptych.toml ring_block --corner tt``, ring and buffer on 260 fF
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - f_low_mhz, band 31, 0.60 V
+     - 515.06
+   * - f_high_mhz, band 0, 1.10 V
+     - 1303.1
+   * - overlap_pct, least, bands 0 and 1
+     - 4.67
+   * - nominal_band, 965.625 MHz nearest at 0.85 V
+     - 7
+   * - f_nominal_mhz, band 7, 0.85 V
+     - 967.68
+   * - kvco_mhz_per_v, band 7, 0.80 to 0.90 V
+     - 188.0
+   * - power_ring_mw, band 7, 0.85 V
+     - 2.51
+   * - vctrl_cap_ff, 1 MHz
+     - 10.9
+
+Overlap grows from 4.7 % at the top of the range to about 8 % at the bottom. The step from
+band 15 to 16 is only 1.2 %, and the bands stay monotonic.
+
+.. list-table:: ring, schematic, ``signoff sim signoff/diptych.toml ring_block --corner tt`` with ``--at temp=-40,125`` and ``--at vdd=1.71,1.89``
+   :header-rows: 1
+
+   * - Condition
+     - band 7 at 0.85 V, MHz
+     - f_low, f_high, MHz
+     - overlap, %
+   * - −40 °C
+     - 981.18
+     - 512.9, 1344.4
+     - 5.83
+   * - 125 °C
+     - 943.44
+     - 511.8, 1246.5
+     - 3.72
+   * - 1.71 V
+     - 863.89
+     - 457.0, 1167.6
+     - 4.98
+   * - 1.89 V
+     - 1068.3
+     - 571.9, 1432.7
+     - 4.28
+
+K_VCO is 224 MHz/V at −40 °C and 159 MHz/V at 125 °C. The frequency moves by −236 ppm/°C
+and +117 %/V of supply. These are misses. K_VCO is 188 MHz/V against the planned 150, and
+a lower gain would cost the 3 % overlap (about 2.9 % at 150 MHz/V). The supply sensitivity
+puts the lowest band at 571.9 MHz at 1.89 V, so ff will miss 550 MHz and ss will probably
+miss 1.1 GHz. A supply-regulated ring or a more heavily starved one is needed for the
+corners.
+
+buffer
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - in
+     - input
+     - ring output
+   * - out
+     - output
+     - clock root, 200 fF plus divider, retimer and fcount inputs
+
+The ring node is AC-coupled by a 72 fF MIM into a small inverter that a 93 kΩ resistor
+biases from its own output, so the slicer input sits at the mean of its output and the duty
+stays near 50 %. Three inverters with a P/N of 3 and a fanout of about 3 drive the clock
+root. The coupling time constant is about 7 ns.
+
+.. list-table:: buffer, schematic, ``signoff sim signoff/diptych.toml buffer_block --corner tt``, 200 fF, 44 fF and nine dfxtp_1 clocks
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - duty_pct, band 7, 0.85 V, 968 MHz
+     - 49.96
+   * - duty_low_pct, band 31, 0.60 V, 515 MHz
+     - 49.60
+   * - duty_high_pct, band 0, 1.10 V, 1305 MHz
+     - 50.29
+   * - rise_ps, fall_ps, 10 to 90 %
+     - 107.2, 87.7
+   * - power_buffer_mw, band 7, 0.85 V, 260 fF (ring_block)
+     - 1.30
+
+With ``--at temp=-40,27,125`` the duty at bands 7, 31 and 0 is 49.26, 49.19 and 49.50 % at
+−40 °C and 50.65, 49.84 and 51.19 % at 125 °C. With ``--samples 10`` of mismatch it is 49.42
+to 50.48 % (sigma 0.36) at band 7, 49.12 to 50.03 % at the low band and 49.67 to 50.87 % at
+the high band.
+
+div23 and divider
+~~~~~~~~~~~~~~~~~
+
+.. list-table:: div23
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - ckin
+     - input
+     - clock from the previous cell or the ring
+   * - modin
+     - input
+     - modulus control from the next cell
+   * - p
+     - input
+     - divide by 3 in this cell's count when high
+   * - ckout
+     - output
+     - clock to the next cell
+   * - modout
+     - output
+     - modulus control to the previous cell
+   * - hold
+     - input
+     - high keeps the cell at ckout low and modout high
+
+.. list-table:: divider
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - ck
+     - input
+     - buffered ring clock
+   * - p4..p0
+     - input
+     - modulus, 8 to 31
+   * - out
+     - output
+     - one ring period high, once a division
+
+Each div23 cell is two TSPC flip-flops with the logic in their first stage, and divides by
+2, or by 3 in the one output period where its modout is high and p is 1. Four cells give
+16 + 8·p3 + 4·p2 + 2·p1 + p0. For 8 to 15 the fourth cell is held, and its modout high also
+extends the range, so no gate sits on the third cell's modin. p0 to p2 are used as they
+come, and p3 and p4 are registered at the divider edge, because the fourth cell reads p3 up
+to eight periods after the edge, past the next modulus update. out is the first cell's
+modout, one TSPC delay after ck.
+
+The divider bench drives p from a SystemVerilog stimulus through d_cosim, clocked by the
+retimer's dck through a buf_2. It counts each division against the modulus given 1.2 ns
+after the dck that followed the previous edge, so a late p shows as an error. The list
+15 16 14 17 16 15 17 14 10 24 10 24 18 19 20 21 runs at 1.1 GHz, then at 0.55 GHz. The
+compiled stimulus must exist before the first run on a clean tree, built by
+``iverilog -g2012 -o build/divider_stimulus.vvp benches/divider_stimulus.sv``.
+
+.. list-table:: divider, schematic, ``signoff sim signoff/diptych.toml divider_block --corner tt``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - count_errors
+     - 0
+   * - divisions_checked, at 1.1 GHz and 0.55 GHz
+     - 25 (16 and 9)
+   * - crossings_15_16
+     - 15
+   * - out_high_min_periods, out_high_max_periods
+     - 0.96756, 1.0119
+   * - out_delay_max_ps, ck to out at 1.1 GHz
+     - 158.51
+   * - p_window_early_ns, p_window_late_ns
+     - 3.9869, 9.199
+   * - p_change_min_ns, p_change_max_ns, modulator at 1.1 GHz
+     - 7.8769, 7.9091
+   * - p_margin_ns, p change to the next edge, least
+     - 1.1986
+
+p may change between p_window_early_ns and p_window_late_ns after the divider edge for the
+shortest division, 10 periods at 1.1 GHz. A cycle model of the same equations also ran 1231
+divisions of 10 to 31 with p moving four to nine periods after the edge, with no wrong
+count. The divider ran at tt only and not at 1.25 GHz.
+
+retimer
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - ck
+     - input
+     - buffered ring clock
+   * - divraw
+     - input
+     - divider output, one period wide
+   * - div
+     - output
+     - PFD feedback edge, r5
+   * - dnoff
+     - output
+     - r4 to r5
+   * - dacen
+     - output
+     - r1 to r5
+   * - sa
+     - output
+     - first sample, r0
+   * - sb, dck
+     - output
+     - second sample and modulator clock, r7
+
+Eight kit flip-flops shift the one-period pulse. sa, dnoff, div, sb and dck are single taps
+through one buffer, so only their rising edges are timed. dacen is a latch of two nand2 set
+by r1 and reset by r5, so no gate sits between two flip-flops, and a buf_1 in the set path
+matches the reset path.
+
+.. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt``, 965.625 MHz, delays after ck at 0.9 V
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, 125 °C, 1.71 V
+   * - sa_rise_ps
+     - 332.97
+     - 355.49
+   * - dacen_rise_ps, dacen_fall_ps
+     - 513.11, 508.77
+     - 550.78, 552.86
+   * - dnoff_rise_ps, dnoff_fall_ps
+     - 297.35, 285.92
+     - 319.56, rise only
+   * - div_rise_ps
+     - 308.32
+     - 332.26
+   * - sb_rise_ps, dck_rise_ps
+     - 334.21, 299.97
+     - 357.94, 322.66
+   * - edge_spread_ps
+     - 227.19
+     -
+   * - sa_width_periods, dnoff_width_periods
+     - 0.97653, 0.98896
+     -
+   * - dacen_width_periods
+     - 3.9958
+     - 4.002
+   * - dacen, dnoff, div, dck start after sa, periods
+     - 1, 4, 5, 7
+     -
+
+The second column is the same command with ``--at temp=125 --at vdd=1.71``. The dacen window
+is four periods within 5 ps, but its edges come about 200 ps after the single-tap windows,
+so the DAC window sits about 200 ps later against the reference edge than the plan's
+centring at r3 − e·T_VCO. The charge does not move.
+
+signdet
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - in
+     - input
+     - cp
+   * - sa
+     - input
+     - first sample on its rising edge
+   * - sb
+     - input
+     - second sample on its rising edge, then the decision
+   * - sign
+     - output
+     - held until the next decision
+
+Two 200 fF MIM capacitors have their bottom plates on in, and NMOS switches hold their top
+plates at vss while tracking. A dfrtp_1 on each of sa and sb opens its switch on the rising
+edge, so after sb the top plates differ by v(in at sb) − v(in at sa) at a common mode near
+vss. A PMOS pair with resistor loads drives a PMOS-input StrongARM latch clocked through a
+dlygate4sd3_1, and a nor2 latch holds sign. Half-width dummies take back the switch charge.
+The detector biases itself from a 25 kΩ resistor and does not use iref_sd.
+
+.. list-table:: signdet, schematic, ``signoff sim signoff/diptych.toml signdet_block --corner tt``, real filter preset and then floating, sa and sb 7 ns apart
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - decisions_wrong, steps of about ±1 mV and ±0.5 mV at 0.5, 0.85 and 1.2 V
+     - 0
+   * - offset_mv, bisection at 0.85 V, systematic only
+     - −0.069
+   * - kickback_mv, peak on floating cp
+     - 0.660
+   * - kickback_net_mv, cp shift after the comparison
+     - 0.022
+   * - decision_delay_ns, sb to sign
+     - 1.496
+   * - current_ua
+     - 36.5
+
+The smallest steps decided right are +0.483 and −0.567 mV. The kickback peak misses the
+0.5 mV aim. It is a spike of about 100 ps at the switch edges, and what is left on cp is
+below 0.03 mV. The offset under mismatch is not simulated. The 4/0.5 µm pair is likely to
+have several mV of random offset, above the 0.5 mV resolution, which would need an
+offset-cancelled preamplifier.
+
+fcount
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - ck
+     - input
+     - buffered ring clock
+   * - en
+     - input
+     - count enable, asynchronous
+   * - g4..g0
+     - output
+     - Gray code of the count of ring periods over two
+
+A TSPC flip-flop divides the ring by two, and a clkbuf_4 clocks eleven kit flip-flops. Two
+synchronise en, five hold the binary count and four hold g3..g0 of its Gray code, both
+loaded from the next binary value, with g4 the top binary bit. Every g bit is a flip-flop
+output, so one bit moves a step.
+
+.. list-table:: fcount, schematic, ``signoff sim signoff/diptych.toml fcount_block --corner tt``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - gray_errors
+     - 0
+   * - count_965_per_20ns, expected 9.66
+     - 10
+   * - count_1100_per_20ns, expected 11.0
+     - 11
+   * - steps_after_en_low, from 4 ns after en falls
+     - 0
+
+Modulator
+---------
+
+.. list-table:: dsm
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - dck from the retimer, r7
+   * - rst_n
+     - input
+     - asynchronous reset, low active
+   * - word[20:0]
+     - input
+     - n_int in bits 20 to 16, frac in bits 15 to 0
+   * - cancel
+     - input
+     - low holds the DAC code at 32 and clears the residue
+   * - p[4:0]
+     - output
+     - divider modulus of the division that starts at the next divider edge
+   * - code[5:0]
+     - output
+     - DAC code, 32 + 32e, saturated at 0 and 63
+   * - therm[6:0], bin[2:0]
+     - output
+     - code as thermometer units of 8 and binary bits
+   * - err[17:0]
+     - output
+     - e in units of 2⁻¹⁶ VCO period, signed
+
+The modulator is a second-order error-feedback loop with NTF (1 − z⁻¹)², output −1 to +2,
+and one LSB of dither from a 23-bit LFSR. e is formed as q[k] − q[k−1] from its own
+quantizer error, so it includes the dither and stays in (−1, +1). A first-order
+requantizer rounds 32 + 32e to the code and saturates it inside its feedback, so a clipped
+part is carried into the next cycle. Every output is a register, so p and the code change a
+clock-to-Q after r7, and the word is sampled whole at every dck. Reset values are p 19,
+code 32 and the LFSR at 1. Yosys maps it to 94 dfrtp_1 and 8 dfstp_1, 5162 µm² in all.
+
+The dither has a mean of half an LSB, so the synthesised N is n_int + (frac + 0.5)/2¹⁶,
+381 Hz above the word at 50 MHz. Since the word is sampled at every dck, the crossing from
+the reference domain must change all 21 bits at once in the dck domain.
+
+The testbench ``tests/dsm_tb.sv``, run by ``tests/run_dsm_tb.sh``, drives a behavioural
+divider from an ideal VCO and checks every edge. err must equal the divider's lateness
+within 10⁻⁶ T_VCO, the code must lie within 1 of 32 + 32·lateness (2 on a saturating cycle
+and the one after), the residue must stay in range, p must stay within 10 to 24, and no
+output may be unknown.
+
+.. list-table:: dsm testbench, ``tests/run_dsm_tb.sh``, 9 passed, 0 failed, 21.3 s
+   :header-rows: 1
+
+   * - Case
+     - Divisions
+     - Result
+   * - reset at time 0 with word and cancel unknown, then a reset while running
+     - 250
+     - pass
+   * - tracking at N 19.3125
+     - 8192
+     - pass
+   * - tracking at N 19.5
+     - 8192
+     - pass
+   * - range at N 11 + 16/2¹⁶
+     - 65536
+     - pass, p 10 to 12
+   * - range at N 19.3125
+     - 131072
+     - pass, p 18 to 21
+   * - range at N 21 + 64881/2¹⁶
+     - 65536
+     - pass, p 20 to 23
+   * - e near ±1 over all runs
+     -
+     - pass, 88 saturations at 63, each recovered the next cycle, worst residue 0.991 code
+   * - word 20.0 to 19.94 and back while running
+     - 6146
+     - pass, mean of the next 256 moduli 19.94141 and 20.00000
+   * - cancel off for 2048 divisions, then on
+     - 3072
+     - pass, code 32 while off
+
+The worst difference between the code and 32 + 32·lateness is 0.9990 away from a rail and
+1.4297 at a rail. Ten single faults planted in copies of the modulator (sign of e, gain of 64,
+code a cycle late or early, wrap in place of saturation, saturation outside the feedback, no
+dither, a half-written word, p a cycle late, cancel ignored) each make the testbench fail.
+
+Loop benches
+------------
+
+Both benches are ``scripts/pll_bench.py``, registered in signoff as ``loop`` and ``cycles``,
+and run at tt only so far. Both first pick the band nearest 965.625 MHz at 0.85 V by a
+binary search on the transistor ring and buffer, then fit its frequency at five vctrl
+points from 0.60 to 1.20 V and preset cp, vctrl and C2 to the lock voltage. The reference is
+a 50 MHz pulse through 200 Ω with 50 ps edges.
+
+The loop bench (``signoff sim signoff/diptych.toml loop --corner tt``) is the settling run.
+Bias, pfd, pump, dac, filter and signdet are on transistors. The oscillator (ring and
+buffer) is a d_osc table fitted to the transistor ring at the corner, and divider and
+retimer are behavioural, with the retimer's delays fitted to ring, buffer and retimer on
+transistors and the divider delay fixed at 0.15 ns. The modulator is ``rtl/dsm.sv``
+through d_cosim, its DAC code through buf_2 cells. fcount is not in this run. The run
+starts from the presets with the first reference edge 100 ps off r3, runs 3 µs, and prints
+lock_ppm (worst frequency error over windows of 16 reference cycles in the last 1 µs), the
+cp swing around vctrl and the mean reference edge against r3 in VCO periods, with the band,
+the preset, the fitted K_VCO and the retimer delays.
+
+The cycles bench (``signoff sim signoff/diptych.toml cycles --corner tt``) runs every block
+on transistors in ``spice/pll_core.spice``, with only the modulator through d_cosim, for ten
+reference cycles from lock with the first reference edge 250 ps off. errors is the sum of
+wrong division counts against the modulus asked and wrong-signed corrections. A correction
+is the charge on C1, C2 and C3 between two sa edges, and it is wrong when it does not oppose
+a phase error above 20 ps. power_mw is the mean supply power over those cycles, logic
+excluded.
+
+Loop results
+------------
+
+See the README's results table.
+
+Not run yet
+-----------
+
+- Corners of the loop. Both loop benches refuse any corner but tt until the loop is preset
+  for it.
+- The divider, retimer and fcount at ss and ff, and the divider at 1.25 GHz. The retimer ran
+  at 125 °C and 1.71 V on tt devices only.
+- The ring, pump and DAC at ss and ff.
+- Mismatch of the signdet offset, of the bias sinks (about 1 % sigma by hand) and of pump
+  and DAC. The buffer's duty is the only figure run with mismatch.
+- Leakage of the filter's hold gates at hot corners.
+- Layout and extraction of any block.
+- The plan's oscillator, pump spur, match, model and noise benches, and the logic besides
+  the modulator.
