@@ -18,7 +18,7 @@ build/model/loop_cosim.vvp: $(MODEL_RTL) model/retimer_model.sv model/loop_cosim
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-build/model/loop_model.vvp: $(MODEL_RTL) model/retimer_model.sv model/pfd_model.sv model/loop_model.sv
+build/model/loop_model.vvp: $(MODEL_RTL) model/retimer_model.sv model/loop_cosim.sv model/pfd_model.sv model/loop_model.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

@@ -687,8 +687,8 @@ The divider bench drives p from a SystemVerilog stimulus through d_cosim, clocke
 retimer's dck through a buf_2. It counts each division against the modulus given 1.2 ns
 after the dck that followed the previous edge, so a late p shows as an error. The list
 15 16 14 17 16 15 17 14 10 24 10 24 18 19 20 21 runs at 1.1 GHz, then at 0.55 GHz. The
-compiled stimulus must exist before the first run on a clean tree, built by
-``iverilog -g2012 -o build/divider_stimulus.vvp benches/divider_stimulus.sv``.
+compiled stimulus must exist before the first run on a clean tree, and ``make build``
+makes it.
 
 .. list-table:: divider, schematic, ``signoff sim signoff/diptych.toml divider_block --corner tt``
    :header-rows: 1

@@ -215,7 +215,7 @@ Offset under mismatch (open)
 Bench scripts
 -------------
 
-Bench mistakes that were not design failures, all fixed:
+These bench mistakes were not design failures, and each is fixed.
 
 - ngspice takes ``$``, not ``*``, for a comment after a device.
 - Each ac or tran run opens a new plot, so vectors are referenced by plot name or carried

@@ -14,6 +14,7 @@ module logic_cosim (
   logic [20:0] word;
   logic cancel;
   integer log;
+  real reset_ns;
 
   assign {dck, ck} = ins;
 
@@ -22,9 +23,11 @@ module logic_cosim (
     cancel = 1;
     void'($value$plusargs("word=%d", word));
     void'($value$plusargs("cancel=%d", cancel));
+    reset_ns = 1.0;
+    void'($value$plusargs("reset_ns=%f", reset_ns));
     log = $fopen("logic.txt", "w");
     #0.1 rst_n = 0;
-    #0.9 rst_n = 1;
+    #(reset_ns - 0.1) rst_n = 1;
     begin $fwrite(log, "%.6f %0d %0d %0d\n", $realtime, p, code, err); $fflush(log); end
   end
 

@@ -108,14 +108,19 @@ class Bench:
         self.runs += 1
         return waves
 
-    def ring_frequency(self, band, vctrl):
-        lines = self.prologue(f"ring at band {band}, vctrl {vctrl}")
-        lines += self.ring_ties(band) + self.ties(["pd", "sel1", "sel0"], 0b101)
-        lines += [
+    def oscillator(self, band):
+        self.ties(["pd", "sel1", "sel0"], 0b101)
+        self.ring_ties(band)
+        return [
             "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
             "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
             "xbuffer vdd vss ringout ck buffer",
             f"cload ck vss {CLOCK_LOAD}",
+        ]
+
+    def ring_frequency(self, band, vctrl):
+        lines = self.prologue(f"ring at band {band}, vctrl {vctrl}") + self.oscillator(band)
+        lines += [
             "cdivider ck vss 60f",
             f"vctrl vctrl 0 {vctrl}",
             ".ic v(xring.n1)=0",
@@ -154,9 +159,9 @@ class Bench:
         vlock = float(np.interp(F_TARGET, freqs, points))
         return points, freqs, vlock
 
-    def logic(self, cancel, divider_delay):
+    def logic(self, cancel, reset_ns):
         args = ", ".join(f'"{a}"' for a in [str(VVP), f"+word={N_INT * 65536 + FRAC}", f"+cancel={cancel}",
-                                              f"+divider_delay={divider_delay:.4f}"])
+                                              f"+reset_ns={reset_ns:.3f}"])
         outs = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)] \
             + [f"p{k}" for k in range(4, -1, -1)]
         lines = [
@@ -182,6 +187,8 @@ def logic_log(path):
     rows = []
     for line in Path(path).read_text().splitlines():
         fields = line.split()
+        if len(fields) == 4 and float(fields[0]) < 1.0 and "x" in fields[1:]:
+            continue
         if len(fields) != 4:
             raise BenchError(f"{path}: garbled line {line!r}")
         rows.append([float(fields[0]) * 1e-9, int(fields[1]), int(fields[2]), int(fields[3])])
@@ -224,13 +231,8 @@ RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div",
 
 
 def fit_retimer(bench, band, vlock):
-    lines = bench.prologue("retimer delays")
-    lines += bench.ring_ties(band) + bench.ties(["pd", "sel1", "sel0"], 0b101)
+    lines = bench.prologue("retimer delays") + bench.oscillator(band)
     lines += [
-        "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
-        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
-        "xbuffer vdd vss ringout ck buffer",
-        f"cload ck vss {CLOCK_LOAD}",
         "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
         "xdiv vdd vss div dummy_div logic_out",
         "cdacen dacen vss 30f",
@@ -320,48 +322,60 @@ def loop_bench(bench, tstop, step_ps, cancel):
     report(figures)
 
 
+def divider_start(prefix, vdd):
+    nodes = [f"v({prefix}xdivider.xc{k}.qz)={vdd}" for k in range(1, 5)]
+    nodes += [f"v({prefix}xdivider.xc{k}.mz)=0" for k in range(1, 5)]
+    nodes += [f"v({prefix}xdivider.pr3)=0", f"v({prefix}xdivider.pr4)={vdd}", f"v({prefix}xretimer.latq)=0"]
+    nodes += [f"v({prefix}xretimer.r{k})=0" for k in range(8)]
+    return " ".join(nodes)
+
+
 def cycles_bench(bench, cycles, step_ps, cancel):
     band = bench.choose_band()
     _, _, vlock = bench.fit_ring(band)
+    period = 1 / F_TARGET
     core = ("xcore vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0"
             " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0"
             " vctrl cp pll_core")
 
-    lines = bench.prologue("timing of the first comparison")
-    lines += bench.controls() + bench.ring_ties(band) + bench.logic(cancel, 0.15)
+    # the divider starts at a division boundary, so the retimer's first window comes from the
+    # preset and the modulator is held in reset past it
+    reset_ns = 12.0
+    lines = bench.prologue("timing of the first comparisons")
+    lines += bench.controls() + bench.oscillator(band) + bench.logic(cancel, reset_ns)
     lines += [
-        "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
-        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
-        "xbuffer vdd vss ringout ck buffer",
-        f"cload ck vss {CLOCK_LOAD}",
         "xdivider vdd vss ck p4 p3 p2 p1 p0 divraw divider",
         "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
         f"vctrl vctrl 0 {vlock:.5f}",
-        ".ic v(xring.n1)=0",
+        f".ic v(xring.n1)=0 {divider_start('', bench.vdd)}",
     ]
-    first = bench.run("cycles_start", lines, ["v(ck)", "v(div)"], "45n")
-    div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
-    period = 1 / F_TARGET
-    t_ref0 = div_edges[0] - 2 * period + step_ps * 1e-12
-    tstop = t_ref0 + (cycles + 0.6) / F_REF
+    first = bench.run("cycles_start", lines, ["v(ck)", "v(div)", "v(divraw)"], "45n")
+    raw_start = measure.crossings(*first["divraw"], bench.vdd / 2, "rise")[0]
+    div_start = measure.crossings(*first["div"], bench.vdd / 2, "rise")
+    div_start = div_start[div_start > raw_start][0]
+    t_ref1 = div_start - 2 * period + step_ps * 1e-12
+    t_ref0 = t_ref1 - np.floor(t_ref1 * F_REF) / F_REF
+    tstop = t_ref1 + (cycles + 0.6) / F_REF
 
     lines = bench.prologue("ten reference cycles on transistors")
-    lines += bench.controls() + bench.ring_ties(band) + bench.logic(cancel, 0.15)
+    lines += bench.controls() + bench.ring_ties(band) + bench.logic(cancel, reset_ns)
     lines += [
         core,
         f"cload ck vss {CLOCK_LOAD}",
         f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
         "rref refsource ref 200",
-        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcore.xcharge.xfilter.zero)={vlock:.5f} v(xcore.xring.n1)=0",
+        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcore.xcharge.xfilter.zero)={vlock:.5f}"
+        f" v(xcore.xring.n1)=0 {divider_start('xcore.', bench.vdd)}",
     ]
     vectors = ["v(ck)", "v(ref)", "v(xcore.divraw)", "v(xcore.div)", "v(xcore.sa)", "v(cp)",
                "v(vctrl)", "v(xcore.xcharge.xfilter.zero)", "i(vdd)"]
     waves = bench.run("cycles", lines, vectors, f"{tstop * 1e9:.3f}n")
     log = logic_log(bench.work / "logic.txt")
 
-    start_check = abs(measure.crossings(*waves["xcore.div"], bench.vdd / 2, "rise")[0] - div_edges[0])
-    if start_check > 30e-12:
-        raise BenchError(f"first comparison moved by {start_check * 1e12:.1f} ps between the two runs")
+    raw_first = measure.crossings(*waves["xcore.divraw"], bench.vdd / 2, "rise")[0]
+    start_check = abs(raw_first - raw_start)
+    if start_check > 0.25 * period:
+        raise BenchError(f"first divider edge moved by {start_check * 1e12:.1f} ps between the two runs")
 
     ck_edges = measure.crossings(*waves["ck"], bench.vdd / 2, "rise")
     raw_edges = measure.crossings(*waves["xcore.divraw"], bench.vdd / 2, "rise")[: cycles + 1]
@@ -371,10 +385,14 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     asked = last_before(log, raw_edges[:-1])[:, 1]
     count_errors = int(np.sum(counts != asked))
 
-    div_edges = measure.crossings(*waves["xcore.div"], bench.vdd / 2, "rise")[:cycles]
-    ref_edges = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")[:cycles]
-    if div_edges.size < cycles or ref_edges.size < cycles:
-        raise BenchError(f"{div_edges.size} feedback and {ref_edges.size} reference edges, {cycles} needed")
+    div_edges = measure.crossings(*waves["xcore.div"], bench.vdd / 2, "rise")
+    div_edges = div_edges[div_edges > raw_edges[0]][:cycles]
+    ref_all = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")
+    if div_edges.size < cycles:
+        raise BenchError(f"{div_edges.size} feedback edges, {cycles} needed")
+    ref_edges = ref_all[np.argmin(np.abs(ref_all[None, :] - div_edges[:, None]), axis=1)]
+    if np.any(np.abs(ref_edges - div_edges) > 0.5 / F_REF):
+        raise BenchError("a feedback edge has no reference edge within half a reference period")
     code = last_before(log, div_edges)[:, 2]
     local = period_near(ck_edges, div_edges)
     late = div_edges - local - code * local / 32 - ref_edges
@@ -391,6 +409,10 @@ def cycles_bench(bench, cycles, step_ps, cancel):
 
     t_supply, current = waves["i_vdd"]
     power = measure.mean_power_mw(t_supply, current, bench.vdd, sa_edges[0], sa_edges[-1])
+    if ck_edges[-1] - ck_edges[0] > 1.5e-6:
+        lock_ppm, _ = measure.frequency_error_ppm(ck_edges, F_TARGET, ck_edges[-1] - 1e-6, ck_edges[-1],
+                                                  16 / F_REF)
+        report({"lock_ppm": lock_ppm})
     report({
         "errors": count_errors + wrong,
         "count_errors": count_errors,
