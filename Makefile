@@ -42,7 +42,7 @@ test: build
 
 lock: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt/loop.txt doc/lock_transient.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt doc/lock_transient.png
 
 blocks: build
 	for block in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $${block}_block --corner tt || exit 1; done

@@ -338,8 +338,9 @@ def cycles_bench(bench, cycles, step_ps, cancel):
             " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0"
             " vctrl cp pll_core")
 
-    # the divider starts at a division boundary, so the retimer's first window comes from the
-    # preset and the modulator is held in reset past it
+    # The divider starts at a preset division boundary. Its first retimed window reaches the pfd
+    # with no reference edge, and the DN pulse that it leaves until the first reference edge is
+    # part of the phase step. The modulator is held in reset past that window.
     reset_ns = 12.0
     lines = bench.prologue("timing of the first comparisons")
     lines += bench.controls() + bench.oscillator(band) + bench.logic(cancel, reset_ns)
@@ -372,11 +373,6 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     waves = bench.run("cycles", lines, vectors, f"{tstop * 1e9:.3f}n")
     log = logic_log(bench.work / "logic.txt")
 
-    raw_first = measure.crossings(*waves["xcore.divraw"], bench.vdd / 2, "rise")[0]
-    start_check = abs(raw_first - raw_start)
-    if start_check > 0.25 * period:
-        raise BenchError(f"first divider edge moved by {start_check * 1e12:.1f} ps between the two runs")
-
     ck_edges = measure.crossings(*waves["ck"], bench.vdd / 2, "rise")
     raw_edges = measure.crossings(*waves["xcore.divraw"], bench.vdd / 2, "rise")[: cycles + 1]
     if raw_edges.size < cycles + 1:
@@ -396,6 +392,8 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     code = last_before(log, div_edges)[:, 2]
     local = period_near(ck_edges, div_edges)
     late = div_edges - local - code * local / 32 - ref_edges
+    if abs(late[0]) > 0.6 * period:
+        raise BenchError(f"first judged comparison {late[0] * 1e12:.0f} ps from the lock point: not started in lock")
 
     sa_edges = measure.crossings(*waves["xcore.sa"], bench.vdd / 2, "rise")
     sa_edges = sa_edges[sa_edges < div_edges[0]][-1:].tolist() + sa_edges[sa_edges > div_edges[0]].tolist()
@@ -418,6 +416,7 @@ def cycles_bench(bench, cycles, step_ps, cancel):
         "count_errors": count_errors,
         "wrong_signed": wrong,
         "power_mw": power,
+        "phase_step_ps": step_ps,
         "phase_first_ps": late[0] * 1e12,
         "phase_last_ps": late[-1] * 1e12,
         "charge_first_fc": charge[0] * 1e15,
@@ -448,7 +447,7 @@ def main():
     if args.mode == "loop":
         loop_bench(bench, args.tstop, 100.0 if args.step_ps is None else args.step_ps, args.cancel)
     else:
-        cycles_bench(bench, args.cycles, 250.0 if args.step_ps is None else args.step_ps, args.cancel)
+        cycles_bench(bench, args.cycles, 800.0 if args.step_ps is None else args.step_ps, args.cancel)
 
 
 if __name__ == "__main__":

@@ -14,10 +14,11 @@ import measure  # noqa: E402
 F_TARGET = 50e6 * (19 + 20480 / 65536)
 
 
-def main(data, image, source):
-    waves = measure.read_wrdata(data, ["ck", "ref", "xloop.div", "cp", "vctrl"])
+def main(folder, image, source):
+    folder = Path(folder)
+    waves = measure.read_wrdata(folder / "loop.txt", ["ref", "div", "cp", "vctrl"])
     t, vctrl = waves["vctrl"]
-    edges = measure.crossings(*waves["ck"], 0.9, "rise")
+    edges = np.loadtxt(folder / "ck_edges.txt", ndmin=1) * 1e-9
     window = 16 / 50e6
     _, error = measure.frequency_error_ppm(edges, F_TARGET, edges[0], edges[-1], window)
     starts = edges[0] + np.arange(error.size) * window / 16 + window / 2
@@ -39,4 +40,4 @@ def main(data, image, source):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else "schematic")
+    main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else "loop bench, schematic")
