@@ -998,18 +998,30 @@ buffer) is a d_osc table fitted to the transistor ring at the corner, and divide
 retimer are behavioural, with the retimer's delays fitted to ring, buffer and retimer on
 transistors and the divider delay fixed at 0.15 ns. The modulator is ``rtl/dsm.sv``
 through d_cosim, its DAC code through buf_2 cells. fcount is not in this run. The run
-starts from the presets with the first reference edge 100 ps off r3, runs 3 µs, and prints
+starts from the presets with the first reference edge 100 ps late, runs 3 µs, and prints
 lock_ppm (worst frequency error over windows of 16 reference cycles in the last 1 µs), the
 cp swing around vctrl and the mean reference edge against r3 in VCO periods, with the band,
 the preset, the fitted K_VCO and the retimer delays.
 
 The cycles bench (``signoff sim signoff/diptych.toml cycles --corner tt``) runs every block
 on transistors in ``spice/pll_core.spice``, with only the modulator through d_cosim, for ten
-reference cycles from lock with the first reference edge 250 ps off. errors is the sum of
-wrong division counts against the modulus asked and wrong-signed corrections. A correction
+reference cycles from lock. The divider and retimer start from a preset division boundary,
+because from their DC point the first two divisions are 7 and 11 periods long. The first
+retimed window of that boundary reaches the PFD before any reference edge, and the DN pulse
+it leaves, about 3 ns, is part of the start. The reference is then placed 800 ps late
+against the ideal lock point of the next comparison, which is larger than the static phase
+offset of about 0.16 T that the loop bench shows. errors is the sum of wrong division counts
+against the modulus asked and wrong-signed corrections. The phase of a comparison is the
+feedback edge less one period and code/32 periods, against the reference edge. A correction
 is the charge on C1, C2 and C3 between two sa edges, and it is wrong when it does not oppose
-a phase error above 20 ps. power_mw is the mean supply power over those cycles, logic
-excluded.
+a phase error above 20 ps. power_mw is the mean supply power over those cycles, with the
+buffers and tie cells of the logic ports but without the logic itself. The run fails when
+the first judged comparison lies more than 0.6 T from the lock point.
+
+With Icarus behind d_cosim, ngspice reports a time reversal whenever it rejects a time step
+after the Verilog has advanced. The loop run at tt reported 453 of them in its first 2.8 µs,
+each under 38 ps. They are a limit of the simulator's co-simulation, and the lock figure is
+taken with them.
 
 Loop results
 ------------

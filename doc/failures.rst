@@ -17,6 +17,20 @@ Settling run too slow with the clocked blocks on transistors
    PFD, pump, DAC, filter and sign detector on transistors. The cycles bench keeps every block
    on transistors.
 
+Divider start from its DC point
+   The first cycles run counted divisions of 7 and 11 periods before the divider settled
+   to the modulus asked, and the loop left lock at once. The TSPC cells power up in an
+   arbitrary state. The cycles bench now presets the cells and the retimer to a division
+   boundary, and holds the modulator in reset past that boundary's first window.
+
+Phase step smaller than the static phase offset
+   With the reference 250 ps late against the ideal lock point, the first comparison of the
+   cycles run gave a correction of the wrong sign. The loop's true lock point sits about
+   0.16 T from the ideal one (dacen is 200 ps later than the other windows, and pump, DAC and
+   PFD add their own offsets), and the DN pulse of the start moves the phase by a few hundred
+   picoseconds more. The step is now 800 ps, so every judged comparison lies well away from
+   the lock point.
+
 Modulator held in reset
    In the first behavioural loop the divider stopped after one edge and vctrl ran to the
    rail. The reset of the d_cosim wrapper started low, so no falling edge reached the
