@@ -31,6 +31,12 @@ Phase step smaller than the static phase offset
    picoseconds more. The step is now 800 ps, so every judged comparison lies well away from
    the lock point.
 
+Cycles bench over its time-out
+   The first cycles run through signoff stopped at its 30-minute time-out, with three other
+   long runs sharing the machine. Ten reference cycles with every block on transistors take
+   25 to 40 minutes at tt. The time-outs are now 70 minutes for the cycles bench and 100 for
+   the loop bench.
+
 Modulator held in reset
    In the first behavioural loop the divider stopped after one edge and vctrl ran to the
    rail. The reset of the d_cosim wrapper started low, so no falling edge reached the

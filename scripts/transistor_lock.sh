@@ -14,7 +14,8 @@ status=$?
   cat build/transistor_lock.log
   folder=build/signoff/diptych.sim.transistor_lock/spec/transistor_lock/tt
   tail -n 5 "$folder/command.log" 2>/dev/null
-  reached=$(grep -o 'Reference value : *[0-9.e+-]*' "$folder/cycles.log" 2>/dev/null | tail -n 1)
-  echo "last time point of the transistor run: ${reached:-none}"
+  reached=$(grep -o -E 'Reference value : *[0-9.e+-]+|time reversal \([0-9.]+e[+-][0-9]+' "$folder/cycles.log" 2>/dev/null \
+    | tail -n 1 | grep -o -E '[0-9.]+e[+-][0-9]+$')
+  echo "last simulated time seen in the ngspice log: ${reached:-none} s"
 } > runs/transistor_lock_tt.txt
 exit $status

@@ -28,7 +28,24 @@ The modulator is `rtl/dsm.sv`. The behavioural loop that the model grows out of 
 
 ## Results
 
-RESULTS_TABLE
+Figures of `signoff run signoff/diptych.toml` at tt, as CI ran it on the schematic with
+estimated wire loads (no block is drawn yet). The verdict is SIGNOFF OPEN: every other row of
+the specification stands in `signoff/pending` with its reason.
+
+| Row | Limit | Result | Run | Source |
+|---|---|---|---|---|
+| lock_typical, transistor loop holds lock | at most 100 ppm | 57.6 ppm | loop bench, 3 µs from presets with a 100 ps phase step | schematic: bias, PFD, pump, DAC, filter and sign detector on transistors; oscillator and dividers behavioural, fitted at tt |
+| cycles_typical, wrong counts and wrong-signed corrections | 0 | 0 | cycles bench, ten reference cycles | schematic, every block on transistors |
+| power, analog blocks in lock | at most 22 mW | 5.71 mW | cycles bench | schematic, every block on transistors, logic excluded |
+
+The loop bench also gives a cp swing of 114 mV peak to peak around vctrl and a mean
+reference edge 0.157 VCO periods ahead of r3 in the last microsecond. In the cycles bench the
+phase moves from −320 ps to +818 ps over the ten cycles, because the start pulls vctrl down,
+and every correction has the sign that opposes it. The same loop with behavioural blocks
+around the kit filter (`make behavioural`) gives 8.6 ppm. Random jitter is not estimated yet:
+the devices of a transient run are noiseless.
+
+![lock transient](doc/lock_transient.png)
 
 ## Use
 
