@@ -42,7 +42,8 @@ test: build
 
 lock: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt doc/lock_transient.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt doc/lock_transient.png \
+		"loop bench, schematic, behavioural oscillator and dividers"
 
 blocks: build
 	for block in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $${block}_block --corner tt || exit 1; done
