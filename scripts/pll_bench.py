@@ -44,7 +44,6 @@ class Bench:
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.runs = 0
         self.static = {}
 
     def prologue(self, title):
@@ -105,7 +104,6 @@ class Bench:
         t_end = waves[names[0]][0][-1]
         if t_end < 0.999 * seconds(tstop):
             raise BenchError(f"{name}: stopped at {t_end:.4g} s of {tstop}")
-        self.runs += 1
         return waves
 
     def oscillator(self, band):
