@@ -1,14 +1,21 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/diptych.toml
 MODEL_RTL := rtl/dsm.sv model/divider_model.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
-.PHONY: all build test test-measure test-dsm signoff lock blocks behavioural transistor-lock clean
+.PHONY: all build test test-measure test-dsm signoff lock loop-words blocks behavioural transistor-lock clean
 
 all: build
 
-build: build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: $(VENV)/ready build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp
 
 build/model/logic_cosim.vvp: $(MODEL_RTL) model/logic_cosim.sv
 	@mkdir -p $(dir $@)
@@ -27,7 +34,7 @@ build/divider_stimulus.vvp: benches/divider_stimulus.sv
 	iverilog -g2012 -o $@ $^
 
 test-measure:
-	$(PYTHON) -m pytest -q tests/test_measure.py
+	$(PYTHON) -m pytest -q tests
 
 test-dsm:
 	bash tests/run_dsm_tb.sh
@@ -44,6 +51,12 @@ lock: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt doc/lock_transient.png \
 		"loop bench, schematic, behavioural oscillator and dividers"
+
+loop-words: build
+	status=0; for word in 11.0625 21.999; do \
+		$(SIGNOFF) sim $(CONFIG) loop --corner tt -D word=$$word --out build/signoff/loop_$$word \
+			> runs/loop_tt_n$$word.txt 2>&1 || status=1; \
+	done; exit $$status
 
 blocks: build
 	for block in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $${block}_block --corner tt || exit 1; done

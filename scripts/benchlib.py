@@ -1,0 +1,248 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+F_REF = 50e6
+CLOCK_LOAD = "200f"
+INPUT_LOAD = "60f"
+C1, C2, C3 = 1.4e-12, 67e-12, 0.47e-12
+ICP_NOMINAL_PRODUCT = 200e-6 * 150e6
+VCTRL_POINTS = [0.60, 0.75, 0.90, 1.05, 1.20]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Word:
+    def __init__(self, n):
+        n = float(n)
+        self.n_int = int(np.floor(n))
+        self.frac = int(round((n - self.n_int) * 65536))
+        if self.frac == 65536:
+            self.n_int, self.frac = self.n_int + 1, 0
+        if not 11 <= self.n_int + self.frac / 65536 <= 22:
+            raise BenchError(f"word {n} outside 11.0 to 22.0")
+        self.value = self.n_int * 65536 + self.frac
+        self.n = self.n_int + self.frac / 65536
+        self.f_target = F_REF * self.n
+        self.period = 1 / self.f_target
+
+
+def seconds(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def pump_code(kvco):
+    """Pump code whose I_CP*K_VCO is nearest the nominal loop gain, as the K_VCO count sets it."""
+    codes = np.arange(16)
+    return int(codes[np.argmin(np.abs((100e-6 + 12.5e-6 * codes) * kvco - ICP_NOMINAL_PRODUCT))])
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+class Bench:
+    def __init__(self, work, word):
+        self.work = Path(work)
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.word = word
+        self.static = {}
+
+    def prologue(self, title):
+        self.static = {}
+        return [
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {KIT_CELLS}",
+            f".include {ROOT}/spice/divider.spice",
+            f".include {ROOT}/spice/pll_core.spice",
+            f".include {ROOT}/benches/logic_ports.spice",
+            "vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+            "xtiehigh vdd vss tiehigh logic_high",
+            "xtielow vdd vss tielow logic_low",
+        ]
+
+    def ties(self, names, value):
+        for name, level in zip(names, bits(value, len(names))):
+            self.static[name] = "tiehigh" if level else "tielow"
+        return []
+
+    def ring_ties(self, band):
+        return self.ties(["band4", "band3", "band2", "band1", "band0"], band)
+
+    def tied(self, line):
+        if not line.startswith("x") or line.startswith(("xtiehigh", "xtielow")):
+            return line
+        words = line.split()
+        return " ".join(words[:1] + [self.static.get(word, word) for word in words[1:-1]] + words[-1:])
+
+    def run(self, name, lines, vectors, tstop, step=10e-12, maxstep=20e-12):
+        data = self.work / f"{name}.txt"
+        if data.exists():
+            data.unlink()
+        deck = self.work / f"{name}.spice"
+        control = [
+            ".option method=trap",
+            ".control",
+            "set num_threads=1",
+            "set numdgt=15",
+            f"tran {step:.4g} {tstop:.6g} 0 {maxstep:.4g}",
+            f"wrdata {data} " + " ".join(vectors),
+            ".endc",
+            ".end",
+        ]
+        lines = [self.tied(line) for line in lines]
+        deck.write_text("\n".join(lines + control) + "\n")
+        log = self.work / f"{name}.log"
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.work, stdout=out,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0 or not data.exists():
+            raise BenchError(f"ngspice failed on {deck}, see {log}")
+        names = [v.replace("v(", "").replace("i(", "i_").rstrip(")") for v in vectors]
+        waves = measure.read_wrdata(data, names)
+        t_end = waves[names[0]][0][-1]
+        if t_end < 0.999 * tstop:
+            raise BenchError(f"{name}: stopped at {t_end:.4g} s of {tstop:.4g} s")
+        return waves
+
+    def oscillator(self, band):
+        self.ties(["pd", "sel1", "sel0"], 0b101)
+        self.ring_ties(band)
+        return [
+            "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
+            "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+            "xbuffer vdd vss ringout ck buffer",
+            f"cload ck vss {CLOCK_LOAD}",
+        ]
+
+    def ring_frequency(self, band, vctrl):
+        """Ring frequency through the buffer; 12 periods to start, 12 to measure, at the word's period."""
+        lines = self.prologue(f"ring at band {band}, vctrl {vctrl}") + self.oscillator(band)
+        lines += [
+            f"cinputs ck vss {INPUT_LOAD}",
+            f"vctrl vctrl 0 {vctrl}",
+            ".ic v(xring.n1)=0",
+        ]
+        settle = 12 * 2 * self.word.period
+        waves = self.run(f"ring_b{band}_v{int(round(vctrl * 1000))}", lines, ["v(ck)"],
+                         settle + 12 * 2 * self.word.period)
+        edges = measure.crossings(*waves["ck"], self.vdd / 2, "rise")
+        edges = edges[edges > settle]
+        if edges.size < 5:
+            raise BenchError(f"ring at band {band}, vctrl {vctrl}: {edges.size} edges after the start")
+        return (edges.size - 1) / (edges[-1] - edges[0])
+
+    def choose_band(self):
+        """Band whose frequency at vctrl 0.85 V lies nearest the target, by bisection (code 0 fastest)."""
+        target = self.word.f_target
+        low, high = 0, 31
+        tried = {}
+        while low < high:
+            band = (low + high) // 2
+            tried[band] = self.ring_frequency(band, 0.85)
+            if tried[band] > target:
+                low = band + 1
+            else:
+                high = band
+        for band in (low - 1, low):
+            if 0 <= band <= 31 and band not in tried:
+                tried[band] = self.ring_frequency(band, 0.85)
+        return min((b for b in tried if b in (low - 1, low)), key=lambda b: abs(tried[b] - target))
+
+    def fit_ring(self, band):
+        freqs = [self.ring_frequency(band, v) for v in VCTRL_POINTS]
+        if np.any(np.diff(freqs) <= 0):
+            raise BenchError(f"band {band}: frequency not rising with vctrl: {freqs}")
+        target = self.word.f_target
+        if not freqs[0] < target < freqs[-1]:
+            raise BenchError(f"band {band}: {target / 1e6:.3f} MHz outside {freqs[0] / 1e6:.1f} to "
+                             f"{freqs[-1] / 1e6:.1f} MHz")
+        vlock = float(np.interp(target, freqs, VCTRL_POINTS))
+        k = int(np.clip(np.searchsorted(VCTRL_POINTS, vlock), 1, len(VCTRL_POINTS) - 1))
+        kvco = (freqs[k] - freqs[k - 1]) / (VCTRL_POINTS[k] - VCTRL_POINTS[k - 1])
+        return freqs, vlock, kvco
+
+    def presets(self):
+        """Band, vctrl and pump code at this corner, as the start-up would leave them."""
+        band = self.choose_band()
+        freqs, vlock, kvco = self.fit_ring(band)
+        return band, freqs, vlock, kvco, pump_code(kvco)
+
+    def controls(self, icp):
+        """Closed-loop static controls: vpre buffer off, preset 0.85 V, hold low, fcount idle, trim 0."""
+        self.ties(["icp3", "icp2", "icp1", "icp0"], icp)
+        self.ties(["g5", "g4", "g3", "g2", "g1", "g0"], 0)
+        self.ties(["pd", "sel1", "sel0", "hold", "en"], 0b10100)
+        return []
+
+
+def logic_log(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and float(fields[0]) < 1.0 and "x" in fields[1:]:
+            continue
+        if len(fields) != 4:
+            raise BenchError(f"{path}: garbled line {line!r}")
+        rows.append([float(fields[0]) * 1e-9, int(fields[1]), int(fields[2]), int(fields[3])])
+    if len(rows) < 3:
+        raise BenchError(f"{path}: {len(rows)} modulator steps")
+    return np.array(rows)
+
+
+def edge_log(path):
+    try:
+        times = np.loadtxt(path, ndmin=1) * 1e-9
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if times.size < 100 or np.any(np.diff(times) <= 0):
+        raise BenchError(f"{path}: {times.size} edges, or not increasing")
+    return times
+
+
+def last_before(log, times):
+    index = np.searchsorted(log[:, 0], times) - 1
+    if np.any(index < 0):
+        raise BenchError("a comparison precedes the first modulator step")
+    return log[index]
+
+
+def period_near(edges, times):
+    periods = np.diff(edges)
+    index = np.clip(np.searchsorted(edges, times), 1, periods.size) - 1
+    return periods[index]
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def main_guard(main):
+    try:
+        main()
+    except (BenchError, measure.MeasureError, KeyError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

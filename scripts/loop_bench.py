@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from benchlib import (F_REF, ROOT, VCTRL_POINTS, Bench, BenchError, Word, edge_log, main_guard,  # noqa: E402
+                      report, seconds)
+
+LOOP_VVP = ROOT / "build/model/loop_cosim.vvp"
+
+RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div", "rise", "div_delay"),
+                 ("dnoff", "rise", "dnoff_rise"), ("dnoff", "fall", "dnoff_fall"),
+                 ("dacen", "rise", "dacen_rise"), ("dacen", "fall", "dacen_fall")]
+DIVRAW_PERIODS = 20
+
+
+def fit_retimer(bench, band, vlock):
+    """Each retimer window's delay from its clock edge, with a divraw pulse every 20 VCO periods."""
+    period = bench.word.period
+    start = 15 * period
+    lines = bench.prologue("retimer delays") + bench.oscillator(band)
+    lines += [
+        "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
+        "xdiv vdd vss div dummy_div logic_out",
+        "cdacen dacen vss 30f",
+        "csa sa vss 10f",
+        "csb sb vss 10f",
+        f"vctrl vctrl 0 {vlock:.5f}",
+        f"vdivraw divrawsource 0 pulse(0 {bench.vdd} {start + 0.3 * period:.4e} 60p 60p {0.9 * period:.4e}"
+        f" {DIVRAW_PERIODS * period:.4e})",
+        "rdivraw divrawsource divraw 300",
+        ".ic v(xring.n1)=0",
+    ]
+    tstop = start + (2 * DIVRAW_PERIODS + 10) * period
+    waves = bench.run("retimer_fit", lines, ["v(ck)", "v(sa)", "v(sb)", "v(div)", "v(dnoff)", "v(dacen)"], tstop)
+    ck_edges = measure.crossings(*waves["ck"], bench.vdd / 2, "rise")
+    delays = {}
+    for name, edge, key in RETIMER_EDGES:
+        times = measure.crossings(*waves[name], bench.vdd / 2, edge)
+        times = times[times > start + period]
+        if times.size < 2:
+            raise BenchError(f"retimer fit: {times.size} {edge} edges of {name} after the first divider pulse")
+        index = np.searchsorted(ck_edges, times) - 1
+        delays[key] = float(np.mean(times - ck_edges[index]))
+    return delays
+
+
+def behavioural_ring(freqs, vdd):
+    slope = (freqs[-1] - freqs[0]) / (VCTRL_POINTS[-1] - VCTRL_POINTS[0])
+    cntl = [0.0] + VCTRL_POINTS + [vdd]
+    freq = [max(1e6, freqs[0] - slope * VCTRL_POINTS[0])] + list(freqs) \
+        + [freqs[-1] + slope * (vdd - VCTRL_POINTS[-1])]
+    return (".model ring_model d_osc(cntl_array=[" + " ".join(f"{c:.4f}" for c in cntl) + "] freq_array=["
+            + " ".join(f"{f:.6e}" for f in freq) + "] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)")
+
+
+def loop_bench(bench, tstop, step_ps, cancel):
+    band, freqs, vlock, kvco, icp = bench.presets()
+    delays = fit_retimer(bench, band, vlock)
+    period = bench.word.period
+    plusargs = [f"+word={bench.word.value}", f"+cancel={cancel}", "+divider_delay=0.15"]
+    plusargs += [f"+{key}={value * 1e9:.5f}" for key, value in delays.items()]
+    outs = ["div", "dnoff", "dacen", "sa", "sb"] + [f"t{k}" for k in range(6, -1, -1)] \
+        + [f"b{k}" for k in range(2, -1, -1)]
+    ports = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
+    args = ", ".join(f'"{a}"' for a in [str(LOOP_VVP)] + plusargs)
+    behavioural = [
+        behavioural_ring(freqs, bench.vdd),
+        "aring vctrl ck_d ring_model",
+        "cw_ring vctrl vss 30f",
+        f".model to_analog dac_bridge(out_low=0 out_high={bench.vdd} t_rise=50e-12 t_fall=50e-12)",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
+        "alogic [ck_d] [" + " ".join(f"{o}_d" for o in outs) + "] logic_model",
+        "aanalog [" + " ".join(f"{o}_d" for o in outs) + "] ["
+        + " ".join(f"{o}_l" if o in ports else o for o in outs) + "] to_analog",
+    ]
+    behavioural += [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ports]
+
+    # first feedback edge, to place the reference a phase step away from the lock point r3
+    lines = bench.prologue("timing of the first comparison") + behavioural + [f"vctrl vctrl 0 {vlock:.5f}"]
+    first = bench.run("loop_start", lines, ["v(div)"], 30 * period + 2 / F_REF)
+    div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
+    t_ref0 = div_edges[0] - 2 * period + step_ps * 1e-12
+
+    lines = bench.prologue("closed loop, behavioural oscillator and dividers")
+    lines += bench.controls(icp) + behavioural
+    lines += [
+        "xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold icp3 icp2 icp1 icp0"
+        " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge",
+        "xring_load vdd vss iref_ring ring_bias_load",
+        f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
+        "rref refsource ref 200",
+        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f}",
+    ]
+    waves = bench.run("loop", lines, ["v(ref)", "v(div)", "v(cp)", "v(vctrl)"], tstop, maxstep=100e-12)
+    t_stop = waves["ref"][0][-1]
+    ck_edges = edge_log(bench.work / "ck_edges.txt")
+    lock_ppm, _ = measure.frequency_error_ppm(ck_edges, bench.word.f_target, t_stop - 1e-6, t_stop, 16 / F_REF)
+    t, cp = waves["cp"]
+    peak, low, high = measure.swing(t, cp, waves["vctrl"][1], t_stop - 1e-6, t_stop)
+    ref_edges = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")
+    div_edges = measure.crossings(*waves["div"], bench.vdd / 2, "rise")
+    offset = measure.mean_offset_periods(ref_edges[ref_edges > t_stop - 1e-6],
+                                         div_edges[div_edges > t_stop - 1e-6] - 2 * period, period)
+    figures = {
+        "lock_ppm": lock_ppm,
+        "cp_swing_mv": peak * 1e3,
+        "cp_above_vctrl_mv": high * 1e3,
+        "cp_below_vctrl_mv": low * 1e3,
+        "ref_from_r3_periods": offset,
+        "band": band,
+        "pump_code": icp,
+        "vctrl_preset_v": vlock,
+        "ring_kvco_mhz_per_v": kvco / 1e6,
+        "vctrl_end_v": waves["vctrl"][1][-1],
+        "phase_step_ps": step_ps,
+        "word_n": bench.word.n,
+    }
+    figures.update({f"retimer_{key}_ps": value * 1e12 for key, value in delays.items()})
+    report(figures)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--word", default="19.3125")
+    parser.add_argument("--tstop", default="3u")
+    parser.add_argument("--step-ps", type=float, default=100.0)
+    parser.add_argument("--cancel", type=int, default=1)
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
+    args = parser.parse_args()
+    if not LOOP_VVP.exists():
+        raise BenchError(f"{LOOP_VVP} is missing: run make build")
+    loop_bench(Bench(args.work, Word(args.word)), seconds(args.tstop), args.step_ps, args.cancel)
+
+
+if __name__ == "__main__":
+    main_guard(main)
