@@ -1,0 +1,82 @@
+`timescale 1ns / 1ps
+
+module lms (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               run,
+  input  logic               start,
+  input  logic signed [17:0] err,
+  input  logic               sign,
+  output logic [5:0]         gain_trim,
+  output logic [5:0]         offset_trim,
+  output logic               done,
+  output logic               rail,
+  output logic               started,
+  output logic [8:0]         updates
+);
+
+  localparam logic signed [17:0] E_THRESHOLD = 18'sd16384;
+  localparam logic signed [5:0]  GAIN_LIMIT  = 6'sd20;
+  localparam logic signed [5:0]  OFFSET_LIMIT = 6'sd31;
+
+  logic signed [17:0] e_held;
+  logic signed [5:0]  gain;
+  logic signed [5:0]  offset;
+  logic signed [5:0]  gain_next;
+  logic               e_large;
+  logic               raise;
+
+  // the decision at this edge belongs to the comparison whose e was taken
+  // at the previous edge, so e is held for exactly one cycle
+  assign e_large = e_held >= E_THRESHOLD || e_held <= -E_THRESHOLD;
+  assign raise = sign == !e_held[17];
+
+  always_comb begin
+    gain_next = gain;
+    if (raise && gain < GAIN_LIMIT)
+      gain_next = gain + 6'sd1;
+    else if (!raise && gain > -GAIN_LIMIT)
+      gain_next = gain - 6'sd1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      e_held  <= '0;
+      gain    <= '0;
+      offset  <= '0;
+      done    <= 1'b0;
+      rail    <= 1'b0;
+      started <= 1'b0;
+      updates <= '0;
+    end else begin
+      e_held <= err;
+
+      if (start != started) begin
+        started <= start;
+        done    <= 1'b0;
+        rail    <= 1'b0;
+        updates <= '0;
+      end else if (run && !done) begin
+        // offset trim from the decision alone
+        if (sign && offset > -OFFSET_LIMIT)
+          offset <= offset - 6'sd1;
+        else if (!sign && offset < OFFSET_LIMIT)
+          offset <= offset + 6'sd1;
+
+        // gain trim from sign(dv) sign(e)
+        if (e_large) begin
+          gain    <= gain_next;
+          updates <= updates + 9'd1;
+          if (updates == 9'd255) begin
+            done <= 1'b1;
+            rail <= gain_next == GAIN_LIMIT || gain_next == -GAIN_LIMIT;
+          end
+        end
+      end
+    end
+  end
+
+  assign gain_trim   = gain;
+  assign offset_trim = offset;
+
+endmodule

@@ -1,0 +1,166 @@
+`timescale 1ns / 1ps
+
+module pll_ctrl (
+  input  logic        ref_clk,
+  input  logic        dck,
+  input  logic        rst_n,
+  input  logic        reg_write,
+  input  logic [3:0]  reg_addr,
+  input  logic [23:0] reg_wdata,
+  output logic [23:0] reg_rdata,
+  input  logic        sign,
+  input  logic        dacen,
+  input  logic [4:0]  count,
+  output logic        pd,
+  output logic [1:0]  sel,
+  output logic        hold,
+  output logic        fcount_en,
+  output logic [4:0]  band,
+  output logic [3:0]  icp,
+  output logic [5:0]  gain_trim,
+  output logic [5:0]  offset_trim,
+  output logic [6:0]  therm,
+  output logic [2:0]  bin,
+  output logic [4:0]  p,
+  output logic        lock
+);
+
+  localparam logic [20:0] WORD_RESET = 21'(19 * 65536 + 20480);
+
+  logic [1:0]  ref_reset_sync;
+  logic [1:0]  dck_reset_sync;
+  logic        ref_rst_n;
+  logic        dck_rst_n;
+
+  logic [20:0] word;
+  logic        cancel;
+  logic        calibrate;
+  logic        rerun;
+  logic        band_override_en;
+  logic        pump_override_en;
+  logic [4:0]  band_override;
+  logic [3:0]  pump_override;
+  logic        restart;
+
+  logic [3:0]  state;
+  logic        search_start;
+  logic        search_abort;
+  logic        search_busy;
+  logic        search_kvco;
+  logic        detect_enable;
+  logic        locked;
+  logic        cal_run;
+  logic        cal_start;
+  logic        range_valid;
+  logic [9:0]  count_low;
+  logic [9:0]  count_high;
+  logic [4:0]  search_band;
+  logic [3:0]  search_icp;
+
+  logic [20:0] dck_word;
+  logic        dck_cancel;
+  logic        dck_cal_run;
+  logic        dck_cal_start;
+  logic [5:0]  code;
+  logic signed [17:0] err;
+  logic        lms_done;
+  logic        lms_rail;
+  logic        lms_started;
+  logic [8:0]  lms_updates;
+
+  logic [5:0]  ref_gain_trim;
+  logic [5:0]  ref_offset_trim;
+  logic        ref_done;
+  logic        ref_rail;
+  logic        ref_started;
+  logic        cal_done;
+
+  // reset, asserted at once and released on each clock
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ref_reset_sync <= 2'b00;
+    else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+
+  always_ff @(posedge dck or negedge rst_n)
+    if (!rst_n) dck_reset_sync <= 2'b00;
+    else        dck_reset_sync <= {dck_reset_sync[0], 1'b1};
+
+  assign ref_rst_n = ref_reset_sync[1];
+  assign dck_rst_n = dck_reset_sync[1];
+
+  // reference domain
+  regs registers (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
+    .lock, .state, .cal_done, .rail(ref_rail), .band, .icp,
+    .gain_trim(ref_gain_trim), .offset_trim(ref_offset_trim),
+    .range_valid, .count_low, .count_high,
+    .word, .cancel, .calibrate, .rerun,
+    .band_override_en, .pump_override_en, .band_override, .pump_override,
+    .restart
+  );
+
+  sequencer control (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .restart, .rerun,
+    .skip_search(band_override_en), .skip_kvco(pump_override_en),
+    .calibrate, .search_busy, .search_kvco, .locked, .cal_done,
+    .state, .search_start, .search_abort, .hold, .pd, .detect_enable,
+    .cal_run, .cal_start, .lock
+  );
+
+  band_search search (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .start(search_start), .abort(search_abort),
+    .skip_search(band_override_en), .skip_kvco(pump_override_en),
+    .band_preset(band_override), .word, .count,
+    .band(search_band), .icp(search_icp), .sel, .fcount_en,
+    .busy(search_busy), .kvco(search_kvco),
+    .range_valid, .count_low, .count_high
+  );
+
+  lock_detect detect (
+    .clk(ref_clk), .rst_n(ref_rst_n), .enable(detect_enable), .dacen, .locked
+  );
+
+  assign band = band_override_en ? band_override : search_band;
+  assign icp  = pump_override_en ? pump_override : search_icp;
+
+  // a done flag counts only when it answers the calibration asked last
+  assign cal_done = ref_done && ref_started == cal_start;
+
+  // domain crossings
+  handshake #(
+    .WIDTH(24),
+    .RESET_VALUE({WORD_RESET, 1'b1, 1'b0, 1'b0})
+  ) to_dck (
+    .src_clk(ref_clk), .src_rst_n(ref_rst_n),
+    .src_data({word, cancel, cal_run, cal_start}),
+    .dst_clk(dck), .dst_rst_n(dck_rst_n),
+    .dst_data({dck_word, dck_cancel, dck_cal_run, dck_cal_start})
+  );
+
+  handshake #(
+    .WIDTH(15)
+  ) to_ref (
+    .src_clk(dck), .src_rst_n(dck_rst_n),
+    .src_data({gain_trim, offset_trim, lms_done, lms_rail, lms_started}),
+    .dst_clk(ref_clk), .dst_rst_n(ref_rst_n),
+    .dst_data({ref_gain_trim, ref_offset_trim, ref_done, ref_rail, ref_started})
+  );
+
+  // dck domain
+  dsm modulator (
+    .clk(dck), .rst_n(dck_rst_n),
+    .word(dck_word), .cancel(dck_cancel),
+    .therm, .bin, .p, .code, .err
+  );
+
+  lms calibration (
+    .clk(dck), .rst_n(dck_rst_n),
+    .run(dck_cal_run), .start(dck_cal_start),
+    .err, .sign,
+    .gain_trim, .offset_trim,
+    .done(lms_done), .rail(lms_rail), .started(lms_started), .updates(lms_updates)
+  );
+
+endmodule
