@@ -4,7 +4,7 @@ CONFIG := signoff/diptych.toml
 MODEL_RTL := rtl/dsm.sv model/divider_model.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
-.PHONY: all build test test-measure test-dsm signoff lock blocks behavioural transistor-lock clean
+.PHONY: all build test test-measure test-dsm signoff lock blocks behavioural transistor-lock logic-bench logic-synth clean
 
 all: build
 
@@ -31,6 +31,14 @@ test-measure:
 
 test-dsm:
 	bash tests/run_dsm_tb.sh
+
+logic-bench:
+	bash benches/logic/run.sh
+
+logic-synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv; synth -top pll_ctrl; dfflibmap -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; abc -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; opt_clean; stat -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+	grep -E "cells|Chip area" build/logic/synth.log | tail -3
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

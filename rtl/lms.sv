@@ -15,21 +15,33 @@ module lms (
   output logic [8:0]         updates
 );
 
-  localparam logic signed [17:0] E_THRESHOLD = 18'sd16384;
-  localparam logic signed [5:0]  GAIN_LIMIT  = 6'sd20;
+  localparam logic signed [17:0] E_THRESHOLD  = 18'sd16384;
+  localparam logic signed [5:0]  GAIN_LIMIT   = 6'sd20;
   localparam logic signed [5:0]  OFFSET_LIMIT = 6'sd31;
 
   logic signed [17:0] e_held;
   logic signed [5:0]  gain;
   logic signed [5:0]  offset;
   logic signed [5:0]  gain_next;
+  logic signed [12:0] gain_sum;
+  logic signed [12:0] offset_sum;
+  logic signed [12:0] gain_total;
+  logic signed [12:0] offset_total;
+  logic signed [12:0] gain_mean;
+  logic signed [12:0] offset_mean;
   logic               e_large;
   logic               raise;
+  logic               last_negative;
+  logic               balanced;
 
   // the decision at this edge belongs to the comparison whose e was taken
   // at the previous edge, so e is held for exactly one cycle
   assign e_large = e_held >= E_THRESHOLD || e_held <= -E_THRESHOLD;
-  assign raise = sign == !e_held[17];
+  assign raise   = sign == !e_held[17];
+
+  // updates alternate in the sign of e, so that charge terms even in e cancel
+  // in pairs; a long run of one sign (an integer N) leaves calibration pending
+  assign balanced = updates == '0 || e_held[17] != last_negative;
 
   always_comb begin
     gain_next = gain;
@@ -39,23 +51,34 @@ module lms (
       gain_next = gain - 6'sd1;
   end
 
+  // trims frozen at their mean over the last 128 updates
+  assign gain_total   = gain_sum + 13'(gain_next);
+  assign offset_total = offset_sum + 13'(offset);
+  assign gain_mean    = (gain_total + 13'sd64) >>> 7;
+  assign offset_mean  = (offset_total + 13'sd64) >>> 7;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      e_held  <= '0;
-      gain    <= '0;
-      offset  <= '0;
-      done    <= 1'b0;
-      rail    <= 1'b0;
-      started <= 1'b0;
-      updates <= '0;
+      e_held        <= '0;
+      gain          <= '0;
+      offset        <= '0;
+      gain_sum      <= '0;
+      offset_sum    <= '0;
+      last_negative <= 1'b0;
+      done          <= 1'b0;
+      rail          <= 1'b0;
+      started       <= 1'b0;
+      updates       <= '0;
     end else begin
       e_held <= err;
 
       if (start != started) begin
-        started <= start;
-        done    <= 1'b0;
-        rail    <= 1'b0;
-        updates <= '0;
+        started    <= start;
+        done       <= 1'b0;
+        rail       <= 1'b0;
+        updates    <= '0;
+        gain_sum   <= '0;
+        offset_sum <= '0;
       end else if (run && !done) begin
         // offset trim from the decision alone
         if (sign && offset > -OFFSET_LIMIT)
@@ -64,12 +87,19 @@ module lms (
           offset <= offset + 6'sd1;
 
         // gain trim from sign(dv) sign(e)
-        if (e_large) begin
-          gain    <= gain_next;
-          updates <= updates + 9'd1;
+        if (e_large && balanced) begin
+          gain          <= gain_next;
+          last_negative <= e_held[17];
+          updates       <= updates + 9'd1;
+          if (updates[7]) begin
+            gain_sum   <= gain_total;
+            offset_sum <= offset_total;
+          end
           if (updates == 9'd255) begin
-            done <= 1'b1;
-            rail <= gain_next == GAIN_LIMIT || gain_next == -GAIN_LIMIT;
+            done   <= 1'b1;
+            gain   <= 6'(gain_mean);
+            offset <= 6'(offset_mean);
+            rail   <= gain_mean == 13'(GAIN_LIMIT) || gain_mean == -13'(GAIN_LIMIT);
           end
         end
       end

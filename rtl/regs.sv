@@ -42,7 +42,7 @@ module regs (
 
   // trim window 0.15 and the spacing of steps, 2 us
   localparam logic [21:0] TRIM_STEP  = 22'd9830;
-  localparam logic [6:0]  STEP_SPACE = 7'd99;
+  localparam logic [6:0]  STEP_SPACE = 7'd100;
 
   logic [20:0] target;
   logic        refused;

@@ -1,0 +1,559 @@
+`timescale 1ns / 1fs
+
+module logic_tb;
+
+  localparam int TRIM_STEP = 9830;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        reg_write = 1'b0;
+  logic [3:0]  reg_addr = 4'd4;
+  logic [23:0] reg_wdata = '0;
+  logic [23:0] reg_rdata;
+  logic        dck, sign, dacen;
+  logic [4:0]  count;
+  logic        pd, hold, fcount_en, lock;
+  logic [1:0]  sel;
+  logic [4:0]  band, p;
+  logic [3:0]  icp;
+  logic [5:0]  gain_trim, offset_trim;
+  logic [6:0]  therm;
+  logic [2:0]  bin;
+
+  pll_ctrl dut (.*);
+
+  analog_model model (
+    .ref_clk, .pd, .sel, .hold, .fcount_en, .band, .icp, .gain_trim, .offset_trim,
+    .therm, .bin, .p, .dck, .sign, .dacen, .count
+  );
+
+  always #10 ref_clk = ~ref_clk;
+
+  string case_name = "none";
+  int failures = 0;
+  int checks = 0;
+  int reset_unknowns = 0;
+  bit reset_seen = 1'b0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s: %s (t = %0.1f ns)", case_name, what, $realtime);
+    end
+  endtask
+
+  // unknown outputs, from the first reset on
+  function automatic int unknown_bits();
+    return $countbits({reg_rdata, pd, sel, hold, fcount_en, band, icp, gain_trim,
+                       offset_trim, therm, bin, p, lock}, 'x, 'z);
+  endfunction
+
+  initial begin
+    #0.5;
+    forever begin
+      @(ref_clk or dck);
+      #0.01;
+      if (reset_seen) reset_unknowns += unknown_bits();
+    end
+  end
+
+  // monitors, cleared by the cases
+  int lock_falls;
+  int lock_rises;
+  int states_seen;
+  int fcount_rises;
+  int word_moves;
+  int word_step_max;
+  real word_space_min;
+  real word_last_change;
+  logic [20:0] word_seen;
+  int word_strays;
+  logic [20:0] word_from, word_to;
+  bit gain_watch;
+  int gain_falls;
+
+  task automatic clear_monitors();
+    lock_falls = 0;
+    lock_rises = 0;
+    states_seen = 0;
+    fcount_rises = 0;
+    word_moves = 0;
+    word_step_max = 0;
+    word_space_min = 1.0e9;
+    word_last_change = -1.0;
+    word_seen = dut.dck_word;
+    word_strays = 0;
+    word_from = dut.dck_word;
+    word_to = dut.dck_word;
+    gain_falls = 0;
+  endtask
+
+  always @(negedge lock) if (reset_seen) lock_falls++;
+  always @(posedge lock) if (reset_seen) lock_rises++;
+  always @(dut.state) states_seen |= 1 << dut.state;
+  always @(posedge fcount_en) fcount_rises++;
+
+  always @(dut.dck_word) begin
+    int step;
+    if (rst_n && dut.dck_word !== word_seen) begin
+      step = int'(dut.dck_word) - int'(word_seen);
+      if (step < 0) step = -step;
+      if (step > word_step_max) word_step_max = step;
+      if (word_last_change >= 0.0 && $realtime - word_last_change < word_space_min)
+        word_space_min = $realtime - word_last_change;
+      word_last_change = $realtime;
+      word_moves++;
+      if (dut.dck_word !== word_from && dut.dck_word !== word_to) word_strays++;
+    end
+    word_seen = dut.dck_word;
+  end
+
+  logic signed [5:0] gain_before;
+  always @(posedge dck) begin
+    gain_before = gain_trim;
+    #0.01;
+    if (gain_watch && $signed(gain_trim) < gain_before) gain_falls++;
+  end
+
+  // lms rule: one update for each comparison with |e| >= 0.25 while running
+  int lms_mismatches = 0;
+  int lms_edges = 0;
+  always @(posedge dck) begin
+    logic [8:0] expected;
+    logic signed [17:0] e;
+    if (rst_n && dut.dck_rst_n) begin
+      e = dut.calibration.e_held;
+      expected = dut.calibration.updates;
+      if (dut.calibration.start != dut.calibration.started)
+        expected = 0;
+      else if (dut.calibration.run && !dut.calibration.done && (e >= 16384 || e <= -16384)
+               && (expected == 0 || e[17] != dut.calibration.last_negative))
+        expected = expected + 1;
+      #0.01;
+      lms_edges++;
+      if (dut.calibration.updates !== expected) lms_mismatches++;
+    end
+  end
+
+  // modulator output over long runs
+  bit code_watch = 1'b0;
+  int code_checked = 0;
+  int code_errors = 0;
+  int code_min = 63;
+  int code_max = 0;
+  always @(posedge dck) begin
+    int code;
+    real wanted;
+    if (code_watch) begin
+      #0.01;
+      code = 8 * $countones(therm) + bin;
+      wanted = 32.0 + 32.0 * $itor(dut.modulator.err) / 65536.0;
+      code_checked++;
+      if (code < code_min) code_min = code;
+      if (code > code_max) code_max = code;
+      if (((therm + 7'd1) & therm) != 0 || code < 0 || code > 63
+          || wanted - code > 2.0 || code - wanted > 2.0)
+        code_errors++;
+    end
+  end
+
+  // register port, driven on the falling edge
+  task automatic write_reg(input logic [3:0] address, input logic [23:0] data);
+    @(negedge ref_clk);
+    reg_write = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+    reg_addr  = 4'd4;
+    reg_wdata = '0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] address, output logic [23:0] data);
+    @(negedge ref_clk);
+    reg_addr = address;
+    #1 data = reg_rdata;
+    reg_addr = 4'd4;
+  endtask
+
+  function automatic logic [20:0] word_of(input real n);
+    return 21'($rtoi(n * 65536.0 + 0.5));
+  endfunction
+
+  task automatic model_defaults();
+    model.dac_gain_error = -0.06;
+    model.comparator_offset_mv = 1.5;
+    model.ceiling_ghz = 0.0;
+    model.ring_off = 1'b0;
+    model.force_sign = 1'b0;
+    model.drop_windows = 0;
+  endtask
+
+  // cold start: reset with the ring running and the filter empty
+  task automatic power_up(input string name);
+    case_name = name;
+    rst_n = 1'b0;
+    reset_seen = 1'b1;
+    model_defaults();
+    model.restart(0.0);
+    repeat (4) @(posedge ref_clk);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    clear_monitors();
+    repeat (3) @(posedge ref_clk);
+  endtask
+
+  task automatic wait_lock(input real limit_ns, output real took_ns);
+    real start;
+    start = $realtime;
+    took_ns = -1.0;
+    while ($realtime - start < limit_ns) begin
+      @(posedge ref_clk);
+      if (lock) begin
+        took_ns = $realtime - start;
+        return;
+      end
+    end
+  endtask
+
+  task automatic wait_state(input logic [3:0] state, input real limit_ns, output bit reached);
+    real start;
+    start = $realtime;
+    reached = 1'b0;
+    while ($realtime - start < limit_ns) begin
+      @(posedge ref_clk);
+      if (dut.state == state) begin
+        reached = 1'b1;
+        return;
+      end
+    end
+  endtask
+
+  // ring periods over a number of reference cycles against the word
+  task automatic frequency_error(input int cycles, output real periods);
+    longint first;
+    real n;
+    @(posedge ref_clk);
+    first = model.ring_edges;
+    n = dut.dck_word / 65536.0;
+    repeat (cycles) @(posedge ref_clk);
+    periods = $itor(model.ring_edges - first) - n * cycles;
+  endtask
+
+  task automatic check_locked_at(input string what);
+    real error;
+    frequency_error(200, error);
+    check(error < 2.5 && error > -2.5, $sformatf("%s: %0.2f periods off over 200 cycles", what, error));
+    check(model.v3 > 0.6 && model.v3 < 1.1, $sformatf("%s: vctrl %0.3f V outside 0.60 to 1.10 V", what, model.v3));
+  endtask
+
+  // band whose 0.85 V frequency is nearest the word
+  function automatic int nearest_band(input real n);
+    int best;
+    real f, error, best_error;
+    best = 0;
+    best_error = 1.0e9;
+    for (int b = 0; b < 32; b++) begin
+      f = model.band_frequency(b, 0.85);
+      error = f - n * 0.05;
+      if (error < 0) error = -error;
+      if (error < best_error) begin
+        best_error = error;
+        best = b;
+      end
+    end
+    return best;
+  endfunction
+
+  // band search step lengths in reference cycles
+  real band_times[$];
+  real search_end;
+  always @(posedge ref_clk)
+    if (rst_n && dut.search.phase == dut.search.SEARCH && dut.search.cycle == '0)
+      band_times.push_back($realtime);
+  always @(sel) if (sel == 2'b00 && dut.state == 4'd3) search_end = $realtime;
+
+  // cases
+  task automatic cold_start(input string name, input real n, output real took);
+    logic [23:0] status;
+    power_up(name);
+    if (n != 19.3125) write_reg(4'd0, 24'(word_of(n)));
+    band_times.delete();
+    wait_lock(15000.0, took);
+    check(took > 0.0, "no lock within 15 us of reset");
+    check(took > 0.0 && took < 10000.0, $sformatf("lock after %0.2f us, beyond 10 us", took / 1000.0));
+    if (took > 0.0) begin
+      repeat (100) @(posedge ref_clk);
+      check_locked_at("after cold start");
+      check(lock_falls == 0, "lock fell after the cold start");
+      read_reg(4'd4, status);
+      check(status[0] == 1'b1, "status lock bit low while locked");
+      check(status[12:8] == band, "status band differs from the band output");
+    end
+  endtask
+
+  initial begin
+    real took, error;
+    real t_lock;
+    bit reached;
+    logic [23:0] status, value;
+    logic [20:0] word_before;
+    int steps_expected;
+    real n_start, n_move;
+    int updates_at_integer;
+    real trim_right;
+    real trim_direct;
+
+    model_defaults();
+    #1;
+
+    // cold starts
+    cold_start("cold_start_11", 11.0, took);
+    $display("lock_time_11_us = %0.3f", took / 1000.0);
+    cold_start("cold_start_22", 22.0, took);
+    $display("lock_time_22_us = %0.3f", took / 1000.0);
+    cold_start("cold_start_19p3125", 19.3125, took);
+    $display("lock_time_19p3125_us = %0.3f", took / 1000.0);
+
+    // band search step lengths of the last cold start
+    case_name = "band_search_steps";
+    check(band_times.size() == 5, $sformatf("%0d band trials, not 5", band_times.size()));
+    if (band_times.size() == 5) begin
+      for (int i = 0; i < 4; i++)
+        check((band_times[i + 1] - band_times[i]) / 20.0 >= 10.0, $sformatf("step %0d shorter than 10 cycles", i + 1));
+      check((search_end - band_times[4]) / 20.0 >= 40.0,
+            $sformatf("last step %0.0f cycles, not over 40", (search_end - band_times[4]) / 20.0));
+      $display("search_last_step_cycles = %0.0f", (search_end - band_times[4]) / 20.0);
+    end
+
+    // a 7.5 MHz step inside the trim window keeps lock without a new search
+    case_name = "step_7p5_mhz";
+    repeat (200) @(posedge ref_clk);
+    states_seen = 0;
+    lock_falls = 0;
+    write_reg(4'd0, 24'(word_of(19.3125) + TRIM_STEP));
+    repeat (250) @(posedge ref_clk);
+    check(lock_falls == 0, "lock lost on a 7.5 MHz step");
+    check((states_seen & 'b11100) == 0, "a 7.5 MHz step started a new search");
+    check(dut.dck_word == word_of(19.3125) + TRIM_STEP, "step not applied");
+    check_locked_at("after the 7.5 MHz step");
+
+    // ring stopped inside the DAC window, so the retimer holds dacen high
+    case_name = "ring_off";
+    @(posedge dacen);
+    #0.3 model.ring_off = 1'b1;
+    lock_falls = 0;
+    t_lock = $realtime;
+    while (lock && $realtime - t_lock < 400.0) @(posedge ref_clk);
+    check(!lock, "lock still high 20 cycles after the ring stopped");
+    $display("ring_off_loss_cycles = %0.0f", ($realtime - t_lock) / 20.0);
+    repeat (20) @(posedge ref_clk);
+    model.ring_off = 1'b0;
+    wait_lock(20000.0, took);
+    check(took > 0.0, "no relock within 20 us after the ring restarted");
+    if (took > 0.0) begin
+      repeat (100) @(posedge ref_clk);
+      check_locked_at("after the ring restarted");
+    end
+
+    // missing DAC windows: one is tolerated, two lose lock
+    case_name = "missing_windows";
+    repeat (100) @(posedge ref_clk);
+    lock_falls = 0;
+    model.drop_windows = 1;
+    repeat (100) @(posedge ref_clk);
+    check(lock_falls == 0, "one missing window lost lock");
+    model.drop_windows = 2;
+    repeat (20) @(posedge ref_clk);
+    check(lock_falls == 1, "two missing windows in a row kept lock");
+    wait_lock(20000.0, took);
+    check(took > 0.0, "no relock after two missing windows");
+
+    // N = 11 then 22 runs the band search again
+    cold_start("far_move_11_to_22", 11.0, took);
+    case_name = "far_move_11_to_22";
+    repeat (100) @(posedge ref_clk);
+    states_seen = 0;
+    write_reg(4'd0, 24'(word_of(22.0)));
+    wait_state(4'd3, 1000.0, reached);
+    check(reached, "no new band search after a move from 11 to 22");
+    wait_lock(15000.0, took);
+    check(took > 0.0, "no lock at 22 after the move");
+    if (took > 0.0) begin
+      repeat (100) @(posedge ref_clk);
+      check_locked_at("at 22 after the move");
+    end
+
+    // 25 MHz move inside the band, stepped by the registers
+    n_start = model.band_frequency(8, 0.73) / 0.05;
+    n_start = $floor(n_start * 16.0) / 16.0;
+    n_move  = n_start + 0.5;
+    cold_start("move_25_mhz", n_start, took);
+    case_name = "move_25_mhz";
+    repeat (100) @(posedge ref_clk);
+    $display("move_start_vctrl_v = %0.3f", model.v3);
+    clear_monitors();
+    word_from = dut.dck_word;
+    write_reg(4'd0, 24'(word_of(n_move)));
+    repeat (600) @(posedge ref_clk);
+    check(lock_falls == 0, "lock lost during a 25 MHz move");
+    check((states_seen & 'b11100) == 0, "a 25 MHz move inside the band started a new search");
+    check(dut.dck_word == word_of(n_move), "move not completed within 12 us");
+    check(word_step_max <= TRIM_STEP, $sformatf("a step of %0d, beyond 0.15", word_step_max));
+    check(word_moves >= 4, $sformatf("%0d steps for a move of 0.5", word_moves));
+    check(word_space_min >= 2000.0, $sformatf("steps %0.0f ns apart", word_space_min));
+    check_locked_at("after the 25 MHz move");
+    $display("move_steps = %0d", word_moves);
+    $display("move_step_space_us = %0.3f", word_space_min / 1000.0);
+
+    // ring stuck 3 MHz below 965.625 MHz, vctrl driven to its limit
+    power_up("stuck_ring");
+    model.ceiling_ghz = 0.962625;
+    repeat (2000) @(posedge ref_clk);
+    check(lock_rises == 0, $sformatf("reported locked %0d times with the ring 3 MHz off", lock_rises));
+    check(model.v3 > 1.1, $sformatf("vctrl %0.3f V not at its limit", model.v3));
+    $display("stuck_vctrl_v = %0.3f", model.v3);
+
+    // the trim that calibration reaches at N = 20.1 on its own
+    cold_start("fractional_calibration", 20.1, took);
+    wait_state(4'd8, 40000.0, reached);
+    check(reached, "calibration not done within 40 us at N = 20.1");
+    trim_direct = $signed(gain_trim);
+    trim_right = -100.0 * model.dac_gain_error / (1.0 + model.dac_gain_error);
+    check(trim_direct - trim_right <= 2.0 && trim_right - trim_direct <= 2.0,
+          $sformatf("gain trim %0.0f at N = 20.1, over 2 steps from %0.2f", trim_direct, trim_right));
+    $display("trim_ideal = %0.2f", trim_right);
+    $display("trim_at_20p1 = %0.0f", trim_direct);
+
+    // calibration begun at an integer N, then N = 20.1
+    cold_start("integer_calibration", 20.0, took);
+    case_name = "integer_calibration";
+    lock_falls = 0;
+    repeat (500) @(posedge ref_clk);
+    updates_at_integer = dut.calibration.updates;
+    $display("integer_updates = %0d", updates_at_integer);
+    write_reg(4'd0, 24'(word_of(20.1)));
+    wait_state(4'd8, 40000.0, reached);
+    check(reached, "calibration not done within 40 us after N = 20.1");
+    $display("trim_after_integer = %0d", $signed(gain_trim));
+    check($itor($signed(gain_trim)) - trim_direct <= 1.0 && trim_direct - $itor($signed(gain_trim)) <= 1.0,
+          $sformatf("gain trim %0d, not within one step of %0.0f", $signed(gain_trim), trim_direct));
+    check(lock_falls == 0, "lock lost during calibration");
+
+    // one write across an integer boundary
+    case_name = "integer_crossing";
+    repeat (100) @(posedge ref_clk);
+    clear_monitors();
+    word_from = dut.dck_word;
+    word_to = word_of(19.97);
+    write_reg(4'd0, 24'(word_to));
+    repeat (300) @(posedge ref_clk);
+    check(word_strays == 0, "the modulator saw a word other than the old and the new");
+    check(word_moves == 1, $sformatf("%0d word changes for one write", word_moves));
+    check(lock_falls == 0, "lock lost across the integer boundary");
+    check_locked_at("after crossing the integer boundary");
+
+    // refused writes keep the old value and set the sticky flag
+    case_name = "refused_writes";
+    read_reg(4'd0, value);
+    word_before = value[20:0];
+    write_reg(4'd0, 24'(22 * 65536 + 1));
+    read_reg(4'd4, status);
+    check(status[3] == 1'b1, "word above 22.0 not flagged");
+    read_reg(4'd0, value);
+    check(value[20:0] == word_before, "word above 22.0 not refused");
+    write_reg(4'd4, '0);
+    read_reg(4'd4, status);
+    check(status[3] == 1'b0, "flag not cleared by a status write");
+    write_reg(4'd0, 24'(word_of(10.9)));
+    read_reg(4'd0, value);
+    check(value[20:0] == word_before, "word below 11.0 not refused");
+    write_reg(4'd0, 24'h200000 | 24'(word_before));
+    read_reg(4'd0, value);
+    check(value[20:0] == word_before, "word with bits above 20 not refused");
+    write_reg(4'd2, 24'd32);
+    read_reg(4'd2, value);
+    check(value == 24'd16, "band override 32 not refused");
+    write_reg(4'd3, 24'd16);
+    read_reg(4'd3, value);
+    check(value == 24'd8, "pump override 16 not refused");
+    write_reg(4'd9, 24'd1);
+    read_reg(4'd4, status);
+    check(status[3] == 1'b1, "write to an unused address not flagged");
+    write_reg(4'd2, 24'd5);
+    read_reg(4'd2, value);
+    check(value == 24'd5, "band override 5 refused");
+    read_reg(4'd4, status);
+    check(status[3] == 1'b1, "flag not sticky");
+    check(dut.dck_word == word_before && lock, "refused writes moved the word or lost lock");
+    write_reg(4'd4, '0);
+
+    // calibration that cannot succeed: DAC 30 % strong
+    power_up("calibration_rail");
+    model.dac_gain_error = 0.30;
+    wait_lock(15000.0, took);
+    check(took > 0.0, "no lock with the DAC 30 % strong");
+    lock_falls = 0;
+    wait_state(4'd8, 40000.0, reached);
+    check(reached, "calibration not done within 40 us");
+    read_reg(4'd4, status);
+    check(status[2] == 1'b1, "rail flag not raised");
+    check($signed(gain_trim) == -20, $sformatf("gain trim %0d, not at -20", $signed(gain_trim)));
+    repeat (100) @(posedge ref_clk);
+    check(lock && lock_falls == 0, "lock lost with the trim at its rail");
+    check_locked_at("with the trim at its rail");
+
+    // pairing: the decision of comparison n follows the sign of its own e
+    power_up("lms_pairing");
+    model.force_sign = 1'b1;
+    gain_watch = 1'b1;
+    wait_lock(15000.0, took);
+    wait_state(4'd8, 40000.0, reached);
+    gain_watch = 1'b0;
+    check(reached, "calibration not done with decisions that follow e");
+    check(gain_falls == 0, $sformatf("gain trim fell %0d times", gain_falls));
+    check($signed(gain_trim) == 20, $sformatf("gain trim %0d, not 20", $signed(gain_trim)));
+
+    // manual start: overrides skip the search and the K_VCO count
+    power_up("manual_start");
+    write_reg(4'd2, 24'(nearest_band(19.3125)));
+    write_reg(4'd3, 24'd8);
+    write_reg(4'd1, 24'h1b);
+    wait_lock(15000.0, took);
+    check(took > 0.0, "no lock from the overrides");
+    check(fcount_rises == 0, "fcount enabled in a manual start");
+    check((states_seen & 'b11000) == 0, "search or K_VCO count in a manual start");
+    check(band == 5'(nearest_band(19.3125)) && icp == 4'd8, "override codes not driven");
+    if (took > 0.0) begin
+      repeat (100) @(posedge ref_clk);
+      check_locked_at("after a manual start");
+    end
+    $display("manual_lock_time_us = %0.3f", took / 1000.0);
+
+    // long run of the modulator in lock
+    power_up("long_run");
+    wait_lock(15000.0, took);
+    wait_state(4'd8, 40000.0, reached);
+    lock_falls = 0;
+    code_watch = 1'b1;
+    repeat (16384) @(posedge dck);
+    code_watch = 1'b0;
+    check(code_errors == 0, $sformatf("%0d modulator codes off or out of range", code_errors));
+    check(lock_falls == 0, "lock lost in the long run");
+    $display("long_run_divisions = %0d", code_checked);
+    $display("code_min = %0d", code_min);
+    $display("code_max = %0d", code_max);
+
+    case_name = "lms_rule";
+    check(lms_mismatches == 0, $sformatf("%0d lms updates against the |e| >= 0.25 rule", lms_mismatches));
+    $display("lms_edges = %0d", lms_edges);
+
+    $display("checks = %0d", checks);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $display("failures = %0d", failures);
+    $display("logic bench finished");
+    $finish;
+  end
+
+endmodule
