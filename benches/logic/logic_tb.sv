@@ -30,6 +30,7 @@ module logic_tb;
   always #10 ref_clk = ~ref_clk;
 
   string case_name = "none";
+  real model_tuning = 0.155;
   int failures = 0;
   int checks = 0;
   int reset_unknowns = 0;
@@ -118,11 +119,14 @@ module logic_tb;
 
   // lms rule: one update for each comparison with |e| >= 0.25 while running
   int lms_mismatches = 0;
+  int lms_early_freezes = 0;
   int lms_edges = 0;
   always @(posedge dck) begin
     logic [8:0] expected;
     logic signed [17:0] e;
+    logic done_before;
     if (rst_n && dut.dck_rst_n) begin
+      done_before = dut.calibration.done;
       e = dut.calibration.e_held;
       expected = dut.calibration.updates;
       if (dut.calibration.start != dut.calibration.started)
@@ -133,6 +137,7 @@ module logic_tb;
       #0.01;
       lms_edges++;
       if (dut.calibration.updates !== expected) lms_mismatches++;
+      if (dut.calibration.done && !done_before && dut.calibration.updates != 256) lms_early_freezes++;
     end
   end
 
@@ -186,6 +191,7 @@ module logic_tb;
     model.comparator_offset_mv = 1.5;
     model.ceiling_ghz = 0.0;
     model.ring_off = 1'b0;
+    model.tuning = model_tuning;
     model.force_sign = 1'b0;
     model.drop_windows = 0;
   endtask
@@ -266,6 +272,23 @@ module logic_tb;
     return best;
   endfunction
 
+  // pump code that sets I_CP K_VCO / N to 200 uA at 150 MHz/V and N 19.3125,
+  // from a count difference over 33 cycles; each count is within one of the
+  // true one, so the difference is within two
+  function automatic int pump_code_for(input real n, input real difference);
+    real code;
+    code = 12.3029 * n / difference - 8.0;
+    if (code < 0.0) code = 0.0;
+    if (code > 15.0) code = 15.0;
+    return $rtoi(code + 0.5);
+  endfunction
+
+  function automatic bit pump_code_right(input real n);
+    real difference;
+    difference = (model.band_frequency(band, 1.00) - model.band_frequency(band, 0.70)) * 330.0;
+    return icp >= pump_code_for(n, difference + 2.0) && icp <= pump_code_for(n, difference - 2.0);
+  endfunction
+
   // band search step lengths in reference cycles
   real band_times[$];
   real search_end;
@@ -287,6 +310,7 @@ module logic_tb;
       repeat (100) @(posedge ref_clk);
       check_locked_at("after cold start");
       check(lock_falls == 0, "lock fell after the cold start");
+      check(pump_code_right(n), $sformatf("pump code %0d off the measured K_VCO", icp));
       read_reg(4'd4, status);
       check(status[0] == 1'b1, "status lock bit low while locked");
       check(status[12:8] == band, "status band differs from the band output");
@@ -315,6 +339,15 @@ module logic_tb;
     $display("lock_time_22_us = %0.3f", took / 1000.0);
     cold_start("cold_start_19p3125", 19.3125, took);
     $display("lock_time_19p3125_us = %0.3f", took / 1000.0);
+
+    // pump code against the measured K_VCO
+    model_tuning = 0.20;
+    cold_start("pump_code_high_kvco", 19.3125, took);
+    $display("icp_high_kvco = %0d", icp);
+    model_tuning = 0.12;
+    cold_start("pump_code_low_kvco", 19.3125, took);
+    $display("icp_low_kvco = %0d", icp);
+    model_tuning = 0.155;
 
     // band search step lengths of the last cold start
     case_name = "band_search_steps";
@@ -547,6 +580,7 @@ module logic_tb;
 
     case_name = "lms_rule";
     check(lms_mismatches == 0, $sformatf("%0d lms updates against the |e| >= 0.25 rule", lms_mismatches));
+    check(lms_early_freezes == 0, $sformatf("%0d freezes before 256 updates", lms_early_freezes));
     $display("lms_edges = %0d", lms_edges);
 
     $display("checks = %0d", checks);
