@@ -250,3 +250,42 @@ These bench mistakes were not design failures, and each is fixed.
   shell line does not take ``&&``.
 - The ring bench loads the clock with a capacitor, since nine transistor-level flip-flops
   made each transient four times slower.
+
+Logic
+-----
+
+Calibration at an integer N froze a wrong gain trim
+   In the logic bench at N = 20.0 the large values of e kept one sign for long stretches
+   (a spike near −0.88 every eight divisions, its sign reversing as the dither moved the
+   pattern). The part of the charge pair that is even in e then acted like a gain error of
+   about 6 %, with a sign that followed the pattern, and the gain trim wandered from −1 to 9
+   against a right value of 6.4 while 256 updates came within 40 µs. Gain updates now
+   alternate in the sign of e, so that even terms cancel in pairs. With one sign the
+   calibration stays pending.
+
+Frozen trim taken at the last step
+   The sign-LMS walks about ±2 steps around its mean, and the first runs froze trims of 4 and
+   8 where the mean was 5.6. The trims are now frozen at their rounded mean over the last
+   128 updates.
+
+Stopped ring reported as locked
+   With the ring stopped inside the DAC window the retimer held dacen high, and a lock
+   detector that samples only the rising reference edge kept lock high with no clock. The
+   detector now also requires dacen low at the falling edge, half a period before.
+
+Word steps 1 ns short of 2 µs
+   Steps applied 100 reference cycles apart reached the modulator 1.999 µs apart, because
+   the handshake to dck adds up to one dck period. Steps are now 101 cycles apart.
+
+Pump code beyond a half step
+   The bench first expected the pump code within one code of the value for the true
+   K_VCO, and at N = 20.0 it read 6 against 8. Each 33-cycle count is within one of the true
+   count, so their difference (about 15 at 965 MHz) is within two, up to 13 % of K_VCO
+   before the half step of the code. The count lengths are the plan's and were kept; the
+   bench now checks the code against the bounds that two counts allow.
+
+Unknown outputs with the reset low from time zero
+   The reset test counted 81 unknown bits. The bench held rst_n low from time zero, and
+   the flip-flops clocked by dck take their asynchronous reset only on a falling edge of
+   rst_n or on a dck edge, so they stayed unknown until the ring's first divisions. The
+   bench now starts rst_n high and pulls it low, as the co-simulation wrapper does.
