@@ -259,7 +259,7 @@ Calibration at an integer N froze a wrong gain trim
    (a spike near −0.88 every eight divisions, its sign reversing as the dither moved the
    pattern). The part of the charge pair that is even in e then acted like a gain error of
    about 6 %, with a sign that followed the pattern, and the gain trim wandered from −1 to 9
-   against a right value of 6.4 while 256 updates came within 40 µs. Gain updates now
+   against a right value of 6.4 while 256 updates came within 50 µs. Gain updates now
    alternate in the sign of e, so that even terms cancel in pairs. With one sign the
    calibration stays pending.
 

@@ -31,8 +31,9 @@ module band_search (
   localparam int PUMP_SETTLE  = 16;
 
   // (8 + code) dc = 12.303 N sets I_CP K_VCO / N to 200 uA at 150 MHz/V and
-  // N 19.3125, with dc the count difference over 33 cycles and 0.3 V
-  localparam logic [14:0] PUMP_RATIO = 15'd25196;
+  // N 19.3125, with dc the count difference over 33 cycles and 0.3 V; twice
+  // the ratio is taken as 197/8
+  localparam logic [7:0] PUMP_RATIO = 8'd197;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -58,14 +59,16 @@ module band_search (
   logic [3:0]  code;
   logic        in_window;
   logic        last_cycle;
-  logic [31:0] measured;
-  logic [31:0] wanted;
-  logic [31:0] target_33;
+  logic [16:0] measured;
+  logic [16:0] wanted;
+  logic [16:0] target_33;
   logic        below;
   logic        above;
   logic signed [10:0] spread;
-  logic [47:0] pump_have;
-  logic [47:0] pump_want;
+  logic [10:0] coarse;
+  logic [15:0] pump_level;
+  logic [24:0] pump_have;
+  logic [24:0] pump_want;
 
   assign kvco = phase != IDLE && phase != SEARCH;
 
@@ -83,19 +86,24 @@ module band_search (
   assign last_cycle = cycle == window + 6'd1;
   assign total_next = total + (in_window ? 10'(count_step) : 10'd0);
 
+  // counts against N in steps of 1/64, which is word[20:10]
+  assign coarse = word[20:10];
+
   // search decision: the trial band is at or above the target
-  assign measured = {5'd0, total_next, 17'd0};
-  assign wanted   = 32'(window) * 32'(word);
+  assign measured = {total_next, 7'd0};
+  assign wanted   = window == 6'd40 ? (17'(coarse) << 5) + (17'(coarse) << 3)
+                                    : (17'(coarse) << 3) + (17'(coarse) << 1);
 
   // band range check against the target
-  assign target_33 = 32'd33 * 32'(word);
-  assign below = target_33 < {5'd0, count_low, 17'd0};
-  assign above = target_33 > {5'd0, count_high, 17'd0};
+  assign target_33 = (17'(coarse) << 5) + 17'(coarse);
+  assign below = target_33 < {count_low, 7'd0};
+  assign above = target_33 > {count_high, 7'd0};
 
-  // pump code search, rounding to the nearest code
+  // pump code search, rounding to the nearest code: pump_level steps through
+  // (2 (8 + code) + 1) dc
   assign spread    = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-  assign pump_have = (48'(2 * (8 + int'(code)) + 1) * 48'(spread[9:0])) << 26;
-  assign pump_want = 48'(PUMP_RATIO) * 48'(word);
+  assign pump_have = {pump_level, 9'd0};
+  assign pump_want = 25'(PUMP_RATIO) * 25'(coarse);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -117,6 +125,7 @@ module band_search (
       bit_index   <= '0;
       adjusted    <= 1'b0;
       code        <= '0;
+      pump_level  <= '0;
     end else begin
       count_meta <= count;
       count_sync <= count_meta;
@@ -201,6 +210,7 @@ module band_search (
             total <= '0;
           if (last_cycle) begin
             count_high <= total_next;
+            pump_level <= 16'(total_next - count_low) * 16'd17;
             phase      <= PUMP;
             sel        <= SEL_MID;
             fcount_en  <= 1'b0;
@@ -214,8 +224,10 @@ module band_search (
             icp         <= spread <= 0 ? 4'd8 : code;
             range_valid <= spread > 0;
             phase       <= CENTRE;
-          end else
-            code <= code + 4'd1;
+          end else begin
+            code       <= code + 4'd1;
+            pump_level <= pump_level + 16'(spread[9:0] << 1);
+          end
         end
 
         // one band further when the target is off the measured range

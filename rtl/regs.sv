@@ -51,7 +51,7 @@ module regs (
   logic signed [21:0] delta;
   logic [21:0] distance;
   logic        in_band;
-  logic [31:0] target_33;
+  logic [16:0] target_33;
   logic [6:0]  timer;
 
   // write checks
@@ -81,10 +81,10 @@ module regs (
   // moves of the applied word
   assign delta     = $signed({1'b0, target}) - $signed({1'b0, word});
   assign distance  = delta[21] ? 22'(-delta) : 22'(delta);
-  assign target_33 = 32'd33 * 32'(target);
+  assign target_33 = (17'(target[20:10]) << 5) + 17'(target[20:10]);
   assign in_band   = range_valid
-                  && target_33 >= {5'd0, count_low, 17'd0}
-                  && target_33 <= {5'd0, count_high, 17'd0};
+                  && target_33 >= {count_low, 7'd0}
+                  && target_33 <= {count_high, 7'd0};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
