@@ -1,8 +1,7 @@
 `timescale 1ns / 1ps
 
-// Moves a quasi-static word from one clock domain to another. The source
-// holds its copy stable from a request toggle until the acknowledge returns,
-// so every bit of the destination word changes at the same destination edge.
+// the source holds its copy from a request toggle until the acknowledge
+// returns, so every bit of the word changes at the same destination edge
 module handshake #(
   parameter int WIDTH = 8,
   parameter logic [WIDTH-1:0] RESET_VALUE = '0

@@ -40,7 +40,7 @@ module regs (
   localparam logic [20:0] WORD_MIN   = 21'(11 * 65536);
   localparam logic [20:0] WORD_MAX   = 21'(22 * 65536);
 
-  // trim window 0.15 and the spacing of steps, 2 us
+  // trim window 0.15 and the spacing of steps, 101 cycles (2.02 us)
   localparam logic [21:0] TRIM_STEP  = 22'd9830;
   localparam logic [6:0]  STEP_SPACE = 7'd100;
 
@@ -129,7 +129,7 @@ module regs (
 
       // unlocked or beyond the band: the whole move at once, with a new search
       // when it leaves the trim window; locked inside the band: steps of at
-      // most 0.15, 2 us apart
+      // most 0.15, at least 2 us apart at the modulator
       if (delta != '0) begin
         if (!lock) begin
           word    <= target;

@@ -1,8 +1,6 @@
 `timescale 1ns / 1fs
 
-// Real-valued model of the analog blocks around pll_ctrl: ring with 32 bands,
-// buffer, fcount, divider, retimer, pfd, pump, dac, filter and sign detector.
-// Units: ns, GHz, V, uA, pF, kohm.
+// units: ns, GHz, V, uA, pF, kohm
 module analog_model (
   input  logic       ref_clk,
   input  logic       pd,

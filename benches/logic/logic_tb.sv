@@ -163,6 +163,15 @@ module logic_tb;
     end
   end
 
+  // analog controls against the sequencer state: fcount only in the search
+  // and the K_VCO count, the loop closed and the buffer off while locked
+  int control_errors = 0;
+  always @(posedge ref_clk) begin
+    #1;
+    if (rst_n && fcount_en && dut.state != 4'd3 && dut.state != 4'd4) control_errors++;
+    if (rst_n && lock && (hold || !pd || sel != 2'b01)) control_errors++;
+  end
+
   // register port, driven on the falling edge
   task automatic write_reg(input logic [3:0] address, input logic [23:0] data);
     @(negedge ref_clk);
@@ -577,6 +586,9 @@ module logic_tb;
     $display("long_run_divisions = %0d", code_checked);
     $display("code_min = %0d", code_min);
     $display("code_max = %0d", code_max);
+
+    case_name = "controls";
+    check(control_errors == 0, $sformatf("%0d cycles with fcount on outside the search or the loop open in lock", control_errors));
 
     case_name = "lms_rule";
     check(lms_mismatches == 0, $sformatf("%0d lms updates against the |e| >= 0.25 rule", lms_mismatches));

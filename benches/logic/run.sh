@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# logic bench: pll_ctrl around the real-valued model of the analog blocks
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
