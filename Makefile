@@ -8,7 +8,8 @@ BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
 all: build
 
-build: build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp
+build: build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp \
+	build/model/pll_cosim.vvp build/model/vco.osdi
 
 build/model/logic_cosim.vvp: $(MODEL_RTL) model/logic_cosim.sv
 	@mkdir -p $(dir $@)
@@ -21,6 +22,15 @@ build/model/loop_cosim.vvp: $(MODEL_RTL) model/retimer_model.sv model/loop_cosim
 build/model/loop_model.vvp: $(MODEL_RTL) model/retimer_model.sv model/loop_cosim.sv model/pfd_model.sv model/loop_model.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+build/model/pll_cosim.vvp: $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model.sv \
+		 model/fcount_model.sv model/pll_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/model/vco.osdi: model/vco.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 build/divider_stimulus.vvp: benches/divider_stimulus.sv
 	@mkdir -p $(dir $@)

@@ -1,0 +1,126 @@
+`timescale 1ns/1fs
+module pll_cosim (
+  input  logic [9:0]  ins,
+  output logic [21:0] timing_out,
+  output logic [26:0] control_out
+);
+  logic ck, ref_in, dck_in, sign, dacen_in;
+  logic [4:0] count_in;
+  assign {ck, ref_in, dck_in, sign, dacen_in, count_in} = ins;
+
+  logic rst_n;
+  logic config_clk = 1'b0;
+  logic ref_clk;
+  logic reg_write = 1'b0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [23:0] reg_wdata = 24'd0;
+  logic [23:0] reg_rdata;
+
+  logic pd, hold, fcount_en, lock;
+  logic [1:0] sel;
+  logic [4:0] band, p, count;
+  logic [3:0] icp;
+  logic [5:0] gain_trim, offset_trim;
+  logic [6:0] therm;
+  logic [2:0] bin;
+  logic divraw, div, dnoff, sa, sb, dck, dacen;
+  logic dck_model, dacen_model;
+  logic [4:0] count_model;
+
+  logic external = 1'b0;
+  string timing;
+  integer word, cancel, calibrate, band_preset, icp_preset, trim_preset;
+  logic word_given, band_given, icp_given, control_given, trim_given;
+  logic closed = 1'b0;
+  logic hold_ctrl, pd_ctrl;
+  logic [5:0] gain_trim_ctrl;
+  real reset_ns;
+  integer log, edges;
+
+  // the configuration pulses share ref_clk with the bench, which starts after them
+  assign ref_clk = ref_in | config_clk;
+
+  pll_ctrl ctrl (
+    .ref_clk, .dck, .rst_n,
+    .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
+    .sign, .dacen, .count,
+    .pd(pd_ctrl), .sel, .hold(hold_ctrl), .fcount_en, .band, .icp, .gain_trim(gain_trim_ctrl), .offset_trim,
+    .therm, .bin, .p, .lock
+  );
+
+  // divider, retimer and counter on the ring clock, used with +timing=internal
+  divider_model divider (.ck, .p, .out(divraw));
+  retimer_model retimer (.ck, .divraw, .div, .dnoff, .dacen(dacen_model), .sa, .sb, .dck(dck_model));
+  fcount_model counter (.ck, .en(fcount_en), .gray(count_model));
+
+  // bench presets: +closed keeps the loop closed from the start, +trim= holds the DAC gain trim
+  assign hold = closed ? 1'b0 : hold_ctrl;
+  assign pd = closed ? 1'b1 : pd_ctrl;
+  assign gain_trim = trim_given ? 6'(trim_preset) : gain_trim_ctrl;
+
+  assign dck = external ? dck_in : dck_model;
+  assign dacen = external ? dacen_in : dacen_model;
+  assign count = external ? count_in : count_model;
+
+  // the Icarus shim handles ports of at most 32 bits, so the outputs are two ports in a row
+  assign timing_out = {div, dnoff, dacen, sa, sb, dck, divraw, therm, bin, p};
+  assign control_out = {band, icp, gain_trim, hold, pd, sel, fcount_en, lock, offset_trim};
+
+  // register writes and reset follow ck edges: an output that the logic makes between the
+  // simulator's own events can make ngspice shorten a step behind the logic's time
+  task automatic write_register(input logic [3:0] addr, input logic [23:0] data, input logic enable);
+    reg_addr = addr;
+    reg_wdata = data;
+    reg_write = enable;
+    @(posedge ck) config_clk = 1'b1;
+    @(posedge ck) config_clk = 1'b0;
+    reg_write = 1'b0;
+  endtask
+
+  // plusargs, reset from the first ck edge to the first after reset_ns, two idle reference
+  // pulses for the logic's reset synchronizer, then one write every two ck periods
+  initial begin
+    rst_n = 1'b1;
+    timing = "internal";
+    void'($value$plusargs("timing=%s", timing));
+    if (timing == "external" || $test$plusargs("external")) external = 1'b1;
+    else if (timing != "internal") $fatal(1, "+timing=%s: internal or external", timing);
+    closed = $test$plusargs("closed");
+    trim_given = $value$plusargs("trim=%d", trim_preset);
+    reset_ns = 1.0;
+    void'($value$plusargs("reset_ns=%f", reset_ns));
+
+    log = $fopen("logic.txt", "w");
+    if (!external) edges = $fopen("ck_edges.txt", "w");
+
+    @(posedge ck) rst_n = 1'b0;
+    while ($realtime < reset_ns) @(posedge ck);
+    rst_n = 1'b1;
+    cancel = 1;
+    calibrate = 1;
+    control_given = $value$plusargs("cancel=%d", cancel) | $value$plusargs("calibrate=%d", calibrate);
+    word_given = $value$plusargs("word=%d", word);
+    band_given = $value$plusargs("band=%d", band_preset);
+    icp_given = $value$plusargs("icp=%d", icp_preset);
+    if (word_given | band_given | icp_given | control_given) begin
+      write_register(4'd0, 24'd0, 1'b0);
+      write_register(4'd0, 24'd0, 1'b0);
+    end
+    if (word_given) write_register(4'd0, 24'(word), 1'b1);
+    if (band_given) write_register(4'd2, 24'(band_preset), 1'b1);
+    if (icp_given) write_register(4'd3, 24'(icp_preset), 1'b1);
+    if (band_given | icp_given | control_given)
+      write_register(4'd1, {19'd0, 1'(icp_given), 1'(band_given), 1'b0, 1'(calibrate), 1'(cancel)}, 1'b1);
+    $fwrite(log, "%.6f %0d %0d %0d\n", $realtime, p, 8 * $countones(therm) + bin, ctrl.modulator.err);
+    $fflush(log);
+  end
+
+  // modulator log, just after each modulator clock
+  always @(posedge dck) #0.01 begin
+    $fwrite(log, "%.6f %0d %0d %0d\n", $realtime, p, 8 * $countones(therm) + bin, ctrl.modulator.err);
+    $fflush(log);
+  end
+
+  always @(posedge ck) if (!external) $fwrite(edges, "%.6f\n", $realtime);
+  always @(posedge dck) if (!external) $fflush(edges);
+endmodule

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import modellib  # noqa: E402
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--word", type=int, default=modellib.WORD)
+    parser.add_argument("--step-ps", type=float, default=100.0)
+    parser.add_argument("--no-transient", action="store_true", help="block fits and loop figures only")
+    parser.add_argument("--work", default=None)
+    args = parser.parse_args()
+    started = time.process_time()
+
+    corner = modellib.Corner.from_environment(args.work)
+    n = modellib.word_ratio(args.word)
+    target = modellib.F_REF * n
+    fit, info = modellib.fit_corner(corner, target)
+
+    # loop gain from the fitted values and the filter's impedance
+    icp = (fit.i_up + fit.i_dn) / 2
+    sweep = info["sweep"]
+    loop = modellib.loop_figures(sweep["frequency"], sweep["z_loaded"], icp, info["kvco"], n)
+    report({
+        "bandwidth_mhz": loop["unity_hz"] / 1e6,
+        "phase_margin_deg": loop["margin_deg"],
+        "closed_loop_bw_mhz": loop["closed_hz"] / 1e6,
+        "peaking_db": loop["peaking_db"],
+        "band": info["band"],
+        "vlock_v": info["vlock"],
+        "kvco_mhz_per_v": info["kvco"] / 1e6,
+        "kvco_counted_mhz_per_v": info["kvco_counted"] / 1e6,
+        "tuning_fit_error_pct": 100 * info["tuning_residual"],
+        "icp_code": fit.icp_code,
+        "icp_ua": icp * 1e6,
+        "updn_mismatch_pct": 100 * (fit.i_up - fit.i_dn) / icp,
+        "dac_lsb_vs_pump_pct": 100 * fit.q_lsb / fit.window / (icp / 128),
+        "dac_trim_step_pct": 100 * fit.trim_step,
+        "pfd_reset_ps": fit.pfd_pulse * 1e12,
+        "cp_load_ff": fit.c_cp_load * 1e15,
+        "fit_cpu_s": time.process_time() - started,
+    })
+    if args.no_transient:
+        return
+
+    # phase step from presets, for the loop bench's run length
+    step = modellib.phase_step(corner, fit, info["band"], info["vlock"], fit.icp_code, args.word,
+                               args.step_ps * 1e-12, 2.5e-6)
+    report({"settling_us": step["settling"] * 1e6, "phase_step_ps": args.step_ps})
+
+    # cold start with the logic
+    cold = modellib.cold_start(corner, fit, args.word)
+    report({
+        "lock_time_us": cold["lock_time"] * 1e6,
+        "lock_flag_us": cold["lock_flag"] * 1e6,
+        "lock_band": cold["band"],
+        "lock_icp_code": cold["icp_code"],
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (modellib.ModelError, measure.MeasureError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,797 @@
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+OSDI = ROOT / "build/model/vco.osdi"
+VVP = ROOT / "build/model/pll_cosim.vvp"
+
+F_REF = 50e6
+WORD = 19 * 65536 + 20480
+CLOCK_LOAD = ("200f", "60f")
+SEARCH_PRESET = "01"
+COUNT_PRESETS = ("00", "10")
+ICP_TARGET = 200e-6 * 150e6
+
+# d_cosim output vector of model/pll_cosim.sv, first name is the most significant bit
+COSIM_OUTPUTS = (["div", "dnoff", "dacen", "sa", "sb", "dck", "divraw"]
+                 + [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
+                 + [f"p{k}" for k in range(4, -1, -1)] + [f"band{k}" for k in range(4, -1, -1)]
+                 + [f"icp{k}" for k in range(3, -1, -1)] + [f"g{k}" for k in range(5, -1, -1)]
+                 + ["hold", "pd", "sel1", "sel0", "fcount_en", "lock"]
+                 + [f"o{k}" for k in range(5, -1, -1)])
+COSIM_INPUTS = ["ck", "ref", "dck", "sign", "dacen"] + [f"count{k}" for k in range(4, -1, -1)]
+
+# divider, retimer and counter switch with the ck edge in the model, see model_lines
+ZERO_DELAYS = ["+divider_delay=0", "+fcount_delay=0"] + [f"+{name}=0" for name in (
+    "sa_delay", "sb_delay", "div_delay", "dnoff_rise", "dnoff_fall", "dacen_rise", "dacen_fall")]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def frequency_word(n):
+    """Register word of a division ratio, N_int in [20:16] and frac in [15:0]."""
+    n = float(n)
+    if not 11.0 <= n <= 22.0:
+        raise ModelError(f"division ratio {n} outside 11.0 to 22.0")
+    return int(round(n * 65536))
+
+
+def word_ratio(word):
+    word = int(word)
+    if not 11 * 65536 <= word <= 22 * 65536:
+        raise ModelError(f"word {word} outside 11.0 to 22.0")
+    return word / 65536
+
+
+def pump_current(code):
+    if not 0 <= int(code) <= 15:
+        raise ModelError(f"pump code {code} outside 0 to 15")
+    return (100 + 12.5 * int(code)) * 1e-6
+
+
+def pump_code(kvco):
+    """Pump code whose nominal current times kvco (Hz/V) is nearest 200 uA * 150 MHz/V."""
+    kvco = float(kvco)
+    if not math.isfinite(kvco) or kvco <= 0:
+        raise ModelError(f"K_VCO {kvco} is not a positive gain")
+    return min(range(16), key=lambda code: abs(pump_current(code) * kvco - ICP_TARGET))
+
+
+# simulation
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: str
+    netlist: str
+    work: Path
+    runs: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls, work=None):
+        try:
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as error:
+            raise ModelError(f"signoff environment incomplete: {error}") from None
+        work = Path(work or os.environ.get("SIGNOFF_DIR", "build/model_bench"))
+        work.mkdir(parents=True, exist_ok=True)
+        return cls(os.environ.get("SIGNOFF_CORNER", "tt"), vdd, header, netlist, work)
+
+    def prologue(self, title):
+        return [title, f".include {self.header}", f".include {self.netlist}", f".include {KIT_CELLS}",
+                "vdd vdd 0 {vdd}", "vss vss 0 0"]
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def parse_figures(text, names):
+    """Last value printed as 'name = number' for each name; a missing or non-numeric one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise ModelError(f"{name} was not printed")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise ModelError(f"{name} = {found[name]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{name} = {value}")
+        figures[name] = value
+    return figures
+
+
+def run_deck(corner, name, lines, control, figures=(), timeout=1200, osdi=False):
+    """Write and run one ngspice deck in the corner's folder; returns the printed figures and the log."""
+    deck = corner.work / f"{name}.spice"
+    head = [".control", "set num_threads=1", "set numdgt=15"]
+    if osdi:
+        if not OSDI.exists():
+            raise ModelError(f"{OSDI} is missing: run make build")
+        head.insert(1, f"pre_osdi {OSDI}")
+    deck.write_text("\n".join(lines + head + control + [".endc", ".end"]) + "\n")
+    log = corner.work / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.work, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{deck}: ngspice ran past {timeout} s") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small",
+                                           text, re.M | re.I):
+        raise ModelError(f"ngspice failed on {deck}, see {log}")
+    values = parse_figures(text, figures)
+    corner.runs[name] = log
+    return values, text
+
+
+def bits(value, width):
+    return [(int(value) >> k) & 1 for k in reversed(range(width))]
+
+
+def static_levels(corner, names, value):
+    return [f"v{name} {name} 0 {corner.vdd * level}" for name, level in zip(names, bits(value, len(names)))]
+
+
+# block measurements
+
+def measure_bias(corner):
+    """vpre at each preset and the four reference currents, operating point of the bias."""
+    lines = corner.prologue("bias presets") + [
+        "vpd pd 0 0", "vsel1 sel1 0 0", "vsel0 sel0 0 0",
+        "vcp iref_cp 0 0.5", "vdac iref_dac 0 0.5", "vring iref_ring 0 0.5", "vsd iref_sd 0 0.5",
+        "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
+    ]
+    control = []
+    for sel in ("00", "01", "10"):
+        control += [f"alter vsel1 dc = {corner.vdd * int(sel[0])}", f"alter vsel0 dc = {corner.vdd * int(sel[1])}",
+                    "op", f"let vpre_{sel} = v(vpre)", f"echo \"vpre_{sel} = $&vpre_{sel}\""]
+    for name in ("cp", "dac", "ring"):
+        control += [f"let iref_{name} = -i(v{name})", f"echo \"iref_{name} = $&iref_{name}\""]
+    names = ["vpre_00", "vpre_01", "vpre_10", "iref_cp", "iref_dac", "iref_ring"]
+    values, _ = run_deck(corner, "bias", lines, control, names)
+    if not values["vpre_00"] < values["vpre_01"] < values["vpre_10"]:
+        raise ModelError(f"vpre presets not rising: {values}")
+    if not all(2e-6 < values[f"iref_{name}"] < 50e-6 for name in ("cp", "dac", "ring")):
+        raise ModelError(f"bias sinks out of range: {values}")
+    return values
+
+
+def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10):
+    """Frequency of ring and buffer at each (band, vctrl), held in turn in one transient.
+
+    The buffer's input bias takes about 30 ns to settle from the operating point, so one run
+    carries every setting and the first gets that time on top of its own.
+    """
+    settings = [(int(band), float(vctrl)) for band, vctrl in settings]
+    if not settings:
+        raise ModelError("no ring settings")
+    starts, t = [], 30e-9
+    for band, _ in settings:
+        if not 0 <= band <= 31:
+            raise ModelError(f"band {band} outside 0 to 31")
+        starts.append(t)
+        t += settle + periods * 1.3 * (1 + 0.045 * band) / 1.1e9
+    stop = t
+
+    def pwl(values):
+        points = [f"0 {values[0]:.5f}"]
+        for start, before, after in zip(starts[1:], values[:-1], values[1:]):
+            points += [f"{start - 50e-12:.5e} {before:.5f}", f"{start:.5e} {after:.5f}"]
+        return "pwl(" + " ".join(points) + ")"
+
+    lines = corner.prologue("ring and buffer frequencies") + [
+        ".option method=trap",
+        f"iring iref_ring 0 {bias['iref_ring']:.6e}",
+        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+        "xbuffer vdd vss ringout ck buffer",
+        f"cload ck vss {CLOCK_LOAD[0]}",
+        f"cinputs ck vss {CLOCK_LOAD[1]}",
+        f"vctrl vctrl 0 {pwl([vctrl for _, vctrl in settings])}",
+        ".ic v(xring.n1)=0",
+    ]
+    for k, bit in enumerate("43210"):
+        lines.append(f"vband{bit} band{bit} 0 " + pwl([corner.vdd * bits(band, 5)[k] for band, _ in settings]))
+    data = corner.work / f"{name}.txt"
+    run_deck(corner, name, lines, [f"tran 20p {stop:.5e} 0 20p", f"wrdata {data} v(ck)"])
+    waves = measure.read_wrdata(data, ["ck"])
+    edges = measure.crossings(*waves["ck"], corner.vdd / 2, "rise")
+    frequencies = []
+    for (band, vctrl), start, end in zip(settings, starts, starts[1:] + [stop]):
+        inside = edges[(edges > start + settle) & (edges < end)]
+        if inside.size < periods // 2 + 2:
+            raise ModelError(f"band {band}, vctrl {vctrl}: {inside.size} edges in its window")
+        half = inside.size // 2
+        early = (half - 1) / (inside[half - 1] - inside[0])
+        late = (inside.size - half - 1) / (inside[-1] - inside[half])
+        if abs(late / early - 1) > 2e-3:
+            raise ModelError(f"band {band}, vctrl {vctrl}: frequency still moving, {early:.6g} then {late:.6g}")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def measure_pump(corner, bias, code, vout):
+    """Static UP and DN currents of the pump at a code and output voltage, on the bias sink."""
+    lines = corner.prologue("pump currents") + [
+        f"icp iref_cp 0 {bias['iref_cp']:.6e}",
+        *static_levels(corner, ["icp3", "icp2", "icp1", "icp0"], code),
+        f"vup up 0 0", f"vupb upb 0 {corner.vdd}", "vdn dn 0 0", f"vdnb dnb 0 {corner.vdd}",
+        "xpump vdd vss up upb dn dnb icp3 icp2 icp1 icp0 iref_cp out pump",
+        f"vout out 0 {vout:.5f}",
+    ]
+    control = [
+        f"alter vup dc = {corner.vdd}", "alter vupb dc = 0", "op", "let i_up = i(vout)",
+        "echo \"i_up = $&i_up\"",
+        f"alter vup dc = 0", f"alter vupb dc = {corner.vdd}",
+        f"alter vdn dc = {corner.vdd}", "alter vdnb dc = 0", "op", "let i_dn = -i(vout)",
+        "echo \"i_dn = $&i_dn\"",
+    ]
+    values, _ = run_deck(corner, "pump", lines, control, ["i_up", "i_dn"])
+    if not (values["i_up"] > 0 and values["i_dn"] > 0):
+        raise ModelError(f"pump currents of the wrong sign: {values}")
+    return values
+
+
+def measure_pfd(corner):
+    """Width of the UP and DN pulses on coincident edges, the reset loop of the pfd."""
+    lines = corner.prologue("pfd reset") + [
+        ".option method=trap",
+        f"vref refsrc 0 pulse(0 {corner.vdd} 1n 50p 50p 2n 4n)",
+        f"vdiv divsrc 0 pulse(0 {corner.vdd} 1n 50p 50p 2n 4n)",
+        "xbref refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "xbdiv divsrc vss vss vdd vdd div sky130_fd_sc_hd__buf_2",
+        "vdnoff dnoff 0 0",
+        "xpfd vdd vss ref div dnoff up upb dn dnb pfd",
+        "cup up vss 24f", "cupb upb vss 24f", "cdn dn vss 24f", "cdnb dnb vss 24f",
+    ]
+    half = corner.vdd / 2
+    control = [
+        "tran 5p 7n",
+        f"meas tran up_rise when v(up)={half} rise=2",
+        f"meas tran up_fall when v(up)={half} fall=2",
+        f"meas tran dn_rise when v(dn)={half} rise=2",
+        f"meas tran dn_fall when v(dn)={half} fall=2",
+        "let pulse_up = up_fall - up_rise", "let pulse_dn = dn_fall - dn_rise",
+        "echo \"pulse_up = $&pulse_up\"", "echo \"pulse_dn = $&pulse_dn\"",
+    ]
+    values, _ = run_deck(corner, "pfd", lines, control, ["pulse_up", "pulse_dn"])
+    for name, value in values.items():
+        if not 20e-12 < value < 2e-9:
+            raise ModelError(f"pfd {name} {value:.4g} s is not a reset pulse")
+    return values
+
+
+def measure_dac(corner, bias, icp_code, vout, window):
+    """DAC charge in one window at codes 16 and 48, and at 48 with gain trim +10, on the bias sink."""
+    lines = corner.prologue("dac charge") + [
+        ".option method=trap",
+        f"idac iref_dac 0 {bias['iref_dac']:.6e}",
+        *static_levels(corner, ["icp3", "icp2", "icp1", "icp0"], icp_code),
+        *static_levels(corner, ["t6", "t5", "t4", "t3", "t2", "t1", "t0", "b2", "b1", "b0"], 0),
+        *static_levels(corner, ["g5", "g4", "g3", "g2", "g1", "g0"], 0),
+        f"vdacen dacensrc 0 pulse(0 {corner.vdd} 1n 50p 50p {window - 50e-12:.5e} 40n)",
+        "xbdacen dacensrc vss vss vdd vdd dacen sky130_fd_sc_hd__buf_2",
+        "xdac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_dac out dac",
+        f"vout out 0 {vout:.5f}",
+    ]
+    control = []
+    cases = {"q16": (16, 0), "q48": (48, 0), "q48_trim": (48, 10)}
+    for name, (code, trim) in cases.items():
+        therm = (1 << (code >> 3)) - 1
+        for bit, level in zip(["t6", "t5", "t4", "t3", "t2", "t1", "t0"], bits(therm, 7)):
+            control.append(f"alter vt{bit[1]} dc = {corner.vdd * level}")
+        for bit, level in zip(["b2", "b1", "b0"], bits(code & 7, 3)):
+            control.append(f"alter v{bit} dc = {corner.vdd * level}")
+        for bit, level in zip(["g5", "g4", "g3", "g2", "g1", "g0"], bits(trim & 63, 6)):
+            control.append(f"alter v{bit} dc = {corner.vdd * level}")
+        control += [f"tran 10p {window + 4e-9:.4e}", f"meas tran {name}_in integ i(vout) from=0.5n to={window + 4e-9:.4e}", f"let {name} = -{name}_in",
+                    f"echo \"{name} = ${name}\"", "destroy all"]
+    control = [line.replace("$q", "$&q") for line in control]
+    values, _ = run_deck(corner, "dac", lines, control, list(cases))
+    lsb = (values["q48"] - values["q16"]) / 32
+    if lsb <= 0:
+        raise ModelError(f"dac charge not rising with code: {values}")
+    return {
+        "q_lsb": lsb,
+        "q_offset": values["q16"] - 16 * lsb,
+        "trim_step": (values["q48_trim"] / values["q48"] - 1) / 10,
+    }
+
+
+def measure_filter(corner, bias, band, vlock, icp_code):
+    """Transimpedance v(vctrl)/i(cp) of the kit filter by .ac, bare and with its loads on cp and vctrl.
+
+    The loads are the pump and DAC switched off, the sign detector tracking and the ring at its
+    band. An inductor holds each cp at vlock for the operating point and opens above a few kHz.
+    """
+    levels = lambda names, value: [f"v{n} {n} 0 {corner.vdd * b}" for n, b in zip(names, bits(value, len(names)))]
+    lines = corner.prologue("filter impedance") + [
+        "vhold hold 0 0",
+        f"vpre vpre 0 {vlock:.5f}",
+        f"vlock lock 0 {vlock:.5f}",
+        "xbare vdd vss hold vpre cpbare vctrlbare filter",
+        "lbare lock cpbare 1k",
+        "ibare 0 cpbare dc 0 ac 1",
+        "xfilter vdd vss hold vpre cp vctrl filter",
+        "lload lock cp 1k",
+        "iload 0 cp dc 0 ac 1",
+        f"icp iref_cp 0 {bias['iref_cp']:.6e}",
+        f"idac iref_dac 0 {bias['iref_dac']:.6e}",
+        f"iring iref_ring 0 {bias['iref_ring']:.6e}",
+        *levels(["icp3", "icp2", "icp1", "icp0"], icp_code),
+        *levels(["band4", "band3", "band2", "band1", "band0"], band),
+        *levels(["t6", "t5", "t4", "t3", "t2", "t1", "t0", "b2", "b1", "b0"], 0b1111000000),
+        *levels(["g5", "g4", "g3", "g2", "g1", "g0"], 0),
+        "vup up 0 0", f"vupb upb 0 {corner.vdd}", "vdn dn 0 0", f"vdnb dnb 0 {corner.vdd}",
+        "vdacen dacen 0 0", "vsa sa 0 0", "vsb sb 0 0",
+        "xpump vdd vss up upb dn dnb icp3 icp2 icp1 icp0 iref_cp cp pump",
+        "xdac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_dac cp dac",
+        "xsigndet vdd vss cp sa sb sign signdet",
+        "csign sign vss 5f",
+        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+        "xbuffer vdd vss ringout ck buffer",
+        f"cload ck vss {CLOCK_LOAD[0]}",
+    ]
+    data = corner.work / "filter_ac.txt"
+    control = [
+        "ac dec 100 10k 1g",
+        "let bare_re = real(v(vctrlbare))", "let bare_im = imag(v(vctrlbare))",
+        "let load_re = real(v(vctrl))", "let load_im = imag(v(vctrl))",
+        "let cp_re = real(v(cp))", "let cp_im = imag(v(cp))",
+        "let bare_cp_re = real(v(cpbare))", "let bare_cp_im = imag(v(cpbare))",
+        f"wrdata {data} bare_re bare_im load_re load_im cp_re cp_im bare_cp_re bare_cp_im",
+    ]
+    run_deck(corner, "filter", lines, control)
+    raw = np.loadtxt(data)
+    if raw.ndim != 2 or raw.shape[1] != 16 or raw.shape[0] < 100:
+        raise ModelError(f"{data}: no sweep")
+    frequency = raw[:, 0]
+    column = lambda k: raw[:, 2 * k + 1]
+    return {
+        "frequency": frequency,
+        "z_bare": column(0) + 1j * column(1),
+        "z_loaded": column(2) + 1j * column(3),
+        "z_cp": column(4) + 1j * column(5),
+        "z_cp_bare": column(6) + 1j * column(7),
+    }
+
+
+def cp_load(sweep, frequency=50e6):
+    """Capacitance the loads add on cp, from the two cp impedances at one frequency."""
+    f = sweep["frequency"]
+    omega = 2 * np.pi * frequency
+    loaded = np.interp(frequency, f, (1 / sweep["z_cp"]).imag)
+    bare = np.interp(frequency, f, (1 / sweep["z_cp_bare"]).imag)
+    return (loaded - bare) / omega
+
+
+def _crossing(x, y, level):
+    """First x where y falls through level, interpolated in log x."""
+    below = np.flatnonzero((y[:-1] >= level) & (y[1:] < level))
+    if below.size == 0:
+        raise ModelError(f"no crossing of {level:.4g} between {x[0]:.4g} and {x[-1]:.4g}")
+    k = below[0]
+    share = (y[k] - level) / (y[k] - y[k + 1])
+    return float(np.exp(np.log(x[k]) + share * (np.log(x[k + 1]) - np.log(x[k]))))
+
+
+def loop_figures(frequency, z, icp, kvco, n, t_ref=1 / F_REF):
+    """Open-loop unity gain, phase margin and closed-loop -3 dB bandwidth of the charge-pump loop.
+
+    z is v(vctrl)/i(cp) in ohm at each frequency in Hz, icp in A, kvco in Hz/V, n the division
+    ratio; the pfd sampling enters as a delay of t_ref/2.
+    """
+    frequency = measure._edges(frequency, "frequency", 10)
+    z = np.asarray(z, dtype=complex)
+    if z.shape != frequency.shape or not np.all(np.isfinite(z)):
+        raise ModelError("impedance does not match the frequencies, or is not finite")
+    for name, value in (("icp", icp), ("kvco", kvco), ("n", n), ("t_ref", t_ref)):
+        if not (math.isfinite(value) and value > 0):
+            raise ModelError(f"{name} {value} is not positive")
+
+    # fine grid, log magnitude and unwrapped phase interpolated
+    fine = np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]), 4000)
+    magnitude = np.interp(np.log(fine), np.log(frequency), np.log(np.abs(z)))
+    phase = np.interp(np.log(fine), np.log(frequency), np.unwrap(np.angle(z)))
+    s = 2j * np.pi * fine
+    z_fine = np.exp(magnitude + 1j * phase)
+    loop = icp * kvco * z_fine / (n * s) * np.exp(-s * t_ref / 2)
+
+    gain = np.abs(loop)
+    unity = _crossing(fine, gain, 1.0)
+    loop_phase = np.unwrap(np.angle(loop))
+    margin = 180 + np.degrees(np.interp(np.log(unity), np.log(fine), loop_phase))
+    closed = np.abs(loop / (1 + loop))
+    closed_bw = _crossing(fine, closed / closed[0], 1 / math.sqrt(2))
+    return {"unity_hz": unity, "margin_deg": float(margin), "closed_hz": closed_bw,
+            "peaking_db": float(20 * np.log10(closed.max() / closed[0]))}
+
+
+# transient model
+
+@dataclass
+class Fit:
+    """Values of the behavioural loop at one corner, each from a block simulation."""
+    vdd: float
+    bands: list
+    vref: float
+    k1: float
+    k2: float
+    k3: float
+    vlow: float
+    vhigh: float
+    icp_code: int
+    i_up: float
+    i_dn: float
+    q_lsb: float
+    q_offset: float
+    trim_step: float
+    window: float
+    pfd_pulse: float
+    c_cp_load: float
+    vpre: dict
+
+    def frequency(self, band, vctrl):
+        """Oscillator frequency of the Verilog-A model, in Hz."""
+        vctrl = np.asarray(vctrl, dtype=float)
+        x = np.clip(vctrl, self.vlow, self.vhigh) - self.vref
+        relative = 1 + self.k1 * x + self.k2 * x ** 2 + self.k3 * x ** 3 + self.k1 * (vctrl - self.vref - x)
+        return self.bands[int(band)] * relative
+
+
+def fit_tuning(vctrl, frequency, vref, f_ref):
+    """Cubic in (v - vref) of frequency/f_ref through the measured points, least squares."""
+    vctrl = measure._edges(vctrl, "vctrl", 4)
+    frequency = measure._array(frequency, "frequency", vctrl.size)
+    if frequency.size != vctrl.size or np.any(frequency <= 0):
+        raise ModelError("tuning points do not match, or a frequency is not positive")
+    x = vctrl - vref
+    design = np.column_stack([x, x ** 2, x ** 3])
+    coefficients, *_ = np.linalg.lstsq(design, frequency / f_ref - 1, rcond=None)
+    return [float(c) for c in coefficients]
+
+
+def lock_point(fit, band, target):
+    """vctrl and K_VCO (Hz/V) where the band reaches target, inside the fitted window."""
+    grid = np.linspace(fit.vlow, fit.vhigh, 2001)
+    frequency = fit.frequency(band, grid)
+    if np.any(np.diff(frequency) <= 0):
+        raise ModelError(f"band {band}: fitted frequency not rising with vctrl")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ModelError(f"band {band}: {target / 1e6:.3f} MHz outside {frequency[0] / 1e6:.1f} to "
+                         f"{frequency[-1] / 1e6:.1f} MHz")
+    vlock = float(np.interp(target, frequency, grid))
+    slope = float((fit.frequency(band, vlock + 1e-3) - fit.frequency(band, vlock - 1e-3)) / 2e-3)
+    return vlock, slope
+
+
+def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at=0.0):
+    """Deck of the behavioural loop around pll_ctrl; preset gives vctrl for cp, zero and vctrl.
+
+    Feedback edges and DAC windows act on the loop only from enable_at, so that a run from
+    presets starts with the first reference edge.
+    """
+    if not VVP.exists():
+        raise ModelError(f"{VVP} is missing: run make build")
+    vdd = fit.vdd
+    scale = f"(100 + 12.5*v(icpcode))/{100 + 12.5 * fit.icp_code}"
+    # a logic output made between two of ngspice's events makes it shorten its step, and the
+    # retry can land behind the logic's time, which the co-simulation cannot undo; the logic's
+    # own delays are therefore zero, and its outputs move on ck and ref edges alone
+    args = ", ".join(f'"{a}"' for a in [str(VVP)] + ZERO_DELAYS + list(plusargs))
+    outputs = " ".join(f"{name}_d" for name in COSIM_OUTPUTS)
+    inputs = "ck_d ref_d zero_d sign_d zero_d zero_d zero_d zero_d zero_d zero_d"
+    unit = ["div", "up", "dn", "dacen", "t6", "t5", "t4", "t3", "t2", "t1", "t0", "b2", "b1", "b0",
+            "g5", "g4", "g3", "g2", "g1", "g0", "icp3", "icp2", "icp1", "icp0",
+            "band4", "band3", "band2", "band1", "band0", "pd", "sel1", "sel0", "sa", "sb", "lock", "fcount_en"]
+    band_table = " ".join(f"fband{b}={f:.7e}" for b, f in enumerate(fit.bands))
+    start = preset if preset is not None else 0.0
+    lines = [
+        ".option method=trap",
+
+        "* oscillator",
+        f".model ring_osc vco {band_table} vref={fit.vref:.5f} k1={fit.k1:.6e} k2={fit.k2:.6e}"
+        f" k3={fit.k3:.6e} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f}",
+        "nvco vctrl band4 band3 band2 band1 band0 vco ring_osc",
+        "rvco vco 0 1meg",
+        ".model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)",
+        "ack [vco] [ck_d] to_digital",
+
+        "* reference",
+        f"vref refsrc 0 pulse(0 1 {ref_start + phase_step:.6e} 1p 1p 9.999n 20n)",
+        "aref [refsrc] [ref_d] to_digital",
+
+        "* pll_ctrl with divider, retimer and counter",
+        ".model zero_model d_pulldown",
+        "azero zero_d zero_model",
+        ".model one_model d_pullup",
+        "aone one_d one_model",
+        "* a step shortened for a logic output must not fall back behind the logic's time: the",
+        "* output delay leaves a third of itself as margin",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=10e-12",
+        f"alogic [{inputs}] [{outputs}] logic_model",
+
+        "* pfd, reset loop fitted to the coincident-edge pulse",
+        ".model pfd_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+        f".model pfd_reset d_and(rise_delay={max(fit.pfd_pulse - 2e-12, 1e-12):.4e} fall_delay=1e-12)",
+        ".model pfd_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
+        "aup one_d ref_d null clear_d up_d null pfd_flop",
+        f"venable enable 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 1e-12:.12e} 1)" if enable_at > 0 else "venable enable 0 1",
+        "aenable [enable] [enable_d] to_digital",
+        ".model gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        "adivgate [div_d enable_d] divgated_d gate",
+        "adn one_d divgated_d null clear_d dnpfd_d null pfd_flop",
+        "aclear [up_d dnpfd_d] clear_d pfd_reset",
+        "adnoffgate [dnoff_d enable_d] dnoffgated_d gate",
+        "adnor [dnpfd_d dnoffgated_d] dn_d pfd_or",
+
+        "* logic levels",
+        ".model to_unit dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=20e-12 t_fall=20e-12)",
+        f".model to_supply dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50e-12 t_fall=50e-12)",
+        f"aunit [{' '.join(n + '_d' for n in unit)}] [{' '.join(unit)}] to_unit",
+        "asupply [hold_d] [hold] to_supply",
+        "bicp icpcode 0 v = 8*v(icp3) + 4*v(icp2) + 2*v(icp1) + v(icp0)",
+        "bcode daccode 0 v = 8*(v(t6) + v(t5) + v(t4) + v(t3) + v(t2) + v(t1) + v(t0))"
+        " + 4*v(b2) + 2*v(b1) + v(b0)",
+        "btrim trim 0 v = -32*v(g5) + 16*v(g4) + 8*v(g3) + 4*v(g2) + 2*v(g1) + v(g0)",
+
+        "* pump and dac, currents into cp",
+        f"bpump 0 cp i = ({fit.i_up:.6e}*v(up) - {fit.i_dn:.6e}*v(dn))*{scale}",
+        f"bdac cp 0 i = v(enable)*v(dacen)*({fit.q_lsb / fit.window:.6e}*v(daccode) + {fit.q_offset / fit.window:.6e})"
+        f"*(1 + {fit.trim_step:.6e}*v(trim))*{scale}",
+        f"ccpload cp 0 {max(fit.c_cp_load, 0):.4e}",
+
+        "* vpre buffer, off with pd",
+        f"bvset vset 0 v = v(sel1) > 0.5 ? {fit.vpre['10']:.5f} : (v(sel0) > 0.5 ? {fit.vpre['01']:.5f} : {fit.vpre['00']:.5f})",
+        "bvpre 0 vpre i = (v(vset) - v(vpre))*((1 - v(pd))/15 + v(pd)*1e-7)",
+        "cvpre vpre 0 10f",
+
+        "* kit filter",
+        "xfilter vdd 0 hold vpre cp vctrl filter",
+
+        "* sign detector: tracks cp while sa and sb are high, decision taken at the next sa",
+        "* conductances in place of switches, since a switch event can reject a step after the",
+        "* logic has moved on, which the co-simulation cannot undo",
+        "bsa 0 heldsa i = (v(cp) - v(heldsa))*1e-2*v(sa)",
+        "bsb 0 heldsb i = (v(cp) - v(heldsb))*1e-2*v(sb)",
+        "cheldsa heldsa 0 50f",
+        "cheldsb heldsb 0 50f",
+        "rheldsa heldsa 0 1e12",
+        "rheldsb heldsb 0 1e12",
+        "bcompare compare 0 v = 0.5 + 0.5*tanh((v(heldsb) - v(heldsa))*1e4)",
+        "acompare [compare] [compare_d] to_digital",
+        "asign compare_d sa_d null null sign_d null pfd_flop",
+
+        f".ic v(cp)={start:.5f} v(xfilter.zero)={start:.5f} v(vctrl)={start:.5f} v(vpre)={start:.5f}"
+        f" v(heldsa)={start:.5f} v(heldsb)={start:.5f}",
+    ]
+    return lines
+
+
+def run_model(corner, fit, name, tstop, plusargs, ref_start, phase_step=0.0, preset=None, extra=(),
+              resolution=1e-9, enable_at=0.0):
+    """Transient of the behavioural loop: phase of the oscillator in cycles, vctrl and cp on a fixed grid."""
+    data = corner.work / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    lines = corner.prologue(f"behavioural loop, {name}") + model_lines(fit, plusargs, ref_start, phase_step, preset,
+                                                                     enable_at)
+    vectors = ["v(nvco#phase)", "v(vctrl)", "v(cp)"] + [f"v({name})" for name in extra]
+    control = [f"tran {resolution:.4e} {tstop:.6e} 0 100p", "linearize " + " ".join(vectors),
+               f"wrdata {data} " + " ".join(vectors)]
+    run_deck(corner, name, lines, control, osdi=True, timeout=3600)
+    names = ["phase", "vctrl", "cp"] + list(extra)
+    waves = measure.read_wrdata(data, names)
+    t = waves["phase"][0]
+    if t[-1] < 0.999 * tstop:
+        raise ModelError(f"{name}: stopped at {t[-1]:.4g} s of {tstop:.4g} s")
+    return {"t": t, **{n: waves[n][1] for n in names}}
+
+
+def choose_band(bands, target):
+    """Band whose frequency at the search preset is nearest the target, as the search ends."""
+    bands = measure._array(bands, "bands", 32)
+    if np.any(np.diff(bands) >= 0):
+        raise ModelError("band table not falling with the band code")
+    return int(np.argmin(np.abs(bands - target)))
+
+
+def fit_corner(corner, target, log=print):
+    """Measure every block value the model needs at the corner and fit the model to it."""
+    bias = measure_bias(corner)
+    vpre = {sel: bias[f"vpre_{sel}"] for sel in ("00", "01", "10")}
+    vref = vpre[SEARCH_PRESET]
+    bands = ring_sweep(corner, bias, "ring_bands", [(band, vref) for band in range(32)], settle=4e-9, periods=8)
+    band = choose_band(bands, target)
+
+    points = sorted({0.60, vpre["00"], vref, vpre["10"], 1.10})
+    curve = ring_sweep(corner, bias, "ring_curve", [(band, v) for v in points], settle=20e-9)
+    index = points.index(vref)
+    k1, k2, k3 = fit_tuning(points, curve, vref, curve[index])
+    scaled = list(bands * curve[index] / bands[band])
+    fit = Fit(corner.vdd, scaled, vref, k1, k2, k3, points[0], points[-1], 0, 0, 0, 0, 0, 0, 4 / target,
+              0, 0, vpre)
+    residual = np.max(np.abs(fit.frequency(band, np.array(points)) / curve - 1))
+    vlock, kvco = lock_point(fit, band, target)
+
+    # the logic's count sees the slope between the two count presets
+    counted = (fit.frequency(band, vpre[COUNT_PRESETS[1]]) - fit.frequency(band, vpre[COUNT_PRESETS[0]])) / 0.30
+    fit.icp_code = pump_code(counted)
+    pump = measure_pump(corner, bias, fit.icp_code, vlock)
+    fit.i_up, fit.i_dn = pump["i_up"], pump["i_dn"]
+    dac = measure_dac(corner, bias, fit.icp_code, vlock, fit.window)
+    fit.q_lsb, fit.q_offset, fit.trim_step = dac["q_lsb"], dac["q_offset"], dac["trim_step"]
+    pfd = measure_pfd(corner)
+    fit.pfd_pulse = (pfd["pulse_up"] + pfd["pulse_dn"]) / 2
+    sweep = measure_filter(corner, bias, band, vlock, fit.icp_code)
+    fit.c_cp_load = cp_load(sweep)
+    info = {"band": band, "vlock": vlock, "kvco": kvco, "kvco_counted": counted, "tuning_residual": residual,
+            "sweep": sweep, "bias": bias, "curve": (points, curve)}
+    return fit, info
+
+
+# responses
+
+def frequency_ppm(t, phase, f_target, window):
+    """Frequency error in ppm over windows of the oscillator phase (cycles), stamped at each window's end."""
+    t, phase = measure._wave(t, phase, "phase")
+    f_target = measure._scalar(f_target, "f_target")
+    window = measure._scalar(window, "window")
+    if f_target <= 0 or window <= 0:
+        raise ModelError("f_target and window must be positive")
+    if t[-1] - t[0] < 2 * window:
+        raise ModelError(f"record of {t[-1] - t[0]:.4g} s is shorter than two windows")
+    ends = np.arange(t[0] + window, t[-1] + 1e-15, window / 16)
+    cycles = np.interp(ends, t, phase) - np.interp(ends - window, t, phase)
+    return ends, (cycles / window / f_target - 1) * 1e6
+
+
+def settled_at(times, ppm, limit, margin):
+    """First time from which every |ppm| stays within limit to the end, which must be margin later."""
+    times = measure._edges(times, "times", 2)
+    ppm = measure._array(ppm, "ppm", times.size)
+    if ppm.size != times.size:
+        raise ModelError(f"{ppm.size} values against {times.size} times")
+    outside = np.flatnonzero(np.abs(ppm) > limit)
+    start = times[0] if outside.size == 0 else times[outside[-1] + 1] if outside[-1] + 1 < times.size else None
+    if start is None or times[-1] - start < margin:
+        raise ModelError(f"not settled within {limit} ppm for {margin:.3g} s before the end of the record")
+    return float(start)
+
+
+def cycle_means(t, v, start, stop, period):
+    """Mean of v over each whole period from start to stop."""
+    t, v = measure._wave(t, v)
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise ModelError("no whole period between start and stop")
+    bounds = start + period * np.arange(count + 1)
+    measure._inside(t, bounds[0], bounds[-1])
+    return measure.charge_between(t, v, bounds) / period
+
+
+def agreement_pct(t_model, v_model, t_transistor, v_transistor, start, stop, period=1 / F_REF):
+    """Model against transistors on a step response, in percent.
+
+    Each response is vctrl averaged over whole reference periods and taken from its own value at
+    start; the figure is the RMS difference of the two over [start, stop] divided by the peak
+    excursion of the transistor response.
+    """
+    model = cycle_means(t_model, v_model, start, stop, period)
+    transistor = cycle_means(t_transistor, v_transistor, start, stop, period)
+    model = model - np.interp(start, *measure._wave(t_model, v_model))
+    transistor = transistor - np.interp(start, *measure._wave(t_transistor, v_transistor))
+    peak = np.max(np.abs(transistor))
+    if peak <= 0:
+        raise ModelError("the transistor response has no excursion")
+    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / peak)
+
+
+def modulator_log(path):
+    """Rows of time (s), modulus, DAC code and error word from the wrapper's log."""
+    rows = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: {error}") from None
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 4:
+            raise ModelError(f"{path}: garbled line {line!r}")
+        if "x" in line.lower():
+            continue
+        try:
+            rows.append([float(fields[0]) * 1e-9, int(fields[1]), int(fields[2]), int(fields[3])])
+        except ValueError:
+            raise ModelError(f"{path}: garbled line {line!r}") from None
+    if len(rows) < 2:
+        raise ModelError(f"{path}: {len(rows)} modulator steps")
+    return np.array(rows)
+
+
+def first_feedback_edge(corner, fit, plusargs, preset, after=0.0):
+    """Time of the first divider edge after a time, and its error e, from a run with no reference."""
+    waves = run_model(corner, fit, "feedback_start", after + 40e-9, plusargs, 1.0, preset=preset, extra=["div"],
+                      resolution=1e-12, enable_at=1.0)
+    edges = measure.crossings(waves["t"], waves["div"], 0.5, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise ModelError(f"no divider edge from {after:.3g} s to {after + 40e-9:.3g} s")
+    log = modulator_log(corner.work / "logic.txt")
+    earlier = log[log[:, 0] < edges[0]]
+    if earlier.size == 0:
+        raise ModelError("no modulator step before the first divider edge")
+    return float(edges[0]), float(earlier[-1, 3]) / 65536
+
+
+START_AFTER = 150e-9
+
+
+def manual_plusargs(band, icp_code, word, trim=None, cancel=1):
+    plusargs = [f"+word={int(word)}", f"+band={int(band)}", f"+icp={int(icp_code)}", f"+cancel={int(cancel)}",
+                "+calibrate=0", "+reset_ns=1", "+closed"]
+    if trim is not None:
+        plusargs.append(f"+trim={int(trim)}")
+    return plusargs
+
+
+def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None, cancel=1, limit_ppm=100):
+    """Run the model from preset band, vctrl, pump code and word with the reference moved by step seconds.
+
+    The reference starts at the lock point of the first comparison after the modulator has left
+    reset (about four divisions after the reset synchronizers), r5 less (2 + e) periods, plus
+    the step (positive: reference late). Until then feedback edges and DAC windows are kept off the
+    loop. Returns the record, the frequency error and the settling time from the first
+    reference edge.
+    """
+    plusargs = manual_plusargs(band, icp_code, word, trim, cancel)
+    period = 1 / (F_REF * word_ratio(word))
+    first, error = first_feedback_edge(corner, fit, plusargs, vctrl, after=START_AFTER)
+    ref_start = first - (2 + error) * period
+    record = run_model(corner, fit, "phase_step", tstop, plusargs, ref_start, step, preset=vctrl,
+                       enable_at=ref_start - period / 2)
+    ends, ppm = frequency_ppm(record["t"], record["phase"], F_REF * word_ratio(word), 16 / F_REF)
+    record.update({"ref_start": ref_start + step, "ppm_t": ends, "ppm": ppm})
+    record["settling"] = settled_at(ends, ppm, limit_ppm, 0.5e-6) - (ref_start + step)
+    return record
+
+
+def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, reset=1e-9):
+    """Run the model from a discharged filter through reset, band search, K_VCO count and
+    acquisition; returns the record, the lock time from the reset release, and the band and
+    pump code that the logic chose."""
+    plusargs = [f"+reset_ns={reset * 1e9:.3f}"]
+    if word != WORD:
+        plusargs.append(f"+word={int(word)}")
+    ref_start = 2 * reset if word == WORD else reset + 20e-9
+    extra = ["lock", "band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0"]
+    record = run_model(corner, fit, "cold_start", tstop, plusargs, ref_start, preset=0.0, extra=extra)
+    target = F_REF * word_ratio(word)
+    ends, ppm = frequency_ppm(record["t"], record["phase"], target, 16 / F_REF)
+    record.update({"ppm_t": ends, "ppm": ppm})
+    record["lock_time"] = settled_at(ends, ppm, limit_ppm, margin) - reset
+    level = lambda name: int(record[name][-1] > 0.5)
+    record["band"] = sum(level(f"band{k}") << k for k in range(5))
+    record["icp_code"] = sum(level(f"icp{k}") << k for k in range(4))
+    high = np.flatnonzero(record["lock"] > 0.5)
+    record["lock_flag"] = float(record["t"][high[0]] - reset) if high.size else math.nan
+    return record
