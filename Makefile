@@ -4,7 +4,7 @@ CONFIG := signoff/diptych.toml
 MODEL_RTL := rtl/dsm.sv model/divider_model.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
-.PHONY: all build test test-measure test-dsm signoff lock blocks behavioural transistor-lock logic-bench logic-synth clean
+.PHONY: all build test test-measure test-model test-dsm signoff lock blocks behavioural transistor-lock logic-bench logic-synth clean
 
 all: build
 
@@ -39,6 +39,9 @@ build/divider_stimulus.vvp: benches/divider_stimulus.sv
 test-measure:
 	$(PYTHON) -m pytest -q tests/test_measure.py
 
+test-model:
+	$(PYTHON) -m pytest -q tests/test_model.py
+
 test-dsm:
 	bash tests/run_dsm_tb.sh
 
@@ -55,6 +58,7 @@ signoff: build
 
 test: build
 	@bash scripts/stage.sh "measurement tests" $(MAKE) --no-print-directory test-measure
+	@bash scripts/stage.sh "model tests" $(MAKE) --no-print-directory test-model
 	@bash scripts/stage.sh "modulator testbench" $(MAKE) --no-print-directory test-dsm
 	@bash scripts/stage.sh "signoff run" $(MAKE) --no-print-directory signoff
 

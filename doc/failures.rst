@@ -289,3 +289,38 @@ Unknown outputs with the reset low from time zero
    the flip-flops clocked by dck take their asynchronous reset only on a falling edge of
    rst_n or on a dck edge, so they stayed unknown until the ring's first divisions. The
    bench now starts rst_n high and pulls it low, as the co-simulation wrapper does.
+
+Model
+-----
+
+Co-simulation ports wider than 32 bits
+   The first model deck gave pll_cosim one 49-bit output vector and ran at about 0.3 s of
+   CPU for each time step. The Icarus shim of d_cosim keeps each port's value in 32-bit
+   words, so a wider port is mishandled. The outputs are now two ports of 22 and 27 bits,
+   declared one after the other, so that the deck still lists one row of nodes.
+
+Logic time ahead of a shortened step
+   Runs stopped with "time reversal in Icarus Shim VPI". When the logic makes an output
+   between two of ngspice's time points, d_cosim shortens the step to that output, and the
+   retry can land behind the logic's time, which the co-simulation cannot undo. Switch
+   elements in the sign detector model and the logic's own delays (reset, register writes,
+   retimer and divider delays) set it off. The model's logic now moves on ck and ref edges
+   only (zero internal delays, writes and reset on ck edges), the sign detector samples
+   through conductances, and d_cosim's output delay is 10 ps, a third of which is the
+   margin of a shortened step.
+
+Phase step swamped by the start of the modulator
+   The first phase-step runs moved vctrl by 70 mV for a 200 ps step. The modulator leaves
+   reset about four divisions after the logic's reset, and until then it divides by 19,
+   not 19.3125, and the DN offset acts with no reference. The reference of a phase step now
+   starts at the lock point, r5 less (2 + e) periods, of the first comparison after 150 ns,
+   and the feedback edges, dnoff and the DAC act on the loop only from then.
+
+Pump and DAC running through hold
+   In every cold start of the model the K_VCO count chose pump code 15 and the band search
+   ended one band slower than the band table predicts, with vctrl 0.2 to 0.4 V above the
+   0.85 V preset during the search. The PFD, pump and DAC keep working while hold is high,
+   and their mean current through the small cp hold switch moves cp and vctrl off the
+   preset, so the search and the count see the wrong vctrl. Not fixed in the model, which
+   follows the schematic: the PFD or the pump needs to be disabled in hold, or the cp switch
+   must be much stronger (pfd, filter and logic blocks).

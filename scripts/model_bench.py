@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +16,11 @@ def report(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--word", type=int, default=modellib.WORD)
@@ -23,7 +28,6 @@ def main():
     parser.add_argument("--no-transient", action="store_true", help="block fits and loop figures only")
     parser.add_argument("--work", default=None)
     args = parser.parse_args()
-    started = time.process_time()
 
     corner = modellib.Corner.from_environment(args.work)
     n = modellib.word_ratio(args.word)
@@ -51,7 +55,7 @@ def main():
         "dac_trim_step_pct": 100 * fit.trim_step,
         "pfd_reset_ps": fit.pfd_pulse * 1e12,
         "cp_load_ff": fit.c_cp_load * 1e15,
-        "fit_cpu_s": time.process_time() - started,
+        "fit_cpu_s": cpu_seconds(),
     })
     if args.no_transient:
         return
@@ -68,7 +72,24 @@ def main():
         "lock_flag_us": cold["lock_flag"] * 1e6,
         "lock_band": cold["band"],
         "lock_icp_code": cold["icp_code"],
+        "lock_gain_trim": cold["gain_trim"],
     })
+
+    # the loop as the cold start left it, band and pump code chosen by the logic
+    try:
+        vlock, kvco = modellib.lock_point(fit, cold["band"], target)
+    except modellib.ModelError as error:
+        print(f"cold-start loop not evaluated: {error}", file=sys.stderr)
+    else:
+        icp_cold = icp * modellib.pump_current(cold["icp_code"]) / modellib.pump_current(fit.icp_code)
+        loop = modellib.loop_figures(sweep["frequency"], sweep["z_loaded"], icp_cold, kvco, n)
+        report({
+            "lock_vctrl_v": vlock,
+            "lock_kvco_mhz_per_v": kvco / 1e6,
+            "lock_bandwidth_mhz": loop["unity_hz"] / 1e6,
+            "lock_phase_margin_deg": loop["margin_deg"],
+        })
+    report({"cpu_s": cpu_seconds()})
 
 
 if __name__ == "__main__":

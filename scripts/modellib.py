@@ -701,8 +701,8 @@ def agreement_pct(t_model, v_model, t_transistor, v_transistor, start, stop, per
     model = model - np.interp(start, *measure._wave(t_model, v_model))
     transistor = transistor - np.interp(start, *measure._wave(t_transistor, v_transistor))
     peak = np.max(np.abs(transistor))
-    if peak <= 0:
-        raise ModelError("the transistor response has no excursion")
+    if peak < 1e-6:
+        raise ModelError(f"the transistor response moves {peak:.3g} V at most, no step response")
     return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / peak)
 
 
@@ -754,21 +754,22 @@ def manual_plusargs(band, icp_code, word, trim=None, cancel=1):
     return plusargs
 
 
-def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None, cancel=1, limit_ppm=100):
+def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None, cancel=1, limit_ppm=100,
+               start_after=START_AFTER, gate=True):
     """Run the model from preset band, vctrl, pump code and word with the reference moved by step seconds.
 
     The reference starts at the lock point of the first comparison after the modulator has left
     reset (about four divisions after the reset synchronizers), r5 less (2 + e) periods, plus
     the step (positive: reference late). Until then feedback edges and DAC windows are kept off the
-    loop. Returns the record, the frequency error and the settling time from the first
-    reference edge.
+    loop (gate=False lets them act from the start, as on transistors). Returns the record, the
+    frequency error and the settling time from the first reference edge.
     """
     plusargs = manual_plusargs(band, icp_code, word, trim, cancel)
     period = 1 / (F_REF * word_ratio(word))
-    first, error = first_feedback_edge(corner, fit, plusargs, vctrl, after=START_AFTER)
+    first, error = first_feedback_edge(corner, fit, plusargs, vctrl, after=start_after)
     ref_start = first - (2 + error) * period
     record = run_model(corner, fit, "phase_step", tstop, plusargs, ref_start, step, preset=vctrl,
-                       enable_at=ref_start - period / 2)
+                       enable_at=ref_start - period / 2 if gate else 0.0)
     ends, ppm = frequency_ppm(record["t"], record["phase"], F_REF * word_ratio(word), 16 / F_REF)
     record.update({"ref_start": ref_start + step, "ppm_t": ends, "ppm": ppm})
     record["settling"] = settled_at(ends, ppm, limit_ppm, 0.5e-6) - (ref_start + step)
@@ -783,7 +784,8 @@ def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, 
     if word != WORD:
         plusargs.append(f"+word={int(word)}")
     ref_start = 2 * reset if word == WORD else reset + 20e-9
-    extra = ["lock", "band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0"]
+    extra = ["lock", "band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
+             "g5", "g4", "g3", "g2", "g1", "g0"]
     record = run_model(corner, fit, "cold_start", tstop, plusargs, ref_start, preset=0.0, extra=extra)
     target = F_REF * word_ratio(word)
     ends, ppm = frequency_ppm(record["t"], record["phase"], target, 16 / F_REF)
@@ -792,6 +794,7 @@ def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, 
     level = lambda name: int(record[name][-1] > 0.5)
     record["band"] = sum(level(f"band{k}") << k for k in range(5))
     record["icp_code"] = sum(level(f"icp{k}") << k for k in range(4))
+    record["gain_trim"] = sum(level(f"g{k}") << k for k in range(5)) - 32 * level("g5")
     high = np.flatnonzero(record["lock"] > 0.5)
     record["lock_flag"] = float(record["t"][high[0]] - reset) if high.size else math.nan
     return record

@@ -1,0 +1,261 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+import modellib  # noqa: E402
+from modellib import ModelError  # noqa: E402
+
+F = np.logspace(3, 9, 601)
+S = 2j * np.pi * F
+
+
+# words and pump codes
+
+def test_word_round_trip():
+    assert modellib.frequency_word(19.3125) == 19 * 65536 + 20480
+    assert modellib.word_ratio(19 * 65536 + 20480) == 19.3125
+
+
+@pytest.mark.parametrize("bad", [10.99, 22.01, float("nan")])
+def test_word_out_of_range_fails(bad):
+    with pytest.raises(ModelError):
+        modellib.frequency_word(bad)
+
+
+def test_pump_code_nearest_product():
+    assert modellib.pump_code(150e6) == 8
+    assert modellib.pump_code(300e6) == 0
+    assert modellib.pump_code(75e6) == 15
+    assert modellib.pump_current(8) == pytest.approx(200e-6)
+    # 143 MHz/V: 212.5 uA misses 30 A*Hz/V by less than 200 uA does
+    assert modellib.pump_code(143e6) == 9
+
+
+@pytest.mark.parametrize("bad", [0.0, -150e6, float("nan")])
+def test_pump_code_rejects_bad_gain(bad):
+    with pytest.raises(ModelError):
+        modellib.pump_code(bad)
+
+
+def test_pump_current_rejects_code():
+    with pytest.raises(ModelError):
+        modellib.pump_current(16)
+
+
+# printed figures
+
+def test_parse_figures_last_value():
+    text = "noise\nf0 = 1.5e9\nf0 = 2.5e9\n  i_up = 2.1e-4\n"
+    assert modellib.parse_figures(text, ["f0", "i_up"]) == {"f0": 2.5e9, "i_up": 2.1e-4}
+
+
+@pytest.mark.parametrize("text", ["f0 = \n", "f0 = abc\n", "f0 = nan\n", "g0 = 1\n", ""])
+def test_parse_figures_missing_or_garbled_fails(text):
+    with pytest.raises(ModelError):
+        modellib.parse_figures(text, ["f0"])
+
+
+# loop figures
+
+def test_loop_resistor_is_first_order():
+    icp, kvco, n, r = 200e-6, 150e6, 19.3125, 8.3e3
+    figures = modellib.loop_figures(F, np.full(F.size, r + 0j), icp, kvco, n, t_ref=1e-15)
+    expected = icp * kvco * r / (2 * np.pi * n)
+    assert figures["unity_hz"] == pytest.approx(expected, rel=1e-3)
+    assert figures["margin_deg"] == pytest.approx(90, abs=0.05)
+    assert figures["closed_hz"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_loop_sampling_delay_costs_phase():
+    icp, kvco, n, r = 200e-6, 150e6, 19.3125, 8.3e3
+    figures = modellib.loop_figures(F, np.full(F.size, r + 0j), icp, kvco, n, t_ref=20e-9)
+    delay = 360 * figures["unity_hz"] * 10e-9
+    assert figures["margin_deg"] == pytest.approx(90 - delay, abs=0.05)
+
+
+def test_loop_type_two_textbook():
+    c, wn, zeta, n, icp = 67e-12, 2 * np.pi * 1e6, 1 / math.sqrt(2), 19.3125, 200e-6
+    kvco = wn ** 2 * c * n / icp
+    r = 2 * zeta / (wn * c)
+    figures = modellib.loop_figures(F, r + 1 / (S * c), icp, kvco, n, t_ref=1e-15)
+    assert figures["unity_hz"] == pytest.approx(1e6 * math.sqrt(1 + math.sqrt(2)), rel=2e-3)
+    assert figures["closed_hz"] == pytest.approx(1e6 * math.sqrt(2 + math.sqrt(5)), rel=2e-3)
+    assert figures["margin_deg"] == pytest.approx(math.degrees(math.atan(2 * zeta * 1.5538)), abs=0.1)
+
+
+def test_loop_gain_doubled_moves_crossing():
+    r = 8.3e3
+    one = modellib.loop_figures(F, np.full(F.size, r + 0j), 100e-6, 150e6, 19.3125, t_ref=1e-15)
+    two = modellib.loop_figures(F, np.full(F.size, r + 0j), 200e-6, 150e6, 19.3125, t_ref=1e-15)
+    assert two["unity_hz"] / one["unity_hz"] == pytest.approx(2, rel=1e-3)
+
+
+def test_loop_rejects_garbled_input():
+    with pytest.raises(ModelError):
+        modellib.loop_figures(F, np.ones(F.size - 1), 200e-6, 150e6, 19.3125)
+    with pytest.raises(ModelError):
+        modellib.loop_figures(F, np.full(F.size, np.nan + 0j), 200e-6, 150e6, 19.3125)
+    with pytest.raises(ModelError):
+        modellib.loop_figures(F, np.ones(F.size), -200e-6, 150e6, 19.3125)
+    with pytest.raises(measure.MeasureError):
+        modellib.loop_figures(F[::-1], np.ones(F.size), 200e-6, 150e6, 19.3125)
+
+
+def test_loop_without_crossing_fails():
+    with pytest.raises(ModelError):
+        modellib.loop_figures(F, np.full(F.size, 1e-9 + 0j), 200e-6, 150e6, 19.3125)
+
+
+def test_cp_load_from_two_impedances():
+    sweep = {"frequency": F, "z_cp": 1 / (S * 1.85e-12), "z_cp_bare": 1 / (S * 1.4e-12)}
+    assert modellib.cp_load(sweep) == pytest.approx(0.45e-12, rel=1e-6)
+
+
+# oscillator fit
+
+def make_fit(k1=0.2, k2=-0.05, k3=0.1):
+    bands = list(1.3e9 * 0.97 ** np.arange(32))
+    return modellib.Fit(1.8, bands, 0.85, k1, k2, k3, 0.6, 1.1, 8, 2e-4, 2e-4, 6.4e-15, 0, 0.01, 4e-9,
+                        2.6e-10, 0, {"00": 0.7, "01": 0.85, "10": 1.0})
+
+
+def test_fit_tuning_recovers_cubic():
+    v = np.array([0.6, 0.7, 0.85, 1.0, 1.1])
+    x = v - 0.85
+    f = 1e9 * (1 + 0.2 * x - 0.05 * x ** 2 + 0.1 * x ** 3)
+    assert modellib.fit_tuning(v, f, 0.85, 1e9) == pytest.approx([0.2, -0.05, 0.1], abs=1e-9)
+
+
+def test_fit_tuning_rejects_few_or_bad_points():
+    with pytest.raises(measure.MeasureError):
+        modellib.fit_tuning([0.6, 0.85, 1.1], [1e9, 1e9, 1e9], 0.85, 1e9)
+    with pytest.raises(ModelError):
+        modellib.fit_tuning([0.6, 0.7, 0.85, 1.1], [1e9, -1e9, 1e9, 1e9], 0.85, 1e9)
+
+
+def test_lock_point_of_linear_band():
+    fit = make_fit(k1=0.2, k2=0, k3=0)
+    f0 = fit.bands[3]
+    vlock, slope = modellib.lock_point(fit, 3, f0 * 1.02)
+    assert vlock == pytest.approx(0.85 + 0.1, abs=1e-4)
+    assert slope == pytest.approx(0.2 * f0, rel=1e-6)
+
+
+def test_lock_point_outside_band_fails():
+    fit = make_fit()
+    with pytest.raises(ModelError):
+        modellib.lock_point(fit, 3, fit.bands[3] * 1.5)
+
+
+def test_frequency_held_linear_outside_window():
+    fit = make_fit()
+    inside = fit.frequency(0, 1.1)
+    assert fit.frequency(0, 1.2) == pytest.approx(inside + fit.bands[0] * 0.2 * 0.1)
+
+
+def test_choose_band_nearest():
+    bands = 1.3e9 * 0.97 ** np.arange(32)
+    assert modellib.choose_band(bands, bands[7] * 1.001) == 7
+    assert modellib.choose_band(bands, bands[8] * 0.999) == 8
+    with pytest.raises(ModelError):
+        modellib.choose_band(bands[::-1], bands[7])
+
+
+# responses
+
+def test_frequency_ppm_known_offset():
+    t = np.linspace(0, 2e-6, 20001)
+    phase = 965.625e6 * (1 + 50e-6) * t
+    _, ppm = modellib.frequency_ppm(t, phase, 965.625e6, 320e-9)
+    assert ppm == pytest.approx(np.full(ppm.size, 50.0), abs=1e-6)
+    _, ppm = modellib.frequency_ppm(t, 965.625e6 * (1 - 50e-6) * t, 965.625e6, 320e-9)
+    assert ppm == pytest.approx(np.full(ppm.size, -50.0), abs=1e-6)
+
+
+def test_frequency_ppm_short_record_fails():
+    t = np.linspace(0, 500e-9, 501)
+    with pytest.raises(ModelError):
+        modellib.frequency_ppm(t, 1e9 * t, 1e9, 320e-9)
+
+
+def test_settled_at_last_excursion():
+    times = np.arange(10) * 1e-6
+    assert modellib.settled_at(times, [500, 20, 150, 30, 10, 0, 0, 0, 0, 0], 100, 2e-6) == 3e-6
+    assert modellib.settled_at(times, [150, 20, 500, 30, 10, 0, 0, 0, 0, 0], 100, 2e-6) == 3e-6
+    assert modellib.settled_at(times, [-150, 20, 0, 0, -101, 0, 0, 0, 0, 0], 100, 2e-6) == pytest.approx(5e-6)
+
+
+def test_settled_at_fails_without_margin():
+    times = np.arange(10) * 1e-6
+    with pytest.raises(ModelError):
+        modellib.settled_at(times, [0] * 8 + [200, 0], 100, 2e-6)
+    with pytest.raises(ModelError):
+        modellib.settled_at(times, [0] * 9 + [200], 100, 2e-6)
+
+
+def step_response(t, scale):
+    return 0.8 + scale * 0.01 * np.exp(-t / 300e-9) * np.sin(2 * np.pi * t / 600e-9)
+
+
+def test_agreement_identical_is_zero():
+    t = np.linspace(0, 2e-6, 20001)
+    v = step_response(t, 1)
+    assert modellib.agreement_pct(t, v, t, v, 0, 2e-6) == pytest.approx(0, abs=1e-9)
+
+
+def test_agreement_scaled_response():
+    t = np.linspace(0, 2e-6, 20001)
+    base = step_response(t, 1)
+    model = step_response(t, 1.2)
+    value = modellib.agreement_pct(t, model, t, base, 0, 2e-6)
+    means = modellib.cycle_means(t, base, 0, 2e-6, 20e-9) - 0.8
+    rms_over_peak = np.sqrt(np.mean(means ** 2)) / np.max(np.abs(means))
+    assert value == pytest.approx(20 * rms_over_peak, rel=1e-3)
+    # the transistor response sets the scale, so the two orders differ by the ratio of peaks
+    swapped = modellib.agreement_pct(t, base, t, model, 0, 2e-6)
+    assert swapped == pytest.approx(value / 1.2, rel=1e-3)
+
+
+def test_agreement_ignores_ripple_and_start_level():
+    t = np.linspace(0, 2e-6, 200001)
+    base = step_response(t, 1)
+    rippled = base + 0.05 + 0.03 * np.sin(2 * np.pi * 50e6 * t)
+    assert modellib.agreement_pct(t, rippled, t, base, 0, 2e-6) < 0.5
+
+
+def test_agreement_rejects_flat_or_garbled():
+    t = np.linspace(0, 2e-6, 2001)
+    flat = np.full(t.size, 0.8)
+    with pytest.raises(ModelError):
+        modellib.agreement_pct(t, step_response(t, 1), t, flat, 0, 2e-6)
+    bad = step_response(t, 1)
+    bad[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        modellib.agreement_pct(t, bad, t, step_response(t, 1), 0, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        modellib.agreement_pct(t, step_response(t, 1), t, step_response(t, 1), 0, 3e-6)
+
+
+def test_cycle_means_of_sine_plus_level():
+    t = np.linspace(0, 200e-9, 20001)
+    v = 0.5 + np.sin(2 * np.pi * 50e6 * t)
+    assert modellib.cycle_means(t, v, 0, 200e-9, 20e-9) == pytest.approx(np.full(10, 0.5), abs=1e-6)
+
+
+def test_modulator_log(tmp_path):
+    path = tmp_path / "logic.txt"
+    path.write_text("1.000000 x x x\n20.5 19 32 0\n40.25 20 12 -40960\n")
+    rows = modellib.modulator_log(path)
+    assert rows.shape == (2, 4)
+    assert rows[1, 0] == pytest.approx(40.25e-9)
+    assert rows[1, 3] / 65536 == pytest.approx(-0.625)
+    path.write_text("20.5 19 32\n")
+    with pytest.raises(ModelError):
+        modellib.modulator_log(path)
+    with pytest.raises(ModelError):
+        modellib.modulator_log(tmp_path / "missing.txt")
