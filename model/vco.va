@@ -48,9 +48,10 @@ module vco(vctrl, band4, band3, band2, band1, band0, out);
   parameter real vlow = 0.3;
   parameter real vhigh = 1.4;
 
-  // slow drift after lock, relative frequency per second from tdrift on
+  // slow drift of the free-running frequency, relative change per second from tdrift to tdrift_end
   parameter real drift = 0.0;
   parameter real tdrift = 1.0;
+  parameter real tdrift_end = 1.0;
 
   parameter real threshold = 0.5;
   parameter real tresolve = 0.5e-12 from (0:inf);
@@ -102,7 +103,7 @@ module vco(vctrl, band4, band3, band2, band1, band0, out);
     freq = fband*(1 + k1*x + k2*x*x + k3*x*x*x);
     freq = freq + fband*k1*(V(vctrl) - vref - x);
     if ($abstime > tdrift)
-      freq = freq*(1 + drift*($abstime - tdrift));
+      freq = freq*(1 + drift*(min($abstime, tdrift_end) - tdrift));
     freq = max(freq, 1e6);
 
     // phase in cycles on an internal node, held at zero for the operating point

@@ -26,6 +26,8 @@ def main():
     parser.add_argument("--word", type=int, default=modellib.WORD)
     parser.add_argument("--step-ps", type=float, default=100.0)
     parser.add_argument("--no-transient", action="store_true", help="block fits and loop figures only")
+    parser.add_argument("--drift-pct", type=float, default=None,
+                        help="only the drift case: ramp the oscillator by this much after lock")
     parser.add_argument("--work", default=None)
     args = parser.parse_args()
 
@@ -58,6 +60,11 @@ def main():
         "fit_cpu_s": cpu_seconds(),
     })
     if args.no_transient:
+        return
+    if args.drift_pct is not None:
+        drift = modellib.drift_case(corner, fit, args.drift_pct / 100)
+        report({"drift_pct": args.drift_pct, "drift_lock_held": int(drift["held"]),
+                 "drift_vctrl_end_v": drift["vctrl_end"], "cpu_s": cpu_seconds()})
         return
 
     # phase step from presets, for the loop bench's run length

@@ -20,6 +20,7 @@ CLOCK_LOAD = ("200f", "60f")
 SEARCH_PRESET = "01"
 COUNT_PRESETS = ("00", "10")
 ICP_TARGET = 200e-6 * 150e6
+LOCK_WINDOW = (0.60, 1.10)
 
 # d_cosim output vector of model/pll_cosim.sv, first name is the most significant bit
 COSIM_OUTPUTS = (["div", "dnoff", "dacen", "sa", "sb", "dck", "divraw"]
@@ -484,7 +485,7 @@ def lock_point(fit, band, target):
     return vlock, slope
 
 
-def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at=0.0):
+def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at=0.0, drift=None):
     """Deck of the behavioural loop around pll_ctrl; preset gives vctrl for cp, zero and vctrl.
 
     Feedback edges and DAC windows act on the loop only from enable_at, so that a run from
@@ -510,7 +511,8 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
 
         "* oscillator",
         f".model ring_osc vco {band_table} vref={fit.vref:.5f} k1={fit.k1:.6e} k2={fit.k2:.6e}"
-        f" k3={fit.k3:.6e} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f}",
+        f" k3={fit.k3:.6e} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f}"
+        + ("" if drift is None else " drift={:.6e} tdrift={:.6e} tdrift_end={:.6e}".format(*drift)),
         "nvco vctrl band4 band3 band2 band1 band0 vco ring_osc",
         "rvco vco 0 1meg",
         ".model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)",
@@ -588,13 +590,13 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
 
 
 def run_model(corner, fit, name, tstop, plusargs, ref_start, phase_step=0.0, preset=None, extra=(),
-              resolution=1e-9, enable_at=0.0):
+              resolution=1e-9, enable_at=0.0, drift=None):
     """Transient of the behavioural loop: phase of the oscillator in cycles, vctrl and cp on a fixed grid."""
     data = corner.work / f"{name}.txt"
     if data.exists():
         data.unlink()
     lines = corner.prologue(f"behavioural loop, {name}") + model_lines(fit, plusargs, ref_start, phase_step, preset,
-                                                                     enable_at)
+                                                                     enable_at, drift)
     vectors = ["v(nvco#phase)", "v(vctrl)", "v(cp)"] + [f"v({name})" for name in extra]
     control = [f"tran {resolution:.4e} {tstop:.6e} 0 100p", "linearize " + " ".join(vectors),
                f"wrdata {data} " + " ".join(vectors)]
@@ -776,17 +778,19 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
     return record
 
 
-def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, reset=1e-9):
+def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, reset=1e-9, drift=None,
+               name="cold_start"):
     """Run the model from a discharged filter through reset, band search, K_VCO count and
     acquisition; returns the record, the lock time from the reset release, and the band and
-    pump code that the logic chose."""
+    pump code that the logic chose. drift = (relative change per second, start, end) ramps the
+    oscillator's free-running frequency."""
     plusargs = [f"+reset_ns={reset * 1e9:.3f}"]
     if word != WORD:
         plusargs.append(f"+word={int(word)}")
     ref_start = 2 * reset if word == WORD else reset + 20e-9
     extra = ["lock", "band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
              "g5", "g4", "g3", "g2", "g1", "g0"]
-    record = run_model(corner, fit, "cold_start", tstop, plusargs, ref_start, preset=0.0, extra=extra)
+    record = run_model(corner, fit, name, tstop, plusargs, ref_start, preset=0.0, extra=extra, drift=drift)
     target = F_REF * word_ratio(word)
     ends, ppm = frequency_ppm(record["t"], record["phase"], target, 16 / F_REF)
     record.update({"ppm_t": ends, "ppm": ppm})
@@ -797,4 +801,21 @@ def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, 
     record["gain_trim"] = sum(level(f"g{k}") << k for k in range(5)) - 32 * level("g5")
     high = np.flatnonzero(record["lock"] > 0.5)
     record["lock_flag"] = float(record["t"][high[0]] - reset) if high.size else math.nan
+    return record
+
+
+def drift_case(corner, fit, total, start=8e-6, ramp=4e-6, settle=1.5e-6, limit_ppm=100):
+    """Cold start, then the oscillator's free-running frequency ramped by total (relative) from
+    start over ramp. Lock is held when the logic's lock stays high from start to the end, the
+    last microsecond stays within limit_ppm and vctrl ends inside the lock window, where the
+    pump keeps its current (the model's pump has no such limit of its own)."""
+    tstop = start + ramp + settle
+    drift = (total / ramp, start, start + ramp)
+    record = cold_start(corner, fit, tstop=tstop, margin=1e-6, drift=drift, name="drift")
+    after = record["t"] >= start
+    held = bool(np.all(record["lock"][after] > 0.5))
+    tail = record["ppm_t"] >= tstop - 1e-6
+    held = held and bool(np.all(np.abs(record["ppm"][tail]) <= limit_ppm))
+    record["vctrl_end"] = float(np.mean(record["vctrl"][record["t"] >= tstop - 0.5e-6]))
+    record["held"] = held and LOCK_WINDOW[0] <= record["vctrl_end"] <= LOCK_WINDOW[1]
     return record
