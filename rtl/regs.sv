@@ -40,7 +40,7 @@ module regs (
   localparam logic [20:0] WORD_MIN   = 21'(11 * 65536);
   localparam logic [20:0] WORD_MAX   = 21'(22 * 65536);
 
-  // trim window 0.15 and the spacing of steps, 2 us
+  // trim window 0.15 and the spacing of steps, 101 cycles (2.02 us)
   localparam logic [21:0] TRIM_STEP  = 22'd9830;
   localparam logic [6:0]  STEP_SPACE = 7'd100;
 
@@ -51,7 +51,7 @@ module regs (
   logic signed [21:0] delta;
   logic [21:0] distance;
   logic        in_band;
-  logic [31:0] target_33;
+  logic [16:0] target_33;
   logic [6:0]  timer;
 
   // write checks
@@ -81,10 +81,10 @@ module regs (
   // moves of the applied word
   assign delta     = $signed({1'b0, target}) - $signed({1'b0, word});
   assign distance  = delta[21] ? 22'(-delta) : 22'(delta);
-  assign target_33 = 32'd33 * 32'(target);
+  assign target_33 = (17'(target[20:10]) << 5) + 17'(target[20:10]);
   assign in_band   = range_valid
-                  && target_33 >= {5'd0, count_low, 17'd0}
-                  && target_33 <= {5'd0, count_high, 17'd0};
+                  && target_33 >= {count_low, 7'd0}
+                  && target_33 <= {count_high, 7'd0};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -129,7 +129,7 @@ module regs (
 
       // unlocked or beyond the band: the whole move at once, with a new search
       // when it leaves the trim window; locked inside the band: steps of at
-      // most 0.15, 2 us apart
+      // most 0.15, at least 2 us apart at the modulator
       if (delta != '0) begin
         if (!lock) begin
           word    <= target;
