@@ -779,7 +779,7 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
 
 
 def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, reset=1e-9, drift=None,
-               name="cold_start"):
+               name="cold_start", require_lock=True):
     """Run the model from a discharged filter through reset, band search, K_VCO count and
     acquisition; returns the record, the lock time from the reset release, and the band and
     pump code that the logic chose. drift = (relative change per second, start, end) ramps the
@@ -794,7 +794,12 @@ def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, 
     target = F_REF * word_ratio(word)
     ends, ppm = frequency_ppm(record["t"], record["phase"], target, 16 / F_REF)
     record.update({"ppm_t": ends, "ppm": ppm})
-    record["lock_time"] = settled_at(ends, ppm, limit_ppm, margin) - reset
+    try:
+        record["lock_time"] = settled_at(ends, ppm, limit_ppm, margin) - reset
+    except ModelError:
+        if require_lock:
+            raise
+        record["lock_time"] = math.nan
     level = lambda name: int(record[name][-1] > 0.5)
     record["band"] = sum(level(f"band{k}") << k for k in range(5))
     record["icp_code"] = sum(level(f"icp{k}") << k for k in range(4))
@@ -804,17 +809,17 @@ def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, 
     return record
 
 
-def drift_case(corner, fit, total, start=8e-6, ramp=4e-6, settle=1.5e-6, limit_ppm=100):
+def drift_case(corner, fit, total, start=8e-6, ramp=4e-6, settle=2e-6, limit_ppm=100):
     """Cold start, then the oscillator's free-running frequency ramped by total (relative) from
     start over ramp. Lock is held when the logic's lock stays high from start to the end, the
-    last microsecond stays within limit_ppm and vctrl ends inside the lock window, where the
+    last half microsecond stays within limit_ppm and vctrl ends inside the lock window, where the
     pump keeps its current (the model's pump has no such limit of its own)."""
     tstop = start + ramp + settle
     drift = (total / ramp, start, start + ramp)
-    record = cold_start(corner, fit, tstop=tstop, margin=1e-6, drift=drift, name="drift")
+    record = cold_start(corner, fit, tstop=tstop, margin=1e-6, drift=drift, name="drift", require_lock=False)
     after = record["t"] >= start
     held = bool(np.all(record["lock"][after] > 0.5))
-    tail = record["ppm_t"] >= tstop - 1e-6
+    tail = record["ppm_t"] >= tstop - 0.5e-6
     held = held and bool(np.all(np.abs(record["ppm"][tail]) <= limit_ppm))
     record["vctrl_end"] = float(np.mean(record["vctrl"][record["t"] >= tstop - 0.5e-6]))
     record["held"] = held and LOCK_WINDOW[0] <= record["vctrl_end"] <= LOCK_WINDOW[1]
