@@ -324,3 +324,10 @@ Pump and DAC running through hold
    preset, so the search and the count see the wrong vctrl. Not fixed in the model, which
    follows the schematic: the PFD or the pump needs to be disabled in hold, or the cp switch
    must be much stronger (pfd, filter and logic blocks).
+
+Lock time over 10 µs at ff
+   The model's cold start at ff is within 100 ppm from about 6 µs, but two single windows of
+   16 reference periods reach 106 and 109 ppm at 8.3 and 10.3 µs, so the lock time is 10.3
+   µs. The calibration is still stepping the DAC gain trim then, and one step moves the
+   locked phase by about 10 ps. Not fixed: the logic could hold the trim steps off until the
+   loop has settled, or step the trim less often during calibration.
