@@ -48,10 +48,13 @@ module pll_cosim (
     .therm, .bin, .p, .lock
   );
 
-  // divider, retimer and counter on the ring clock, used with +timing=internal
-  divider_model divider (.ck, .p, .out(divraw));
-  retimer_model retimer (.ck, .divraw, .div, .dnoff, .dacen(dacen_model), .sa, .sb, .dck(dck_model));
-  fcount_model counter (.ck, .en(fcount_en), .gray(count_model));
+  // divider, retimer and counter on the ring clock, used with +timing=internal; stopped
+  // otherwise, so that their delayed outputs cannot shorten the simulator's steps
+  logic ck_model;
+  assign ck_model = external ? 1'b0 : ck;
+  divider_model divider (.ck(ck_model), .p, .out(divraw));
+  retimer_model retimer (.ck(ck_model), .divraw, .div, .dnoff, .dacen(dacen_model), .sa, .sb, .dck(dck_model));
+  fcount_model counter (.ck(ck_model), .en(fcount_en), .gray(count_model));
 
   // bench presets: +closed keeps the loop closed from the start, +trim= holds the DAC gain trim
   assign hold = closed ? 1'b0 : hold_ctrl;
