@@ -6,7 +6,7 @@ CONFIG := signoff/diptych.toml
 MODEL_RTL := rtl/dsm.sv model/divider_model.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
-.PHONY: all build test test-measure test-dsm signoff lock loop-words blocks behavioural transistor-lock logic-bench logic-synth clean
+.PHONY: all build test test-measure test-model test-dsm signoff lock loop-words blocks behavioural transistor-lock logic-bench logic-synth clean
 
 all: build
 
@@ -15,7 +15,8 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(VENV)/ready build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp
+build: $(VENV)/ready build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp \
+	build/divider_stimulus.vvp build/model/pll_cosim.vvp build/model/vco.osdi
 
 build/model/logic_cosim.vvp: $(MODEL_RTL) model/logic_cosim.sv
 	@mkdir -p $(dir $@)
@@ -29,12 +30,24 @@ build/model/loop_model.vvp: $(MODEL_RTL) model/retimer_model.sv model/loop_cosim
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+build/model/pll_cosim.vvp: $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model.sv \
+		 model/fcount_model.sv model/pll_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/model/vco.osdi: model/vco.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 build/divider_stimulus.vvp: benches/divider_stimulus.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
+
+test-model:
+	$(PYTHON) -m pytest -q tests/test_model.py
 
 test-dsm:
 	bash tests/run_dsm_tb.sh
@@ -51,7 +64,7 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 test: build
-	@bash scripts/stage.sh "measurement tests" $(MAKE) --no-print-directory test-measure
+	@bash scripts/stage.sh "python tests" $(MAKE) --no-print-directory test-measure
 	@bash scripts/stage.sh "modulator testbench" $(MAKE) --no-print-directory test-dsm
 	@bash scripts/stage.sh "signoff run" $(MAKE) --no-print-directory signoff
 
