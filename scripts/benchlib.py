@@ -244,6 +244,6 @@ def corner():
 def main_guard(main):
     try:
         main()
-    except (BenchError, measure.MeasureError, KeyError) as error:
+    except (RuntimeError, measure.MeasureError, KeyError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

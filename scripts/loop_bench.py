@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import modellib  # noqa: E402
 from benchlib import (F_REF, ROOT, VCTRL_POINTS, Bench, BenchError, Word, edge_log, main_guard,  # noqa: E402
                       report, seconds)
 
@@ -17,6 +18,9 @@ RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div",
                  ("dnoff", "rise", "dnoff_rise"), ("dnoff", "fall", "dnoff_fall"),
                  ("dacen", "rise", "dacen_rise"), ("dacen", "fall", "dacen_fall")]
 DIVRAW_PERIODS = 20
+WINDOW = 1e-6
+MODEL_TSTOP = 2.5e-6
+AGREEMENT_SPAN = 0.5e-6
 
 
 def fit_retimer(bench, band, vlock):
@@ -59,8 +63,19 @@ def behavioural_ring(freqs, vdd):
             + " ".join(f"{f:.6e}" for f in freq) + "] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)")
 
 
-def loop_bench(bench, tstop, step_ps, cancel):
+def model_response(bench, band, vlock, icp, step_ps, cancel):
+    """The model fitted at this corner, run from the same presets and phase step."""
+    corner = modellib.Corner.from_environment(bench.work / "model")
+    fit, _ = modellib.fit_corner(corner, bench.word.f_target)
+    return modellib.phase_step(corner, fit, band, vlock, icp, bench.word.value, step_ps * 1e-12, MODEL_TSTOP,
+                               cancel=cancel)
+
+
+def loop_bench(bench, tstop_limit, step_ps, cancel):
     band, freqs, vlock, kvco, icp = bench.presets()
+    model = model_response(bench, band, vlock, icp, step_ps, cancel)
+    settling = model["settling"]
+    tstop = min(tstop_limit, settling + WINDOW + 0.2e-6)
     delays = fit_retimer(bench, band, vlock)
     period = bench.word.period
     plusargs = [f"+word={bench.word.value}", f"+cancel={cancel}", "+divider_delay=0.15"]
@@ -97,10 +112,13 @@ def loop_bench(bench, tstop, step_ps, cancel):
         "rref refsource ref 200",
         f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f}",
     ]
-    waves = bench.run("loop", lines, ["v(ref)", "v(div)", "v(cp)", "v(vctrl)"], tstop, maxstep=100e-12)
+    waves = bench.run("loop", lines, ["v(ref)", "v(div)", "v(cp)", "v(vctrl)"], t_ref0 + tstop, maxstep=100e-12)
     t_stop = waves["ref"][0][-1]
+    shift = t_ref0 - model["ref_start"]
+    agreement = modellib.agreement_pct(model["t"] + shift, model["vctrl"], *waves["vctrl"], t_ref0,
+                                       t_ref0 + max(settling, AGREEMENT_SPAN))
     ck_edges = edge_log(bench.work / "ck_edges.txt")
-    lock_ppm, _ = measure.frequency_error_ppm(ck_edges, bench.word.f_target, t_stop - 1e-6, t_stop, 16 / F_REF)
+    lock_ppm, _ = measure.frequency_error_ppm(ck_edges, bench.word.f_target, t_stop - WINDOW, t_stop, 16 / F_REF)
     t, cp = waves["cp"]
     peak, low, high = measure.swing(t, cp, waves["vctrl"][1], t_stop - 1e-6, t_stop)
     ref_edges = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")
@@ -109,6 +127,9 @@ def loop_bench(bench, tstop, step_ps, cancel):
                                          div_edges[div_edges > t_stop - 1e-6] - 2 * period, period)
     figures = {
         "lock_ppm": lock_ppm,
+        "agreement_pct": agreement,
+        "model_settling_us": settling * 1e6,
+        "run_us": tstop * 1e6,
         "cp_swing_mv": peak * 1e3,
         "cp_above_vctrl_mv": high * 1e3,
         "cp_below_vctrl_mv": low * 1e3,
