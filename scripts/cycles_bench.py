@@ -128,7 +128,9 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     t = waves["cp"][0]
     charge = sum(c * np.diff(np.interp(sa_edges, t, waves[n][1]))
                  for c, n in ((C1, "cp"), (C2, "xcore.xcharge.xfilter.zero"), (C3, "vctrl")))
-    wrong = measure.wrong_signed(-late, charge, 20e-12)
+    # corrections are judged against the loop's own lock point, which static offsets move off r3 - e*T
+    offset, gain = measure.lock_point(late, charge)
+    wrong = measure.wrong_signed(offset - late, charge, 20e-12)
 
     t_supply, current = waves["i_vdd"]
     power = measure.mean_power_mw(t_supply, current, bench.vdd, sa_edges[0], sa_edges[-1])
@@ -141,6 +143,8 @@ def cycles_bench(bench, cycles, step_ps, cancel):
         "phase_first_ps": late[0] * 1e12,
         "phase_last_ps": late[-1] * 1e12,
         "phase_worst_ps": measure.worst(late)[0] * 1e12,
+        "lock_point_ps": offset * 1e12,
+        "charge_gain_fc_per_ps": gain * 1e3,
         "charge_first_fc": charge[0] * 1e15,
         "charge_last_fc": charge[-1] * 1e15,
         "band": band,

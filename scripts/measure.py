@@ -309,3 +309,17 @@ def mean_offset_periods(t_ref_edges, t_tap_edges, period, ref_period=None):
     if np.unique(nearest).size != nearest.size:
         raise MeasureError("two reference edges pair with the same tap edge")
     return float(np.mean(offset / period))
+
+
+def lock_point(lateness, charge):
+    """Least-squares charge = gain*(lateness - offset): the lateness at which a comparison leaves no charge."""
+    late = _array(lateness, "lateness", 3)
+    charge = _array(charge, "charge", 3)
+    if late.size != charge.size:
+        raise MeasureError(f"{late.size} lateness values against {charge.size} charges")
+    if np.ptp(late) == 0:
+        raise MeasureError("lateness does not vary, so no gain can be fitted")
+    gain, intercept = np.polyfit(late, charge, 1)
+    if gain <= 0:
+        raise MeasureError(f"charge falls as the feedback edge comes later (gain {_show(gain)}): wrong sign")
+    return float(-intercept / gain), float(gain)

@@ -378,3 +378,35 @@ def test_read_wrdata_binary(tmp_path):
     path.write_bytes(b"\x00\x01\x02\xff 1.0\n2.0 \xfe\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(path, ["v(out)"])
+
+
+# lock point
+
+def test_lock_point_known_line():
+    late = np.array([-300, -200, -100, 0, 100]) * 1e-12
+    charge = 0.2e-3 * (late - 140e-12)
+    offset, gain = measure.lock_point(late, charge)
+    assert offset == pytest.approx(140e-12, rel=1e-6)
+    assert gain == pytest.approx(0.2e-3, rel=1e-6)
+    offset, _ = measure.lock_point(late[::-1], -0.2e-3 * (140e-12 - late[::-1]))
+    assert offset == pytest.approx(140e-12, rel=1e-6)
+
+
+def test_lock_point_negative_offset():
+    late = np.array([50, -20, 10, 80]) * 1e-12
+    offset, gain = measure.lock_point(late, 0.1e-3 * (late + 30e-12))
+    assert offset == pytest.approx(-30e-12, rel=1e-6)
+    assert gain == pytest.approx(0.1e-3, rel=1e-6)
+
+
+def test_lock_point_fails():
+    with pytest.raises(MeasureError):
+        measure.lock_point([1e-12, 2e-12, 3e-12], [3e-15, 2e-15, 1e-15])
+    with pytest.raises(MeasureError):
+        measure.lock_point([1e-12, 1e-12, 1e-12], [1e-15, 2e-15, 3e-15])
+    with pytest.raises(MeasureError):
+        measure.lock_point([1e-12, 2e-12], [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        measure.lock_point([1e-12, 2e-12, float("nan")], [1e-15, 2e-15, 3e-15])
+    with pytest.raises(MeasureError):
+        measure.lock_point([1e-12, 2e-12, 3e-12], [1e-15, 2e-15])
