@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+F_TARGET = 965.625e6
+BANDS = 32
+LOW, MIDDLE, HIGH = 0.60, 0.85, 1.10
+KVCO_POINTS = (0.80, 0.90)
+SUPPLY_STEP = 0.05
+TEMPERATURES = (-40.0, 125.0)
+STEPS_PER_CYCLE = 50
+SETTLE_NS = 2.0
+SETTLE_CYCLES = 3
+MEASURED_CYCLES = 4
+MARGIN = 1.1
+PARALLEL = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# measurement
+
+def frequency(t, v, level, t0, min_cycles=MEASURED_CYCLES):
+    """Mean frequency of the rising crossings of level after t0; the periods must have settled."""
+    t0 = measure._scalar(t0, "t0")
+    edges = measure.crossings(t, v, level, "rise")
+    edges = edges[edges >= t0]
+    if edges.size < min_cycles + 1:
+        raise MeasureError(f"{edges.size} rising edges after {t0:.4g} s, at least {min_cycles + 1} needed")
+    periods = np.diff(edges)
+    if periods.max() > 1.02 * periods.min():
+        raise MeasureError(f"period not settled after {t0:.4g} s: {periods.min():.4g} to {periods.max():.4g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def least_overlap_pct(low, high):
+    """Least overlap of adjacent bands in percent and the faster band of that pair, band 0 fastest."""
+    low = measure._array(low, "low", 2)
+    high = measure._array(high, "high", 2)
+    if low.size != high.size:
+        raise MeasureError(f"{low.size} band lows against {high.size} band highs")
+    bad = np.flatnonzero(high <= low)
+    if bad.size:
+        raise MeasureError(f"band {bad[0]}: high {high[bad[0]]:.6g} not above low {low[bad[0]]:.6g}")
+    overlap = 100 * (high[1:] - low[:-1]) / low[:-1]
+    return float(overlap.min()), int(np.argmin(overlap))
+
+
+def chosen_band(middle, target):
+    """Band whose frequency at the middle of the window is nearest the target."""
+    middle = measure._array(middle, "middle")
+    target = measure._scalar(target, "target")
+    return int(np.argmin(np.abs(middle - target)))
+
+
+def drift_pct(f_from, f_to, f_reference):
+    """Signed change from f_from to f_to in percent of f_reference."""
+    f_reference = measure._scalar(f_reference, "f_reference")
+    if f_reference <= 0:
+        raise MeasureError(f"reference frequency {f_reference} is not positive")
+    return 100 * (measure._scalar(f_to, "f_to") - measure._scalar(f_from, "f_from")) / f_reference
+
+
+def pull_pct(f_low, f_high, target):
+    """Pull below and above the target left by a band that spans f_low to f_high."""
+    f_low = measure._scalar(f_low, "f_low")
+    f_high = measure._scalar(f_high, "f_high")
+    target = measure._scalar(target, "target")
+    if f_high <= f_low:
+        raise MeasureError(f"band high {f_high} is not above its low {f_low}")
+    return 100 * (target - f_low) / target, 100 * (f_high - target) / target
+
+
+def kvco(f_below, f_above, v_below, v_above):
+    """Gain from two points of a tuning curve, in Hz/V; must be positive."""
+    dv = measure._scalar(v_above, "v_above") - measure._scalar(v_below, "v_below")
+    if dv <= 0:
+        raise MeasureError(f"control points {v_below} and {v_above} are not increasing")
+    gain = (measure._scalar(f_above, "f_above") - measure._scalar(f_below, "f_below")) / dv
+    if gain <= 0:
+        raise MeasureError(f"frequency does not rise with vctrl ({f_below:.6g} to {f_above:.6g} Hz)")
+    return gain
+
+
+# decks
+
+def kit_cells(names):
+    text = KIT_CELLS.read_text()
+    cells = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise BenchError(f"{name} not found in {KIT_CELLS}")
+        cells.append(match.group(0))
+    return "\n".join(cells) + "\n"
+
+
+class Bench:
+    def __init__(self, work, ring=None):
+        self.work = Path(work)
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.ring = ring
+        self.cells = self.work / "logic_cells.spice"
+        self.cells.write_text(kit_cells(["sky130_fd_sc_hd__buf_2"]))
+
+    def circuit(self, title):
+        lines = [title, f".include {self.header}", f".include {self.netlist}", f".include {self.cells}"]
+        if self.ring:
+            lines.append(f".include {self.ring}")
+        lines += [
+            "vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+            "vsense_ring vdd vdd_ring 0",
+            "",
+            "* bias block with its other sinks loaded",
+            "vpd pd 0 0",
+            "vsel1 sel1 0 0",
+            "vsel0 sel0 0 {vdd}",
+            "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
+            "xload_cp iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xload_dac iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xload_sd iref_sd iref_sd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "",
+            "* band code through logic buffers",
+        ]
+        for k in range(5):
+            lines += [f"vcode{k} code{k} 0 0", f"xdrive{k} code{k} vss vss vdd vdd band{k} sky130_fd_sc_hd__buf_2"]
+        lines += [
+            "",
+            "* control voltage through the filter's output resistance",
+            f"vset setpoint 0 {MIDDLE}",
+            "xrset setpoint vctrl vss sky130_fd_pr__res_high_po_0p35 l=5.2",
+            "",
+            "xring vdd_ring vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+            "xbuffer vdd vss ringout ck buffer",
+            "",
+            "* clock root, then divider, retimer and fcount inputs",
+            "cw_clk ck vss 200f",
+            "cinputs ck vss 60f",
+            "",
+            ".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xbuffer.slice)=0",
+            ".option method=trap",
+        ]
+        return lines
+
+    def deck(self, name, runs):
+        """One ngspice process; each run is a dict of label, band, vctrl, vdd, temp, tstop and maxstep (s)."""
+        control = [".control", "set num_threads=1", "set wr_vecnames", "option numdgt=15"]
+        files = {}
+        for run in runs:
+            data = self.work / f"{run['label']}.txt"
+            if data.exists():
+                data.unlink()
+            files[run["label"]] = data
+            vdd = run["vdd"]
+            control += [f"alter vcode{k} dc = {vdd * ((run['band'] >> k) & 1)}" for k in range(5)]
+            control += [f"alter vdd dc = {vdd}", f"alter vsel0 dc = {vdd}", f"alter vset dc = {run['vctrl']}",
+                        f"option temp = {run['temp']}",
+                        f"tran 10p {run['tstop']:.6g} 0 {run['maxstep']:.6g}",
+                        f"wrdata {data} v(ck) i(vsense_ring)",
+                        "destroy all"]
+        control += ["quit", ".endc", ".end"]
+        deck = self.work / f"{name}.spice"
+        deck.write_text("\n".join(self.circuit(f"oscillator bench, {name}") + control) + "\n")
+        log = self.work / f"{name}.log"
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.work, stdout=out,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed on {deck}, see {log}")
+        results = {}
+        for run in runs:
+            if not files[run["label"]].exists():
+                raise BenchError(f"{run['label']}: no data written, see {log}")
+            wave = measure.read_wrdata(files[run["label"]], ["v(ck)", "i(vsense_ring)"])
+            t, v = wave["v(ck)"]
+            if t[-1] < 0.999 * run["tstop"]:
+                raise BenchError(f"{run['label']}: stopped at {t[-1]:.4g} s of {run['tstop']:.4g} s, see {log}")
+            t0 = run["tstop"] - run["measured"]
+            f = frequency(t, v, run["vdd"] / 2, t0)
+            if run["maxstep"] * STEPS_PER_CYCLE > 1.0001 / f:
+                raise BenchError(f"{run['label']}: {1 / f / run['maxstep']:.1f} steps a cycle at"
+                                 f" {f / 1e6:.1f} MHz, {STEPS_PER_CYCLE} needed")
+            ti, i = wave["i(vsense_ring)"]
+            results[run["label"]] = (f, measure.mean_power_mw(ti, -i, run["vdd"], t0, ti[-1]))
+        return results
+
+    def run_many(self, name, runs):
+        """Split runs over PARALLEL ngspice processes and merge their results."""
+        groups = [runs[k::PARALLEL] for k in range(PARALLEL) if runs[k::PARALLEL]]
+        merged = {}
+        with ThreadPoolExecutor(len(groups)) as pool:
+            for part in pool.map(lambda g: self.deck(f"{name}_{g[0]}", g[1]), enumerate(groups)):
+                merged.update(part)
+        return merged
+
+    def point(self, label, band, vctrl, f_slow, f_fast, vdd=None, temp=None):
+        """A run sized from the slowest and fastest frequency it may show."""
+        measured = (MEASURED_CYCLES + 1.5) / f_slow
+        return {"label": label, "band": band, "vctrl": vctrl, "vdd": vdd or self.vdd,
+                "temp": self.temp if temp is None else temp,
+                "tstop": SETTLE_NS * 1e-9 + SETTLE_CYCLES / f_slow + measured,
+                "maxstep": 1 / (STEPS_PER_CYCLE * f_fast), "measured": measured}
+
+
+# figures
+
+def estimates(f_ends):
+    """Slowest and fastest frequency to expect at each band, from bands 0 and 31 at the window's ends.
+
+    Capacitance rises linearly with the code, so the period is interpolated linearly between the ends.
+    """
+    periods = {}
+    for vctrl in (LOW, HIGH):
+        first, last = 1 / f_ends[(0, vctrl)], 1 / f_ends[(BANDS - 1, vctrl)]
+        periods[vctrl] = first + (last - first) * np.arange(BANDS) / (BANDS - 1)
+    return 1 / (MARGIN * periods[LOW]), MARGIN / periods[HIGH]
+
+
+def tuning_plot(path, bands, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=80)
+    points = [LOW, MIDDLE, HIGH]
+    for band, row in enumerate(bands):
+        axes.plot(points, [f / 1e6 for f in row], color=plt.cm.viridis(band / (BANDS - 1)), lw=1)
+    axes.axhspan(550, 1100, color="0.9", zorder=0)
+    axes.axhline(F_TARGET / 1e6, color="k", ls=":", lw=0.8)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(title, fontsize=9)
+    axes.text(0.02, 0.97, "band 0 on top, 31 at the bottom", transform=axes.transAxes, va="top", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="ring and buffer over every band at one corner")
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/oscillator"))
+    parser.add_argument("--ring", help="ring netlist to include in place of the one in the netlist")
+    parser.add_argument("--title", default=None, help="plot title")
+    args = parser.parse_args()
+
+    bench = Bench(args.work, args.ring)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    try:
+        # band 0 and 31 at the window's ends size every other run
+        first = [bench.point(f"band{b:02d}_{int(v * 100)}", b, v, 300e6, 2e9)
+                 for b in (0, BANDS - 1) for v in (LOW, HIGH)]
+        found = bench.run_many("ends", first)
+        f_ends = {(r["band"], r["vctrl"]): found[r["label"]][0] for r in first}
+        f_slow, f_fast = estimates(f_ends)
+
+        runs = [bench.point(f"band{b:02d}_{int(v * 100)}", b, v, f_slow[b], f_fast[b])
+                for b in range(1, BANDS - 1) for v in (LOW, HIGH)]
+        runs += [bench.point(f"band{b:02d}_{int(MIDDLE * 100)}", b, MIDDLE, f_slow[b], f_fast[b])
+                 for b in range(BANDS)]
+        found.update(bench.run_many("bands", runs))
+        curves = np.array([[found[f"band{b:02d}_{int(v * 100)}"][0] for v in (LOW, MIDDLE, HIGH)]
+                           for b in range(BANDS)])
+        low, middle, high = curves[:, 0], curves[:, 1], curves[:, 2]
+        overlap, worst = least_overlap_pct(low, high)
+
+        # the band the search leaves for the target, then its gain, drift and power
+        band = chosen_band(middle, F_TARGET)
+        slow, fast = f_slow[band], f_fast[band] * 1.3
+        drift = [bench.point("kvco_low", band, KVCO_POINTS[0], slow, fast),
+                 bench.point("kvco_high", band, KVCO_POINTS[1], slow, fast),
+                 bench.point("supply_low", band, MIDDLE, slow / 1.2, fast, vdd=bench.vdd * (1 - SUPPLY_STEP)),
+                 bench.point("supply_high", band, MIDDLE, slow / 1.2, fast, vdd=bench.vdd * (1 + SUPPLY_STEP)),
+                 bench.point("cold", band, MIDDLE, slow / 1.3, fast, temp=TEMPERATURES[0]),
+                 bench.point("hot", band, MIDDLE, slow / 1.3, fast, temp=TEMPERATURES[1])]
+        found.update(bench.run_many("drift", drift))
+        f_band, power = found[f"band{band:02d}_{int(MIDDLE * 100)}"]
+        pull_low, pull_high = pull_pct(low[band], high[band], F_TARGET)
+        figures = {
+            "f_low_mhz": low.min() / 1e6,
+            "f_high_mhz": high.max() / 1e6,
+            "overlap_pct": overlap,
+            "overlap_band": worst,
+            "band": band,
+            "f_band_mhz": f_band / 1e6,
+            "kvco_mhz_per_v": kvco(found["kvco_low"][0], found["kvco_high"][0], *KVCO_POINTS) / 1e6,
+            "drift_supply_pct": drift_pct(found["supply_low"][0], found["supply_high"][0], f_band),
+            "drift_temp_pct": drift_pct(found["cold"][0], found["hot"][0], f_band),
+            "pull_low_pct": pull_low,
+            "pull_high_pct": pull_high,
+            "power_mw": power,
+        }
+    except (MeasureError, BenchError) as error:
+        print(f"oscillator bench failed at {corner}: {error}", file=sys.stderr)
+        return 1
+
+    with open(Path(args.work) / "bands.csv", "w") as out:
+        out.write("band,f_0p60_mhz,f_0p85_mhz,f_1p10_mhz\n")
+        for b, row in enumerate(curves):
+            out.write(f"{b}," + ",".join(f"{f / 1e6:.3f}" for f in row) + "\n")
+    title = args.title or f"oscillator bench, corner {corner}, schematic"
+    tuning_plot(Path(args.work) / "tuning_curves.png", curves, title)
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
