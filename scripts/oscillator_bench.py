@@ -23,8 +23,10 @@ KVCO_POINTS = (0.80, 0.90)
 SUPPLY_STEP = 0.05
 TEMPERATURES = (-40.0, 125.0)
 STEPS_PER_CYCLE = 50
-SETTLE_NS = 2.0
-SETTLE_CYCLES = 3
+START_NS = 4.0
+START_CYCLES = 2
+STEP_NS = 4.0
+STEP_CYCLES = 1
 MEASURED_CYCLES = 4
 MARGIN = 1.1
 PARALLEL = 3
@@ -36,13 +38,17 @@ class BenchError(RuntimeError):
 
 # measurement
 
-def frequency(t, v, level, t0, min_cycles=MEASURED_CYCLES):
-    """Mean frequency of the rising crossings of level after t0; the periods must have settled."""
+def frequency(t, v, level, t0, t1, min_cycles=MEASURED_CYCLES):
+    """Mean frequency of the rising crossings of level inside [t0, t1]; the periods must have settled."""
     t0 = measure._scalar(t0, "t0")
+    t1 = measure._scalar(t1, "t1")
+    if t1 <= t0:
+        raise MeasureError(f"window end {t1:.4g} s is not after its start {t0:.4g} s")
     edges = measure.crossings(t, v, level, "rise")
-    edges = edges[edges >= t0]
+    edges = edges[(edges >= t0) & (edges <= t1)]
     if edges.size < min_cycles + 1:
-        raise MeasureError(f"{edges.size} rising edges after {t0:.4g} s, at least {min_cycles + 1} needed")
+        raise MeasureError(f"{edges.size} rising edges in [{t0:.4g}, {t1:.4g}] s, at least {min_cycles + 1}"
+                           f" needed")
     periods = np.diff(edges)
     if periods.max() > 1.02 * periods.min():
         raise MeasureError(f"period not settled after {t0:.4g} s: {periods.min():.4g} to {periods.max():.4g} s")
@@ -148,7 +154,7 @@ class Bench:
         lines += [
             "",
             "* control voltage through the filter's output resistance",
-            f"vset setpoint 0 {MIDDLE}",
+            f"vset setpoint 0 pwl(0 {MIDDLE} 1 {MIDDLE})",
             "xrset setpoint vctrl vss sky130_fd_pr__res_high_po_0p35 l=5.2",
             "",
             "xring vdd_ring vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
@@ -164,7 +170,7 @@ class Bench:
         return lines
 
     def deck(self, name, runs):
-        """One ngspice process; each run is a dict of label, band, vctrl, vdd, temp, tstop and maxstep (s)."""
+        """One ngspice process; each run holds vctrl at a few levels in turn, each measured at its end."""
         control = [".control", "set num_threads=1", "set wr_vecnames", "option numdgt=15"]
         files = {}
         for run in runs:
@@ -173,8 +179,12 @@ class Bench:
                 data.unlink()
             files[run["label"]] = data
             vdd = run["vdd"]
+            corners = []
+            for k, (level, start, end) in enumerate(run["segments"]):
+                corners += [start + (100e-12 if k else 0), level, end, level]
             control += [f"alter vcode{k} dc = {vdd * ((run['band'] >> k) & 1)}" for k in range(5)]
-            control += [f"alter vdd dc = {vdd}", f"alter vsel0 dc = {vdd}", f"alter vset dc = {run['vctrl']}",
+            control += [f"alter vdd dc = {vdd}", f"alter vsel0 dc = {vdd}",
+                        "alter @vset[pwl] = [ " + " ".join(f"{x:.6g}" for x in corners) + " ]",
                         f"option temp = {run['temp']}",
                         f"tran 10p {run['tstop']:.6g} 0 {run['maxstep']:.6g}",
                         f"wrdata {data} v(ck) i(vsense_ring)",
@@ -190,19 +200,24 @@ class Bench:
             raise BenchError(f"ngspice failed on {deck}, see {log}")
         results = {}
         for run in runs:
-            if not files[run["label"]].exists():
-                raise BenchError(f"{run['label']}: no data written, see {log}")
-            wave = measure.read_wrdata(files[run["label"]], ["v(ck)", "i(vsense_ring)"])
+            label = run["label"]
+            if not files[label].exists():
+                raise BenchError(f"{label}: no data written, see {log}")
+            wave = measure.read_wrdata(files[label], ["v(ck)", "i(vsense_ring)"])
             t, v = wave["v(ck)"]
             if t[-1] < 0.999 * run["tstop"]:
-                raise BenchError(f"{run['label']}: stopped at {t[-1]:.4g} s of {run['tstop']:.4g} s, see {log}")
-            t0 = run["tstop"] - run["measured"]
-            f = frequency(t, v, run["vdd"] / 2, t0)
-            if run["maxstep"] * STEPS_PER_CYCLE > 1.0001 / f:
-                raise BenchError(f"{run['label']}: {1 / f / run['maxstep']:.1f} steps a cycle at"
-                                 f" {f / 1e6:.1f} MHz, {STEPS_PER_CYCLE} needed")
+                raise BenchError(f"{label}: stopped at {t[-1]:.4g} s of {run['tstop']:.4g} s, see {log}")
             ti, i = wave["i(vsense_ring)"]
-            results[run["label"]] = (f, measure.mean_power_mw(ti, -i, run["vdd"], t0, ti[-1]))
+            for level, start, end in run["segments"]:
+                t0, t1 = end - run["measured"], min(end, t[-1])
+                try:
+                    f = frequency(t, v, run["vdd"] / 2, t0, t1)
+                except MeasureError as error:
+                    raise MeasureError(f"{label} at vctrl {level} V: {error}") from None
+                if run["maxstep"] * STEPS_PER_CYCLE > 1.0001 / f:
+                    raise BenchError(f"{label} at vctrl {level} V: {1 / f / run['maxstep']:.1f} steps a"
+                                     f" cycle at {f / 1e6:.1f} MHz, {STEPS_PER_CYCLE} needed")
+                results[(label, level)] = (f, measure.mean_power_mw(ti, -i, run["vdd"], t0, t1))
         return results
 
     def run_many(self, name, runs):
@@ -214,12 +229,16 @@ class Bench:
                 merged.update(part)
         return merged
 
-    def point(self, label, band, vctrl, f_slow, f_fast, vdd=None, temp=None):
-        """A run sized from the slowest and fastest frequency it may show."""
-        measured = (MEASURED_CYCLES + 1.5) / f_slow
-        return {"label": label, "band": band, "vctrl": vctrl, "vdd": vdd or self.vdd,
-                "temp": self.temp if temp is None else temp,
-                "tstop": SETTLE_NS * 1e-9 + SETTLE_CYCLES / f_slow + measured,
+    def point(self, label, band, levels, f_slow, f_fast, vdd=None, temp=None):
+        """A run through the vctrl levels, sized from the slowest and fastest frequency it may show."""
+        measured = (MEASURED_CYCLES + 1.2) / f_slow
+        segments, end = [], 0.0
+        for k, level in enumerate(levels):
+            settle = START_NS * 1e-9 + START_CYCLES / f_slow if k == 0 else STEP_NS * 1e-9 + STEP_CYCLES / f_slow
+            segments.append((level, end, end + settle + measured))
+            end += settle + measured
+        return {"label": label, "band": band, "segments": segments, "vdd": vdd or self.vdd,
+                "temp": self.temp if temp is None else temp, "tstop": end,
                 "maxstep": 1 / (STEPS_PER_CYCLE * f_fast), "measured": measured}
 
 
@@ -272,34 +291,29 @@ def main():
     bench = Bench(args.work, args.ring)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        # band 0 and 31 at the window's ends size every other run
-        first = [bench.point(f"band{b:02d}_{int(v * 100)}", b, v, 300e6, 2e9)
-                 for b in (0, BANDS - 1) for v in (LOW, HIGH)]
-        found = bench.run_many("ends", first)
-        f_ends = {(r["band"], r["vctrl"]): found[r["label"]][0] for r in first}
+        # band 0 and 31 size every other run
+        ends = [bench.point(f"band{b:02d}", b, (LOW, MIDDLE, HIGH), 300e6, 2e9) for b in (0, BANDS - 1)]
+        found = bench.run_many("ends", ends)
+        f_ends = {(r["band"], v): found[(r["label"], v)][0] for r in ends for v in (LOW, HIGH)}
         f_slow, f_fast = estimates(f_ends)
 
-        runs = [bench.point(f"band{b:02d}_{int(v * 100)}", b, v, f_slow[b], f_fast[b])
-                for b in range(1, BANDS - 1) for v in (LOW, HIGH)]
-        runs += [bench.point(f"band{b:02d}_{int(MIDDLE * 100)}", b, MIDDLE, f_slow[b], f_fast[b])
-                 for b in range(BANDS)]
+        runs = [bench.point(f"band{b:02d}", b, (LOW, MIDDLE, HIGH), f_slow[b], f_fast[b])
+                for b in range(1, BANDS - 1)]
         found.update(bench.run_many("bands", runs))
-        curves = np.array([[found[f"band{b:02d}_{int(v * 100)}"][0] for v in (LOW, MIDDLE, HIGH)]
-                           for b in range(BANDS)])
+        curves = np.array([[found[(f"band{b:02d}", v)][0] for v in (LOW, MIDDLE, HIGH)] for b in range(BANDS)])
         low, middle, high = curves[:, 0], curves[:, 1], curves[:, 2]
         overlap, worst = least_overlap_pct(low, high)
 
         # the band the search leaves for the target, then its gain, drift and power
         band = chosen_band(middle, F_TARGET)
-        slow, fast = f_slow[band], f_fast[band] * 1.3
-        drift = [bench.point("kvco_low", band, KVCO_POINTS[0], slow, fast),
-                 bench.point("kvco_high", band, KVCO_POINTS[1], slow, fast),
-                 bench.point("supply_low", band, MIDDLE, slow / 1.2, fast, vdd=bench.vdd * (1 - SUPPLY_STEP)),
-                 bench.point("supply_high", band, MIDDLE, slow / 1.2, fast, vdd=bench.vdd * (1 + SUPPLY_STEP)),
-                 bench.point("cold", band, MIDDLE, slow / 1.3, fast, temp=TEMPERATURES[0]),
-                 bench.point("hot", band, MIDDLE, slow / 1.3, fast, temp=TEMPERATURES[1])]
+        slow, fast = f_slow[band] / 1.3, f_fast[band] * 1.3
+        drift = [bench.point("kvco", band, KVCO_POINTS, slow, fast),
+                 bench.point("supply_low", band, (MIDDLE,), slow, fast, vdd=bench.vdd * (1 - SUPPLY_STEP)),
+                 bench.point("supply_high", band, (MIDDLE,), slow, fast, vdd=bench.vdd * (1 + SUPPLY_STEP)),
+                 bench.point("cold", band, (MIDDLE,), slow, fast, temp=TEMPERATURES[0]),
+                 bench.point("hot", band, (MIDDLE,), slow, fast, temp=TEMPERATURES[1])]
         found.update(bench.run_many("drift", drift))
-        f_band, power = found[f"band{band:02d}_{int(MIDDLE * 100)}"]
+        f_band, power = found[(f"band{band:02d}", MIDDLE)]
         pull_low, pull_high = pull_pct(low[band], high[band], F_TARGET)
         figures = {
             "f_low_mhz": low.min() / 1e6,
@@ -308,9 +322,11 @@ def main():
             "overlap_band": worst,
             "band": band,
             "f_band_mhz": f_band / 1e6,
-            "kvco_mhz_per_v": kvco(found["kvco_low"][0], found["kvco_high"][0], *KVCO_POINTS) / 1e6,
-            "drift_supply_pct": drift_pct(found["supply_low"][0], found["supply_high"][0], f_band),
-            "drift_temp_pct": drift_pct(found["cold"][0], found["hot"][0], f_band),
+            "kvco_mhz_per_v": kvco(found[("kvco", KVCO_POINTS[0])][0], found[("kvco", KVCO_POINTS[1])][0],
+                                   *KVCO_POINTS) / 1e6,
+            "drift_supply_pct": drift_pct(found[("supply_low", MIDDLE)][0], found[("supply_high", MIDDLE)][0],
+                                          f_band),
+            "drift_temp_pct": drift_pct(found[("cold", MIDDLE)][0], found[("hot", MIDDLE)][0], f_band),
             "pull_low_pct": pull_low,
             "pull_high_pct": pull_high,
             "power_mw": power,

@@ -10,47 +10,45 @@ xnm2 pg ng wsrc vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.6 
 xrw wsrc vss vss sky130_fd_pr__res_high_po_0p35 l=7.4 $ sets the ptat current, about 16 uA
 
 * fixed share of the stage bias: ptat plus a little of the supply-ratio current
-xnp pbias ng vss vss sky130_fd_pr__nfet_01v8 w=23.2 l=2 ad=6.728 as=6.728 pd=46.98 ps=46.98 $ 2.9x the core current; ptat offsets the ring's own slowdown with heat
+xnp pbias ng vss vss sky130_fd_pr__nfet_01v8 w=46.4 l=2 ad=13.46 as=13.46 pd=93.38 ps=93.38 $ 5.8x the core current; ptat offsets the ring's own slowdown with heat
 xpcopy nr iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of iref
 xnr nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the iref copy
-xnref pbias nr vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ 14.5 uA, rises with vdd against the fully starved ring's fall
+xnref pbias nr vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ 29 uA, rises with vdd against the fully starved ring's fall
 
 * tuning current, larger in the fast bands where the band steps are widest
-xntune pbias vctrl tune vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ every band, degenerated, gate only on vctrl
-xrtune tune vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ sets the tuning slope of bands 16 to 31
-xntb tbd vctrl tb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bands 0 to 15
-xrtb tb vss vss sky130_fd_pr__res_high_po_0p35 l=108 $ adds 40 % slope
+xntune pbias vctrl tune vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ every band, degenerated, gate only on vctrl
+xrtune tune vss vss sky130_fd_pr__res_high_po_0p35 l=22.5 $ sets the tuning slope of bands 16 to 31
+xntb tbd vctrl tb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bands 0 to 15
+xrtb tb vss vss sky130_fd_pr__res_high_po_0p35 l=54 $ adds 40 % slope
 xstb pbias band4 tbd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while band4 is low, lvt for headroom at pbias
-xntc tcd vctrl tc vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bands 0 to 3
-xrtc tc vss vss sky130_fd_pr__res_high_po_0p35 l=64 $ adds another 70 % slope
+xntc tcd vctrl tc vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ bands 0 to 3
+xrtc tc vss vss sky130_fd_pr__res_high_po_0p35 l=32 $ adds another 70 % slope
 xstc4 pbias band4 tcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while band4 is low
 xstc3 tcm band3 tcn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while band3 is low
 xstc2 tcn band2 tcd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while band2 is low
 
 * stage bias
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit of the stage sources, lvt leaves headroom at 1.71 V
-xpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copies the total to the nmos side
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the stage sinks
-xcpb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the source gates against the stage kicks
-xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the sink gates against the stage kicks
+xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit of the stage sources, lvt leaves headroom at 1.71 V
+xpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copies the total to the nmos side
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of the stage sinks
 
 * stage 1
-xps1 sp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 8x unit source, saturated through the swing
+xps1 sp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 4x unit source, saturated through the swing
 xpi1 n1 out sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lvt, shortest lvt length; a switch, the sources set the speed
 xni1 n1 out sn1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt switch, short so its gate load stays small
-xns1 sn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x unit sink
+xns1 sn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4x unit sink
 
 * stage 2
-xps2 sp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 8x unit source, saturated through the swing
+xps2 sp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 4x unit source, saturated through the swing
 xpi2 n2 n1 sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lvt, shortest lvt length; a switch, the sources set the speed
 xni2 n2 n1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt switch, short so its gate load stays small
-xns2 sn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x unit sink
+xns2 sn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4x unit sink
 
 * stage 3
-xps3 sp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 8x unit source, saturated through the swing
+xps3 sp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 4x unit source, saturated through the swing
 xpi3 out n2 sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lvt, shortest lvt length; a switch, the sources set the speed
 xni3 out n2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt switch, short so its gate load stays small
-xns3 sn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x unit sink
+xns3 sn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4x unit sink
 
 * band bank on n1, code 0 fastest
 xc1b0 n1 c1b0 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41 $ one unit, 4 % of the top band
