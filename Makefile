@@ -4,7 +4,7 @@ CONFIG := signoff/diptych.toml
 MODEL_RTL := rtl/dsm.sv model/divider_model.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
-.PHONY: all build test test-measure test-dsm signoff lock blocks behavioural transistor-lock clean
+.PHONY: all build test test-measure test-dsm signoff lock blocks oscillator behavioural transistor-lock clean
 
 all: build
 
@@ -47,6 +47,11 @@ lock: build
 
 blocks: build
 	for block in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $${block}_block --corner tt || exit 1; done
+
+oscillator:
+	$(PYTHON) -m pytest -q tests/test_oscillator.py
+	$(SIGNOFF) sim $(CONFIG) oscillator --corner tt
+	cp build/signoff/diptych.sim.oscillator/spec/oscillator/tt/tuning_curves.png doc/tuning_curves.png
 
 behavioural: build
 	$(SIGNOFF) sim $(CONFIG) behavioural_loop --corner tt

@@ -339,7 +339,7 @@ def main():
         out.write("band,f_0p60_mhz,f_0p85_mhz,f_1p10_mhz\n")
         for b, row in enumerate(curves):
             out.write(f"{b}," + ",".join(f"{f / 1e6:.3f}" for f in row) + "\n")
-    title = args.title or f"oscillator bench, corner {corner}, schematic"
+    title = args.title or f"oscillator bench, signoff sim run at corner {corner}, schematic netlist"
     tuning_plot(Path(args.work) / "tuning_curves.png", curves, title)
     report(figures)
     return 0

@@ -1,0 +1,157 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import oscillator_bench as bench
+from measure import MeasureError
+
+
+def clock(t, period, phase=37e-12, edge=40e-12, high=1.8):
+    u = np.mod(t - phase, period)
+    half = period / 2
+    return high * np.clip(np.minimum(u / edge, (half + edge - u) / edge), 0, 1)
+
+
+def times(t_end, step=3e-12, seed=3):
+    rng = np.random.default_rng(seed)
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(0.5 * step, 1.5 * step, int(1.2 * t_end / step)))))
+    return t[t <= t_end]
+
+
+# frequency
+
+def test_frequency_exact():
+    t = times(20e-9)
+    f = bench.frequency(t, clock(t, 1 / 965.625e6), 0.9, 5e-9, 20e-9)
+    assert f == pytest.approx(965.625e6, rel=1e-5)
+
+
+def test_frequency_uses_only_the_window():
+    t = times(30e-9)
+    v = np.where(t < 15e-9, clock(t, 2e-9), clock(t, 1e-9, phase=15e-9 + 37e-12))
+    assert bench.frequency(t, v, 0.9, 1e-9, 14e-9) == pytest.approx(500e6, rel=1e-5)
+    assert bench.frequency(t, v, 0.9, 16e-9, 30e-9) == pytest.approx(1e9, rel=1e-5)
+
+
+def test_frequency_fails_with_too_few_edges():
+    t = times(10e-9)
+    with pytest.raises(MeasureError, match="rising edges"):
+        bench.frequency(t, clock(t, 3e-9), 0.9, 0, 10e-9)
+
+
+def test_frequency_fails_when_not_settled():
+    t = times(20e-9)
+    phase = 2 * np.pi * (0.9e9 * t + 0.5 * 10e15 * t ** 2)
+    v = 0.9 + 0.9 * np.sin(phase)
+    with pytest.raises(MeasureError, match="not settled"):
+        bench.frequency(t, v, 0.9, 2e-9, 20e-9)
+
+
+def test_frequency_fails_without_a_crossing():
+    t = times(5e-9)
+    with pytest.raises(MeasureError):
+        bench.frequency(t, np.full(t.size, 1.8), 0.9, 0, 5e-9)
+
+
+def test_frequency_fails_on_garbled_wave():
+    t = times(20e-9)
+    v = clock(t, 1e-9)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        bench.frequency(t, v, 0.9, 0, 20e-9)
+
+
+# overlap
+
+def test_overlap_least_pair_in_both_orders():
+    low = np.array([1000.0, 900.0, 800.0])
+    high = np.array([1100.0, 1050.0, 820.0])
+    overlap, band = bench.least_overlap_pct(low, high)
+    assert overlap == pytest.approx(100 * (820 - 900) / 900)
+    assert band == 1
+    low, high = np.array([1000.0, 900.0, 800.0]), np.array([1100.0, 950.0, 930.0])
+    overlap, band = bench.least_overlap_pct(low, high)
+    assert overlap == pytest.approx(100 * (950 - 1000) / 1000)
+    assert band == 0
+
+
+def test_overlap_sign_and_scale():
+    overlap, _ = bench.least_overlap_pct([100.0, 90.0], [110.0, 103.0])
+    assert overlap == pytest.approx(3.0)
+    gap, _ = bench.least_overlap_pct([100.0, 90.0], [110.0, 97.0])
+    assert gap == pytest.approx(-3.0)
+
+
+def test_overlap_fails_on_a_band_that_does_not_tune():
+    with pytest.raises(MeasureError, match="band 1"):
+        bench.least_overlap_pct([100.0, 90.0], [110.0, 89.0])
+
+
+def test_overlap_fails_on_mismatched_or_missing_input():
+    with pytest.raises(MeasureError):
+        bench.least_overlap_pct([100.0, 90.0, 80.0], [110.0, 95.0])
+    with pytest.raises(MeasureError):
+        bench.least_overlap_pct([100.0, np.nan], [110.0, 95.0])
+    with pytest.raises(MeasureError):
+        bench.least_overlap_pct([100.0], [110.0])
+
+
+# band choice, drift, pull and gain
+
+def test_chosen_band_nearest_in_both_orders():
+    assert bench.chosen_band([1100.0, 990.0, 950.0, 900.0], 965.625) == 2
+    assert bench.chosen_band([1100.0, 975.0, 940.0, 900.0], 965.625) == 1
+
+
+def test_chosen_band_fails_on_garbled_input():
+    with pytest.raises(MeasureError):
+        bench.chosen_band([], 965.625)
+    with pytest.raises(MeasureError):
+        bench.chosen_band([1.0, "x"], 965.625)
+
+
+def test_drift_sign_and_scale():
+    assert bench.drift_pct(950.0, 980.0, 1000.0) == pytest.approx(3.0)
+    assert bench.drift_pct(980.0, 950.0, 1000.0) == pytest.approx(-3.0)
+
+
+def test_drift_fails_on_bad_reference():
+    with pytest.raises(MeasureError):
+        bench.drift_pct(950.0, 980.0, 0.0)
+    with pytest.raises(MeasureError):
+        bench.drift_pct(950.0, None, 1000.0)
+
+
+def test_pull_each_side():
+    low, high = bench.pull_pct(900.0, 1050.0, 1000.0)
+    assert low == pytest.approx(10.0)
+    assert high == pytest.approx(5.0)
+    low, high = bench.pull_pct(980.0, 1100.0, 1000.0)
+    assert low == pytest.approx(2.0)
+    assert high == pytest.approx(10.0)
+
+
+def test_pull_fails_on_swapped_ends():
+    with pytest.raises(MeasureError):
+        bench.pull_pct(1050.0, 900.0, 1000.0)
+
+
+def test_kvco_slope_and_sign():
+    assert bench.kvco(940e6, 960e6, 0.80, 0.90) == pytest.approx(200e6)
+    with pytest.raises(MeasureError, match="does not rise"):
+        bench.kvco(960e6, 940e6, 0.80, 0.90)
+    with pytest.raises(MeasureError):
+        bench.kvco(940e6, 960e6, 0.90, 0.80)
+
+
+# run sizing
+
+def test_estimates_bracket_a_linear_bank():
+    periods = {0.60: lambda b: 1e-9 * (1 + 0.07 * b), 1.10: lambda b: 0.9e-9 * (1 + 0.07 * b)}
+    ends = {(b, v): 1 / periods[v](b) for b in (0, 31) for v in (0.60, 1.10)}
+    slow, fast = bench.estimates(ends)
+    for b in range(32):
+        assert slow[b] < 1 / periods[0.60](b) < 1 / periods[1.10](b) < fast[b]
