@@ -1,9 +1,8 @@
-ring and buffer over the band bank and the lock window
+ring and buffer at the ends of the band bank and the nominal band
 
 .option method=trap
 .csparam supply = {vdd}
-.csparam record_band = 7
-.csparam target_mhz = 965.625
+.csparam nominal_band = 5
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -38,7 +37,7 @@ xbuffer vdd_buffer vss ring_out clk buffer
 cw_clk clk vss 200f
 cinputs clk vss 60f
 
-.ic v(xring.n1)=0 v(xring.n2)=1.8
+.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xbuffer.slice)=0
 
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/buffer.spice
@@ -46,12 +45,6 @@ cinputs clk vss 60f
 .control
 set num_threads=1
 let half = supply/2
-let low = vector(32)
-let mid = vector(32)
-let high = vector(32)
-let record = vector(3)
-let power = vector(2)
-echo "band,f_0p60_mhz,f_0p85_mhz,f_1p10_mhz" > ring-bands.csv
 
 * input capacitance of vctrl at 1 MHz, behind the 5 kohm
 ac lin 1 1meg 1meg
@@ -60,9 +53,15 @@ let vctrl_cap_ff = 1e15*imag(1/zin)/(2*pi*1e6)
 echo "vctrl_cap_ff = $&vctrl_cap_ff"
 destroy all
 
-* every band at the window edges and its middle
-let code = 0
-while code < 32
+* fastest band at the top of the window, slowest at the bottom, then the nominal band
+compose codes values 0 31 5 5 5
+compose settings values 1.1 0.6 0.8 0.9 0.85
+compose ends values 25e-9 65e-9 40e-9 40e-9 40e-9
+let found = vector(5)
+let power = vector(2)
+let point = 0
+while point < 5
+  let code = codes[point]
   let b0 = supply*(code - 2*floor(code/2))
   let b1 = supply*(floor(code/2) - 2*floor(code/4))
   let b2 = supply*(floor(code/4) - 2*floor(code/8))
@@ -73,115 +72,56 @@ while code < 32
   alter vcode2 dc = $&b2
   alter vcode3 dc = $&b3
   alter vcode4 dc = $&b4
-  let tend = 3e-9 + 25*(1 + 0.045*code)/1.1e9
-  let point = 0
-  foreach setting 0.6 0.85 1.1
-    alter vset dc = $setting
-    tran 10p $&tend 0 10p
-    meas tran tstart when v(clk)=$&half rise=4
-    meas tran tstop when v(clk)=$&half rise=24
-    let f = 20/(tstop - tstart)/1e6
-    if point = 0
-      let low[code] = f
-    end
-    if point = 1
-      let mid[code] = f
-    end
-    if point = 2
-      let high[code] = f
-    end
-    let point = point + 1
-    destroy all
+  let setting = settings[point]
+  alter vset dc = $&setting
+  let tend = ends[point]
+  tran 10p $&tend 0 12p
+
+  * a failed measure leaves the value set here, so it stops the bench
+  let tstart = -1
+  let tstop = -1
+  meas tran tstart when v(clk)=$&half rise=12
+  meas tran tstop when v(clk)=$&half rise=20
+  if tstart < 0
+    echo "ring_block: no 12th clock edge at band $&code, vctrl $&setting V"
+    quit 1
   end
-  let fl = low[code]
-  let fm = mid[code]
-  let fh = high[code]
-  echo "$&code,$&fl,$&fm,$&fh" >> ring-bands.csv
-  echo "band $&code: $&fl $&fm $&fh MHz"
-  let code = code + 1
-end
-
-* range and least overlap, code 0 is the fastest band
-let f_low_mhz = vecmin(low)
-let f_high_mhz = vecmax(high)
-let overlap = vector(31)
-let code = 0
-while code < 31
-  let overlap[code] = 100*(high[code+1] - low[code])/low[code]
-  let code = code + 1
-end
-let overlap_pct = vecmin(overlap)
-echo "f_low_mhz = $&f_low_mhz"
-echo "f_high_mhz = $&f_high_mhz"
-echo "overlap_pct = $&overlap_pct"
-
-* band holding the target nearest the middle of the window
-let distance = abs(mid - target_mhz)
-let nominal = 0
-let code = 0
-while code < 32
-  if distance[code] < distance[nominal]
-    let nominal = code
+  if tstop < 0
+    echo "ring_block: no 20th clock edge at band $&code, vctrl $&setting V"
+    quit 1
   end
-  let code = code + 1
-end
-echo "nominal_band = $&nominal"
-
-* gain, power and the recorded band at the middle of the window
-let code = nominal
-let b0 = supply*(code - 2*floor(code/2))
-let b1 = supply*(floor(code/2) - 2*floor(code/4))
-let b2 = supply*(floor(code/4) - 2*floor(code/8))
-let b3 = supply*(floor(code/8) - 2*floor(code/16))
-let b4 = supply*floor(code/16)
-alter vcode0 dc = $&b0
-alter vcode1 dc = $&b1
-alter vcode2 dc = $&b2
-alter vcode3 dc = $&b3
-alter vcode4 dc = $&b4
-let tend = 3e-9 + 25*(1 + 0.045*code)/1.1e9
-let point = 0
-foreach setting 0.8 0.9 0.85
-  alter vset dc = $setting
-  tran 10p $&tend 0 10p
-  meas tran tstart when v(clk)=$&half rise=4
-  meas tran tstop when v(clk)=$&half rise=24
-  meas tran iring avg i(vsense_ring) from=$&tstart to=$&tstop
-  meas tran ibuffer avg i(vsense_buffer) from=$&tstart to=$&tstop
-  let record[point] = 20/(tstop - tstart)/1e6
-  let point = point + 1
-  if point = 3
+  let found[point] = 8/(tstop - tstart)/1e6
+  if point = 4
+    let iring = -1
+    let ibuffer = -1
+    meas tran iring avg i(vsense_ring) from=$&tstart to=$&tstop
+    meas tran ibuffer avg i(vsense_buffer) from=$&tstart to=$&tstop
+    if iring <= 0
+      echo "ring_block: no ring current"
+      quit 1
+    end
+    if ibuffer <= 0
+      echo "ring_block: no buffer current"
+      quit 1
+    end
     let power[0] = iring*supply*1e3
     let power[1] = ibuffer*supply*1e3
   end
   destroy all
+  let point = point + 1
 end
-let kvco_mhz_per_v = (record[1] - record[0])/0.1
-let f_nominal_mhz = record[2]
-echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
-echo "f_nominal_mhz = $&f_nominal_mhz"
+
+let f_fastest_mhz = found[0]
+let f_slowest_mhz = found[1]
+let kvco_mhz_per_v = (found[3] - found[2])/0.1
+let f_nominal_mhz = found[4]
 let power_ring_mw = power[0]
 let power_buffer_mw = power[1]
+echo "f_fastest_mhz = $&f_fastest_mhz"
+echo "f_slowest_mhz = $&f_slowest_mhz"
+echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
+echo "f_nominal_mhz = $&f_nominal_mhz"
 echo "power_ring_mw = $&power_ring_mw"
 echo "power_buffer_mw = $&power_buffer_mw"
-
-let code = record_band
-let b0 = supply*(code - 2*floor(code/2))
-let b1 = supply*(floor(code/2) - 2*floor(code/4))
-let b2 = supply*(floor(code/4) - 2*floor(code/8))
-let b3 = supply*(floor(code/8) - 2*floor(code/16))
-let b4 = supply*floor(code/16)
-alter vcode0 dc = $&b0
-alter vcode1 dc = $&b1
-alter vcode2 dc = $&b2
-alter vcode3 dc = $&b3
-alter vcode4 dc = $&b4
-alter vset dc = 0.85
-let tend = 3e-9 + 25*(1 + 0.045*code)/1.1e9
-tran 10p $&tend 0 10p
-meas tran tstart when v(clk)=$&half rise=4
-meas tran tstop when v(clk)=$&half rise=24
-let f_record_band_mhz = 20/(tstop - tstart)/1e6
-echo "f_record_band_mhz = $&f_record_band_mhz"
 .endc
 .end

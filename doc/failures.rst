@@ -162,6 +162,56 @@ Supply sensitivity (open)
    band is already 571.9 MHz, so ff will miss 550 MHz and ss will probably miss 1.1 GHz. A
    supply-regulated ring or a more heavily starved one is needed.
 
+Supply sensitivity and the corners
+   The lightly starved ring missed ff (slowest band 695 MHz) and ss (no oscillation at
+   0.60 V in most bands). Its speed was set by the inverters, whose 0.30 µm devices have
+   thresholds of about 0.5 and 1 V, close to the 1.71 V supply, and its fixed current came
+   from iref, which follows VDD. Starving alone did not help: with a fixed current the
+   regular-threshold stages still moved 17 % over ±5 % of supply. The inverters are now lvt
+   switches and the stages are fully starved, so the speed follows the bias current, and the
+   bias comes from a self-biased PTAT core with a small share of iref. The supply drift at
+   the nominal band fell from about 21 % to between −8 % and +3 % over ±5 % of supply.
+
+Fast bands barely tune at ss
+   With the binary bank the widest band step is at the top, but at ss and 125 °C the fast
+   bands tuned only 4 to 6 % over the window, because near 1.2 GHz the stages were not
+   starved (source and sink devices in triode, frequency rising as the 0.4 to 0.6 power of
+   the bias). The nmos switches are now 0.15 µm long, the stage current ratio is lower, and
+   two switched tuning branches add 40 % of tuning slope in bands 0 to 15 and another 70 %
+   in bands 0 to 3, so the top overlap at ss is 3.7 % while K_VCO at the bands holding
+   965 MHz stays near 250 MHz/V.
+
+Bias-node nmos switch stayed off
+   A current switch on the 1.1 V stage-bias node, tried for band4, did not conduct: with
+   its source at 1.1 V and a 1.8 V gate, body effect left it below threshold. The switched
+   tuning branches use lvt pmos switches instead.
+
+Stage bias settled too slowly for the bench
+   After a step of vctrl, or at start-up, the frequency settled with a time constant of
+   about 2.5 ns, so the oscillator bench saw periods still moving by 2 % in its windows.
+   The 75 µA bias diode drove 1.3 pF of source gates. The diodes now carry twice the
+   current at half the stage ratio, which halves the time constant, and the bench waits
+   4 ns after each step.
+
+Silent failed measure in the block bench
+   The ring block bench wrote the band number as the frequency where a measure failed,
+   since a failed ngspice meas keeps its old value. Each measure now starts from −1 and the
+   bench quits with status 1 when one is still negative; the band sweep moved to the
+   oscillator bench, whose Python measurement fails on any missing edge.
+
+K_VCO at ff above the aim (open)
+   At ff the band holding 965.625 MHz tunes 329 MHz/V, against the aim of 100 to 250 MHz/V.
+   Cold fast devices starve fully and the PTAT bias is lowest there, so the tuning share is
+   largest. The pump code at its lowest current leaves the loop gain 1.10 times nominal.
+
+Temperature and supply drift beyond the pull (open)
+   After the band search the ring at fixed vctrl drifts −4.7 % (tt), −3.2 % (ss) and
+   +7.6 % (ff) from −40 to 125 °C, and −2.3 %, +3.4 % and −7.8 % over ±5 % of supply. The
+   pull left at the band holding 965.625 MHz is 5.0 to 9.5 % on each side, and the least
+   pull that the search guarantees for any target is 1.6 % at ss. The supply drift fits the
+   pull left at 965.625 MHz at tt and ss, the temperature drift does not at tt, and neither
+   does at ff. A slow second tuning path is needed to hold lock through the worst drift.
+
 Buffer
 ------
 
