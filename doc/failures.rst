@@ -208,9 +208,10 @@ Temperature and supply drift beyond the pull (open)
    After the band search the ring at fixed vctrl drifts −4.7 % (tt), −3.2 % (ss) and
    +7.6 % (ff) from −40 to 125 °C, and −2.3 %, +3.4 % and −7.8 % over ±5 % of supply. The
    pull left at the band holding 965.625 MHz is 5.0 to 9.5 % on each side, and the least
-   pull that the search guarantees for any target is 1.6 % at ss. The supply drift fits the
-   pull left at 965.625 MHz at tt and ss, the temperature drift does not at tt, and neither
-   does at ff. A slow second tuning path is needed to hold lock through the worst drift.
+   pull that the search guarantees for any target is 1.6 % at ss. At 965.625 MHz each drift
+   alone fits the pull at tt and ss but not at ff, and supply and temperature together
+   exceed it at every corner. A slow second tuning path is needed to hold lock through the
+   worst drift.
 
 Buffer
 ------
