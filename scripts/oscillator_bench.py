@@ -220,6 +220,50 @@ class Bench:
                 results[(label, level)] = (f, measure.mean_power_mw(ti, -i, run["vdd"], t0, t1))
         return results
 
+    def ngspice(self, name, lines):
+        """Run a deck and read the 'name = number' lines it echoes."""
+        deck = self.work / f"{name}.spice"
+        deck.write_text("\n".join(lines) + "\n")
+        log = self.work / f"{name}.log"
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.work, stdout=out,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed on {deck}, see {log}")
+        found = {}
+        for line in log.read_text().splitlines():
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise BenchError(f"{name}: {line.strip()!r} is not a number, see {log}") from None
+        return found
+
+    def kick_run(self, band, times):
+        """Clock edges and ring output at vctrl 0.85 V, with charge kicks on the ring output at times."""
+        label = "kicked" if times else "reference"
+        deck = self.circuit(f"ring impulse sensitivity, {label}")
+        deck[deck.index(f"vset setpoint 0 pwl(0 {MIDDLE} 1 {MIDDLE})")] = f"vset setpoint 0 {MIDDLE}"
+        corners = ["0 0"]
+        for time in times or []:
+            corners += [f"{time:.6g} 0", f"{time + 1e-12:.6g} {KICK_CHARGE / KICK_WIDTH:.6g}",
+                        f"{time + 1e-12 + KICK_WIDTH:.6g} {KICK_CHARGE / KICK_WIDTH:.6g}",
+                        f"{time + 2e-12 + KICK_WIDTH:.6g} 0"]
+        deck.append("ikick 0 ringout pwl(" + " ".join(corners) + ")")
+        tstop = 12e-9 + (KICKS + 2) * KICK_SPACING / 0.8e9
+        data = self.work / f"{label}.txt"
+        control = [".control", "set num_threads=1", "set wr_vecnames", "option numdgt=15"]
+        control += [f"alter vcode{k} dc = {self.vdd * ((band >> k) & 1)}" for k in range(5)]
+        control += [f"tran 1p {tstop:.6g} 0 4p", f"wrdata {data} v(ck) v(ringout)", "quit", ".endc", ".end"]
+        self.ngspice(label, deck + control)
+        wave = measure.read_wrdata(data, ["v(ck)", "v(ringout)"])
+        return {"edges": measure.crossings(*wave["v(ck)"], self.vdd / 2, "rise"), "out": wave["v(ringout)"]}
+
+    def kvco_at(self, band):
+        found = self.deck("noise_kvco", [self.point("kvco", band, KVCO_POINTS, 400e6, 2.5e9)])
+        return kvco(found[("kvco", KVCO_POINTS[0])][0], found[("kvco", KVCO_POINTS[1])][0], *KVCO_POINTS)
+
     def run_many(self, name, runs):
         """Split runs over PARALLEL ngspice processes and merge their results."""
         groups = [runs[k::PARALLEL] for k in range(PARALLEL) if runs[k::PARALLEL]]
@@ -281,15 +325,161 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+# phase noise estimate
+
+KICKS = 24
+KICK_SPACING = 6
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 5e-12
+OFFSET = 1e6
+
+
+def kick_sensitivity(ref_edges, kick_edges, kick_index, period, charge):
+    """Phase step per unit charge (rad/C) of each kick, from clock edges with and without the kicks.
+
+    Kick k falls between reference edges kick_index[k] and kick_index[k] + 1; its step is read from the
+    edge offsets just before it and just before the next kick.
+    """
+    ref = measure._array(ref_edges, "ref_edges", 2)
+    kicked = measure._array(kick_edges, "kick_edges", 2)
+    n = min(ref.size, kicked.size)
+    offset = kicked[:n] - ref[:n]
+    steps = []
+    for k in kick_index:
+        after = k + KICK_SPACING
+        if after >= n:
+            raise MeasureError(f"no clock edge {after} after the kick at edge {k}")
+        steps.append(-2 * np.pi * (offset[after] - offset[k]) / period / charge)
+    return np.array(steps)
+
+
+def ring_noise_deck(bench, band, pbias, nbias):
+    """Noise current densities of one stage source and one stage sink at their bias, A^2/Hz."""
+    return bench.circuit("unused")[:4] + [
+        "vdd vdd 0 {vdd}",
+        f"vgp gp 0 dc {pbias} ac 1",
+        f"vgn gn 0 dc {nbias} ac 1",
+        "vdp dp 0 {vdd/2}",
+        "vdn dn 0 {vdd/2}",
+        "vsp sp dp 0",
+        "vsn sn dn 0",
+        "xps sp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5",
+        "xns sn gn 0 0 sky130_fd_pr__nfet_01v8 w=32 l=0.5",
+        "fp 0 op vsp 1",
+        "rp op 0 1meg",
+        "fn 0 on vsn 1",
+        "rn on 0 1meg",
+    ]
+
+
+def phase_noise(bench, band):
+    """Estimate of phase noise at 1 MHz offset at one band and vctrl 0.85 V."""
+    lines = []
+
+    # bias and tuning network, referred to vctrl
+    deck = bench.circuit(f"ring noise at band {band}")
+    deck[deck.index(f"vset setpoint 0 pwl(0 {MIDDLE} 1 {MIDDLE})")] = f"vset setpoint 0 dc {MIDDLE} ac 1"
+    control = [".control", "set num_threads=1"]
+    control += [f"alter vcode{k} dc = {bench.vdd * ((band >> k) & 1)}" for k in range(5)]
+    control += ["op", "let pb = v(xring.pbias)", "let nb = v(xring.nbias)",
+                "echo \"pbias = $&pb\"", "echo \"nbias = $&nb\""]
+    for node in ("pbias", "nbias"):
+        control += [f"noise v(xring.{node}) vset dec 1 {OFFSET:g} {OFFSET:g}",
+                    "let vn = mean(inoise_spectrum)", f"echo \"vn_{node} = $&vn\"", "destroy all"]
+    control += ["quit", ".endc", ".end"]
+    found = bench.ngspice("noise_bias", deck + control)
+    pbias, nbias = found["pbias"], found["nbias"]
+    s_vctrl = (found["vn_pbias"] ** 2 + found["vn_nbias"] ** 2) / 2
+
+    # stage source and sink, white and flicker
+    control = [".control", "set num_threads=1"]
+    for name, out in (("p", "op"), ("n", "on")):
+        for f in (OFFSET, 1e9):
+            control += [f"noise v({out}) vg{name} dec 1 {f:g} {f:g}",
+                        "let sn = mean(onoise_spectrum)/1e6", f"echo \"s{name}_{int(f)} = $&sn\"", "destroy all"]
+    control += ["op", "let ip = -i(vsp)", "let inn = i(vsn)", "echo \"ip = $&ip\"", "echo \"in = $&inn\"",
+                "quit", ".endc", ".end"]
+    found.update(bench.ngspice("noise_devices", ring_noise_deck(bench, band, pbias, nbias) + control))
+
+    # impulse sensitivity from charge kicks on the ring output
+    reference = bench.kick_run(band, None)
+    t_edges = reference["edges"]
+    period = np.median(np.diff(t_edges[-KICKS * KICK_SPACING:]))
+    first = t_edges.size - KICKS * KICK_SPACING - KICK_SPACING
+    if first < 5:
+        raise MeasureError(f"{t_edges.size} reference edges are too few for {KICKS} kicks")
+    index = [first + k * KICK_SPACING for k in range(KICKS)]
+    phases = np.arange(KICKS) / KICKS
+    times = [t_edges[i] + phase * period for i, phase in zip(index, phases)]
+    kicked = bench.kick_run(band, times)
+    sensitivity = kick_sensitivity(t_edges, kicked["edges"], index, period, KICK_CHARGE)
+
+    # source conducts while the output rises, sink while it falls
+    t, v = reference["out"]
+    rising = []
+    for time in times:
+        k = np.searchsorted(t, time)
+        rising.append(v[min(k + 2, v.size - 1)] > v[max(k - 2, 0)])
+    rising = np.array(rising)
+    omega = 2 * np.pi * OFFSET
+    total = 0.0
+    terms = {}
+    for name, conducts in (("p", rising), ("n", ~rising)):
+        white = found[f"s{name}_{int(1e9)}"] ** 2
+        flicker = max(found[f"s{name}_{int(OFFSET)}"] ** 2 - white, 0.0)
+        gamma = sensitivity * conducts
+        term = np.mean(gamma) ** 2 * flicker / (8 * omega ** 2) + np.mean(gamma ** 2) * white / (4 * omega ** 2)
+        terms[name] = 3 * term
+        total += 3 * term
+
+    # common bias noise moves every stage current at once
+    f0 = 1 / period
+    kvco_hz = bench.kvco_at(band)
+    terms["bias"] = kvco_hz ** 2 * s_vctrl / (2 * OFFSET ** 2)
+    total += terms["bias"]
+    figures = {
+        "band": band,
+        "f_mhz": f0 / 1e6,
+        "kvco_mhz_per_v": kvco_hz / 1e6,
+        "vctrl_noise_nv_per_rthz": np.sqrt(s_vctrl) * 1e9,
+        "source_white_pa_per_rthz": found[f"sp_{int(1e9)}"] * 1e12,
+        "source_1mhz_pa_per_rthz": found[f"sp_{int(OFFSET)}"] * 1e12,
+        "sink_white_pa_per_rthz": found[f"sn_{int(1e9)}"] * 1e12,
+        "sink_1mhz_pa_per_rthz": found[f"sn_{int(OFFSET)}"] * 1e12,
+        "source_current_ua": abs(found["ip"]) * 1e6,
+        "sink_current_ua": abs(found["in"]) * 1e6,
+        "isf_rms_rad_per_fc": np.sqrt(np.mean(sensitivity ** 2)) * 1e-15,
+        "isf_dc_rad_per_fc": np.mean(sensitivity) * 1e-15,
+        "l_sources_dbc": 10 * np.log10(terms["p"]),
+        "l_sinks_dbc": 10 * np.log10(terms["n"]),
+        "l_bias_dbc": 10 * np.log10(terms["bias"]),
+        "phase_noise_dbc": 10 * np.log10(total),
+    }
+    return figures, sensitivity, phases
+
+
 def main():
     parser = argparse.ArgumentParser(description="ring and buffer over every band at one corner")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/oscillator"))
     parser.add_argument("--ring", help="ring netlist to include in place of the one in the netlist")
     parser.add_argument("--title", default=None, help="plot title")
+    parser.add_argument("--phase-noise", type=int, metavar="BAND",
+                        help="estimate phase noise at 1 MHz at this band instead of the band sweep")
     args = parser.parse_args()
 
     bench = Bench(args.work, args.ring)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if args.phase_noise is not None:
+        try:
+            figures, sensitivity, phases = phase_noise(bench, args.phase_noise)
+        except (MeasureError, BenchError) as error:
+            print(f"phase noise estimate failed at {corner}: {error}", file=sys.stderr)
+            return 1
+        report(figures)
+        for phase, value in zip(phases, sensitivity):
+            print(f"isf phase {phase:.4f}: {value * 1e-15:.6g} rad/fC")
+        return 0
+
     try:
         # band 0 and 31 size every other run
         ends = [bench.point(f"band{b:02d}", b, (LOW, MIDDLE, HIGH), 300e6, 2e9) for b in (0, BANDS - 1)]

@@ -155,3 +155,26 @@ def test_estimates_bracket_a_linear_bank():
     slow, fast = bench.estimates(ends)
     for b in range(32):
         assert slow[b] < 1 / periods[0.60](b) < 1 / periods[1.10](b) < fast[b]
+
+
+# impulse sensitivity
+
+def test_kick_sensitivity_sign_and_scale():
+    period, charge = 1e-9, 1e-15
+    ref = np.arange(60) * period
+    index = [5, 5 + bench.KICK_SPACING, 5 + 2 * bench.KICK_SPACING]
+    delays = [2e-12, -1e-12, 0.5e-12]
+    kicked = ref.copy()
+    for k, delay in zip(index, delays):
+        kicked[k + 1:] += delay
+    steps = bench.kick_sensitivity(ref, kicked, index, period, charge)
+    expected = [-2 * np.pi * d / period / charge for d in delays]
+    assert steps == pytest.approx(expected, rel=1e-9)
+
+
+def test_kick_sensitivity_fails_without_edges_after_a_kick():
+    ref = np.arange(10) * 1e-9
+    with pytest.raises(MeasureError):
+        bench.kick_sensitivity(ref, ref, [8], 1e-9, 1e-15)
+    with pytest.raises(MeasureError):
+        bench.kick_sensitivity([], ref, [1], 1e-9, 1e-15)
