@@ -213,6 +213,14 @@ Temperature and supply drift beyond the pull (open)
    exceed it at every corner. A slow second tuning path is needed to hold lock through the
    worst drift.
 
+Phase noise far above the budget (open)
+   The estimate at tt, band 5 and 0.85 V is about −73 dBc/Hz at 1 MHz against the budget's
+   −92.5 dBc/Hz. In a fully starved ring the frequency follows the stage bias current, and
+   the noise of the PTAT core, its mirrors and the bias diodes moves every stage at once;
+   referred to vctrl it is 1.19 µV/√Hz, since the tuning current is a small share of the
+   bias. The stage sinks' flicker adds −90 dBc/Hz. A fixed bias filtered far below 1 MHz,
+   with the tuning current on its own degenerated branch, and larger sinks are needed.
+
 Buffer
 ------
 
