@@ -353,9 +353,9 @@ def kick_sensitivity(ref_edges, kick_edges, kick_index, period, charge):
     return np.array(steps)
 
 
-def ring_noise_deck(bench, band, pbias, nbias):
-    """Noise current densities of one stage source and one stage sink at their bias, A^2/Hz."""
-    return bench.circuit("unused")[:4] + [
+def ring_noise_deck(bench, pbias, nbias):
+    """Replica of one stage source and one stage sink at their bias, each current read as a voltage."""
+    return ["stage source and sink noise", f".include {bench.header}", f".include {bench.netlist}", "",
         "vdd vdd 0 {vdd}",
         f"vgp gp 0 dc {pbias} ac 1",
         f"vgn gn 0 dc {nbias} ac 1",
@@ -399,7 +399,7 @@ def phase_noise(bench, band):
                         "let sn = mean(onoise_spectrum)/1e6", f"echo \"s{name}_{int(f)} = $&sn\"", "destroy all"]
     control += ["op", "let ip = -i(vsp)", "let inn = i(vsn)", "echo \"ip = $&ip\"", "echo \"in = $&inn\"",
                 "quit", ".endc", ".end"]
-    found.update(bench.ngspice("noise_devices", ring_noise_deck(bench, band, pbias, nbias) + control))
+    found.update(bench.ngspice("noise_devices", ring_noise_deck(bench, pbias, nbias) + control))
 
     # impulse sensitivity from charge kicks on the ring output
     reference = bench.kick_run(band, None)
