@@ -28,7 +28,8 @@ START_CYCLES = 2
 STEP_NS = 4.0
 STEP_CYCLES = 1
 MEASURED_CYCLES = 4
-MARGIN = 1.1
+MARGIN_SLOW = 1.1
+MARGIN_FAST = 1.15
 PARALLEL = 3
 
 
@@ -297,7 +298,7 @@ def estimates(f_ends):
     for vctrl in (LOW, HIGH):
         first, last = 1 / f_ends[(0, vctrl)], 1 / f_ends[(BANDS - 1, vctrl)]
         periods[vctrl] = first + (last - first) * np.arange(BANDS) / (BANDS - 1)
-    return 1 / (MARGIN * periods[LOW]), MARGIN / periods[HIGH]
+    return 1 / (MARGIN_SLOW * periods[LOW]), MARGIN_FAST / periods[HIGH]
 
 
 def tuning_plot(path, bands, title):
