@@ -200,7 +200,7 @@ Silent failed measure in the block bench
    oscillator bench, whose Python measurement fails on any missing edge.
 
 K_VCO at ff above the aim (open)
-   At ff the band holding 965.625 MHz tunes 329 MHz/V, against the aim of 100 to 250 MHz/V.
+   At ff the band holding 965.625 MHz tunes 330 MHz/V, against the aim of 100 to 250 MHz/V.
    Cold fast devices starve fully and the PTAT bias is lowest there, so the tuning share is
    largest. The pump code at its lowest current leaves the loop gain 1.10 times nominal.
 
