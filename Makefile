@@ -6,7 +6,7 @@ CONFIG := signoff/diptych.toml
 MODEL_RTL := rtl/dsm.sv model/divider_model.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
-.PHONY: all build test test-measure test-model test-dsm signoff lock loop-words blocks behavioural transistor-lock logic-bench logic-synth clean
+.PHONY: all build test test-measure test-model test-dsm signoff lock loop-words blocks oscillator behavioural transistor-lock logic-bench logic-synth clean
 
 all: build
 
@@ -81,6 +81,11 @@ loop-words: build
 
 blocks: build
 	for block in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $${block}_block --corner tt || exit 1; done
+
+oscillator:
+	$(PYTHON) -m pytest -q tests/test_oscillator.py
+	$(SIGNOFF) sim $(CONFIG) oscillator --corner tt
+	cp build/signoff/diptych.sim.oscillator/spec/oscillator/tt/tuning_curves.png doc/tuning_curves.png
 
 behavioural: build
 	$(SIGNOFF) sim $(CONFIG) behavioural_loop --corner tt
