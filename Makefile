@@ -82,7 +82,7 @@ loop-words: build
 blocks: build
 	for block in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $${block}_block --corner tt || exit 1; done
 
-oscillator:
+oscillator: build
 	$(PYTHON) -m pytest -q tests/test_oscillator.py
 	$(SIGNOFF) sim $(CONFIG) oscillator --corner tt
 	cp build/signoff/diptych.sim.oscillator/spec/oscillator/tt/tuning_curves.png doc/tuning_curves.png
