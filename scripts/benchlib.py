@@ -14,7 +14,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 F_REF = 50e6
 CLOCK_LOAD = "200f"
 INPUT_LOAD = "60f"
-C1, C2, C3 = 1.4e-12, 67e-12, 0.47e-12
+C1, C2, C3 = 1.4e-12, 67e-12, 0.50e-12
 ICP_NOMINAL_PRODUCT = 200e-6 * 150e6
 VCTRL_POINTS = [0.60, 0.75, 0.90, 1.05, 1.20]
 

@@ -205,6 +205,7 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10):
         f"iring iref_ring 0 {bias['iref_ring']:.6e}",
         "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
         "xbuffer vdd vss ringout ck buffer",
+        "cw_ringout ringout vss 5f",
         f"cload ck vss {CLOCK_LOAD[0]}",
         f"cinputs ck vss {CLOCK_LOAD[1]}",
         f"vctrl vctrl 0 {pwl([vctrl for _, vctrl in settings])}",
@@ -350,6 +351,7 @@ def measure_filter(corner, bias, band, vlock, icp_code):
         "csign sign vss 5f",
         "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
         "xbuffer vdd vss ringout ck buffer",
+        "cw_ringout ringout vss 5f",
         f"cload ck vss {CLOCK_LOAD[0]}",
     ]
     data = corner.work / "filter_ac.txt"

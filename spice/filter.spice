@@ -7,7 +7,7 @@ xr1 cp zero vss sky130_fd_pr__res_high_po_0p35 l=7.37 $ 8.3 kohm with the 0.72 k
 
 * ripple pole
 xr3 cp vctrl vss sky130_fd_pr__res_high_po_0p35 l=19.13 $ 20 kohm, keeps c3 small against c1
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 m=1 $ 0.47 pF plus about 30 fF of ring input, 16 MHz
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 m=1 $ 0.40 pF plus about 100 fF of ring input, 16 MHz
 
 * hold switches, the large pair charges c2 directly since r1 c2 is 0.56 us
 * pmos wells sit on vpre: with the well on vdd the body effect left the 1.00 V preset
