@@ -105,27 +105,31 @@ Second review
      - blocks use by the power manager
      - the sequencer returns to hold, band search and the K_VCO count after a loss of lock or a
        word change beyond a small trim
-     - logic bench cases (to come with the logic; pending)
+     - logic bench: N = 11 then 22 runs the band search again; the ring forced off until lock
+       is lost relocks (built)
    * - R3
      - A band chosen at one supply and temperature runs out of vctrl range as they drift
      - can lose lock inside the specified range
      - a slow second tuning input that recentres vctrl while locked
-     - model case ramping supply and temperature after the band search (to come; pending)
+     - oscillator bench drift figures at each corner and the model's drift case (built); the
+       drift exceeds the pull, so the second tuning input stays in ``signoff/pending``
    * - R4
      - Lock declared from fcount alone with the ring stuck 3 MHz off (3100 ppm)
      - calibration starts on a slipping loop
      - lock detect also samples dacen on every reference edge; a low sample marks a bad window
-     - logic bench case with a ring stuck 3 MHz off (to come; pending)
+     - logic bench: the ring stuck 3 MHz below 965.625 MHz with vctrl at its limit is never
+       reported locked (built)
    * - R5
      - Calibration at an integer N sees too small an e to resolve the gain, and freezes a
        meaningless trim
      - cancellation error up to 20 % after a later fractional trim
      - update only for |e| ≥ 0.25 and keep calibration pending until enough updates have
        occurred
-     - logic case from N = 20.0 to 20.1 (to come; pending)
+     - logic bench: cold start at N = 20.0, then 20.1 written, trim within one step (built)
    * - R6
      - The charge pair of one comparison leaves a fixed offset of a few mV between the two
        samples of the sign detector, larger than a 3 % gain error gives
      - blocks DAC match
      - an offset trim in signdet, balanced at +e and −e before the gain is trimmed
-     - match bench and lms (to come; pending)
+     - lms has the second sign-LMS for the offset trim (logic bench, built); the sign detector's
+       trim input and the match bench are not built yet (``signoff/pending``)
