@@ -4,6 +4,7 @@ fcount at 965.625 MHz and 1.1 GHz: count per 20 ns and gray check
 .param tswitch=50.57n
 vdd vdd 0 {vdd}
 vss vss 0 0
+vddc vddc 0 {vdd}
 
 * ring-like clock: 965.625 MHz, then 1.1 GHz; switched while both sources are low
 vslow slow 0 pulse(0 {vdd} 0 50p 50p 467.8p 1.0356n)
@@ -18,7 +19,7 @@ cw_ck ck vss 20f
 ven ensrc 0 pwl(0 0 3n 0 3.1n {vdd} 92n {vdd} 92.1n 0)
 xen ensrc vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 
-xdut vdd vss ck en g4 g3 g2 g1 g0 fcount
+xdut vddc vss ck en g4 g3 g2 g1 g0 fcount
 
 * loads: the logic's input buffers
 xl4 g4 vss vss vdd vdd l4 sky130_fd_sc_hd__buf_2
@@ -34,9 +35,10 @@ cw_l0 g0 vss 5f
 
 .control
 set num_threads=1
-tran 10p 100n 0 18p
+tran 10p 120n 0 18p
 
 * gray to binary at every time point; every change must be one step up
+* the counter starts from its power-up state, so changes are judged from 7 ns after en rises
 let s4 = v(g4) gt 0.9
 let s3 = v(g3) gt 0.9
 let s2 = v(g2) gt 0.9
@@ -51,7 +53,7 @@ let value = 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
 let npts = length(time)
 let t1 = time[1,npts-1]
 let step = value[1,npts-1] - value[0,npts-2]
-let moved = step ne 0
+let moved = (step ne 0)*(t1 gt 10n)
 let bad = moved*(step ne 1)*(step ne -31)
 let errors = mean(bad)*(npts-1)
 let steps = mean(moved)*(npts-1)
@@ -74,9 +76,34 @@ if steps lt 40
   echo "error: the counter made only $&steps steps"
   quit 1
 end
+* supply of fcount alone, counting at 965.625 MHz and idle with en low
+let icount = 1
+let iidle = 1
+meas tran icount avg i(vddc) from=25n to=45n
+meas tran iidle avg i(vddc) from=100n to=120n
+let gckmax = -1
+meas tran gckmax max v(xdut.gck) from=100n to=120n
+if gckmax lt 0
+  echo "error: gated clock not measured with en low"
+  quit 1
+end
+let gated_clock_idle_max_mv = 1e3*gckmax
+if icount gt 0.5
+  echo "error: fcount supply current not measured while counting"
+  quit 1
+end
+if iidle gt 0.5
+  echo "error: fcount supply current not measured with en low"
+  quit 1
+end
+let count_current_ua = -1e6*icount
+let idle_current_ua = -1e6*iidle
 echo "gray_errors = $&errors"
 echo "steps_after_en_low = $&heldsteps"
 echo "count_965_per_20ns = $&count965"
 echo "count_1100_per_20ns = $&count1100"
+echo "count_current_ua = $&count_current_ua"
+echo "idle_current_ua = $&idle_current_ua"
+echo "gated_clock_idle_max_mv = $&gated_clock_idle_max_mv"
 .endc
 .end

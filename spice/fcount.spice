@@ -1,14 +1,21 @@
 .subckt fcount vdd vss ck en g4 g3 g2 g1 g0
 
+* clock gate
+* the ring sees only this cell while en is low. Its latch opens while ck is low, so gck has no runt pulse.
+xgate ck en vss vss vdd vdd gck sky130_fd_sc_hd__dlclkp_1  $ smallest gate, one input on the clock root
+xenb en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+xkeep hz enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, holds hz low against leakage while gck rests low
+cw_gck gck vss 1f
+
 * ring divided by two, tspc
-xu1 hx ck hs1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clock next to the node, no charge sharing into it
+xu1 hx gck hs1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clock next to the node, no charge sharing into it
 xu2 hs1 hz vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series, rises within half a period
 xd1 hx hz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ single pull-down
-xp1 hy ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ precharge
+xp1 hy gck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ precharge
 xp2 hy hx hs2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ fast discharge limits the stage-three glitch
-xp3 hs2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ fast discharge
+xp3 hs2 gck vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ fast discharge
 xo1 hz hy vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stage three pull-up
-xo2 hz ck hs3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak against the stage-two race
+xo2 hz gck hs3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak against the stage-two race
 xo3 hs3 hy vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak against the stage-two race
 xi1 half hz vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the clock buffer
 xi2 half hz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives the clock buffer
