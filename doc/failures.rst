@@ -105,6 +105,19 @@ Larger reset gate made the loop longer
 Reset loop at ss (open)
    At ss the reset loop is 341 ps, above the 150 to 250 ps window.
 
+Reset loop at ss not mended by a delay element (open)
+   The loop is 246, 341 and 184 ps at tt, ss and ff, a ratio of 1.85 from ff to ss
+   against the window's 1.67, so no chain of kit gates fits it. The reset-to-Q of
+   dfrbp_1 alone is 251 ps at ss, and the fastest kit flop (dfrtp_1) clears in 162 ps at
+   tt. A delay element can only lengthen the loop. Ending the output pulse from a second
+   path (the reset nand2 through res_xhigh_po into the nand2 of each output) gave 248, 326
+   and 195 ps, and 287, 362 and 229 ps with a longer resistor, because the flop output edge,
+   the reset nand2 and the output nand2 alone take about 210 ps at tt. The same path into
+   a nor2 of q_n lost the output pulse at coincident edges, a dead zone. The PFD is
+   unchanged. A fix needs a reset core faster than the kit flops, for example hand-drawn
+   flops whose reset acts on the output node, with a resistor and MOS-load delay in the
+   loop, which moved by only 6 % between ss and ff here.
+
 Pump
 ----
 
@@ -205,10 +218,27 @@ dacen through a gate between flip-flops
    dacen as a flip-flop behind an OR gate would need clock-to-Q, a gate and setup in one
    period at 1.1 GHz. dacen is now a nand2 latch set by r1 and reset by r5.
 
-DAC window late against the reference (open)
+DAC window late against the reference
    The dacen edges come about 200 ps after the single-tap windows, through one latch gate
    and a buf_4 on 30 fF. The charge does not move, but the DAC window sits about 200 ps
    later than the centring at r3 − e·T_VCO. The settling run fits these delays.
+
+DAC window aligned with the other windows
+   With the latch, the retimer block bench gave a window spread of 256, 318 and 208 ps at
+   tt, ss and ff (dacen 545 ps after the clock at tt against 301 to 325 ps for the rest).
+   dacen is now a flip-flop whose d input is the OR of r0 to r3. That OR settles 424 ps
+   after the clock at ss, so 485 ps of the 909 ps period at 1.1 GHz remain for setup.
+   Every window leaves its flip-flop through the same two-inverter driver, the lighter
+   outputs carry MOS capacitance up to the load of dacen, and r4, r5 and the dacen flop
+   carry dummy inputs so that each driving tap sees the load of r0. The spread is now
+   6.6, 9.9 and 14.9 ps at tt, ss and ff (retimer block bench, schematic), and the retimer
+   draws 318 µW at 1.1 GHz at tt, up from 238 µW.
+
+Falling window edges drift against rising ones
+   The flop's q rises about 26 ps later than it falls at tt, 15 ps at ff and 38 ps at ss.
+   A driver with standard-Vt PMOS balanced this at tt but left the falling edges of dacen
+   and dnoff 20 ps late at ff. The driver's PMOS are now hvt like the flop's, with a wider
+   first-stage PMOS, and the rise-to-fall difference stays within 9 ps at every corner.
 
 Sign detector
 -------------
@@ -250,3 +280,19 @@ These bench mistakes were not design failures, and each is fixed.
   shell line does not take ``&&``.
 - The ring bench loads the clock with a capacitor, since nine transistor-level flip-flops
   made each transient four times slower.
+
+Frequency counter
+-----------------
+
+Counter clocked while idle
+   With en low the TSPC divider, its clock buffer and the eleven counter flops kept
+   running on the ring, so fcount drew 107.5 µA at tt with the ring at 1.1 GHz. The ring
+   now reaches fcount only through a dlclkp_1 clock gate opened by en, and a weak NMOS holds
+   the TSPC's dynamic node low while the gated clock rests low. With en low fcount draws
+   7.8 µA at tt, all of it in the clock gate's own clock inverters, and the gated clock
+   stays below 1.3 mV (fcount block bench, schematic).
+
+Gray check caught the power-up state
+   With its clock gated the counter leaves its power-up state only at the first gated edges
+   after en rises, and the first of them made a step that was not one count. The bench
+   now judges the steps from 7 ns after en rises.
