@@ -410,16 +410,20 @@ Pump and DAC running through hold
    ended one band slower than the band table predicts, with vctrl 0.2 to 0.4 V above the
    0.85 V preset during the search. The PFD, pump and DAC keep working while hold is high,
    and their mean current through the small cp hold switch moves cp and vctrl off the
-   preset, so the search and the count see the wrong vctrl. Not fixed in the model, which
-   follows the schematic: the PFD or the pump needs to be disabled in hold, or the cp switch
-   must be much stronger (pfd, filter and logic blocks).
+   preset, so the search and the count see the wrong vctrl. The cp hold pair of the filter
+   is now 16/32 µm instead of 1/2 µm (about 10 mV at 200 µA), and C1's capacitor is 40 fF
+   smaller for its junctions. The cold starts then chose the predicted code at ss and ff and
+   one code higher at tt.
 
-Lock time over 10 µs at ff
-   The model's cold start at ff is within 100 ppm from about 6 µs, but two single windows of
-   16 reference periods reach 106 and 109 ppm at 8.3 and 10.3 µs, so the lock time is 10.3
-   µs. The calibration is still stepping the DAC gain trim then, and one step moves the
-   locked phase by about 10 ps. Not fixed: the logic could hold the trim steps off until the
-   loop has settled, or step the trim less often during calibration.
+Lock time over 10 µs
+   The model's cold start at ff was within 100 ppm from about 6 µs, but two single windows of
+   16 reference periods reached 106 and 109 ppm at 8.3 and 10.3 µs, so the lock time was 10.3
+   µs. The calibration was still stepping the DAC gain trim then, and one step moves the
+   locked phase by about 10 ps. With the redesigned ring the miss moved to tt (10.36 µs, the
+   lock flag at 8.4 µs). A gain trim that steps only after four net votes spread the steps
+   but froze two to three steps short at N = 20.1, so it was not kept. Still open, with the
+   attempts in ``runs/lock_time_attempts.txt``.
+
 Frequency counter
 -----------------
 
