@@ -439,3 +439,11 @@ Gray check caught the power-up state
    With its clock gated the counter leaves its power-up state only at the first gated edges
    after en rises, and the first of them made a step that was not one count. The bench
    now judges the steps from 7 ns after en rises.
+
+Cycles bench through the one co-simulation wrapper
+   The cycles bench was run once with pll_ctrl through ``model/pll_cosim.sv`` in its
+   external mode, with the transistor ring clock on the wrapper's ck input. After 25 minutes
+   of CPU it had simulated about 33 ns of the ten cycles, against about 3 minutes for the
+   same span with the modulator-only wrapper. The bench keeps ``model/logic_cosim.sv`` until
+   the wrapper no longer takes the ring clock in external mode, and the item stays in
+   ``signoff/pending``.
