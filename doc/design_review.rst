@@ -133,3 +133,90 @@ Second review
      - an offset trim in signdet, balanced at +e and −e before the gain is trimmed
      - lms has the second sign-LMS for the offset trim (logic bench, built); the sign detector's
        trim input and the match bench are not built yet (``signoff/pending``)
+
+Review of the first loop and of the plan's changes
+--------------------------------------------------
+
+The first closed loop and the plan's changes for the second review's cases were reviewed
+again by working cases by hand against the first loop's measured figures. The table gives
+each finding with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A word step inside the trim window trips loss of lock: a 25 MHz step peaks near 1.9 T,
+       beyond dacen's ±2 T once e and the static offset are added
+     - blocks use by the power manager
+     - trim window \|ΔN\| ≤ 0.15; larger moves inside the band are stepped by regs, 0.15 at a
+       time and 2 µs apart; clk_out is valid only while lock is high
+     - logic bench: a 7.5 MHz step keeps lock, a 25 MHz move is stepped in four steps
+       2.02 µs apart and keeps lock (built)
+   * - C2
+     - The reference edge 0.157 T ahead of r3, mostly dacen leaving the retimer 200 ps late,
+       biases calibration 2 % low at 965 MHz and 3.75 % at 0.55 GHz
+     - costs margin on DAC match and jitter
+     - retimer windows aligned within 30 ps; static offset below 0.05 T
+     - retimer block bench, window_spread_ps 6.6, 9.9 and 14.9 ps at tt, ss and ff (built);
+       loop bench prints ref_from_r3_periods at every corner (built)
+   * - C3
+     - The match bench cannot converge on raw decisions at e = ±0.5
+     - blocks DAC match
+     - offset trim first, then gain, from −20 % and +20 % starts; the charge is judged
+     - lms offset trim in the logic bench (built); match bench not built (pending)
+   * - C4
+     - A loop bench run for the cold-start lock time costs about 93 CPU minutes a corner
+     - costs CI time
+     - the loop bench runs for the model's settling time from its presets and step plus
+       1 µs, at most 3 µs; fcount is idle in lock
+     - loop bench prints model_settling_us and run_us; ``.ci/run`` prints each stage's time
+       (built)
+   * - C5
+     - One ÷2 count over 10 cycles is 10 MHz, so the band search leaves as little as 0.6 %
+       of pull at 1.1 GHz
+     - costs margin on drift after lock
+     - the last search step counts over 40 cycles
+     - logic bench, search_last_step_cycles (built); oscillator bench prints the pull left at
+       each corner (built)
+   * - F1
+     - CI took 87 minutes because the fault reran the 30-minute cycles bench
+     - costs CI time
+     - every fault aims at a bench of at most 10 CPU minutes: dac_enable_on_dnoff at the pump
+       bench, filter_r1_length at the model bench, lms_pairing at the logic bench
+     - ``.ci/run`` stage times
+   * - F2
+     - ``make lock`` on a fresh clone stopped at a missing figure and then at matplotlib
+     - blocks a new user
+     - the virtual environment is a make prerequisite of every target; the loop bench
+       prints agreement_pct
+     - both README commands run on a fresh clone with an empty HOME
+   * - F3
+     - One co-simulation wrapper for every bench
+     - maintenance
+     - ``model/pll_cosim.sv`` around pll_ctrl
+     - model bench (built); the loop and cycles benches still use the modulator-only
+       wrappers (pending, see ``doc/failures.rst``)
+   * - F4
+     - The cycles bench started with a 3 ns DN pulse, so it showed a recovery, not a lock held
+     - weakens the cycles row
+     - the preset window's feedback edge gets its own reference edge at its lock point, the
+       ring fit carries the ring output's wire load, and each correction is judged against
+       the lock point fitted from the run's own comparisons
+     - cycles bench prints phase_first_ps, phase_worst_ps and lock_point_ps (built)
+   * - F5
+     - The loop bench's retimer fit looked for edges in a fixed 45 ns window, so it failed at
+       N = 11.0625
+     - blocks the low end of the range
+     - the benches take the word as an argument and size every window in VCO periods
+     - ``make loop-words`` at N = 11.0625 and 21.999, records in ``runs/``
+   * - F6
+     - One script held two benches and all their fitting
+     - maintenance
+     - ``scripts/benchlib.py`` shared by ``loop_bench.py`` and ``cycles_bench.py``
+     - python tests
