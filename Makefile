@@ -6,7 +6,7 @@ CONFIG := signoff/diptych.toml
 MODEL_RTL := rtl/dsm.sv model/divider_model.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
-.PHONY: all build test test-measure test-model test-dsm signoff lock loop-words blocks oscillator behavioural transistor-lock logic-bench logic-synth clean
+.PHONY: all build test test-measure test-model test-dsm signoff lock loop-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth clean
 
 all: build
 
@@ -78,6 +78,11 @@ loop-words: build
 		$(SIGNOFF) sim $(CONFIG) loop --corner tt -D word=$$word --out build/signoff/loop_$$word \
 			> runs/loop_tt_n$$word.txt 2>&1 || status=1; \
 	done; exit $$status
+
+TRIM ?= 1
+loop-trim: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D trim=$(TRIM) --out build/signoff/loop_trim \
+		> runs/loop_tt_trim$(TRIM).txt 2>&1
 
 blocks: build
 	for block in $(BLOCKS); do $(SIGNOFF) sim $(CONFIG) $${block}_block --corner tt || exit 1; done

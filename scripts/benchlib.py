@@ -192,10 +192,10 @@ class Bench:
         freqs, vlock, kvco = self.fit_ring(band)
         return band, freqs, vlock, kvco, pump_code(kvco)
 
-    def controls(self, icp):
-        """Closed-loop static controls: vpre buffer off, preset 0.85 V, hold low, fcount idle, trim 0."""
+    def controls(self, icp, trim=0):
+        """Closed-loop static controls: vpre buffer off, preset 0.85 V, hold low, fcount idle."""
         self.ties(["icp3", "icp2", "icp1", "icp0"], icp)
-        self.ties(["g5", "g4", "g3", "g2", "g1", "g0"], 0)
+        self.ties(["g5", "g4", "g3", "g2", "g1", "g0"], trim & 0x3F)
         self.ties(["pd", "sel1", "sel0", "hold", "en"], 0b10100)
         return []
 

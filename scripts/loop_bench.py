@@ -63,17 +63,17 @@ def behavioural_ring(freqs, vdd):
             + " ".join(f"{f:.6e}" for f in freq) + "] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)")
 
 
-def model_response(bench, band, vlock, icp, step_ps, cancel):
+def model_response(bench, band, vlock, icp, step_ps, cancel, trim):
     """The model fitted at this corner, run from the same presets and phase step."""
     corner = modellib.Corner.from_environment(bench.work / "model")
     fit, _ = modellib.fit_corner(corner, bench.word.f_target)
     return modellib.phase_step(corner, fit, band, vlock, icp, bench.word.value, step_ps * 1e-12, MODEL_TSTOP,
-                               cancel=cancel)
+                               trim=trim, cancel=cancel)
 
 
-def loop_bench(bench, tstop_limit, step_ps, cancel):
+def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     band, freqs, vlock, kvco, icp = bench.presets()
-    model = model_response(bench, band, vlock, icp, step_ps, cancel)
+    model = model_response(bench, band, vlock, icp, step_ps, cancel, trim)
     settling = model["settling"]
     tstop = min(tstop_limit, settling + WINDOW + 0.2e-6)
     delays = fit_retimer(bench, band, vlock)
@@ -103,7 +103,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel):
     t_ref0 = div_edges[0] - 2 * period + step_ps * 1e-12
 
     lines = bench.prologue("closed loop, behavioural oscillator and dividers")
-    lines += bench.controls(icp) + behavioural
+    lines += bench.controls(icp, trim) + behavioural
     lines += [
         "xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold icp3 icp2 icp1 icp0"
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge",
@@ -141,6 +141,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel):
         "vctrl_end_v": waves["vctrl"][1][-1],
         "phase_step_ps": step_ps,
         "word_n": bench.word.n,
+        "gain_trim": trim,
     }
     figures.update({f"retimer_{key}_ps": value * 1e12 for key, value in delays.items()})
     report(figures)
@@ -152,11 +153,14 @@ def main():
     parser.add_argument("--tstop", default="3u")
     parser.add_argument("--step-ps", type=float, default=100.0)
     parser.add_argument("--cancel", type=int, default=1)
+    parser.add_argument("--trim", type=int, default=0)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
     args = parser.parse_args()
     if not LOOP_VVP.exists():
         raise BenchError(f"{LOOP_VVP} is missing: run make build")
-    loop_bench(Bench(args.work, Word(args.word)), seconds(args.tstop), args.step_ps, args.cancel)
+    if not -20 <= args.trim <= 20:
+        raise BenchError(f"gain trim {args.trim} outside -20 to 20")
+    loop_bench(Bench(args.work, Word(args.word)), seconds(args.tstop), args.step_ps, args.cancel, args.trim)
 
 
 if __name__ == "__main__":
