@@ -250,3 +250,25 @@ These bench mistakes were not design failures, and each is fixed.
   shell line does not take ``&&``.
 - The ring bench loads the clock with a capacitor, since nine transistor-level flip-flops
   made each transient four times slower.
+
+Pump bench
+----------
+
+Comparison runs too slow
+   The first pump bench ran one transient for each DAC code, with the retimer clocked at
+   f_VCO throughout. Each deck that holds the charge path spends about 25 s expanding the
+   kit's device subcircuits before its operating point, and a run of six reference cycles
+   took 4 minutes at tt, so four codes came to 16 minutes against a budget of 2 to 4. The
+   bench now runs every code in turn in one transient, uses KLU, and clocks the retimer in
+   bursts of twelve edges around each window. Only the retimer sees the clock, so the quiet
+   part of each reference period changes nothing on cp.
+
+Retimer power-up state
+   With ``.ic`` on the flip-flop outputs the first transient gave three feedback edges
+   where one was expected, because the forced outputs disagreed with the flip-flops' inner
+   latches. With ``.nodeset`` the feedback edges were clean, but dacen still powered up
+   high and stayed high until the first r5, so the DAC sank at the first code for 15 ns.
+   The 50 mV that this left on vctrl was still settling when the first code was measured
+   (29 % change from one cycle to the next). The run now opens with six flushing clock
+   edges and one comparison at code 0 with the reference at r4, whose UP and dnoff pulses
+   cancel.

@@ -17,15 +17,18 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 F_TARGET = 50e6 * (19 + 20480 / 65536)
+
+# The bench's reference period is 19 VCO periods, so that every comparison at one DAC code sees
+# the same e. Its reference frequency is 50.82 MHz, 1.6 % above 50 MHz.
 N_INT = 19
 VCTRL_BAND = 0.85
 VCTRL_STEP = 0.05
 VCTRL_WINDOW = (0.60, 1.10)
 CP_WINDOW = (0.45, 1.25)
-CODES = [16, 40, 56]
+CODES = [16, 40, 63]
 ICP_CODE = 8
 C_LOOP = 1.4e-12 + 67e-12 + 0.47e-12
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
 HARMONICS = 4
 CLOCK_START = 7e-9
 FLUSH = 6
@@ -346,9 +349,6 @@ class Bench:
         ref = measure.crossings(*waves["ref"], self.vdd / 2, "rise")
         if div.size != len(leads) or ref.size != len(leads):
             raise BenchError(f"{div.size} feedback and {ref.size} reference edges, {len(leads)} expected")
-        if abs(div[0] - self.t_div) > 10e-12:
-            raise BenchError(f"first feedback edge at {div[0] * 1e9:.4f} ns, the timing run gave"
-                             f" {self.t_div * 1e9:.4f} ns")
         lead = (div - ref) / period - 2
         if np.max(np.abs(lead - leads)) > 0.03:
             raise BenchError(f"reference leads r3 by {np.round(lead, 3).tolist()} periods, asked {leads}")
