@@ -27,7 +27,7 @@ VCTRL_WINDOW = (0.60, 1.10)
 CP_WINDOW = (0.45, 1.25)
 CODES = [16, 40, 63]
 ICP_CODE = 8
-C_LOOP = 1.4e-12 + 67e-12 + 0.47e-12
+C_LOOP = (1.4e-12, 67e-12, 0.47e-12)
 SETTLE_CYCLES = 1
 HARMONICS = 4
 CLOCK_START = 7e-9
@@ -91,6 +91,18 @@ def harmonic_spurs_dbc(kvco, amplitudes, f_ref):
     """Spur of each harmonic k of the ripple: the tone at k*f_ref modulates at k*f_ref."""
     amplitudes = measure._array(amplitudes, "amplitudes")
     return np.array([fm_spur_dbc(kvco, a, (k + 1) * f_ref) for k, a in enumerate(amplitudes)])
+
+
+def net_charge(t, voltages, capacitances, t0, t1):
+    """Charge delivered to the filter between t0 and t1, from the change of each capacitor's voltage."""
+    if len(voltages) != len(capacitances) or not voltages:
+        raise MeasureError(f"{len(voltages)} voltages against {len(capacitances)} capacitances")
+    total = 0.0
+    for v, c in zip(voltages, capacitances):
+        t, v = measure._wave(t, v)
+        t0, t1 = measure._inside(t, t0, t1)
+        total += measure._scalar(c, "capacitance") * float(np.diff(np.interp([t0, t1], t, v))[0])
+    return total
 
 
 def cp_excursion(t, cp, vctrl, t0, t1):
@@ -341,7 +353,8 @@ class Bench:
             ".nodeset v(xretimer.latq)=0 " + " ".join(f"v(xretimer.r{k})=0" for k in range(8)),
         ]
         tstop = self.t_div + (len(leads) - 1) * ref_period + (N_INT - 4) * period
-        waves = self.run("comparisons", lines, ["v(ref)", "v(div)", "v(cp)", "v(vctrl)"], tstop, maxstep="40p")
+        waves = self.run("comparisons", lines, ["v(ref)", "v(div)", "v(cp)", "v(vctrl)", "v(xcharge.xfilter.zero)"],
+                         tstop, maxstep="40p")
         t = waves["cp"][0]
 
         # the reference where it was put against r3
@@ -358,13 +371,15 @@ class Bench:
         for j, code in enumerate(codes):
             last = (j + 1) * per_code
             t0 = ref[last] - QUIET * period
-            amplitudes, drift = tones(t, waves["vctrl"][1], 1 / ref_period, t0, 1, HARMONICS)
+            amplitudes, _ = tones(t, waves["vctrl"][1], 1 / ref_period, t0, 1, HARMONICS)
+            charge = net_charge(t, [waves[n][1] for n in ("cp", "xcharge_xfilter_zero", "vctrl")], C_LOOP,
+                                t0, t0 + ref_period)
             earlier, _ = tones(t, waves["vctrl"][1], 1 / ref_period, t0 - ref_period, 1, 1)
             swing, highest, lowest = cp_excursion(t, waves["cp"][1], waves["vctrl"][1], t0, t0 + ref_period)
             results[code] = {
                 "amplitudes": amplitudes,
                 "settle_pct": 100 * abs(earlier[0] / amplitudes[0] - 1),
-                "net_charge_fc": drift * ref_period * C_LOOP * 1e15,
+                "net_charge_fc": charge * 1e15,
                 "swing": swing,
                 "cp_high": highest,
                 "cp_low": lowest,

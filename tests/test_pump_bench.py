@@ -180,3 +180,29 @@ def test_dac_bits():
     for code in (-1, 64, 2.5):
         with pytest.raises(MeasureError):
             pump_bench.dac_bits(code)
+
+
+# charge
+
+def test_net_charge():
+    t = np.linspace(0, 20e-9, 2001)
+    cp = 0.80 + 1e6 * t
+    zero = 0.80 - 2e3 * t
+    vctrl = np.full(t.size, 0.80)
+    charge = pump_bench.net_charge(t, [cp, zero, vctrl], [1.4e-12, 67e-12, 0.47e-12], 5e-9, 15e-9)
+    assert charge == pytest.approx(1.4e-12 * 10e-3 - 67e-12 * 20e-6, rel=1e-9)
+    # a falling cp gives the opposite sign
+    falling = pump_bench.net_charge(t, [1.6 - cp, zero, vctrl], [1.4e-12, 67e-12, 0.47e-12], 5e-9, 15e-9)
+    assert falling == pytest.approx(-1.4e-12 * 10e-3 - 67e-12 * 20e-6, rel=1e-9)
+
+
+def test_net_charge_bad():
+    t = np.linspace(0, 20e-9, 201)
+    with pytest.raises(MeasureError):
+        pump_bench.net_charge(t, [t, t], [1e-12], 5e-9, 15e-9)
+    with pytest.raises(MeasureError):
+        pump_bench.net_charge(t, [t[:-1]], [1e-12], 5e-9, 15e-9)
+    with pytest.raises(MeasureError):
+        pump_bench.net_charge(t, [t], [1e-12], 15e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        pump_bench.net_charge(t, [], [], 5e-9, 15e-9)
