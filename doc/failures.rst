@@ -272,3 +272,31 @@ Retimer power-up state
    (29 % change from one cycle to the next). The run now opens with six flushing clock
    edges and one comparison at code 0 with the reference at r4, whose UP and dnoff pulses
    cancel.
+
+Planted DAC enable fault caught at ff only
+   With the DAC enable on dnoff, three quarters of the DAC's charge is left in each
+   comparison, and the pump bench on the schematic gives a reference spur of −33.1 dBc at
+   tt, −39.2 dBc at ss and −27.4 dBc at ff, against −49.4, −53.1 and −44.2 dBc without it.
+   Only ff crosses the −32 dBc limit, so the fault is caught there. The bench's codes span
+   e from −0.5 to +0.97 (code 63), the top of the DAC's range, where the uncancelled charge
+   is largest.
+
+Net charge per comparison at the ideal lock point
+   At the reference edge r3 − e·T_VCO every comparison leaves −14 to −22 fC at tt, −17 to
+   −23 fC at ss and −25 to −41 fC at ff (pump bench, schematic, from the plan's filter
+   capacitances). At tt this is a static phase offset near 0.1 T_VCO, twice the 0.05 T_VCO
+   aim. The pump's own UP and DN currents match within 0.3 % and a matched 1 ns pulse pair
+   leaves −0.9 fC at tt, −3.7 fC at ss and +1.7 fC at ff (pump block bench), about 0.02
+   T_VCO at most, so the rest comes from the timing of the UP, dnoff and feedback edges.
+   Open.
+
+Replica amplifier out of range at 1.25 V
+   At 1.71 V and v(out) 1.25 V the UP current is 5.8 % high (pump block bench, tt). The
+   replica amplifier's NMOS pair then runs in triode: its tail rises to 0.51 V with the
+   inputs, while its drains sit near 0.53 and 0.61 V because the PMOS mirror load follows
+   vbp, which the UP sources need near 0.6 V. With equal currents in a pair in triode the
+   inputs differ by 135 mV, so v(rep) sits at 1.40 V against 1.27 V at v(out), the replica
+   has less headroom than the main source, and the main source gives more current. A
+   wider UP source that lets vbp sit higher, or a level shift at the amplifier inputs, is
+   needed. Open, since no row depends on the pump above 1.15 V (cp stays within 0.74 to
+   0.91 V in the pump bench).
