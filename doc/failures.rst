@@ -287,8 +287,9 @@ Net charge per comparison at the ideal lock point
    capacitances). At tt this is a static phase offset near 0.1 T_VCO, twice the 0.05 T_VCO
    aim. The pump's own UP and DN currents match within 0.3 % and a matched 1 ns pulse pair
    leaves −0.9 fC at tt, −3.7 fC at ss and +1.7 fC at ff (pump block bench), about 0.02
-   T_VCO at most, so the rest comes from the timing of the UP, dnoff and feedback edges.
-   Open.
+   T_VCO at most. The untrimmed DAC sinks 2.8 % less than the pump at code 32 (DAC block
+   bench, tt), which would leave a positive charge, so the negative charge comes from the
+   timing of the UP, dnoff and feedback edges. Open.
 
 Replica amplifier out of range at 1.25 V
    At 1.71 V and v(out) 1.25 V the UP current is 5.8 % high (pump block bench, tt). The
