@@ -292,12 +292,18 @@ Net charge per comparison at the ideal lock point
    timing of the UP, dnoff and feedback edges. Open.
 
 Replica amplifier out of range at 1.25 V
-   At 1.71 V and v(out) 1.25 V the UP current is 5.8 % high (pump block bench, tt). The
-   replica amplifier's NMOS pair then runs in triode: its tail rises to 0.51 V with the
-   inputs, while its drains sit near 0.53 and 0.61 V because the PMOS mirror load follows
-   vbp, which the UP sources need near 0.6 V. With equal currents in a pair in triode the
-   inputs differ by 135 mV, so v(rep) sits at 1.40 V against 1.27 V at v(out), the replica
-   has less headroom than the main source, and the main source gives more current. A
-   wider UP source that lets vbp sit higher, or a level shift at the amplifier inputs, is
-   needed. Open, since no row depends on the pump above 1.15 V (cp stays within 0.74 to
-   0.91 V in the pump bench).
+   At 1.71 V and v(out) 1.25 V the UP current was 5.8 % high (pump block bench, tt). The
+   replica amplifier's NMOS pair ran in triode: its tail rose to 0.51 V with the inputs,
+   while its drains sat near 0.53 and 0.61 V, about 1.1 V below the supply across the
+   PMOS mirror load at 3 µA. With equal currents in a pair in triode the inputs differed by
+   135 mV, so v(rep) sat at 1.40 V against 1.27 V at v(out), the replica had less headroom
+   than the main source, and the main source gave more current. The mirror load is now
+   low-threshold PMOS, which lifts the drains to about 1.05 V. The UP current then stays
+   within 0.29 % from 0.45 to 1.25 V at 1.71 V, and v(rep) follows v(out) within 15 mV.
+
+Pump code switches off at ss and −40 °C
+   At ss, −40 °C and 1.71 V the pump gave 93 µA at code 8 and 117 µA at code 15. The
+   0.42 µm code switches, with their sources at nref (0.75 V), had a threshold of 1.01 V
+   against 0.96 V of gate drive, so only the fixed 80 µA part flowed. The switches in the
+   pump and in the DAC are now 1 µm low-threshold NMOS. At that crossing the pump gives
+   161 µA at code 8 and 231 µA at code 15, and the switch drops 54 mV.

@@ -7,10 +7,10 @@ xp3 l3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 
 xp2 l2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ icp2, 4 units
 xp1 l1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ icp1, 2 units
 xp0 l0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ icp0, 1 unit
-xs3 l3 icp3 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code switch, small drop at 10 uA
-xs2 l2 icp2 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code switch, small drop at 10 uA
-xs1 l1 icp1 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code switch, small drop at 10 uA
-xs0 l0 icp0 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ code switch, small drop at 10 uA
+xs3 l3 icp3 n1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, on at ss and -40 C with the source at 0.78 V
+xs2 l2 icp2 n1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, on at ss and -40 C with the source at 0.78 V
+xs1 l1 icp1 n1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, on at ss and -40 C with the source at 0.78 V
+xs0 l0 icp0 n1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, on at ss and -40 C with the source at 0.78 V
 xn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 100 trim units, long for matching
 
 * gain trim, 1 % of the reference a unit, two's complement
