@@ -276,18 +276,18 @@ Retimer power-up state
 Planted DAC enable fault caught at ff only
    With the DAC enable on dnoff, three quarters of the DAC's charge is left in each
    comparison, and the pump bench on the schematic gives a reference spur of −33.1 dBc at
-   tt, −39.2 dBc at ss and −27.4 dBc at ff, against −49.4, −53.1 and −44.2 dBc without it.
+   tt, −39.0 dBc at ss and −27.4 dBc at ff, against −49.4, −53.4 and −44.2 dBc without it.
    Only ff crosses the −32 dBc limit, so the fault is caught there. The bench's codes span
    e from −0.5 to +0.97 (code 63), the top of the DAC's range, where the uncancelled charge
    is largest.
 
 Net charge per comparison at the ideal lock point
-   At the reference edge r3 − e·T_VCO every comparison leaves −14 to −22 fC at tt, −17 to
-   −23 fC at ss and −25 to −41 fC at ff (pump bench, schematic, from the plan's filter
+   At the reference edge r3 − e·T_VCO every comparison leaves −14 to −22 fC at tt, −14 to
+   −19 fC at ss and −26 to −42 fC at ff (pump bench, schematic, from the plan's filter
    capacitances). At tt this is a static phase offset near 0.1 T_VCO, twice the 0.05 T_VCO
-   aim. The pump's own UP and DN currents match within 0.3 % and a matched 1 ns pulse pair
-   leaves −0.9 fC at tt, −3.7 fC at ss and +1.7 fC at ff (pump block bench), about 0.02
-   T_VCO at most. The untrimmed DAC sinks 2.8 % less than the pump at code 32 (DAC block
+   aim. The pump's own UP and DN currents match within 0.2 % and a matched 1 ns pulse pair
+   leaves −0.9 fC at tt, −3.8 fC at ss and +1.7 fC at ff (pump block bench), about 0.02
+   T_VCO at most. The untrimmed DAC sinks 2.9 % less than the pump at code 32 (DAC block
    bench, tt), which would leave a positive charge, so the negative charge comes from the
    timing of the UP, dnoff and feedback edges. Open.
 
@@ -299,7 +299,7 @@ Replica amplifier out of range at 1.25 V
    135 mV, so v(rep) sat at 1.40 V against 1.27 V at v(out), the replica had less headroom
    than the main source, and the main source gave more current. The mirror load is now
    low-threshold PMOS, which lifts the drains to about 1.05 V. The UP current then stays
-   within 0.29 % from 0.45 to 1.25 V at 1.71 V, and v(rep) follows v(out) within 15 mV.
+   within 0.3 % from 0.45 to 1.25 V at 1.71 V, and v(rep) follows v(out) within 15 mV.
 
 Pump code switches off at ss and −40 °C
    At ss, −40 °C and 1.71 V the pump gave 93 µA at code 8 and 117 µA at code 15. The
