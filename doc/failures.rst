@@ -447,3 +447,60 @@ Cycles bench through the one co-simulation wrapper
    same span with the modulator-only wrapper. The bench keeps ``model/logic_cosim.sv`` until
    the wrapper no longer takes the ring clock in external mode, and the item stays in
    ``signoff/pending``.
+
+Pump bench
+----------
+
+Comparison runs too slow
+   The first pump bench ran one transient for each DAC code, with the retimer clocked at
+   f_VCO throughout. Each deck that holds the charge path spends about 25 s expanding the
+   kit's device subcircuits before its operating point, and a run of six reference cycles
+   took 4 minutes at tt, so four codes came to 16 minutes against a budget of 2 to 4. The
+   bench now runs every code in turn in one transient, uses KLU, and clocks the retimer in
+   bursts of twelve edges around each window. Only the retimer sees the clock, so the quiet
+   part of each reference period changes nothing on cp.
+
+Retimer power-up state
+   With ``.ic`` on the flip-flop outputs the first transient gave three feedback edges
+   where one was expected, because the forced outputs disagreed with the flip-flops' inner
+   latches. With ``.nodeset`` the feedback edges were clean, but dacen still powered up
+   high and stayed high until the first r5, so the DAC sank at the first code for 15 ns.
+   The 50 mV that this left on vctrl was still settling when the first code was measured
+   (29 % change from one cycle to the next). The run now opens with six flushing clock
+   edges and one comparison at code 0 with the reference at r4, whose UP and dnoff pulses
+   cancel.
+
+Planted DAC enable fault caught at ff only
+   With the DAC enable on dnoff, three quarters of the DAC's charge is left in each
+   comparison, and the pump bench on the schematic gives a reference spur of −33.1 dBc at
+   tt, −39.0 dBc at ss and −27.4 dBc at ff, against −49.4, −53.4 and −44.2 dBc without it.
+   Only ff crosses the −32 dBc limit, so the fault is caught there. The bench's codes span
+   e from −0.5 to +0.97 (code 63), the top of the DAC's range, where the uncancelled charge
+   is largest.
+
+Net charge per comparison at the ideal lock point
+   At the reference edge r3 − e·T_VCO every comparison leaves −14 to −22 fC at tt, −14 to
+   −19 fC at ss and −26 to −42 fC at ff (pump bench, schematic, from the plan's filter
+   capacitances). At tt this is a static phase offset near 0.1 T_VCO, twice the 0.05 T_VCO
+   aim. The pump's own UP and DN currents match within 0.2 % and a matched 1 ns pulse pair
+   leaves −0.9 fC at tt, −3.8 fC at ss and +1.7 fC at ff (pump block bench), about 0.02
+   T_VCO at most. The untrimmed DAC sinks 2.9 % less than the pump at code 32 (DAC block
+   bench, tt), which would leave a positive charge, so the negative charge comes from the
+   timing of the UP, dnoff and feedback edges. Open.
+
+Replica amplifier out of range at 1.25 V
+   At 1.71 V and v(out) 1.25 V the UP current was 5.8 % high (pump block bench, tt). The
+   replica amplifier's NMOS pair ran in triode: its tail rose to 0.51 V with the inputs,
+   while its drains sat near 0.53 and 0.61 V, about 1.1 V below the supply across the
+   PMOS mirror load at 3 µA. With equal currents in a pair in triode the inputs differed by
+   135 mV, so v(rep) sat at 1.40 V against 1.27 V at v(out), the replica had less headroom
+   than the main source, and the main source gave more current. The mirror load is now
+   low-threshold PMOS, which lifts the drains to about 1.05 V. The UP current then stays
+   within 0.3 % from 0.45 to 1.25 V at 1.71 V, and v(rep) follows v(out) within 15 mV.
+
+Pump code switches off at ss and −40 °C
+   At ss, −40 °C and 1.71 V the pump gave 93 µA at code 8 and 117 µA at code 15. The
+   0.42 µm code switches, with their sources at nref (0.75 V), had a threshold of 1.01 V
+   against 0.96 V of gate drive, so only the fixed 80 µA part flowed. The switches in the
+   pump and in the DAC are now 1 µm low-threshold NMOS. At that crossing the pump gives
+   161 µA at code 8 and 231 µA at code 15, and the switch drops 54 mV.
