@@ -64,10 +64,11 @@ def behavioural_ring(freqs, vdd):
 
 
 def model_response(bench, band, vlock, icp, step_ps, cancel, trim):
-    """The model fitted at this corner, run from the same presets and phase step."""
+    """The model fitted at this corner, run from the same band, pump code and phase step, at its own lock vctrl."""
     corner = modellib.Corner.from_environment(bench.work / "model")
     fit, _ = modellib.fit_corner(corner, bench.word.f_target)
-    return modellib.phase_step(corner, fit, band, vlock, icp, bench.word.value, step_ps * 1e-12, MODEL_TSTOP,
+    model_vlock, _ = modellib.lock_point(fit, band, bench.word.f_target)
+    return modellib.phase_step(corner, fit, band, model_vlock, icp, bench.word.value, step_ps * 1e-12, MODEL_TSTOP,
                                trim=trim, cancel=cancel)
 
 
@@ -151,7 +152,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--word", default="19.3125")
     parser.add_argument("--tstop", default="3u")
-    parser.add_argument("--step-ps", type=float, default=100.0)
+    parser.add_argument("--step-ps", type=float, default=300.0)
     parser.add_argument("--cancel", type=int, default=1)
     parser.add_argument("--trim", type=int, default=0)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
