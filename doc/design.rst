@@ -518,67 +518,68 @@ ring
      - output
      - third ring node, full swing, about 46 % duty at vdd/2
 
-Three current-starved inverters with 0.30 µm devices run from a stage bias of a fixed part
-(8 times iref, about 80 µA) and a tuning part from a degenerated NMOS on vctrl, mirrored by
-5.5. The stages are lightly starved, so the tuning part is large, about 4 to 48 µA over the
-window. Each node carries a fixed 35 fF MIM and a binary bank of 1 to 16 units of 8 fF,
-switched to vss by NMOS switches sized with their capacitor.
+Three current-starved inverters of lvt devices (PMOS 30/0.35 µm, NMOS 8/0.15 µm) are
+fully starved by sources and sinks of 0.5 µm length. The starving current is the sum of a
+self-biased PTAT core, started by about 1 µA taken from iref, and a 29 µA copy of iref, and
+three degenerated NMOS branches on vctrl add the tuning part. One branch serves every band,
+one adds about 40 % of slope in bands 0 to 15 and one about 70 % more in bands 0 to 3,
+switched by lvt PMOS, so the gain stays in range across the bank. Each node carries a
+binary MIM bank of a 1.41 µm unit with no fixed capacitor, switched to vss. The fully starved
+stages follow the supply far less than the first cut (+117 %/V), and the lvt stages keep
+1.1 GHz within reach at ss.
 
-.. list-table:: ring, schematic, ``signoff sim signoff/diptych.toml ring_block --corner tt``, ring and buffer on 260 fF
+.. list-table:: oscillator bench, schematic, ``signoff sim signoff/diptych.toml oscillator --corner tt`` (ss, ff), ring and buffer on 260 fF, vctrl 0.60 to 1.10 V
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - f_low_mhz, band 31, 0.60 V
-     - 515.06
-   * - f_high_mhz, band 0, 1.10 V
-     - 1303.1
-   * - overlap_pct, least, bands 0 and 1
-     - 4.67
-   * - nominal_band, 965.625 MHz nearest at 0.85 V
+     - tt
+     - ss
+     - ff
+   * - f_low_mhz, limit at most 550
+     - 426.8
+     - 374.5
+     - 487.0
+   * - f_high_mhz, limit at least 1100
+     - 1435.1
+     - 1202.8
+     - 1581.8
+   * - overlap_pct, least, limit at least 3
+     - 6.62
+     - 3.71
+     - 9.24
+   * - band for 965.625 MHz nearest 0.85 V
+     - 5
+     - 3
      - 7
-   * - f_nominal_mhz, band 7, 0.85 V
-     - 967.68
-   * - kvco_mhz_per_v, band 7, 0.80 to 0.90 V
-     - 188.0
-   * - power_ring_mw, band 7, 0.85 V
-     - 2.51
-   * - vctrl_cap_ff, 1 MHz
-     - 10.9
+   * - kvco_mhz_per_v at that band
+     - 252.0
+     - 239.8
+     - 330.5
+   * - drift_supply_pct, ±5 %
+     - −2.32
+     - +3.39
+     - −7.78
+   * - drift_temp_pct, −40 to 125 °C
+     - −4.74
+     - −3.25
+     - +7.59
+   * - pull_low_pct, pull_high_pct
+     - 4.96, 7.61
+     - 6.56, 5.49
+     - 6.74, 9.48
+   * - power_mw, ring
+     - 1.92
+     - 1.68
+     - 2.34
 
-Overlap grows from 4.7 % at the top of the range to about 8 % at the bottom. The step from
-band 15 to 16 is only 1.2 %, and the bands stay monotonic.
-
-.. list-table:: ring, schematic, ``signoff sim signoff/diptych.toml ring_block --corner tt`` with ``--at temp=-40,125`` and ``--at vdd=1.71,1.89``
-   :header-rows: 1
-
-   * - Condition
-     - band 7 at 0.85 V, MHz
-     - f_low, f_high, MHz
-     - overlap, %
-   * - −40 °C
-     - 981.18
-     - 512.9, 1344.4
-     - 5.83
-   * - 125 °C
-     - 943.44
-     - 511.8, 1246.5
-     - 3.72
-   * - 1.71 V
-     - 863.89
-     - 457.0, 1167.6
-     - 4.98
-   * - 1.89 V
-     - 1068.3
-     - 571.9, 1432.7
-     - 4.28
-
-K_VCO is 224 MHz/V at −40 °C and 159 MHz/V at 125 °C. The frequency moves by −236 ppm/°C
-and +117 %/V of supply. These are misses. K_VCO is 188 MHz/V against the planned 150, and
-a lower gain would cost the 3 % overlap (about 2.9 % at 150 MHz/V). The supply sensitivity
-puts the lowest band at 571.9 MHz at 1.89 V, so ff will miss 550 MHz and ss will probably
-miss 1.1 GHz. A supply-regulated ring or a more heavily starved one is needed for the
-corners.
+Supply and temperature drift each fit the pull left at tt and ss but not at ff, and
+together they exceed it at every corner, so the slow second tuning input of the plan is
+still needed. The ring's input capacitance on vctrl is 96 fF, and C3 was reduced to keep the
+ripple pole. The phase noise, estimated once from 20 charge kicks for the impulse
+sensitivity and .noise at the cycle's bias points, is about −73 dBc/Hz at 1 MHz against the
+budget's −92.5 dBc/Hz (``runs/ring_phase_noise.txt``). The PTAT core dominates, because it
+moves every stage current at once. Both stand in ``signoff/pending``. The tuning curves of
+every band are in ``doc/tuning_curves.png``.
 
 buffer
 ~~~~~~
@@ -751,49 +752,52 @@ retimer
      - output
      - second sample and modulator clock, r7
 
-Eight kit flip-flops shift the one-period pulse. sa, dnoff, div, sb and dck are single taps
-through one buffer, so only their rising edges are timed. dacen is a latch of two nand2 set
-by r1 and reset by r5, so no gate sits between two flip-flops, and a buf_1 in the set path
-matches the reset path.
+Nine kit flip-flops make the windows. Eight shift the one-period pulse into taps r0 to r7,
+and the ninth makes dacen from the OR of r0 to r3, so dacen runs from r1 to r5 and leaves a
+flip-flop like every other window. The OR settles 424 ps after the clock at ss and 1.1 GHz.
+Every window leaves its flop through the same two-inverter driver with hvt PMOS, the lighter
+outputs are padded with MOS capacitance up to the dacen load, and r4, r5 and the dacen flop
+carry dummy inputs so that each driving tap loads like r0. The windows then leave within
+15 ps of each other at every corner.
 
-.. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt``, 965.625 MHz, delays after ck at 0.9 V
+.. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt`` (ss, ff), ps after the clock edge at 1100 and 550 MHz, real next-stage loads
    :header-rows: 1
 
    * - Figure
      - tt
-     - tt, 125 °C, 1.71 V
-   * - sa_rise_ps
-     - 332.97
-     - 355.49
-   * - dacen_rise_ps, dacen_fall_ps
-     - 513.11, 508.77
-     - 550.78, 552.86
-   * - dnoff_rise_ps, dnoff_fall_ps
-     - 297.35, 285.92
-     - 319.56, rise only
-   * - div_rise_ps
-     - 308.32
-     - 332.26
-   * - sb_rise_ps, dck_rise_ps
-     - 334.21, 299.97
-     - 357.94, 322.66
-   * - edge_spread_ps
-     - 227.19
-     -
-   * - sa_width_periods, dnoff_width_periods
-     - 0.97653, 0.98896
-     -
-   * - dacen_width_periods
-     - 3.9958
-     - 4.002
-   * - dacen, dnoff, div, dck start after sa, periods
-     - 1, 4, 5, 7
-     -
+     - ss
+     - ff
+   * - sa_rise
+     - 371.1, 372.9
+     - 497.9, 501.1
+     - 290.8, 297.3
+   * - dacen_rise, dacen_fall
+     - 371.1, 368.5
+     - 496.2, 491.6
+     - 292.1, 296.3
+   * - dnoff_rise, dnoff_fall
+     - 368.9, 365.4
+     - 495.3, 487.9
+     - 288.7, 291.9
+   * - div_rise
+     - 368.2, 371.1
+     - 494.4, 497.8
+     - 288.0, 291.7
+   * - sb_rise, dck_rise
+     - 365.5, 369.0
+     - 491.4, 495.7
+     - 285.4, 288.6
+   * - window_spread_ps, larger of the two frequencies
+     - 6.59
+     - 9.94
+     - 14.87
+   * - power at 1.1 GHz, µW
+     - 318
+     - 287
+     - 353
 
-The second column is the same command with ``--at temp=125 --at vdd=1.71``. The dacen window
-is four periods within 5 ps, but its edges come about 200 ps after the single-tap windows,
-so the DAC window sits about 200 ps later against the reference edge than the plan's
-centring at r3 − e·T_VCO. The charge does not move.
+Before this change dacen left 514 ps after the clock at tt against 285 to 335 ps for the
+other windows, a spread of 227 ps.
 
 signdet
 ~~~~~~~
@@ -873,7 +877,10 @@ fcount
      - output
      - Gray code of the count of ring periods over two
 
-A TSPC flip-flop divides the ring by two, and a clkbuf_4 clocks eleven kit flip-flops. Two
+A kit clock gate (dlclkp_1) passes the ring clock only while en is high, and a weak NMOS
+holds the TSPC stage's dynamic node low while the gated clock rests, so the counter draws
+7.8 µA idle at tt against 170 µA counting. A TSPC flip-flop divides the ring by two, and a
+clkbuf_4 clocks eleven kit flip-flops. Two
 synchronise en, five hold the binary count and four hold g3..g0 of its Gray code, both
 loaded from the next binary value, with g4 the top binary bit. Every g bit is a flip-flop
 output, so one bit moves a step.
@@ -983,62 +990,119 @@ The worst difference between the code and 32 + 32·lateness is 0.9990 away from 
 code a cycle late or early, wrap in place of saturation, saturation outside the feedback, no
 dither, a half-written word, p a cycle late, cancel ignored) each make the testbench fail.
 
-Loop benches
-------------
+Logic
+-----
 
-Both benches are ``scripts/pll_bench.py``, registered in signoff as ``loop`` and ``cycles``,
-and run at tt only so far. Both first pick the band nearest 965.625 MHz at 0.85 V by a
-binary search on the transistor ring and buffer, then fit its frequency at five vctrl
-points from 0.60 to 1.20 V and preset cp, vctrl and C2 to the lock voltage. The reference is
-a 50 MHz pulse through 200 Ω with 50 ps edges.
+The control logic is ``rtl/pll_ctrl.sv`` around the modulator, with the register block,
+sequencer, band search, lock detector and calibration, one module a file. Its ports,
+registers, start-up sequence and the logic bench are in ``doc/registers.rst``. Yosys maps
+it to 2874 cells, 26 997 µm² and 462 flip-flops on sky130_fd_sc_hd at tt (``make
+logic-synth``).
 
-The loop bench (``signoff sim signoff/diptych.toml loop --corner tt``) is the settling run.
-Bias, pfd, pump, dac, filter and signdet are on transistors. The oscillator (ring and
-buffer) is a d_osc table fitted to the transistor ring at the corner, and divider and
+Model
+-----
+
+The model is an ngspice deck written by ``scripts/modellib.py`` at each corner. The kit's
+filter subcircuit is the only transistor block in it. The oscillator is a Verilog-A module
+(``model/vco.va``, compiled by OpenVAF and loaded with ``pre_osdi``) that integrates its
+phase in cycles on an internal node and bounds each time step to half the time left to the
+next rising crossing, so the bridge to the logic sees every ring edge within 0.5 ps. The
+logic is ``pll_ctrl`` itself, with a behavioural divider, retimer and fcount, through
+d_cosim and Icarus (``model/pll_cosim.sv``). PFD and sign detector are XSPICE flip-flops and
+behavioural sources, and pump and DAC are behavioural current sources on cp.
+
+.. list-table:: Model values and the block simulation each comes from, same corner
+   :header-rows: 1
+
+   * - Model value
+     - Simulation
+   * - vpre presets, bias sinks
+     - operating point of bias
+   * - band table, every band at the 0.85 V preset
+     - ring and buffer on 265 fF, all 32 bands in one transient
+   * - tuning curve of the chosen band, cubic over 0.60 to 1.10 V
+     - same, five vctrl points
+   * - UP and DN current at the pump code
+     - operating point of pump at the lock vctrl
+   * - DAC charge per LSB, offset and trim step
+     - dac, three windows of 4 T_VCO
+   * - PFD reset pulse
+     - pfd on coincident edges
+   * - loop impedance v(vctrl)/i(cp) and the load on cp
+     - .ac of the filter, bare and with pump, DAC, sign detector and ring
+
+The pump code is the one that the K_VCO count would choose from the slope between the
+0.70 V and 1.00 V presets. The bandwidth row is the unity-gain frequency of
+I_CP·K_VCO·Z(s)/(N·s)·exp(−s·T_ref/2) with the measured impedance and K_VCO the local slope
+at the lock vctrl. The closed-loop −3 dB bandwidth is printed beside it.
+
+The cold start runs from a discharged filter through reset, band search, K_VCO count,
+acquisition and calibration. Its frequency is taken from the oscillator's phase over
+windows of 16 reference periods, and the lock time is the end of the last window outside
+100 ppm, counted from the reset release, with at least 1 µs inside the limit after it.
+
+Loop and cycles benches
+-----------------------
+
+``scripts/loop_bench.py`` and ``scripts/cycles_bench.py`` share ``scripts/benchlib.py``.
+Both take the word (``-D word=…``) and size every window in VCO periods. Both first pick the
+band nearest the target at 0.85 V by a binary search on the transistor ring and buffer at
+the corner, fit its frequency at five vctrl points from 0.60 to 1.20 V with the ring
+output's wire load, and choose the pump code whose I_CP·K_VCO is nearest the nominal
+200 µA × 150 MHz/V, as the K_VCO count does. cp, vctrl and C2 are preset to the lock
+voltage. The reference is a 50 MHz source through 200 Ω with 50 ps edges.
+
+The loop bench is the settling run. Bias, pfd, pump, dac, filter and signdet are on
+transistors. The oscillator is a d_osc table fitted to the transistor ring, and divider and
 retimer are behavioural, with the retimer's delays fitted to ring, buffer and retimer on
-transistors and the divider delay fixed at 0.15 ns. The modulator is ``rtl/dsm.sv``
-through d_cosim, its DAC code through buf_2 cells. fcount is not in this run. The run
-starts from the presets with the first reference edge 100 ps late, runs 3 µs, and prints
-lock_ppm (worst frequency error over windows of 16 reference cycles in the last 1 µs), the
-cp swing around vctrl and the mean reference edge against r3 in VCO periods, with the band,
-the preset, the fitted K_VCO and the retimer delays.
+transistors. The modulator is ``rtl/dsm.sv`` through d_cosim. The bench first fits the
+model at the corner and runs it from the same band and pump code, at the model's own lock
+vctrl, with the same phase step. The transistor run then lasts the model's settling time
+plus the 1 µs measuring window and 0.2 µs, at most 3 µs. It prints lock_ppm (the worst
+frequency error over windows of 16 reference cycles in the last 1 µs), the cp swing around
+vctrl, the mean reference edge against r3 in VCO periods (ref_from_r3_periods), and
+agreement_pct.
 
-The cycles bench (``signoff sim signoff/diptych.toml cycles --corner tt``) runs every block
-on transistors in ``spice/pll_core.spice``, with only the modulator through d_cosim, for ten
-reference cycles from lock. The divider and retimer start from a preset division boundary,
-because from their DC point the first two divisions are 7 and 11 periods long. The first
-retimed window of that boundary reaches the PFD before any reference edge, and the DN pulse
-it leaves, about 3 ns, is part of the start. The reference is then placed 800 ps late
-against the ideal lock point of the next comparison, which is larger than the static phase
-offset of about 0.16 T that the loop bench shows. errors is the sum of wrong division counts
-against the modulus asked and wrong-signed corrections. The phase of a comparison is the
-feedback edge less one period and code/32 periods, against the reference edge. A correction
-is the charge on C1, C2 and C3 between two sa edges, and it is wrong when it does not oppose
-a phase error above 20 ps. power_mw is the mean supply power over those cycles, with the
-buffers and tie cells of the logic ports but without the logic itself. The run fails when
-the first judged comparison lies more than 0.6 T from the lock point.
+agreement_pct compares the two responses to the phase step on vctrl. Each response is vctrl
+averaged over whole reference periods and taken from its value at the first reference edge,
+the model's time axis shifted so that both reference trains start together. The figure is
+the RMS difference of the two over the settling window, at least 0.5 µs, divided by the
+peak excursion of the transistor response, in percent.
+
+The cycles bench runs every block on transistors in ``spice/pll_core.spice``, with only the
+modulator through d_cosim and fcount idle, for ten reference cycles. The divider and
+retimer start from a preset division boundary. That boundary's first retimed window gets a
+reference edge of its own at its lock point, and the regular reference train starts at the
+lock point r3 − e·T of the first counted division, so the run starts in lock. errors is the
+sum of wrong division counts against the modulus asked and wrong-signed corrections. The
+lateness of a comparison is the feedback edge less one period and code/32 periods, against
+the reference edge. A correction is the charge on C1, C2 and C3 between two sa edges. The
+loop's own lock point is the lateness at which a straight line through the ten
+(lateness, charge) pairs gives no charge, and the line must rise. A correction is wrong when
+it does not oppose a lateness more than 20 ps from that lock point. power_mw is the mean
+supply power over those cycles without the logic.
 
 With Icarus behind d_cosim, ngspice reports a time reversal whenever it rejects a time step
-after the Verilog has advanced. The loop run at tt reported 453 of them in its first 2.8 µs,
-each under 38 ps. They are a limit of the simulator's co-simulation, and the lock figure is
-taken with them.
+after the Verilog has advanced. Each is under 40 ps, and the figures are taken with them.
 
-Loop results
-------------
+Pump and buffer benches
+-----------------------
 
-See the README's results table.
+The pump bench (``scripts/pump_bench.py``) searches the band at vctrl 0.85 V, takes K_VCO
+from 0.80 and 0.90 V on the transistor ring, then runs pll_charge with the transistor
+retimer at 965.625 MHz through two comparisons at each DAC code 16, 40 and 63. Its
+reference period is 19 VCO periods, so every comparison at one code sees the same e. The
+ripple on vctrl is taken by DFT over one whole cycle with the drift removed, and the spur is
+20·log10(K_VCO·A/(2·k·f_ref)) for harmonic k, the worst over codes and harmonics 1 to 4. It
+also prints cp_swing_mv. The buffer bench (``benches/buffer_duty.spice``) drives the buffer
+from a source shaped like the ring at tt (46 % duty, edges of 0.27 and 0.17 of a period,
+through 300 Ω) at 550, 965 and 1100 MHz into 260 fF, and prints the duty farthest from 50 %.
 
 Not run yet
 -----------
 
-- Corners of the loop. Both loop benches refuse any corner but tt until the loop is preset
-  for it.
-- The divider, retimer and fcount at ss and ff, and the divider at 1.25 GHz. The retimer ran
-  at 125 °C and 1.71 V on tt devices only.
-- The ring, pump and DAC at ss and ff.
-- Mismatch of the signdet offset, of the bias sinks (about 1 % sigma by hand) and of pump
-  and DAC. The buffer's duty is the only figure run with mismatch.
-- Leakage of the filter's hold gates at hot corners.
-- Layout and extraction of any block.
-- The plan's oscillator, pump spur, match, model and noise benches, and the logic besides
-  the modulator.
+- The sign detector's offset trim input, the match bench and the drawn pump and DAC.
+- The noise bench, the flow of the logic, the runs at the crossings of the ranges and the
+  runs with cancellation off.
+- The loop and cycles benches through ``model/pll_cosim.sv`` (see ``doc/failures.rst``).
+- A settling run with every block on transistors at ss and ff.
