@@ -71,7 +71,7 @@ test: build
 lock: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt doc/lock_transient.png \
-		"loop bench, schematic, behavioural oscillator and dividers"
+		"loop bench, schematic, behavioural oscillator and dividers, 300 ps step"
 
 loop-words: build
 	status=0; for word in 11.0625 21.999; do \

@@ -16,64 +16,76 @@ characteristic.
    ▲    └─────┘───►└──────┘ │ sinks     cp ──► signdet ──► sign        │
    │      ▲ dnoff           │                                          │
    │    ┌──────────┐      ┌─────┐ code ┌──────────────────────┐        │
-   └────│ retimer  │─────►│ dac │◄─────│ dsm (SystemVerilog)  │◄─ dck  │
-        │ r0..r7   │dacen └─────┘      └──────────────────────┘        │
-        └──────────┘◄── divraw ◄── divider (4 TSPC 2/3 cells, 8..31) ◄─┤
-                                   fcount (÷2 and Gray counter) ◄──────┘
+   └────│ retimer  │─────►│ dac │◄─────│ pll_ctrl (SV): dsm,  │◄─ dck  │
+        │ r0..r7   │dacen └─────┘ trim │ lms, band search,    │        │
+        └──────────┘◄── divraw ◄─┐     │ lock detect, seq,regs│◄─ count│
+                                 │     └──────────────────────┘        │
+                     divider (4 TSPC 2/3 cells, 8..31) ◄───────────────┤
+                     fcount (÷2 and Gray counter) ◄────────────────────┘
 ```
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the kit's
 devices, with the reason for each size beside the device. `spice/pll_core.spice` joins them.
-The modulator is `rtl/dsm.sv`. The behavioural loop that the model grows out of is in `model/`.
+The control logic is `rtl/pll_ctrl.sv` with its modules in `rtl/`. The behavioural model is in
+`model/`: a Verilog-A oscillator compiled by OpenVAF, behavioural PFD, pump, DAC and dividers,
+the kit's filter and `pll_ctrl` through d_cosim.
 
 ## Results
 
-Figures of `signoff run signoff/diptych.toml` at tt, as CI ran it on the schematic with
-estimated wire loads (no block is drawn yet). The verdict is SIGNOFF OPEN: every other row of
-the specification stands in `signoff/pending` with its reason.
+Figures of `signoff run signoff/diptych.toml` as `.ci/run` ran it on a clean clone, on the
+schematic with estimated wire loads (no block is drawn yet). The verdict is SIGNOFF OPEN:
+every row not in the table stands in `signoff/pending` with its reason. Random jitter is not
+estimated yet, and a transient run's devices are noiseless.
 
-| Row | Limit | Result | Run | Source |
-|---|---|---|---|---|
-| lock_typical, transistor loop holds lock | at most 100 ppm | 57.6 ppm | loop bench, 3 µs from presets with a 100 ps phase step | schematic: bias, PFD, pump, DAC, filter and sign detector on transistors; oscillator and dividers behavioural, fitted at tt |
-| cycles_typical, wrong counts and wrong-signed corrections | 0 | 0 | cycles bench, ten reference cycles | schematic, every block on transistors |
-| power, analog blocks in lock | at most 22 mW | 5.71 mW | cycles bench | schematic, every block on transistors, logic excluded |
+| Row | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+RESULTS_TABLE
 
-The loop bench also gives a cp swing of 114 mV peak to peak around vctrl and a mean
-reference edge 0.157 VCO periods ahead of r3 in the last microsecond. In the cycles bench the
-phase moves from −320 ps to +818 ps over the ten cycles, because the start pulls vctrl down,
-and every correction has the sign that opposes it. The same loop with behavioural blocks
-around the kit filter (`make behavioural`) gives 8.6 ppm. Random jitter is not estimated yet:
-the devices of a transient run are noiseless.
+The loop bench also prints the cp swing around vctrl and the mean reference edge against r3;
+the cycles bench prints the loop's own lock point. Records of runs too long for CI, the
+attempts at the rows still missed, and the loop at N = 11.0625 and 21.999 are in `runs/`.
+
+![tuning curves](doc/tuning_curves.png)
 
 ![lock transient](doc/lock_transient.png)
 
 ## Use
 
-Two commands, from the project's root:
+Two commands, from the project's root. Each sets up its own Python environment in
+`build/venv` first.
 
 ```
-make lock    # the tt lock: loop bench at tt, writes doc/lock_transient.png
-make test    # measurement tests, modulator testbench, then signoff run on signoff/diptych.toml
+make lock    # the loop bench at tt, then writes doc/lock_transient.png
+make test    # python tests, modulator testbench, then signoff run on signoff/diptych.toml
 ```
 
 `.ci/run` installs what the tests need and calls `make test`.
 
 The project needs these tools of the machine: ngspice 45 with d_cosim, Icarus Verilog 13
-(iverilog and vvp, with ngspice's ivlng shim), Python 3 with the packages of
-`requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command.
-`signoff run signoff/diptych.toml` judges every row of the specification; only a last line
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending` with its reason.
+(iverilog and vvp, with ngspice's ivlng shim), OpenVAF, Yosys with read_slang, Python 3 with
+the packages of `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command. `signoff run signoff/diptych.toml` judges every row of the specification;
+only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending` with its reason.
 
-Other targets: `make blocks` runs each block's own bench at tt, `make behavioural` the
-behavioural loop, and `make transistor-lock` the settling run with every block on transistors
-(hours of CPU; its record is in `runs/`).
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make blocks` | each block's own bench at tt |
+| `make oscillator` | the oscillator bench at tt, and `doc/tuning_curves.png` |
+| `make logic-bench`, `make logic-synth` | the logic bench, and Yosys synthesis of pll_ctrl |
+| `make loop-words` | the loop bench at N = 11.0625 and 21.999 at tt, records in `runs/` |
+| `make loop-trim TRIM=1` | the loop bench at tt with a DAC gain trim, record in `runs/` |
+| `make behavioural` | the first behavioural loop |
+| `make transistor-lock` | the settling run with every block on transistors (hours of CPU) |
 
 ## Documents
 
 | File | Content |
 |---|---|
-| `doc/design.rst` | blocks, ports, loop values and the benches |
+| `doc/design.rst` | blocks, ports, loop values, the model and the benches |
+| `doc/registers.rst` | the control logic, its start-up, calibration and register map |
 | `doc/design_review.rst` | the faults found in the plan, their fixes and the tests that cover them |
 | `doc/failures.rst` | design failures met while building, each with its cause and fix |
-| `runs/` | records of runs that are too long for CI |
+| `runs/` | records of runs that are too long for CI, and of attempts at missed rows |
