@@ -504,3 +504,16 @@ Pump code switches off at ss and −40 °C
    against 0.96 V of gate drive, so only the fixed 80 µA part flowed. The switches in the
    pump and in the DAC are now 1 µm low-threshold NMOS. At that crossing the pump gives
    161 µA at code 8 and 231 µA at code 15, and the switch drops 54 mV.
+
+Model against transistors on the phase step
+   The loop bench's agreement figure is 24 to 28 % at the three corners against 20 %. The
+   transistor loop settles a static offset of 0.13 to 0.27 T on top of the 300 ps step, which
+   the model does not carry, because its PFD, pump and DAC have no edge-timing offsets. The
+   first attempt, with a 100 ps step and the model started at the transistor fit's vctrl,
+   gave 41 %. Not mended: the offset itself must come down (the PFD's and retimer's edge
+   timing), or the model must carry it.
+
+CI over its time aim
+   The first CI run with every corner took longer than 60 minutes on eight cores. The cycles
+   bench, ten reference cycles with every block on transistors at about 7 to 10 s of CPU a
+   nanosecond, is the longest bench at every corner, and the faults run after it. Not mended.
