@@ -67,13 +67,17 @@ def main():
                  "drift_vctrl_end_v": drift["vctrl_end"], "cpu_s": cpu_seconds()})
         return
 
-    # phase step from presets, for the loop bench's run length
-    step = modellib.phase_step(corner, fit, info["band"], info["vlock"], fit.icp_code, args.word,
-                               args.step_ps * 1e-12, 2.5e-6)
-    report({"settling_us": step["settling"] * 1e6, "phase_step_ps": args.step_ps})
-
-    # cold start with the logic
-    cold = modellib.cold_start(corner, fit, args.word)
+    # a loop that does not settle is a measured result: its figure is left out, so its row
+    # fails as not measured, and the loop figures above still stand
+    try:
+        step = modellib.phase_step(corner, fit, info["band"], info["vlock"], fit.icp_code, args.word,
+                                   args.step_ps * 1e-12, 2.5e-6)
+        report({"settling_us": step["settling"] * 1e6, "phase_step_ps": args.step_ps})
+        cold = modellib.cold_start(corner, fit, args.word)
+    except modellib.NotSettled as error:
+        print(f"lock_time_us not measured: {error}", file=sys.stderr)
+        report({"cpu_s": cpu_seconds()})
+        return
     report({
         "lock_time_us": cold["lock_time"] * 1e6,
         "lock_flag_us": cold["lock_flag"] * 1e6,

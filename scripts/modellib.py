@@ -40,6 +40,10 @@ class ModelError(RuntimeError):
     pass
 
 
+class NotSettled(ModelError):
+    pass
+
+
 def frequency_word(n):
     """Register word of a division ratio, N_int in [20:16] and frac in [15:0]."""
     n = float(n)
@@ -678,7 +682,7 @@ def settled_at(times, ppm, limit, margin):
     outside = np.flatnonzero(np.abs(ppm) > limit)
     start = times[0] if outside.size == 0 else times[outside[-1] + 1] if outside[-1] + 1 < times.size else None
     if start is None or times[-1] - start < margin:
-        raise ModelError(f"not settled within {limit} ppm for {margin:.3g} s before the end of the record")
+        raise NotSettled(f"not settled within {limit} ppm for {margin:.3g} s before the end of the record")
     return float(start)
 
 
