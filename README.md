@@ -32,14 +32,27 @@ the kit's filter and `pll_ctrl` through d_cosim.
 
 ## Results
 
-Figures of `signoff run signoff/diptych.toml` as `.ci/run` ran it on a clean clone, on the
-schematic with estimated wire loads (no block is drawn yet). The verdict is SIGNOFF OPEN:
-every row not in the table stands in `signoff/pending` with its reason. Random jitter is not
-estimated yet, and a transient run's devices are noiseless.
+Figures of `signoff run signoff/diptych.toml` as `.ci/run` ran it on a clean clone of commit
+a830513, on the schematic with estimated wire loads (no block is drawn yet). Every row that is
+missed or not built yet stands in `signoff/pending` with its reason, so the verdict is SIGNOFF
+OPEN. Random jitter is not estimated yet, and a transient run's devices are noiseless.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| band_low, lowest band at vctrl 0.60 to 1.10 V | at most 550 MHz | 426.8 | 374.5 | 487.0 | oscillator bench | schematic |
+| band_high, highest band at vctrl 0.60 to 1.10 V | at least 1100 MHz | 1435.1 | 1202.8 | 1581.8 | oscillator bench | schematic |
+| band_overlap, least overlap of adjacent bands | at least 3 % | 6.62 | 3.71 | 9.24 | oscillator bench | schematic |
+| bandwidth, open-loop unity gain | 1.4 to 2.8 MHz | 2.049 | 1.764 | 2.285 | model bench | model fitted to schematic blocks at the corner |
+| phase_margin | at least 50° | 52.9 | 53.5 | 53.5 | model bench | model fitted to schematic blocks at the corner |
+| ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −40.3 | −43.5 | −33.9 | pump bench | schematic |
+| duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
+| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 88.1 | 88.1 | 93.2 | loop bench, 300 ps step from presets | schematic charge path, behavioural oscillator and dividers fitted at the corner |
+| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
+| power, analog blocks in lock | at most 22 mW | 4.43 |  |  | cycles bench | schematic, logic excluded |
+| logic_bench, failed checks | 0 | 0 |  |  | logic bench | RTL in Icarus |
+| logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
+| lock_time (pending), cold start to 100 ppm | at most 10 µs | 10.36 (missed) | 9.62 | 9.62 | model bench | model fitted to schematic blocks at the corner |
+| agreement (pending), model against transistors | at most 20 % | 24.4 (missed) | 26.0 (missed) | 28.3 (missed) | loop bench | schematic against model |
 
 The loop bench also prints the cp swing around vctrl and the mean reference edge against r3;
 the cycles bench prints the loop's own lock point. Records of runs too long for CI, the
