@@ -517,3 +517,11 @@ CI over its time aim
    The first CI run with every corner took longer than 60 minutes on eight cores. The cycles
    bench, ten reference cycles with every block on transistors at about 7 to 10 s of CPU a
    nanosecond, is the longest bench at every corner, and the faults run after it. Not mended.
+
+Model fault voided the loop figures
+   With R1 typed as 3.37 µm the loop at ss became too slow to lock in the model's cold start,
+   and the model bench stopped, so its bandwidth figure was void and the fault counted as a
+   crash, not a catch. A loop that does not settle is now a measured result: the bench leaves
+   out the lock figures, so the lock-time row fails as not measured, and still prints the
+   loop figures. The fault is now R1 typed as 17.37 µm, which lifts the bandwidth to 2.83 to
+   3.88 MHz and cuts the phase margin to 23 to 25° at the three corners.
