@@ -68,10 +68,11 @@ test: build
 	@bash scripts/stage.sh "modulator testbench" $(MAKE) --no-print-directory test-dsm
 	@bash scripts/stage.sh "signoff run" $(MAKE) --no-print-directory signoff
 
+# the plot is drawn from the run even where a row misses; the target still fails then
 lock: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt || status=$$?; \
 	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt doc/lock_transient.png \
-		"loop bench, schematic, behavioural oscillator and dividers, 300 ps step"
+		"loop bench, schematic, behavioural oscillator and dividers, 300 ps step" && exit $$status
 
 loop-words: build
 	status=0; for word in 11.0625 21.999; do \

@@ -72,7 +72,9 @@ make lock    # the loop bench at tt, then writes doc/lock_transient.png
 make test    # python tests, modulator testbench, then signoff run on signoff/diptych.toml
 ```
 
-`.ci/run` installs what the tests need and calls `make test`.
+`make lock` draws the plot from its run even where a row of the loop bench misses, and then
+exits non-zero, as it does while agreement stays in `signoff/pending`. `.ci/run` installs
+what the tests need and calls `make test`.
 
 The project needs these tools of the machine: ngspice 45 with d_cosim, Icarus Verilog 13
 (iverilog and vvp, with ngspice's ivlng shim), OpenVAF, Yosys with read_slang, Python 3 with
