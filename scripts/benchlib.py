@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import modellib  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -15,7 +16,6 @@ F_REF = 50e6
 CLOCK_LOAD = "200f"
 INPUT_LOAD = "60f"
 C1, C2, C3 = 1.4e-12, 67e-12, 0.50e-12
-ICP_NOMINAL_PRODUCT = 200e-6 * 150e6
 VCTRL_POINTS = [0.60, 0.75, 0.90, 1.05, 1.20]
 
 
@@ -45,12 +45,6 @@ def seconds(text):
 
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def pump_code(kvco):
-    """Pump code whose I_CP*K_VCO is nearest the nominal loop gain, as the K_VCO count sets it."""
-    codes = np.arange(16)
-    return int(codes[np.argmin(np.abs((100e-6 + 12.5e-6 * codes) * kvco - ICP_NOMINAL_PRODUCT))])
 
 
 def report(figures):
@@ -190,7 +184,7 @@ class Bench:
         """Band, vctrl and pump code at this corner, as the start-up would leave them."""
         band = self.choose_band()
         freqs, vlock, kvco = self.fit_ring(band)
-        return band, freqs, vlock, kvco, pump_code(kvco)
+        return band, freqs, vlock, kvco, modellib.pump_code(kvco)
 
     def controls(self, icp, trim=0):
         """Closed-loop static controls: vpre buffer off, preset 0.85 V, hold low, fcount idle."""
