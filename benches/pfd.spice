@@ -81,17 +81,19 @@ meas tran upw trig v(up) val=0.9 rise=1 td=22n targ v(up) val=0.9 fall=1 td=22n
 meas tran dnw trig v(dn) val=0.9 rise=1 td=22n targ v(dn) val=0.9 fall=1 td=22n
 let up_width_ps = 1e12*upw
 let dn_width_ps = 1e12*dnw
+let offset_ps = 1e12*(upw - dnw) - 1000
 echo "up_width_lock_ps = $&up_width_ps"
 echo "dn_width_lock_ps = $&dn_width_ps"
+echo "lock_offset_ps = $&offset_ps"
 
-* dnoff alone, 10 ns after coincident edges
+* dnoff one period ahead of coincident ref and div
 alterparam dly = 0
-alterparam dnstart = 15n
+alterparam dnstart = 24n
 reset
 tran 2p 45n
-meas tran dnw trig v(dn) val=0.9 rise=2 td=22n targ v(dn) val=0.9 fall=2 td=22n
-meas tran sdr trig v(dn) val=0.9 rise=2 td=22n targ v(dnb) val=0.9 fall=2 td=22n
-meas tran sdf trig v(dn) val=0.9 fall=2 td=22n targ v(dnb) val=0.9 rise=2 td=22n
+meas tran dnw trig v(dn) val=0.9 rise=1 td=22n targ v(dn) val=0.9 fall=1 td=22n
+meas tran sdr trig v(dn) val=0.9 rise=1 td=22n targ v(dnb) val=0.9 fall=1 td=22n
+meas tran sdf trig v(dn) val=0.9 fall=1 td=22n targ v(dnb) val=0.9 rise=1 td=22n
 let dn_width_ps = 1e12*dnw
 echo "dn_width_dnoff_ps = $&dn_width_ps"
 let skew = max($skew_dn, max(abs(sdr), abs(sdf)))

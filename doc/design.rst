@@ -233,9 +233,12 @@ pfd
      - pump DN switch and its complement
 
 Two kit dfrbp_1 flip-flops are reset by one nand2_2, and their own reset-to-Q sets the reset
-loop with no added delay gate. DN is the OR of its flip-flop and dnoff, made as a nand2_2 of
-the inverted signals, and UP takes the same gate. Each output pair splits into an inv_2 path
-and a pass-gate path into inv_4 drivers, so true and complement switch together.
+loop with no added delay gate. dnoff sets a third dfrbp_1, so DN starts after the same
+clock-to-Q as UP and the lock point stays at r3 − e·T_VCO. The DN flip-flop's q_n clears
+that third flop once DN is held by the phase flop, so the reset loop carries no extra load.
+DN is the OR of the two q_n outputs, made as a nand2_2, and UP takes the same gate. Each
+output pair splits into an inv_2 path and a pass-gate path into inv_4 drivers, so true and
+complement switch together.
 
 .. list-table:: pfd, schematic, ``signoff sim signoff/diptych.toml pfd_block --corner tt`` (ss and ff with ``--corner``), outputs loaded with 20 fF and 3 fF of wire
    :header-rows: 1
@@ -245,23 +248,27 @@ and a pass-gate path into inv_4 drivers, so true and complement switch together.
      - ss
      - ff
    * - min_pulse_ps
-     - 247.3
-     - 372.0
-     - 171.2
+     - 257.7
+     - 380.7
+     - 183.0
    * - reset_loop_ps
      - 245.6
      - 341.0
-     - 184.5
+     - 184.4
+   * - lock_offset_ps, UP less DN less 1 ns in the lock case
+     - −1.3
+     - −1.5
+     - 0.0
    * - skew_up_ps, up against upb
-     - 7.9
+     - 8.1
      - 8.2
-     - 8.8
+     - 9.1
    * - skew_dn_ps
-     - 7.9
+     - 8.2
      - 8.7
-     - 8.8
+     - 9.2
    * - idd_ua, with the three stimulus buffers
-     - 34.1
+     - 28.5
      -
      -
 
@@ -272,20 +279,20 @@ and a pass-gate path into inv_4 drivers, so true and complement switch together.
      - up, ps
      - dn, ps
    * - same edge
-     - 262.8
-     - 262.7
+     - 272.4
+     - 273.0
    * - div lags 50 ps, 500 ps, 2 ns
-     - 311.4, 773.1, 2273.5
-     - 247.3, 251.5, 252.0
+     - 321.1, 783.1, 2283.5
+     - 257.7, 261.8, 262.3
    * - div leads 50 ps, 500 ps, 2 ns
-     - 250.1, 248.1, 248.1
-     - 313.8, 771.4, 2271.5
-   * - lock, ref then dnoff 1 ns ending at div 2 ns later
-     - 2273.4
-     - 1474.8
-   * - dnoff alone (1125 ps at the pin)
+     - 259.8, 257.8, 257.8
+     - 324.5, 782.7, 2282.8
+   * - lock, ref, then dnoff 1 ns ahead of div 2 ns later
+     - 2283.5
+     - 1284.7
+   * - dnoff 1 ns ahead of coincident ref and div
      -
-     - 1143.7
+     - 1293.4
 
 The reset loop misses the 150 to 250 ps window at ss, where it is 341 ps.
 

@@ -102,6 +102,14 @@ Skew between up and upb
 Larger reset gate made the loop longer
    A nand2_4 for the reset loaded the Q edge and slowed it. The reset gate is a nand2_2.
 
+DN started ahead of UP by a flop delay
+   dnoff reached the DN gate through one inverter while the reference reached UP through
+   the flip-flop's clock-to-Q, so DN started 201 ps early against UP in the lock case (pfd
+   block bench, tt), and the lock point moved by that much. dnoff now sets a third dfrbp_1,
+   cleared by the DN flop's q_n, with dummy loads on upqn and its own q, so UP less DN
+   is 1 ns within 1.5 ps at every corner. Clearing it from the reset gate instead made the
+   reset loop 11 ps longer.
+
 Reset loop at ss (open)
    At ss the reset loop is 341 ps, above the 150 to 250 ps window.
 

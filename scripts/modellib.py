@@ -270,12 +270,14 @@ def measure_pfd(corner):
         "cup up vss 24f", "cupb upb vss 24f", "cdn dn vss 24f", "cdnb dnb vss 24f",
     ]
     half = corner.vdd / 2
+
+    # the second pair of edges, after the dnoff flip-flop's power-up state has been cleared
     control = [
         "tran 5p 7n",
-        f"meas tran up_rise when v(up)={half} rise=2",
-        f"meas tran up_fall when v(up)={half} fall=2",
-        f"meas tran dn_rise when v(dn)={half} rise=2",
-        f"meas tran dn_fall when v(dn)={half} fall=2",
+        f"meas tran up_rise when v(up)={half} td=3n rise=1",
+        f"meas tran up_fall when v(up)={half} td=3n fall=1",
+        f"meas tran dn_rise when v(dn)={half} td=3n rise=1",
+        f"meas tran dn_fall when v(dn)={half} td=3n fall=1",
         "let pulse_up = up_fall - up_rise", "let pulse_dn = dn_fall - dn_rise",
         "echo \"pulse_up = $&pulse_up\"", "echo \"pulse_dn = $&pulse_dn\"",
     ]

@@ -10,10 +10,16 @@ xfdn div hi rstb vss vss vdd vdd dnq dnqn sky130_fd_sc_hd__dfrbp_1 $ matches up
 * reset
 xrst upq dnq vss vss vdd vdd rstb sky130_fd_sc_hd__nand2_2 $ with the reset-to-q of the flip-flops gives the 150 to 250 ps loop
 
+* dnoff flip-flop
+* dnoff sets a flip-flop of its own, so dn starts after the same clock-to-q as up.
+* the dn flip-flop clears it once set, which keeps the reset loop's load and holds dn through the handover
+xfoff dnoff hi dnqn vss vss vdd vdd offq offqn sky130_fd_sc_hd__dfrbp_1 $ matches up
+xoffload offq lo vss vss vdd vdd offdummy sky130_fd_sc_hd__nand2_2 $ loads q like the reset gate
+xupload upqn lo vss vss vdd vdd updummy sky130_fd_sc_hd__nand2_1 $ matches the reset input on dnqn, lock offset within 2 ps
+
 * dn is pfd dn or dnoff; up takes a matched gate with its spare input high
-xindnoff dnoff vss vss vdd vdd dnoffn sky130_fd_sc_hd__inv_1 $ minimum, dnoff edges are not critical
 xorup upqn hi vss vss vdd vdd upn sky130_fd_sc_hd__nand2_2 $ same gate as dn for equal delay
-xordn dnqn dnoffn vss vss vdd vdd dnn sky130_fd_sc_hd__nand2_2 $ drives a pass gate and an inverter
+xordn dnqn offqn vss vss vdd vdd dnn sky130_fd_sc_hd__nand2_2 $ drives a pass gate and an inverter
 
 * complementary outputs, a pass gate in the inverted path matches the extra inverter
 xtgun upn vdd upt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized against the inv_2 path
@@ -31,6 +37,7 @@ xdrdnb dnc vss vss vdd vdd dn sky130_fd_sc_hd__inv_4 $ drives the 20 fF pump swi
 * wire loads
 cw_upq upq vss 2f
 cw_dnq dnq vss 2f
+cw_offq offq vss 2f
 cw_rstb rstb vss 3f
 cw_upn upn vss 2f
 cw_dnn dnn vss 2f
