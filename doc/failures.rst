@@ -379,6 +379,19 @@ Unknown outputs with the reset low from time zero
    rst_n or on a dck edge, so they stayed unknown until the ring's first divisions. The
    bench now starts rst_n high and pulls it low, as the co-simulation wrapper does.
 
+Calibration runs of the gain trim beyond 100 ppm
+   In the model's cold starts the gain trim, once locked, ran three or four steps one way
+   within 16 reference cycles about once a microsecond. It moves between the edges of a
+   band about four steps wide in which the decisions for the two signs of e disagree,
+   because the sign detector has no offset trim yet and the mean term of the charge pair
+   stays in every decision. Each step moves the locked phase by about 10 ps, so one such
+   run took a window of 16 reference periods to 104 to 147 ppm and set the lock time at
+   9.6 µs at ss and ff and 10.4 µs at tt. Slower trims (a step after four net votes, one
+   step per eight comparisons, quarter steps driven rounded) stopped at the near edge of
+   that band, 2 to 3 steps short of the right trim at N = 20.1 in the logic bench. A step in the direction of the step before it now waits 12
+   comparisons from the last such step, and a step back is taken at once, so the dither
+   that finds the middle of the band is kept.
+
 Model
 -----
 

@@ -149,15 +149,20 @@ gave at the previous edge, so e is held for one dck cycle and paired with that d
    * - gain_trim
      - one step up when sign(Δv)·sign(e) is positive, one down otherwise, only for
        \|e\| ≥ 0.25 and only when the sign of e differs from that of the previous update;
-       held within ±20
+       a step in the direction of the step before it at least 12 comparisons after the
+       last such step; held within ±20
    * - offset_trim
      - one step down on a high decision and one up on a low one, every comparison; held
        within ±31
 
 The gain updates alternate in the sign of e, so that the parts of the charge pair that are
-even in e cancel in pairs. At an integer N the large values of e can keep one sign for a long
-time, and calibration then stays pending. After 256 gain updates both trims are frozen at
-their mean over the last 128 updates, rounded. A gain trim frozen at +20 or −20 raises the
+even in e cancel in pairs. A step back is taken at once, but a run of steps one way moves
+by one step per 12 comparisons at most. Each step moves the locked phase by about 10 ps,
+and unlimited runs of three or four steps within 16 reference cycles took the frequency
+more than 100 ppm off during calibration. An update whose step is held back still counts.
+At an integer N the large values of e can keep one sign for a long time, and calibration
+then stays pending. After 256 gain updates both trims are frozen at their mean over the
+last 128 updates, rounded. A gain trim frozen at +20 or −20 raises the
 rail flag. The loop stays locked with the trim at its rail. The trims stay frozen until the
 next start-up sequence (a re-run, a loss of lock or a word move beyond the band).
 

@@ -18,6 +18,7 @@ module lms (
   localparam logic signed [17:0] E_THRESHOLD  = 18'sd16384;
   localparam logic signed [5:0]  GAIN_LIMIT   = 6'sd20;
   localparam logic signed [5:0]  OFFSET_LIMIT = 6'sd31;
+  localparam logic [3:0]         RUN_SPACING  = 4'd11;
 
   logic signed [17:0] e_held;
   logic signed [5:0]  gain;
@@ -29,6 +30,11 @@ module lms (
   logic signed [12:0] offset_total;
   logic signed [12:0] gain_mean;
   logic signed [12:0] offset_mean;
+  logic               moved;
+  logic               moved_up;
+  logic [3:0]         run_timer;
+  logic               up_free;
+  logic               down_free;
   logic               e_large;
   logic               raise;
   logic               last_negative;
@@ -45,11 +51,18 @@ module lms (
 
   always_comb begin
     gain_next = gain;
-    if (raise && gain < GAIN_LIMIT)
+    if (raise && up_free && gain < GAIN_LIMIT)
       gain_next = gain + 6'sd1;
-    else if (!raise && gain > -GAIN_LIMIT)
+    else if (!raise && down_free && gain > -GAIN_LIMIT)
       gain_next = gain - 6'sd1;
   end
+
+  // a step the same way as the one before waits 12 comparisons from the last
+  // such step, and a step back is taken at once: each step moves the locked
+  // phase by about 10 ps, and runs of three or four steps within 16 reference
+  // cycles took the frequency beyond 100 ppm
+  assign up_free   = !(moved && moved_up) || run_timer == '0;
+  assign down_free = !(moved && !moved_up) || run_timer == '0;
 
   // trims frozen at their mean over the last 128 updates
   assign gain_total   = gain_sum + 13'(gain_next);
@@ -65,6 +78,9 @@ module lms (
       gain_sum      <= '0;
       offset_sum    <= '0;
       last_negative <= 1'b0;
+      moved         <= 1'b0;
+      moved_up      <= 1'b0;
+      run_timer     <= '0;
       done          <= 1'b0;
       rail          <= 1'b0;
       started       <= 1'b0;
@@ -79,7 +95,12 @@ module lms (
         updates    <= '0;
         gain_sum   <= '0;
         offset_sum <= '0;
+        moved      <= 1'b0;
+        run_timer  <= '0;
       end else if (run && !done) begin
+        if (run_timer != '0)
+          run_timer <= run_timer - 4'd1;
+
         // offset trim from the decision alone
         if (sign && offset > -OFFSET_LIMIT)
           offset <= offset - 6'sd1;
@@ -100,6 +121,12 @@ module lms (
             gain   <= 6'(gain_mean);
             offset <= 6'(offset_mean);
             rail   <= gain_mean == 13'(GAIN_LIMIT) || gain_mean == -13'(GAIN_LIMIT);
+          end
+          if (gain_next != gain) begin
+            moved    <= 1'b1;
+            moved_up <= gain_next > gain;
+            if (moved && moved_up == (gain_next > gain))
+              run_timer <= RUN_SPACING;
           end
         end
       end
