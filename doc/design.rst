@@ -996,7 +996,7 @@ Logic
 The control logic is ``rtl/pll_ctrl.sv`` around the modulator, with the register block,
 sequencer, band search, lock detector and calibration, one module a file. Its ports,
 registers, start-up sequence and the logic bench are in ``doc/registers.rst``. Yosys maps
-it to 2874 cells, 26 997 µm² and 462 flip-flops on sky130_fd_sc_hd at tt (``make
+it to 2903 cells, 27 324 µm² and 468 flip-flops on sky130_fd_sc_hd at tt (``make
 logic-synth``).
 
 Model

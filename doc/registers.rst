@@ -64,7 +64,7 @@ the status register.
      - 0
    * - 4
      - K_VCO count
-     - about 110
+     - about 95, about 180 with a band step
      - 1
      - 0
      - 00, 10, 01
@@ -116,8 +116,10 @@ counts sets the pump code: the code is the one nearest to (8 + code)·Δc = 12.3
 makes I_CP·K_VCO/N equal to its nominal value (200 µA at 150 MHz/V and N 19.3125). Each
 count is within one of the true count, so Δc is within two, which is 13 % of Δc at 965 MHz.
 If the target lies outside the band's measured range at 0.70 to 1.00 V, the band moves one
-step toward it and the count is repeated once. The two counts are kept as the band's range
-for word moves.
+step toward it as soon as the 1.00 V count ends, and the count is repeated once before the
+pump code is chosen. The two counts are kept as the band's range for word moves. After the
+pump code is set the loop is held at the 0.85 V preset for 8 cycles from the end of the
+count, the same settling time as the count presets, and then closes.
 
 The lock detector samples dacen on both edges of ref_clk. In lock the rising edge falls
 inside dacen (between r2 and r4) and the falling edge, half a reference period earlier, falls
@@ -131,7 +133,7 @@ of lock returns the sequencer to hold, then the band search and the K_VCO count.
 acquisition that finds no lock within 2048 cycles does the same.
 
 In the logic bench (a run on the real-valued model of the analog blocks, not on the
-schematic) the cold starts at N = 11.0, 19.3125 and 22.0 locked 6.3 to 6.5 µs after the
+schematic) the cold starts at N = 11.0, 19.3125 and 22.0 locked 6.2 to 6.3 µs after the
 reset release.
 
 Calibration

@@ -28,7 +28,7 @@ module band_search (
   // cycles of the 0.70 V and 1.00 V counts, and the settling before each
   localparam int KVCO_CYCLES  = 33;
   localparam int PRESET_SETTLE = 8;
-  localparam int PUMP_SETTLE  = 16;
+  localparam int PUMP_SETTLE  = 8;
 
   // (8 + code) dc = 12.303 N sets I_CP K_VCO / N to 200 uA at 150 MHz/V and
   // N 19.3125, with dc the count difference over 33 cycles and 0.3 V; twice
@@ -97,7 +97,7 @@ module band_search (
   // band range check against the target
   assign target_33 = (17'(coarse) << 5) + 17'(coarse);
   assign below = target_33 < {count_low, 7'd0};
-  assign above = target_33 > {count_high, 7'd0};
+  assign above = target_33 > {total_next, 7'd0};
 
   // pump code search, rounding to the nearest code: pump_level steps through
   // (2 (8 + code) + 1) dc
@@ -210,12 +210,28 @@ module band_search (
             total <= '0;
           if (last_cycle) begin
             count_high <= total_next;
-            pump_level <= 16'(total_next - count_low) * 16'd17;
-            phase      <= PUMP;
-            sel        <= SEL_MID;
-            fcount_en  <= 1'b0;
             cycle      <= '0;
-            code       <= '0;
+            total      <= '0;
+
+            // one band further when the target is off the measured range,
+            // counted again at once
+            if (!adjusted && below && band != 5'd31) begin
+              adjusted <= 1'b1;
+              band     <= band + 5'd1;
+              phase    <= PRESET_LOW;
+              sel      <= SEL_LOW;
+            end else if (!adjusted && above && band != 5'd0) begin
+              adjusted <= 1'b1;
+              band     <= band - 5'd1;
+              phase    <= PRESET_LOW;
+              sel      <= SEL_LOW;
+            end else begin
+              pump_level <= 16'(total_next - count_low) * 16'd17;
+              phase      <= PUMP;
+              sel        <= SEL_MID;
+              fcount_en  <= 1'b0;
+              code       <= '0;
+            end
           end
         end
 
@@ -230,31 +246,11 @@ module band_search (
           end
         end
 
-        // one band further when the target is off the measured range
+        // the 0.85 V preset settles before the loop closes
         CENTRE: begin
           if (cycle >= 6'(PUMP_SETTLE)) begin
-            if (!adjusted && below && band != 5'd31) begin
-              adjusted    <= 1'b1;
-              range_valid <= 1'b0;
-              band        <= band + 5'd1;
-              phase       <= PRESET_LOW;
-              fcount_en   <= 1'b1;
-              sel         <= SEL_LOW;
-              cycle       <= '0;
-              total       <= '0;
-            end else if (!adjusted && above && band != 5'd0) begin
-              adjusted    <= 1'b1;
-              range_valid <= 1'b0;
-              band        <= band - 5'd1;
-              phase       <= PRESET_LOW;
-              fcount_en   <= 1'b1;
-              sel         <= SEL_LOW;
-              cycle       <= '0;
-              total       <= '0;
-            end else begin
-              phase <= IDLE;
-              busy  <= 1'b0;
-            end
+            phase <= IDLE;
+            busy  <= 1'b0;
           end
         end
 
