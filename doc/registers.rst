@@ -117,9 +117,9 @@ makes I_CP·K_VCO/N equal to its nominal value (200 µA at 150 MHz/V and N 19.31
 count is within one of the true count, so Δc is within two, which is 13 % of Δc at 965 MHz.
 If the target lies outside the band's measured range at 0.70 to 1.00 V, the band moves one
 step toward it as soon as the 1.00 V count ends, and the count is repeated once before the
-pump code is chosen. The two counts are kept as the band's range for word moves. After the
-pump code is set the loop is held at the 0.85 V preset for 8 cycles from the end of the
-count, the same settling time as the count presets, and then closes.
+pump code is chosen. The two counts are kept as the band's range for word moves. The
+0.85 V preset returns at the end of the last count, and the loop closes once the pump code
+is set and at least 8 cycles have passed, the settling time of the count presets.
 
 The lock detector samples dacen on both edges of ref_clk. In lock the rising edge falls
 inside dacen (between r2 and r4) and the falling edge, half a reference period earlier, falls
