@@ -64,7 +64,7 @@ the status register.
      - 0
    * - 4
      - K_VCO count
-     - about 110
+     - about 95, about 180 with a band step
      - 1
      - 0
      - 00, 10, 01
@@ -116,8 +116,10 @@ counts sets the pump code: the code is the one nearest to (8 + code)·Δc = 12.3
 makes I_CP·K_VCO/N equal to its nominal value (200 µA at 150 MHz/V and N 19.3125). Each
 count is within one of the true count, so Δc is within two, which is 13 % of Δc at 965 MHz.
 If the target lies outside the band's measured range at 0.70 to 1.00 V, the band moves one
-step toward it and the count is repeated once. The two counts are kept as the band's range
-for word moves.
+step toward it as soon as the 1.00 V count ends, and the count is repeated once before the
+pump code is chosen. The two counts are kept as the band's range for word moves. The
+0.85 V preset returns at the end of the last count, and the loop closes once the pump code
+is set and at least 8 cycles have passed, the settling time of the count presets.
 
 The lock detector samples dacen on both edges of ref_clk. In lock the rising edge falls
 inside dacen (between r2 and r4) and the falling edge, half a reference period earlier, falls
@@ -131,7 +133,7 @@ of lock returns the sequencer to hold, then the band search and the K_VCO count.
 acquisition that finds no lock within 2048 cycles does the same.
 
 In the logic bench (a run on the real-valued model of the analog blocks, not on the
-schematic) the cold starts at N = 11.0, 19.3125 and 22.0 locked 6.3 to 6.5 µs after the
+schematic) the cold starts at N = 11.0, 19.3125 and 22.0 locked 6.2 to 6.3 µs after the
 reset release.
 
 Calibration
@@ -149,15 +151,20 @@ gave at the previous edge, so e is held for one dck cycle and paired with that d
    * - gain_trim
      - one step up when sign(Δv)·sign(e) is positive, one down otherwise, only for
        \|e\| ≥ 0.25 and only when the sign of e differs from that of the previous update;
-       held within ±20
+       a step in the direction of the step before it at least 12 comparisons after the
+       last such step; held within ±20
    * - offset_trim
      - one step down on a high decision and one up on a low one, every comparison; held
        within ±31
 
 The gain updates alternate in the sign of e, so that the parts of the charge pair that are
-even in e cancel in pairs. At an integer N the large values of e can keep one sign for a long
-time, and calibration then stays pending. After 256 gain updates both trims are frozen at
-their mean over the last 128 updates, rounded. A gain trim frozen at +20 or −20 raises the
+even in e cancel in pairs. A step back is taken at once, but a run of steps one way moves
+by one step per 12 comparisons at most. Each step moves the locked phase by about 10 ps,
+and unlimited runs of three or four steps within 16 reference cycles took the frequency
+more than 100 ppm off during calibration. An update whose step is held back still counts.
+At an integer N the large values of e can keep one sign for a long time, and calibration
+then stays pending. After 256 gain updates both trims are frozen at their mean over the
+last 128 updates, rounded. A gain trim frozen at +20 or −20 raises the
 rail flag. The loop stays locked with the trim at its rail. The trims stay frozen until the
 next start-up sequence (a re-run, a loss of lock or a word move beyond the band).
 
