@@ -46,10 +46,14 @@ xsnr snr nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4
 * replica amplifier, first stage of a two-stage loop with the replica source
 xat tail nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 7 uA tail
 xa1 a1 rep tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, input down to 0.45 V
-xa2 vbp out tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, input down to 0.45 V
+xa2 vbp outf tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, input down to 0.45 V
 xa3 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt keeps the pair out of triode at 1.25 V
 xa4 vbp a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low vt keeps the pair out of triode at 1.25 V
 xcc vbp rep sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF miller, loop near 10 MHz
+* out reaches the amplifier through a 100 ns low pass, so that the ripple of each comparison
+* does not move vbp while UP is on
+xrf out outf vss sky130_fd_pr__res_high_po_0p35 l=108 $ about 100 kohm
+xcf outf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 cw_out out vss 5f
 cw_vbp vbp vss 4f
