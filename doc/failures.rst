@@ -442,8 +442,10 @@ Lock time over 10 µs
    µs. The calibration was still stepping the DAC gain trim then, and one step moves the
    locked phase by about 10 ps. With the redesigned ring the miss moved to tt (10.36 µs, the
    lock flag at 8.4 µs). A gain trim that steps only after four net votes spread the steps
-   but froze two to three steps short at N = 20.1, so it was not kept. Still open, with the
-   attempts in ``runs/lock_time_attempts.txt``.
+   but froze two to three steps short at N = 20.1, so it was not kept. A gain step in the
+   same direction as the one before now waits 12 comparisons, and a band whose 1.00 V count
+   already misses the target is left at once. The lock time is then 8.50, 5.82 and 6.32 µs
+   at tt, ss and ff (model bench). The attempts are in ``runs/lock_time_attempts.txt``.
 
 Frequency counter
 -----------------
