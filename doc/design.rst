@@ -326,7 +326,9 @@ cascodes. Current is steered at the cascode drain, and the off switch is a follo
 opposite rail, so source and cascode never switch off. Code legs of 8, 4, 2 and 1 units add
 to a fixed 8, and the DN sink is ten times the reference stack. A one-tenth replica branch
 has its drain held at v(out) by a five-transistor amplifier on the UP source gate, with
-0.8 pF of Miller capacitance.
+0.8 pF of Miller capacitance. The amplifier sees v(out) through a 100 kΩ and 1 pF low pass,
+because in the loop cp dips by 60 mV while the DAC sinks ahead of UP, and an amplifier
+following that dip lowered the UP current by 8 % during the pulse.
 
 .. list-table:: pump, schematic, ``signoff sim signoff/diptych.toml pump_block --corner tt``, and the same with ``--at vdd=1.71``
    :header-rows: 1

@@ -508,8 +508,13 @@ Net charge per comparison at the ideal lock point
    aim. The pump's own UP and DN currents match within 0.2 % and a matched 1 ns pulse pair
    leaves −0.9 fC at tt, −3.8 fC at ss and +1.7 fC at ff (pump block bench), about 0.02
    T_VCO at most. The untrimmed DAC sinks 2.9 % less than the pump at code 32 (DAC block
-   bench, tt), which would leave a positive charge, so the negative charge comes from the
-   timing of the UP, dnoff and feedback edges. Open.
+   bench, tt), which would leave a positive charge. The PFD's DN start was matched to UP
+   (see PFD) and moved it by only 4 fC. Currents probed in the pump bench at tt then showed
+   the UP current at 182 to 189 µA during its pulses against 197 µA at DC, while the DAC sank
+   its block-bench current. cp dips by 60 mV while the DAC sinks ahead of UP, the replica
+   amplifier follows the dip and raises vbp by up to 9 mV. The amplifier now sees v(out)
+   through a 100 kΩ and 1 pF low pass, the UP current is 198 to 199 µA during the pulse, and
+   the net charge is −5.6 to −0.3 fC at tt.
 
 Replica amplifier out of range at 1.25 V
    At 1.71 V and v(out) 1.25 V the UP current was 5.8 % high (pump block bench, tt). The
