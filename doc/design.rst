@@ -1066,8 +1066,12 @@ transistors. The oscillator is a d_osc table fitted to the transistor ring, and 
 retimer are behavioural, with the retimer's delays fitted to ring, buffer and retimer on
 transistors. The modulator is ``rtl/dsm.sv`` through d_cosim. The bench first fits the
 model at the corner and runs it from the same band and pump code, at the model's own lock
-vctrl, with the same phase step. The transistor run then lasts the model's settling time
-plus the 1 µs measuring window and 0.2 µs, at most 3 µs. It prints lock_ppm (the worst
+vctrl, with the same phase step. Both runs start the reference at the lock point of the
+first comparison after 150 ns, r5 − (2 + e)·T_VCO, plus the step, and keep the feedback
+edge, dnoff and the DAC window away from the charge path until half a period before that
+lock point, so that the modulator's first divisions after reset do not add to the step.
+The transistor run then lasts the model's settling time plus the 1 µs measuring window and
+0.2 µs after the first reference edge, at most 3 µs. It prints lock_ppm (the worst
 frequency error over windows of 16 reference cycles in the last 1 µs), the cp swing around
 vctrl, the mean reference edge against r3 in VCO periods (ref_from_r3_periods), and
 agreement_pct.

@@ -85,26 +85,45 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         + [f"b{k}" for k in range(2, -1, -1)]
     ports = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
     args = ", ".join(f'"{a}"' for a in [str(LOOP_VVP)] + plusargs)
-    behavioural = [
-        behavioural_ring(freqs, bench.vdd),
-        "aring vctrl ck_d ring_model",
-        "cw_ring vctrl vss 30f",
-        f".model to_analog dac_bridge(out_low=0 out_high={bench.vdd} t_rise=50e-12 t_fall=50e-12)",
-        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
-        "alogic [ck_d] [" + " ".join(f"{o}_d" for o in outs) + "] logic_model",
-        "aanalog [" + " ".join(f"{o}_d" for o in outs) + "] ["
-        + " ".join(f"{o}_l" if o in ports else o for o in outs) + "] to_analog",
-    ]
-    behavioural += [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ports]
+    gated = ["div", "dnoff", "dacen"]
 
-    # first feedback edge, to place the reference a phase step away from the lock point r3
-    lines = bench.prologue("timing of the first comparison") + behavioural + [f"vctrl vctrl 0 {vlock:.5f}"]
-    first = bench.run("loop_start", lines, ["v(div)"], 30 * period + 2 / F_REF)
+    def behavioural(enable_at):
+        lines = [
+            behavioural_ring(freqs, bench.vdd),
+            "aring vctrl ck_d ring_model",
+            "cw_ring vctrl vss 30f",
+            f".model to_analog dac_bridge(out_low=0 out_high={bench.vdd} t_rise=50e-12 t_fall=50e-12)",
+            f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
+            "alogic [ck_d] [" + " ".join(f"{o}_raw_d" if o in gated else f"{o}_d" for o in outs) + "] logic_model",
+            "aanalog [" + " ".join(f"{o}_d" for o in outs) + "] ["
+            + " ".join(f"{o}_l" if o in ports else o for o in outs) + "] to_analog",
+            f".model to_enable adc_bridge(in_low={bench.vdd / 2} in_high={bench.vdd / 2})",
+            f"venable enable 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 1e-12:.12e} {bench.vdd})" if enable_at > 0
+            else f"venable enable 0 {bench.vdd}",
+            "aenable [enable] [enable_d] to_enable",
+            ".model gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        ]
+        lines += [f"agate_{o} [{o}_raw_d enable_d] {o}_d gate" for o in gated]
+        return lines + [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ports]
+
+    # the reference starts at the lock point r5 - (2 + e) periods of the first comparison after the
+    # modulator's start, plus the step; feedback, dnoff and DAC windows reach the charge path only
+    # from half a period before that lock point, as in the model
+    lines = bench.prologue("timing of the first comparison") + behavioural(0.0) + [f"vctrl vctrl 0 {vlock:.5f}"]
+    first = bench.run("loop_start", lines, ["v(div)"], modellib.START_AFTER + 40 * period)
     div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
-    t_ref0 = div_edges[0] - 2 * period + step_ps * 1e-12
+    div_edges = div_edges[div_edges > modellib.START_AFTER]
+    if div_edges.size == 0:
+        raise BenchError(f"no feedback edge after {modellib.START_AFTER * 1e9:.0f} ns")
+    log = modellib.modulator_log(bench.work / "logic.txt")
+    earlier = log[log[:, 0] < div_edges[0]]
+    if earlier.size == 0:
+        raise BenchError("no modulator step before the first feedback edge")
+    t_lock = div_edges[0] - (2 + earlier[-1, 3] / 65536) * period
+    t_ref0 = t_lock + step_ps * 1e-12
 
     lines = bench.prologue("closed loop, behavioural oscillator and dividers")
-    lines += bench.controls(icp, trim) + behavioural
+    lines += bench.controls(icp, trim) + behavioural(t_lock - period / 2)
     lines += [
         "xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold icp3 icp2 icp1 icp0"
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge",
