@@ -3,7 +3,8 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/diptych.toml
-MODEL_RTL := rtl/dsm.sv model/divider_model.sv
+COSIM_SOURCES := $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model.sv model/fcount_model.sv \
+	model/pll_cosim.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
 
 .PHONY: all build test test-measure test-model test-dsm signoff lock loop-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth clean
@@ -15,23 +16,14 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(VENV)/ready build/model/logic_cosim.vvp build/model/loop_cosim.vvp build/model/loop_model.vvp \
-	build/divider_stimulus.vvp build/model/pll_cosim.vvp build/model/vco.osdi
+build: $(VENV)/ready build/model/pll_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp \
+	build/model/vco.osdi
 
-build/model/logic_cosim.vvp: $(MODEL_RTL) model/logic_cosim.sv
+build/model/pll_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-build/model/loop_cosim.vvp: $(MODEL_RTL) model/retimer_model.sv model/loop_cosim.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
-
-build/model/loop_model.vvp: $(MODEL_RTL) model/retimer_model.sv model/loop_cosim.sv model/pfd_model.sv model/loop_model.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
-
-build/model/pll_cosim.vvp: $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model.sv \
-		 model/fcount_model.sv model/pll_cosim.sv
+build/model/loop_model.vvp: $(COSIM_SOURCES) model/pfd_model.sv model/loop_model.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

@@ -1055,7 +1055,8 @@ voltage. The reference is a 50 MHz source through 200 Ω with 50 ps edges.
 The loop bench is the settling run. Bias, pfd, pump, dac, filter and signdet are on
 transistors. The oscillator is a d_osc table fitted to the transistor ring, and divider and
 retimer are behavioural, with the retimer's delays fitted to ring, buffer and retimer on
-transistors. The modulator is ``rtl/dsm.sv`` through d_cosim. The bench first fits the
+transistors. The logic is ``pll_ctrl`` through d_cosim (``model/pll_cosim.sv``), clocked by
+the oscillator, with the wrapper's own divider and retimer. The bench first fits the
 model at the corner and runs it from the same band and pump code, at the model's own lock
 vctrl, with the same phase step. The transistor run then lasts the model's settling time
 plus the 1 µs measuring window and 0.2 µs, at most 3 µs. It prints lock_ppm (the worst
@@ -1069,8 +1070,10 @@ the model's time axis shifted so that both reference trains start together. The 
 the RMS difference of the two over the settling window, at least 0.5 µs, divided by the
 peak excursion of the transistor response, in percent.
 
-The cycles bench runs every block on transistors in ``spice/pll_core.spice``, with only the
-modulator through d_cosim and fcount idle, for ten reference cycles. The divider and
+The cycles bench runs every block on transistors in ``spice/pll_core.spice``, with
+``pll_ctrl`` through the same wrapper in its external timing and fcount idle, for ten
+reference cycles. There the wrapper's divider, retimer and counter are stopped and the
+modulator is clocked by the transistor retimer's dck. The divider and
 retimer start from a preset division boundary. That boundary's first retimed window gets a
 reference edge of its own at its lock point, and the regular reference train starts at the
 lock point r3 − e·T of the first counted division, so the run starts in lock. errors is the
@@ -1081,6 +1084,17 @@ loop's own lock point is the lateness at which a straight line through the ten
 (lateness, charge) pairs gives no charge, and the line must rise. A correction is wrong when
 it does not oppose a lateness more than 20 ps from that lock point. power_mw is the mean
 supply power over those cycles without the logic.
+
+Both benches hold band, pump code and gain trim at their presets, as ties on the
+transistors and as register writes with the loop closed and calibration off in the logic.
+The wrapper makes the reset, the writes and two modulator clock pulses for the dck reset
+synchronizer in the first femtoseconds of the run (``+early``), before ngspice's first
+time step, and holds the modulator clock off until ``reset_ns`` (1 ns in the loop bench,
+12 ns in the cycles bench). The modulator therefore takes its first step at the first dck
+after ``reset_ns`` from its reset state. A word or cancel other than the reset values
+(19.3125, on) reaches the modulator in the same femtoseconds at the cost of three
+modulator steps, which the modulator log records. In the external timing the wrapper's ck
+input is held low, since each ring edge on a d_cosim input is a simulator breakpoint.
 
 With Icarus behind d_cosim, ngspice reports a time reversal whenever it rejects a time step
 after the Verilog has advanced. Each is under 40 ps, and the figures are taken with them.
@@ -1104,5 +1118,4 @@ Not run yet
 - The sign detector's offset trim input, the match bench and the drawn pump and DAC.
 - The noise bench, the flow of the logic, the runs at the crossings of the ranges and the
   runs with cancellation off.
-- The loop and cycles benches through ``model/pll_cosim.sv`` (see ``doc/failures.rst``).
 - A settling run with every block on transistors at ss and ff.

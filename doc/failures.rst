@@ -405,6 +405,12 @@ Phase step swamped by the start of the modulator
    starts at the lock point, r5 less (2 + e) periods, of the first comparison after 150 ns,
    and the feedback edges, dnoff and the DAC act on the loop only from then.
 
+Word-valued plusargs stopped the deck
+   A cycles deck that passed ``+timing=external`` to the wrapper stopped at parsing with
+   "Undefined parameter [external]", because ngspice reads a word after an equals sign in a
+   .model line as a parameter. The wrapper now takes ``+external`` and ``+early`` as flags,
+   and every other plusarg is a number.
+
 Pump and DAC running through hold
    In every cold start of the model the K_VCO count chose pump code 15 and the band search
    ended one band slower than the band table predicts, with vctrl 0.2 to 0.4 V above the
@@ -444,9 +450,13 @@ Cycles bench through the one co-simulation wrapper
    The cycles bench was run once with pll_ctrl through ``model/pll_cosim.sv`` in its
    external mode, with the transistor ring clock on the wrapper's ck input. After 25 minutes
    of CPU it had simulated about 33 ns of the ten cycles, against about 3 minutes for the
-   same span with the modulator-only wrapper. The bench keeps ``model/logic_cosim.sv`` until
-   the wrapper no longer takes the ring clock in external mode, and the item stays in
-   ``signoff/pending``.
+   same span with the modulator-only wrapper. Each ring edge on a d_cosim input is an event,
+   and so a breakpoint of the transient, and the wrapper took those edges only to time its
+   reset and register writes. The wrapper now makes reset and writes in the first
+   femtoseconds of the run and holds the modulator clock off until reset_ns, so its ck input
+   stays low in external mode. The modulator-only wrappers are removed: at tt the cycles
+   bench took 2165 s of CPU against 2340 s before and the loop bench 1177 s against 1281 s,
+   with the same figures (runs of the cycles and loop benches, schematic).
 
 Pump bench
 ----------

@@ -4,10 +4,12 @@ module loop_model (
   output logic [10:0] outs
 );
   logic ref_clk = 0;
-  logic div, dnoff, dacen, sa, sb, up, dn;
+  logic div, dnoff, dacen, sa, sb, dck, divraw, up, dn;
   logic [6:0] therm;
   logic [2:0] bin;
+  logic [4:0] p;
   logic [5:0] code;
+  logic [26:0] control;
   real ref_start;
 
   initial begin
@@ -21,7 +23,12 @@ module loop_model (
     end
   end
 
-  loop_cosim core (.ck(vco), .outs({div, dnoff, dacen, sa, sb, therm, bin}));
+  // configured before the first step, so that the modulator steps from the first dck
+  pll_cosim #(.EARLY(1'b1)) core (
+    .ins({vco, ref_clk, 1'b0, 1'b0, 1'b0, 5'd0}),
+    .timing_out({div, dnoff, dacen, sa, sb, dck, divraw, therm, bin, p}),
+    .control_out(control)
+  );
   pfd_model pfd (.ref_clk, .div, .dnoff, .up, .dn);
 
   assign code = 6'(8 * $countones(therm)) + 6'(bin);

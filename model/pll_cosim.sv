@@ -1,5 +1,5 @@
 `timescale 1ns/1fs
-module pll_cosim (
+module pll_cosim #(parameter bit EARLY = 1'b0) (
   input  logic [9:0]  ins,
   output logic [21:0] timing_out,
   output logic [26:0] control_out
@@ -10,7 +10,9 @@ module pll_cosim (
 
   logic rst_n;
   logic config_clk = 1'b0;
-  logic ref_clk;
+  logic config_dck = 1'b0;
+  logic dck_open = 1'b1;
+  logic ref_clk, dck_ctrl;
   logic reg_write = 1'b0;
   logic [3:0] reg_addr = 4'd0;
   logic [23:0] reg_wdata = 24'd0;
@@ -28,7 +30,7 @@ module pll_cosim (
   logic [4:0] count_model;
 
   logic external = 1'b0;
-  string timing;
+  logic early = 1'b0;
   integer word, cancel, calibrate, band_preset, icp_preset, trim_preset;
   logic word_given, band_given, icp_given, control_given, trim_given;
   logic closed = 1'b0;
@@ -37,19 +39,23 @@ module pll_cosim (
   real reset_ns;
   integer log, edges;
 
-  // the configuration pulses share ref_clk with the bench, which starts after them
+  // one femtosecond, the step of the configuration made at the start of the run
+  localparam realtime TICK = 1e-6;
+
+  // the configuration pulses share ref_clk and dck with the bench, which starts after them
   assign ref_clk = ref_in | config_clk;
+  assign dck_ctrl = (dck & dck_open) | config_dck;
 
   pll_ctrl ctrl (
-    .ref_clk, .dck, .rst_n,
+    .ref_clk, .dck(dck_ctrl), .rst_n,
     .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
     .sign, .dacen, .count,
     .pd(pd_ctrl), .sel, .hold(hold_ctrl), .fcount_en, .band, .icp, .gain_trim(gain_trim_ctrl), .offset_trim,
     .therm, .bin, .p, .lock
   );
 
-  // divider, retimer and counter on the ring clock, used with +timing=internal; stopped
-  // otherwise, so that their delayed outputs cannot shorten the simulator's steps
+  // divider, retimer and counter on the ring clock; stopped with +external, so that their
+  // delayed outputs cannot shorten the simulator's steps
   logic ck_model;
   assign ck_model = external ? 1'b0 : ck;
   divider_model divider (.ck(ck_model), .p, .out(divraw));
@@ -69,57 +75,104 @@ module pll_cosim (
   assign timing_out = {div, dnoff, dacen, sa, sb, dck, divraw, therm, bin, p};
   assign control_out = {band, icp, gain_trim, hold, pd, sel, fcount_en, lock, offset_trim};
 
-  // register writes and reset follow ck edges: an output that the logic makes between the
-  // simulator's own events can make ngspice shorten a step behind the logic's time
+  // an output that the logic makes between the simulator's own events can make ngspice
+  // shorten a step behind the logic's time, so register writes and reset follow ck edges;
+  // with +early or EARLY (always with +external, where ck stays low) they are all made in
+  // the first femtoseconds, before ngspice's first step, and the modulator clock is held off
+  // until reset_ns. plusargs are flags or numbers: ngspice reads a word after "=" as a
+  // parameter
+  task automatic pace;
+    if (early) #(TICK);
+    else @(posedge ck);
+  endtask
+
   task automatic write_register(input logic [3:0] addr, input logic [23:0] data, input logic enable);
     reg_addr = addr;
     reg_wdata = data;
     reg_write = enable;
-    @(posedge ck) config_clk = 1'b1;
-    @(posedge ck) config_clk = 1'b0;
+    pace();
+    config_clk = 1'b1;
+    pace();
+    config_clk = 1'b0;
     reg_write = 1'b0;
   endtask
 
-  // plusargs, reset from the first ck edge to the first after reset_ns, two idle reference
-  // pulses for the logic's reset synchronizer, then one write every two ck periods
+  task automatic pulse_dck;
+    #(TICK) config_dck = 1'b1;
+    #(TICK) config_dck = 1'b0;
+  endtask
+
+  // plusargs
   initial begin
     rst_n = 1'b1;
-    timing = "internal";
-    void'($value$plusargs("timing=%s", timing));
-    if (timing == "external" || $test$plusargs("external")) external = 1'b1;
-    else if (timing != "internal") $fatal(1, "+timing=%s: internal or external", timing);
+    external = $test$plusargs("external");
+    early = EARLY | external | $test$plusargs("early");
     closed = $test$plusargs("closed");
     trim_given = $value$plusargs("trim=%d", trim_preset);
     reset_ns = 1.0;
     void'($value$plusargs("reset_ns=%f", reset_ns));
-
-    log = $fopen("logic.txt", "w");
-    if (!external) edges = $fopen("ck_edges.txt", "w");
-
-    @(posedge ck) rst_n = 1'b0;
-    while ($realtime < reset_ns) @(posedge ck);
-    rst_n = 1'b1;
     cancel = 1;
     calibrate = 1;
     control_given = $value$plusargs("cancel=%d", cancel) | $value$plusargs("calibrate=%d", calibrate);
     word_given = $value$plusargs("word=%d", word);
     band_given = $value$plusargs("band=%d", band_preset);
     icp_given = $value$plusargs("icp=%d", icp_preset);
+
+    log = $fopen("logic.txt", "w");
+    if (!external) edges = $fopen("ck_edges.txt", "w");
+
+    if (early) begin
+      dck_open = 1'b0;
+      #(TICK) rst_n = 1'b0;
+      #(TICK) rst_n = 1'b1;
+    end else begin
+      @(posedge ck) rst_n = 1'b0;
+      while ($realtime < reset_ns) @(posedge ck);
+      rst_n = 1'b1;
+    end
+
+    // two idle reference pulses for the logic's reset synchronizer, then the writes
     if (word_given | band_given | icp_given | control_given) begin
       write_register(4'd0, 24'd0, 1'b0);
       write_register(4'd0, 24'd0, 1'b0);
     end
-    if (word_given) write_register(4'd0, 24'(word), 1'b1);
-    if (band_given) write_register(4'd2, 24'(band_preset), 1'b1);
-    if (icp_given) write_register(4'd3, 24'(icp_preset), 1'b1);
-    if (band_given | icp_given | control_given)
-      write_register(4'd1, {19'd0, 1'(icp_given), 1'(band_given), 1'b0, 1'(calibrate), 1'(cancel)}, 1'b1);
+    if (early) begin
+      // word and control go last and one idle pulse follows, so that the word and cancel
+      // cross to the modulator in one transfer
+      if (band_given) write_register(4'd2, 24'(band_preset), 1'b1);
+      if (icp_given) write_register(4'd3, 24'(icp_preset), 1'b1);
+      if (word_given) write_register(4'd0, 24'(word), 1'b1);
+      if (band_given | icp_given | control_given)
+        write_register(4'd1, {19'd0, 1'(icp_given), 1'(band_given), 1'b0, 1'(calibrate), 1'(cancel)}, 1'b1);
+      write_register(4'd0, 24'd0, 1'b0);
+    end else begin
+      if (word_given) write_register(4'd0, 24'(word), 1'b1);
+      if (band_given) write_register(4'd2, 24'(band_preset), 1'b1);
+      if (icp_given) write_register(4'd3, 24'(icp_preset), 1'b1);
+      if (band_given | icp_given | control_given)
+        write_register(4'd1, {19'd0, 1'(icp_given), 1'(band_given), 1'b0, 1'(calibrate), 1'(cancel)}, 1'b1);
+    end
+
+    // early start: two pulses for the modulator's reset synchronizer, and three more, each a
+    // modulator step, only where a word or cancel other than the reset values must cross
+    if (early) begin
+      repeat (2) pulse_dck();
+      for (int k = 0; k < 3 && {ctrl.dck_word, ctrl.dck_cancel} != {ctrl.word, ctrl.cancel}; k++) pulse_dck();
+      if ({ctrl.dck_word, ctrl.dck_cancel} != {ctrl.word, ctrl.cancel})
+        $fatal(1, "word and cancel did not reach the modulator");
+    end
     $fwrite(log, "%.6f %0d %0d %0d\n", $realtime, p, 8 * $countones(therm) + bin, ctrl.modulator.err);
     $fflush(log);
+
+    // the modulator clock opens while low, so that opening it makes no edge
+    if (early) begin
+      if (reset_ns > $realtime) #(reset_ns - $realtime);
+      wait (!dck) dck_open = 1'b1;
+    end
   end
 
   // modulator log, just after each modulator clock
-  always @(posedge dck) #0.01 begin
+  always @(posedge dck_ctrl) #0.01 begin
     $fwrite(log, "%.6f %0d %0d %0d\n", $realtime, p, 8 * $countones(therm) + bin, ctrl.modulator.err);
     $fflush(log);
   end

@@ -10,6 +10,7 @@ import measure  # noqa: E402
 import modellib  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+COSIM_VVP = modellib.VVP
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 F_REF = 50e6
@@ -194,15 +195,52 @@ class Bench:
         return []
 
 
+def preset_plusargs(word, band, icp, trim, cancel, reset_ns, external=False):
+    """pll_ctrl held at the bench's presets, configured before the run's first time step."""
+    plusargs = ["+external"] if external else ["+early"]
+    return plusargs + [f"+word={word.value}", f"+band={band}", f"+icp={icp}", f"+trim={trim}", f"+cancel={cancel}",
+                       "+calibrate=0", "+closed", f"+reset_ns={reset_ns:.3f}"]
+
+
+def cosim_lines(bench, plusargs, inputs, direct, ported):
+    """pll_ctrl through model/pll_cosim.sv, with the inputs not named in inputs held low.
+
+    direct outputs drive the node of their own name through a bridge, ported ones through a
+    bridge and the logic_out buffer.
+    """
+    unknown = set(inputs) - set(modellib.COSIM_INPUTS)
+    unknown |= set(direct) - set(modellib.COSIM_OUTPUTS)
+    unknown |= set(ported) - set(modellib.COSIM_OUTPUTS)
+    if unknown:
+        raise BenchError(f"not a port of the co-simulation wrapper: {sorted(unknown)}")
+    args = ", ".join(f'"{a}"' for a in [str(COSIM_VVP)] + list(plusargs))
+    ins = " ".join(inputs.get(name, "zero_d") for name in modellib.COSIM_INPUTS)
+    outs = " ".join(f"{name}_q" for name in modellib.COSIM_OUTPUTS)
+    bridged = list(direct) + list(ported)
+    lines = [
+        ".model zero_model d_pulldown",
+        "azero zero_d zero_model",
+        f".model to_analog dac_bridge(out_low=0 out_high={bench.vdd} t_rise=50e-12 t_fall=50e-12)",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
+        f"alogic [{ins}] [{outs}] logic_model",
+        "aanalog [" + " ".join(f"{o}_q" for o in bridged) + "] ["
+        + " ".join(list(direct) + [f"{o}_l" for o in ported]) + "] to_analog",
+    ]
+    return lines + [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ported]
+
+
 def logic_log(path):
     rows = []
     for line in Path(path).read_text().splitlines():
         fields = line.split()
-        if len(fields) == 4 and float(fields[0]) < 1.0 and "x" in fields[1:]:
-            continue
-        if len(fields) != 4:
-            raise BenchError(f"{path}: garbled line {line!r}")
-        rows.append([float(fields[0]) * 1e-9, int(fields[1]), int(fields[2]), int(fields[3])])
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            if float(fields[0]) < 1.0 and "x" in fields[1:]:
+                continue
+            rows.append([float(fields[0]) * 1e-9, int(fields[1]), int(fields[2]), int(fields[3])])
+        except ValueError:
+            raise BenchError(f"{path}: garbled line {line!r}") from None
     if len(rows) < 3:
         raise BenchError(f"{path}: {len(rows)} modulator steps")
     return np.array(rows)

@@ -8,30 +8,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from benchlib import (C1, C2, C3, CLOCK_LOAD, F_REF, ROOT, Bench, BenchError, Word, last_before,  # noqa: E402
-                      logic_log, main_guard, period_near, report)
+from benchlib import (C1, C2, C3, CLOCK_LOAD, COSIM_VVP, F_REF, Bench, BenchError, Word, cosim_lines,  # noqa: E402
+                      last_before, logic_log, main_guard, period_near, preset_plusargs, report)
 
-VVP = ROOT / "build/model/logic_cosim.vvp"
 CORE = ("xcore vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0"
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0"
         " vctrl cp pll_core")
 
 
-def logic(bench, cancel, reset_ns):
-    args = ", ".join(f'"{a}"' for a in [str(VVP), f"+word={bench.word.value}", f"+cancel={cancel}",
-                                          f"+reset_ns={reset_ns:.3f}"])
-    outs = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)] \
+def logic(bench, band, icp, cancel, reset_ns):
+    """pll_ctrl with external timing, clocked by the transistor retimer's dck."""
+    plusargs = preset_plusargs(bench.word, band, icp, 0, cancel, reset_ns, external=True)
+    ports = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)] \
         + [f"p{k}" for k in range(4, -1, -1)]
     lines = [
         f".model to_digital adc_bridge(in_low={bench.vdd / 2} in_high={bench.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model to_analog dac_bridge(out_low=0 out_high={bench.vdd} t_rise=50e-12 t_fall=50e-12)",
-        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
         "adigital [dck] [dck_d] to_digital",
-        "alogic [dck_d dck_d] [" + " ".join(f"{o}_d" for o in outs) + " divraw_d] logic_model",
-        "aanalog [" + " ".join(f"{o}_d" for o in outs) + " divraw_d] ["
-        + " ".join(f"{o}_l" for o in outs) + " divraw_l] to_analog",
     ]
-    return lines + [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in outs]
+    return lines + cosim_lines(bench, plusargs, {"dck": "dck_d"}, [], ports)
 
 
 def divider_start(prefix, vdd):
@@ -55,13 +49,14 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     band, _, vlock, kvco, icp = bench.presets()
     period = bench.word.period
 
-    # The divider starts at a preset division boundary, and the modulator is held in reset past
-    # the first retimed window. That window's feedback edge gets a reference edge of its own at
-    # its lock point, so the PFD never sees a lone edge, and the regular reference train starts
-    # at the lock point of the first counted division plus the step.
+    # The divider starts at a preset division boundary, and the modulator's clock is held off
+    # past the first retimed window (reset_ns), so the modulator stays at its reset state. That
+    # window's feedback edge gets a reference edge of its own at its lock point, so the PFD never
+    # sees a lone edge, and the regular reference train starts at the lock point of the first
+    # counted division plus the step.
     reset_ns = 12.0
     lines = bench.prologue("timing of the first comparisons")
-    lines += bench.controls(icp) + bench.oscillator(band) + logic(bench, cancel, reset_ns)
+    lines += bench.controls(icp) + bench.oscillator(band) + logic(bench, band, icp, cancel, reset_ns)
     lines += [
         "xdivider vdd vss ck p4 p3 p2 p1 p0 divraw divider",
         "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
@@ -78,13 +73,15 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     code1 = last_before(start_log, counted[:1])[0, 2]
     t_ref1 = counted[0] - period - code1 * period / 32 + step_ps * 1e-12
     preset_edges = div_start[div_start < raw_start[0]]
-    ref_edges = [edge - 2 * period for edge in preset_edges] + [t_ref1 + k / F_REF for k in range(cycles + 1)]
+    preset_codes = last_before(start_log, preset_edges)[:, 2] if preset_edges.size else []
+    ref_edges = [edge - period - code * period / 32 for edge, code in zip(preset_edges, preset_codes)]
+    ref_edges += [t_ref1 + k / F_REF for k in range(cycles + 1)]
     if ref_edges[0] < 0.2e-9:
         raise BenchError(f"the preset window's reference edge would fall at {ref_edges[0] * 1e9:.2f} ns")
     tstop = t_ref1 + (cycles + 0.6) / F_REF
 
     lines = bench.prologue("reference cycles on transistors")
-    lines += bench.controls(icp) + bench.ring_ties(band) + logic(bench, cancel, reset_ns)
+    lines += bench.controls(icp) + bench.ring_ties(band) + logic(bench, band, icp, cancel, reset_ns)
     lines += [
         CORE,
         f"cload ck vss {CLOCK_LOAD}",
@@ -163,8 +160,8 @@ def main():
     parser.add_argument("--cancel", type=int, default=1)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
     args = parser.parse_args()
-    if not VVP.exists():
-        raise BenchError(f"{VVP} is missing: run make build")
+    if not COSIM_VVP.exists():
+        raise BenchError(f"{COSIM_VVP} is missing: run make build")
     cycles_bench(Bench(args.work, Word(args.word)), args.cycles, args.step_ps, args.cancel)
 
 

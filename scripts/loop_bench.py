@@ -9,10 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
-from benchlib import (F_REF, ROOT, VCTRL_POINTS, Bench, BenchError, Word, edge_log, main_guard,  # noqa: E402
-                      report, seconds)
-
-LOOP_VVP = ROOT / "build/model/loop_cosim.vvp"
+from benchlib import (COSIM_VVP, F_REF, VCTRL_POINTS, Bench, BenchError, Word, cosim_lines, edge_log,  # noqa: E402
+                      last_before, logic_log, main_guard, preset_plusargs, report, seconds)
 
 RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div", "rise", "div_delay"),
                  ("dnoff", "rise", "dnoff_rise"), ("dnoff", "fall", "dnoff_fall"),
@@ -79,29 +77,25 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     tstop = min(tstop_limit, settling + WINDOW + 0.2e-6)
     delays = fit_retimer(bench, band, vlock)
     period = bench.word.period
-    plusargs = [f"+word={bench.word.value}", f"+cancel={cancel}", "+divider_delay=0.15"]
+    # divraw is a wrapper output, so it switches with ck; the retimer samples it a period later either way
+    plusargs = preset_plusargs(bench.word, band, icp, trim, cancel, reset_ns=1.0) + ["+divider_delay=0"]
     plusargs += [f"+{key}={value * 1e9:.5f}" for key, value in delays.items()]
-    outs = ["div", "dnoff", "dacen", "sa", "sb"] + [f"t{k}" for k in range(6, -1, -1)] \
-        + [f"b{k}" for k in range(2, -1, -1)]
     ports = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
-    args = ", ".join(f'"{a}"' for a in [str(LOOP_VVP)] + plusargs)
     behavioural = [
         behavioural_ring(freqs, bench.vdd),
         "aring vctrl ck_d ring_model",
         "cw_ring vctrl vss 30f",
-        f".model to_analog dac_bridge(out_low=0 out_high={bench.vdd} t_rise=50e-12 t_fall=50e-12)",
-        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
-        "alogic [ck_d] [" + " ".join(f"{o}_d" for o in outs) + "] logic_model",
-        "aanalog [" + " ".join(f"{o}_d" for o in outs) + "] ["
-        + " ".join(f"{o}_l" if o in ports else o for o in outs) + "] to_analog",
     ]
-    behavioural += [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ports]
+    behavioural += cosim_lines(bench, plusargs, {"ck": "ck_d"}, ["div", "dnoff", "dacen", "sa", "sb"], ports)
 
-    # first feedback edge, to place the reference a phase step away from the lock point r3
+    # first feedback edge, to place the reference a phase step away from the lock point r3 - e*T
     lines = bench.prologue("timing of the first comparison") + behavioural + [f"vctrl vctrl 0 {vlock:.5f}"]
     first = bench.run("loop_start", lines, ["v(div)"], 30 * period + 2 / F_REF)
     div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
-    t_ref0 = div_edges[0] - 2 * period + step_ps * 1e-12
+    if div_edges.size == 0:
+        raise BenchError("no feedback edge in the start run")
+    error = last_before(logic_log(bench.work / "logic.txt"), div_edges[:1])[0, 3] / 65536
+    t_ref0 = div_edges[0] - (2 + error) * period + step_ps * 1e-12
 
     lines = bench.prologue("closed loop, behavioural oscillator and dividers")
     lines += bench.controls(icp, trim) + behavioural
@@ -157,8 +151,8 @@ def main():
     parser.add_argument("--trim", type=int, default=0)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
     args = parser.parse_args()
-    if not LOOP_VVP.exists():
-        raise BenchError(f"{LOOP_VVP} is missing: run make build")
+    if not COSIM_VVP.exists():
+        raise BenchError(f"{COSIM_VVP} is missing: run make build")
     if not -20 <= args.trim <= 20:
         raise BenchError(f"gain trim {args.trim} outside -20 to 20")
     loop_bench(Bench(args.work, Word(args.word)), seconds(args.tstop), args.step_ps, args.cancel, args.trim)

@@ -1,0 +1,83 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import benchlib
+import modellib
+
+
+class Supply:
+    vdd = 1.8
+
+
+def port_widths():
+    text = (ROOT / "model/pll_cosim.sv").read_text()
+    ports = re.findall(r"(input|output)\s+logic\s+\[(\d+):0\]\s+(\w+)", text)
+    return {name: (direction, int(high) + 1) for direction, high, name in ports}
+
+
+# wrapper ports
+
+def test_port_lists_match_the_wrapper():
+    widths = port_widths()
+    assert widths["ins"] == ("input", len(modellib.COSIM_INPUTS))
+    assert widths["timing_out"][1] + widths["control_out"][1] == len(modellib.COSIM_OUTPUTS)
+
+
+def test_cosim_lines_place_inputs_and_hold_the_rest_low():
+    lines = benchlib.cosim_lines(Supply(), ["+word=1"], {"dck": "dck_d"}, [], ["p4", "p0"])
+    instance = next(line for line in lines if line.startswith("alogic"))
+    inputs = instance.split("]")[0].split("[")[1].split()
+    assert inputs[modellib.COSIM_INPUTS.index("dck")] == "dck_d"
+    assert inputs.count("zero_d") == len(modellib.COSIM_INPUTS) - 1
+    outputs = instance.split("[")[2].split("]")[0].split()
+    assert outputs == [f"{name}_q" for name in modellib.COSIM_OUTPUTS]
+
+
+def test_cosim_lines_bridge_direct_and_ported_outputs():
+    lines = benchlib.cosim_lines(Supply(), [], {"ck": "ck_d"}, ["div", "sa"], ["t6"])
+    bridge = next(line for line in lines if line.startswith("aanalog"))
+    assert bridge == "aanalog [div_q sa_q t6_q] [div sa t6_l] to_analog"
+    assert "xport_t6 vdd vss t6_l t6 logic_out" in lines
+    assert not any(line.startswith("xport_div") for line in lines)
+
+
+@pytest.mark.parametrize("inputs, direct", [({"vco": "ck_d"}, []), ({}, ["div", "dckk"])])
+def test_cosim_lines_unknown_port_fails(inputs, direct):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.cosim_lines(Supply(), [], inputs, direct, [])
+
+
+def test_preset_plusargs():
+    word = benchlib.Word("19.3125")
+    internal = benchlib.preset_plusargs(word, 5, 9, -3, 1, 1.0)
+    assert internal[0] == "+early" and "+external" not in internal
+    assert "+word=1265664" in internal and "+band=5" in internal and "+icp=9" in internal
+    assert "+trim=-3" in internal and "+closed" in internal and "+reset_ns=1.000" in internal
+    external = benchlib.preset_plusargs(word, 7, 2, 0, 0, 12.0, external=True)
+    assert external[0] == "+external"
+    assert "+cancel=0" in external and "+reset_ns=12.000" in external
+
+
+# modulator log
+
+def test_logic_log_skips_unknown_start_rows(tmp_path):
+    path = tmp_path / "logic.txt"
+    path.write_text("0.000000 x x x\n0.000020 19 32 0\n27.5 19 22 -20480\n47.2 20 12 -40960\n")
+    log = benchlib.logic_log(path)
+    assert log.shape == (3, 4)
+    assert log[1, 0] == pytest.approx(27.5e-9)
+    assert list(log[2, 1:]) == [20, 12, -40960]
+
+
+@pytest.mark.parametrize("text", ["1.0 19 32\n2.0 19 32 0\n3.0 19 32 0\n", "2.0 x 32 0\n3.0 19 32 0\n4.0 19 32 0\n",
+                                  "0.1 19 32 0\n", "t 19 32 0\n2.0 19 32 0\n3.0 19 32 0\n"])
+def test_logic_log_garbled_or_short_fails(tmp_path, text):
+    path = tmp_path / "logic.txt"
+    path.write_text(text)
+    with pytest.raises(benchlib.BenchError):
+        benchlib.logic_log(path)
