@@ -127,7 +127,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     t_stop = waves["ref"][0][-1]
     shift = t_ref0 - model["ref_start"]
     agreement = modellib.agreement_pct(model["t"] + shift, model["vctrl"], *waves["vctrl"], t_ref0,
-                                       t_ref0 + max(settling, AGREEMENT_SPAN))
+                                       t_ref0 + max(settling, AGREEMENT_SPAN), baseline=t_lock - period)
     ck_edges = edge_log(bench.work / "ck_edges.txt")
     lock_ppm, _ = measure.frequency_error_ppm(ck_edges, bench.word.f_target, t_stop - WINDOW, t_stop, 16 / F_REF)
     t, cp = waves["cp"]

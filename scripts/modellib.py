@@ -699,17 +699,29 @@ def cycle_means(t, v, start, stop, period):
     return measure.charge_between(t, v, bounds) / period
 
 
-def agreement_pct(t_model, v_model, t_transistor, v_transistor, start, stop, period=1 / F_REF):
+def value_at(t, v, time):
+    """v at one time inside the record."""
+    t, v = measure._wave(t, v)
+    if not t[0] <= time <= t[-1]:
+        raise ModelError(f"{time:.4g} s is outside the record, {t[0]:.4g} to {t[-1]:.4g} s")
+    return float(np.interp(time, t, v))
+
+
+def agreement_pct(t_model, v_model, t_transistor, v_transistor, start, stop, period=1 / F_REF, baseline=None):
     """Model against transistors on a step response, in percent.
 
     Each response is vctrl averaged over whole reference periods and taken from its own value at
-    start; the figure is the RMS difference of the two over [start, stop] divided by the peak
-    excursion of the transistor response.
+    baseline (start if not given), a time before the first comparison moves it; the figure is
+    the RMS difference of the two over [start, stop] divided by the peak excursion of the
+    transistor response.
     """
+    baseline = start if baseline is None else baseline
+    if baseline > start:
+        raise ModelError("the baseline comes after the start of the response")
     model = cycle_means(t_model, v_model, start, stop, period)
     transistor = cycle_means(t_transistor, v_transistor, start, stop, period)
-    model = model - np.interp(start, *measure._wave(t_model, v_model))
-    transistor = transistor - np.interp(start, *measure._wave(t_transistor, v_transistor))
+    model = model - value_at(t_model, v_model, baseline)
+    transistor = transistor - value_at(t_transistor, v_transistor, baseline)
     peak = np.max(np.abs(transistor))
     if peak < 1e-6:
         raise ModelError(f"the transistor response moves {peak:.3g} V at most, no step response")

@@ -228,6 +228,19 @@ def test_agreement_ignores_ripple_and_start_level():
     assert modellib.agreement_pct(t, rippled, t, base, 0, 2e-6) < 0.5
 
 
+def test_agreement_baseline_before_the_first_comparison():
+    t = np.linspace(-100e-9, 2e-6, 210001)
+    base = np.where(t < 0, 0.8, step_response(t, 1))
+    dipped = base - 0.002 * (np.abs(t) < 2e-9)
+    assert modellib.agreement_pct(t, dipped, t, base, 0, 2e-6) > 5
+    assert modellib.agreement_pct(t, dipped, t, base, 0, 2e-6, baseline=-50e-9) < 0.5
+    assert modellib.agreement_pct(t, base, t, dipped, 0, 2e-6, baseline=-50e-9) < 0.5
+    with pytest.raises(ModelError):
+        modellib.agreement_pct(t, base, t, base, 0, 2e-6, baseline=10e-9)
+    with pytest.raises(ModelError):
+        modellib.agreement_pct(t, base, t, base, 0, 2e-6, baseline=-200e-9)
+
+
 def test_agreement_rejects_flat_or_garbled():
     t = np.linspace(0, 2e-6, 2001)
     flat = np.full(t.size, 0.8)
