@@ -1078,8 +1078,9 @@ vctrl, the mean reference edge against r3 in VCO periods (ref_from_r3_periods), 
 agreement_pct.
 
 agreement_pct compares the two responses to the phase step on vctrl. Each response is vctrl
-averaged over whole reference periods and taken from its value at the first reference edge,
-the model's time axis shifted so that both reference trains start together. The figure is
+averaged over whole reference periods from the first reference edge and taken from its value
+one VCO period before the first comparison's lock point, before that comparison's DAC window
+reaches cp. The model's time axis is shifted so that both reference trains start together. The figure is
 the RMS difference of the two over the settling window, at least 0.5 µs, divided by the
 peak excursion of the transistor response, in percent.
 
