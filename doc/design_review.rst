@@ -164,7 +164,9 @@ each finding with the test or run that now covers it.
      - costs margin on DAC match and jitter
      - retimer windows aligned within 30 ps; static offset below 0.05 T
      - retimer block bench, window_spread_ps 6.6, 9.9 and 14.9 ps at tt, ss and ff (built);
-       loop bench prints ref_from_r3_periods at every corner (built)
+       pfd block bench, lock_offset_ps within 1.5 ps at every corner (built); loop bench,
+       ref_from_r3_periods −0.082, −0.153 and −0.048 at tt, ss and ff at gain trim 0, so the
+       0.05 T aim is met at ff only (pending)
    * - C3
      - The match bench cannot converge on raw decisions at e = ±0.5
      - blocks DAC match
@@ -200,8 +202,8 @@ each finding with the test or run that now covers it.
      - One co-simulation wrapper for every bench
      - maintenance
      - ``model/pll_cosim.sv`` around pll_ctrl
-     - model bench (built); the loop and cycles benches still use the modulator-only
-       wrappers (pending, see ``doc/failures.rst``)
+     - model, loop, cycles and behavioural benches all co-simulate pll_ctrl through it
+       (built)
    * - F4
      - The cycles bench started with a 3 ns DN pulse, so it showed a recovery, not a lock held
      - weakens the cycles row
