@@ -184,7 +184,7 @@ class Bench:
         """Band, vctrl and pump code at this corner, as the start-up would leave them."""
         band = self.choose_band()
         freqs, vlock, kvco = self.fit_ring(band)
-        return band, freqs, vlock, kvco, modellib.pump_code(kvco)
+        return band, freqs, vlock, kvco, modellib.pump_code(kvco, self.word.n)
 
     def controls(self, icp, trim=0):
         """Closed-loop static controls: vpre buffer off, preset 0.85 V, hold low, fcount idle."""

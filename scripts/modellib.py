@@ -20,6 +20,7 @@ CLOCK_LOAD = ("200f", "60f")
 SEARCH_PRESET = "01"
 COUNT_PRESETS = ("00", "10")
 ICP_TARGET = 200e-6 * 150e6
+N_NOMINAL = 19.3125
 LOCK_WINDOW = (0.60, 1.10)
 
 # d_cosim output vector of model/pll_cosim.sv, first name is the most significant bit
@@ -65,12 +66,19 @@ def pump_current(code):
     return (100 + 12.5 * int(code)) * 1e-6
 
 
-def pump_code(kvco):
-    """Pump code whose nominal current times kvco (Hz/V) is nearest 200 uA * 150 MHz/V."""
-    kvco = float(kvco)
+def pump_code(kvco, n):
+    """Pump code whose nominal current times kvco (Hz/V) over n is nearest 200 uA * 150 MHz/V / 19.3125.
+
+    The logic's K_VCO count sets the code the same way, so the loop gain, not I_CP * K_VCO, stays
+    at its nominal value over the tuning range.
+    """
+    kvco, n = float(kvco), float(n)
     if not math.isfinite(kvco) or kvco <= 0:
         raise ModelError(f"K_VCO {kvco} is not a positive gain")
-    return min(range(16), key=lambda code: abs(pump_current(code) * kvco - ICP_TARGET))
+    if not 11.0 <= n <= 22.0:
+        raise ModelError(f"division ratio {n} outside 11.0 to 22.0")
+    target = ICP_TARGET * n / N_NOMINAL
+    return min(range(16), key=lambda code: abs(pump_current(code) * kvco - target))
 
 
 # simulation
@@ -643,7 +651,7 @@ def fit_corner(corner, target, log=print):
 
     # the logic's count sees the slope between the two count presets
     counted = (fit.frequency(band, vpre[COUNT_PRESETS[1]]) - fit.frequency(band, vpre[COUNT_PRESETS[0]])) / 0.30
-    fit.icp_code = pump_code(counted)
+    fit.icp_code = pump_code(counted, target / F_REF)
     pump = measure_pump(corner, bias, fit.icp_code, vlock)
     fit.i_up, fit.i_dn = pump["i_up"], pump["i_dn"]
     dac = measure_dac(corner, bias, fit.icp_code, vlock, fit.window)
@@ -736,8 +744,17 @@ def modulator_log(path):
     return np.array(rows)
 
 
-def first_feedback_edge(corner, fit, plusargs, preset, after=0.0):
-    """Time of the first divider edge after a time, and its error e, from a run with no reference."""
+def word_modulus(modulus, word):
+    """True when a division modulus is one the modulator gives for word, n_int - 4 to n_int + 3."""
+    n_int = int(word) >> 16
+    return n_int - 4 <= int(modulus) <= n_int + 3
+
+
+def first_feedback_edge(corner, fit, plusargs, preset, after=0.0, word=None):
+    """Time of the first divider edge after a time, and its error e, from a run with no reference.
+
+    With word given, the division that starts at the edge must have a modulus of that word.
+    """
     waves = run_model(corner, fit, "feedback_start", after + 40e-9, plusargs, 1.0, preset=preset, extra=["div"],
                       resolution=1e-12, enable_at=1.0)
     edges = measure.crossings(waves["t"], waves["div"], 0.5, "rise")
@@ -748,10 +765,16 @@ def first_feedback_edge(corner, fit, plusargs, preset, after=0.0):
     earlier = log[log[:, 0] < edges[0]]
     if earlier.size == 0:
         raise ModelError("no modulator step before the first divider edge")
+    if word is not None and not word_modulus(earlier[-1, 1], word):
+        raise ModelError(f"the division from {edges[0]:.4g} s has modulus {int(earlier[-1, 1])}: the modulator "
+                         f"has not taken word {int(word)} yet")
     return float(edges[0]), float(earlier[-1, 3]) / 65536
 
 
-START_AFTER = 150e-9
+# the register writes, the reset synchronizers and the handshake bring the word to the
+# modulator about 120 oscillator cycles after reset, six divisions at the reset word, at any
+# frequency; 145 cycles is 150 ns at the reset word
+START_CYCLES = 145
 
 
 def manual_plusargs(band, icp_code, word, trim=None, cancel=1):
@@ -763,18 +786,18 @@ def manual_plusargs(band, icp_code, word, trim=None, cancel=1):
 
 
 def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None, cancel=1, limit_ppm=100,
-               start_after=START_AFTER, gate=True):
+               start_cycles=START_CYCLES, gate=True):
     """Run the model from preset band, vctrl, pump code and word with the reference moved by step seconds.
 
-    The reference starts at the lock point of the first comparison after the modulator has left
-    reset (about four divisions after the reset synchronizers), r5 less (2 + e) periods, plus
-    the step (positive: reference late). Until then feedback edges and DAC windows are kept off the
-    loop (gate=False lets them act from the start, as on transistors). Returns the record, the
+    The reference starts at the lock point of the first comparison after the modulator has taken
+    the word (start_cycles oscillator periods after reset), r5 less (2 + e) periods, plus the step
+    (positive: reference late). Until then feedback edges and DAC windows are kept off the loop
+    (gate=False lets them act from the start, as on transistors). Returns the record, the
     frequency error and the settling time from the first reference edge.
     """
     plusargs = manual_plusargs(band, icp_code, word, trim, cancel)
     period = 1 / (F_REF * word_ratio(word))
-    first, error = first_feedback_edge(corner, fit, plusargs, vctrl, after=start_after)
+    first, error = first_feedback_edge(corner, fit, plusargs, vctrl, after=start_cycles * period, word=word)
     ref_start = first - (2 + error) * period
     record = run_model(corner, fit, "phase_step", tstop, plusargs, ref_start, step, preset=vctrl,
                        enable_at=ref_start - period / 2 if gate else 0.0)

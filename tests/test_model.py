@@ -28,18 +28,41 @@ def test_word_out_of_range_fails(bad):
 
 
 def test_pump_code_nearest_product():
-    assert modellib.pump_code(150e6) == 8
-    assert modellib.pump_code(300e6) == 0
-    assert modellib.pump_code(75e6) == 15
+    assert modellib.pump_code(150e6, 19.3125) == 8
+    assert modellib.pump_code(300e6, 19.3125) == 0
+    assert modellib.pump_code(75e6, 19.3125) == 15
     assert modellib.pump_current(8) == pytest.approx(200e-6)
     # 143 MHz/V: 212.5 uA misses 30 A*Hz/V by less than 200 uA does
-    assert modellib.pump_code(143e6) == 9
+    assert modellib.pump_code(143e6, 19.3125) == 9
+
+
+def test_pump_code_holds_loop_gain_over_n():
+    # 113 MHz/V at N 11.0625: 152 uA holds I_CP K_VCO / N, code 4 (150 uA) against 13 without N
+    assert modellib.pump_code(113e6, 11.0625) == 4
+    # 150 MHz/V at N 11.0625: 114.6 uA, code 1; at N 22: 227.8 uA, code 10
+    assert modellib.pump_code(150e6, 11.0625) == 1
+    assert modellib.pump_code(150e6, 22.0) == 10
 
 
 @pytest.mark.parametrize("bad", [0.0, -150e6, float("nan")])
 def test_pump_code_rejects_bad_gain(bad):
     with pytest.raises(ModelError):
-        modellib.pump_code(bad)
+        modellib.pump_code(bad, 19.3125)
+
+
+@pytest.mark.parametrize("bad", [10.5, 22.5, float("nan")])
+def test_pump_code_rejects_bad_ratio(bad):
+    with pytest.raises(ModelError):
+        modellib.pump_code(150e6, bad)
+
+
+def test_word_modulus_range():
+    word = modellib.frequency_word(11.0625)
+    assert modellib.word_modulus(11, word)
+    assert modellib.word_modulus(7, word) and modellib.word_modulus(14, word)
+    assert not modellib.word_modulus(6, word) and not modellib.word_modulus(15, word)
+    # the reset word's moduli are not those of 11.0625
+    assert not modellib.word_modulus(19, word) and not modellib.word_modulus(20, word)
 
 
 def test_pump_current_rejects_code():
