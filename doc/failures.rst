@@ -43,6 +43,18 @@ Modulator held in reset
    modulator's asynchronous reset and its registers stayed unknown. The wrapper now drives
    the reset high, then low, then high.
 
+Loop bench started on the divider's reset divisions
+   With the model mended, the loop bench ended 1322.6 ppm off at N = 11.0625 and 315.9 ppm
+   off at N = 21.999 (tt, schematic). The reference was placed on the first feedback edge,
+   but the behavioural divider starts with a division of 19, and the modulator's reset
+   modulus is 19 as well. The second comparison therefore came 17 ns late at 553 MHz, where
+   vctrl rose to 1.52 V, and 1.2 ns early at 1.1 GHz. The tail of that start outlasted a
+   run set from the model's settling time. The bench now places the reference as the model
+   does, at the lock point r3 − e·T of the first feedback edge 145 ring periods after
+   reset, and keeps the retimer's windows off the charge path until half a period before
+   it. lock_ppm is then 124.2 at N = 11.0625, 55.9 at N = 21.999 and 63.7 at N = 19.3125,
+   and agreement_pct 23.1, 12.3 and 16.0 %.
+
 Bias
 ----
 
@@ -424,6 +436,25 @@ Lock time over 10 µs
    but froze two to three steps short at N = 20.1, so it was not kept. Still open, with the
    attempts in ``runs/lock_time_attempts.txt``.
 
+Phase step started before the word at the low end
+   At N = 11.0625 (553 MHz) the model's phase step never settled within 100 ppm: vctrl rose
+   to 2.0 V in the first 0.25 µs. The reference was placed on the first feedback edge after
+   a fixed 150 ns, but the register writes, the reset synchronizers and the word's
+   handshake all move on ring edges, and the modulator takes the word about 120 ring
+   periods after reset. At 553 MHz that is about 215 ns, so the first comparisons ran
+   against divisions of 19 and 20. The wait is now 145 ring periods (150 ns at
+   N = 19.3125, 262 ns at N = 11.0625), and the run stops when the division at its first
+   feedback edge has no modulus of the word. The model then settles in 0.49 µs at
+   N = 11.0625 (model fitted at tt, loop bench).
+
+Pump code held I_CP·K_VCO instead of the loop gain
+   The model's fit and the loop bench's presets chose the pump code whose I_CP·K_VCO is
+   nearest 200 µA × 150 MHz/V, while the K_VCO count of the logic holds I_CP·K_VCO/N at its
+   value for N = 19.3125. At N = 11.0625 and 113 MHz/V they chose code 13 (263 µA), and the
+   model's loop gave 3.07 MHz and 40.8° (model fitted at tt), outside the limits of 2.8 MHz
+   and 50°. The code is now chosen as the logic chooses it, code 4 there (150 µA), which
+   gives 1.89 MHz and 53.7°. Nothing changes at N = 19.3125.
+
 Frequency counter
 -----------------
 
@@ -511,7 +542,9 @@ Model against transistors on the phase step
    the model does not carry, because its PFD, pump and DAC have no edge-timing offsets. The
    first attempt, with a 100 ps step and the model started at the transistor fit's vctrl,
    gave 41 %. Not mended: the offset itself must come down (the PFD's and retimer's edge
-   timing), or the model must carry it.
+   timing), or the model must carry it. Part of the difference was the transistor run's own
+   start on the divider's reset divisions: with that start mended the figure at tt is 16.0 %
+   at N = 19.3125, 23.1 % at N = 11.0625 and 12.3 % at N = 21.999.
 
 CI over its time aim
    The first CI run with every corner took longer than 60 minutes on eight cores. The cycles

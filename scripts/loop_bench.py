@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
-from benchlib import (F_REF, ROOT, VCTRL_POINTS, Bench, BenchError, Word, edge_log, main_guard,  # noqa: E402
-                      report, seconds)
+from benchlib import (F_REF, ROOT, VCTRL_POINTS, Bench, BenchError, Word, edge_log, last_before,  # noqa: E402
+                      logic_log, main_guard, report, seconds)
 
 LOOP_VVP = ROOT / "build/model/loop_cosim.vvp"
 
@@ -21,6 +21,7 @@ DIVRAW_PERIODS = 20
 WINDOW = 1e-6
 MODEL_TSTOP = 2.5e-6
 AGREEMENT_SPAN = 0.5e-6
+TIMING = ["div", "dnoff", "dacen", "sa", "sb"]
 
 
 def fit_retimer(bench, band, vlock):
@@ -91,17 +92,30 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         "cw_ring vctrl vss 30f",
         f".model to_analog dac_bridge(out_low=0 out_high={bench.vdd} t_rise=50e-12 t_fall=50e-12)",
         f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
-        "alogic [ck_d] [" + " ".join(f"{o}_d" for o in outs) + "] logic_model",
+        "alogic [ck_d] [" + " ".join(f"{o}_raw_d" if o in TIMING else f"{o}_d" for o in outs) + "] logic_model",
+        ".model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)",
+        "aenable [enable] [enable_d] to_digital",
+        ".model gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        *[f"agate_{o} [{o}_raw_d enable_d] {o}_d gate" for o in TIMING],
         "aanalog [" + " ".join(f"{o}_d" for o in outs) + "] ["
         + " ".join(f"{o}_l" if o in ports else o for o in outs) + "] to_analog",
     ]
     behavioural += [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ports]
 
-    # first feedback edge, to place the reference a phase step away from the lock point r3
-    lines = bench.prologue("timing of the first comparison") + behavioural + [f"vctrl vctrl 0 {vlock:.5f}"]
-    first = bench.run("loop_start", lines, ["v(div)"], 30 * period + 2 / F_REF)
+    # first feedback edge once the modulator runs the word, as in the model, to place the
+    # reference a phase step away from its lock point r3 - e*T; the divider starts with two
+    # divisions of 19, so the windows reach the charge path only from half a period before
+    start = modellib.START_CYCLES * period
+    lines = bench.prologue("timing of the first comparison") + behavioural
+    lines += [f"vctrl vctrl 0 {vlock:.5f}", "venable enable 0 1"]
+    first = bench.run("loop_start", lines, ["v(div)"], start + 30 * period + 2 / F_REF)
     div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
-    t_ref0 = div_edges[0] - 2 * period + step_ps * 1e-12
+    div_edges = div_edges[div_edges > start]
+    if div_edges.size == 0:
+        raise BenchError(f"no divider edge from {start:.4g} s in the timing run")
+    error = last_before(logic_log(bench.work / "logic.txt"), div_edges[:1])[0, 3] / 65536
+    t_ref0 = div_edges[0] - (2 + error) * period + step_ps * 1e-12
+    enable_at = t_ref0 - step_ps * 1e-12 - period / 2
 
     lines = bench.prologue("closed loop, behavioural oscillator and dividers")
     lines += bench.controls(icp, trim) + behavioural
@@ -110,6 +124,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge",
         "xring_load vdd vss iref_ring ring_bias_load",
         f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
+        f"venable enable 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 1e-12:.12e} 1)",
         "rref refsource ref 200",
         f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f}",
     ]

@@ -771,9 +771,9 @@ def first_feedback_edge(corner, fit, plusargs, preset, after=0.0, word=None):
     return float(edges[0]), float(earlier[-1, 3]) / 65536
 
 
-# the register writes, the reset synchronizers and the handshake bring the word to the
-# modulator about 120 oscillator cycles after reset, six divisions at the reset word, at any
-# frequency; 145 cycles is 150 ns at the reset word
+# reset, register writes and the word's handshake all move on ring edges, so the modulator
+# takes the word about 120 ring periods after reset at any frequency; 145 periods is 150 ns
+# at the reset word
 START_CYCLES = 145
 
 
