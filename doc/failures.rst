@@ -55,6 +55,18 @@ Loop bench started on the divider's reset divisions
    it. lock_ppm is then 124.2 at N = 11.0625, 55.9 at N = 21.999 and 63.7 at N = 19.3125,
    and agreement_pct 23.1, 12.3 and 16.0 %.
 
+Loop at N = 11.0625 at its limit (open)
+   With the start mended, the loop bench at N = 11.0625 gives 124.2 ppm (tt, schematic) in
+   its run of 1.70 µs after the step. The reference settles 0.20 T ahead of r3, about 400 ps
+   at 553 MHz against 130 ps at 1.1 GHz, so the transistor loop moves about 700 ps after the
+   300 ps step while the model moves 300 ps, and the run set from the model's settling ends
+   too early. Run on to 3.32 µs, the same deck gives 98.8 ppm over its last microsecond, and
+   its windows of 16 reference cycles still wander between −82 and +93 ppm, against −40 to
+   +80 ppm in the model. The static offset and the uncancelled part of the modulator's error
+   are fractions of a VCO period, so in time they are 1.75 times larger here than at
+   N = 19.3125, while the windows stay 16 reference cycles long. The low end of the range
+   therefore sits at the lock limit. Open with the static phase offset.
+
 Bias
 ----
 
