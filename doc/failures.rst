@@ -555,8 +555,9 @@ Model against transistors on the phase step
    first attempt, with a 100 ps step and the model started at the transistor fit's vctrl,
    gave 41 %. Not mended: the offset itself must come down (the PFD's and retimer's edge
    timing), or the model must carry it. Part of the difference was the transistor run's own
-   start on the divider's reset divisions: with that start mended the figure at tt is 16.0 %
-   at N = 19.3125, 23.1 % at N = 11.0625 and 12.3 % at N = 21.999.
+   start on the divider's reset divisions. With that start mended the figure at
+   N = 19.3125 is 16.0 % at tt, 18.7 % at ss and 17.7 % at ff, and at tt it is 23.1 % at
+   N = 11.0625 and 12.3 % at N = 21.999.
 
 CI over its time aim
    The first CI run with every corner took longer than 60 minutes on eight cores. The cycles
