@@ -43,6 +43,30 @@ Modulator held in reset
    modulator's asynchronous reset and its registers stayed unknown. The wrapper now drives
    the reset high, then low, then high.
 
+Loop bench started on the divider's reset divisions
+   With the model mended, the loop bench ended 1322.6 ppm off at N = 11.0625 and 315.9 ppm
+   off at N = 21.999 (tt, schematic). The reference was placed on the first feedback edge,
+   but the behavioural divider starts with a division of 19, and the modulator's reset
+   modulus is 19 as well. The second comparison therefore came 17 ns late at 553 MHz, where
+   vctrl rose to 1.52 V, and 1.2 ns early at 1.1 GHz. The tail of that start outlasted a
+   run set from the model's settling time. The bench now places the reference as the model
+   does, at the lock point r3 − e·T of the first feedback edge 145 ring periods after
+   reset, and keeps the retimer's windows off the charge path until half a period before
+   it. lock_ppm is then 124.2 at N = 11.0625, 55.9 at N = 21.999 and 63.7 at N = 19.3125,
+   and agreement_pct 23.1, 12.3 and 16.0 %.
+
+Loop at N = 11.0625 at its limit (open)
+   With the start mended, the loop bench at N = 11.0625 gives 124.2 ppm (tt, schematic) in
+   its run of 1.70 µs after the step. The reference settles 0.20 T ahead of r3, about 400 ps
+   at 553 MHz against 130 ps at 1.1 GHz, so the transistor loop moves about 700 ps after the
+   300 ps step while the model moves 300 ps, and the run set from the model's settling ends
+   too early. Run on to 3.32 µs, the same deck gives 98.8 ppm over its last microsecond, and
+   its windows of 16 reference cycles still wander between −82 and +93 ppm, against −40 to
+   +80 ppm in the model. The static offset and the uncancelled part of the modulator's error
+   are fractions of a VCO period, so in time they are 1.75 times larger here than at
+   N = 19.3125, while the windows stay 16 reference cycles long. The low end of the range
+   therefore sits at the lock limit. Open with the static phase offset.
+
 Bias
 ----
 
@@ -453,6 +477,25 @@ Lock time over 10 µs
    already misses the target is left at once. The lock time is then 8.50, 5.82 and 6.32 µs
    at tt, ss and ff (model bench). The attempts are in ``runs/lock_time_attempts.txt``.
 
+Phase step started before the word at the low end
+   At N = 11.0625 (553 MHz) the model's phase step never settled within 100 ppm: vctrl rose
+   to 2.0 V in the first 0.25 µs. The reference was placed on the first feedback edge after
+   a fixed 150 ns, but the register writes, the reset synchronizers and the word's
+   handshake all move on ring edges, and the modulator takes the word about 120 ring
+   periods after reset. At 553 MHz that is about 215 ns, so the first comparisons ran
+   against divisions of 19 and 20. The wait is now 145 ring periods (150 ns at
+   N = 19.3125, 262 ns at N = 11.0625), and the run stops when the division at its first
+   feedback edge has no modulus of the word. The model then settles in 0.49 µs at
+   N = 11.0625 (model fitted at tt, loop bench).
+
+Pump code held I_CP·K_VCO instead of the loop gain
+   The model's fit and the loop bench's presets chose the pump code whose I_CP·K_VCO is
+   nearest 200 µA × 150 MHz/V, while the K_VCO count of the logic holds I_CP·K_VCO/N at its
+   value for N = 19.3125. At N = 11.0625 and 113 MHz/V they chose code 13 (263 µA), and the
+   model's loop gave 3.07 MHz and 40.8° (model fitted at tt), outside the limits of 2.8 MHz
+   and 50°. The code is now chosen as the logic chooses it, code 4 there (150 µA), which
+   gives 1.89 MHz and 53.7°. Nothing changes at N = 19.3125.
+
 Frequency counter
 -----------------
 
@@ -549,7 +592,10 @@ Model against transistors on the phase step
    the model does not carry, because its PFD, pump and DAC have no edge-timing offsets. The
    first attempt, with a 100 ps step and the model started at the transistor fit's vctrl,
    gave 41 %. Not mended: the offset itself must come down (the PFD's and retimer's edge
-   timing), or the model must carry it.
+   timing), or the model must carry it. Part of the difference was the transistor run's own
+   start on the divider's reset divisions. With that start mended the figure at
+   N = 19.3125 is 16.0 % at tt, 18.7 % at ss and 17.7 % at ff, and at tt it is 23.1 % at
+   N = 11.0625 and 12.3 % at N = 21.999.
 
 CI over its time aim
    The first CI run with every corner took longer than 60 minutes on eight cores. The cycles

@@ -19,6 +19,7 @@ DIVRAW_PERIODS = 20
 WINDOW = 1e-6
 MODEL_TSTOP = 2.5e-6
 AGREEMENT_SPAN = 0.5e-6
+TIMING = ["div", "dnoff", "dacen", "sa", "sb"]
 
 
 def fit_retimer(bench, band, vlock):
@@ -100,15 +101,16 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         lines += [f"agate_{o} [{o}_q enable_d] {o}_g gate" for o in gated]
         return lines + ["agated [" + " ".join(f"{o}_g" for o in gated) + "] [" + " ".join(gated) + "] to_analog"]
 
-    # the reference starts at the lock point r5 - (2 + e) periods of the first comparison after the
-    # modulator's start, plus the step; feedback, dnoff and DAC windows reach the charge path only
+    # the reference starts at the lock point r5 - (2 + e) periods of the first comparison once the
+    # modulator runs the word, plus the step; feedback, dnoff and DAC windows reach the charge path only
     # from half a period before that lock point, as in the model
+    start = modellib.START_CYCLES * period
     lines = bench.prologue("timing of the first comparison") + behavioural(0.0) + [f"vctrl vctrl 0 {vlock:.5f}"]
-    first = bench.run("loop_start", lines, ["v(div)"], modellib.START_AFTER + 40 * period)
+    first = bench.run("loop_start", lines, ["v(div)"], start + 40 * period)
     div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
-    div_edges = div_edges[div_edges > modellib.START_AFTER]
+    div_edges = div_edges[div_edges > start]
     if div_edges.size == 0:
-        raise BenchError(f"no feedback edge after {modellib.START_AFTER * 1e9:.0f} ns")
+        raise BenchError(f"no feedback edge after {start * 1e9:.0f} ns")
     error = last_before(logic_log(bench.work / "logic.txt"), div_edges[:1])[0, 3] / 65536
     t_lock = div_edges[0] - (2 + error) * period
     t_ref0 = t_lock + step_ps * 1e-12
@@ -120,6 +122,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge",
         "xring_load vdd vss iref_ring ring_bias_load",
         f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
+        f"venable enable 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 1e-12:.12e} 1)",
         "rref refsource ref 200",
         f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f}",
     ]
