@@ -221,26 +221,55 @@ Silent failed measure in the block bench
    oscillator bench, whose Python measurement fails on any missing edge.
 
 K_VCO at ff above the aim (open)
-   At ff the band holding 965.625 MHz tunes 330 MHz/V, against the aim of 100 to 250 MHz/V.
+   At ff the band holding 965.625 MHz tunes 326 MHz/V, against the aim of 100 to 250 MHz/V.
    Cold fast devices starve fully and the PTAT bias is lowest there, so the tuning share is
    largest. The pump code at its lowest current leaves the loop gain 1.10 times nominal.
 
 Temperature and supply drift beyond the pull (open)
-   After the band search the ring at fixed vctrl drifts −4.7 % (tt), −3.2 % (ss) and
-   +7.6 % (ff) from −40 to 125 °C, and −2.3 %, +3.4 % and −7.8 % over ±5 % of supply. The
-   pull left at the band holding 965.625 MHz is 5.0 to 9.5 % on each side, and the least
+   After the band search the ring at fixed vctrl drifts −5.4 % (tt), −3.3 % (ss) and
+   +6.0 % (ff) from −40 to 125 °C, and −2.6 %, +3.0 % and −7.6 % over ±5 % of supply. The
+   pull left at the band holding 965.625 MHz is 4.5 to 9.7 % on each side, and the least
    pull that the search guarantees for any target is 1.6 % at ss. At 965.625 MHz each drift
    alone fits the pull at tt and ss but not at ff, and supply and temperature together
    exceed it at every corner. A slow second tuning path is needed to hold lock through the
    worst drift.
 
 Phase noise far above the budget (open)
-   The estimate at tt, band 5 and 0.85 V is about −73 dBc/Hz at 1 MHz against the budget's
-   −92.5 dBc/Hz. In a fully starved ring the frequency follows the stage bias current, and
-   the noise of the PTAT core, its mirrors and the bias diodes moves every stage at once;
-   referred to vctrl it is 1.19 µV/√Hz, since the tuning current is a small share of the
-   bias. The stage sinks' flicker adds −90 dBc/Hz. A fixed bias filtered far below 1 MHz,
-   with the tuning current on its own degenerated branch, and larger sinks are needed.
+   The first estimate at tt, band 5 and 0.85 V was about −73 dBc/Hz at 1 MHz against the
+   budget's −92.5 dBc/Hz. In a fully starved ring the frequency follows the stage bias
+   current, and the noise of the PTAT core, its mirrors and the bias diodes moved every stage
+   at once. Referred to vctrl it was 1.19 µV/√Hz, since the tuning current is a small share
+   of the bias. The PTAT and iref mirror gates are now low-passed near 70 kHz, the iref copy
+   is 4 µm long, and the NMOS side copies four times the stage bias. This brings the bias
+   network to −84 dBc/Hz (342 nV/√Hz at vctrl) and the estimate to −83 dBc/Hz, at 0.74 mW
+   more ring power at tt. The rest is the thermal noise of the PTAT mirror, the flicker of
+   the two bias diodes and the stage sinks' own flicker (−90 dBc/Hz), and the sinks alone
+   are over the budget.
+
+Filter capacitor wired as a drain
+   The first low pass on the PTAT mirror gate took only half of the core's noise out. Its
+   MOS capacitor had the filtered node on the drain and its gate on vss, so only a junction
+   loaded the resistor. The gate is now on the filtered node.
+
+Filtered bias too slow at power-up
+   The 590 kΩ low passes settle with a time constant of about 2 µs, and the PTAT mirror
+   works in weak inversion. The first bypass timer was discharged by the iref copy, so at ss
+   and −40 °C it opened before the PTAT core had started, and in a cold start the filtered
+   gate was still 85 mV short at 2 µs. The timer is now discharged by about 0.4 µA of core
+   current, with lvt switches, and opens about 1 µs after the core starts. The iref copy's
+   switch has little overdrive at ss and −40 °C, so that gate is still 11 mV short at 3 µs.
+
+Longer sinks slowed the sink bias
+   Stage sinks of 64/1 µm with a 16/1 µm diode halved the sink flicker, but the pole from
+   vctrl to nbias fell to 54 MHz at ss and 125 °C, against about 50 MHz allowed inside the
+   2 MHz loop. The sinks stay at 32/0.5 µm, and a 4x copy into a diode of the sinks' size
+   lowers the diode's share instead.
+
+PTAT mirror of another length broke the temperature drift
+   A 92.8/4 µm PTAT mirror, meant to cut its flicker, no longer matched the core's 8/2 µm
+   diode in weak inversion. The bands rose 4.5 % at tt and the temperature drift at the
+   nominal band grew from −4.7 to −9.9 % (tt) and from −3.2 to −7.9 % (ss). The mirror is
+   back at 46.4/2 µm with a separate MOS capacitor on its gate.
 
 Buffer
 ------
