@@ -537,6 +537,36 @@ binary MIM bank of a 1.41 µm unit with no fixed capacitor, switched to vss. The
 stages follow the supply far less than the first cut (+117 %/V), and the lvt stages keep
 1.1 GHz within reach at ss.
 
+The fixed share is filtered before the tuning current joins it at pbias. The PTAT mirror
+(46.4/2 µm) and the iref copy (5.8/4 µm) take their gates through 590 kΩ xhigh_po resistors,
+each loaded by a 20/20 µm MOS capacitor, for corners near 70 kHz. The tuning branches do not
+pass through them, and the pole from vctrl to pbias and nbias stays at 73 to 100 MHz over the
+corners. At power-up a 1 pF MIM capacitor lifts tmr with the supply, and lvt switches short
+both resistors while tmr is high. The core discharges tmr with about 0.4 µA, so the switches
+open about 1 µs after the core starts and the bias does not wait for the 2 µs filter time
+constant. The PMOS copy to the NMOS side carries four times the stage bias into a diode the
+size of a stage sink, which halves the sink diode's flicker referred to vctrl.
+
+.. list-table:: cold start, schematic, bias, ring and buffer from a 100 ns supply ramp, band 5, vctrl 0.85 V (``runs/ring_cold_start.txt``)
+   :header-rows: 1
+
+   * - Corner
+     - Clock from
+     - Within 1 % of the final frequency
+     - Frequency at 1.5, 2.0, 3.0 µs
+   * - ss, 1.71 V, −40 °C
+     - 1.16 µs
+     - 1.58 µs
+     - 979, 988, 993 MHz
+   * - ff, 1.89 V, 125 °C
+     - 1.08 µs
+     - 1.11 µs
+     - 883, 883, 883 MHz
+
+At ss and −40 °C the iref copy's filter is still 9 mV short at 3 µs, because its switch has
+little overdrive at the 0.97 V diode voltage, and the frequency creeps by 1.4 % over those
+microseconds.
+
 .. list-table:: oscillator bench, schematic, ``signoff sim signoff/diptych.toml oscillator --corner tt`` (ss, ff), ring and buffer on 260 fF, vctrl 0.60 to 1.10 V
    :header-rows: 1
 
@@ -545,49 +575,51 @@ stages follow the supply far less than the first cut (+117 %/V), and the lvt sta
      - ss
      - ff
    * - f_low_mhz, limit at most 550
-     - 426.8
-     - 374.5
-     - 487.0
+     - 424.5
+     - 369.7
+     - 490.9
    * - f_high_mhz, limit at least 1100
-     - 1435.1
-     - 1202.8
-     - 1581.8
+     - 1423.3
+     - 1192.4
+     - 1577.4
    * - overlap_pct, least, limit at least 3
-     - 6.62
-     - 3.71
-     - 9.24
+     - 6.64
+     - 3.82
+     - 9.03
    * - band for 965.625 MHz nearest 0.85 V
      - 5
      - 3
      - 7
    * - kvco_mhz_per_v at that band
-     - 252.0
-     - 239.8
-     - 330.5
+     - 251.2
+     - 242.2
+     - 326.5
    * - drift_supply_pct, ±5 %
-     - −2.32
-     - +3.39
-     - −7.78
+     - −2.57
+     - +2.99
+     - −7.60
    * - drift_temp_pct, −40 to 125 °C
-     - −4.74
-     - −3.25
-     - +7.59
+     - −5.39
+     - −3.27
+     - +6.05
    * - pull_low_pct, pull_high_pct
-     - 4.96, 7.61
-     - 6.56, 5.49
-     - 6.74, 9.48
+     - 5.88, 6.66
+     - 7.71, 4.46
+     - 6.38, 9.68
    * - power_mw, ring
-     - 1.92
-     - 1.68
-     - 2.34
+     - 2.66
+     - 2.37
+     - 3.22
 
 Supply and temperature drift each fit the pull left at tt and ss but not at ff, and
 together they exceed it at every corner, so the slow second tuning input of the plan is
 still needed. The ring's input capacitance on vctrl is 96 fF, and C3 was reduced to keep the
-ripple pole. The phase noise, estimated once from 20 charge kicks for the impulse
-sensitivity and .noise at the cycle's bias points, is about −73 dBc/Hz at 1 MHz against the
-budget's −92.5 dBc/Hz (``runs/ring_phase_noise.txt``). The PTAT core dominates, because it
-moves every stage current at once. Both stand in ``signoff/pending``. The tuning curves of
+ripple pole. The phase noise, estimated from 24 charge kicks for the impulse sensitivity and
+.noise at the cycle's bias points, is about −83 dBc/Hz at 1 MHz against the budget's
+−92.5 dBc/Hz (``runs/ring_phase_noise.txt``, schematic, tt, band 5). The bias network gives
+−84 dBc/Hz (342 nV/√Hz referred to vctrl), led by the thermal noise of the PTAT mirror and
+the flicker of the two bias diodes, and the stage sinks' flicker gives −90 dBc/Hz, over the
+budget alone. Both stand in ``signoff/pending``. The tuning curves of
 every band are in ``doc/tuning_curves.png``.
 
 buffer

@@ -257,7 +257,7 @@ Filtered bias too slow at power-up
    and −40 °C it opened before the PTAT core had started, and in a cold start the filtered
    gate was still 85 mV short at 2 µs. The timer is now discharged by about 0.4 µA of core
    current, with lvt switches, and opens about 1 µs after the core starts. The iref copy's
-   switch has little overdrive at ss and −40 °C, so that gate is still 11 mV short at 3 µs.
+   switch has little overdrive at ss and −40 °C, so that gate is still 9 mV short at 3 µs.
 
 Longer sinks slowed the sink bias
    Stage sinks of 64/1 µm with a 16/1 µm diode halved the sink flicker, but the pole from
