@@ -565,7 +565,9 @@ size of a stage sink, which halves the sink diode's flicker referred to vctrl.
 
 At ss and −40 °C the iref copy's filter is still 9 mV short at 3 µs, because its switch has
 little overdrive at the 0.97 V diode voltage, and the frequency creeps by 1.4 % over those
-microseconds.
+microseconds. Without the filters the clock ran from 0.66 µs (ss) and 0.53 µs (ff), so the
+filter capacitors, charged by the core through the bypass, cost about 0.5 µs of cold start
+against the budget's 0.5 µs for bias and reset.
 
 .. list-table:: oscillator bench, schematic, ``signoff sim signoff/diptych.toml oscillator --corner tt`` (ss, ff), ring and buffer on 260 fF, vctrl 0.60 to 1.10 V
    :header-rows: 1

@@ -259,6 +259,14 @@ Filtered bias too slow at power-up
    current, with lvt switches, and opens about 1 µs after the core starts. The iref copy's
    switch has little overdrive at ss and −40 °C, so that gate is still 9 mV short at 3 µs.
 
+Cold start slower with the filter (open)
+   Through the bypass the PTAT core charges both 3.3 pF filter capacitors while it starts,
+   so the clock now runs from 1.16 µs (ss, −40 °C) and 1.08 µs (ff, 125 °C) instead of
+   0.66 and 0.53 µs, and settles to 1 % at 1.58 and 1.11 µs instead of 0.68 and 0.55 µs.
+   This is over the 0.5 µs that the cold start budget gives the bias and reset. A stronger
+   start-up current for the core, or a bypass driven from the supply rather than the core,
+   would take the delay back.
+
 Longer sinks slowed the sink bias
    Stage sinks of 64/1 µm with a 16/1 µm diode halved the sink flicker, but the pole from
    vctrl to nbias fell to 54 MHz at ss and 125 °C, against about 50 MHz allowed inside the
