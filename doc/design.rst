@@ -1091,8 +1091,8 @@ Loop and cycles benches
 Both take the word (``-D word=…``) and size every window in VCO periods. Both first pick the
 band nearest the target at 0.85 V by a binary search on the transistor ring and buffer at
 the corner, fit its frequency at five vctrl points from 0.60 to 1.20 V with the ring
-output's wire load, and choose the pump code whose I_CP·K_VCO is nearest the nominal
-200 µA × 150 MHz/V, as the K_VCO count does. cp, vctrl and C2 are preset to the lock
+output's wire load, and choose the pump code whose I_CP·K_VCO/N is nearest its nominal
+value (200 µA × 150 MHz/V at N = 19.3125), as the K_VCO count does. cp, vctrl and C2 are preset to the lock
 voltage. The reference is a 50 MHz source through 200 Ω with 50 ps edges.
 
 The loop bench is the settling run. Bias, pfd, pump, dac, filter and signdet are on
@@ -1102,7 +1102,8 @@ transistors. The logic is ``pll_ctrl`` through d_cosim (``model/pll_cosim.sv``),
 the oscillator, with the wrapper's own divider and retimer. The bench first fits the
 model at the corner and runs it from the same band and pump code, at the model's own lock
 vctrl, with the same phase step. Both runs start the reference at the lock point of the
-first comparison after 150 ns, r5 − (2 + e)·T_VCO, plus the step, and keep the feedback
+first comparison 145 VCO periods after reset (150 ns at N = 19.3125), once the modulator
+runs the word, at r5 − (2 + e)·T_VCO, plus the step, and keep the feedback
 edge, dnoff and the DAC window away from the charge path until half a period before that
 lock point, so that the modulator's first divisions after reset do not add to the step.
 The transistor run then lasts the model's settling time plus the 1 µs measuring window and

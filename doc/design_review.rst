@@ -216,9 +216,9 @@ each finding with the test or run that now covers it.
        N = 11.0625
      - blocks the low end of the range
      - the benches take the word as an argument and size every window in VCO periods
-     - ``make loop-words`` at N = 11.0625 and 21.999, records in ``runs/``: the retimer fit
-       now passes at both words, but the loop misses at 21.999 and the model's phase step fails
-       at 11.0625 (pending)
+     - ``make loop-words`` at N = 11.0625 and 21.999, records in ``runs/``: the model's
+       phase step settles at both words, the loop meets at 21.999 and misses at 11.0625
+       (pending)
    * - F6
      - One script held two benches and all their fitting
      - maintenance
