@@ -19,7 +19,6 @@ DIVRAW_PERIODS = 20
 WINDOW = 1e-6
 MODEL_TSTOP = 2.5e-6
 AGREEMENT_SPAN = 0.5e-6
-TIMING = ["div", "dnoff", "dacen", "sa", "sb"]
 
 
 def fit_retimer(bench, band, vlock):
@@ -122,7 +121,6 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge",
         "xring_load vdd vss iref_ring ring_bias_load",
         f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
-        f"venable enable 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 1e-12:.12e} 1)",
         "rref refsource ref 200",
         f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f}",
     ]
