@@ -464,8 +464,9 @@ Calibration runs of the gain trim beyond 100 ppm
 Pump code from the K_VCO count at ss (open)
    After the ring's bias filter moved the ss lock to band 2 at 0.77 V, the cold start's K_VCO
    count picked pump code 5 where the fit at the lock point gives 2, and the model locked with
-   48.2° of phase margin and 2.17 MHz of bandwidth (model bench, ss). The count runs between the
-   0.85 and 1.00 V presets, above that band's lock point, where the ring tunes more weakly.
+   48.2° of phase margin and 2.17 MHz of bandwidth (model bench, ss). The bench's own count
+   gives 232 MHz/V against 242 MHz/V fitted, which alone would not move the code by three. The
+   cause is not traced yet.
 
 Model
 -----
