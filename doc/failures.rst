@@ -6,14 +6,6 @@ Each entry is a failure met while building the design: what failed, its cause, a
 Loop and benches
 ----------------
 
-Feedback pulse lost in the loop bench at ff
-   One run of the loop bench at ff lost one div pulse at 1.54 µs: the wrapper had made it, but
-   ngspice retried a step behind the logic's time (a time reversal in the Icarus shim) and the
-   event never reached the PFD, which held UP for a whole reference period. The bench's
-   ref_from_r3 measure then found a reference edge without a feedback edge and stopped. The
-   loop bench now gives the wrapper's outputs 10 ps of delay, the margin the model's deck
-   keeps for the same reason.
-
 Settling run too slow with the clocked blocks on transistors
    The settling run of the loop bench with only the ring and divider behavioural ran at
    about 7 s of CPU for each nanosecond at tt, more than five hours for 3 µs. The clocked

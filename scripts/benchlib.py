@@ -202,7 +202,7 @@ def preset_plusargs(word, band, icp, trim, cancel, reset_ns, external=False):
                        "+calibrate=0", "+closed", f"+reset_ns={reset_ns:.3f}"]
 
 
-def cosim_lines(bench, plusargs, inputs, direct, ported, delay=1e-12):
+def cosim_lines(bench, plusargs, inputs, direct, ported):
     """pll_ctrl through model/pll_cosim.sv, with the inputs not named in inputs held low.
 
     direct outputs drive the node of their own name through a bridge, ported ones through a
@@ -221,7 +221,7 @@ def cosim_lines(bench, plusargs, inputs, direct, ported, delay=1e-12):
         ".model zero_model d_pulldown",
         "azero zero_d zero_model",
         f".model to_analog dac_bridge(out_low=0 out_high={bench.vdd} t_rise=50e-12 t_fall=50e-12)",
-        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay={delay:.3e}",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[{args}] delay=1e-12",
         f"alogic [{ins}] [{outs}] logic_model",
         "aanalog [" + " ".join(f"{o}_q" for o in bridged) + "] ["
         + " ".join(list(direct) + [f"{o}_l" for o in ported]) + "] to_analog",

@@ -89,9 +89,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
             "aring vctrl ck_d ring_model",
             "cw_ring vctrl vss 30f",
         ]
-        # outputs that follow each ck edge lose an event when ngspice retries a step behind the logic's
-        # time; 10 ps of output delay leaves the margin that the model's deck also keeps
-        lines += cosim_lines(bench, plusargs, {"ck": "ck_d"}, ["sa", "sb"], ports, delay=10e-12)
+        lines += cosim_lines(bench, plusargs, {"ck": "ck_d"}, ["sa", "sb"], ports)
         lines += [
             f".model to_enable adc_bridge(in_low={bench.vdd / 2} in_high={bench.vdd / 2})",
             f"venable enable 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 1e-12:.12e} {bench.vdd})" if enable_at > 0
