@@ -6,6 +6,15 @@ Each entry is a failure met while building the design: what failed, its cause, a
 Loop and benches
 ----------------
 
+Feedback pulse lost in the loop bench at ff (open)
+   The loop bench at ff lost one div pulse at 1.54 µs: the wrapper made it, but it never
+   reached the PFD, which held UP for a reference period, and vctrl dipped by 40 mV. The run
+   logged time reversals in the Icarus shim, where ngspice retried a step behind the logic's
+   time. The bench's ref_from_r3 measure then found a reference edge without a feedback edge
+   and stopped, so the ff run gives no figures. 10 ps of output delay on the wrapper, as the
+   model's deck keeps, broke the loop bench at every corner (914 ppm and a 0.78 T offset at tt)
+   and was taken back.
+
 Settling run too slow with the clocked blocks on transistors
    The settling run of the loop bench with only the ring and divider behavioural ran at
    about 7 s of CPU for each nanosecond at tt, more than five hours for 3 µs. The clocked
