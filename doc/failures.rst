@@ -6,6 +6,13 @@ Each entry is a failure met while building the design: what failed, its cause, a
 Loop and benches
 ----------------
 
+Cycles bench at ss not started in lock (open)
+   After the PFD's dnoff flip-flop, the pump's replica low pass and the ring's filtered bias
+   went in, the cycles bench at ss found its first judged comparison 911 ps from the lock
+   point and stopped. tt still meets with 0 errors. The bench presets the divider and retimer
+   but not the PFD's flip-flops, and the new dnoff flip-flop may power up set and hold DN from
+   the start. This is not checked yet.
+
 Feedback pulse lost in the loop bench at ff (open)
    The loop bench at ff lost one div pulse at 1.54 µs: the wrapper made it, but it never
    reached the PFD, which held UP for a reference period, and vctrl dipped by 40 mV. The run
