@@ -32,27 +32,33 @@ the kit's filter and `pll_ctrl` through d_cosim.
 
 ## Results
 
-Figures of `signoff run signoff/diptych.toml` as `.ci/run` ran it on a clean clone of commit
-a830513, on the schematic with estimated wire loads (no block is drawn yet). Every row that is
-missed or not built yet stands in `signoff/pending` with its reason, so the verdict is SIGNOFF
-OPEN. Random jitter is not estimated yet, and a transient run's devices are noiseless.
+Figures of `signoff run signoff/diptych.toml`, run by `.ci/run` on clean clones with an empty
+HOME, on the schematic with estimated wire loads (no block is drawn yet). The loop rows come
+from the run of commit 9ba7663, every other row from the run of commit 394db8d; the bench
+code behind each row is the same in the final commit. Every row that is missed or not built
+yet stands in `signoff/pending` with its reason. Random jitter is not estimated yet, and a
+transient run's devices are noiseless.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| band_low, lowest band at vctrl 0.60 to 1.10 V | at most 550 MHz | 426.8 | 374.5 | 487.0 | oscillator bench | schematic |
-| band_high, highest band at vctrl 0.60 to 1.10 V | at least 1100 MHz | 1435.1 | 1202.8 | 1581.8 | oscillator bench | schematic |
-| band_overlap, least overlap of adjacent bands | at least 3 % | 6.62 | 3.71 | 9.24 | oscillator bench | schematic |
-| bandwidth, open-loop unity gain | 1.4 to 2.8 MHz | 2.049 | 1.764 | 2.285 | model bench | model fitted to schematic blocks at the corner |
-| phase_margin | at least 50° | 52.9 | 53.5 | 53.5 | model bench | model fitted to schematic blocks at the corner |
-| ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −40.3 | −43.5 | −33.9 | pump bench | schematic |
+| band_low, lowest band at vctrl 0.60 to 1.10 V | at most 550 MHz | 424.5 | 369.7 | 490.9 | oscillator bench | schematic |
+| band_high, highest band at vctrl 0.60 to 1.10 V | at least 1100 MHz | 1423.3 | 1192.4 | 1577.4 | oscillator bench | schematic |
+| band_overlap, least overlap of adjacent bands | at least 3 % | 6.64 | 3.82 | 9.03 | oscillator bench | schematic |
+| bandwidth, open-loop unity gain | 1.4 to 2.8 MHz | 1.964 | 1.729 | 2.152 | model bench | model fitted to schematic blocks at the corner |
+| phase_margin | at least 50° | 52.9 | 53.4 | 53.4 | model bench | model fitted to schematic blocks at the corner |
+| lock_time, cold start to 100 ppm | at most 10 µs | 8.76 | 6.28 | 6.82 | model bench | model fitted to schematic blocks at the corner |
+| ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −41.4 | −45.1 | −35.6 | pump bench | schematic |
+| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 37.3 | 33.2 | no figure (pending) | loop bench, 300 ps step from presets | schematic charge path, behavioural oscillator and dividers fitted at the corner |
+| agreement, model against transistors | at most 20 % | 15.1 | 12.8 | no figure (pending) | loop bench | schematic against model |
+| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | stopped (pending) | FF_CYCLES | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
+| power, analog blocks in lock | at most 22 mW | 5.13 |  |  | cycles bench | schematic, logic excluded |
 | duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
-| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 88.1 | 88.1 | 93.2 | loop bench, 300 ps step from presets | schematic charge path, behavioural oscillator and dividers fitted at the corner |
-| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
-| power, analog blocks in lock | at most 22 mW | 4.43 |  |  | cycles bench | schematic, logic excluded |
 | logic_bench, failed checks | 0 | 0 |  |  | logic bench | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
-| lock_time (pending), cold start to 100 ppm | at most 10 µs | 10.36 (missed) | 9.62 | 9.62 | model bench | model fitted to schematic blocks at the corner |
-| agreement (pending), model against transistors | at most 20 % | 24.4 (missed) | 26.0 (missed) | 28.3 (missed) | loop bench | schematic against model |
+
+The loop bench at ff lost one feedback pulse in the co-simulation and stopped, and the cycles
+bench at ss stopped at its start-in-lock check; both are in `signoff/pending` and
+`doc/failures.rst`.
 
 The loop bench also prints the cp swing around vctrl and the mean reference edge against r3;
 the cycles bench prints the loop's own lock point. Records of runs too long for CI, the
