@@ -50,7 +50,7 @@ transient run's devices are noiseless.
 | ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −41.4 | −45.1 | −35.6 | pump bench | schematic |
 | lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 37.3 | 33.2 | no figure (pending) | loop bench, 300 ps step from presets | schematic charge path, behavioural oscillator and dividers fitted at the corner |
 | agreement, model against transistors | at most 20 % | 15.1 | 12.8 | no figure (pending) | loop bench | schematic against model |
-| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | stopped (pending) | FF_CYCLES | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
+| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | stopped (pending) | 0 | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
 | power, analog blocks in lock | at most 22 mW | 5.13 |  |  | cycles bench | schematic, logic excluded |
 | duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
 | logic_bench, failed checks | 0 | 0 |  |  | logic bench | RTL in Icarus |
