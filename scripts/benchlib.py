@@ -99,7 +99,7 @@ class Bench:
             data.unlink()
         deck = self.work / f"{name}.spice"
         control = [
-            ".option method=trap",
+            ".option method=trap klu",
             ".control",
             "set num_threads=1",
             "set numdgt=15",
@@ -227,23 +227,6 @@ def cosim_lines(bench, plusargs, inputs, direct, ported):
         + " ".join(list(direct) + [f"{o}_l" for o in ported]) + "] to_analog",
     ]
     return lines + [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ported]
-
-
-def logic_log(path):
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        try:
-            if len(fields) != 4:
-                raise ValueError
-            if float(fields[0]) < 1.0 and "x" in fields[1:]:
-                continue
-            rows.append([float(fields[0]) * 1e-9, int(fields[1]), int(fields[2]), int(fields[3])])
-        except ValueError:
-            raise BenchError(f"{path}: garbled line {line!r}") from None
-    if len(rows) < 3:
-        raise BenchError(f"{path}: {len(rows)} modulator steps")
-    return np.array(rows)
 
 
 def edge_log(path):

@@ -8,8 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import modellib  # noqa: E402
 from benchlib import (C1, C2, C3, CLOCK_LOAD, COSIM_VVP, F_REF, Bench, BenchError, Word, cosim_lines,  # noqa: E402
-                      last_before, logic_log, main_guard, period_near, preset_plusargs, report)
+                      last_before, main_guard, period_near, preset_plusargs, report)
 
 CORE = ("xcore vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0"
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0"
@@ -28,12 +29,25 @@ def logic(bench, band, icp, cancel, reset_ns):
     return lines + cosim_lines(bench, plusargs, {"dck": "dck_d"}, [], ports)
 
 
-def divider_start(prefix, vdd):
-    """Divider and retimer node voltages of a division boundary."""
+def flop_low(flop, vdd):
+    """A kit flop's storage nodes for q low, so that the operating point cannot hold the opposite state."""
+    if flop.rsplit(".", 1)[-1].startswith("xf"):
+        return [f"v({flop}.a_1283_21#)={vdd}", f"v({flop}.a_1847_47#)=0"]
+    return [f"v({flop}.a_1059_315#)={vdd}", f"v({flop}.a_891_413#)=0", f"v({flop}.a_466_413#)={vdd}",
+            f"v({flop}.a_634_159#)=0"]
+
+
+def divider_start(prefix, vdd, pfd=True):
+    """Divider, retimer and PFD node voltages of a division boundary."""
     nodes = [f"v({prefix}xdivider.xc{k}.qz)={vdd}" for k in range(1, 5)]
     nodes += [f"v({prefix}xdivider.xc{k}.mz)=0" for k in range(1, 5)]
     nodes += [f"v({prefix}xdivider.pr3)=0", f"v({prefix}xdivider.pr4)={vdd}", f"v({prefix}xretimer.latq)=0"]
     nodes += [f"v({prefix}xretimer.r{k})=0" for k in range(8)]
+    for flop in [f"xr{k}" for k in range(8)] + ["xen"]:
+        nodes += flop_low(f"{prefix}xretimer.{flop}", vdd)
+    if pfd:
+        for flop in ("xfup", "xfdn", "xfoff"):
+            nodes += flop_low(f"{prefix}xcharge.xpfd.{flop}", vdd)
     return " ".join(nodes)
 
 
@@ -61,7 +75,7 @@ def cycles_bench(bench, cycles, step_ps, cancel):
         "xdivider vdd vss ck p4 p3 p2 p1 p0 divraw divider",
         "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
         f"vctrl vctrl 0 {vlock:.5f}",
-        f".ic v(xring.n1)=0 {divider_start('', bench.vdd)}",
+        f".ic v(xring.n1)=0 {divider_start('', bench.vdd, pfd=False)}",
     ]
     first = bench.run("cycles_start", lines, ["v(ck)", "v(div)", "v(divraw)"], 2.2 / F_REF)
     div_start = measure.crossings(*first["div"], bench.vdd / 2, "rise")
@@ -69,7 +83,7 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     counted = div_start[div_start > raw_start[0]]
     if counted.size == 0:
         raise BenchError("no feedback edge after the first counted division")
-    start_log = logic_log(bench.work / "logic.txt")
+    start_log = modellib.modulator_log(bench.work / "logic.txt")
     code1 = last_before(start_log, counted[:1])[0, 2]
     t_ref1 = counted[0] - period - code1 * period / 32 + step_ps * 1e-12
     preset_edges = div_start[div_start < raw_start[0]]
@@ -93,7 +107,7 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     vectors = ["v(ck)", "v(ref)", "v(xcore.divraw)", "v(xcore.div)", "v(xcore.sa)", "v(cp)",
                "v(vctrl)", "v(xcore.xcharge.xfilter.zero)", "i(vdd)"]
     waves = bench.run("cycles", lines, vectors, tstop)
-    log = logic_log(bench.work / "logic.txt")
+    log = modellib.modulator_log(bench.work / "logic.txt")
 
     ck_edges = measure.crossings(*waves["ck"], bench.vdd / 2, "rise")
     raw_edges = measure.crossings(*waves["xcore.divraw"], bench.vdd / 2, "rise")[: cycles + 1]

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
 from benchlib import (COSIM_VVP, F_REF, VCTRL_POINTS, Bench, BenchError, Word, cosim_lines, edge_log,  # noqa: E402
-                      last_before, logic_log, main_guard, preset_plusargs, report, seconds)
+                      main_guard, preset_plusargs, report, seconds)
 
 RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div", "rise", "div_delay"),
                  ("dnoff", "rise", "dnoff_rise"), ("dnoff", "fall", "dnoff_fall"),
@@ -110,7 +110,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     div_edges = div_edges[div_edges > start]
     if div_edges.size == 0:
         raise BenchError(f"no feedback edge after {start * 1e9:.0f} ns")
-    error = last_before(logic_log(bench.work / "logic.txt"), div_edges[:1])[0, 3] / 65536
+    error = modellib.edge_error(bench.work / "logic.txt", div_edges[0], bench.word.value)
     t_lock = div_edges[0] - (2 + error) * period
     t_ref0 = t_lock + step_ps * 1e-12
 

@@ -737,7 +737,10 @@ def agreement_pct(t_model, v_model, t_transistor, v_transistor, start, stop, per
 
 
 def modulator_log(path):
-    """Rows of time (s), modulus, DAC code and error word from the wrapper's log."""
+    """Rows of time (s), modulus, DAC code and error word from the wrapper's log.
+
+    Unknown values are taken only in the first nanosecond, while the wrapper holds reset.
+    """
     rows = []
     try:
         lines = Path(path).read_text().splitlines()
@@ -745,11 +748,11 @@ def modulator_log(path):
         raise ModelError(f"{path}: {error}") from None
     for line in lines:
         fields = line.split()
-        if len(fields) != 4:
-            raise ModelError(f"{path}: garbled line {line!r}")
-        if "x" in line.lower():
-            continue
         try:
+            if len(fields) != 4:
+                raise ValueError
+            if float(fields[0]) < 1.0 and "x" in (field.lower() for field in fields[1:]):
+                continue
             rows.append([float(fields[0]) * 1e-9, int(fields[1]), int(fields[2]), int(fields[3])])
         except ValueError:
             raise ModelError(f"{path}: garbled line {line!r}") from None
@@ -775,14 +778,22 @@ def first_feedback_edge(corner, fit, plusargs, preset, after=0.0, word=None):
     edges = edges[edges > after]
     if edges.size == 0:
         raise ModelError(f"no divider edge from {after:.3g} s to {after + 40e-9:.3g} s")
-    log = modulator_log(corner.work / "logic.txt")
-    earlier = log[log[:, 0] < edges[0]]
+    return float(edges[0]), edge_error(corner.work / "logic.txt", edges[0], word)
+
+
+def edge_error(path, edge, word=None):
+    """The error e of the division that starts at a divider edge, from the wrapper's log.
+
+    With word given, that division must have a modulus of that word.
+    """
+    log = modulator_log(path)
+    earlier = log[log[:, 0] < edge]
     if earlier.size == 0:
-        raise ModelError("no modulator step before the first divider edge")
+        raise ModelError(f"no modulator step before the divider edge at {edge:.4g} s")
     if word is not None and not word_modulus(earlier[-1, 1], word):
-        raise ModelError(f"the division from {edges[0]:.4g} s has modulus {int(earlier[-1, 1])}: the modulator "
+        raise ModelError(f"the division from {edge:.4g} s has modulus {int(earlier[-1, 1])}: the modulator "
                          f"has not taken word {int(word)} yet")
-    return float(edges[0]), float(earlier[-1, 3]) / 65536
+    return float(earlier[-1, 3]) / 65536
 
 
 # reset, register writes and the word's handshake all move on ring edges, so the modulator

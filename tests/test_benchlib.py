@@ -61,23 +61,3 @@ def test_preset_plusargs():
     external = benchlib.preset_plusargs(word, 7, 2, 0, 0, 12.0, external=True)
     assert external[0] == "+external"
     assert "+cancel=0" in external and "+reset_ns=12.000" in external
-
-
-# modulator log
-
-def test_logic_log_skips_unknown_start_rows(tmp_path):
-    path = tmp_path / "logic.txt"
-    path.write_text("0.000000 x x x\n0.000020 19 32 0\n27.5 19 22 -20480\n47.2 20 12 -40960\n")
-    log = benchlib.logic_log(path)
-    assert log.shape == (3, 4)
-    assert log[1, 0] == pytest.approx(27.5e-9)
-    assert list(log[2, 1:]) == [20, 12, -40960]
-
-
-@pytest.mark.parametrize("text", ["1.0 19 32\n2.0 19 32 0\n3.0 19 32 0\n", "2.0 x 32 0\n3.0 19 32 0\n4.0 19 32 0\n",
-                                  "0.1 19 32 0\n", "t 19 32 0\n2.0 19 32 0\n3.0 19 32 0\n"])
-def test_logic_log_garbled_or_short_fails(tmp_path, text):
-    path = tmp_path / "logic.txt"
-    path.write_text(text)
-    with pytest.raises(benchlib.BenchError):
-        benchlib.logic_log(path)

@@ -283,15 +283,33 @@ def test_cycle_means_of_sine_plus_level():
     assert modellib.cycle_means(t, v, 0, 200e-9, 20e-9) == pytest.approx(np.full(10, 0.5), abs=1e-6)
 
 
-def test_modulator_log(tmp_path):
+def test_modulator_log_skips_unknown_reset_rows(tmp_path):
     path = tmp_path / "logic.txt"
-    path.write_text("1.000000 x x x\n20.5 19 32 0\n40.25 20 12 -40960\n")
+    path.write_text("0.000000 x x x\n0.000020 19 32 0\n27.5 19 22 -20480\n40.25 20 12 -40960\n")
     rows = modellib.modulator_log(path)
-    assert rows.shape == (2, 4)
-    assert rows[1, 0] == pytest.approx(40.25e-9)
-    assert rows[1, 3] / 65536 == pytest.approx(-0.625)
-    path.write_text("20.5 19 32\n")
+    assert rows.shape == (3, 4)
+    assert rows[1, 0] == pytest.approx(27.5e-9)
+    assert list(rows[2, 1:]) == [20, 12, -40960]
+    assert rows[2, 3] / 65536 == pytest.approx(-0.625)
+
+
+@pytest.mark.parametrize("text", ["1.0 19 32\n2.0 19 32 0\n3.0 19 32 0\n", "2.0 x 32 0\n3.0 19 32 0\n4.0 19 32 0\n",
+                                  "0.1 19 32 0\n", "t 19 32 0\n2.0 19 32 0\n3.0 19 32 0\n", ""])
+def test_modulator_log_garbled_or_short_fails(tmp_path, text):
+    path = tmp_path / "logic.txt"
+    path.write_text(text)
     with pytest.raises(ModelError):
         modellib.modulator_log(path)
     with pytest.raises(ModelError):
         modellib.modulator_log(tmp_path / "missing.txt")
+
+
+def test_edge_error_takes_the_division_before_the_edge(tmp_path):
+    path = tmp_path / "logic.txt"
+    path.write_text("0.000000 x x x\n0.000020 19 32 0\n27.5 19 22 -20480\n40.25 20 12 -40960\n")
+    assert modellib.edge_error(path, 30e-9) == pytest.approx(-0.3125)
+    assert modellib.edge_error(path, 41e-9, word=19.3125 * 65536) == pytest.approx(-0.625)
+    with pytest.raises(ModelError):
+        modellib.edge_error(path, 41e-9, word=12 * 65536)
+    with pytest.raises(ModelError):
+        modellib.edge_error(path, 0.0)
