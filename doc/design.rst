@@ -1123,9 +1123,11 @@ The cycles bench runs every block on transistors in ``spice/pll_core.spice``, wi
 ``pll_ctrl`` through the same wrapper in its external timing and fcount idle, for ten
 reference cycles. There the wrapper's divider, retimer and counter are stopped and the
 modulator is clocked by the transistor retimer's dck. The divider and
-retimer start from a preset division boundary. That boundary's first retimed window gets a
-reference edge of its own at its lock point, and the regular reference train starts at the
-lock point r3 − e·T of the first counted division, so the run starts in lock. errors is the
+retimer start from a preset division boundary, with the storage nodes of every retimer and
+PFD flip-flop preset for q low, so that no corner's operating point can hold a latch the
+other way. The reference train starts at the lock point r3 − e·T of the first counted
+division, so the run starts in lock. Should a preset window still make a feedback edge, it
+gets a reference edge of its own at its lock point. errors is the
 sum of wrong division counts against the modulus asked and wrong-signed corrections. The
 lateness of a comparison is the feedback edge less one period and code/32 periods, against
 the reference edge. A correction is the charge on C1, C2 and C3 between two sa edges. The

@@ -6,12 +6,16 @@ Each entry is a failure met while building the design: what failed, its cause, a
 Loop and benches
 ----------------
 
-Cycles bench at ss not started in lock (open)
+Cycles bench at ss not started in lock
    After the PFD's dnoff flip-flop, the pump's replica low pass and the ring's filtered bias
    went in, the cycles bench at ss found its first judged comparison 911 ps from the lock
-   point and stopped. tt still meets with 0 errors. The bench presets the divider and retimer
-   but not the PFD's flip-flops, and the new dnoff flip-flop may power up set and hold DN from
-   the start. This is not checked yet.
+   point and stopped, while tt met with 0 errors. The bench preset each retimer flip-flop's
+   q with .ic, but not its storage nodes, and at ss the operating point held the r5 flop's
+   slave latch in the opposite state, so div rose 0.23 ns into the run and DN ran for 7.5 ns
+   before the first reference edge. The bench now presets the storage nodes of every retimer
+   flip-flop and of the three PFD flip-flops for q low. The retimer's preset window then makes
+   no feedback edge of its own, at any corner. ss meets with 0 errors (``signoff sim
+   signoff/diptych.toml cycles --corner ss``, schematic, lock point 71.6 ps).
 
 Feedback pulse lost in the loop bench at ff (open)
    The loop bench at ff lost one div pulse at 1.54 µs: the wrapper made it, but it never

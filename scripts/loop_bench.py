@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
-from benchlib import (COSIM_VVP, F_REF, VCTRL_POINTS, Bench, BenchError, Word, cosim_lines, edge_log,  # noqa: E402
-                      main_guard, preset_plusargs, report, seconds)
+from benchlib import (COSIM_VVP, F_REF, VCTRL_POINTS, Bench, BenchError, Word, cosim_lines,  # noqa: E402
+                      last_before, main_guard, preset_plusargs, report, seconds)
 
 RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div", "rise", "div_delay"),
                  ("dnoff", "rise", "dnoff_rise"), ("dnoff", "fall", "dnoff_fall"),
@@ -61,6 +61,64 @@ def behavioural_ring(freqs, vdd):
             + " ".join(f"{f:.6e}" for f in freq) + "] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)")
 
 
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def lut(name, inputs, output, function):
+    """A d_lut of function(index), with inputs[0] the least significant bit of the index."""
+    table = "".join(str(int(function(index))) for index in range(2 ** len(inputs)))
+    return [f".model {name}_table d_lut(table_values=\"{table}\" rise_delay=1e-12 fall_delay=1e-12)",
+            f"a{name} [{' '.join(inputs)}] {output} {name}_table"]
+
+
+def digital_timing(delays):
+    """Divider and retimer as XSPICE gates on ck_d, with the modulus from p4_q..p0_q.
+
+    Event-driven gates follow ngspice back over a rejected step, which the co-simulated logic
+    cannot, so the ring-rate timing stays out of it.
+    """
+    flop = 1e-12
+    lines = [
+        f".model flop0 d_dff(clk_delay={flop} set_delay={flop} reset_delay={flop} ic=0 rise_delay={flop} fall_delay={flop})",
+        f".model flop1 d_dff(clk_delay={flop} set_delay={flop} reset_delay={flop} ic=1 rise_delay={flop} fall_delay={flop})",
+    ]
+    count = [f"count{k}" for k in range(5)]
+    modulus = [f"modulus{k}" for k in range(5)]
+
+    # count up to the modulus, then restart at 0 and load the next modulus from p
+    state = count + modulus
+    lines += lut("wrap", state, "wrap", lambda i: (i & 31) + 1 >= (i >> 5))
+    for k in range(5):
+        lines += lut(f"next_count{k}", state, f"next_count{k}",
+                     lambda i, k=k: 0 if (i & 31) + 1 >= (i >> 5) else bits((i & 31) + 1, 6)[k])
+        lines += lut(f"next_modulus{k}", [f"modulus{k}", f"p{k}_q", "wrap"], f"next_modulus{k}",
+                     lambda i: (i >> 1) & 1 if i >> 2 else i & 1)
+        lines.append(f"acount{k} next_count{k} ck_d NULL NULL count{k} NULL flop0")
+        lines.append(f"amodulus{k} next_modulus{k} ck_d NULL NULL modulus{k} NULL flop{bits(19, 5)[k]}")
+    lines.append("adivraw wrap ck_d NULL NULL divraw_x NULL flop0")
+
+    # retimer taps, and its windows with the delays fitted to the transistor retimer
+    previous = "divraw_x"
+    for k in range(8):
+        lines.append(f"atap{k} {previous} ck_d NULL NULL tap{k} NULL flop0")
+        previous = f"tap{k}"
+
+    def delayed(name, rise, fall):
+        return f".model {name}_delay d_buffer(rise_delay={max(rise - flop, flop):.4e} fall_delay={max(fall - flop, flop):.4e})"
+
+    lines += [
+        delayed("sa", delays["sa_delay"], delays["sa_delay"]), "asa tap0 sa_x sa_delay",
+        delayed("dnoff", delays["dnoff_rise"], delays["dnoff_fall"]), "adnoff tap4 dnoff_x dnoff_delay",
+        delayed("div", delays["div_delay"], delays["div_delay"]), "adiv tap5 div_x div_delay",
+        delayed("sb", delays["sb_delay"], delays["sb_delay"]), "asb tap7 sb_x sb_delay", "adck tap7 dck_d sb_delay",
+        f".model dacen_delay d_or(rise_delay={max(delays['dacen_rise'] - flop, flop):.4e}"
+        f" fall_delay={max(delays['dacen_fall'] - flop, flop):.4e})",
+        "adacen [tap1 tap2 tap3 tap4] dacen_x dacen_delay",
+    ]
+    return lines
+
+
 def model_response(bench, band, vlock, icp, step_ps, cancel, trim):
     """The model fitted at this corner, run from the same band, pump code and phase step, at its own lock vctrl."""
     corner = modellib.Corner.from_environment(bench.work / "model")
@@ -77,9 +135,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     tstop = min(tstop_limit, settling + WINDOW + 0.2e-6)
     delays = fit_retimer(bench, band, vlock)
     period = bench.word.period
-    # divraw is a wrapper output, so it switches with ck; the retimer samples it a period later either way
-    plusargs = preset_plusargs(bench.word, band, icp, trim, cancel, reset_ns=1.0) + ["+divider_delay=0"]
-    plusargs += [f"+{key}={value * 1e9:.5f}" for key, value in delays.items()]
+    plusargs = preset_plusargs(bench.word, band, icp, trim, cancel, reset_ns=1.0, external=True)
     ports = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
     gated = ["div", "dnoff", "dacen"]
 
@@ -89,7 +145,8 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
             "aring vctrl ck_d ring_model",
             "cw_ring vctrl vss 30f",
         ]
-        lines += cosim_lines(bench, plusargs, {"ck": "ck_d"}, ["sa", "sb"], ports)
+        lines += cosim_lines(bench, plusargs, {"dck": "dck_d", "dacen": "dacen_x"}, [], ports)
+        lines += digital_timing(delays)
         lines += [
             f".model to_enable adc_bridge(in_low={bench.vdd / 2} in_high={bench.vdd / 2})",
             f"venable enable 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 1e-12:.12e} {bench.vdd})" if enable_at > 0
@@ -97,8 +154,9 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
             "aenable [enable] [enable_d] to_enable",
             ".model gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
         ]
-        lines += [f"agate_{o} [{o}_q enable_d] {o}_g gate" for o in gated]
-        return lines + ["agated [" + " ".join(f"{o}_g" for o in gated) + "] [" + " ".join(gated) + "] to_analog"]
+        lines += [f"agate_{o} [{o}_x enable_d] {o}_g gate" for o in gated]
+        return lines + ["agated [" + " ".join(f"{o}_g" for o in gated) + " sa_x sb_x] ["
+                        + " ".join(gated) + " sa sb] to_analog"]
 
     # the reference starts at the lock point r5 - (2 + e) periods of the first comparison once the
     # modulator runs the word, plus the step; feedback, dnoff and DAC windows reach the charge path only
@@ -129,12 +187,14 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     shift = t_ref0 - model["ref_start"]
     agreement = modellib.agreement_pct(model["t"] + shift, model["vctrl"], *waves["vctrl"], t_ref0,
                                        t_ref0 + max(settling, AGREEMENT_SPAN), baseline=t_lock - period)
-    ck_edges = edge_log(bench.work / "ck_edges.txt")
-    lock_ppm, _ = measure.frequency_error_ppm(ck_edges, bench.word.f_target, t_stop - WINDOW, t_stop, 16 / F_REF)
+    div_edges = measure.crossings(*waves["div"], bench.vdd / 2, "rise")
+    counted = div_edges[div_edges > t_stop - WINDOW - 2 / F_REF]
+    counts = last_before(modellib.modulator_log(bench.work / "logic.txt"), counted[:-1])[:, 1]
+    lock_ppm, _ = measure.frequency_error_ppm(measure.divided_edges(counted, counts), bench.word.f_target,
+                                              t_stop - WINDOW, counted[-1], 16 / F_REF)
     t, cp = waves["cp"]
     peak, low, high = measure.swing(t, cp, waves["vctrl"][1], t_stop - 1e-6, t_stop)
     ref_edges = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")
-    div_edges = measure.crossings(*waves["div"], bench.vdd / 2, "rise")
     offset = measure.mean_offset_periods(ref_edges[ref_edges > t_stop - 1e-6],
                                          div_edges[div_edges > t_stop - 1e-6] - 2 * period, period)
     figures = {

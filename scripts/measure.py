@@ -201,6 +201,19 @@ def division_counts(clock_edges, divider_edges):
     return np.diff(np.searchsorted(clock, divider, side="right"))
 
 
+def divided_edges(divider_edges, counts):
+    """Clock edges spread evenly inside each division, from divider edges and each division's count."""
+    divider = _edges(divider_edges, "divider_edges", 2)
+    counts = np.asarray(counts)
+    if counts.shape != (divider.size - 1,):
+        raise MeasureError(f"{counts.size} counts for {divider.size - 1} divisions")
+    if np.any(counts < 1) or np.any(counts != np.round(counts)):
+        raise MeasureError(f"division counts must be whole and positive, got {counts.tolist()}")
+    parts = [start + (stop - start) * np.arange(int(count)) / count
+             for start, stop, count in zip(divider[:-1], divider[1:], counts)]
+    return np.concatenate(parts + [divider[-1:]])
+
+
 def frequency_error_ppm(edges, f_target, t_start, t_end, window):
     """Worst absolute and signed ppm of frequency in windows starting t_start + k*window/16."""
     edges = _edges(edges, "edges", 3)

@@ -410,3 +410,32 @@ def test_lock_point_fails():
         measure.lock_point([1e-12, 2e-12, float("nan")], [1e-15, 2e-15, 3e-15])
     with pytest.raises(MeasureError):
         measure.lock_point([1e-12, 2e-12, 3e-12], [1e-15, 2e-15])
+
+
+def test_divided_edges_rebuild_an_even_clock():
+    clock = 1e-9 * np.arange(0, 60)
+    divider = clock[[0, 19, 39, 58]]
+    counts = measure.division_counts(clock, divider)
+    assert list(counts) == [19, 20, 19]
+    assert measure.divided_edges(divider, counts) == pytest.approx(clock[:59], abs=1e-18)
+    ppm, _ = measure.frequency_error_ppm(measure.divided_edges(divider, counts), 1e9, 0, 58e-9, 16e-9)
+    assert ppm == pytest.approx(0, abs=1e-6)
+
+
+def test_divided_edges_follow_a_slow_division():
+    divider = np.array([0.0, 20e-9, 40.02e-9])
+    edges = measure.divided_edges(divider, [20, 20])
+    assert edges.size == 41
+    assert edges[25] - edges[24] == pytest.approx(1.001e-9)
+    assert edges[5] - edges[4] == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("counts", [[20], [20, 0], [20, 19.5], [20, 20, 20]])
+def test_divided_edges_refuse_wrong_counts(counts):
+    with pytest.raises(measure.MeasureError):
+        measure.divided_edges([0.0, 20e-9, 40e-9], counts)
+
+
+def test_divided_edges_refuse_unordered_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.divided_edges([0.0, 40e-9, 20e-9], [20, 20])
