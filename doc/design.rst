@@ -1096,10 +1096,13 @@ value (200 µA × 150 MHz/V at N = 19.3125), as the K_VCO count does. cp, vctrl 
 voltage. The reference is a 50 MHz source through 200 Ω with 50 ps edges.
 
 The loop bench is the settling run. Bias, pfd, pump, dac, filter and signdet are on
-transistors. The oscillator is a d_osc table fitted to the transistor ring, and divider and
-retimer are behavioural, with the retimer's delays fitted to ring, buffer and retimer on
-transistors. The logic is ``pll_ctrl`` through d_cosim (``model/pll_cosim.sv``), clocked by
-the oscillator, with the wrapper's own divider and retimer. The bench first fits the
+transistors. The oscillator is a d_osc table fitted to the transistor ring. Divider and
+retimer are XSPICE gates (d_dff, d_lut, d_buffer) on the oscillator's edges, with the
+retimer's delays fitted to ring, buffer and retimer on transistors. The logic is
+``pll_ctrl`` through d_cosim (``model/pll_cosim.sv``) in its external timing, clocked by the
+gates' dck and given their dacen. Icarus cannot step back when ngspice rejects a step or
+backs up to an oscillator edge, so ring-rate timing is kept out of the co-simulation and
+only the modulator's outputs, once a reference cycle, cross it. The bench first fits the
 model at the corner and runs it from the same band and pump code, at the model's own lock
 vctrl, with the same phase step. Both runs start the reference at the lock point of the
 first comparison 145 VCO periods after reset (150 ns at N = 19.3125), once the modulator
@@ -1108,7 +1111,8 @@ edge, dnoff and the DAC window away from the charge path until half a period bef
 lock point, so that the modulator's first divisions after reset do not add to the step.
 The transistor run then lasts the model's settling time plus the 1 µs measuring window and
 0.2 µs after the first reference edge, at most 3 µs. It prints lock_ppm (the worst
-frequency error over windows of 16 reference cycles in the last 1 µs), the cp swing around
+frequency error over windows of 16 reference cycles in the last 1 µs, from the feedback
+edges with each division's ring periods spread evenly between them), the cp swing around
 vctrl, the mean reference edge against r3 in VCO periods (ref_from_r3_periods), and
 agreement_pct.
 
@@ -1147,8 +1151,9 @@ after ``reset_ns`` from its reset state. A word or cancel other than the reset v
 modulator steps, which the modulator log records. In the external timing the wrapper's ck
 input is held low, since each ring edge on a d_cosim input is a simulator breakpoint.
 
-With Icarus behind d_cosim, ngspice reports a time reversal whenever it rejects a time step
-after the Verilog has advanced. Each is under 40 ps, and the figures are taken with them.
+With Icarus behind d_cosim, ngspice reports a time reversal whenever it backs up after the
+Verilog has advanced. In the cycles bench each is under 40 ps and falls between modulator
+clocks, and the figures are taken with them.
 
 Pump and buffer benches
 -----------------------

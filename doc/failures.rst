@@ -17,14 +17,19 @@ Cycles bench at ss not started in lock
    no feedback edge of its own, at any corner. ss meets with 0 errors (``signoff sim
    signoff/diptych.toml cycles --corner ss``, schematic, lock point 71.6 ps).
 
-Feedback pulse lost in the loop bench at ff (open)
+Feedback pulse lost in the loop bench at ff
    The loop bench at ff lost one div pulse at 1.54 µs: the wrapper made it, but it never
-   reached the PFD, which held UP for a reference period, and vctrl dipped by 40 mV. The run
-   logged time reversals in the Icarus shim, where ngspice retried a step behind the logic's
-   time. The bench's ref_from_r3 measure then found a reference edge without a feedback edge
-   and stopped, so the ff run gives no figures. 10 ps of output delay on the wrapper, as the
-   model's deck keeps, broke the loop bench at every corner (914 ppm and a 0.78 T offset at tt)
-   and was taken back.
+   reached the PFD, which held UP for a reference period, and vctrl dipped by 40 mV. The
+   divider and retimer then ran in Icarus on every ring edge. ngspice backs up whenever the
+   d_osc oscillator's edge falls inside a step that d_cosim has already advanced through, and
+   Icarus cannot follow it back. A rerun of that deck lost the same pulse after 85 such
+   reversals. 10 ps of output delay on the wrapper removed the loss but broke the loop (914 ppm
+   and a 0.78 T offset at tt), a 20 ps maximum step did not stop the reversals, and both were
+   taken back. Divider and retimer are now XSPICE gates on the oscillator's edges, which
+   follow ngspice back, and the logic runs in its external timing on their dck. The loop
+   bench logs no reversal and meets at tt and ff (``signoff sim signoff/diptych.toml loop
+   --corner tt`` and ``--corner ff``, schematic: 49.6 and 43.4 ppm, agreement 14.9 and
+   16.4 %).
 
 Settling run too slow with the clocked blocks on transistors
    The settling run of the loop bench with only the ring and divider behavioural ran at
