@@ -203,23 +203,24 @@ each finding with the test or run that now covers it.
      - One co-simulation wrapper for every bench
      - maintenance
      - ``model/pll_cosim.sv`` around pll_ctrl
-     - model, loop, cycles and behavioural benches all co-simulate pll_ctrl through it
-       (built)
+     - model, loop, cycles and behavioural benches all co-simulate pll_ctrl through it; the
+       loop and cycles benches use its external timing, so that no ring-rate edge crosses the
+       co-simulation (built)
    * - F4
      - The cycles bench started with a 3 ns DN pulse, so it showed a recovery, not a lock held
      - weakens the cycles row
-     - the preset window's feedback edge gets its own reference edge at its lock point, the
-       ring fit carries the ring output's wire load, and each correction is judged against
-       the lock point fitted from the run's own comparisons
+     - the storage nodes of every retimer and PFD flip-flop are preset for q low, the
+       reference train starts at the lock point of the first counted division, the ring fit
+       carries the ring output's wire load, and each correction is judged against the lock
+       point fitted from the run's own comparisons
      - cycles bench prints phase_first_ps, phase_worst_ps and lock_point_ps (built)
    * - F5
      - The loop bench's retimer fit looked for edges in a fixed 45 ns window, so it failed at
        N = 11.0625
      - blocks the low end of the range
      - the benches take the word as an argument and size every window in VCO periods
-     - ``make loop-words`` at N = 11.0625 and 21.999, records in ``runs/``: the model's
-       phase step settles at both words, the loop meets at 21.999 and misses at 11.0625
-       (pending)
+     - ``make loop-words`` at N = 11.0625 and 21.999, records in ``runs/``: lock_ppm 54.9
+       and 42.7, agreement 13.9 and 14.2 % at tt (built)
    * - F6
      - One script held two benches and all their fitting
      - maintenance
