@@ -30,7 +30,7 @@ xdrive4 code4 vss vss vdd vdd band4 sky130_fd_sc_hd__buf_2
 vset setpoint 0 dc 0.85 ac 1
 xrset setpoint vctrl vss sky130_fd_pr__res_high_po_0p35 l=5.2
 
-xring vdd_ring vss vctrl band4 band3 band2 band1 band0 iref ring_out ring
+xring vdd_ring vss vctrl band4 band3 band2 band1 band0 iref ring_out ring_pbias ring
 xbuffer vdd_buffer vss ring_out clk buffer
 
 * clock root, then retimer clocks, divider and fcount inputs

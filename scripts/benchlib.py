@@ -128,7 +128,7 @@ class Bench:
         self.ring_ties(band)
         return [
             "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
-            "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+            "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring_pbias ring",
             "xbuffer vdd vss ringout ck buffer",
             "cw_ringout ringout vss 5f",
             f"cload ck vss {CLOCK_LOAD}",

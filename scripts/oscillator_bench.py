@@ -30,7 +30,9 @@ STEP_CYCLES = 1
 MEASURED_CYCLES = 4
 MARGIN_SLOW = 1.1
 MARGIN_FAST = 1.15
-PARALLEL = 3
+PARALLEL = int(os.environ.get("OSCILLATOR_PARALLEL", "3"))
+HELD_RATIO = 0.4738
+SLOW_SWING = 0.45
 
 
 class BenchError(RuntimeError):
@@ -94,6 +96,17 @@ def pull_pct(f_low, f_high, target):
     return 100 * (target - f_low) / target, 100 * (f_high - target) / target
 
 
+def follow_margin_pct(drifts, reach_low, reach_high):
+    """Least margin by which the reach of the controls on each side exceeds the largest drift.
+
+    The band search may end at either end of a drift, so every drift is taken in both directions.
+    """
+    drifts = measure._array(drifts, "drifts")
+    reach_low = measure._scalar(reach_low, "reach_low")
+    reach_high = measure._scalar(reach_high, "reach_high")
+    return min(reach_low, reach_high) - float(np.abs(drifts).max())
+
+
 def kvco(f_below, f_above, v_below, v_above):
     """Gain from two points of a tuning curve, in Hz/V; must be positive."""
     dv = measure._scalar(v_above, "v_above") - measure._scalar(v_below, "v_below")
@@ -130,8 +143,9 @@ class Bench:
         self.cells = self.work / "logic_cells.spice"
         self.cells.write_text(kit_cells(["sky130_fd_sc_hd__buf_2"]))
 
-    def circuit(self, title):
-        lines = [title, f".include {self.header}", f".include {self.netlist}", f".include {self.cells}"]
+    def circuit(self, title, forced=False):
+        lines = [title, f".include {self.header}", f".include {self.netlist}", f".include {self.cells}",
+                 f".include {ROOT}/spice/slowtune.spice"]
         if self.ring:
             lines.append(f".include {self.ring}")
         lines += [
@@ -158,7 +172,12 @@ class Bench:
             f"vset setpoint 0 pwl(0 {MIDDLE} 1 {MIDDLE})",
             "xrset setpoint vctrl vss sky130_fd_pr__res_high_po_0p35 l=5.2",
             "",
-            "xring vdd_ring vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+            "xring vdd_ring vss vctrl band4 band3 band2 band1 band0 iref_ring ringout itune ring",
+            "",
+            "* slow tuning path, held; its integrator node is forced where a run sets it",
+            f"vrelease relsource 0 {{vdd*{int(forced)}}}",
+            "xdrive_release relsource vss vss vdd vdd release sky130_fd_sc_hd__buf_2",
+            "xslow vdd vss vctrl release itune slowtune",
             "xbuffer vdd vss ringout ck buffer",
             "",
             "* clock root, then divider, retimer and fcount inputs",
@@ -168,12 +187,20 @@ class Bench:
             ".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xbuffer.slice)=0",
             ".option method=trap",
         ]
+        if forced:
+            lines.append(f"vforce xslow.vint 0 pwl(0 {HELD_RATIO * self.vdd:.4f} 1 {HELD_RATIO * self.vdd:.4f})")
+        else:
+            lines.append(f".ic v(xslow.vint)={{{HELD_RATIO}*vdd}}")
         return lines
 
     def deck(self, name, runs):
         """One ngspice process; each run holds vctrl at a few levels in turn, each measured at its end."""
         control = [".control", "set num_threads=1", "set wr_vecnames", "option numdgt=15"]
         files = {}
+        forced = {run.get("slow") is not None for run in runs}
+        if len(forced) != 1:
+            raise BenchError(f"{name}: runs with and without a forced slow path share one deck")
+        forced = forced.pop()
         for run in runs:
             data = self.work / f"{run['label']}.txt"
             if data.exists():
@@ -187,12 +214,13 @@ class Bench:
             control += [f"alter vdd dc = {vdd}", f"alter vsel0 dc = {vdd}",
                         "alter @vset[pwl] = [ " + " ".join(f"{x:.6g}" for x in corners) + " ]",
                         f"option temp = {run['temp']}",
+                        *self.slow_controls(run, vdd),
                         f"tran 10p {run['tstop']:.6g} 0 {run['maxstep']:.6g}",
                         f"wrdata {data} v(ck) i(vsense_ring)",
                         "destroy all"]
         control += ["quit", ".endc", ".end"]
         deck = self.work / f"{name}.spice"
-        deck.write_text("\n".join(self.circuit(f"oscillator bench, {name}") + control) + "\n")
+        deck.write_text("\n".join(self.circuit(f"oscillator bench, {name}", forced) + control) + "\n")
         log = self.work / f"{name}.log"
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.work, stdout=out,
@@ -220,6 +248,18 @@ class Bench:
                                      f" cycle at {f / 1e6:.1f} MHz, {STEPS_PER_CYCLE} needed")
                 results[(label, level)] = (f, measure.mean_power_mw(ti, -i, run["vdd"], t0, t1))
         return results
+
+    @staticmethod
+    def slow_controls(run, vdd):
+        """Release and integrator node for a run that forces the slow path, one value a segment."""
+        if run.get("slow") is None:
+            return []
+        corners = []
+        for k, ((level, start, end), offset) in enumerate(zip(run["segments"], run["slow"])):
+            value = HELD_RATIO * vdd + offset
+            corners += [start + (100e-12 if k else 0), value, end, value]
+        return [f"alter vrelease dc = {vdd}",
+                "alter @vforce[pwl] = [ " + " ".join(f"{x:.6g}" for x in corners) + " ]"]
 
     def ngspice(self, name, lines):
         """Run a deck and read the 'name = number' lines it echoes."""
@@ -274,8 +314,11 @@ class Bench:
                 merged.update(part)
         return merged
 
-    def point(self, label, band, levels, f_slow, f_fast, vdd=None, temp=None):
-        """A run through the vctrl levels, sized from the slowest and fastest frequency it may show."""
+    def point(self, label, band, levels, f_slow, f_fast, vdd=None, temp=None, offsets=None):
+        """A run through the vctrl levels, sized from the slowest and fastest frequency it may show.
+
+        offsets gives, for each level, the integrator node's offset from its held value; None leaves it held.
+        """
         measured = (MEASURED_CYCLES + 1.2) / f_slow
         segments, end = [], 0.0
         for k, level in enumerate(levels):
@@ -284,7 +327,7 @@ class Bench:
             end += settle + measured
         return {"label": label, "band": band, "segments": segments, "vdd": vdd or self.vdd,
                 "temp": self.temp if temp is None else temp, "tstop": end,
-                "maxstep": 1 / (STEPS_PER_CYCLE * f_fast), "measured": measured}
+                "maxstep": 1 / (STEPS_PER_CYCLE * f_fast), "measured": measured, "slow": offsets}
 
 
 # figures
@@ -506,6 +549,24 @@ def main():
         found.update(bench.run_many("drift", drift))
         f_band, power = found[(f"band{band:02d}", MIDDLE)]
         pull_low, pull_high = pull_pct(low[band], high[band], F_TARGET)
+
+        # the slow path at either end of its swing, alone and with the loop's window, at each drift end
+        conditions = {"nominal": {}, "supply_low": {"vdd": bench.vdd * (1 - SUPPLY_STEP)},
+                      "supply_high": {"vdd": bench.vdd * (1 + SUPPLY_STEP)},
+                      "cold": {"temp": TEMPERATURES[0]}, "hot": {"temp": TEMPERATURES[1]}}
+        reach = []
+        for condition, setting in conditions.items():
+            reach += [bench.point(f"reach_{condition}_down", band, (MIDDLE, LOW), slow / 1.2, fast,
+                                  offsets=(-SLOW_SWING, -SLOW_SWING), **setting),
+                      bench.point(f"reach_{condition}_up", band, (MIDDLE, HIGH), slow, fast * 1.2,
+                                  offsets=(SLOW_SWING, SLOW_SWING), **setting)]
+        found.update(bench.run_many("reach", reach))
+        drifts = [drift_pct(found[("supply_low", MIDDLE)][0], found[("supply_high", MIDDLE)][0], f_band),
+                  drift_pct(found[("cold", MIDDLE)][0], found[("hot", MIDDLE)][0], f_band)]
+        slow_down = 100 * (f_band - found[("reach_nominal_down", MIDDLE)][0]) / F_TARGET
+        slow_up = 100 * (found[("reach_nominal_up", MIDDLE)][0] - f_band) / F_TARGET
+        reach_down = [100 * (F_TARGET - found[(f"reach_{c}_down", LOW)][0]) / F_TARGET for c in conditions]
+        reach_up = [100 * (found[(f"reach_{c}_up", HIGH)][0] - F_TARGET) / F_TARGET for c in conditions]
         figures = {
             "f_low_mhz": low.min() / 1e6,
             "f_high_mhz": high.max() / 1e6,
@@ -515,11 +576,17 @@ def main():
             "f_band_mhz": f_band / 1e6,
             "kvco_mhz_per_v": kvco(found[("kvco", KVCO_POINTS[0])][0], found[("kvco", KVCO_POINTS[1])][0],
                                    *KVCO_POINTS) / 1e6,
-            "drift_supply_pct": drift_pct(found[("supply_low", MIDDLE)][0], found[("supply_high", MIDDLE)][0],
-                                          f_band),
-            "drift_temp_pct": drift_pct(found[("cold", MIDDLE)][0], found[("hot", MIDDLE)][0], f_band),
+            "drift_supply_pct": drifts[0],
+            "drift_temp_pct": drifts[1],
             "pull_low_pct": pull_low,
             "pull_high_pct": pull_high,
+            "pull_margin_pct": follow_margin_pct(drifts, pull_low, pull_high),
+            "slow_range_down_pct": slow_down,
+            "slow_range_up_pct": slow_up,
+            "follow_low_pct": pull_low + slow_down,
+            "follow_high_pct": pull_high + slow_up,
+            "follow_margin_pct": follow_margin_pct(drifts, pull_low + slow_down, pull_high + slow_up),
+            "reach_margin_pct": min(min(reach_down), min(reach_up)),
             "power_mw": power,
         }
     except (MeasureError, BenchError) as error:

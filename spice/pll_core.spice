@@ -1,3 +1,6 @@
+* the slow tuning path is no listed cell yet, so it comes with the loop top
+.include slowtune.spice
+
 .subckt pll_charge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold
 + icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl
 xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias
@@ -21,9 +24,11 @@ cw_vpre vpre vss 10f
 
 .subckt pll_core vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0
 + g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0 vctrl cp
++ release
 xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold
 + icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge
-xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring
+xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout itune ring
+xslow vdd vss vctrl release itune slowtune
 xbuffer vdd vss ringout ck buffer
 xdivider vdd vss ck p4 p3 p2 p1 p0 divraw divider
 xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer

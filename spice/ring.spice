@@ -1,4 +1,4 @@
-.subckt ring vdd vss vctrl band4 band3 band2 band1 band0 iref out
+.subckt ring vdd vss vctrl band4 band3 band2 band1 band0 iref out pbias
 
 * self-biased ptat core, started by a trickle from iref
 xpref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 10 uA bias sink

@@ -178,3 +178,20 @@ def test_kick_sensitivity_fails_without_edges_after_a_kick():
         bench.kick_sensitivity(ref, ref, [8], 1e-9, 1e-15)
     with pytest.raises(MeasureError):
         bench.kick_sensitivity([], ref, [1], 1e-9, 1e-15)
+
+
+# drift against the reach of the controls
+
+def test_follow_margin_takes_the_largest_drift_either_way():
+    assert bench.follow_margin_pct([-7.8, 3.4], 12.0, 9.0) == pytest.approx(1.2)
+    assert bench.follow_margin_pct([3.4, -7.8], 9.0, 12.0) == pytest.approx(1.2)
+    assert bench.follow_margin_pct([7.6, -4.7], 5.0, 9.0) == pytest.approx(-2.6)
+
+
+def test_follow_margin_fails_on_missing_input():
+    with pytest.raises(MeasureError):
+        bench.follow_margin_pct([], 5.0, 9.0)
+    with pytest.raises(MeasureError):
+        bench.follow_margin_pct([1.0, float("nan")], 5.0, 9.0)
+    with pytest.raises(MeasureError):
+        bench.follow_margin_pct([1.0], None, 9.0)
