@@ -2,7 +2,7 @@
 module pll_cosim #(parameter bit EARLY = 1'b0) (
   input  logic [9:0]  ins,
   output logic [21:0] timing_out,
-  output logic [26:0] control_out
+  output logic [27:0] control_out
 );
   logic ck, ref_in, dck_in, sign, dacen_in;
   logic [4:0] count_in;
@@ -18,7 +18,7 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
   logic [23:0] reg_wdata = 24'd0;
   logic [23:0] reg_rdata;
 
-  logic pd, hold, fcount_en, lock;
+  logic pd, hold, fcount_en, lock, tune_release;
   logic [1:0] sel;
   logic [4:0] band, p, count;
   logic [3:0] icp;
@@ -34,7 +34,7 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
   integer word, cancel, calibrate, band_preset, icp_preset, trim_preset;
   logic word_given, band_given, icp_given, control_given, trim_given;
   logic closed = 1'b0;
-  logic hold_ctrl, pd_ctrl;
+  logic hold_ctrl, pd_ctrl, release_ctrl;
   logic [5:0] gain_trim_ctrl;
   real reset_ns;
   integer log, edges;
@@ -51,7 +51,7 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
     .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
     .sign, .dacen, .count,
     .pd(pd_ctrl), .sel, .hold(hold_ctrl), .fcount_en, .band, .icp, .gain_trim(gain_trim_ctrl), .offset_trim,
-    .therm, .bin, .p, .lock
+    .therm, .bin, .p, .lock, .tune_release(release_ctrl)
   );
 
   // divider, retimer and counter on the ring clock; stopped with +external, so that their
@@ -65,6 +65,7 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
   // bench presets: +closed keeps the loop closed from the start, +trim= holds the DAC gain trim
   assign hold = closed ? 1'b0 : hold_ctrl;
   assign pd = closed ? 1'b1 : pd_ctrl;
+  assign tune_release = closed ? 1'b1 : release_ctrl;
   assign gain_trim = trim_given ? 6'(trim_preset) : gain_trim_ctrl;
 
   assign dck = external ? dck_in : dck_model;
@@ -73,7 +74,7 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
 
   // the Icarus shim handles ports of at most 32 bits, so the outputs are two ports in a row
   assign timing_out = {div, dnoff, dacen, sa, sb, dck, divraw, therm, bin, p};
-  assign control_out = {band, icp, gain_trim, hold, pd, sel, fcount_en, lock, offset_trim};
+  assign control_out = {band, icp, gain_trim, hold, pd, sel, fcount_en, lock, offset_trim, tune_release};
 
   // an output that the logic makes between the simulator's own events can make ngspice
   // shorten a step behind the logic's time, so register writes and reset follow ck edges;

@@ -22,7 +22,8 @@ module pll_ctrl (
   output logic [6:0]  therm,
   output logic [2:0]  bin,
   output logic [4:0]  p,
-  output logic        lock
+  output logic        lock,
+  output logic        tune_release
 );
 
   localparam logic [20:0] WORD_RESET = 21'(19 * 65536 + 20480);
@@ -105,7 +106,7 @@ module pll_ctrl (
     .skip_search(band_override_en), .skip_kvco(pump_override_en),
     .calibrate, .search_busy, .search_kvco, .locked, .cal_done,
     .state, .search_start, .search_abort, .hold, .pd, .detect_enable,
-    .cal_run, .cal_start, .lock
+    .cal_run, .cal_start, .lock, .tune_release
   );
 
   band_search search (

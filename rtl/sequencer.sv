@@ -20,7 +20,8 @@ module sequencer (
   output logic       detect_enable,
   output logic       cal_run,
   output logic       cal_start,
-  output logic       lock
+  output logic       lock,
+  output logic       tune_release
 );
 
   localparam logic [3:0] RESET     = 4'd0;
@@ -79,6 +80,7 @@ module sequencer (
       cal_run       <= 1'b0;
       cal_start     <= 1'b0;
       lock          <= 1'b0;
+      tune_release  <= 1'b0;
     end else begin
       state        <= next;
       timer        <= entering ? '0 : timer + 12'd1;
@@ -90,6 +92,9 @@ module sequencer (
       detect_enable <= next >= ACQUIRE;
       cal_run       <= next == CALIBRATE;
       lock          <= next == CALIBRATE || next == FROZEN;
+
+      // the slow tuning path integrates only once the band and pump code are counted
+      tune_release  <= next >= CLOSE;
 
       if (state == ACQUIRE && next == CALIBRATE)
         cal_start <= ~cal_start;

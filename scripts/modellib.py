@@ -29,7 +29,7 @@ COSIM_OUTPUTS = (["div", "dnoff", "dacen", "sa", "sb", "dck", "divraw"]
                  + [f"p{k}" for k in range(4, -1, -1)] + [f"band{k}" for k in range(4, -1, -1)]
                  + [f"icp{k}" for k in range(3, -1, -1)] + [f"g{k}" for k in range(5, -1, -1)]
                  + ["hold", "pd", "sel1", "sel0", "fcount_en", "lock"]
-                 + [f"o{k}" for k in range(5, -1, -1)])
+                 + [f"o{k}" for k in range(5, -1, -1)] + ["release"])
 COSIM_INPUTS = ["ck", "ref", "dck", "sign", "dacen"] + [f"count{k}" for k in range(4, -1, -1)]
 
 # divider, retimer and counter switch with the ck edge in the model, see model_lines
@@ -215,7 +215,7 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10):
     lines = corner.prologue("ring and buffer frequencies") + [
         ".option method=trap",
         f"iring iref_ring 0 {bias['iref_ring']:.6e}",
-        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring_pbias ring",
         "xbuffer vdd vss ringout ck buffer",
         "cw_ringout ringout vss 5f",
         f"cload ck vss {CLOCK_LOAD[0]}",
@@ -363,7 +363,7 @@ def measure_filter(corner, bias, band, vlock, icp_code):
         "xdac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_dac cp dac",
         "xsigndet vdd vss cp sa sb sign signdet",
         "csign sign vss 5f",
-        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring",
+        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring_pbias ring",
         "xbuffer vdd vss ringout ck buffer",
         "cw_ringout ringout vss 5f",
         f"cload ck vss {CLOCK_LOAD[0]}",

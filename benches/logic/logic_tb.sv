@@ -12,7 +12,7 @@ module logic_tb;
   logic [23:0] reg_rdata;
   logic        dck, sign, dacen;
   logic [4:0]  count;
-  logic        pd, hold, fcount_en, lock;
+  logic        pd, hold, fcount_en, lock, tune_release;
   logic [1:0]  sel;
   logic [4:0]  band, p;
   logic [3:0]  icp;
@@ -47,7 +47,7 @@ module logic_tb;
   // unknown outputs, from the first reset on
   function automatic int unknown_bits();
     return $countbits({reg_rdata, pd, sel, hold, fcount_en, band, icp, gain_trim,
-                       offset_trim, therm, bin, p, lock}, 'x, 'z);
+                       offset_trim, therm, bin, p, lock, tune_release}, 'x, 'z);
   endfunction
 
   initial begin
@@ -73,6 +73,9 @@ module logic_tb;
   logic [20:0] word_from, word_to;
   bit gain_watch;
   int gain_falls;
+  int release_rises;
+  int release_falls;
+  real release_rise_time;
 
   task automatic clear_monitors();
     lock_falls = 0;
@@ -88,6 +91,9 @@ module logic_tb;
     word_from = dut.dck_word;
     word_to = dut.dck_word;
     gain_falls = 0;
+    release_rises = 0;
+    release_falls = 0;
+    release_rise_time = -1.0;
   endtask
 
   always @(negedge lock) if (reset_seen) lock_falls++;
@@ -171,6 +177,24 @@ module logic_tb;
     if (rst_n && fcount_en && dut.state != 4'd3 && dut.state != 4'd4) control_errors++;
     if (rst_n && lock && (hold || !pd || sel != 2'b01)) control_errors++;
   end
+
+  // slow tuning release against the sequencer state: low through hold, search and the
+  // K_VCO count, high from the loop's closing on, never with fcount running
+  int release_errors = 0;
+  real count_end_time = -1.0;
+  always @(posedge ref_clk) begin
+    #1;
+    if (rst_n && dut.ref_rst_n) begin
+      if (tune_release !== (dut.state >= 4'd5)) release_errors++;
+      if (tune_release && fcount_en) release_errors++;
+    end
+  end
+  always @(posedge tune_release) if (reset_seen) begin
+    release_rises++;
+    release_rise_time = $realtime;
+  end
+  always @(negedge tune_release) if (reset_seen) release_falls++;
+  always @(negedge fcount_en) count_end_time = $realtime;
 
   // register port, driven on the falling edge
   task automatic write_reg(input logic [3:0] address, input logic [23:0] data);
@@ -412,6 +436,29 @@ module logic_tb;
     wait_lock(20000.0, took);
     check(took > 0.0, "no relock after two missing windows");
 
+    // slow tuning release: once after the K_VCO count, dropped with lock, again after the new count
+    cold_start("release_timing", 19.3125, took);
+    case_name = "release_timing";
+    check(release_rises == 1, $sformatf("%0d release rises in the cold start, not 1", release_rises));
+    check(count_end_time > 0.0 && release_rise_time > count_end_time,
+          "released before the K_VCO count ended");
+    check(tune_release === 1'b1, "not released in lock");
+    repeat (100) @(posedge ref_clk);
+    release_rises = 0;
+    release_falls = 0;
+    states_seen = 0;
+    model.drop_windows = 2;
+    while (lock) @(posedge ref_clk);
+    #1;
+    check(tune_release === 1'b0, "release still high once lock was lost");
+    check(release_falls == 1, $sformatf("%0d release falls on the loss of lock, not 1", release_falls));
+    wait_lock(20000.0, took);
+    check(took > 0.0, "no relock after the loss of lock");
+    check((states_seen & 'b11000) == 'b11000, "no new search and K_VCO count after the loss of lock");
+    check(release_rises == 1, $sformatf("%0d release rises after the new search, not 1", release_rises));
+    check(release_rise_time > count_end_time, "released before the new K_VCO count ended");
+    $display("release_after_count_ns = %0.1f", release_rise_time - count_end_time);
+
     // N = 11 then 22 runs the band search again
     cold_start("far_move_11_to_22", 11.0, took);
     case_name = "far_move_11_to_22";
@@ -589,6 +636,9 @@ module logic_tb;
 
     case_name = "controls";
     check(control_errors == 0, $sformatf("%0d cycles with fcount on outside the search or the loop open in lock", control_errors));
+
+    case_name = "release";
+    check(release_errors == 0, $sformatf("%0d cycles with the slow path released against the sequencer state", release_errors));
 
     case_name = "lms_rule";
     check(lms_mismatches == 0, $sformatf("%0d lms updates against the |e| >= 0.25 rule", lms_mismatches));
