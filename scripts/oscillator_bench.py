@@ -425,10 +425,11 @@ def phase_noise(bench, band):
     deck[deck.index(f"vset setpoint 0 pwl(0 {MIDDLE} 1 {MIDDLE})")] = f"vset setpoint 0 dc {MIDDLE} ac 1"
     control = [".control", "set num_threads=1"]
     control += [f"alter vcode{k} dc = {bench.vdd * ((band >> k) & 1)}" for k in range(5)]
-    control += ["op", "let pb = v(xring.pbias)", "let nb = v(xring.nbias)",
+    control += ["op", "let pb = v(itune)", "let nb = v(xring.nbias)",
                 "echo \"pbias = $&pb\"", "echo \"nbias = $&nb\""]
-    for node in ("pbias", "nbias"):
-        control += [f"noise v(xring.{node}) vset dec 1 {OFFSET:g} {OFFSET:g}",
+    # the ring's pbias is its second tuning port, the itune net here
+    for node, net in (("pbias", "itune"), ("nbias", "xring.nbias")):
+        control += [f"noise v({net}) vset dec 1 {OFFSET:g} {OFFSET:g}",
                     "let vn = mean(inoise_spectrum)", f"echo \"vn_{node} = $&vn\"", "destroy all"]
     control += ["quit", ".endc", ".end"]
     found = bench.ngspice("noise_bias", deck + control)
@@ -586,6 +587,8 @@ def main():
             "follow_low_pct": pull_low + slow_down,
             "follow_high_pct": pull_high + slow_up,
             "follow_margin_pct": follow_margin_pct(drifts, pull_low + slow_down, pull_high + slow_up),
+            "follow_combined_margin_pct": follow_margin_pct([sum(np.abs(drifts))], pull_low + slow_down,
+                                                            pull_high + slow_up),
             "reach_margin_pct": min(min(reach_down), min(reach_up)),
             "power_mw": power,
         }
