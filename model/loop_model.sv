@@ -1,7 +1,7 @@
 `timescale 1ns/1fs
 module loop_model (
   input  logic        vco,
-  output logic [10:0] outs
+  output logic [11:0] outs
 );
   logic ref_clk = 0;
   logic div, dnoff, dacen, sa, sb, dck, divraw, up, dn;
@@ -32,5 +32,5 @@ module loop_model (
   pfd_model pfd (.ref_clk, .div, .dnoff, .up, .dn);
 
   assign code = 6'(8 * $countones(therm)) + 6'(bin);
-  assign outs = {ref_clk, div, up, dn, dacen, code};
+  assign outs = {control[0], ref_clk, div, up, dn, dacen, code};
 endmodule

@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module vco(vctrl, band4, band3, band2, band1, band0, out);
-  inout vctrl, band4, band3, band2, band1, band0, out;
-  electrical vctrl, band4, band3, band2, band1, band0, out;
+module vco(vctrl, band4, band3, band2, band1, band0, out, vslow);
+  inout vctrl, band4, band3, band2, band1, band0, out, vslow;
+  electrical vctrl, band4, band3, band2, band1, band0, out, vslow;
   electrical phase;
 
   // band table at vref, in Hz, code 0 fastest
@@ -47,6 +47,12 @@ module vco(vctrl, band4, band3, band2, band1, band0, out);
   parameter real k3 = 0.0;
   parameter real vlow = 0.3;
   parameter real vhigh = 1.4;
+
+  // second tuning input, relative per volt from its held value, bounded where its transconductor saturates
+  parameter real vhold = 0.85;
+  parameter real kslow = 0.0;
+  parameter real slow_low = -0.1 from (-1:0];
+  parameter real slow_high = 0.1 from [0:inf);
 
   // slow drift of the free-running frequency, relative change per second from tdrift to tdrift_end
   parameter real drift = 0.0;
@@ -102,6 +108,7 @@ module vco(vctrl, band4, band3, band2, band1, band0, out);
     x = min(max(V(vctrl), vlow), vhigh) - vref;
     freq = fband*(1 + k1*x + k2*x*x + k3*x*x*x);
     freq = freq + fband*k1*(V(vctrl) - vref - x);
+    freq = freq + fband*min(max(kslow*(V(vslow) - vhold), slow_low), slow_high);
     if ($abstime > tdrift)
       freq = freq*(1 + drift*(min($abstime, tdrift_end) - tdrift));
     freq = max(freq, 1e6);

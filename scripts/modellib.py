@@ -22,6 +22,12 @@ COUNT_PRESETS = ("00", "10")
 ICP_TARGET = 200e-6 * 150e6
 N_NOMINAL = 19.3125
 LOCK_WINDOW = (0.60, 1.10)
+SLOW_HELD_RATIO = 0.4738
+SLOW_STEP = 0.1
+SLOW_SWING = 0.45
+SLOW_TANH = 0.07
+SUPPLY_STEP = 0.05
+TEMPERATURES = (-40.0, 125.0)
 
 # d_cosim output vector of model/pll_cosim.sv, first name is the most significant bit
 COSIM_OUTPUTS = (["div", "dnoff", "dacen", "sa", "sb", "dck", "divraw"]
@@ -189,11 +195,13 @@ def measure_bias(corner):
     return values
 
 
-def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10):
+def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None):
     """Frequency of ring and buffer at each (band, vctrl), held in turn in one transient.
 
     The buffer's input bias takes about 30 ns to settle from the operating point, so one run
-    carries every setting and the first gets that time on top of its own.
+    carries every setting and the first gets that time on top of its own. slow gives the slow
+    path's integrator voltage for each setting, released and forced; without it the ring's
+    second input is left open, which is the held path's zero current.
     """
     settings = [(int(band), float(vctrl)) for band, vctrl in settings]
     if not settings:
@@ -223,6 +231,13 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10):
         f"vctrl vctrl 0 {pwl([vctrl for _, vctrl in settings])}",
         ".ic v(xring.n1)=0",
     ]
+    if slow is not None:
+        if len(slow) != len(settings):
+            raise ModelError(f"{len(slow)} slow path settings against {len(settings)} ring settings")
+        lines[lines.index("xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring_pbias ring")] = \
+            "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout itune ring"
+        lines += [f".include {ROOT}/spice/slowtune.spice", "vrelease release 0 {vdd}",
+                  "xslow vdd vss vctrl release itune slowtune", f"vforce xslow.vint 0 {pwl(list(slow))}"]
     for k, bit in enumerate("43210"):
         lines.append(f"vband{bit} band{bit} 0 " + pwl([corner.vdd * bits(band, 5)[k] for band, _ in settings]))
     data = corner.work / f"{name}.txt"
@@ -241,6 +256,117 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10):
             raise ModelError(f"band {band}, vctrl {vctrl}: frequency still moving, {early:.6g} then {late:.6g}")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
     return np.array(frequencies)
+
+
+def measure_slow_gm(corner, vctrl):
+    """Set point and transconductance of the slow path's integrator, loaded by the ring."""
+    lines = corner.prologue("slow path integrator") + [
+        f".include {ROOT}/spice/slowtune.spice",
+        "iring iref_ring 0 10u",
+        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout itune ring",
+        "vband4 band4 0 0", "vband3 band3 0 0", "vband2 band2 0 0", "vband1 band1 0 0", "vband0 band0 0 0",
+        "vrelease release 0 0",
+        "xslow vdd vss vctrl release itune slowtune",
+        f"vctrl vctrl 0 {vctrl:.5f}",
+    ]
+    control = ["op", "let slow_vset = v(xslow.vref)", "let slow_held = v(xslow.vint)",
+               "echo \"slow_vset = $&slow_vset\"", "echo \"slow_held = $&slow_held\""]
+    held, _ = run_deck(corner, "slow_set", lines, control, ["slow_vset", "slow_held"])
+
+    # released, the integrator node held by a source at the set point while vctrl steps around it
+    lines[lines.index("vrelease release 0 0")] = f"vrelease release 0 {corner.vdd}"
+    lines.append(f"vforce xslow.vint 0 {held['slow_vset']:.6f}")
+    control = []
+    for sign, name in ((1, "up"), (-1, "down")):
+        control += [f"alter vctrl dc = {held['slow_vset'] + sign * 0.005:.6f}", "op",
+                    f"let i_{name} = i(vforce)", f"echo \"i_{name} = $&i_{name}\"", "destroy all"]
+    values, _ = run_deck(corner, "slow_gm", lines, control, ["i_up", "i_down"])
+    gm = abs(values["i_up"] - values["i_down"]) / 0.01
+    if not 0.05e-6 < gm < 50e-6:
+        raise ModelError(f"slow path gm {gm:.3g} S out of range")
+    return {"vset": held["slow_vset"], "held": held["slow_held"], "gm": gm}
+
+
+def measure_slow(corner, bias, band, vctrl):
+    """Slow path at the corner: set point and gm, and the ring's relative gain and range over the
+    integrator's voltage, at the band and vctrl given."""
+    found = measure_slow_gm(corner, vctrl)
+    held = found["held"]
+    offsets = [0.0, -SLOW_STEP, SLOW_STEP, -SLOW_SWING, SLOW_SWING]
+    frequency = ring_sweep(corner, bias, "slow_range", [(band, vctrl)] * len(offsets), settle=15e-9,
+                           slow=[held + offset for offset in offsets])
+    relative = frequency / frequency[0] - 1
+    found.update({"kslow": float((relative[2] - relative[1]) / (2 * SLOW_STEP)),
+                  "slow_low": float(relative[3]), "slow_high": float(relative[4])})
+    if not found["kslow"] > 0 or not found["slow_low"] < 0 < found["slow_high"]:
+        raise ModelError(f"slow path does not tune the ring: {found}")
+    return found
+
+
+def measure_drift(corner, band, vctrl):
+    """Ring and buffer with the bias block and the held slow path, at the band and vctrl given, at the
+    corner and at the supply's and temperature's ends; returns the spans in relative terms."""
+    lines = corner.prologue("ring drift over supply and temperature") + [
+        ".option method=trap",
+        f".include {ROOT}/spice/slowtune.spice",
+        "vpd pd 0 0", "vsel1 sel1 0 0", "vsel0 sel0 0 {vdd}",
+        "xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias",
+        "xload_cp iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xload_dac iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xload_sd iref_sd iref_sd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout itune ring",
+        "vrelease release 0 0",
+        "xslow vdd vss vctrl release itune slowtune",
+        "xbuffer vdd vss ringout ck buffer",
+        "cw_ringout ringout vss 5f",
+        f"cload ck vss {CLOCK_LOAD[0]}",
+        f"cinputs ck vss {CLOCK_LOAD[1]}",
+        f"vctrl vctrl 0 {vctrl:.5f}",
+        f".ic v(xring.n1)=0 v(xslow.vint)={SLOW_HELD_RATIO * corner.vdd:.4f}",
+    ] + [f"vband{bit} band{bit} 0 {corner.vdd * level}" for bit, level in zip("43210", bits(band, 5))]
+    conditions = {"supply_low": (corner.vdd * (1 - SUPPLY_STEP), None),
+                  "supply_high": (corner.vdd * (1 + SUPPLY_STEP), None),
+                  "cold": (corner.vdd, TEMPERATURES[0]), "hot": (corner.vdd, TEMPERATURES[1])}
+    tstop = 60e-9
+    control = []
+    for name, (vdd, temp) in conditions.items():
+        data = corner.work / f"drift_{name}.txt"
+        control += [f"alter vdd dc = {vdd}", f"alter vsel0 dc = {vdd}"]
+        control += [f"alter vband{bit} dc = {vdd * level}" for bit, level in zip("43210", bits(band, 5))]
+        if temp is not None:
+            control.append(f"option temp = {temp}")
+        control += [f"tran 10p {tstop:.3e} 0 20p", f"wrdata {data} v(ck)", "destroy all"]
+        if temp is not None:
+            control.append(f"option temp = {corner_temperature(corner)}")
+    run_deck(corner, "ring_drift", lines, control)
+    frequency = {}
+    for name, (vdd, _) in conditions.items():
+        waves = measure.read_wrdata(corner.work / f"drift_{name}.txt", ["ck"])
+        edges = measure.crossings(*waves["ck"], vdd / 2, "rise")
+        edges = edges[edges > 30e-9]
+        if edges.size < 10:
+            raise ModelError(f"ring drift at {name}: {edges.size} edges after 30 ns")
+        frequency[name] = (edges.size - 1) / (edges[-1] - edges[0])
+    middle = (frequency["supply_low"] + frequency["supply_high"]) / 2
+    return {"supply": (frequency["supply_high"] - frequency["supply_low"]) / middle,
+            "temperature": (frequency["hot"] - frequency["cold"]) / middle, "frequency": frequency}
+
+
+def corner_temperature(corner):
+    """Temperature of the corner's header, in Celsius."""
+    match = re.search(r"^\.temp\s+(\S+)", Path(corner.header).read_text(), re.M)
+    if not match:
+        raise ModelError(f"{corner.header}: no .temp line")
+    return float(match.group(1))
+
+
+def worst_drift(spans):
+    """The larger of the supply and temperature spans, with its sign."""
+    missing = {"supply", "temperature"} - set(spans)
+    if missing:
+        raise ModelError(f"no {sorted(missing)} drift")
+    values = [measure._scalar(spans[name], name) for name in ("supply", "temperature")]
+    return max(values, key=abs)
 
 
 def measure_pump(corner, bias, code, vout):
@@ -466,6 +592,12 @@ class Fit:
     pfd_pulse: float
     c_cp_load: float
     vpre: dict
+    slow_vset: float = 0.85
+    slow_held: float = 0.85
+    slow_gm: float = 0.0
+    kslow: float = 0.0
+    slow_low: float = 0.0
+    slow_high: float = 0.0
 
     def frequency(self, band, vctrl):
         """Oscillator frequency of the Verilog-A model, in Hz."""
@@ -501,11 +633,14 @@ def lock_point(fit, band, target):
     return vlock, slope
 
 
-def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at=0.0, drift=None):
+def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at=0.0, drift=None, slow=True,
+                boost=None):
     """Deck of the behavioural loop around pll_ctrl; preset gives vctrl for cp, zero and vctrl.
 
     Feedback edges and DAC windows act on the loop only from enable_at, so that a run from
-    presets starts with the first reference edge.
+    presets starts with the first reference edge. slow=False keeps the slow tuning path held
+    whatever the logic's release says; boost = (factor, time) multiplies its integrator's gm
+    from that time on.
     """
     if not VVP.exists():
         raise ModelError(f"{VVP} is missing: run make build")
@@ -519,7 +654,8 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
     inputs = "ck_d ref_d zero_d sign_d zero_d zero_d zero_d zero_d zero_d zero_d"
     unit = ["div", "up", "dn", "dacen", "t6", "t5", "t4", "t3", "t2", "t1", "t0", "b2", "b1", "b0",
             "g5", "g4", "g3", "g2", "g1", "g0", "icp3", "icp2", "icp1", "icp0",
-            "band4", "band3", "band2", "band1", "band0", "pd", "sel1", "sel0", "sa", "sb", "lock", "fcount_en"]
+            "band4", "band3", "band2", "band1", "band0", "pd", "sel1", "sel0", "sa", "sb", "lock", "fcount_en",
+            "release"]
     band_table = " ".join(f"fband{b}={f:.7e}" for b, f in enumerate(fit.bands))
     start = preset if preset is not None else 0.0
     lines = [
@@ -528,8 +664,18 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
         "* oscillator",
         f".model ring_osc vco {band_table} vref={fit.vref:.5f} k1={fit.k1:.6e} k2={fit.k2:.6e}"
         f" k3={fit.k3:.6e} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f}"
+        + f" vhold={fit.slow_held:.5f} kslow={fit.kslow:.6e} slow_low={fit.slow_low:.6e} slow_high={fit.slow_high:.6e}"
         + ("" if drift is None else " drift={:.6e} tdrift={:.6e} tdrift_end={:.6e}".format(*drift)),
-        "nvco vctrl band4 band3 band2 band1 band0 vco ring_osc",
+        "nvco vctrl band4 band3 band2 band1 band0 vco vint ring_osc",
+
+        "* slow tuning path: integrator on the kit capacitor, held at its set point until released;",
+        "* its tail current bounds the current as in a weak-inversion pair",
+        f"vslowset slowset 0 {fit.slow_vset:.5f}",
+        f"brelease released 0 v = {int(slow)}*v(release)",
+        f"bslow 0 vint i = v(released)*{fit.slow_gm * SLOW_TANH:.6e}*tanh((v(vctrl) - v(slowset))/{SLOW_TANH})"
+        + ("" if boost is None else f"*(time >= {boost[1]:.6e} ? {boost[0]:g} : 1)")
+        + " + (1 - v(released))*(v(slowset) - v(vint))*1e-4",
+        "xcint vint 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100",
         "rvco vco 0 1meg",
         ".model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)",
         "ack [vco] [ck_d] to_digital",
@@ -600,19 +746,19 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
         "asign compare_d sa_d null null sign_d null pfd_flop",
 
         f".ic v(cp)={start:.5f} v(xfilter.zero)={start:.5f} v(vctrl)={start:.5f} v(vpre)={start:.5f}"
-        f" v(heldsa)={start:.5f} v(heldsb)={start:.5f}",
+        f" v(heldsa)={start:.5f} v(heldsb)={start:.5f} v(vint)={fit.slow_held:.5f}",
     ]
     return lines
 
 
 def run_model(corner, fit, name, tstop, plusargs, ref_start, phase_step=0.0, preset=None, extra=(),
-              resolution=1e-9, enable_at=0.0, drift=None):
+              resolution=1e-9, enable_at=0.0, drift=None, slow=True, boost=None):
     """Transient of the behavioural loop: phase of the oscillator in cycles, vctrl and cp on a fixed grid."""
     data = corner.work / f"{name}.txt"
     if data.exists():
         data.unlink()
     lines = corner.prologue(f"behavioural loop, {name}") + model_lines(fit, plusargs, ref_start, phase_step, preset,
-                                                                     enable_at, drift)
+                                                                     enable_at, drift, slow, boost)
     vectors = ["v(nvco#phase)", "v(vctrl)", "v(cp)"] + [f"v({name})" for name in extra]
     control = [f"tran {resolution:.4e} {tstop:.6e} 0 100p", "linearize " + " ".join(vectors),
                f"wrdata {data} " + " ".join(vectors)]
@@ -662,6 +808,9 @@ def fit_corner(corner, target, log=print):
     fit.pfd_pulse = (pfd["pulse_up"] + pfd["pulse_dn"]) / 2
     sweep = measure_filter(corner, bias, band, vlock, fit.icp_code)
     fit.c_cp_load = cp_load(sweep)
+    slow = measure_slow(corner, bias, band, vref)
+    fit.slow_vset, fit.slow_held, fit.slow_gm = slow["vset"], slow["held"], slow["gm"]
+    fit.kslow, fit.slow_low, fit.slow_high = slow["kslow"], slow["slow_low"], slow["slow_high"]
     info = {"band": band, "vlock": vlock, "kvco": kvco, "kvco_counted": counted, "tuning_residual": residual,
             "sweep": sweep, "bias": bias, "curve": (points, curve)}
     return fit, info
@@ -806,15 +955,16 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
     The reference starts at the lock point of the first comparison after the modulator has taken
     the word (start_cycles oscillator periods after reset), r5 less (2 + e) periods, plus the step
     (positive: reference late). Until then feedback edges and DAC windows are kept off the loop
-    (gate=False lets them act from the start, as on transistors). Returns the record, the
-    frequency error and the settling time from the first reference edge.
+    (gate=False lets them act from the start, as on transistors). The slow tuning path stays
+    held, as in the transistor runs that this response is compared with. Returns the record,
+    the frequency error and the settling time from the first reference edge.
     """
     plusargs = manual_plusargs(band, icp_code, word, trim, cancel)
     period = 1 / (F_REF * word_ratio(word))
     first, error = first_feedback_edge(corner, fit, plusargs, vctrl, after=start_cycles * period, word=word)
     ref_start = first - (2 + error) * period
     record = run_model(corner, fit, "phase_step", tstop, plusargs, ref_start, step, preset=vctrl,
-                       enable_at=ref_start - period / 2 if gate else 0.0)
+                       enable_at=ref_start - period / 2 if gate else 0.0, slow=False)
     ends, ppm = frequency_ppm(record["t"], record["phase"], F_REF * word_ratio(word), 16 / F_REF)
     record.update({"ref_start": ref_start + step, "ppm_t": ends, "ppm": ppm})
     record["settling"] = settled_at(ends, ppm, limit_ppm, 0.5e-6) - (ref_start + step)
@@ -822,28 +972,32 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
 
 
 def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, reset=1e-9, drift=None,
-               name="cold_start", require_lock=True):
+               boost=None, lock_until=None, name="cold_start", require_lock=True):
     """Run the model from a discharged filter through reset, band search, K_VCO count and
     acquisition; returns the record, the lock time from the reset release, and the band and
     pump code that the logic chose. drift = (relative change per second, start, end) ramps the
-    oscillator's free-running frequency."""
+    oscillator's free-running frequency and boost speeds up the slow path (see model_lines); the
+    lock time is then taken from the record up to lock_until."""
     plusargs = [f"+reset_ns={reset * 1e9:.3f}"]
     if word != WORD:
         plusargs.append(f"+word={int(word)}")
     ref_start = 2 * reset if word == WORD else reset + 20e-9
     extra = ["lock", "band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
-             "g5", "g4", "g3", "g2", "g1", "g0"]
-    record = run_model(corner, fit, name, tstop, plusargs, ref_start, preset=0.0, extra=extra, drift=drift)
+             "g5", "g4", "g3", "g2", "g1", "g0", "vint"]
+    record = run_model(corner, fit, name, tstop, plusargs, ref_start, preset=0.0, extra=extra, drift=drift,
+                       boost=boost)
     target = F_REF * word_ratio(word)
     ends, ppm = frequency_ppm(record["t"], record["phase"], target, 16 / F_REF)
     record.update({"ppm_t": ends, "ppm": ppm})
+    until = ends <= (tstop if lock_until is None else lock_until) + 1e-12
     try:
-        record["lock_time"] = settled_at(ends, ppm, limit_ppm, margin) - reset
+        record["lock_time"] = settled_at(ends[until], ppm[until], limit_ppm, margin) - reset
     except ModelError:
         if require_lock:
             raise
         record["lock_time"] = math.nan
-    level = lambda name: int(record[name][-1] > 0.5)
+    last = np.flatnonzero(record["t"] <= (tstop if lock_until is None else lock_until))[-1]
+    level = lambda name: int(record[name][last] > 0.5)
     record["band"] = sum(level(f"band{k}") << k for k in range(5))
     record["icp_code"] = sum(level(f"icp{k}") << k for k in range(4))
     record["gain_trim"] = sum(level(f"g{k}") << k for k in range(5)) - 32 * level("g5")
@@ -852,18 +1006,29 @@ def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, 
     return record
 
 
-def drift_case(corner, fit, total, start=8e-6, ramp=4e-6, settle=2e-6, limit_ppm=100):
-    """Cold start, then the oscillator's free-running frequency ramped by total (relative) from
-    start over ramp. Lock is held when the logic's lock stays high from start to the end, the
-    last half microsecond stays within limit_ppm and vctrl ends inside the lock window, where the
-    pump keeps its current (the model's pump has no such limit of its own)."""
-    tstop = start + ramp + settle
-    drift = (total / ramp, start, start + ramp)
-    record = cold_start(corner, fit, tstop=tstop, margin=1e-6, drift=drift, name="drift", require_lock=False)
-    after = record["t"] >= start
-    held = bool(np.all(record["lock"][after] > 0.5))
-    tail = record["ppm_t"] >= tstop - 0.5e-6
-    held = held and bool(np.all(np.abs(record["ppm"][tail]) <= limit_ppm))
-    record["vctrl_end"] = float(np.mean(record["vctrl"][record["t"] >= tstop - 0.5e-6]))
-    record["held"] = held and LOCK_WINDOW[0] <= record["vctrl_end"] <= LOCK_WINDOW[1]
-    return record
+def drift_figures(record, start, limit_ppm=100):
+    """Drift case from a record whose ramp starts at start: lock is held when the logic's lock
+    stays high from the ramp's start to the end, vctrl stays inside the lock window, where the
+    pump keeps its current (the model's pump has no such limit of its own), and the last half
+    microsecond is within limit_ppm. The worst frequency error is taken over the windows that
+    end after the ramp's start."""
+    t, ends, ppm = record["t"], record["ppm_t"], record["ppm"]
+    if not t[0] < start < t[-1] - 1e-6:
+        raise ModelError(f"ramp start {start:.4g} s leaves less than 1 us of the record")
+    after = t >= start
+    during = ends > start
+    tail = ends >= t[-1] - 0.5e-6
+    vctrl = record["vctrl"][after]
+    figures = {
+        "ppm_worst": float(np.max(np.abs(ppm[during]))),
+        "ppm_end": float(np.max(np.abs(ppm[tail]))),
+        "vctrl_min": float(vctrl.min()),
+        "vctrl_max": float(vctrl.max()),
+        "vctrl_start": float(vctrl[0]),
+        "vint_start": float(record["vint"][after][0]),
+        "vint_end": float(record["vint"][-1]),
+        "lock_all": bool(np.all(record["lock"][after] > 0.5)),
+    }
+    figures["held"] = (figures["lock_all"] and figures["ppm_end"] <= limit_ppm
+                       and LOCK_WINDOW[0] <= figures["vctrl_min"] and figures["vctrl_max"] <= LOCK_WINDOW[1])
+    return figures

@@ -295,3 +295,54 @@ def test_modulator_log(tmp_path):
         modellib.modulator_log(path)
     with pytest.raises(ModelError):
         modellib.modulator_log(tmp_path / "missing.txt")
+
+
+# drift of the free-running oscillator
+
+def test_worst_drift_keeps_sign_in_both_orders():
+    assert modellib.worst_drift({"supply": -0.078, "temperature": 0.034}) == pytest.approx(-0.078)
+    assert modellib.worst_drift({"supply": 0.034, "temperature": -0.078}) == pytest.approx(-0.078)
+    assert modellib.worst_drift({"supply": 0.024, "temperature": -0.033}) == pytest.approx(-0.033)
+
+
+def test_worst_drift_fails_on_missing_or_garbled():
+    with pytest.raises(ModelError):
+        modellib.worst_drift({"supply": 0.02})
+    with pytest.raises(modellib.measure.MeasureError):
+        modellib.worst_drift({"supply": float("nan"), "temperature": 0.01})
+
+
+def drift_record(vctrl_dip=0.0, lock_drop=False, ppm_end=20.0):
+    t = np.linspace(0, 20e-6, 2001)
+    vctrl = 0.85 - vctrl_dip * np.exp(-((t - 15e-6) / 1e-6) ** 2)
+    lock = np.where(t > 5e-6, 1.0, 0.0)
+    if lock_drop:
+        lock[(t > 16e-6) & (t < 16.2e-6)] = 0.0
+    ends = t[::10]
+    ppm = np.where(ends > 14e-6, 60.0, 500.0)
+    ppm[(ends > 14.45e-6) & (ends < 14.65e-6)] = -80.0
+    ppm[ends >= 19.5e-6] = ppm_end
+    return {"t": t, "vctrl": vctrl, "lock": lock, "vint": np.full(t.size, 0.9), "ppm_t": ends, "ppm": ppm}
+
+
+def test_drift_figures_worst_after_the_start():
+    figures = modellib.drift_figures(drift_record(), 12e-6)
+    assert figures["ppm_worst"] == pytest.approx(500.0)
+    figures = modellib.drift_figures(drift_record(), 14.05e-6)
+    assert figures["ppm_worst"] == pytest.approx(80.0)
+    assert figures["held"]
+    assert figures["vctrl_min"] == pytest.approx(0.85)
+
+
+def test_drift_figures_lose_lock_on_window_flag_or_end():
+    assert not modellib.drift_figures(drift_record(vctrl_dip=0.3), 12e-6)["held"]
+    assert modellib.drift_figures(drift_record(vctrl_dip=0.2), 12e-6)["vctrl_min"] == pytest.approx(0.65, abs=1e-3)
+    assert not modellib.drift_figures(drift_record(lock_drop=True), 12e-6)["held"]
+    assert not modellib.drift_figures(drift_record(ppm_end=150.0), 12e-6)["held"]
+
+
+def test_drift_figures_fail_on_a_start_outside_the_record():
+    with pytest.raises(ModelError):
+        modellib.drift_figures(drift_record(), 19.5e-6)
+    with pytest.raises(ModelError):
+        modellib.drift_figures(drift_record(), -1e-6)
