@@ -526,6 +526,9 @@ ring
    * - out
      - output
      - third ring node, full swing, about 46 % duty at vdd/2
+   * - pbias
+     - input
+     - the stage bias diode's node, where the slow tuning path sinks or sources its current
 
 Three current-starved inverters of lvt devices (PMOS 30/0.35 µm, NMOS 8/0.15 µm) are
 fully starved by sources and sinks of 0.5 µm length. The starving current is the sum of a
@@ -613,9 +616,9 @@ against the budget's 0.5 µs for bias and reset.
      - 2.37
      - 3.22
 
-Supply and temperature drift each fit the pull left at tt and ss but not at ff, and
-together they exceed it at every corner, so the slow second tuning input of the plan is
-still needed. The ring's input capacitance on vctrl is 96 fF, and C3 was reduced to keep the
+These figures come from the ring before the slow tuning path was added. Supply and
+temperature drift each fit the pull left at tt and ss but not at ff, and together they
+exceed it at every corner. The slow tuning path (below) covers them at every corner. The ring's input capacitance on vctrl is 96 fF, and C3 was reduced to keep the
 ripple pole. The phase noise, estimated from 24 charge kicks for the impulse sensitivity and
 .noise at the cycle's bias points, is about −83 dBc/Hz at 1 MHz against the budget's
 −92.5 dBc/Hz (``runs/ring_phase_noise.txt``, schematic, tt, band 5). The bias network gives
@@ -623,6 +626,185 @@ ripple pole. The phase noise, estimated from 24 charge kicks for the impulse sen
 the flicker of the two bias diodes, and the stage sinks' flicker gives −90 dBc/Hz, over the
 budget alone. Both stand in ``signoff/pending``. The tuning curves of
 every band are in ``doc/tuning_curves.png``.
+
+slowtune
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V
+   * - vctrl
+     - input
+     - the filter's output, compared with the set point
+   * - release
+     - input
+     - logic, low holds the integrator at its set point, high lets it integrate
+   * - itune
+     - output
+     - current into the ring's pbias, positive out of the ring (faster), zero at the set point
+
+The ring's frequency at a fixed band and vctrl moves with supply and temperature by more than
+the pull that the band search leaves to the loop at ff. The slow tuning path holds vctrl near
+the middle of the lock window instead. Its integrator compares vctrl with a set point and
+integrates the difference on a capacitor, and a degenerated transconductor turns the
+capacitor's voltage into a current that is added to the tuning current at the ring's bias
+diode. The main loop then sees the slow path as a second, slow tuning input, and its own vctrl
+returns to the set point after any drift.
+
+The set point is 17/36 of vdd from two res_high_po resistors in series (0.85 V at 1.8 V), the
+ratio of the bias block's ladder tap for the 0.85 V preset. The pump's output window and so
+the lock window move with vdd, and a ratio of one resistor type holds at every process
+corner, so the set point stays in the middle of the window without a bandgap. Its 8 kΩ
+source resistance pulls the held capacitor to the set point within 1.0 to 1.8 µs from empty,
+ahead of the band search, and the divider's noise and supply ripple reach vctrl only through
+the slow loop's bandwidth. The divider draws 56 µA.
+
+The integrator is a five-transistor OTA with a 4/2 µm pair in weak inversion on a tail of
+about 0.12 µA, mirrored from a 10 µA resistor bias by two 1/20 µm devices in series (a single
+0.42/20 µm device has no valid ss model bin). It integrates on 20 pF of MIM, which is linear
+over the integrator's 0.24 to 1.79 V swing where a MOS capacitor is not. While release is
+low, the tail is off and a transmission gate of 4/0.5 µm devices ties the capacitor to the
+set point, so the band search and the K_VCO count see the ring exactly as its own benches
+measure it. The output transconductor is an lvt pair with 8 kΩ of source degeneration on a
+40 µA tail, with an lvt PMOS mirror (5 kΩ degeneration) that returns one side's current, so
+the net current into pbias is zero at the set point and saturates at ±40 µA. Its drains sit
+near the bias diode's 1.1 V, which keeps the held current within 0.1 µA. Benches that leave
+the ring's pbias port open therefore see the held path.
+
+With the main loop holding the frequency, the slow loop's unity gain is
+f_u = g_m·(K_slow/K_VCO)/(2π·C), where K_slow/K_VCO is the ratio of the path's current per
+volt of the integrator to the tuning branches' current per volt of vctrl, both into the bias
+diode. It lies at 6 to 25 kHz over the corners, at least 80 times below the loop's 2 MHz, so
+it costs the loop at most 0.7° of phase margin.
+
+The sequencer releases the path when it leaves the K_VCO count (state close) and holds it again
+on every return to hold, band search and K_VCO count. The logic bench checks this on every
+reference cycle and in the case release_timing (cold start, loss of lock, new search).
+
+.. list-table:: slow path block bench, schematic, ``signoff sim signoff/diptych.toml slowtune_block --corner tt`` (ss, ff), band 5 ring as load
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - vref_v, set point
+     - 0.853
+     - 0.810
+     - 0.896
+   * - itune_held_ua, held output current
+     - 0.003
+     - −0.067
+     - 0.086
+   * - gm_us, integrator
+     - 1.21
+     - 0.67
+     - 2.03
+   * - cint_pf
+     - 20.1
+     - 22.4
+     - 17.8
+   * - gain_ratio, K_slow/K_VCO
+     - 1.33
+     - 1.26
+     - 1.39
+   * - bandwidth_khz, slow loop's unity gain
+     - 12.7
+     - 6.0
+     - 25.2
+   * - itune_high_ua, itune_low_ua at ±0.35 V
+     - 20.2, −14.0
+     - 16.1, −10.8
+     - 25.1, −18.3
+   * - range_high_mv, range_low_mv, vctrl equivalent at ±0.35 V
+     - 490, −339
+     - 470, −315
+     - 509, −372
+   * - vint_high_v, vint_low_v, integrator rails
+     - 1.794, 0.237
+     - 1.700, 0.288
+     - 1.887, 0.217
+   * - hold_reach_us, within 2 mV from an empty capacitor
+     - 1.31
+     - 1.81
+     - 0.95
+   * - ramp_v_per_ms against gm·20 mV/C
+     - 1.16, 1.20
+     - 0.61, 0.60
+     - 2.12, 2.28
+   * - power_uw
+     - 153
+     - 116
+     - 201
+
+The oscillator bench holds the path in every band run and forces the integrator node 0.45 V
+either side of its held value (released) for the reach runs. Its drift figures are spans from
+one end of the supply or temperature range to the other, since the band search may end at
+either end, and each is taken in both directions. ``pull_margin_pct`` is the least pull of
+the band less the larger drift, the loop alone. ``follow_margin_pct`` adds the slow path's
+range at vctrl 0.85 V to the pull on each side, and ``reach_margin_pct`` is the least distance
+of the target from the frequencies reached with vctrl and the slow path together at both ends,
+at the corner and at each end of supply and temperature.
+
+.. list-table:: drift against pull, schematic, ``signoff sim signoff/diptych.toml oscillator --corner tt`` (ss, ff), band nearest 965.625 MHz at 0.85 V
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band
+     - 5
+     - 3
+     - 7
+   * - drift_supply_pct, drift_temp_pct
+     - −3.42, −5.46
+     - +2.40, −3.30
+     - −8.58, +5.94
+   * - pull_low_pct, pull_high_pct
+     - 5.87, 6.64
+     - 7.74, 4.38
+     - 6.31, 9.70
+   * - pull_margin_pct, loop alone
+     - +0.41
+     - +1.08
+     - −2.27
+   * - slow_range_down_pct, slow_range_up_pct
+     - 9.36, 15.88
+     - 5.36, 9.66
+     - 13.52, 22.13
+   * - follow_low_pct, follow_high_pct
+     - 15.23, 22.52
+     - 13.10, 14.04
+     - 19.83, 31.83
+   * - follow_margin_pct, loop and slow path
+     - +9.77
+     - +9.80
+     - +11.25
+   * - follow_combined_margin_pct, against both drifts together
+     - +6.35
+     - +7.40
+     - +5.31
+   * - reach_margin_pct
+     - +12.78
+     - +8.83
+     - +10.29
+
+With the held path on pbias the supply drift moved from −2.57 to −3.42 % at tt, from +2.99 to
++2.40 % at ss and from −7.60 to −8.58 % at ff against the ring alone, so the held path's
+output current moves with the supply by about 1 µA. Once released, the integrator takes that
+up with the rest of the drift. At ss and ff the combined margin is computed from the printed figures of those runs, which
+came before the bench printed it; at tt it is printed by a second run of the same ring. Without the slow path the loop
+alone misses at ff by 2.3 %, and by 3.0 % at tt and 1.3 % at ss with both drifts together. With
+it every corner keeps at least 5.3 % in hand. The phase noise estimate at tt, band 5, with the
+held path on pbias is −83.1 dBc/Hz at 1 MHz against −83.0 without it
+(``runs/ring_phase_noise.txt``), so the path leaves the ring's noise as it was.
 
 buffer
 ~~~~~~
@@ -1073,6 +1255,13 @@ behavioural sources, and pump and DAC are behavioural current sources on cp.
      - pfd on coincident edges
    * - loop impedance v(vctrl)/i(cp) and the load on cp
      - .ac of the filter, bare and with pump, DAC, sign detector and ring
+   * - slow path set point and integrator gm
+     - operating point of slowtune, loaded by the ring, vctrl 5 mV either side of the set point
+   * - slow path gain and range, relative to the band's frequency
+     - ring and buffer at the chosen band and 0.85 V, integrator node forced 0.1 and 0.45 V
+       either side of its held value
+   * - drift of the chosen band over supply and temperature
+     - bias, ring, held slow path and buffer at ±5 % supply and at −40 and 125 °C
 
 The pump code is the one that the K_VCO count would choose from the slope between the
 0.70 V and 1.00 V presets. The bandwidth row is the unity-gain frequency of
@@ -1083,6 +1272,66 @@ The cold start runs from a discharged filter through reset, band search, K_VCO c
 acquisition and calibration. Its frequency is taken from the oscillator's phase over
 windows of 16 reference periods, and the lock time is the end of the last window outside
 100 ppm, counted from the reset release, with at least 1 µs inside the limit after it.
+
+The oscillator has a second input for the slow path, with the fitted gain and its range as
+hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the
+kit's 100/100 µm MIM capacitor, held at the set point by 10 kΩ until the logic's
+tune_release goes high. The phase step keeps it held, because the transistor runs that it is
+compared with have no slow path. The cold start runs on after its 12 µs: the oscillator's
+free-running frequency is ramped by the larger of the supply and temperature drifts measured
+at the corner, in its measured direction, over 10 µs, followed by 1.5 µs at the new value.
+A slew of 165 °C in 100 µs is already far faster than a die warms, and the run shortens it
+ten times more to stay near its CPU time. The integrator's gm is raised ten times from the
+ramp's start, so ramp and slow loop keep the ratio of the 100 µs case, and the slow loop's
+unity gain (at most 250 kHz then) stays eight times below the loop's. Lock is held
+(``drift_lock_held``) when the logic's lock stays high from the ramp's start to the end,
+vctrl stays within 0.60 to 1.10 V, where the pump keeps its current, and the last 0.5 µs is
+within 100 ppm. ``drift_ppm_worst`` is the worst error of the 16-period windows that end
+after the ramp's start.
+
+.. list-table:: drift case of the model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff), model fitted to schematic blocks at the corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - drift_supply_pct, drift_temp_pct
+     - −3.29, −4.91
+     - SSDRIFT
+     - FFDRIFT
+   * - drift_pct, ramped
+     - −4.91
+     - SSPCT
+     - FFPCT
+   * - drift_lock_held
+     - 1
+     - SSHELD
+     - FFHELD
+   * - drift_ppm_worst, drift_ppm_end
+     - 269, 64
+     - SSPPM
+     - FFPPM
+   * - drift_vctrl_min_v, drift_vctrl_max_v
+     - 0.858, 0.895
+     - SSVCTRL
+     - FFVCTRL
+   * - drift_vint_start_v, drift_vint_end_v
+     - 0.867, 1.042
+     - SSVINT
+     - FFVINT
+   * - slow_bandwidth_khz, unboosted
+     - 12.6
+     - SSBW
+     - FFBW
+   * - cpu_s, whole model bench
+     - 506
+     - SSCPU
+     - FFCPU
+
+At tt the largest error, 269 ppm, comes 0.3 µs after the ramp stops at once, against 92 ppm
+at its start, and it is back to 64 ppm over the last 0.5 µs. A real slew changes its rate
+far more gently than this ramp, which was not run at other rates.
 
 Loop and cycles benches
 -----------------------

@@ -669,3 +669,45 @@ Model fault voided the loop figures
    out the lock figures, so the lock-time row fails as not measured, and still prints the
    loop figures. The fault is now R1 typed as 17.37 µm, which lifts the bandwidth to 2.83 to
    3.88 MHz and cuts the phase margin to 23 to 25° at the three corners.
+
+Slow tuning path
+----------------
+
+Integrator tail without a model at ss
+   The integrator's 0.12 µA tail was first one 0.42/20 µm NMOS. At ss its model bin gave
+   Pclm below zero, and ngspice stopped at the operating point. The tail is now two 1/20 µm
+   devices in series, with the same current.
+
+Held capacitor too slow
+   With a 64 kΩ divider and 1/0.5 µm hold switches the empty 20 pF capacitor took 5 µs to come
+   within 2 mV of the set point at tt, longer than bias settling and the band search together.
+   The divider is now 32 kΩ and the switches 4/0.5 µm, which gives 1.0 to 1.8 µs over the
+   corners.
+
+Range too small
+   The first output transconductor (16 µA tail, 16 kΩ degeneration) moved the ring as much as
+   only 0.19 to 0.26 V of vctrl at ±0.35 V on the integrator, about 6 % at tt, less than the
+   8.6 % supply drift at ff. The tail is now 40 µA and the degeneration 8 kΩ, and the
+   mirror is lvt like the ring's bias diode, so its drain sits at the diode's voltage.
+
+Phase noise estimate lost its bias node
+   With pbias now a port of the ring, the oscillator bench's .noise on v(xring.pbias) found no
+   such vector and ngspice stopped. The estimate reads the net on the port.
+
+Release named after a keyword
+   The sequencer's output was first named release, a Verilog keyword, which Icarus refuses.
+   It is tune_release in the logic. The net in the SPICE decks keeps the name release.
+
+Drift case over its CPU time
+   The first drift case, a 20 µs ramp from preset values in a run of its own, took over 5 CPU
+   minutes alone at tt on top of the 5 minutes of the rest of the model bench. The ramp now
+   follows the cold start in the same run, lasts 10 µs and stands for 100 µs, with the
+   integrator's gm ten times larger from its start so that ramp and slow loop keep their
+   ratio.
+
+Held path adds supply drift
+   With the held path on the ring's pbias the oscillator bench's supply drift grew by about
+   0.9 % of frequency at tt and ff (−3.42 and −8.58 % against −2.57 and −7.60 %), about
+   1 µA of held output current over the ±5 % supply, from the output pair's and mirror's
+   drain voltages. Not mended: the released integrator takes it up, and the drift figures with
+   the path are measured with it. A cascode on the output pair and mirror would cut it.
