@@ -1279,11 +1279,11 @@ kit's 100/100 µm MIM capacitor, held at the set point by 10 kΩ until the logic
 tune_release goes high. The phase step keeps it held, because the transistor runs that it is
 compared with have no slow path. The cold start runs on after its 12 µs: the oscillator's
 free-running frequency is ramped by the larger of the supply and temperature drifts measured
-at the corner, in its measured direction, over 10 µs, followed by 1.5 µs at the new value.
+at the corner, in its measured direction, over 10 µs, followed by 2 µs at the new value.
 A slew of 165 °C in 100 µs is already far faster than a die warms, and the run shortens it
-ten times more to stay near its CPU time. The integrator's gm is raised ten times from the
-ramp's start, so ramp and slow loop keep the ratio of the 100 µs case, and the slow loop's
-unity gain (at most 250 kHz then) stays eight times below the loop's. Lock is held
+ten times more to stay near its CPU time. The integrator's gm is raised ten times during the
+ramp, so ramp and slow loop keep the ratio of the 100 µs case, and the slow loop's unity gain
+(at most 250 kHz then) stays eight times below the loop's. Lock is held
 (``drift_lock_held``) when the logic's lock stays high from the ramp's start to the end,
 vctrl stays within 0.60 to 1.10 V, where the pump keeps its current, and the last 0.5 µs is
 within 100 ppm. ``drift_ppm_worst`` is the worst error of the 16-period windows that end
@@ -1298,40 +1298,44 @@ after the ramp's start.
      - ff
    * - drift_supply_pct, drift_temp_pct
      - −3.29, −4.91
-     - SSDRIFT
-     - FFDRIFT
+     - +2.60, −5.72
+     - −8.18, +5.71
    * - drift_pct, ramped
      - −4.91
-     - SSPCT
-     - FFPCT
+     - −5.72
+     - −8.18
    * - drift_lock_held
      - 1
-     - SSHELD
-     - FFHELD
+     - 1
+     - 1
    * - drift_ppm_worst, drift_ppm_end
-     - 269, 64
-     - SSPPM
-     - FFPPM
+     - 92, 13
+     - 431, 51
+     - 1408, 21
    * - drift_vctrl_min_v, drift_vctrl_max_v
-     - 0.858, 0.895
-     - SSVCTRL
-     - FFVCTRL
+     - 0.872, 0.895
+     - 0.771, 0.919
+     - 0.827, 0.916
    * - drift_vint_start_v, drift_vint_end_v
-     - 0.867, 1.042
-     - SSVINT
-     - FFVINT
+     - 0.867, 1.030
+     - 0.802, 0.917
+     - 0.844, 0.971
    * - slow_bandwidth_khz, unboosted
      - 12.6
-     - SSBW
-     - FFBW
+     - 4.5
+     - 22.0
    * - cpu_s, whole model bench
-     - 506
-     - SSCPU
-     - FFCPU
+     - 458
+     - 428
+     - 446
 
-At tt the largest error, 269 ppm, comes 0.3 µs after the ramp stops at once, against 92 ppm
-at its start, and it is back to 64 ppm over the last 0.5 µs. A real slew changes its rate
-far more gently than this ramp, which was not run at other rates.
+The logic's lock stays high and vctrl stays near the middle of the window at every corner.
+The worst errors come where the ramp's slope starts and stops at once (at ff 8200 ppm a
+microsecond, ten times the 100 µs case), and a real slew changes its rate far more gently.
+With the gm boost kept on after the ramp, the first attempt left 127 and 131 ppm in the last
+0.5 µs at ss and ff (``runs/model_drift.txt``), because the slow path then moved vint at ten
+times its real rate while vctrl was still returning to the set point. The bench takes 7 to 9
+CPU minutes a corner, over its 5-minute aim, 3 of them for the drift case.
 
 Loop and cycles benches
 -----------------------

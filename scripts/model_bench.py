@@ -13,11 +13,11 @@ import modellib  # noqa: E402
 
 
 # the drift ramp follows the cold start: 165 C in 100 us is run as 10 us with the slow path's
-# gm ten times larger from the ramp's start, so that ramp and slow loop keep their ratio within
-# the run's CPU time while the main loop stays 8 to 30 times faster than the slow one
+# gm ten times larger during the ramp, so that ramp and slow loop keep their ratio within the
+# run's CPU time while the main loop stays 8 to 30 times faster than the slow one
 COLD_US = 12.0
 DRIFT_RAMP_US = 10.0
-DRIFT_AFTER_US = 1.5
+DRIFT_AFTER_US = 2.0
 DRIFT_BOOST = 10.0
 SLOW_CAP = 20e-12
 
@@ -116,7 +116,7 @@ def main():
     ramp = args.drift_ramp_us * 1e-6
     start = COLD_US * 1e-6
     cold_run = dict(tstop=start + ramp + DRIFT_AFTER_US * 1e-6, drift=(total / ramp, start, start + ramp),
-                    boost=(DRIFT_BOOST, start), lock_until=start)
+                    boost=(DRIFT_BOOST, start, start + ramp), lock_until=start)
     if args.drift_pct is not None:
         cold = modellib.cold_start(corner, fit, args.word, require_lock=False, **cold_run)
         report(drift_report(cold, total, ramp))

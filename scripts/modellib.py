@@ -639,8 +639,8 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
 
     Feedback edges and DAC windows act on the loop only from enable_at, so that a run from
     presets starts with the first reference edge. slow=False keeps the slow tuning path held
-    whatever the logic's release says; boost = (factor, time) multiplies its integrator's gm
-    from that time on.
+    whatever the logic's release says; boost = (factor, start, end) multiplies its integrator's
+    gm from start to end.
     """
     if not VVP.exists():
         raise ModelError(f"{VVP} is missing: run make build")
@@ -673,7 +673,7 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
         f"vslowset slowset 0 {fit.slow_vset:.5f}",
         f"brelease released 0 v = {int(slow)}*v(release)",
         f"bslow 0 vint i = v(released)*{fit.slow_gm * SLOW_TANH:.6e}*tanh((v(vctrl) - v(slowset))/{SLOW_TANH})"
-        + ("" if boost is None else f"*(time >= {boost[1]:.6e} ? {boost[0]:g} : 1)")
+        + ("" if boost is None else f"*(time >= {boost[1]:.6e} && time < {boost[2]:.6e} ? {boost[0]:g} : 1)")
         + " + (1 - v(released))*(v(slowset) - v(vint))*1e-4",
         "xcint vint 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100",
         "rvco vco 0 1meg",
