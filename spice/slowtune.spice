@@ -15,14 +15,14 @@ xoff nbi releaseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 xhn vint releaseb vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold switch, about 2 kohm; 0.5 um against leakage into vint when open
 xhp vint release vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold switch, pmos half
 
-* integrator, about 1.5 us/s of gm on 20 pF
+* integrator, about 1.2 uS on 20 pF
 xti ti nbi tm vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with xti2 1/80 of xnb, about 0.12 uA tail
 xti2 tm nbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series half; one 0.42 um device has no valid ss model bin
 xi1 di vctrl ti vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, gm about i/(2 n ut); long for a low offset
 xi2 vint vref ti vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xi1
 xli di di vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long load, high output resistance
 xlo vint di vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xli
-xcint vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF; linear over the 0.45 to 1.6 V swing, where a mos cap is not
+xcint vint vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF; linear over the 0.24 to 1.79 V swing, where a mos cap is not
 
 * second tuning current, zero at the set point, sinks from the ring's bias diode as vint rises
 xto to nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x xnb, 40 uA bounds the range
