@@ -799,12 +799,12 @@ at the corner and at each end of supply and temperature.
 With the held path on pbias the supply drift moved from −2.57 to −3.42 % at tt, from +2.99 to
 +2.40 % at ss and from −7.60 to −8.58 % at ff against the ring alone, so the held path's
 output current moves with the supply by about 1 µA. Once released, the integrator takes that
-up with the rest of the drift. At ff the combined margin is computed from the printed figures of that run, which came
-before the bench printed it; at tt and ss it is printed by a second run of the same ring. Without the slow path the loop
-alone misses at ff by 2.3 %, and by 3.0 % at tt and 1.3 % at ss with both drifts together. With
-it every corner keeps at least 5.3 % in hand. The phase noise estimate at tt, band 5, with the
-held path on pbias is −83.1 dBc/Hz at 1 MHz against −83.0 without it
-(``runs/ring_phase_noise.txt``), so the path leaves the ring's noise as it was.
+up with the rest of the drift. Each combined margin is printed by a second oscillator run of
+the same code. Without the slow path the loop alone misses at ff by 2.3 %, and by 3.0 % at tt
+and 1.3 % at ss with both drifts together. With it every corner keeps at least 5.3 % in hand.
+The phase noise estimate at tt, band 5, with the held path on pbias is −83.1 dBc/Hz at 1 MHz
+against −83.0 without it (``runs/ring_phase_noise.txt``), so the path leaves the ring's noise
+as it was.
 
 buffer
 ~~~~~~
