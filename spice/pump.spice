@@ -27,13 +27,13 @@ xsr sr nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.5
 xsn sn nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.3 uA/um at code 8, same as the dac units
 xcn cn vcn sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom, 2x lmin for output resistance
 xdn out dn cn vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 35 mV at 290 uA
-xdnd vdd dnb cn vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ follower to vdd holds cn near mid-rail while off
+xdnd vdd dnb cn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower to vdd, narrow so that cn sits where the on switch holds it at 0.85 V
 
 * up source, cascoded, steered at its drain
 xsp sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom at 1.25 V
 xcp cp vcp sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for headroom, 2x lmin for output resistance
 xup out upb cp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low drop at 290 uA
-xupd vss up cp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower to vss holds cp near mid-rail while off
+xupd vss up cp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower to vss, half the switch: its larger vds lowers vt, so cp sits where the on switch holds it
 
 * replica branch, one tenth, drain held at v(out)
 xspr spr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/10 of the up source
