@@ -191,6 +191,24 @@ UP current high at 1.71 V (open)
    matches the main source. A vcp bias width of 0.6 to 1.2 µm moves it only between 5.3 and
    6.3 %, so the fix needs a wider UP source and cascode or a lower-drop UP switch.
 
+Switched nodes jumped at each edge
+   The cascode drains that UP and DN steer sat 0.1 V from their on-state voltage while off
+   (UP 1.05 V off and 1.15 V on, DN 0.86 V off and 0.75 V on, code 2, v(out) 0.85 V), so
+   every UP pulse charged its node from the source current and every DN pulse emptied its
+   node into out. At the loop's lock point this left −5.4 fC of the pump's own charge per
+   comparison at tt (decomposition deck, runs/static_offset_attempts.txt). The followers
+   carry the same current at a larger drain voltage, so their lower threshold held the
+   nodes apart. The UP follower is now 4 µm wide and the DN follower 2 µm, the nodes sit
+   within 10 mV of their on-state voltage at 0.85 V, and the pump's part is −3.7 fC. The
+   on-state voltages still follow v(out), by about 37 fC of charge per volt of lock vctrl.
+
+Switch thresholds away from mid-rail (open)
+   The UP switch conducts only once upb is below about 0.2 V, and the DN switch once dn is
+   above about 1.45 V, so both pulses are shorter than their 50 % widths, and UP by about
+   10 ps more than DN. With channel charge and feedthrough this leaves −3.7 fC per
+   comparison at tt and pump code 2 after the follower change. It is the largest part of
+   the static offset that is left.
+
 Ring
 ----
 
@@ -669,3 +687,33 @@ Model fault voided the loop figures
    out the lock figures, so the lock-time row fails as not measured, and still prints the
    loop figures. The fault is now R1 typed as 17.37 µm, which lifts the bandwidth to 2.83 to
    3.88 MHz and cuts the phase margin to 23 to 25° at the three corners.
+
+Lock point from the pump's switched nodes and the DAC's untrimmed gain
+   At the reference edge r3 − e·T every comparison left −4.6 fC at tt, pump code 2 and
+   vctrl 0.85 V (−5.9 fC at 0.88 V), measured with an ammeter between cp and each block and
+   the modulator's code sequence at N = 19.3125. The parts were the pump's switching −5.4 fC,
+   the DAC's gain at trim 0 −2.4 fC, the DAC's switching +2.8 fC and the PFD's pulse widths
+   +0.7 fC. UP/DN mismatch, sign detector and leakage were each within 0.25 fC. With the pump
+   followers and the DAC reference mended (see Pump and DAC) the net is −1.3 fC. The record
+   and each deck are in ``runs/static_offset_attempts.txt``.
+
+DAC
+---
+
+Gain against the pump moved with the pump code
+   At trim 0 the DAC sank 2.5 % more than the pump at pump code 0, 1.9 % at code 2, 0.4 % at
+   code 8 and 0.6 % less at code 15 (operating point, tt). At the loop's code this was −2.4 fC
+   per comparison, a third of the static offset. The DAC's reference passes two mirrors
+   more than the pump's, and their drains sit up to 0.2 V apart by amounts that move with
+   the current (the code legs into n1 at 0.55 V against the pump's nref at 0.70 V, the trim
+   units at p2 against n1, nrd against p2). The reference copies, the trim stage and the
+   trimmed PMOS pair are now 4 µm long. The DAC is then 0.9 % above the pump at code 0, 0.6 %
+   at code 2, 0.0 % at code 8 and 0.3 % below at code 15.
+
+DAC followers matched to the switch (not kept)
+   A unit's switched node sits 0.09 V higher while off than while it sinks, which leaves
+   about +1.5 fC per comparison at tt. 0.5 µm long followers bring it within 0.015 V, but the
+   net charge at trim 0 then fell from −2.9 to −4.3 fC, because this charge covered part of
+   the pump's switching charge. The followers stay at 0.15 µm until the pump's switching
+   charge is mended.
+
