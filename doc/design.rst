@@ -240,6 +240,12 @@ DN is the OR of the two q_n outputs, made as a nand2_2, and UP takes the same ga
 output pair splits into an inv_2 path and a pass-gate path into inv_4 drivers, so true and
 complement switch together.
 
+At the pump's gates the UP pulse is 2 to 10 ps longer than the DN pulse plus (1 + e) VCO
+periods at the 50 % points, 5.5 ps on average (pump bench deck at the lock point with the
+modulator's codes, tt, pump code 2), which adds +0.7 fC per comparison. The pump's switches conduct only near the far end of
+each edge (upb below about 0.2 V, dn above about 1.45 V), which shortens UP more than DN
+and takes more than that back.
+
 .. list-table:: pfd, schematic, ``signoff sim signoff/diptych.toml pfd_block --corner tt`` (ss and ff with ``--corner``), outputs loaded with 20 fF and 3 fF of wire
    :header-rows: 1
 
@@ -328,7 +334,13 @@ to a fixed 8, and the DN sink is ten times the reference stack. A one-tenth repl
 has its drain held at v(out) by a five-transistor amplifier on the UP source gate, with
 0.8 pF of Miller capacitance. The amplifier sees v(out) through a 100 kΩ and 1 pF low pass,
 because in the loop cp dips by 60 mV while the DAC sinks ahead of UP, and an amplifier
-following that dip lowered the UP current by 8 % during the pulse.
+following that dip lowered the UP current by 8 % during the pulse. Each follower is narrower
+than its switch (4 against 8 µm for UP, 2 against 4.2 µm for DN). It carries the same
+current at a larger drain voltage, so at equal width its lower threshold would hold the
+steered node 0.1 V from its on-state voltage, and every pulse would charge or empty that
+node through out. With the narrower followers both nodes sit within 10 mV of their on-state
+voltage at v(out) 0.85 V and pump code 2. The on-state voltages still follow v(out), so the
+charge that the pump leaves per comparison falls by about 37 fC for each volt of lock vctrl.
 
 .. list-table:: pump, schematic, ``signoff sim signoff/diptych.toml pump_block --corner tt``, and the same with ``--at vdd=1.71``
    :header-rows: 1
@@ -340,31 +352,31 @@ following that dip lowered the UP current by 8 % during the pulse.
      - 9.867
      - 9.024
    * - i_up_045_ua, i_up_085_ua, i_up_125_ua
-     - 196.39, 196.91, 197.30
+     - 196.62, 197.20, 197.33
      - 176.80, 177.19, 187.45
    * - i_dn_045_ua, i_dn_085_ua, i_dn_125_ua
-     - 196.31, 196.97, 197.05
+     - 196.61, 197.26, 197.34
      - 176.77, 177.28, 177.33
    * - updn_mismatch_pct, 0.85 V
-     - −0.030
+     - −0.032
      - −0.051
    * - updn_mismatch_max_pct, 0.45 to 1.25 V
-     - 0.127
+     - 0.032
      - 5.55
    * - i_flat_pct
      - 0.333
      - 5.79
    * - i_up_code0_ua, i_up_code15_ua
-     - 98.748, 282.38
+     - 98.746, 283.08
      - 90.117, 242.57
    * - i_dn_code0_ua, i_dn_code15_ua
-     - 98.767, 282.66
+     - 98.767, 283.40
      -
    * - q_pair_fc, 1 ns UP and DN together
-     - −0.886
+     - 3.06
      - −3.55
    * - q_up_fc, q_dn_fc, 1 ns alone
-     - 199.24, 198.99
+     - 209.31, 206.37
      -
 
 The bench reference is a resistor from vdd, so every current falls with vdd. The pump
@@ -372,6 +384,12 @@ misses the 5 % flatness row at 1.71 V. UP is 5.8 % high at 1.25 V because the UP
 only 0.44 V over source, cascode and switch, and the replica loop no longer matches the main
 source. The true and complement drives must arrive together. A one-stage lead of dnb over dn
 leaves both NMOS switches open and costs −17 fC on a matched pair.
+
+The pulse charges of this bench come from ideal drives with 50 ps edges at code 8. There the
+narrower followers take the current back later at each turn-off, so q_up_fc and q_dn_fc
+rose by 10.1 and 7.2 fC and q_pair_fc moved from −0.89 to +3.06 fC (the same bench with the
+4.2 and 8 µm followers). In the loop the pulse ends of UP and DN coincide, and the charge
+per comparison at the lock point rose by 1.7 fC at pump code 2 and by about 4 fC at code 8.
 
 dac
 ~~~
@@ -414,6 +432,33 @@ device with a 0.3 µm cascode and are steered at the drain between out and a fol
 Each segment's gates come from nand2, inv and nand2 cells, so the on switch closes before
 the off switch opens at the rising dacen edge.
 
+The reference copies, the trim stage and the trimmed PMOS pair are 4 µm long. Their drains
+sit up to 0.2 V apart (the code legs drain into n1 at about 0.55 V where the pump's drain
+into nref at 0.70 V, the trim units sit at p2 against n1, nrd against p2), and these
+differences move with the pump code. With 1 µm devices the untrimmed DAC sank 2.5 % more
+than the pump at pump code 0 and 0.6 % less at code 15. The long devices put more gate
+capacitance on iref, n1 and p2, so the reference settles more slowly after a pump code or
+trim change. That settling has not been simulated yet.
+
+.. list-table:: untrimmed DAC code-32 current against the pump's UP current, four times I_DAC32 over I_UP, operating point of bias, pump and dac at v(out) 0.849 V, tt
+   :header-rows: 1
+
+   * - Pump code
+     - 0
+     - 2
+     - 8
+     - 15
+   * - 1 µm mirrors
+     - +2.53 %
+     - +1.85 %
+     - +0.44 %
+     - −0.59 %
+   * - 4 µm mirrors
+     - +0.91 %
+     - +0.60 %
+     - +0.02 %
+     - −0.34 %
+
 .. list-table:: dac, schematic, ``signoff sim signoff/diptych.toml dac_block --corner tt``, dacen 4.142 ns, out held at 0.85 V, pump code 8
    :header-rows: 1
 
@@ -422,20 +467,22 @@ the off switch opens at the rising dacen edge.
    * - q_dac_code0_fc
      - 0.00012
    * - q_dac_code16_fc, q_dac_code32_fc, q_dac_code48_fc, q_dac_code63_fc
-     - 100.19, 200.46, 300.80, 393.41
+     - 99.43, 198.93, 298.50, 390.37
    * - i_off_code63_na, dacen low
      - 0.0085
    * - gain_p1_pct, gain_m1_pct
-     - 0.991, −0.870
+     - 1.001, −0.948
    * - gain_m20_pct, gain_p19_pct
-     - −19.70, 18.73
+     - −19.97, 18.97
    * - q_pump_1tvco_fc, bench pump, UP for 1.0356 ns
-     - 206.32
+     - 216.33
    * - dac_pump_ratio_pct
-     - 97.16
+     - 91.96
 
-The DAC is 2.8 % short of the pump at code 32, inside the trim range. The steps differ from
-1 % because the trim units' drain voltages differ from the diode's.
+dac_pump_ratio_pct sets the DAC against a lone UP pulse with ideal drives, which carries the
+pump's turn-off charge (about 10 fC at code 8 since the followers were narrowed, see pump).
+The operating points above are the ratio of the currents. The steps differ from 1 % by at
+most 0.05 % because the trim units' drain voltages differ from the diode's.
 
 filter
 ~~~~~~
@@ -1157,7 +1204,37 @@ retimer at 965.625 MHz through two comparisons at each DAC code 16, 40 and 63. I
 reference period is 19 VCO periods, so every comparison at one code sees the same e. The
 ripple on vctrl is taken by DFT over one whole cycle with the drift removed, and the spur is
 20·log10(K_VCO·A/(2·k·f_ref)) for harmonic k, the worst over codes and harmonics 1 to 4. It
-also prints cp_swing_mv. The buffer bench (``benches/buffer_duty.spice``) drives the buffer
+also prints cp_swing_mv and the net charge that the judged comparison at each code leaves on
+the filter with the reference at the ideal lock point r3 − e·T (net_charge_codeN_fc), which
+sets the static phase offset.
+
+.. list-table:: pump bench, schematic, ``signoff sim signoff/diptych.toml pump --corner tt`` (ss, ff), pump code 8, net charge in fC at DAC codes 16, 40 and 63 (e −0.5, 0.25, 0.97)
+   :header-rows: 1
+
+   * - Corner
+     - net charge, before the pump and DAC mends
+     - net charge
+     - ref_spur_dbc
+   * - tt
+     - −6.86, −7.05, −2.09
+     - −2.43, −2.05, +3.55
+     - −41.6
+   * - ss
+     - −13.74, −15.01, −14.42
+     - −7.60, −7.37, −5.43
+     - −45.6
+   * - ff
+     - −9.74, −9.59, −7.02
+     - −3.82, −5.72, −1.46
+     - −35.8
+
+At tt the charge was split by block with an ammeter between cp and each block, at pump code
+2 and the modulator's codes for N = 19.3125 (``runs/static_offset_attempts.txt``). Per
+comparison the pump leaves −3.1 fC (its switch edges −3.5, its current between pulses
+−0.2, UP/DN mismatch −0.05, the PFD's pulse widths +0.7), the DAC +1.8 fC (its gain at
+trim 0 −0.8, its switching +2.7, the width of dacen −0.15) and the sign detector 0.0 fC,
+−1.3 fC in all at vctrl 0.85 V. The charge falls by
+about 37 fC for each volt of lock vctrl. The buffer bench (``benches/buffer_duty.spice``) drives the buffer
 from a source shaped like the ring at tt (46 % duty, edges of 0.27 and 0.17 of a period,
 through 300 Ω) at 550, 965 and 1100 MHz into 260 fF, and prints the duty farthest from 50 %.
 

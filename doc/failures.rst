@@ -204,8 +204,8 @@ Switched nodes jumped at each edge
 
 Switch thresholds away from mid-rail (open)
    The UP switch conducts only once upb is below about 0.2 V, and the DN switch once dn is
-   above about 1.45 V, so both pulses are shorter than their 50 % widths, and UP by about
-   10 ps more than DN. With channel charge and feedthrough this leaves −3.7 fC per
+   above about 1.45 V, so both pulses are shorter than their 50 % widths, and UP by more
+   than DN. With channel charge and feedthrough this leaves −3.7 fC per
    comparison at tt and pump code 2 after the follower change. It is the largest part of
    the static offset that is left.
 
