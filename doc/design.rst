@@ -353,42 +353,40 @@ charge that the pump leaves per comparison falls by about 37 fC for each volt of
      - 9.024
    * - i_up_045_ua, i_up_085_ua, i_up_125_ua
      - 196.62, 197.20, 197.33
-     - 176.80, 177.19, 187.45
+     - 179.48, 179.92, 179.94
    * - i_dn_045_ua, i_dn_085_ua, i_dn_125_ua
      - 196.61, 197.26, 197.34
-     - 176.77, 177.28, 177.33
+     - 179.49, 180.02, 180.07
    * - updn_mismatch_pct, 0.85 V
      - −0.032
-     - −0.051
+     - −0.057
    * - updn_mismatch_max_pct, 0.45 to 1.25 V
      - 0.032
-     - 5.55
+     - 0.071
    * - i_flat_pct
-     - 0.333
-     - 5.79
+     - 0.334
+     - 0.295
    * - i_up_code0_ua, i_up_code15_ua
      - 98.746, 283.08
-     - 90.117, 242.57
+     - 90.116, 258.20
    * - i_dn_code0_ua, i_dn_code15_ua
      - 98.767, 283.40
-     -
+     - 90.143, 258.64
    * - q_pair_fc, 1 ns UP and DN together
      - 3.06
-     - −3.55
+     - 1.63
    * - q_up_fc, q_dn_fc, 1 ns alone
      - 209.31, 206.37
-     -
+     - 191.28, 190.19
 
-The bench reference is a resistor from vdd, so every current falls with vdd. The pump
-misses the 5 % flatness row at 1.71 V. UP is 5.8 % high at 1.25 V because the UP stack has
-only 0.44 V over source, cascode and switch, and the replica loop no longer matches the main
-source. The true and complement drives must arrive together. A one-stage lead of dnb over dn
+The bench reference is a resistor from vdd, so every current falls with vdd. At 1.71 V the
+UP current stays within 0.3 % from 0.45 to 1.25 V. The true and complement drives must arrive together. A one-stage lead of dnb over dn
 leaves both NMOS switches open and costs −17 fC on a matched pair.
 
 The pulse charges of this bench come from ideal drives with 50 ps edges at code 8. There the
 narrower followers take the current back later at each turn-off, so q_up_fc and q_dn_fc
-rose by 10.1 and 7.2 fC and q_pair_fc moved from −0.89 to +3.06 fC (the same bench with the
-4.2 and 8 µm followers). In the loop the pulse ends of UP and DN coincide, and the charge
+rose by 10.1 and 7.2 fC and q_pair_fc moved from −0.89 to +3.06 fC (−3.68 to +1.63 fC at
+1.71 V), against the same bench with the 4.2 and 8 µm followers. In the loop the pulse ends of UP and DN coincide, and the charge
 per comparison at the lock point rose by 1.7 fC at pump code 2 and by about 4 fC at code 8.
 
 dac
