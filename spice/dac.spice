@@ -1,26 +1,26 @@
 .subckt dac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref out
 
 * reference from the 10 uA iref sink, scaled by the pump code as in the pump
-xpi iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units of 1.25 uA, 4 um long: the legs drain into n1, 0.15 V below the pump's nref
-xpb n1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fixed part, 8 units
-xp3 l3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ icp3, 8 units
-xp2 l2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ icp2, 4 units
-xp1 l1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ icp1, 2 units
-xp0 l0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ icp0, 1 unit
+xpi iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units of 1.25 uA, as in the pump
+xpb n1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed part, 8 units
+xp3 l3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ icp3, 8 units
+xp2 l2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ icp2, 4 units
+xp1 l1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ icp1, 2 units
+xp0 l0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ icp0, 1 unit
 xs3 l3 icp3 n1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, on at ss and -40 C with the source at 0.78 V
 xs2 l2 icp2 n1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, on at ss and -40 C with the source at 0.78 V
 xs1 l1 icp1 n1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, on at ss and -40 C with the source at 0.78 V
 xs0 l0 icp0 n1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt, on at ss and -40 C with the source at 0.78 V
-xn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=100 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 trim units, 4 um long: the trim drains sit at p2, up to 0.1 V from n1
+xn1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=100 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 100 trim units, long for matching
 
 * gain trim, 1 % of the reference a unit, two's complement
-xtf p2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=68 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fixed 68 % part
-xt5 d5 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 %
-xt4 d4 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 %
-xt3 d3 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 %
-xt2 d2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 %
-xt1 d1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 %
-xt0 d0 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 %
+xtf p2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=68 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fixed 68 % part
+xt5 d5 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 32 %
+xt4 d4 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 16 %
+xt3 d3 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 %
+xt2 d2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 %
+xt1 d1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 %
+xt0 d0 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 %
 xw5 d5 g5n p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trim switch, on for g5 low
 xw4 d4 g4 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trim switch
 xw3 d3 g3 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trim switch
@@ -28,11 +28,11 @@ xw2 d2 g2 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42
 xw1 d1 g1 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trim switch
 xw0 d0 g0 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trim switch
 xg5 g5 vss vss vdd vdd g5n sky130_fd_sc_hd__inv_1
-xpt p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units take the trimmed current, 4 um long: nrd sits up to 0.2 V above p2
-xp3r nrd p2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5/8 of it, 8 lsb into the reference stack
+xpt p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units take the trimmed current
+xp3r nrd p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5/8 of it, 8 lsb into the reference stack
 
 * cascode bias, as in the pump
-xpc vcn iref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the vcn diode
+xpc vcn iref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA into the vcn diode
 xvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long, vcn one vdsat above the cascode
 
 * reference stack, one thermometer unit
