@@ -30,12 +30,14 @@ the status register.
      - sel
      - fcount_en
      - lock
+     - tune_release
    * - 0
      - reset
      - 1
      - 1
      - 0
      - 01
+     - 0
      - 0
      - 0
    * - 1
@@ -46,12 +48,14 @@ the status register.
      - 01
      - 0
      - 0
+     - 0
    * - 2
      - hold
      - 17
      - 1
      - 0
      - 01
+     - 0
      - 0
      - 0
    * - 3
@@ -62,6 +66,7 @@ the status register.
      - 01
      - 1
      - 0
+     - 0
    * - 4
      - K_VCO count
      - about 95, about 180 with a band step
@@ -69,6 +74,7 @@ the status register.
      - 0
      - 00, 10, 01
      - 1 while counting
+     - 0
      - 0
    * - 5
      - loop close
@@ -78,6 +84,7 @@ the status register.
      - 01
      - 0
      - 0
+     - 1
    * - 6
      - acquisition
      - at least 66, at most 2048
@@ -86,6 +93,7 @@ the status register.
      - 01
      - 0
      - 0
+     - 1
    * - 7
      - calibration
      - until 256 updates
@@ -93,6 +101,7 @@ the status register.
      - 1
      - 01
      - 0
+     - 1
      - 1
    * - 8
      - frozen
@@ -102,6 +111,11 @@ the status register.
      - 01
      - 0
      - 1
+     - 1
+
+tune_release lets the slow tuning path integrate from loop close on. It is low through reset,
+hold, band search and the K_VCO count, so the path is held at its set point whenever a search
+runs, and falls again with any return to the search.
 
 The band search is a five-step binary search over the 32 bands with the loop held at the
 0.85 V preset. Each step sets one band bit, counts fcount's divide-by-2 periods over 10
