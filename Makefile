@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/diptych.toml
 COSIM_SOURCES := $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model.sv model/fcount_model.sv \
 	model/pll_cosim.sv
-BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount
+BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount slowtune
 
 .PHONY: all build test test-measure test-model test-dsm signoff lock loop-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth clean
 
