@@ -430,13 +430,14 @@ device with a 0.3 µm cascode and are steered at the drain between out and a fol
 Each segment's gates come from nand2, inv and nand2 cells, so the on switch closes before
 the off switch opens at the rising dacen edge.
 
-The reference copies, the trim stage and the trimmed PMOS pair are 4 µm long. Their drains
-sit up to 0.2 V apart (the code legs drain into n1 at about 0.55 V where the pump's drain
-into nref at 0.70 V, the trim units sit at p2 against n1, nrd against p2), and these
-differences move with the pump code. With 1 µm devices the untrimmed DAC sank 2.5 % more
-than the pump at pump code 0 and 0.6 % less at code 15. The long devices put more gate
-capacitance on iref, n1 and p2, so the reference settles more slowly after a pump code or
-trim change. That settling has not been simulated yet.
+At trim 0 the DAC's code-32 current does not track the pump over the pump code. Its
+reference passes two mirrors more than the pump's, and their drains sit up to 0.2 V apart
+(the code legs drain into n1 at about 0.55 V where the pump's drain into nref at 0.70 V,
+the trim units sit at p2 against n1, nrd against p2), by amounts that move with the current.
+The gain trim takes this out in calibration. Mirrors 4 µm long halve the spread, but a 1 %
+trim step then settles to 10 % in 58 ns instead of 5 ns (n1 carries about 9 pF of gate).
+That is about three reference periods, and the calibration may step back at the next
+comparison, so the mirrors stay 1 µm long.
 
 .. list-table:: untrimmed DAC code-32 current against the pump's UP current, four times I_DAC32 over I_UP, operating point of bias, pump and dac at v(out) 0.849 V, tt
    :header-rows: 1
@@ -446,16 +447,11 @@ trim change. That settling has not been simulated yet.
      - 2
      - 8
      - 15
-   * - 1 µm mirrors
+   * - ratio less 1
      - +2.53 %
      - +1.85 %
      - +0.44 %
      - −0.59 %
-   * - 4 µm mirrors
-     - +0.91 %
-     - +0.60 %
-     - +0.02 %
-     - −0.34 %
 
 .. list-table:: dac, schematic, ``signoff sim signoff/diptych.toml dac_block --corner tt``, dacen 4.142 ns, out held at 0.85 V, pump code 8
    :header-rows: 1
@@ -1210,29 +1206,30 @@ sets the static phase offset.
    :header-rows: 1
 
    * - Corner
-     - net charge, before the pump and DAC mends
+     - net charge, with the 8 and 4.2 µm pump followers
      - net charge
      - ref_spur_dbc
    * - tt
      - −6.86, −7.05, −2.09
-     - −2.43, −2.05, +3.55
+     - −2.85, −3.14, +1.82
      - −41.6
    * - ss
      - −13.74, −15.01, −14.42
-     - −7.60, −7.37, −5.43
-     - −45.6
+     - −8.52, −9.74, −9.25
+     - −45.5
    * - ff
      - −9.74, −9.59, −7.02
-     - −3.82, −5.72, −1.46
+     - −4.17, −6.62, −2.85
      - −35.8
 
 At tt the charge was split by block with an ammeter between cp and each block, at pump code
 2 and the modulator's codes for N = 19.3125 (``runs/static_offset_attempts.txt``). Per
 comparison the pump leaves −3.1 fC (its switch edges −3.5, its current between pulses
-−0.2, UP/DN mismatch −0.05, the PFD's pulse widths +0.7), the DAC +1.8 fC (its gain at
-trim 0 −0.8, its switching +2.7, the width of dacen −0.15) and the sign detector 0.0 fC,
-−1.3 fC in all at vctrl 0.85 V. The charge falls by
-about 37 fC for each volt of lock vctrl. The buffer bench (``benches/buffer_duty.spice``) drives the buffer
+−0.2, UP/DN mismatch −0.05, the PFD's pulse widths +0.7), the DAC +0.2 fC (its gain at
+trim 0 −2.4, its switching +2.8, the width of dacen −0.15) and the sign detector 0.0 fC,
+−2.9 fC in all at vctrl 0.85 V. The charge falls by about 37 fC for each volt of lock
+vctrl. The sign-LMS zeroes the part of this charge that is linear in e, which leaves about
+−1.6 fC (0.012 T) at the converged trim. The buffer bench (``benches/buffer_duty.spice``) drives the buffer
 from a source shaped like the ring at tt (46 % duty, edges of 0.27 and 0.17 of a period,
 through 300 Ω) at 550, 965 and 1100 MHz into 260 fF, and prints the duty farthest from 50 %.
 

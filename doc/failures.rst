@@ -694,8 +694,9 @@ Lock point from the pump's switched nodes and the DAC's untrimmed gain
    the modulator's code sequence at N = 19.3125. The parts were the pump's switching −5.4 fC,
    the DAC's gain at trim 0 −2.4 fC, the DAC's switching +2.8 fC and the PFD's pulse widths
    +0.7 fC. UP/DN mismatch, sign detector and leakage were each within 0.25 fC. With the pump
-   followers and the DAC reference mended (see Pump and DAC) the net is −1.3 fC. The record
-   and each deck are in ``runs/static_offset_attempts.txt``.
+   followers mended (see Pump) the net is −2.9 fC, and the sign-LMS, which zeroes the part
+   that is linear in e, would leave about −1.6 fC (0.012 T). The record and each deck are in
+   ``runs/static_offset_attempts.txt``.
 
 Static offset still above 0.05 T at tt (open)
    With those mends the loop bench at tt settles the reference 0.056 T ahead of r3 (pump code
@@ -707,15 +708,18 @@ Static offset still above 0.05 T at tt (open)
 DAC
 ---
 
-Gain against the pump moved with the pump code
-   At trim 0 the DAC sank 2.5 % more than the pump at pump code 0, 1.9 % at code 2, 0.4 % at
-   code 8 and 0.6 % less at code 15 (operating point, tt). At the loop's code this was −2.4 fC
-   per comparison, a third of the static offset. The DAC's reference passes two mirrors
-   more than the pump's, and their drains sit up to 0.2 V apart by amounts that move with
-   the current (the code legs into n1 at 0.55 V against the pump's nref at 0.70 V, the trim
-   units at p2 against n1, nrd against p2). The reference copies, the trim stage and the
-   trimmed PMOS pair are now 4 µm long. The DAC is then 0.9 % above the pump at code 0, 0.6 %
-   at code 2, 0.0 % at code 8 and 0.3 % below at code 15.
+Gain against the pump moves with the pump code (open)
+   At trim 0 the DAC sinks 2.5 % more than the pump at pump code 0, 1.9 % at code 2, 0.4 % at
+   code 8 and 0.6 % less at code 15 (operating point, tt). At the loop's code this is −2.4 fC
+   per comparison, a third of the static offset at trim 0, and the gain trim takes it out in
+   calibration. The DAC's reference passes two mirrors more than the pump's, and their
+   drains sit up to 0.2 V apart by amounts that move with the current (the code legs into n1
+   at 0.55 V against the pump's nref at 0.70 V, the trim units at p2 against n1, nrd against
+   p2). With the reference copies, the trim stage and the trimmed PMOS pair 4 µm long the DAC
+   was within +0.9 to −0.3 % of the pump from code 0 to 15, and the net charge at the lock
+   point rose by 1.6 fC, but a 1 % trim step settled to 10 % in 58 ns instead of 5 ns, about
+   three reference periods, while the calibration may step back at the next comparison. The
+   mirrors are back at 1 µm. A cascoded trim mirror would track without the slow node.
 
 DAC followers matched to the switch (not kept)
    A unit's switched node sits 0.09 V higher while off than while it sinks, which leaves
