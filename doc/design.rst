@@ -461,22 +461,23 @@ comparison, so the mirrors stay 1 µm long.
    * - q_dac_code0_fc
      - 0.00012
    * - q_dac_code16_fc, q_dac_code32_fc, q_dac_code48_fc, q_dac_code63_fc
-     - 99.43, 198.93, 298.50, 390.37
+     - 100.24, 200.56, 300.96, 393.61
    * - i_off_code63_na, dacen low
      - 0.0085
    * - gain_p1_pct, gain_m1_pct
-     - 1.001, −0.948
+     - 0.991, −0.870
    * - gain_m20_pct, gain_p19_pct
-     - −19.97, 18.97
+     - −19.70, 18.73
    * - q_pump_1tvco_fc, bench pump, UP for 1.0356 ns
      - 216.33
    * - dac_pump_ratio_pct
-     - 91.96
+     - 92.71
 
 dac_pump_ratio_pct sets the DAC against a lone UP pulse with ideal drives, which carries the
-pump's turn-off charge (about 10 fC at code 8 since the followers were narrowed, see pump).
-The operating points above are the ratio of the currents. The steps differ from 1 % by at
-most 0.05 % because the trim units' drain voltages differ from the diode's.
+pump's turn-off charge (216.33 fC against 206.32 fC with the 8 µm UP follower, see pump), so
+it was 97.16 % before the followers were narrowed. The operating points above give the ratio
+of the currents. The steps differ from 1 % because the trim units' drain voltages differ
+from the diode's.
 
 filter
 ~~~~~~
