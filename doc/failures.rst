@@ -699,11 +699,13 @@ Lock point from the pump's switched nodes and the DAC's untrimmed gain
    ``runs/static_offset_attempts.txt``.
 
 Static offset still above 0.05 T at tt (open)
-   With those mends the loop bench at tt settles the reference 0.056 T ahead of r3 (pump code
-   1, vctrl 0.915 V, gain trim 0), against 0.085 T before. At that code and vctrl the
-   ammeter deck leaves −3.6 fC per comparison (0.031 T), most of it the pump's switch edges,
-   whose charge grows by about 37 fC per volt of lock vctrl. The loop carries about 2.9 fC
-   more than the deck, and the gap was there before the mends too. Its cause is not traced.
+   With the pump followers mended the loop bench at tt settles the reference 0.070 T ahead
+   of r3 (pump code 1, vctrl 0.916 V, gain trim 0), against 0.085 T before, and 0.056 T with
+   the 4 µm DAC mirrors that were taken back (see DAC). At that code and vctrl the ammeter
+   deck left −3.6 fC per comparison with those mirrors (0.031 T), most of it the pump's switch
+   edges, whose charge grows by about 37 fC per volt of lock vctrl. The loop carries about
+   2.9 fC more than the deck, and the gap was there before the mends too. Its cause is not
+   traced.
 
 DAC
 ---
