@@ -165,9 +165,9 @@ each finding with the test or run that now covers it.
      - retimer windows aligned within 30 ps; static offset below 0.05 T
      - retimer block bench, window_spread_ps 6.6, 9.9 and 14.9 ps at tt, ss and ff (built);
        pfd block bench, lock_offset_ps within 1.5 ps at every corner (built); loop bench,
-       ref_from_r3_periods −0.085 and −0.070 at tt and ss at gain trim 0 (``.ci/run`` of
-       commit 9ba7663) and −0.048 at ff (commit 2ca1dcf), so the 0.05 T aim is met at ff only
-       (pending)
+       ref_from_r3_periods −0.070 at tt at gain trim 0 after the pump's follower change
+       (−0.085 before), so the 0.05 T aim is still missed (pending, three attempts in
+       ``runs/static_offset_attempts.txt``)
    * - C3
      - The match bench cannot converge on raw decisions at e = ±0.5
      - blocks DAC match
