@@ -7,7 +7,9 @@ by cancelling the modulator's quantization error: in every reference cycle a cur
 DAC sinks the charge that the pump delivers because of the divider's accumulated error, so that
 I_CP·T_VCO = I_DAC·T_DAC. A retiming divider sets the DAC pulse to four VCO periods, overlapping
 the pump pulse, and a fixed one-period DN offset keeps the pump on one side of its
-characteristic.
+characteristic. Once the loop has closed, a slow integrator (`spice/slowtune.spice`) holds
+vctrl near 0.85 V through a second tuning input on the ring, so that the band chosen at
+start-up still suits as the supply and the die temperature drift.
 
 ```
  ref ──►┌─────┐ up ┌──────┐ cp ┌────────┐ vctrl ┌──────┐   ┌────────┐
@@ -32,37 +34,39 @@ the kit's filter and `pll_ctrl` through d_cosim.
 
 ## Results
 
-Figures of `signoff run signoff/diptych.toml`, run by `.ci/run` on clean clones with an empty
-HOME, on the schematic with estimated wire loads (no block is drawn yet). The loop rows come
-from the run of commit 9ba7663, every other row from the run of commit 394db8d; the bench
-code behind each row is the same in the final commit. Every row that is missed or not built
-yet stands in `signoff/pending` with its reason. Random jitter is not estimated yet, and a
-transient run's devices are noiseless.
+Figures of `signoff run signoff/diptych.toml`, run by `.ci/run` on a clean clone of commit
+3a374a2 with an empty HOME, on the schematic with estimated wire loads (no block is drawn
+yet). The model rows come from the model fitted at each corner to that run's own block
+simulations. Every row that is missed or not built yet stands in `signoff/pending` with its
+reason. Random jitter is not estimated yet, and a transient run's devices are noiseless.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| band_low, lowest band at vctrl 0.60 to 1.10 V | at most 550 MHz | 424.5 | 369.7 | 490.9 | oscillator bench | schematic |
-| band_high, highest band at vctrl 0.60 to 1.10 V | at least 1100 MHz | 1423.3 | 1192.4 | 1577.4 | oscillator bench | schematic |
-| band_overlap, least overlap of adjacent bands | at least 3 % | 6.64 | 3.82 | 9.03 | oscillator bench | schematic |
+| band_low, lowest band at vctrl 0.60 to 1.10 V | at most 550 MHz | 424.5 | 369.6 | 491.3 | oscillator bench | schematic |
+| band_high, highest band at vctrl 0.60 to 1.10 V | at least 1100 MHz | 1423.0 | 1191.9 | 1577.7 | oscillator bench | schematic |
+| band_overlap, least overlap of adjacent bands | at least 3 % | 6.61 | 3.75 | 9.02 | oscillator bench | schematic |
+| drift_follow, supply and temperature drift inside the loop's pull and the slow path's range | margin at least 0 % | 6.35 | 7.40 | 5.31 | oscillator bench | schematic |
 | bandwidth, open-loop unity gain | 1.4 to 2.8 MHz | 1.964 | 1.729 | 2.152 | model bench | model fitted to schematic blocks at the corner |
 | phase_margin | at least 50° | 52.9 | 53.4 | 53.4 | model bench | model fitted to schematic blocks at the corner |
-| lock_time, cold start to 100 ppm | at most 10 µs | 8.76 | 6.28 | 6.82 | model bench | model fitted to schematic blocks at the corner |
-| ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −41.4 | −45.1 | −35.6 | pump bench | schematic |
-| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 37.3 | 33.2 | no figure (pending) | loop bench, 300 ps step from presets | schematic charge path, behavioural oscillator and dividers fitted at the corner |
-| agreement, model against transistors | at most 20 % | 15.1 | 12.8 | no figure (pending) | loop bench | schematic against model |
-| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | stopped (pending) | 0 | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
-| power, analog blocks in lock | at most 22 mW | 5.13 |  |  | cycles bench | schematic, logic excluded |
+| lock_time, cold start to 100 ppm | at most 10 µs | 8.76 | 6.28 | 6.30 | model bench | model fitted to schematic blocks at the corner |
+| drift_lock, lock held through the drift ramp after the cold start | 1 | 1 | 1 | 1 | model bench, 10 µs ramp standing for 100 µs | model fitted to schematic blocks at the corner |
+| ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −41.6 | −45.5 | −35.8 | pump bench | schematic |
+| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 43.6 | 37.7 | 43.2 | loop bench, 300 ps step from presets | schematic charge path, behavioural oscillator and dividers fitted at the corner |
+| agreement, model against transistors | at most 20 % | 15.7 | 12.2 | 16.3 | loop bench | schematic against model |
+| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
+| power, analog blocks in lock | at most 22 mW | 5.28 | 4.62 | 6.17 | cycles bench | schematic, logic excluded |
 | duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
 | logic_bench, failed checks | 0 | 0 |  |  | logic bench | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
 
-The loop bench at ff lost one feedback pulse in the co-simulation and stopped, and the cycles
-bench at ss stopped at its start-in-lock check; both are in `signoff/pending` and
-`doc/failures.rst`.
-
-The loop bench also prints the cp swing around vctrl and the mean reference edge against r3;
-the cycles bench prints the loop's own lock point. Records of runs too long for CI, the
-attempts at the rows still missed, and the loop at N = 11.0625 and 21.999 are in `runs/`.
+The power row is judged at tt; ss and ff are that run's own figures. The loop bench also
+prints the cp swing around vctrl and the mean reference edge against r3 (−0.070, −0.056 and
+−0.042 periods at tt, ss and ff, against the 0.05 aim, which stays in `signoff/pending`), and
+the cycles bench prints the loop's own lock point. After a cold start at ss the model locks
+with 48.2° of phase margin, because the pump code from the K_VCO count is higher there than
+the fit at the lock point gives; that is in `signoff/pending` too. Records of runs too long
+for CI, the attempts at the rows still missed, and the loop at N = 11.0625 and 21.999 (both
+met at tt) are in `runs/`.
 
 ![tuning curves](doc/tuning_curves.png)
 
@@ -79,8 +83,7 @@ make test    # python tests, modulator testbench, then signoff run on signoff/di
 ```
 
 `make lock` draws the plot from its run even where a row of the loop bench misses, and then
-exits non-zero, as it does while agreement stays in `signoff/pending`. `.ci/run` installs
-what the tests need and calls `make test`.
+exits non-zero. `.ci/run` installs what the tests need and calls `make test`.
 
 The project needs these tools of the machine: ngspice 45 with d_cosim, Icarus Verilog 13
 (iverilog and vvp, with ngspice's ivlng shim), OpenVAF, Yosys with read_slang, Python 3 with
