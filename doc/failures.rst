@@ -508,8 +508,12 @@ Pump code from the K_VCO count at ss (open)
    After the ring's bias filter moved the ss lock to band 2 at 0.77 V, the cold start's K_VCO
    count picked pump code 5 where the fit at the lock point gives 2, and the model locked with
    48.2° of phase margin and 2.17 MHz of bandwidth (model bench, ss). The bench's own count
-   gives 232 MHz/V against 242 MHz/V fitted, which alone would not move the code by three. The
-   cause is not traced yet.
+   gives 232 MHz/V against 242 MHz/V fitted, which alone would not move the code by three.
+   The model's cold-start record at ss (``.ci/run`` of commit 3a374a2) shows vctrl away from
+   the presets through the count, 0.665 to 0.693 V at the 0.664 V preset and 0.898 to 0.950 V
+   at 0.949 V, because pump and DAC keep charging cp while hold ties it to vpre. The counted
+   span is then about a fifth short and the code high (tt picks 3 against 2). Keeping pump
+   and DAC off while hold is high, or a stiffer hold, is the fix, not made yet.
 
 Model
 -----
