@@ -7,7 +7,7 @@ COSIM_SOURCES := $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model
 	model/pll_cosim.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount slowtune
 
-.PHONY: all build test test-measure test-model test-dsm signoff lock loop-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth clean
+.PHONY: all build test test-measure test-model test-dsm signoff lock loop-words cycles-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth clean
 
 all: build
 
@@ -67,9 +67,15 @@ lock: build
 		"loop bench, schematic, behavioural oscillator and dividers, 300 ps step" && exit $$status
 
 loop-words: build
-	status=0; for word in 11.0625 21.999; do \
+	status=0; for word in 11.0625 15.5 17.6 21.999; do \
 		$(SIGNOFF) sim $(CONFIG) loop --corner tt -D word=$$word --out build/signoff/loop_$$word \
 			> runs/loop_tt_n$$word.txt 2>&1 || status=1; \
+	done; exit $$status
+
+cycles-words: build
+	status=0; for word in 15.5 11.3; do \
+		$(SIGNOFF) sim $(CONFIG) cycles --corner tt -D word=$$word --out build/signoff/cycles_$$word \
+			> runs/cycles_tt_n$$word.txt 2>&1 || status=1; \
 	done; exit $$status
 
 TRIM ?= 1

@@ -229,21 +229,29 @@ def cosim_lines(bench, plusargs, inputs, direct, ported):
     return lines + [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ported]
 
 
-def edge_log(path):
-    try:
-        times = np.loadtxt(path, ndmin=1) * 1e-9
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if times.size < 100 or np.any(np.diff(times) <= 0):
-        raise BenchError(f"{path}: {times.size} edges, or not increasing")
-    return times
-
-
 def last_before(log, times):
     index = np.searchsorted(log[:, 0], times) - 1
     if np.any(index < 0):
         raise BenchError("a comparison precedes the first modulator step")
     return log[index]
+
+
+def ring_edges(div_edges, log_path):
+    """Ring-period edges rebuilt from the feedback edges and each division's modulus in the modulator log."""
+    counts = last_before(modellib.modulator_log(log_path), div_edges[:-1])[:, 1]
+    return measure.divided_edges(div_edges, counts)
+
+
+def slowtune_ratio(path=ROOT / "spice/slowtune.spice"):
+    """Set point of the slow tuning path as a fraction of vdd, from its divider's resistor lengths."""
+    lengths = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("xrtop", "xrbot"):
+            lengths[fields[0]] = float(next(f for f in fields if f.startswith("l="))[2:])
+    if set(lengths) != {"xrtop", "xrbot"}:
+        raise BenchError(f"{path}: set-point resistors xrtop and xrbot not found")
+    return lengths["xrbot"] / (lengths["xrtop"] + lengths["xrbot"])
 
 
 def period_near(edges, times):

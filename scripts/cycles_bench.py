@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
 from benchlib import (C1, C2, C3, CLOCK_LOAD, COSIM_VVP, F_REF, Bench, BenchError, Word, cosim_lines,  # noqa: E402
-                      last_before, main_guard, period_near, preset_plusargs, report)
+                      last_before, main_guard, period_near, preset_plusargs, report, slowtune_ratio)
 
 CORE = ("xcore vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0"
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0"
@@ -102,7 +102,7 @@ def cycles_bench(bench, cycles, step_ps, cancel):
         reference(ref_edges, bench.vdd),
         "rref refsource ref 200",
         f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcore.xcharge.xfilter.zero)={vlock:.5f}"
-        f" v(xcore.xring.n1)=0 v(xcore.xslow.vint)={0.4738 * bench.vdd:.5f} {divider_start('xcore.', bench.vdd)}",
+        f" v(xcore.xring.n1)=0 v(xcore.xslow.vint)={slowtune_ratio() * bench.vdd:.5f} {divider_start('xcore.', bench.vdd)}",
     ]
     vectors = ["v(ck)", "v(ref)", "v(xcore.divraw)", "v(xcore.div)", "v(xcore.sa)", "v(cp)",
                "v(vctrl)", "v(xcore.xcharge.xfilter.zero)", "i(vdd)"]

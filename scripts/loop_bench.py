@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
 from benchlib import (COSIM_VVP, F_REF, VCTRL_POINTS, Bench, BenchError, Word, cosim_lines,  # noqa: E402
-                      last_before, main_guard, preset_plusargs, report, seconds)
+                      main_guard, preset_plusargs, report, ring_edges, seconds)
 
 RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div", "rise", "div_delay"),
                  ("dnoff", "rise", "dnoff_rise"), ("dnoff", "fall", "dnoff_fall"),
@@ -189,14 +189,15 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
                                        t_ref0 + max(settling, AGREEMENT_SPAN), baseline=t_lock - period)
     div_edges = measure.crossings(*waves["div"], bench.vdd / 2, "rise")
     counted = div_edges[div_edges > t_stop - WINDOW - 2 / F_REF]
-    counts = last_before(modellib.modulator_log(bench.work / "logic.txt"), counted[:-1])[:, 1]
-    lock_ppm, _ = measure.frequency_error_ppm(measure.divided_edges(counted, counts), bench.word.f_target,
+    lock_ppm, _ = measure.frequency_error_ppm(ring_edges(counted, bench.work / "logic.txt"), bench.word.f_target,
                                               t_stop - WINDOW, counted[-1], 16 / F_REF)
     t, cp = waves["cp"]
     peak, low, high = measure.swing(t, cp, waves["vctrl"][1], t_stop - 1e-6, t_stop)
+    # a reference edge in the run's last half cycle may have its tap beyond the run
+    taps = div_edges[div_edges > t_stop - 1e-6] - 2 * period
     ref_edges = measure.crossings(*waves["ref"], bench.vdd / 2, "rise")
-    offset = measure.mean_offset_periods(ref_edges[ref_edges > t_stop - 1e-6],
-                                         div_edges[div_edges > t_stop - 1e-6] - 2 * period, period)
+    ref_edges = ref_edges[(ref_edges > t_stop - 1e-6) & (ref_edges < taps[-1] + 0.5 / F_REF)]
+    offset = measure.mean_offset_periods(ref_edges, taps, period)
     figures = {
         "lock_ppm": lock_ppm,
         "agreement_pct": agreement,

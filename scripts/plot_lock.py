@@ -10,8 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import modellib  # noqa: E402
-from benchlib import last_before  # noqa: E402
+from benchlib import ring_edges  # noqa: E402
 
 F_TARGET = 50e6 * (19 + 20480 / 65536)
 
@@ -20,9 +19,9 @@ def main(folder, image, source):
     folder = Path(folder)
     waves = measure.read_wrdata(folder / "loop.txt", ["ref", "div", "cp", "vctrl"])
     t, vctrl = waves["vctrl"]
-    divider = measure.crossings(*waves["div"], 0.9, "rise")
-    counts = last_before(modellib.modulator_log(folder / "logic.txt"), divider[:-1])[:, 1]
-    edges = measure.divided_edges(divider, counts)
+    t_div, v_div = waves["div"]
+    divider = measure.crossings(t_div, v_div, (v_div.min() + v_div.max()) / 2, "rise")
+    edges = ring_edges(divider, folder / "logic.txt")
     window = 16 / 50e6
     _, error = measure.frequency_error_ppm(edges, F_TARGET, edges[0], edges[-1], window)
     starts = edges[0] + np.arange(error.size) * window / 16 + window / 2

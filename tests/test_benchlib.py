@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,3 +62,49 @@ def test_preset_plusargs():
     external = benchlib.preset_plusargs(word, 7, 2, 0, 0, 12.0, external=True)
     assert external[0] == "+external"
     assert "+cancel=0" in external and "+reset_ns=12.000" in external
+
+
+# ring edges from feedback edges and the modulator log
+
+def write_log(path, rows):
+    path.write_text("".join(f"{t:.3f} {modulus} 32 0\n" for t, modulus in rows))
+    return path
+
+
+def test_ring_edges_spread_each_division_by_its_modulus(tmp_path):
+    log = write_log(tmp_path / "logic.txt", [(0.5, 19), (10.0, 20), (30.0, 19), (50.0, 20)])
+    divider = np.array([20.0, 40.0, 60.0]) * 1e-9
+    edges = benchlib.ring_edges(divider, log)
+    assert edges.size == 20 + 19 + 1
+    assert np.diff(edges[:20]) == pytest.approx(np.full(19, 1e-9), rel=1e-9)
+    assert np.diff(edges[20:]) == pytest.approx(np.full(19, 20e-9 / 19), rel=1e-9)
+
+
+def test_ring_edges_fail_before_the_log_or_on_a_garbled_log(tmp_path):
+    log = write_log(tmp_path / "logic.txt", [(30.0, 19), (50.0, 20)])
+    with pytest.raises(benchlib.BenchError):
+        benchlib.ring_edges(np.array([20.0, 40.0, 60.0]) * 1e-9, log)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0.5 19 32 0\n10.0 nineteen 32 0\n")
+    with pytest.raises(modellib.ModelError):
+        benchlib.ring_edges(np.array([20.0, 40.0]) * 1e-9, garbled)
+    with pytest.raises(modellib.ModelError):
+        benchlib.ring_edges(np.array([20.0, 40.0]) * 1e-9, tmp_path / "missing.txt")
+
+
+# slow tuning set point
+
+@pytest.mark.parametrize("top, bottom, ratio", [(10, 30, 0.75), (30, 10, 0.25)])
+def test_slowtune_ratio_reads_the_divider(tmp_path, top, bottom, ratio):
+    deck = tmp_path / "slowtune.spice"
+    deck.write_text(f"xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l={top} $ top\n"
+                    f"xrbot vref vss vss sky130_fd_pr__res_high_po_0p35 l={bottom} $ bottom\n")
+    assert benchlib.slowtune_ratio(deck) == pytest.approx(ratio)
+
+
+def test_slowtune_ratio_of_the_design_and_a_missing_resistor(tmp_path):
+    assert benchlib.slowtune_ratio() == pytest.approx(17 / 36, abs=0.002)
+    deck = tmp_path / "slowtune.spice"
+    deck.write_text("xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=17.1\n")
+    with pytest.raises(benchlib.BenchError):
+        benchlib.slowtune_ratio(deck)
