@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module band_search (
+module band_search #(
+  parameter int KVCO_CYCLES = 48
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
@@ -10,6 +12,7 @@ module band_search (
   input  logic [4:0]  band_preset,
   input  logic [20:0] word,
   input  logic [4:0]  count,
+  output logic [4:0]  ring_step,
   output logic [4:0]  band,
   output logic [3:0]  icp,
   output logic [1:0]  sel,
@@ -25,23 +28,22 @@ module band_search (
   localparam logic [1:0] SEL_MID  = 2'b01;
   localparam logic [1:0] SEL_HIGH = 2'b10;
 
-  // cycles of the 0.70 V and 1.00 V counts, and the settling before each
-  localparam int KVCO_CYCLES  = 33;
+  // settling before each count and before the loop closes
   localparam int PRESET_SETTLE = 8;
-  localparam int PUMP_SETTLE  = 8;
+  localparam int CLOSE_SETTLE  = 8;
 
-  // (8 + code) dc = 12.303 N sets I_CP K_VCO / N to 200 uA at 150 MHz/V and
-  // N 19.3125, with dc the count difference over 33 cycles and 0.3 V; twice
-  // the ratio is taken as 197/8
-  localparam logic [7:0] PUMP_RATIO = 8'd197;
+  // (8 + code) dc = N64 L / 103 sets I_CP K_VCO / N to 200 uA at 150 MHz/V and N 19.3125,
+  // with dc the count difference over L cycles between the 0.60 and 1.10 V presets
+  // (10/36 of vdd, 0.5 V at 1.8 V) and N64 the word in steps of 1/64; the code is the
+  // smallest with (17 + 2 code) dc 103 >= 2 L N64, the nearest in pump current
+  localparam int PUMP_RATIO = 103;
 
   typedef enum logic [2:0] {
     IDLE,
     SEARCH,
     PRESET_LOW,
     PRESET_HIGH,
-    PUMP,
-    CENTRE
+    PUMP
   } phase_t;
 
   phase_t      phase;
@@ -49,28 +51,30 @@ module band_search (
   logic [4:0]  count_sync;
   logic [4:0]  count_binary;
   logic [4:0]  count_last;
-  logic [4:0]  count_step;
   logic [9:0]  total;
   logic [9:0]  total_next;
-  logic [5:0]  cycle;
+  logic [6:0]  cycle;
   logic [5:0]  window;
   logic [2:0]  bit_index;
-  logic        adjusted;
-  logic [3:0]  code;
   logic        in_window;
   logic        last_cycle;
   logic [16:0] measured;
   logic [16:0] wanted;
-  logic [16:0] target_33;
+  logic signed [20:0] target;
+  logic signed [20:0] low;
+  logic signed [20:0] offset;
+  logic signed [20:0] span;
   logic        below;
   logic        above;
-  logic signed [10:0] spread;
-  logic [10:0] coarse;
-  logic [15:0] pump_level;
-  logic [24:0] pump_have;
-  logic [24:0] pump_want;
+  logic [3:0]  code;
+  logic [3:0]  step;
+  logic [4:0]  trial;
+  logic [25:0] pump_have;
+  logic [25:0] pump_want;
+  logic        decided;
+  logic [3:0]  settle;
 
-  assign kvco = phase != IDLE && phase != SEARCH;
+  assign kvco = phase == PRESET_LOW || phase == PRESET_HIGH || phase == PUMP;
 
   // gray counter samples, two flops against a sample taken mid-transition
   assign count_binary = {count_sync[4],
@@ -79,31 +83,31 @@ module band_search (
                          ^count_sync[4:1],
                          ^count_sync[4:0]};
 
-  assign count_step = count_binary - count_last;
+  assign ring_step = count_binary - count_last;
 
-  // intervals counted in a step: the first starts at the edge that set the band
-  assign in_window  = cycle >= 6'd2 && cycle < window + 6'd2;
-  assign last_cycle = cycle == window + 6'd1;
-  assign total_next = total + (in_window ? 10'(count_step) : 10'd0);
+  // intervals counted in a search step: the first starts at the edge that set the band;
+  // the counts of a preset's settling are cleared below
+  assign in_window  = phase != SEARCH || (cycle >= 7'd2 && cycle < 7'(window) + 7'd2);
+  assign last_cycle = cycle == 7'(window) + 7'd1;
+  assign total_next = total + (in_window ? 10'(ring_step) : 10'd0);
 
-  // counts against N in steps of 1/64, which is word[20:10]
-  assign coarse = word[20:10];
-
-  // search decision: the trial band is at or above the target
+  // search decision against N in steps of 1/64, which is word[20:10]
   assign measured = {total_next, 7'd0};
-  assign wanted   = window == 6'd40 ? (17'(coarse) << 5) + (17'(coarse) << 3)
-                                    : (17'(coarse) << 3) + (17'(coarse) << 1);
+  assign wanted   = window == 6'd40 ? (17'(word[20:10]) << 5) + (17'(word[20:10]) << 3)
+                                    : (17'(word[20:10]) << 3) + (17'(word[20:10]) << 1);
 
-  // band range check against the target
-  assign target_33 = (17'(coarse) << 5) + 17'(coarse);
-  assign below = target_33 < {count_low, 7'd0};
-  assign above = target_33 > {total_next, 7'd0};
+  // target and counts in 1/128 of a count over KVCO_CYCLES
+  assign target = 21'(word[20:10]) * 21'(KVCO_CYCLES);
+  assign low    = {4'd0, count_low, 7'd0};
+  assign offset = target - low;
+  assign span   = {4'd0, count_high, 7'd0} - low;
+  assign below  = offset < 0;
+  assign above  = target > {4'd0, count_high, 7'd0};
 
-  // pump code search, rounding to the nearest code: pump_level steps through
-  // (2 (8 + code) + 1) dc
-  assign spread    = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-  assign pump_have = {pump_level, 9'd0};
-  assign pump_want = 25'(PUMP_RATIO) * 25'(coarse);
+  // pump code, binary search for the smallest code past the rounding point
+  assign trial     = 5'(code + step) - 5'd1;
+  assign pump_have = 26'(PUMP_RATIO) * 26'(6'd17 + {trial, 1'b0}) * 26'(span[16:7]);
+  assign pump_want = 26'(2 * KVCO_CYCLES) * 26'(word[20:10]);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -123,14 +127,15 @@ module band_search (
       cycle       <= '0;
       window      <= '0;
       bit_index   <= '0;
-      adjusted    <= 1'b0;
       code        <= '0;
-      pump_level  <= '0;
+      step        <= '0;
+      decided     <= 1'b0;
+      settle      <= '0;
     end else begin
       count_meta <= count;
       count_sync <= count_meta;
       count_last <= count_binary;
-      cycle      <= cycle + 6'd1;
+      cycle      <= cycle == '1 ? cycle : cycle + 7'd1;
       total      <= total_next;
 
       if (abort) begin
@@ -143,7 +148,6 @@ module band_search (
           if (start) begin
             busy        <= 1'b1;
             range_valid <= 1'b0;
-            adjusted    <= 1'b0;
             cycle       <= '0;
             total       <= '0;
             sel         <= SEL_MID;
@@ -159,7 +163,6 @@ module band_search (
                 phase     <= PRESET_LOW;
                 fcount_en <= 1'b1;
                 sel       <= SEL_LOW;
-                window    <= 6'(PRESET_SETTLE + KVCO_CYCLES);
               end else begin
                 phase <= IDLE;
                 busy  <= 1'b0;
@@ -173,11 +176,10 @@ module band_search (
             cycle <= '0;
             total <= '0;
             if (bit_index == 3'd0) begin
-              band[0]    <= measured >= wanted;
+              band[0] <= measured >= wanted;
               if (!skip_kvco) begin
-                phase  <= PRESET_LOW;
-                sel    <= SEL_LOW;
-                window <= 6'(PRESET_SETTLE + KVCO_CYCLES);
+                phase <= PRESET_LOW;
+                sel   <= SEL_LOW;
               end else begin
                 phase     <= IDLE;
                 fcount_en <= 1'b0;
@@ -192,63 +194,65 @@ module band_search (
           end
         end
 
-        // counts of the preset settling time are discarded below
+        // the 1.10 V preset starts as the last 0.60 V sample is taken; the two samples
+        // still in the synchronizer finish the 0.60 V count
         PRESET_LOW: begin
-          if (cycle == 6'(PRESET_SETTLE + 1))
+          if (cycle == 7'(PRESET_SETTLE + 1))
             total <= '0;
-          if (last_cycle) begin
-            count_low <= total_next;
-            phase     <= PRESET_HIGH;
-            sel       <= SEL_HIGH;
-            cycle     <= '0;
-            total     <= '0;
+          if (cycle == 7'(PRESET_SETTLE + KVCO_CYCLES - 1)) begin
+            phase <= PRESET_HIGH;
+            sel   <= SEL_HIGH;
+            cycle <= '0;
           end
         end
 
         PRESET_HIGH: begin
-          if (cycle == 6'(PRESET_SETTLE + 1))
+          if (cycle == 7'd1)
+            count_low <= total_next;
+          if (cycle == 7'(PRESET_SETTLE + 1))
             total <= '0;
-          if (last_cycle) begin
+          if (cycle == 7'(PRESET_SETTLE + KVCO_CYCLES + 1)) begin
             count_high <= total_next;
+            fcount_en  <= 1'b0;
+            phase      <= PUMP;
             cycle      <= '0;
-            total      <= '0;
-
-            // one band further when the target is off the measured range,
-            // counted again at once
-            if (!adjusted && below && band != 5'd31) begin
-              adjusted <= 1'b1;
-              band     <= band + 5'd1;
-              phase    <= PRESET_LOW;
-              sel      <= SEL_LOW;
-            end else if (!adjusted && above && band != 5'd0) begin
-              adjusted <= 1'b1;
-              band     <= band - 5'd1;
-              phase    <= PRESET_LOW;
-              sel      <= SEL_LOW;
-            end else begin
-              pump_level <= 16'(total_next - count_low) * 16'd17;
-              phase      <= PUMP;
-              sel        <= SEL_MID;
-              fcount_en  <= 1'b0;
-              code       <= '0;
-            end
+            code       <= '0;
+            step       <= 4'd8;
+            decided    <= 1'b0;
           end
         end
 
+        // counted once: the close preset nearest the interpolated lock vctrl, and for a
+        // target off the counted range one band toward it at the 0.85 V preset
         PUMP: begin
-          if (spread <= 0 || code == 4'd15 || pump_have >= pump_want) begin
-            icp         <= spread <= 0 ? 4'd8 : code;
-            range_valid <= spread > 0;
-            phase       <= CENTRE;
-          end else begin
-            code       <= code + 4'd1;
-            pump_level <= pump_level + 16'(spread[9:0] << 1);
-          end
-        end
+          if (cycle == '0) begin
+            range_valid <= span > 0 && !below && !above;
+            settle      <= 4'(CLOSE_SETTLE);
+            if (below || above) begin
+              sel <= SEL_MID;
+              if (below && band != 5'd31)
+                band <= band + 5'd1;
+              else if (above && band != 5'd0)
+                band <= band - 5'd1;
+            end else if (offset <<< 2 < span)
+              sel <= SEL_LOW;
+            else if (offset <<< 2 > span + (span <<< 1))
+              settle <= '0;
+            else
+              sel <= SEL_MID;
+          end else if (settle != '0)
+            settle <= settle - 4'd1;
 
-        // the 0.85 V preset settles before the loop closes
-        CENTRE: begin
-          if (cycle >= 6'(PUMP_SETTLE)) begin
+          if (step != '0) begin
+            if (pump_have < pump_want)
+              code <= code + step;
+            step <= step >> 1;
+          end else if (!decided) begin
+            icp     <= span > 0 ? code : 4'd8;
+            decided <= 1'b1;
+          end
+
+          if (decided && settle == '0) begin
             phase <= IDLE;
             busy  <= 1'b0;
           end

@@ -8,9 +8,12 @@ module handshake #(
 ) (
   input  logic             src_clk,
   input  logic             src_rst_n,
+  input  logic             src_follow,
   input  logic [WIDTH-1:0] src_data,
   input  logic             dst_clk,
   input  logic             dst_rst_n,
+  input  logic             dst_load,
+  input  logic [WIDTH-1:0] load_data,
   output logic [WIDTH-1:0] dst_data
 );
 
@@ -20,7 +23,8 @@ module handshake #(
   logic [1:0]       request_sync;
   logic             acknowledge;
 
-  // source side
+  // source side; with src_follow the destination clock is stopped, so a copy still
+  // waiting for its acknowledge may follow the source and arrives as the latest
   always_ff @(posedge src_clk or negedge src_rst_n) begin
     if (!src_rst_n) begin
       held             <= RESET_VALUE;
@@ -31,7 +35,8 @@ module handshake #(
       if (acknowledge_sync[1] == request && held != src_data) begin
         held    <= src_data;
         request <= ~request;
-      end
+      end else if (src_follow)
+        held <= src_data;
     end
   end
 
@@ -43,10 +48,12 @@ module handshake #(
       dst_data     <= RESET_VALUE;
     end else begin
       request_sync <= {request_sync[0], request};
-      if (request_sync[1] != acknowledge) begin
-        dst_data    <= held;
+      if (request_sync[1] != acknowledge)
         acknowledge <= request_sync[1];
-      end
+      if (dst_load)
+        dst_data <= load_data;
+      else if (request_sync[1] != acknowledge)
+        dst_data <= held;
     end
   end
 

@@ -18,7 +18,7 @@ module lms (
   localparam logic signed [17:0] E_THRESHOLD  = 18'sd16384;
   localparam logic signed [5:0]  GAIN_LIMIT   = 6'sd20;
   localparam logic signed [5:0]  OFFSET_LIMIT = 6'sd31;
-  localparam logic [3:0]         RUN_SPACING  = 4'd11;
+  localparam logic [3:0]         STEP_SPACING = 4'd15;
 
   logic signed [17:0] e_held;
   logic signed [5:0]  gain;
@@ -30,11 +30,9 @@ module lms (
   logic signed [12:0] offset_total;
   logic signed [12:0] gain_mean;
   logic signed [12:0] offset_mean;
-  logic               moved;
-  logic               moved_up;
-  logic [3:0]         run_timer;
-  logic               up_free;
-  logic               down_free;
+  logic [3:0]         step_timer;
+  logic signed [5:0]  vote;
+  logic signed [5:0]  vote_next;
   logic               e_large;
   logic               raise;
   logic               last_negative;
@@ -49,20 +47,20 @@ module lms (
   // in pairs; a long run of one sign (an integer N) leaves calibration pending
   assign balanced = updates == '0 || e_held[17] != last_negative;
 
+  // one gain step at most every 16 comparisons, the way most updates since the last
+  // step asked: each step moves the locked phase by about 10 ps, and two steps one way
+  // within 16 reference cycles can take the frequency beyond 100 ppm. A step back
+  // taken at once instead would bias the trim toward where it started.
+  assign vote_next = raise ? (vote == 6'sd31 ? vote : vote + 6'sd1)
+                           : (vote == -6'sd31 ? vote : vote - 6'sd1);
+
   always_comb begin
     gain_next = gain;
-    if (raise && up_free && gain < GAIN_LIMIT)
+    if (step_timer == '0 && vote_next > 0 && gain < GAIN_LIMIT)
       gain_next = gain + 6'sd1;
-    else if (!raise && down_free && gain > -GAIN_LIMIT)
+    else if (step_timer == '0 && vote_next < 0 && gain > -GAIN_LIMIT)
       gain_next = gain - 6'sd1;
   end
-
-  // a step the same way as the one before waits 12 comparisons from the last
-  // such step, and a step back is taken at once: each step moves the locked
-  // phase by about 10 ps, and runs of three or four steps within 16 reference
-  // cycles took the frequency beyond 100 ppm
-  assign up_free   = !(moved && moved_up) || run_timer == '0;
-  assign down_free = !(moved && !moved_up) || run_timer == '0;
 
   // trims frozen at their mean over the last 128 updates
   assign gain_total   = gain_sum + 13'(gain_next);
@@ -78,9 +76,8 @@ module lms (
       gain_sum      <= '0;
       offset_sum    <= '0;
       last_negative <= 1'b0;
-      moved         <= 1'b0;
-      moved_up      <= 1'b0;
-      run_timer     <= '0;
+      vote          <= '0;
+      step_timer    <= '0;
       done          <= 1'b0;
       rail          <= 1'b0;
       started       <= 1'b0;
@@ -95,11 +92,11 @@ module lms (
         updates    <= '0;
         gain_sum   <= '0;
         offset_sum <= '0;
-        moved      <= 1'b0;
-        run_timer  <= '0;
+        vote       <= '0;
+        step_timer <= '0;
       end else if (run && !done) begin
-        if (run_timer != '0)
-          run_timer <= run_timer - 4'd1;
+        if (step_timer != '0)
+          step_timer <= step_timer - 4'd1;
 
         // offset trim from the decision alone
         if (sign && offset > -OFFSET_LIMIT)
@@ -122,12 +119,11 @@ module lms (
             offset <= 6'(offset_mean);
             rail   <= gain_mean == 13'(GAIN_LIMIT) || gain_mean == -13'(GAIN_LIMIT);
           end
-          if (gain_next != gain) begin
-            moved    <= 1'b1;
-            moved_up <= gain_next > gain;
-            if (moved && moved_up == (gain_next > gain))
-              run_timer <= RUN_SPACING;
-          end
+          if (step_timer == '0 && vote_next != 0) begin
+            vote       <= '0;
+            step_timer <= STEP_SPACING;
+          end else
+            vote <= vote_next;
         end
       end
     end

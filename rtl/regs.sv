@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module regs (
+module regs #(
+  parameter int KVCO_CYCLES = 48
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        reg_write,
@@ -11,6 +13,7 @@ module regs (
   input  logic [3:0]  state,
   input  logic        cal_done,
   input  logic        rail,
+  input  logic        ring_timeout,
   input  logic [4:0]  band,
   input  logic [3:0]  icp,
   input  logic [5:0]  gain_trim,
@@ -46,12 +49,13 @@ module regs (
 
   logic [20:0] target;
   logic        refused;
+  logic        ring_late;
   logic        accept;
   logic        reject;
   logic signed [21:0] delta;
   logic [21:0] distance;
   logic        in_band;
-  logic [16:0] target_33;
+  logic [20:0] target_counts;
   logic [6:0]  timer;
 
   // write checks
@@ -81,10 +85,10 @@ module regs (
   // moves of the applied word
   assign delta     = $signed({1'b0, target}) - $signed({1'b0, word});
   assign distance  = delta[21] ? 22'(-delta) : 22'(delta);
-  assign target_33 = (17'(target[20:10]) << 5) + 17'(target[20:10]);
-  assign in_band   = range_valid
-                  && target_33 >= {count_low, 7'd0}
-                  && target_33 <= {count_high, 7'd0};
+  assign target_counts = 21'(target[20:10]) * 21'(KVCO_CYCLES);
+  assign in_band       = range_valid
+                      && target_counts >= {4'd0, count_low, 7'd0}
+                      && target_counts <= {4'd0, count_high, 7'd0};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -98,6 +102,7 @@ module regs (
       band_override    <= 5'd16;
       pump_override    <= 4'd8;
       refused          <= 1'b0;
+      ring_late        <= 1'b0;
       restart          <= 1'b0;
       timer            <= '0;
     end else begin
@@ -106,6 +111,8 @@ module regs (
 
       if (reg_write && reject)
         refused <= 1'b1;
+      if (ring_timeout)
+        ring_late <= 1'b1;
 
       if (accept) begin
         case (reg_addr)
@@ -119,7 +126,10 @@ module regs (
           end
           ADDR_BAND:    band_override <= reg_wdata[4:0];
           ADDR_PUMP:    pump_override <= reg_wdata[3:0];
-          ADDR_STATUS:  refused <= 1'b0;
+          ADDR_STATUS:  begin
+            refused   <= 1'b0;
+            ring_late <= 1'b0;
+          end
           default:      ;
         endcase
       end
@@ -159,7 +169,7 @@ module regs (
       ADDR_CONTROL: reg_rdata = {19'd0, pump_override_en, band_override_en, 1'b0, calibrate, cancel};
       ADDR_BAND:    reg_rdata = {19'd0, band_override};
       ADDR_PUMP:    reg_rdata = {20'd0, pump_override};
-      ADDR_STATUS:  reg_rdata = {6'd0, word != target, icp, band, state, refused, rail, cal_done, lock};
+      ADDR_STATUS:  reg_rdata = {5'd0, ring_late, word != target, icp, band, state, refused, rail, cal_done, lock};
       ADDR_TRIMS:   reg_rdata = {10'd0, offset_trim, 2'd0, gain_trim};
       default:      reg_rdata = '0;
     endcase

@@ -13,7 +13,10 @@ module dsm_tb;
   logic        clk = 1'b0;
   logic        rst_n;
   logic [20:0] word = {5'd19, 16'h5000};
+  logic [20:0] start_word;
   logic        cancel = 1'b1;
+  logic        preset = 1'b0;
+  logic        starting;
   logic [6:0]  therm;
   logic [2:0]  bin;
   logic [4:0]  p;
@@ -21,6 +24,8 @@ module dsm_tb;
   logic signed [17:0] err;
 
   dsm dut (.*);
+
+  assign start_word = word;
 
   // icarus 13 reports any concatenation as unknown, so $isunknown looks at one vector
   logic [37:0] outputs;
@@ -66,6 +71,7 @@ module dsm_tb;
   real         ideal_sum = 0.0;
   real         mean_sum = 0.0;
   real         lateness = 0.0;
+  real         lateness_offset = 0.0;
   real         n_current = 0.0;
   real         n_next = 0.0;
   real         mean_current = 0.0;
@@ -104,17 +110,60 @@ module dsm_tb;
            $sformatf("therm %b bin %b for code %0d", therm, bin, code));
   endtask
 
+  // the held divider starts without an edge, so its first two divisions take the preset
+  // modulus before the first clock; lateness is judged from the first edge on
+  task automatic begin_divisions(input logic [20:0] w);
+    int  late, kept;
+    bit  up;
+    real n_start;
+    up = w[15:0] > 16'd32768;
+    late = (up ? 65536 : 0) - int'(w[15:0]);
+    n_start = w[20:16] + w[15:0] / 65536.0;
+    `CHECK(p == w[20:16] + up && err == late,
+           $sformatf("preset p %0d err %0d for word %0d + %0d", p, err, w[20:16], w[15:0]));
+    `CHECK(cancel ? $abs(code - 32.0 - late / 2048.0) <= 0.5 : code == 32,
+           $sformatf("preset code %0d for a lateness of %0.4f", code, late / 65536.0));
+    check_outputs();
+    origin = $realtime;
+    modulus = p;
+    periods = modulus;
+    edge_time = origin + periods * T;
+    #(edge_time - $realtime);
+    `CHECK(p == w[20:16] + up && err == late, "preset left before the first clock");
+    check_outputs();
+    modulus = p;
+    residue = cancel ? 65536 + late - code * 2048 : 0;
+    ideal_sum = n_start;
+    mean_sum = n_start;
+    n_current = n_start;
+    mean_current = n_start;
+    kept = 2 * late < -65535 ? -65535 : 2 * late;
+    lateness_offset = (kept - 2 * late) / 65536.0;
+    anchored = 1'b1;
+    anchor_next = 1'b0;
+    saturated_last = 1'b0;
+    code_sample = code;
+  endtask
+
   task automatic start(input logic [20:0] w, input bit c);
     word = w;
     cancel = c;
     rst_n = 1'b0;
     #(0.5 * T);
     rst_n = 1'b1;
-    anchored = 1'b0;
-    anchor_next = 1'b1;
     dither_lfsr = 23'd1;
-    residue = 0;
-    saturated_last = 1'b0;
+    begin_divisions(w);
+  endtask
+
+  // preset from a new word while the clock is stopped, as at the fall of hold
+  task automatic preset_word(input logic [20:0] w);
+    #(3.0 * T);
+    word = w;
+    preset = 1'b1;
+    #(20.0);
+    preset = 1'b0;
+    #(0.5 * T);
+    begin_divisions(w);
   endtask
 
   // one division: dck at r7 after the last edge, then the next divider edge, where the
@@ -151,6 +200,7 @@ module dsm_tb;
     if (first_clock) begin
       origin = edge_time;
       periods = 0;
+      lateness_offset = 0.0;
       ideal_sum = 0.0;
       mean_sum = 0.0;
       anchored = 1'b1;
@@ -158,7 +208,7 @@ module dsm_tb;
       ideal_sum += n_current;
       mean_sum += mean_current;
     end
-    lateness = (edge_time - origin) / T - ideal_sum;
+    lateness = (edge_time - origin) / T - ideal_sum + lateness_offset;
     n_current = n_next;
     mean_current = mean_next;
     modulus = p;
@@ -239,12 +289,12 @@ module dsm_tb;
 
     // reset
     begin_case("reset to known outputs");
-    word = 21'bx;
+    word = {5'd20, 16'h0000};
     cancel = 1'bx;
     rst_n = 1'b0;
     #(1.0);
     `CHECK(!$isunknown(outputs), "output unknown in reset");
-    `CHECK(p == 5'd19 && code == 6'd32 && therm == 7'b0001111 && bin == 3'd0 && err == 0,
+    `CHECK(p == 5'd20 && code == 6'd32 && therm == 7'b0001111 && bin == 3'd0 && err == 0,
           "reset values");
     start(word_20_00, 1'b1);
     run(200);
@@ -252,7 +302,7 @@ module dsm_tb;
     rst_n = 1'b0;
     #(0.1);
     `CHECK(!$isunknown(outputs), "output unknown after a reset while running");
-    `CHECK(p == 5'd19 && code == 6'd32 && therm == 7'b0001111 && bin == 3'd0 && err == 0,
+    `CHECK(p == 5'd20 && code == 6'd32 && therm == 7'b0001111 && bin == 3'd0 && err == 0,
           "reset values while running");
     periods += modulus;
     edge_time = origin + periods * T;
@@ -264,6 +314,26 @@ module dsm_tb;
     dither_lfsr = 23'd1;
     residue = 0;
     run(50);
+    end_case();
+
+    // first divisions from the preset, at a reset and at the fall of hold
+    begin_case("first divisions at N 15.5 from reset");
+    start({5'd15, 16'h8000}, 1'b1);
+    run(2048);
+    end_case();
+
+    begin_case("first divisions at N 11.3 from a preset after N 20.0");
+    start(word_20_00, 1'b1);
+    run(500);
+    preset_word({5'd11, 16'h4ccd});
+    run(2048);
+    end_case();
+
+    begin_case("first divisions at N 19.3125 from a preset after N 15.5");
+    start({5'd15, 16'h8000}, 1'b1);
+    run(500);
+    preset_word({5'd19, 16'h5000});
+    run(2048);
     end_case();
 
     // code against the lateness of the divider edges

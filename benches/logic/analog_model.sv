@@ -38,11 +38,15 @@ module analog_model (
   real offset_step_mv  = 0.25;
   real ceiling_ghz     = 0.0;
   bit  ring_off        = 1'b0;
+  real silent_until    = 0.0;
   bit  force_sign      = 1'b0;
   int  drop_windows    = 0;
 
   // state
   real v1, v2, v3;
+  int  division_modulus;
+  int  division_code;
+  int  divisions = 0;
   real t_last;
   real i_in;
   real v_sa;
@@ -71,11 +75,12 @@ module analog_model (
     return centre[b] * (1.0 + tuning * (v - 0.85));
   endfunction
 
+  // taps 12, 17 and 22 of 36 on a 1.8 V supply
   function automatic real vpre();
     case (sel)
-      2'b00:   return 0.70;
-      2'b10:   return 1.00;
-      default: return 0.85;
+      2'b00:   return 0.60;
+      2'b01:   return 0.85;
+      default: return 1.10;
     endcase
   endfunction
 
@@ -126,9 +131,9 @@ module analog_model (
   task automatic currents();
     real icp_now, dac;
     icp_now = pump_current();
-    dac = dacen ? code_window * icp_now / 128.0 * (1.0 + dac_gain_error)
+    dac = dacen && !hold ? code_window * icp_now / 128.0 * (1.0 + dac_gain_error)
                   * (1.0 + $signed(gain_trim) * 0.01) : 0.0;
-    i_in = (up ? icp_now : 0.0) - (dn || dnoff ? icp_now : 0.0) - dac;
+    i_in = (up ? icp_now : 0.0) - (dn || (dnoff && !hold) ? icp_now : 0.0) - dac;
   endtask
 
   task automatic restart(input real v_start);
@@ -146,10 +151,14 @@ module analog_model (
     divider_count = 0; modulus = 19; tap = '0; code_window = 32; ring_edges = 0;
   end
 
-  // ring and buffer
+  // ring and buffer, silent until its start
   initial forever begin
     if (ring_off) begin
       @(ring_off == 1'b0);
+      advance();
+    end
+    if ($realtime < silent_until) begin
+      while ($realtime < silent_until) #1;
       advance();
     end
     advance();
@@ -170,15 +179,24 @@ module analog_model (
     end
   end
 
-  // divider, modulus taken at the division boundary
+  // divider, modulus taken at the division boundary; held at the start of a division
+  // while hold is high, so the first division begins at the reference edge where it falls
   always @(posedge ck) begin
-    divider_count++;
-    if (divider_count >= modulus) begin
+    if (hold) begin
       divider_count = 0;
       modulus = p;
-      divraw <= #0.1 1'b1;
-    end else if (divider_count == 1)
       divraw <= #0.1 1'b0;
+    end else begin
+      divider_count++;
+      if (divider_count >= modulus) begin
+        divider_count = 0;
+        division_modulus = modulus;
+        divisions++;
+        modulus = p;
+        divraw <= #0.1 1'b1;
+      end else if (divider_count == 1)
+        divraw <= #0.1 1'b0;
+    end
   end
 
   // retimer taps r0 to r7, one period apart
@@ -201,16 +219,20 @@ module analog_model (
   always @(negedge tap[7]) {sb, dck} <= #0.05 2'b00;
 
   // dac window, the code as the window opens
-  always @(window) begin
+  always @(window or hold) begin
     advance();
-    if (window) code_window = dac_code();
-    dacen = window;
+    if (window && !dacen) begin
+      code_window = dac_code();
+      division_code = code_window;
+    end
+    dacen = window && !hold;
     currents();
   end
 
-  // pfd with its reset delay
-  always @(posedge ref_clk) begin advance(); up = 1; currents(); end
-  always @(posedge div) begin advance(); dn = 1; currents(); end
+  // pfd with its reset delay, its flip-flops held reset by hold
+  always @(posedge ref_clk) if (!hold) begin advance(); up = 1; currents(); end
+  always @(posedge div) if (!hold) begin advance(); dn = 1; currents(); end
+  always @(posedge hold) begin advance(); up = 0; dn = 0; currents(); end
   always @(posedge up or posedge dn) begin
     if (up && dn) begin
       #(pfd_reset);

@@ -3,6 +3,15 @@
 module logic_tb;
 
   localparam int TRIM_STEP = 9830;
+  localparam logic [3:0] SETTLE = 4'd1;
+  localparam logic [3:0] HOLD = 4'd2;
+  localparam logic [3:0] SEARCH = 4'd3;
+  localparam logic [3:0] KVCO = 4'd4;
+  localparam logic [3:0] CLOSE = 4'd5;
+  localparam logic [3:0] ACQUIRE = 4'd6;
+  localparam logic [3:0] CALIBRATE = 4'd7;
+  localparam logic [3:0] FROZEN = 4'd8;
+  localparam int KVCO_CYCLES = 48;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -29,8 +38,42 @@ module logic_tb;
 
   always #10 ref_clk = ~ref_clk;
 
+  // band search alone on a counter of set counts at each preset
+  logic        unit_rst_n = 1'b0;
+  logic        unit_start = 1'b0;
+  logic [20:0] unit_word = 21'd0;
+  logic [4:0]  unit_gray = 5'd0;
+  logic [4:0]  unit_band;
+  logic [3:0]  unit_icp;
+  logic [1:0]  unit_sel;
+  logic        unit_busy, unit_range;
+  logic [9:0]  unit_low, unit_high;
+  int          unit_counts[3] = '{0, 0, 0};
+  int          unit_binary = 0;
+  int          unit_accumulator = 0;
+
+  band_search #(.KVCO_CYCLES(KVCO_CYCLES)) unit (
+    .clk(ref_clk), .rst_n(unit_rst_n), .start(unit_start), .abort(1'b0),
+    .skip_search(1'b1), .skip_kvco(1'b0), .band_preset(5'd10), .word(unit_word),
+    .count(unit_gray), .ring_step(), .band(unit_band), .icp(unit_icp), .sel(unit_sel),
+    .fcount_en(), .busy(unit_busy), .kvco(), .range_valid(unit_range),
+    .count_low(unit_low), .count_high(unit_high)
+  );
+
+  // steps spread evenly, so that any KVCO_CYCLES cycles at one preset hold the set count
+  always @(negedge ref_clk) begin
+    int rate;
+    rate = unit_counts[unit_sel == 2'b00 ? 0 : unit_sel == 2'b01 ? 1 : 2];
+    unit_accumulator += rate;
+    unit_binary += unit_accumulator / KVCO_CYCLES;
+    unit_accumulator = unit_accumulator % KVCO_CYCLES;
+    unit_gray = 5'(unit_binary) ^ (5'(unit_binary) >> 1);
+  end
+
+
   string case_name = "none";
   real model_tuning = 0.155;
+  real ring_start_ns = 1200.0;
   int failures = 0;
   int checks = 0;
   int reset_unknowns = 0;
@@ -42,6 +85,28 @@ module logic_tb;
       failures++;
       $display("FAIL %s: %s (t = %0.1f ns)", case_name, what, $realtime);
     end
+  endtask
+
+  task automatic pump_unit(input string name, input real n, input int low, input int high,
+                           input int code, input logic [1:0] preset, input int band_after);
+    case_name = name;
+    unit_word = 21'($rtoi(n * 65536.0 + 0.5));
+    unit_counts = '{low, (low + high) / 2, high};
+    unit_rst_n = 1'b0;
+    @(negedge ref_clk);
+    unit_rst_n = 1'b1;
+    @(negedge ref_clk);
+    unit_start = 1'b1;
+    @(negedge ref_clk);
+    unit_start = 1'b0;
+    @(negedge ref_clk);
+    while (unit_busy) @(negedge ref_clk);
+    check(unit_low == low && unit_high == high,
+          $sformatf("counted %0d and %0d, not %0d and %0d", unit_low, unit_high, low, high));
+    check(unit_icp == code, $sformatf("pump code %0d, not %0d", unit_icp, code));
+    check(unit_sel == preset, $sformatf("closing preset %b, not %b", unit_sel, preset));
+    check(unit_band == band_after, $sformatf("band %0d, not %0d", unit_band, band_after));
+    $display("pump_unit_%s = %0d", name, unit_icp);
   endtask
 
   // unknown outputs, from the first reset on
@@ -169,12 +234,13 @@ module logic_tb;
     end
   end
 
-  // analog controls against the sequencer state: fcount only in the search
+  // analog controls against the sequencer state: fcount only in bias settle, the search
   // and the K_VCO count, the loop closed and the buffer off while locked
   int control_errors = 0;
   always @(posedge ref_clk) begin
     #1;
-    if (rst_n && fcount_en && dut.state != 4'd3 && dut.state != 4'd4) control_errors++;
+    if (rst_n && fcount_en && dut.state != SETTLE && dut.state != SEARCH && dut.state != KVCO)
+      control_errors++;
     if (rst_n && lock && (hold || !pd || sel != 2'b01)) control_errors++;
   end
 
@@ -185,7 +251,9 @@ module logic_tb;
   always @(posedge ref_clk) begin
     #1;
     if (rst_n && dut.ref_rst_n) begin
-      if (tune_release !== (dut.state >= 4'd5)) release_errors++;
+      if (tune_release !== (dut.state == CLOSE || dut.state == ACQUIRE
+                            || dut.state == CALIBRATE || dut.state == FROZEN))
+        release_errors++;
       if (tune_release && fcount_en) release_errors++;
     end
   end
@@ -195,6 +263,147 @@ module logic_tb;
   end
   always @(negedge tune_release) if (reset_seen) release_falls++;
   always @(negedge fcount_en) count_end_time = $realtime;
+
+  // start monitors, cleared by power_up
+  real ring_start_time;
+  real settle_end_time;
+  int  settle_cycles;
+  int  settle_fcount_off;
+  int  low_entries;
+  real kvco_start_time;
+  real close_time;
+  real close_preset_v;
+  real p_change_time;
+  int  p_unsteady;
+  real start_n;
+  int  first_count;
+  int  first_moduli[32];
+  int  first_codes[32];
+  int  first_code_count;
+
+  task automatic clear_start_monitors();
+    settle_end_time = -1.0;
+    settle_cycles = 0;
+    settle_fcount_off = 0;
+    low_entries = 0;
+    kvco_start_time = -1.0;
+    close_time = -1.0;
+    close_preset_v = 0.0;
+    p_unsteady = 0;
+    first_count = -1;
+    first_code_count = -1;
+  endtask
+
+  always @(posedge ref_clk) if (rst_n && dut.state == SETTLE) begin
+    settle_cycles++;
+    #1 if (dut.state == SETTLE && !fcount_en) settle_fcount_off++;
+  end
+  always @(dut.state) if (dut.state == HOLD && settle_end_time < 0.0) settle_end_time = $realtime;
+  always @(dut.search.phase) if (dut.search.phase == dut.search.PRESET_LOW && rst_n) begin
+    low_entries++;
+    if (kvco_start_time < 0.0) kvco_start_time = $realtime;
+  end
+
+  // hold falls: the preset the loop closes at, and the modulus steady for a reference period
+  always @(p) p_change_time = $realtime;
+  always @(negedge hold) if (rst_n) begin
+    close_time = $realtime;
+    close_preset_v = model.vpre();
+    if ($realtime - p_change_time < 19.0) p_unsteady++;
+    start_n = dut.start_word / 65536.0;
+    first_count = 0;
+    first_code_count = 0;
+  end
+
+  // moduli and dac codes of the first divisions after hold falls
+  always @(model.divisions) if (first_count >= 0 && first_count < 32) begin
+    first_moduli[first_count] = model.division_modulus;
+    first_count++;
+  end
+  always @(posedge dacen) if (first_code_count >= 0 && first_code_count < 32) begin
+    first_codes[first_code_count] = model.code_window;
+    first_code_count++;
+  end
+
+  // gain trim steps: at least 16 comparisons apart, and a span of at most one step in any
+  // 16 comparisons
+  int  trim_rate_errors = 0;
+  int  trim_span_errors = 0;
+  int  trim_steps = 0;
+  int  trim_since_step = 1000;
+  int  trim_last_way = 0;
+  int  trim_history[$];
+  always @(posedge dck) begin
+    int trim_old, trim_new, way, low, high;
+    trim_old = $signed(gain_trim);
+    #0.01;
+    trim_new = $signed(gain_trim);
+    if (!(rst_n && dut.dck_rst_n && dut.calibration.run && !dut.calibration.done)) begin
+      trim_history.delete();
+      trim_since_step = 1000;
+      trim_last_way = 0;
+    end else begin
+      trim_since_step++;
+      if (trim_new != trim_old) begin
+        way = trim_new > trim_old ? 1 : -1;
+        trim_steps++;
+        if (trim_since_step < 16) trim_rate_errors++;
+        trim_last_way = way;
+        trim_since_step = 0;
+      end
+      trim_history.push_back(trim_new);
+      if (trim_history.size() > 16) void'(trim_history.pop_front());
+      low = 99;
+      high = -99;
+      foreach (trim_history[i]) begin
+        if (trim_history[i] < low) low = trim_history[i];
+        if (trim_history[i] > high) high = trim_history[i];
+      end
+      if (high - low > 1) trim_span_errors++;
+    end
+  end
+
+  // ring frequency over 16 reference cycles against the word, from the lock flag until
+  // the trims are frozen
+  real ring_edge_last = 0.0;
+  real ring_edge_before = 0.0;
+  always @(posedge model.ck) begin
+    ring_edge_before = ring_edge_last;
+    ring_edge_last = $realtime;
+  end
+  real ring_phase[$];
+  real ppm_worst;
+  real ppm_worst_time;
+  real ppm_late_worst;
+  always @(dut.dck_word) ring_phase.delete();
+  real calibration_start = -1.0;
+  real calibration_end = -1.0;
+  always @(posedge ref_clk) begin
+    real phase, ppm, n;
+    if (dut.state == CALIBRATE && calibration_end >= calibration_start) begin
+      calibration_start = $realtime;
+      ppm_worst = 0.0;
+      ppm_late_worst = 0.0;
+    end
+    if (dut.state != CALIBRATE && calibration_start > calibration_end)
+      calibration_end = $realtime;
+    if (dut.state == CALIBRATE && ring_edge_last > ring_edge_before) begin
+      phase = model.ring_edges + ($realtime - ring_edge_last) / (ring_edge_last - ring_edge_before);
+      ring_phase.push_back(phase);
+      if (ring_phase.size() > 17) void'(ring_phase.pop_front());
+      if (ring_phase.size() == 17) begin
+        n = dut.dck_word / 65536.0;
+        ppm = (ring_phase[16] - ring_phase[0] - 16.0 * n) / (16.0 * n) * 1.0e6;
+        if (ppm < 0.0) ppm = -ppm;
+        if (ppm > ppm_worst) begin
+          ppm_worst = ppm;
+          ppm_worst_time = $realtime - calibration_start;
+        end
+        if ($realtime - calibration_start > 2000.0 && ppm > ppm_late_worst) ppm_late_worst = ppm;
+      end
+    end else
+      ring_phase.delete();
+  end
 
   // register port, driven on the falling edge
   task automatic write_reg(input logic [3:0] address, input logic [23:0] data);
@@ -227,6 +436,7 @@ module logic_tb;
     model.tuning = model_tuning;
     model.force_sign = 1'b0;
     model.drop_windows = 0;
+    model.silent_until = 0.0;
   endtask
 
   // cold start: reset with the ring running and the filter empty
@@ -239,7 +449,10 @@ module logic_tb;
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
     rst_n = 1'b1;
+    model.silent_until = $realtime + ring_start_ns;
+    ring_start_time = model.silent_until;
     clear_monitors();
+    clear_start_monitors();
     repeat (3) @(posedge ref_clk);
   endtask
 
@@ -305,12 +518,12 @@ module logic_tb;
     return best;
   endfunction
 
-  // pump code that sets I_CP K_VCO / N to 200 uA at 150 MHz/V and N 19.3125,
-  // from a count difference over 33 cycles; each count is within one of the
-  // true one, so the difference is within two
+  // pump code that sets I_CP K_VCO / N to 200 uA at 150 MHz/V and N 19.3125, from a
+  // count difference over KVCO_CYCLES between 0.60 and 1.10 V; each count is within one
+  // of the true one, so the difference is within two
   function automatic int pump_code_for(input real n, input real difference);
     real code;
-    code = 12.3029 * n / difference - 8.0;
+    code = 64.0 / 103.0 * n * KVCO_CYCLES / difference - 8.0;
     if (code < 0.0) code = 0.0;
     if (code > 15.0) code = 15.0;
     return $rtoi(code + 0.5);
@@ -318,7 +531,7 @@ module logic_tb;
 
   function automatic bit pump_code_right(input real n);
     real difference;
-    difference = (model.band_frequency(band, 1.00) - model.band_frequency(band, 0.70)) * 330.0;
+    difference = (model.band_frequency(band, 1.10) - model.band_frequency(band, 0.60)) * 10.0 * KVCO_CYCLES;
     return icp >= pump_code_for(n, difference + 2.0) && icp <= pump_code_for(n, difference - 2.0);
   endfunction
 
@@ -347,7 +560,60 @@ module logic_tb;
       read_reg(4'd4, status);
       check(status[0] == 1'b1, "status lock bit low while locked");
       check(status[12:8] == band, "status band differs from the band output");
+      check(status[18] == 1'b0, "ring time-out flagged with the ring running");
+
+      // bias settle counted the ring, then one K_VCO count
+      check(settle_fcount_off == 0, $sformatf("fcount off for %0d cycles of bias settle", settle_fcount_off));
+      check(settle_end_time > ring_start_time && settle_end_time - ring_start_time < 12.0 * 20.0,
+            $sformatf("bias settle ended %0.0f ns after the ring started", settle_end_time - ring_start_time));
+      check(low_entries == 1, $sformatf("%0d K_VCO counts, not 1", low_entries));
+      check(p_unsteady == 0, "divider modulus moved within a reference period of hold falling");
+      check(close_preset_v - model.v3 <= 0.155 && model.v3 - close_preset_v <= 0.155,
+            $sformatf("loop closed at %0.2f V, lock vctrl %0.3f V", close_preset_v, model.v3));
     end
+  endtask
+
+  // the first divisions after hold falls follow the word from the first one on
+  task automatic check_first_divisions(input string name, input real n);
+    real lateness, worst_lateness, worst_code;
+    int  code_off;
+    case_name = name;
+    check(first_count == 32 && first_code_count == 32,
+          $sformatf("%0d divisions and %0d dac windows recorded", first_count, first_code_count));
+    check(start_n - n < 1.0e-4 && n - start_n < 1.0e-4, $sformatf("modulator started at N = %0.4f", start_n));
+    check(first_moduli[0] == $rtoi(n), $sformatf("first division %0d at N = %0.4f", first_moduli[0], n));
+    lateness = 0.0;
+    worst_lateness = 0.0;
+    worst_code = 0.0;
+    code_off = 0;
+    for (int j = 0; j < 32 && j < first_count; j++) begin
+      lateness += first_moduli[j] - n;
+      if ($abs(lateness) > worst_lateness) worst_lateness = $abs(lateness);
+      if ($abs(first_codes[j] - 32.0 - 32.0 * lateness) > worst_code)
+        worst_code = $abs(first_codes[j] - 32.0 - 32.0 * lateness);
+    end
+    check(worst_lateness <= 1.0 + 1.0e-6, $sformatf("divider %0.3f periods off the word in its first divisions", worst_lateness));
+    check(worst_code <= 2.0, $sformatf("dac code %0.2f off the lateness in the first divisions", worst_code));
+    $display("first_moduli_%s = %0d %0d %0d %0d %0d %0d %0d %0d", name, first_moduli[0], first_moduli[1],
+             first_moduli[2], first_moduli[3], first_moduli[4], first_moduli[5], first_moduli[6], first_moduli[7]);
+    $display("first_lateness_worst_%s = %0.4f", name, worst_lateness);
+    $display("first_code_error_worst_%s = %0.3f", name, worst_code);
+  endtask
+
+  // calibration from the lock flag: its time and the worst 16-cycle frequency error
+  task automatic watch_calibration(input string name, output real took_us);
+    bit  reached;
+    case_name = name;
+    wait_state(FROZEN, 60000.0, reached);
+    @(posedge ref_clk);
+    took_us = (calibration_end - calibration_start) / 1000.0;
+    check(reached, "calibration not done within 60 us");
+    check(ppm_late_worst < 100.0,
+          $sformatf("frequency %0.1f ppm off in a 16-cycle window from 2 us after the lock flag", ppm_late_worst));
+    $display("calibration_%s_us = %0.2f", name, took_us);
+    $display("calibration_ppm_%s = %0.1f", name, ppm_worst);
+    $display("calibration_ppm_after_lock_%s_us = %0.2f", name, ppm_worst_time / 1000.0);
+    $display("calibration_ppm_from_2us_%s = %0.1f", name, ppm_late_worst);
   endtask
 
   initial begin
@@ -361,6 +627,7 @@ module logic_tb;
     int updates_at_integer;
     real trim_right;
     real trim_direct;
+    real t_calibration;
 
     model_defaults();
     #1;
@@ -372,6 +639,54 @@ module logic_tb;
     $display("lock_time_22_us = %0.3f", took / 1000.0);
     cold_start("cold_start_19p3125", 19.3125, took);
     $display("lock_time_19p3125_us = %0.3f", took / 1000.0);
+    $display("settle_after_ring_ns = %0.1f", settle_end_time - ring_start_time);
+    $display("kvco_to_close_us = %0.3f", (close_time - kvco_start_time) / 1000.0);
+    $display("close_preset_v = %0.2f", close_preset_v);
+    check_first_divisions("19p3125", 19.3125);
+    watch_calibration("19p3125", t_calibration);
+
+    // modulator's first divisions at a half and at a small fraction
+    cold_start("cold_start_15p5", 15.5, took);
+    $display("lock_time_15p5_us = %0.3f", took / 1000.0);
+    check_first_divisions("15p5", 15.5);
+    watch_calibration("15p5", t_calibration);
+    cold_start("cold_start_11p3", 11.3, took);
+    $display("lock_time_11p3_us = %0.3f", took / 1000.0);
+    check_first_divisions("11p3", 11.3);
+    watch_calibration("11p3", t_calibration);
+
+    // pump code and closing preset from set counts, worked by hand: (8 + code) dc = N64 L / 103
+    pump_unit("nominal_kvco", 19.3125, 440, 476, 8, 2'b01, 10);
+    pump_unit("low_kvco", 19.3125, 460, 487, 13, 2'b00, 10);
+    pump_unit("high_kvco", 19.3125, 425, 473, 4, 2'b10, 10);
+    pump_unit("nominal_11p3", 11.3, 262, 283, 8, 2'b01, 10);
+    pump_unit("off_range", 19.3125, 470, 506, 8, 2'b01, 11);
+    check(!unit_range, "range kept valid with the target off the counted range");
+
+    // silent ring: the time-out flags it, and the sequencer waits in bias settle
+    ring_start_ns = 1.0e9;
+    power_up("silent_ring");
+    repeat (140) @(posedge ref_clk);
+    read_reg(4'd4, status);
+    check(status[18] == 1'b0, "ring time-out flagged before 3 us");
+    repeat (20) @(posedge ref_clk);
+    read_reg(4'd4, status);
+    check(status[18] == 1'b1, "no ring time-out flagged after 3.2 us");
+    check(status[7:4] == SETTLE && fcount_en, "not waiting in bias settle with fcount on");
+    repeat (100) @(posedge ref_clk);
+    check((states_seen & 'b111100) == 0, "hold or search entered with a silent ring");
+    check(fcount_rises == 1 && settle_fcount_off == 0, "fcount not held on through bias settle");
+    model.silent_until = $realtime;
+    ring_start_time = $realtime;
+    ring_start_ns = 1200.0;
+    wait_lock(15000.0, took);
+    check(took > 0.0, "no lock once the late ring started");
+    read_reg(4'd4, status);
+    check(status[18] == 1'b1, "ring time-out flag not kept");
+    write_reg(4'd4, '0);
+    read_reg(4'd4, status);
+    check(status[18] == 1'b0, "ring time-out flag not cleared by a status write");
+    $display("late_ring_lock_us = %0.3f", took / 1000.0);
 
     // pump code against the measured K_VCO
     model_tuning = 0.20;
@@ -506,8 +821,8 @@ module logic_tb;
 
     // the trim that calibration reaches at N = 20.1 on its own
     cold_start("fractional_calibration", 20.1, took);
-    wait_state(4'd8, 40000.0, reached);
-    check(reached, "calibration not done within 40 us at N = 20.1");
+    watch_calibration("20p1", t_calibration);
+    case_name = "fractional_calibration";
     trim_direct = $signed(gain_trim);
     trim_right = -100.0 * model.dac_gain_error / (1.0 + model.dac_gain_error);
     check(trim_direct - trim_right <= 2.0 && trim_right - trim_direct <= 2.0,
@@ -611,7 +926,7 @@ module logic_tb;
     write_reg(4'd1, 24'h1b);
     wait_lock(15000.0, took);
     check(took > 0.0, "no lock from the overrides");
-    check(fcount_rises == 0, "fcount enabled in a manual start");
+    check(fcount_rises == 1 && settle_end_time > 0.0, "fcount enabled after bias settle in a manual start");
     check((states_seen & 'b11000) == 0, "search or K_VCO count in a manual start");
     check(band == 5'(nearest_band(19.3125)) && icp == 4'd8, "override codes not driven");
     if (took > 0.0) begin
@@ -639,6 +954,12 @@ module logic_tb;
 
     case_name = "release";
     check(release_errors == 0, $sformatf("%0d cycles with the slow path released against the sequencer state", release_errors));
+
+    case_name = "trim_rate";
+    check(trim_rate_errors == 0, $sformatf("%0d gain-trim steps one way within 16 comparisons", trim_rate_errors));
+    check(trim_span_errors == 0, $sformatf("%0d windows of 16 comparisons spanning two trim steps", trim_span_errors));
+    check(trim_steps > 100, $sformatf("%0d gain-trim steps in the bench", trim_steps));
+    $display("trim_steps = %0d", trim_steps);
 
     case_name = "lms_rule";
     check(lms_mismatches == 0, $sformatf("%0d lms updates against the |e| >= 0.25 rule", lms_mismatches));
