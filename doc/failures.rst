@@ -515,6 +515,25 @@ Pump code from the K_VCO count at ss (open)
    span is then about a fifth short and the code high (tt picks 3 against 2). Keeping pump
    and DAC off while hold is high, or a stiffer hold, is the fix, not made yet.
 
+Modulator preset two divisions short
+   The first preset took the first dck to come in the first division after hold falls, and
+   the logic bench's first moduli at N = 19.3125 read 19, 19, 19, 19, 19, 20, leaving the
+   divider 1.69 periods late, with DAC codes 30 off. The held divider starts without an
+   edge, so its first dck comes in the second division, and in a cold start the dck
+   domain's reset synchronizer took two more dck edges, the divider having been held since
+   reset. An earlier run had also carried a stale remainder into the first step, half a
+   period at N = 15.5. Both first divisions now take the preset modulus, the modulator
+   starts from the lateness they leave, and the dck domain leaves reset from the reference
+   domain while the divider is held. The first divisions now stay within one period of the
+   word at N = 11.3, 15.5 and 19.3125 with the DAC code on their lateness.
+
+Gain trim held back by free steps back
+   With a step one way allowed only 16 comparisons after any step and a step back taken at
+   once, the logic bench froze the trim at 3 at N = 20.1 against 6.4. Each opposite
+   decision was taken at once and restarted the wait, so the trim seldom went two steps
+   from where it began. The trim now takes one step at most every 16 comparisons, the way
+   most of the votes since the last step went, and reached 5 there.
+
 Model
 -----
 

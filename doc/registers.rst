@@ -42,16 +42,16 @@ the status register.
      - 0
    * - 1
      - bias settle
-     - 21
+     - until fcount has counted the ring, about 8 after it starts
      - 1
      - 0
      - 01
-     - 0
+     - 1
      - 0
      - 0
    * - 2
      - hold
-     - 17
+     - 17, 18 with both overrides
      - 1
      - 0
      - 01
@@ -69,10 +69,10 @@ the status register.
      - 0
    * - 4
      - K_VCO count
-     - about 95, about 180 with a band step
+     - about 126
      - 1
      - 0
-     - 00, 10, 01
+     - 00, 1x, then the closing preset
      - 1 while counting
      - 0
      - 0
@@ -81,7 +81,7 @@ the status register.
      - 17
      - 0
      - 0
-     - 01
+     - the closing preset
      - 0
      - 0
      - 1
@@ -113,9 +113,19 @@ the status register.
      - 1
      - 1
 
-tune_release lets the slow tuning path integrate from loop close on. It is low through reset,
-hold, band search and the K_VCO count, so the path is held at its set point whenever a search
-runs, and falls again with any return to the search.
+tune_release lets the slow tuning path integrate from loop close on. It is high in the loop
+close, acquisition, calibration and frozen states, decoded from the state names, and low
+through reset, bias settle, hold, band search and the K_VCO count, so the path is held at
+its set point whenever a search runs, and falls again with any return to the search.
+
+In bias settle fcount is enabled and the sequencer waits for the ring. It goes on to hold
+once the count has moved by at least 2 in each of 4 reference cycles in a row, each step
+within 2 of the one before, which takes about 8 cycles after the ring starts, the two
+synchronizer flip-flops included. If the ring has not been counted 3 µs (150 cycles) after
+bias settle began, the ring time-out bit of the status register is set. The sequencer then
+stays in bias settle with fcount enabled and never starts a search on a silent ring. A ring
+that starts later is counted and the start-up goes on, with the bit kept until a write to
+the status register. A reset or a power cycle is the way out of a ring that never starts.
 
 The band search is a five-step binary search over the 32 bands with the loop held at the
 0.85 V preset. Each step sets one band bit, counts fcount's divide-by-2 periods over 10
@@ -124,16 +134,70 @@ N·cycles/2. The first two intervals of a step are not counted, because the Gray
 two flip-flops before it is read. The result is the slowest band whose 0.85 V frequency is at
 or above the target.
 
-The K_VCO count then holds the loop at the 0.70 V and 1.00 V presets in turn, waits 8 cycles
-for the preset to settle, and counts over 33 cycles at each. The difference Δc of the two
-counts sets the pump code: the code is the one nearest to (8 + code)·Δc = 12.303·N, which
-makes I_CP·K_VCO/N equal to its nominal value (200 µA at 150 MHz/V and N 19.3125). Each
-count is within one of the true count, so Δc is within two, which is 13 % of Δc at 965 MHz.
-If the target lies outside the band's measured range at 0.70 to 1.00 V, the band moves one
-step toward it as soon as the 1.00 V count ends, and the count is repeated once before the
-pump code is chosen. The two counts are kept as the band's range for word moves. The
-0.85 V preset returns at the end of the last count, and the loop closes once the pump code
-is set and at least 8 cycles have passed, the settling time of the count presets.
+The K_VCO count then holds the loop at the 0.60 V and 1.10 V presets in turn (sel 00 and
+1x, taps 12 and 22 of a 36-unit ladder of vdd), waits 8 cycles for each preset to settle,
+and counts over 48 cycles at each. It is counted once. The 1.10 V preset is selected as the
+last 0.60 V sample is taken, while the two samples still in the synchronizer finish that
+count. The difference Δc of the two counts sets the pump code, the one nearest in pump
+current to (8 + code)·Δc = 64·N·48/103, which makes I_CP·K_VCO/N equal to its nominal value
+(200 µA at 150 MHz/V and N 19.3125). The span is 10/36 of vdd, so Δc grows with vdd as the
+pump current of a code does through the V/R reference, and the chosen loop gain does not
+move with the supply.
+
+.. list-table:: K_VCO count and pump code, N 19.3125
+   :header-rows: 1
+
+   * - K_VCO at the lock point
+     - Δc over 48 cycles and 0.5 V
+     - code
+     - count error, ±2 counts
+     - code rounding, half a step
+     - worst error of the loop gain
+   * - 112.5 MHz/V
+     - 27
+     - 13
+     - 7.4 %
+     - 2.4 %
+     - 9.8 %
+   * - 150 MHz/V
+     - 36
+     - 8
+     - 5.6 %
+     - 3.1 %
+     - 8.7 %
+   * - 200 MHz/V
+     - 48
+     - 4
+     - 4.2 %
+     - 4.2 %
+     - 8.3 %
+
+Δc is K_VCO·0.5 V·48·20 ns/2, and each count is within one of the true count. The code is
+found by a binary search in 4 cycles, as the smallest code with
+103·(17 + 2·code)·Δc ≥ 2·48·N64, where N64 is the word in steps of 1/64 (word[20:10]).
+The bench checks these three rows against set counts. A 33-cycle count at the wider span
+gives 8.1 % at 150 MHz/V, and 96 cycles would bring the sum to 5.9 % but add 1.9 µs to the
+cold start; 48 cycles keep the logic bench's cold start within the 7.7 µs budget.
+
+From the two counts and the target the count picks the preset nearest the interpolated lock
+vctrl, v = 0.60 + 0.50·(target − count_low)/Δc, with the target N·24 counts: 0.60 V below
+0.725 V, 1.10 V above 0.975 V, and 0.85 V between. The loop closes at that preset, 8 cycles
+after it is selected, or at once when it is 1.10 V. If the target lies outside the counted
+range, the band moves one step toward it without a second count, the loop closes at 0.85 V,
+and the range is marked invalid for word moves. Otherwise the two counts are kept as the
+band's range for word moves. The presets return to 0.85 V once the vpre buffer is off.
+
+hold falls one reference cycle after the close is due. The divider is held while hold is
+high and starts its first division on the reference edge where hold falls, without an edge
+of its own, so the first dck comes in the second division. The modulator is preset from the
+word, taken while the divider is held and frozen a cycle before hold falls, and both first
+divisions take its rounded value, with a half rounded down (15 at N = 15.5, 11 at N = 11.3).
+Its error word, DAC code and remainders start from the lateness those divisions leave, so
+the modulator steps on from the first dck as if it had run on the word from the start. The
+divider modulus is steady for a whole reference period before hold falls. The dck domain,
+which has no clock before the loop closes, leaves reset from the reference domain once
+hold has held the divider for a cycle. A word written while the divider is held reaches
+the modulator as the latest value, never an older one.
 
 The lock detector samples dacen on both edges of ref_clk. In lock the rising edge falls
 inside dacen (between r2 and r4) and the falling edge, half a reference period earlier, falls
@@ -147,8 +211,9 @@ of lock returns the sequencer to hold, then the band search and the K_VCO count.
 acquisition that finds no lock within 2048 cycles does the same.
 
 In the logic bench (a run on the real-valued model of the analog blocks, not on the
-schematic) the cold starts at N = 11.0, 19.3125 and 22.0 locked 6.2 to 6.3 µs after the
-reset release.
+schematic) the ring stays silent for 1.2 µs after the reset release, and the cold starts at
+N = 11.0, 11.3, 15.5, 19.3125 and 22.0 locked 7.6 to 7.7 µs after it. The K_VCO count took
+2.5 µs from its first preset to the fall of hold.
 
 Calibration
 -----------
@@ -163,19 +228,19 @@ gave at the previous edge, so e is held for one dck cycle and paired with that d
    * - Trim
      - Rule
    * - gain_trim
-     - one step up when sign(Δv)·sign(e) is positive, one down otherwise, only for
-       \|e\| ≥ 0.25 and only when the sign of e differs from that of the previous update;
-       a step in the direction of the step before it at least 12 comparisons after the
-       last such step; held within ±20
+     - an update for \|e\| ≥ 0.25 when the sign of e differs from that of the previous
+       update, a vote up when sign(Δv)·sign(e) is positive and down otherwise; one step
+       at most every 16 comparisons, the way most votes since the last step went, none
+       on a tie; held within ±20
    * - offset_trim
      - one step down on a high decision and one up on a low one, every comparison; held
        within ±31
 
 The gain updates alternate in the sign of e, so that the parts of the charge pair that are
-even in e cancel in pairs. A step back is taken at once, but a run of steps one way moves
-by one step per 12 comparisons at most. Each step moves the locked phase by about 10 ps,
-and unlimited runs of three or four steps within 16 reference cycles took the frequency
-more than 100 ppm off during calibration. An update whose step is held back still counts.
+even in e cancel in pairs. Each step moves the locked phase by about 10 ps, about 31 ppm of
+a 16-cycle window, so the trim takes at most one step in any 16 reference cycles. Every
+update counts toward the 256, whether it steps or only votes. Calibration takes about
+11 µs from the lock flag (10.5 to 11.1 µs at N = 11.3 to 20.1 in the logic bench).
 At an integer N the large values of e can keep one sign for a long time, and calibration
 then stays pending. After 256 gain updates both trims are frozen at their mean over the
 last 128 updates, rounded. A gain trim frozen at +20 or −20 raises the
@@ -196,7 +261,7 @@ A written word is the target. The word applied to the modulator follows it by th
      - the target at once; a new search when the move is larger than 0.15
    * - locked, \|ΔN\| ≤ 0.15
      - the target at once, at least 101 cycles after the previous change
-   * - locked, \|ΔN\| > 0.15, target inside the band's range at 0.70 to 1.00 V
+   * - locked, \|ΔN\| > 0.15, target inside the band's range at 0.60 to 1.10 V
      - steps of 0.15 (9830 LSB), 101 cycles (2.02 µs) apart, lock kept
    * - locked, target outside the band's range, or the range not measured
      - the target at once, and the sequencer returns to hold and the band search
@@ -237,7 +302,7 @@ Register map
      - [3:0] pump code used when the pump override is enabled
    * - 4
      - status
-     - read; a write clears the refused flag
+     - read; a write clears the refused and ring time-out flags
      - 0
      - see below
    * - 5
@@ -309,7 +374,11 @@ Register map
    * - 17
      - moving
      - the applied word differs from the target
-   * - 23:18
+   * - 18
+     - ring time-out
+     - bias settle passed 3 µs without counting the ring; sticky until any write to
+       address 4
+   * - 23:19
      -
      - 0
 
@@ -333,5 +402,5 @@ start-up, which a write of the rerun bit begins at once.
 
 For a manual start, write band_override (address 2), pump_override (address 3) and then
 control 0x1B (cancel, calibrate and both overrides) within those 30 cycles, or control 0x1F
-later. The sequence then runs hold, loop close, acquisition and calibration, with fcount off
-throughout. With one override alone, the other step runs as usual.
+later. The sequence then runs bias settle, hold, loop close, acquisition and calibration,
+with fcount on only in bias settle. With one override alone, the other step runs as usual.
