@@ -168,7 +168,7 @@ module pll_ctrl (
     .src_clk(ref_clk), .src_rst_n(ref_rst_n), .src_follow(follow),
     .src_data({word, cancel, cal_run, cal_start}),
     .dst_clk(dck), .dst_rst_n(dck_rst_n), .dst_load(modulator_starting),
-    .load_data({start_word, start_cancel, dck_cal_run, dck_cal_start}),
+    .load_data({start_word, start_cancel, 1'b0, dck_cal_start}),
     .dst_data({dck_word, dck_cancel, dck_cal_run, dck_cal_start})
   );
 
