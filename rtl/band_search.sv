@@ -32,10 +32,11 @@ module band_search #(
   localparam int PRESET_SETTLE = 8;
   localparam int CLOSE_SETTLE  = 8;
 
-  // (8 + code) dc = N64 L / 103 sets I_CP K_VCO / N to 200 uA at 150 MHz/V and N 19.3125,
-  // with dc the count difference over L cycles between the 0.60 and 1.10 V presets
-  // (10/36 of vdd, 0.5 V at 1.8 V) and N64 the word in steps of 1/64; the code is the
-  // smallest with (17 + 2 code) dc 103 >= 2 L N64, the nearest in pump current
+  // (8 + code) dc = N64 KVCO_CYCLES / 103 sets I_CP K_VCO / N to 200 uA at 150 MHz/V and
+  // N 19.3125, where dc is the count difference between the 0.60 and 1.10 V presets (10/36
+  // of vdd, 0.5 V at 1.8 V), so that K_VCO = 200 dc / KVCO_CYCLES MHz/V, and N64 is the word
+  // in steps of 1/64; the code is the smallest with 103 (17 + 2 code) dc >= 2 KVCO_CYCLES N64,
+  // the nearest in pump current
   localparam int PUMP_RATIO = 103;
 
   typedef enum logic [2:0] {

@@ -51,11 +51,10 @@ module dsm (
   logic [5:0]  code_next;
   logic [6:0]  therm_next;
 
-  // preset from the start word until the first clock. The held divider starts without an
-  // edge, so the first clock comes in the second division and both first divisions take
-  // the preset modulus: the word rounded, half rounded down, which leaves the second one
-  // at most a period late. The set comes from the reference domain while the held divider
-  // stops this clock.
+  // until the first clock the outputs and state come from the start word; the held divider
+  // starts without an edge, so both first divisions take the word rounded, a half down, and
+  // the second ends at most a period late; the set comes from the reference domain, safe
+  // because the held divider stops this clock
   assign start_set = preset || !rst_n;
 
   always_ff @(posedge clk or posedge start_set)

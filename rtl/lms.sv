@@ -47,10 +47,10 @@ module lms (
   // in pairs; a long run of one sign (an integer N) leaves calibration pending
   assign balanced = updates == '0 || e_held[17] != last_negative;
 
-  // one gain step at most every 16 comparisons, the way most updates since the last
-  // step asked: each step moves the locked phase by about 10 ps, and two steps one way
-  // within 16 reference cycles can take the frequency beyond 100 ppm. A step back
-  // taken at once instead would bias the trim toward where it started.
+  // one gain step at most every 16 comparisons, the way most updates since the last step
+  // voted: a step moves the locked phase by about 10 ps, and two steps one way within 16
+  // reference cycles can take the frequency beyond 100 ppm; a step back taken at once
+  // would bias the trim toward where it started
   assign vote_next = raise ? (vote == 6'sd31 ? vote : vote + 6'sd1)
                            : (vote == -6'sd31 ? vote : vote - 6'sd1);
 

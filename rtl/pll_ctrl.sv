@@ -97,9 +97,9 @@ module pll_ctrl (
     if (!rst_n) dck_reset_sync <= 2'b00;
     else        dck_reset_sync <= {dck_reset_sync[0], 1'b1};
 
-  // the divider is held from reset, so dck has no edge before the loop closes: the dck
-  // domain leaves reset from the reference domain once hold has kept the divider stopped
-  // for a reference period, and its first clock is then the modulator's first step
+  // the divider is held from reset, so dck has no edge before the loop closes; the dck
+  // domain leaves reset from the reference domain once hold has stopped the divider for a
+  // cycle, and its first clock is the modulator's first step
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n)      dck_release <= 1'b0;
     else if (follow) dck_release <= 1'b1;

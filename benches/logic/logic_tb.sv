@@ -51,6 +51,7 @@ module logic_tb;
   int          unit_counts[3] = '{0, 0, 0};
   int          unit_binary = 0;
   int          unit_accumulator = 0;
+  int          unit_counts_made = 0;
 
   band_search #(.KVCO_CYCLES(KVCO_CYCLES)) unit (
     .clk(ref_clk), .rst_n(unit_rst_n), .start(unit_start), .abort(1'b0),
@@ -59,6 +60,8 @@ module logic_tb;
     .fcount_en(), .busy(unit_busy), .kvco(), .range_valid(unit_range),
     .count_low(unit_low), .count_high(unit_high)
   );
+
+  always @(unit.phase) if (unit.phase == unit.PRESET_LOW) unit_counts_made++;
 
   // steps spread evenly, so that any KVCO_CYCLES cycles at one preset hold the set count
   always @(negedge ref_clk) begin
@@ -95,6 +98,7 @@ module logic_tb;
     unit_rst_n = 1'b0;
     @(negedge ref_clk);
     unit_rst_n = 1'b1;
+    unit_counts_made = 0;
     @(negedge ref_clk);
     unit_start = 1'b1;
     @(negedge ref_clk);
@@ -106,6 +110,7 @@ module logic_tb;
     check(unit_icp == code, $sformatf("pump code %0d, not %0d", unit_icp, code));
     check(unit_sel == preset, $sformatf("closing preset %b, not %b", unit_sel, preset));
     check(unit_band == band_after, $sformatf("band %0d, not %0d", unit_band, band_after));
+    check(unit_counts_made == 1, $sformatf("%0d K_VCO counts, not 1", unit_counts_made));
     $display("pump_unit_%s = %0d", name, unit_icp);
   endtask
 
