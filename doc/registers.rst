@@ -243,7 +243,8 @@ update counts toward the 256, whether it steps or only votes. Calibration takes 
 11 µs from the lock flag (10.5 to 11.1 µs at N = 11.3 to 20.1 in the logic bench).
 At an integer N the large values of e can keep one sign for a long time, and calibration
 then stays pending. After 256 gain updates both trims are frozen at their mean over the
-last 128 updates, rounded. A gain trim frozen at +20 or −20 raises the
+last 128 updates, rounded. The offset trim takes its mean at once, and the gain trim walks
+to its mean at the same rate of one step per 16 comparisons before calibration is done. A gain trim frozen at +20 or −20 raises the
 rail flag. The loop stays locked with the trim at its rail. The trims stay frozen until the
 next start-up sequence (a re-run, a loss of lock or a word move beyond the band).
 

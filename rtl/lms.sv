@@ -31,6 +31,8 @@ module lms (
   logic signed [12:0] gain_mean;
   logic signed [12:0] offset_mean;
   logic [3:0]         step_timer;
+  logic               counted;
+  logic signed [5:0]  gain_final;
   logic signed [5:0]  vote;
   logic signed [5:0]  vote_next;
   logic               e_large;
@@ -78,6 +80,8 @@ module lms (
       last_negative <= 1'b0;
       vote          <= '0;
       step_timer    <= '0;
+      counted       <= 1'b0;
+      gain_final    <= '0;
       done          <= 1'b0;
       rail          <= 1'b0;
       started       <= 1'b0;
@@ -94,18 +98,29 @@ module lms (
         offset_sum <= '0;
         vote       <= '0;
         step_timer <= '0;
+        counted    <= 1'b0;
       end else if (run && !done) begin
         if (step_timer != '0)
           step_timer <= step_timer - 4'd1;
 
         // offset trim from the decision alone
-        if (sign && offset > -OFFSET_LIMIT)
+        if (!counted && sign && offset > -OFFSET_LIMIT)
           offset <= offset - 6'sd1;
-        else if (!sign && offset < OFFSET_LIMIT)
+        else if (!counted && !sign && offset < OFFSET_LIMIT)
           offset <= offset + 6'sd1;
 
+        // after the 256 updates the gain trim walks to its mean at the same step rate
+        if (counted) begin
+          if (gain == gain_final)
+            done <= 1'b1;
+          else if (step_timer == '0) begin
+            gain       <= gain_final > gain ? gain + 6'sd1 : gain - 6'sd1;
+            step_timer <= STEP_SPACING;
+          end
+        end
+
         // gain trim from sign(dv) sign(e)
-        if (e_large && balanced) begin
+        if (!counted && e_large && balanced) begin
           gain          <= gain_next;
           last_negative <= e_held[17];
           updates       <= updates + 9'd1;
@@ -114,10 +129,10 @@ module lms (
             offset_sum <= offset_total;
           end
           if (updates == 9'd255) begin
-            done   <= 1'b1;
-            gain   <= 6'(gain_mean);
-            offset <= 6'(offset_mean);
-            rail   <= gain_mean == 13'(GAIN_LIMIT) || gain_mean == -13'(GAIN_LIMIT);
+            counted    <= 1'b1;
+            gain_final <= 6'(gain_mean);
+            offset     <= 6'(offset_mean);
+            rail       <= gain_mean == 13'(GAIN_LIMIT) || gain_mean == -13'(GAIN_LIMIT);
           end
           if (step_timer == '0 && vote_next != 0) begin
             vote       <= '0;

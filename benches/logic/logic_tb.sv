@@ -207,13 +207,14 @@ module logic_tb;
       expected = dut.calibration.updates;
       if (dut.calibration.start != dut.calibration.started)
         expected = 0;
-      else if (dut.calibration.run && !dut.calibration.done && (e >= 16384 || e <= -16384)
+      else if (dut.calibration.run && !dut.calibration.counted && (e >= 16384 || e <= -16384)
                && (expected == 0 || e[17] != dut.calibration.last_negative))
         expected = expected + 1;
       #0.01;
       lms_edges++;
       if (dut.calibration.updates !== expected) lms_mismatches++;
-      if (dut.calibration.done && !done_before && dut.calibration.updates != 256) lms_early_freezes++;
+      if (dut.calibration.done && !done_before && (dut.calibration.updates != 256
+          || gain_trim != dut.calibration.gain_final)) lms_early_freezes++;
     end
   end
 
@@ -336,24 +337,24 @@ module logic_tb;
   int  trim_span_errors = 0;
   int  trim_steps = 0;
   int  trim_since_step = 1000;
-  int  trim_last_way = 0;
   int  trim_history[$];
+  always @(negedge rst_n) begin
+    trim_history.delete();
+    trim_since_step = 1000;
+  end
   always @(posedge dck) begin
-    int trim_old, trim_new, way, low, high;
+    int trim_old, trim_new, low, high;
     trim_old = $signed(gain_trim);
     #0.01;
     trim_new = $signed(gain_trim);
-    if (!(rst_n && dut.dck_rst_n && dut.calibration.run && !dut.calibration.done)) begin
+    if (!(rst_n && dut.dck_rst_n) || dut.calibration.start != dut.calibration.started) begin
       trim_history.delete();
       trim_since_step = 1000;
-      trim_last_way = 0;
     end else begin
       trim_since_step++;
       if (trim_new != trim_old) begin
-        way = trim_new > trim_old ? 1 : -1;
         trim_steps++;
         if (trim_since_step < 16) trim_rate_errors++;
-        trim_last_way = way;
         trim_since_step = 0;
       end
       trim_history.push_back(trim_new);
@@ -961,7 +962,7 @@ module logic_tb;
     check(release_errors == 0, $sformatf("%0d cycles with the slow path released against the sequencer state", release_errors));
 
     case_name = "trim_rate";
-    check(trim_rate_errors == 0, $sformatf("%0d gain-trim steps one way within 16 comparisons", trim_rate_errors));
+    check(trim_rate_errors == 0, $sformatf("%0d gain-trim steps within 16 comparisons of the one before", trim_rate_errors));
     check(trim_span_errors == 0, $sformatf("%0d windows of 16 comparisons spanning two trim steps", trim_span_errors));
     check(trim_steps > 100, $sformatf("%0d gain-trim steps in the bench", trim_steps));
     $display("trim_steps = %0d", trim_steps);
