@@ -240,7 +240,7 @@ The gain updates alternate in the sign of e, so that the parts of the charge pai
 even in e cancel in pairs. Each step moves the locked phase by about 10 ps, about 31 ppm of
 a 16-cycle window, so the trim takes at most one step in any 16 reference cycles. Every
 update counts toward the 256, whether it steps or only votes. Calibration takes about
-11 µs from the lock flag (10.5 to 11.1 µs at N = 11.3 to 20.1 in the logic bench).
+11 µs from the lock flag (10.8 to 11.4 µs at N = 11.3 to 20.1 in the logic bench).
 At an integer N the large values of e can keep one sign for a long time, and calibration
 then stays pending. After 256 gain updates both trims are frozen at their mean over the
 last 128 updates, rounded. The offset trim takes its mean at once, and the gain trim walks
