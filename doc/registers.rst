@@ -195,8 +195,8 @@ divisions take its rounded value, with a half rounded down (15 at N = 15.5, 11 a
 Its error word, DAC code and remainders start from the lateness those divisions leave, so
 the modulator steps on from the first dck as if it had run on the word from the start. The
 divider modulus is steady for a whole reference period before hold falls. The dck domain,
-which has no clock before the loop closes, leaves reset from the reference domain once
-hold has held the divider for a cycle. A word written while the divider is held reaches
+which has no clock before the loop closes, leaves reset from the reference domain in the
+hold state that follows bias settle. A word written while the divider is held reaches
 the modulator as the latest value, never an older one.
 
 The lock detector samples dacen on both edges of ref_clk. In lock the rising edge falls

@@ -50,6 +50,7 @@ module pll_ctrl (
   logic        ring_count;
   logic        ring_timeout;
   logic        follow;
+  logic        divider_held;
   logic        modulator_preset;
   logic [20:0] start_word;
   logic        start_cancel;
@@ -98,11 +99,11 @@ module pll_ctrl (
     else        dck_reset_sync <= {dck_reset_sync[0], 1'b1};
 
   // the divider is held from reset, so dck has no edge before the loop closes; the dck
-  // domain leaves reset from the reference domain once hold has stopped the divider for a
-  // cycle, and its first clock is the modulator's first step
+  // domain leaves reset from the reference domain in hold, after bias settle, and its
+  // first clock is the modulator's first step
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n)      dck_release <= 1'b0;
-    else if (follow) dck_release <= 1'b1;
+    if (!rst_n)            dck_release <= 1'b0;
+    else if (divider_held) dck_release <= 1'b1;
 
   assign ref_rst_n = ref_reset_sync[1];
   assign dck_rst_n = dck_reset_sync[1] || dck_release;
@@ -125,7 +126,7 @@ module pll_ctrl (
     .skip_search(band_override_en), .skip_kvco(pump_override_en),
     .calibrate, .search_busy, .search_kvco, .locked, .cal_done, .ring_step,
     .state, .search_start, .search_abort, .hold, .pd, .ring_count, .ring_timeout,
-    .follow, .preset(modulator_preset), .detect_enable,
+    .follow, .divider_held, .preset(modulator_preset), .detect_enable,
     .cal_run, .cal_start, .lock, .tune_release
   );
 

@@ -21,6 +21,7 @@ module sequencer (
   output logic       ring_count,
   output logic       ring_timeout,
   output logic       follow,
+  output logic       divider_held,
   output logic       preset,
   output logic       detect_enable,
   output logic       cal_run,
@@ -116,6 +117,7 @@ module sequencer (
       ring_count    <= 1'b0;
       ring_timeout  <= 1'b0;
       follow        <= 1'b0;
+      divider_held  <= 1'b0;
       preset        <= 1'b0;
       detect_enable <= 1'b0;
       cal_run       <= 1'b0;
@@ -146,6 +148,7 @@ module sequencer (
 
       // the word reaches the modulator's preset only while the divider is held
       follow        <= hold && held_state(next) && !wait_close;
+      divider_held  <= hold && (next == HOLD || next == SEARCH || next == KVCO);
       preset        <= wait_close;
 
       // the slow tuning path integrates only once the band and pump code are counted
