@@ -7,9 +7,10 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vss vss 0 0
 
-* controls through kit buffers: sel 00, 01, 10, 11 each 1 us, load step at 4.5 us, pd at 5.5 us
+* controls through kit buffers: sel 01, 00, 10, 11 each 1 us as in the band search and the K_VCO
+* count, load step at 4.5 us, pd at 5.5 us
 vsel1 sel1in 0 pwl(0 0 2u 0 2.0001u {vdd})
-vsel0 sel0in 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0 3u 0 3.0001u {vdd})
+vsel0 sel0in 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0 3u 0 3.0001u {vdd})
 vpd pdin 0 pwl(0 0 5.5u 0 5.5001u {vdd})
 vload loadin 0 pwl(0 0 4.5u 0 4.5001u {vdd})
 vhold holdin 0 {vdd}
@@ -54,18 +55,41 @@ xr1 r1a vss vss sky130_fd_pr__res_high_po_0p35 l=7.37
 set num_threads=1
 
 tran 1n 6.5u
-meas tran vpre_00 find v(vpre) at=0.95u
-meas tran vpre_01 find v(vpre) at=1.95u
+meas tran vpre_01 find v(vpre) at=0.95u
+meas tran vpre_00 find v(vpre) at=1.95u
 meas tran vpre_10 find v(vpre) at=2.95u
 meas tran vpre_11 find v(vpre) at=3.95u
-let tgt = vpre_00 - 0.7m
-meas tran t_start when v(xf.zero)=$&tgt rise=1
+meas tran v_ladder find v(vddb) at=1.95u
+let t_start = 0
+let t_00 = 0
+let t_10 = 0
 let tgt = vpre_01 - 0.85m
-meas tran t_01 when v(xf.zero)=$&tgt rise=1 td=1u
-let tgt = vpre_10 - 1.0m
+meas tran t_start when v(xf.zero)=$&tgt rise=1
+let tgt = vpre_00 + 0.6m
+meas tran t_00 when v(xf.zero)=$&tgt fall=1 td=1u
+let tgt = vpre_10 - 1.1m
 meas tran t_10 when v(xf.zero)=$&tgt rise=1 td=2u
-meas tran vpre_peak_01 max v(vpre) from=1u to=1.5u
+let unsettled = (t_start le 0) + (t_00 le 1u) + (t_10 le 2u)
+if unsettled gt 0
+  echo "error: vpre did not settle within its step"
+  quit 1
+end
+meas tran vpre_low_00 min v(vpre) from=1u to=1.5u
 meas tran vpre_peak_10 max v(vpre) from=2u to=2.5u
+let vpre_00_v = vpre_00
+let vpre_01_v = vpre_01
+let vpre_10_v = vpre_10
+let vpre_11_v = vpre_11
+let vpre_err_00_mv = (vpre_00 - v_ladder*12/36)*1e3
+let vpre_err_01_mv = (vpre_01 - v_ladder*17/36)*1e3
+let vpre_err_10_mv = (vpre_10 - v_ladder*22/36)*1e3
+echo "vpre_00_v = $&vpre_00_v"
+echo "vpre_01_v = $&vpre_01_v"
+echo "vpre_10_v = $&vpre_10_v"
+echo "vpre_11_v = $&vpre_11_v"
+echo "vpre_err_00_mv = $&vpre_err_00_mv"
+echo "vpre_err_01_mv = $&vpre_err_01_mv"
+echo "vpre_err_10_mv = $&vpre_err_10_mv"
 meas tran v_before find v(vpre) at=4.45u
 meas tran v_loaded find v(vpre) at=4.95u
 meas tran i_loaded find i(vm_load) at=4.95u
@@ -73,7 +97,7 @@ meas tran i_unloaded find i(vm_load) at=4.45u
 meas tran idd_on avg i(vddb) from=3.5u to=3.95u
 meas tran idd_off avg i(vddb) from=6u to=6.5u
 let start_settle_ns = t_start*1e9
-let step_01_settle_ns = (t_01 - 1u)*1e9
+let step_00_settle_ns = (t_00 - 1u)*1e9
 let step_10_settle_ns = (t_10 - 2u)*1e9
 let rout_ohm = (v_before - v_loaded)/(i_loaded - i_unloaded)
 let idd_on_ua = -idd_on*1e6
@@ -82,12 +106,12 @@ meas tran v_supply find v(vddb) at=3.9u
 let power_on_mw = idd_on_ua*v_supply/1e3
 let power_off_mw = idd_off_ua*v_supply/1e3
 echo "start_settle_ns = $&start_settle_ns"
-echo "step_01_settle_ns = $&step_01_settle_ns"
+echo "step_00_settle_ns = $&step_00_settle_ns"
 echo "step_10_settle_ns = $&step_10_settle_ns"
 echo "rout_ohm = $&rout_ohm"
-let overshoot_01_mv = (vpre_peak_01 - vpre_01)*1e3
+let undershoot_00_mv = (vpre_00 - vpre_low_00)*1e3
 let overshoot_10_mv = (vpre_peak_10 - vpre_10)*1e3
-echo "overshoot_01_mv = $&overshoot_01_mv"
+echo "undershoot_00_mv = $&undershoot_00_mv"
 echo "overshoot_10_mv = $&overshoot_10_mv"
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua"

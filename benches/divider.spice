@@ -14,9 +14,13 @@ xck1 ckm vss vss vdd vdd ck1 sky130_fd_sc_hd__clkbuf_4
 xck2 ck1 vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_8
 cw_ck ck vss 20f
 
-* divider and retimer
-xdiv vdd vss ck p4 p3 p2 p1 p0 divraw divider
-xret vdd vss ck divraw div dnoff dacen sa sb dck retimer
+* divider and retimer, held from the start until a time unrelated to the clock
+.param thold=20.37n
+vhold holdsrc 0 pwl(0 {vdd} {thold-50p} {vdd} {thold} 0)
+xhold holdsrc vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
+cw_hold hold vss 10f
+xdiv vdd vss ck p4 p3 p2 p1 p0 divraw hold divider
+xret vdd vss ck divraw div dnoff dacen sa sb dck hold retimer
 
 * loads: dac switch gates, pfd gates, sign detector switches
 cl_dacen dacen vss 30f
@@ -89,6 +93,25 @@ while more gt 0
     let more = 0
   end
 end
+
+* first edge after hold falls, against the modulus held
+let thold = 0
+meas tran thold when v(hold)=0.9 fall=1
+if thold le 0
+  echo "error: hold did not fall"
+  quit 1
+end
+let tfirst = vecmin(t1 + 1 - divrise*(t1 gt thold))
+let start_modulus = vecmax(pv*(time le tfirst)*(time gt tfirst - 100p))
+let start_periods = (tfirst - thold)/tfast
+let inside = ckrise*(t1 gt thold)*(t1 lt tfirst)
+let start_edges = mean(inside)*length(inside)
+if tfirst gt tswitch
+  echo "error: no divider edge at 1.1 GHz after hold"
+  quit 1
+end
+let start_error_periods = start_periods - start_modulus
+let held_low = vecmin(v(divraw)*(time lt thold)*(time gt 5n) + 2*(time ge thold) + 2*(time le 5n))
 
 * each division against the modulus given at the dck after the edge before it
 let errors = 0
@@ -189,6 +212,11 @@ let change_late = plate/1n
 let margin = pmargin/1n
 let out_delay = outdelay/1p
 echo "count_errors = $&errors"
+echo "start_modulus = $&start_modulus"
+echo "start_periods = $&start_periods"
+echo "start_edges = $&start_edges"
+echo "start_error_periods = $&start_error_periods"
+echo "held_out_min_v = $&held_low"
 echo "divisions_checked = $&checked"
 echo "crossings_15_16 = $&crossings"
 echo "out_high_min_periods = $&widthmin"

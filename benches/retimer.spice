@@ -19,7 +19,10 @@ vpattern pattern 0 pulse(0 {vdd} {2.5*tvco+250p} 50p 50p {tvco-50p} {12*tvco})
 xlast ck pattern vss vss vdd vdd divraw sky130_fd_sc_hd__dfxtp_1
 cw_divraw divraw vss 5f
 
-xret vddr vss ck divraw div dnoff dacen sa sb dck retimer
+xret vddr vss ck divraw div dnoff dacen sa sb dck hold retimer
+
+* hold rises after the fourth window; dacen must stay low for the two windows that follow
+vhold hold 0 pwl(0 0 {47*tvco} 0 {47*tvco+50p} {vdd})
 
 * dac switch logic: two nand2 inputs a segment, half of the segments on
 xdac1 dacen vdd vss vss vdd vdd dac1 sky130_fd_sc_hd__nand2_1
@@ -45,7 +48,7 @@ xdac20 dacen vss vss vss vdd vdd dac20 sky130_fd_sc_hd__nand2_1
 cw_dacen dacen vss 8f
 
 * pfd and sign detector, reference held low
-xpfd vdd vss vss div dnoff up upb dn dnb pfd
+xpfd vdd vss vss div dnoff up upb dn dnb vss pfd
 cup up vss 20f
 cupb upb vss 20f
 cdn dn vss 20f
@@ -73,13 +76,14 @@ set signals = ( sa dacen dacen dnoff dnoff div sb dck )
 set senses = ( rise rise fall rise fall rise rise rise )
 set launches = ( 0 1 5 4 5 5 7 7 )
 let spread_all = 0
+let hold_peak = 0
 let f = 1
 while f le 2
   set label = $labels[$&f]
   alterparam tvco = $periods[$&f]
   reset
   let tvco = $periods[$&f]
-  let tstop = 40*tvco
+  let tstop = 72*tvco
   let tmax = tvco/50
   tran 2p $&tstop 0 $&tmax
 
@@ -132,8 +136,20 @@ while f le 2
   end
   let power = -1e6*iavg*v(vddr)[0]
   echo "power_{$label}_uw = $&power"
+
+  let t1 = 48*tvco
+  let peak = 2
+  meas tran peak max v(dacen) from=$&t1 to=$&tstop
+  if peak gt 1.9
+    echo "error: dacen not measured under hold at $label MHz"
+    quit 1
+  end
+  let peak_mv = 1e3*peak
+  echo "hold_dacen_peak_{$label}_mv = $&peak_mv"
+  let hold_peak = max(hold_peak, peak_mv)
   let f = f + 1
 end
 echo "window_spread_ps = $&spread_all"
+echo "hold_dacen_peak_mv = $&hold_peak"
 .endc
 .end

@@ -920,9 +920,12 @@ div23 and divider
    * - modout
      - output
      - modulus control to the previous cell
+   * - extend
+     - input
+     - high sets modout at the next clock, for the range extension
    * - hold
      - input
-     - high keeps the cell at ckout low and modout high
+     - high keeps the cell at ckout low and modout high, with its clock running or stopped
 
 .. list-table:: divider
    :header-rows: 1
@@ -942,6 +945,9 @@ div23 and divider
    * - out
      - output
      - one ring period high, once a division
+   * - hold
+     - input
+     - high holds the divider at a division boundary, out high; counting starts when it falls
 
 Each div23 cell is two TSPC flip-flops with the logic in their first stage, and divides by
 2, or by 3 in the one output period where its modout is high and p is 1. Four cells give
@@ -950,6 +956,18 @@ extends the range, so no gate sits on the third cell's modin. p0 to p2 are used 
 come, and p3 and p4 are registered at the divider edge, because the fourth cell reads p3 up
 to eight periods after the edge, past the next modulus update. out is the first cell's
 modout, one TSPC delay after ck.
+
+hold is taken on ck by a dfxbp_1, and its output holds every cell at ckout low and modout
+high, the state that all four cells share at the output edge. From that state the chain
+counts exactly p, for every p from 8 to 31 (a cycle model of the cell equations tried all
+256 cell states and found it the only one). The first cell reaches the state through its
+second stage while its clock runs, so its first ckout low stops the other cells' clocks,
+and two small devices in every cell keep qz and mz where a stopped clock leaves them
+floating. No holding device meets a pull the other way. The release lands a clock-to-Q
+after a clock edge, so no cell sees hold fall across its sampling edge, and the first
+divider edge follows p clock edges after that one. While held, out stays high, so the p3
+and p4 registers are clocked from ck through a mux2_1 and hold p at the release. The fourth
+cell's extend is a nand2_1 of the registered p4 and the complement of the held hold.
 
 The divider bench drives p from a SystemVerilog stimulus through d_cosim, clocked by the
 retimer's dck through a buf_2. It counts each division against the modulus given 1.2 ns
@@ -1018,14 +1036,25 @@ retimer
    * - sb, dck
      - output
      - second sample and modulator clock, r7
+   * - hold
+     - input
+     - high keeps dacen low
 
 Nine kit flip-flops make the windows. Eight shift the one-period pulse into taps r0 to r7,
 and the ninth makes dacen from the OR of r0 to r3, so dacen runs from r1 to r5 and leaves a
 flip-flop like every other window. The OR settles 424 ps after the clock at ss and 1.1 GHz.
 Every window leaves its flop through the same two-inverter driver with hvt PMOS, the lighter
-outputs are padded with MOS capacitance up to the dacen load, and r4, r5 and the dacen flop
+outputs are padded with MOS capacitance up to the dacen load, and r5 and the dacen flop
 carry dummy inputs so that each driving tap loads like r0. The windows then leave within
 15 ps of each other at every corner.
+
+hold and r4 gate the D input of the dacen flop through a nor2_1 and an a21boi_1, so dacen
+falls at the first clock edge after hold rises and stays low. The nor2_1 takes the place of
+r4's dummy input, and the a21boi_1 has the AND stack of the nand2_1 it replaces, so no
+window moves. While hold is high the divider holds its output high and every tap fills. When
+hold falls the taps clear from r0 upwards, and r4 clears only after r0 to r3, so no dacen
+pulse comes from the flush. The retimer bench raises hold after its fourth window and reads
+dacen over the two windows that follow.
 
 .. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt`` (ss, ff), ps after the clock edge at 1100 and 550 MHz, real next-stage loads
    :header-rows: 1

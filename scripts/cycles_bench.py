@@ -42,6 +42,7 @@ def divider_start(prefix, vdd, pfd=True):
     nodes = [f"v({prefix}xdivider.xc{k}.qz)={vdd}" for k in range(1, 5)]
     nodes += [f"v({prefix}xdivider.xc{k}.mz)=0" for k in range(1, 5)]
     nodes += [f"v({prefix}xdivider.pr3)=0", f"v({prefix}xdivider.pr4)={vdd}", f"v({prefix}xretimer.latq)=0"]
+    nodes += [f"v({prefix}xdivider.hs)=0", f"v({prefix}xdivider.hsb)={vdd}"]
     nodes += [f"v({prefix}xretimer.r{k})=0" for k in range(8)]
     for flop in [f"xr{k}" for k in range(8)] + ["xen"]:
         nodes += flop_low(f"{prefix}xretimer.{flop}", vdd)
@@ -72,8 +73,8 @@ def cycles_bench(bench, cycles, step_ps, cancel):
     lines = bench.prologue("timing of the first comparisons")
     lines += bench.controls(icp) + bench.oscillator(band) + logic(bench, band, icp, cancel, reset_ns)
     lines += [
-        "xdivider vdd vss ck p4 p3 p2 p1 p0 divraw divider",
-        "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
+        "xdivider vdd vss ck p4 p3 p2 p1 p0 divraw vss divider",
+        "xretimer vdd vss ck divraw div dnoff dacen sa sb dck vss retimer",
         f"vctrl vctrl 0 {vlock:.5f}",
         f".ic v(xring.n1)=0 {divider_start('', bench.vdd, pfd=False)}",
     ]

@@ -27,7 +27,7 @@ def fit_retimer(bench, band, vlock):
     start = 15 * period
     lines = bench.prologue("retimer delays") + bench.oscillator(band)
     lines += [
-        "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
+        "xretimer vdd vss ck divraw div dnoff dacen sa sb dck vss retimer",
         "xdiv vdd vss div dummy_div logic_out",
         "cdacen dacen vss 30f",
         "csa sa vss 10f",

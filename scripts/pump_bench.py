@@ -291,7 +291,7 @@ class Bench:
             "rraw rawsource divraw 300",
             pwl("vref refsource 0", ref),
             "rref refsource ref 200",
-            "xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer",
+            "xretimer vdd vss ck divraw div dnoff dacen sa sb dck vss retimer",
             "cw_divraw divraw vss 5f",
             "cw_div div vss 3f",
             "cw_dnoff dnoff vss 3f",
@@ -304,7 +304,7 @@ class Bench:
         """Time of the first feedback edge, with the PFD as its load."""
         self.t_div = CLOCK_START + (RAW_PHASE + 6.3) * period
         lines = self.prologue("window timing") + self.windows(period, 1, [0.0]) + [
-            "xpfd vdd vss ref div dnoff up upb dn dnb pfd",
+            "xpfd vdd vss ref div dnoff up upb dn dnb vss pfd",
             "cup up vss 10f",
             "cupb upb vss 10f",
             "cdn dn vss 10f",

@@ -1,6 +1,6 @@
 .subckt bias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre
 
-* supply ladder of 36 r1 units, taps 14, 17 and 20 give 0.70, 0.85 and 1.00 V at 1.8 V
+* supply ladder of 36 r1 units, taps 12, 17 and 22 give the presets 0.60, 0.85 and 1.10 V at 1.8 V
 xrl1 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=7.37 $ same unit as r1, ratio only
 xrl2 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=7.37 $ same unit
 xrl3 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=7.37 $ same unit
@@ -85,12 +85,12 @@ xo_lo sel1 sel0 vss vss vdd vdd en_lo sky130_fd_sc_hd__nor2_1 $ minimum
 xo_mid sel1 sel0b vss vss vdd vdd en_mid sky130_fd_sc_hd__nor2_1 $ minimum
 xi_lo en_lo vss vss vdd vdd en_lob sky130_fd_sc_hd__inv_1 $ minimum
 xi_mid en_mid vss vss vdd vdd en_midb sky130_fd_sc_hd__inv_1 $ minimum
-xsn_t14 vsel en_lo t14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
-xsp_t14 vsel en_lob t14 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
+xsn_t12 vsel en_lo t12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
+xsp_t12 vsel en_lob t12 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
 xsn_t17 vsel en_mid t17 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
 xsp_t17 vsel en_midb t17 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
-xsn_t20 vsel sel1 t20 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
-xsp_t20 vsel sel1b t20 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
+xsn_t22 vsel sel1 t22 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
+xsp_t22 vsel sel1b t22 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a gate only
 
 * vpre buffer bias, cut by pd
 xi_pd pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1 $ minimum

@@ -4,7 +4,7 @@
 .subckt pll_charge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold
 + icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl
 xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias
-xpfd vdd vss ref div dnoff up upb dn dnb pfd
+xpfd vdd vss ref div dnoff up upb dn dnb hold pfd
 xpump vdd vss up upb dn dnb icp3 icp2 icp1 icp0 iref_cp cp pump
 xdac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_dac cp dac
 xfilter vdd vss hold vpre cp vctrl filter
@@ -30,8 +30,8 @@ xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold
 xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout itune ring
 xslow vdd vss vctrl release itune slowtune
 xbuffer vdd vss ringout ck buffer
-xdivider vdd vss ck p4 p3 p2 p1 p0 divraw divider
-xretimer vdd vss ck divraw div dnoff dacen sa sb dck retimer
+xdivider vdd vss ck p4 p3 p2 p1 p0 divraw hold divider
+xretimer vdd vss ck divraw div dnoff dacen sa sb dck hold retimer
 xfcount vdd vss ck en fg4 fg3 fg2 fg1 fg0 fcount
 
 * wires between blocks

@@ -1,4 +1,4 @@
-.subckt retimer vdd vss ck divraw div dnoff dacen sa sb dck
+.subckt retimer vdd vss ck divraw div dnoff dacen sa sb dck hold
 
 * taps r0 to r7 of the one-period divider pulse
 xr0 ck divraw vss vss vdd vdd r0 sky130_fd_sc_hd__dfxtp_1  $ smallest kit flop, one period from clock to clock
@@ -12,15 +12,18 @@ xr7 ck r6 vss vss vdd vdd r7 sky130_fd_sc_hd__dfxtp_1
 
 * dacen state, set at the r1 edge and cleared at the r5 edge
 * dacen leaves a flop through the same driver as every other window, not through a latch
-xany01 r0 r1 vss vss vdd vdd none01 sky130_fd_sc_hd__nor2_1  $ r4, r5 and latq carry a dummy of this input
+xany01 r0 r1 vss vss vdd vdd none01 sky130_fd_sc_hd__nor2_1  $ r5 and latq carry a dummy of this input
 xany23 r2 r3 vss vss vdd vdd none23 sky130_fd_sc_hd__nor2_1
-xany none01 none23 vss vss vdd vdd anyb sky130_fd_sc_hd__nand2_1
+xany none01 none23 stopb vss vss vdd vdd anyb sky130_fd_sc_hd__a21boi_1  $ a and b stacks as the nand2_1 before
 xen ck anyb vss vss vdd vdd latq sky130_fd_sc_hd__dfxtp_1  $ named latq because the loop benches preset it low
 
+* hold gate
+* hold stops dacen at the next clock edge. While the divider is held its output stays high,
+* so every tap is high when hold falls; r4 keeps dacen low until they have all cleared.
+xstop r4 hold vss vss vdd vdd stopb sky130_fd_sc_hd__nor2_1  $ the r4 load that its dummy gave before
+
 * dummy inputs, so that every tap with a driver carries the load of r0 (r7 drives two drivers instead)
-xmgn_r4 vss r4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as a nor2_1 input
-xmgp_r4 vdd r4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgn_r5 vss r5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmgn_r5 vss r5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as a nor2_1 input
 xmgp_r5 vdd r5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgn_latq vss latq vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmgp_latq vdd latq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,6 +77,7 @@ cw_r4 r4 vss 1f
 cw_r5 r5 vss 1f
 cw_r6 r6 vss 1f
 cw_r7 r7 vss 1f
+cw_stopb stopb vss 1f
 cw_sa sa vss 3f
 cw_dacen dacen vss 3f
 cw_dnoff dnoff vss 3f
