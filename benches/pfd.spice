@@ -31,35 +31,36 @@ cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
 
-* hold case: a second pfd drives the pump into cp, quiet until hc is set
+* hold case: a second pfd drives the pump into cp, quiet until hc is set, on its own supply
 * ref edges every 20 ns; dnoff one period and div two periods after three of them, as in lock
 * at 1 GHz. hold falls 350 ps after the 65 ns reference edge, the logic flop's clock-to-q; the
 * divider starts then, so dnoff and div next come with the comparisons at 85 and 105 ns.
 .param hc=0
+vddg vddg 0 {vdd}
 vgref grefsrc 0 pulse(0 {hc*vdd} 5n 100p 100p 5n 20n)
 vgdnoff gdnoffsrc 0 pwl(0 0 6n 0 6.1n {hc*vdd} 7n {hc*vdd} 7.1n 0 26n 0 26.1n {hc*vdd} 27n {hc*vdd} 27.1n 0 46n 0 46.1n {hc*vdd} 47n {hc*vdd} 47.1n 0 86n 0 86.1n {hc*vdd} 87n {hc*vdd} 87.1n 0 106n 0 106.1n {hc*vdd} 107n {hc*vdd} 107.1n 0)
 vgdiv gdivsrc 0 pwl(0 0 7n 0 7.1n {hc*vdd} 12n {hc*vdd} 12.1n 0 27n 0 27.1n {hc*vdd} 32n {hc*vdd} 32.1n 0 47n 0 47.1n {hc*vdd} 52n {hc*vdd} 52.1n 0 87n 0 87.1n {hc*vdd} 92n {hc*vdd} 92.1n 0 107n 0 107.1n {hc*vdd} 112n {hc*vdd} 112.1n 0)
 vghold gholdsrc 0 pwl(0 {hc*vdd} 65.3n {hc*vdd} 65.4n 0)
-xbgref grefsrc vss vss vdd vdd gref sky130_fd_sc_hd__buf_2
-xbgdnoff gdnoffsrc vss vss vdd vdd gdnoff sky130_fd_sc_hd__buf_2
-xbgdiv gdivsrc vss vss vdd vdd gdiv sky130_fd_sc_hd__buf_2
-xbghold gholdsrc vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
+xbgref grefsrc vss vss vddg vddg gref sky130_fd_sc_hd__buf_2
+xbgdnoff gdnoffsrc vss vss vddg vddg gdnoff sky130_fd_sc_hd__buf_2
+xbgdiv gdivsrc vss vss vddg vddg gdiv sky130_fd_sc_hd__buf_2
+xbghold gholdsrc vss vss vddg vddg hold sky130_fd_sc_hd__buf_2
 cw_gref gref vss 5f
 cw_gdnoff gdnoff vss 5f
 cw_gdiv gdiv vss 5f
 cw_hold hold vss 5f
-xgate vdd vss gref gdiv gdnoff gup gupb gdn gdnb hold pfd
+xgate vddg vss gref gdiv gdnoff gup gupb gdn gdnb hold pfd
 cw_gup gup vss 4f
 cw_gupb gupb vss 4f
 cw_gdn gdn vss 4f
 cw_gdnb gdnb vss 4f
 
 * pump at code 8 on a 10 uA sink, as in the pump block bench
-xrr vdd nr vss sky130_fd_pr__res_high_po_0p35 l=95
+xrr vddg nr vss sky130_fd_pr__res_high_po_0p35 l=95
 xnd nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnm irefm nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 viref iref irefm dc 0
-xpump vdd vss gup gupb gdn gdnb vdd vss vss vss iref pumpout pump
+xpump vddg vss gup gupb gdn gdnb vddg vss vss vss iref pumpout pump
 vsense pumpout cp dc 0
 ccp cp vss 20p
 rcp cp cpset 1g

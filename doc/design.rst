@@ -52,7 +52,7 @@ logic uses that decision to trim the DAC gain (g5..g0, 1 % a step) during start-
 The filter takes the net charge on C1 in parallel with R1 and C2, then R3 and C3 to vctrl.
 The bias derives the pump reference from a supply tap forced across a resistor of the R1
 unit, so I_CP·R1 follows the supply ratio only. Before the loop closes, hold ties cp and
-the node between R1 and C2 to vpre, one of three presets (0.70, 0.85 or 1.00 V). fcount
+the node between R1 and C2 to vpre, one of three presets (0.60, 0.85 or 1.10 V). fcount
 counts ring periods for the band search and the K_VCO measurement, and the 4-bit pump code
 trims the loop gain.
 
@@ -145,7 +145,7 @@ bias
      - high turns the vpre buffer off
    * - sel1, sel0
      - input
-     - vpre preset, 00 for 0.70 V, 01 for 0.85 V, 10 and 11 for 1.00 V
+     - vpre preset, 00 for 0.60 V, 01 for 0.85 V, 10 and 11 for 1.10 V
    * - iref_cp, iref_dac, iref_ring, iref_sd
      - output
      - 10 µA sinks for the pump, DAC, ring and a spare
@@ -157,7 +157,9 @@ A five-transistor OTA forces tap 20 of a 36-unit supply ladder across 12 units o
 resistor, so the current is 10 µA and I_CP·R1 follows VDD only. The OTA tail comes from a
 400 kΩ resistor, so the core has no zero-current state and needs no start-up circuit. A
 PMOS copy feeds a wide-swing cascoded NMOS mirror with four sinks. The vpre buffer is a
-two-stage amplifier in unity gain with a 40/0.5 µm PMOS output, and pd cuts its bias.
+two-stage amplifier in unity gain with a 40/0.5 µm PMOS output, and pd cuts its bias. The
+presets are taps 12, 17 and 22 of the same ladder, 0.60, 0.85 and 1.10 V at 1.8 V, a span of
+0.5 V for the K_VCO count.
 
 .. list-table:: bias, schematic, ``signoff sim signoff/diptych.toml bias_block --corner tt``, supply columns with ``--at vdd=1.71,1.89``
    :header-rows: 1
@@ -231,11 +233,21 @@ pfd
    * - dn, dnb
      - output
      - pump DN switch and its complement
+   * - hold
+     - input
+     - high holds all three flip-flops reset
 
 Two kit dfrbp_1 flip-flops are reset by one nand2_2, and their own reset-to-Q sets the reset
 loop with no added delay gate. dnoff sets a third dfrbp_1, so DN starts after the same
 clock-to-Q as UP and the lock point stays at r3 − e·T_VCO. The DN flip-flop's q_n clears
-that third flop once DN is held by the phase flop, so the reset loop carries no extra load.
+that third flop once DN is held by the phase flop, through an inv_1 and a nor2_1, so the
+reset loop carries no extra load.
+
+hold holds all three flip-flops reset. It cuts the reset nand2_2's supply through a 4 µm
+PMOS and pulls rstb low, and through the nor2_1 it clears the dnoff flop, which otherwise
+would latch DN on at the first dnoff edge of hold. The switch sits on the supply side, so the
+falling edge of the reset loop sees the nand2_2 alone. The loop closes on the first
+reference edge after hold falls, with no pulse pending.
 DN is the OR of the two q_n outputs, made as a nand2_2, and UP takes the same gate. Each
 output pair splits into an inv_2 path and a pass-gate path into inv_4 drivers, so true and
 complement switch together.
@@ -246,37 +258,27 @@ modulator's codes, tt, pump code 2), which adds +0.7 fC per comparison. The pump
 each edge (upb below about 0.2 V, dn above about 1.45 V), which shortens UP more than DN
 and takes more than that back.
 
-.. list-table:: pfd, schematic, ``signoff sim signoff/diptych.toml pfd_block --corner tt`` (ss and ff with ``--corner``), outputs loaded with 20 fF and 3 fF of wire
+.. list-table:: pfd, schematic, ``signoff sim signoff/diptych.toml pfd_block --corner tt``, outputs loaded with 20 fF and 3 fF of wire; before hold, the same bench on the first cut
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss
-     - ff
+     - tt before hold
    * - min_pulse_ps
+     - 263.4
      - 257.7
-     - 380.7
-     - 183.0
    * - reset_loop_ps
+     - 249.5
      - 245.6
-     - 341.0
-     - 184.4
    * - lock_offset_ps, UP less DN less 1 ns in the lock case
+     - −14.4
      - −1.3
-     - −1.5
-     - 0.0
    * - skew_up_ps, up against upb
-     - 8.1
      - 8.2
-     - 9.1
+     - 8.1
    * - skew_dn_ps
      - 8.2
-     - 8.7
-     - 9.2
-   * - idd_ua, with the three stimulus buffers
-     - 28.5
-     -
-     -
+     - 8.2
 
 .. list-table:: pfd pulse widths, same run at tt, positive delay means div lags ref
    :header-rows: 1
@@ -285,20 +287,48 @@ and takes more than that back.
      - up, ps
      - dn, ps
    * - same edge
-     - 272.4
-     - 273.0
+     - 279.3
+     - 278.6
    * - div lags 50 ps, 500 ps, 2 ns
-     - 321.1, 783.1, 2283.5
-     - 257.7, 261.8, 262.3
+     - 327.6, 788.9, 2289.3
+     - 263.4, 266.5, 266.9
    * - div leads 50 ps, 500 ps, 2 ns
-     - 259.8, 257.8, 257.8
-     - 324.5, 782.7, 2282.8
+     - 266.6, 263.8, 263.8
+     - 329.5, 786.8, 2286.8
    * - lock, ref, then dnoff 1 ns ahead of div 2 ns later
-     - 2283.5
-     - 1284.7
+     - 2289.3
+     - 1303.7
    * - dnoff 1 ns ahead of coincident ref and div
      -
-     - 1293.4
+     - 1308.2
+
+In the hold case a second PFD drives the pump at code 8 into 20 pF at cp. hold is high from
+the start through four reference edges and three dnoff and div pairs, and falls 350 ps after
+the fourth reference edge. The divider then starts, so the next dnoff and div come with the
+comparisons at 85 and 105 ns, in the lock pattern.
+
+.. list-table:: pfd hold case, same run at tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - hold_charge_fc, charge into cp from the start to the first comparison
+     - 0.00001
+   * - hold_up_peak_v, hold_dn_peak_v, hold_dnoff_peak_v, while hold is high
+     - 0.0000003, 0.0000002, 0.0014
+   * - first_up_width_ps, first_dn_width_ps, first comparison after hold
+     - 2301.5, 1313.4
+   * - first_vs_second_ps, UP less DN, first against second comparison
+     - 0.34
+   * - first_charge_fc, second_charge_fc
+     - 186.3, 186.2
+
+A DN latched on through the same window would have put about 200 µA for 80 ns, 16 pC, on cp.
+The first comparison after hold matches the second to 0.34 ps, so no pulse was pending.
+
+The lock offset moved from −1.3 to −14.4 ps, because hold's gate in the dnoff flop's clear
+path makes that flop clear 76 ps after q_n, past the 56 ps that the reset loop leaves before
+it ends DN (see failures). The reset loop grew by 3.9 ps, mostly the hold NMOS on rstb.
 
 The reset loop misses the 150 to 250 ps window at ss, where it is 341 ps.
 
@@ -984,19 +1014,33 @@ makes it.
    * - count_errors
      - 0
    * - divisions_checked, at 1.1 GHz and 0.55 GHz
-     - 25 (16 and 9)
+     - 24
    * - crossings_15_16
-     - 15
+     - 14
    * - out_high_min_periods, out_high_max_periods
-     - 0.96756, 1.0119
+     - 0.97968, 1.0059
    * - out_delay_max_ps, ck to out at 1.1 GHz
-     - 158.51
+     - 147.09
    * - p_window_early_ns, p_window_late_ns
-     - 3.9869, 9.199
+     - 3.9924, 9.2274
    * - p_change_min_ns, p_change_max_ns, modulator at 1.1 GHz
-     - 7.8769, 7.9091
+     - 7.9456, 7.9733
    * - p_margin_ns, p change to the next edge, least
-     - 1.1986
+     - 1.1241
+   * - start_modulus, p while held
+     - 16
+   * - start_edges, clock edges from hold falling to the first edge
+     - 17
+   * - start_periods, hold falling to the first edge, 1.1 GHz periods
+     - 16.988
+   * - held_out_min_v, out while held
+     - 1.7745
+
+The bench holds the divider from the start and releases it at 20.37 ns, at no particular
+phase of the clock. The first edge comes 17 clock edges later, the synchroniser's edge and
+then a full division of p = 16, so it lands between p and p + 1 periods after hold falls plus
+out's delay, depending on where hold falls in the period. The divisions that follow count
+as before.
 
 p may change between p_window_early_ns and p_window_late_ns after the divider edge for the
 shortest division, 10 periods at 1.1 GHz. A cycle model of the same equations also ran 1231

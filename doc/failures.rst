@@ -175,6 +175,24 @@ Reset loop at ss not mended by a delay element (open)
    flops whose reset acts on the output node, with a resistor and MOS-load delay in the
    loop, which moved by only 6 % between ss and ff here.
 
+Reset loop lengthened by the hold input
+   An a21oi_2 with hold on its third input made the reset loop 258 ps at tt against 245.6 ps.
+   Its series PMOS sits at the output, so the node between the stacks discharges through rstb
+   on every reset. hold now cuts the nand2_2's supply through a PMOS switch and pulls rstb low
+   through a minimum NMOS, and the loop is 249.4 ps.
+
+dnoff clear on the loop nodes
+   Clearing the dnoff flop from a nor2 of dnq and hold, with a matching dummy on upq, loaded
+   both loop nodes and made the reset loop 277 ps. The clear now starts from the DN flop's q_n.
+
+DN lengthened by the gated dnoff clear (open)
+   The dnoff flop must clear before the reset loop ends DN, and its direct clear from q_n had
+   56 ps to spare at tt. With hold in that path DN ends late in the lock case: an and2_1 left
+   a lock offset of −29 ps, a pass gate −22 ps (it slowed q_n's rising edge by 11 ps), a
+   nor2b_1 −31 ps, and an inv_1 into a nor2_1 −14.5 ps, 76 ps from q_n to the reset pin. The
+   inv_1 and nor2_1 are kept. A clear that needs no gate, such as a second dnoff flop that
+   only hold resets and that enables the first one's output, would restore the margin.
+
 Pump
 ----
 
