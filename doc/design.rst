@@ -161,7 +161,7 @@ two-stage amplifier in unity gain with a 40/0.5 µm PMOS output, and pd cuts its
 presets are taps 12, 17 and 22 of the same ladder, 0.60, 0.85 and 1.10 V at 1.8 V, a span of
 0.5 V for the K_VCO count.
 
-.. list-table:: bias, schematic, ``signoff sim signoff/diptych.toml bias_block --corner tt``, supply columns with ``--at vdd=1.71,1.89``
+.. list-table:: bias, schematic, ``signoff sim signoff/diptych.toml bias_block --corner tt``, supply columns with ``--at vdd=1.71,1.89``, with the presets at taps 14, 17 and 20
    :header-rows: 1
 
    * - Figure
@@ -176,22 +176,6 @@ presets are taps 12, 17 and 22 of the same ladder, 0.60, 0.85 and 1.10 V at 1.8 
      - 0.542
      - 0.460
      - 0.625
-   * - vpre_00, vpre_01, vpre_10, V
-     - 0.6993, 0.8495, 0.9994
-     - 0.6641, 0.8069, 0.9494
-     - 0.7345, 0.8920, 1.0494
-   * - rout_ohm, 106 µA step at 1.00 V
-     - 14.2
-     - 16.3
-     - 12.7
-   * - start_settle_ns, C2 from 0 to 0.70 V, 0.1 %
-     - 81.9
-     - 121.5
-     - 61.3
-   * - step_01_settle_ns, step_10_settle_ns
-     - 148.1, 148.6
-     - 159.9, 160.6
-     - 139.9, 140.0
    * - power_on_mw, power_off_mw
      - 0.288, 0.070
      - 0.259, 0.063
@@ -200,6 +184,59 @@ presets are taps 12, 17 and 22 of the same ladder, 0.60, 0.85 and 1.10 V at 1.8 
      - 0.13
      - 0.38
      - 0.08
+
+.. list-table:: vpre presets at taps 12, 17 and 22, schematic, ``signoff sim signoff/diptych.toml bias_block`` with ``--corner tt``, ``--corner ss`` (1.71 V), ``--corner ff`` (1.89 V), ``--corner ss --at temp=-40`` (1.71 V) and ``--corner ff --at vdd=1.71 --at temp=125``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss −40 °C
+     - ff 1.71 V 125 °C
+   * - vpre_00_v, vpre_01_v, vpre_10_v
+     - 0.5988, 0.8495, 1.0993
+     - 0.5710, 0.8074, 1.0441
+     - 0.6284, 0.8919, 1.1542
+     - 0.5651, 0.8070, 1.0440
+     - 0.5678, 0.8065, 1.0438
+   * - vpre_err_00_mv, vpre_err_01_mv, vpre_err_10_mv, against the tap
+     - −1.2, −0.5, −0.7
+     - 1.0, −0.1, −0.9
+     - −1.6, −0.6, −0.8
+     - −4.9, −0.5, −1.0
+     - −2.2, −1.0, −1.2
+   * - start_settle_ns, C2 from 0 to the 01 preset, 0.1 %
+     - 125.7
+     - 129.5
+     - 101.6
+     - 299.0
+     - 80.1
+   * - step_00_settle_ns, 01 down to 00, 0.1 %
+     - 224.5
+     - 310.1
+     - 162.8
+     - 520.5
+     - 199.9
+   * - step_10_settle_ns, 00 up to 10, 0.1 %
+     - 263.8
+     - 358.7
+     - 195.8
+     - 386.4
+     - 228.4
+   * - rout_ohm, about 100 µA step at the 10 preset
+     - 19.8
+     - 11.7
+     - 16.9
+     - 37.5
+     - 23.9
+
+The bench steps sel through 01, 00, 10 and 11, the order of the band search and the K_VCO
+count. The buffer drives both ends within 5 mV of its tap at every corner and crossing, the
+worst being the 0.60 V preset at ss and −40 °C, where its input pair and tail have the least
+headroom. The settling takes longer than before, because the steps are now 0.25 and 0.5 V
+into C2. The down step at ss and −40 °C needs 520 ns, more than the 8 reference cycles
+(160 ns) that the band search discards before each count.
 
 At ss and ff (``--corner ss``, ``--corner ff``) I_CP·R1 stays within 1576 to 1581 mV and
 1749 to 1750 mV over −40 to 125 °C, while the sink current moves from 8.19 µA to 12.25 µA.
@@ -258,7 +295,7 @@ modulator's codes, tt, pump code 2), which adds +0.7 fC per comparison. The pump
 each edge (upb below about 0.2 V, dn above about 1.45 V), which shortens UP more than DN
 and takes more than that back.
 
-.. list-table:: pfd, schematic, ``signoff sim signoff/diptych.toml pfd_block --corner tt``, outputs loaded with 20 fF and 3 fF of wire; before hold, the same bench on the first cut
+.. list-table:: pfd, schematic, ``signoff sim signoff/diptych.toml pfd_block --corner tt``, outputs loaded with 20 fF and 3 fF of wire, with the same bench before the hold gates beside it
    :header-rows: 1
 
    * - Figure
@@ -988,9 +1025,8 @@ to eight periods after the edge, past the next modulus update. out is the first 
 modout, one TSPC delay after ck.
 
 hold is taken on ck by a dfxbp_1, and its output holds every cell at ckout low and modout
-high, the state that all four cells share at the output edge. From that state the chain
-counts exactly p, for every p from 8 to 31 (a cycle model of the cell equations tried all
-256 cell states and found it the only one). The first cell reaches the state through its
+high, the state that all four cells share at the output edge, from which the chain counts
+a full division of p. The first cell reaches the state through its
 second stage while its clock runs, so its first ckout low stops the other cells' clocks,
 and two small devices in every cell keep qz and mz where a stopped clock leaves them
 floating. No holding device meets a pull the other way. The release lands a clock-to-Q
@@ -1100,7 +1136,7 @@ hold falls the taps clear from r0 upwards, and r4 clears only after r0 to r3, so
 pulse comes from the flush. The retimer bench raises hold after its fourth window and reads
 dacen over the two windows that follow.
 
-.. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt`` (ss, ff), ps after the clock edge at 1100 and 550 MHz, real next-stage loads
+.. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt`` (ss, ff), ps after the clock edge at 1100 and 550 MHz, real next-stage loads; tt with the hold gate, ss and ff from the bench before it
    :header-rows: 1
 
    * - Figure
@@ -1108,7 +1144,7 @@ dacen over the two windows that follow.
      - ss
      - ff
    * - sa_rise
-     - 371.1, 372.9
+     - 371.1, 373.0
      - 497.9, 501.1
      - 290.8, 297.3
    * - dacen_rise, dacen_fall
@@ -1116,7 +1152,7 @@ dacen over the two windows that follow.
      - 496.2, 491.6
      - 292.1, 296.3
    * - dnoff_rise, dnoff_fall
-     - 368.9, 365.4
+     - 369.5, 364.7
      - 495.3, 487.9
      - 288.7, 291.9
    * - div_rise
@@ -1132,9 +1168,13 @@ dacen over the two windows that follow.
      - 9.94
      - 14.87
    * - power at 1.1 GHz, µW
-     - 318
+     - 321
      - 287
      - 353
+   * - hold_dacen_peak_mv, two windows under hold
+     - 0.0015
+     -
+     -
 
 Before this change dacen left 514 ps after the clock at tt against 285 to 335 ps for the
 other windows, a spread of 227 ps.

@@ -400,6 +400,15 @@ Modulus registered too early
    eight periods after the edge, p0 to p2 up to four. p0 to p2 are now used directly, and
    p3 and p4 are registered at the divider edge.
 
+Wrong counts at 1.1 GHz at ss and −40 °C (open)
+   With the hold devices in place the divider bench at ss and −40 °C counted 16 for every
+   division at 1.1 GHz while the stimulus asked 14 and stopped advancing, 16 errors, and the
+   first edge after hold came 10 clock edges after hold fell instead of 17. All eight
+   divisions at 0.55 GHz were right. The divider had run at tt only before, and the same
+   bench on the divider without the hold devices was stopped unfinished, so whether the
+   holding devices on qy, qz and mz, the pck mux or the slow corner itself causes it is not
+   known yet.
+
 Retimer
 -------
 

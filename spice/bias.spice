@@ -97,11 +97,11 @@ xi_pd pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1 $ minimum
 xm3 nbs g0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA copy
 xpds nbb pd nbs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small drop
 xpdn nbb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the bias off
-xbd nbb nbb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vdsat for the tail at 0.70 V
+xbd nbb nbb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vdsat for the tail at 0.60 V
 
 * vpre buffer, two stages in unity gain
-xb1 b1 vpre btail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ weak inversion, input down to 0.70 V
-xb2 g1 vsel btail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ weak inversion, input down to 0.70 V
+xb1 b1 vpre btail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ weak inversion, input down to 0.60 V
+xb2 g1 vsel btail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ weak inversion, input down to 0.60 V
 xb3 b1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, 1/20 of xbp
 xb4 g1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, 1/20 of xbp
 xbt btail nbb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA tail
