@@ -438,6 +438,13 @@ Falling window edges drift against rising ones
    and dnoff 20 ps late at ff. The driver's PMOS are now hvt like the flop's, with a wider
    first-stage PMOS, and the rise-to-fall difference stays within 9 ps at every corner.
 
+Window spread at ss and −40 °C (open)
+   At the slow-cold crossing (ss, 1.71 V, −40 °C) the falling edges of dacen and dnoff leave
+   about 30 ps before the rising ones, and the window spread is 32.9 ps at 1.1 GHz and
+   28.5 ps at 0.55 GHz, over the 30 ps aim (retimer block bench with the hold gate). The
+   hold gate sits in the dacen flop's d input only and moves no edge at tt. The crossing had
+   not been run before, and the drivers were balanced at tt, ss and ff only.
+
 Sign detector
 -------------
 
