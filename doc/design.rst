@@ -1126,7 +1126,7 @@ flip-flop like every other window. The OR settles 424 ps after the clock at ss a
 Every window leaves its flop through the same two-inverter driver with hvt PMOS, the lighter
 outputs are padded with MOS capacitance up to the dacen load, and r5 and the dacen flop
 carry dummy inputs so that each driving tap loads like r0. The windows then leave within
-15 ps of each other at every corner.
+15 ps of each other at tt, ss and ff.
 
 hold and r4 gate the D input of the dacen flop through a nor2_1 and an a21boi_1, so dacen
 falls at the first clock edge after hold rises and stays low. The nor2_1 takes the place of
@@ -1175,6 +1175,12 @@ dacen over the two windows that follow.
      - 0.0015
      -
      -
+
+At the crossings, with the hold gate (``--corner ss --at temp=-40`` at 1.71 V and
+``--corner ff --at vdd=1.71 --at temp=125``), the windows leave 492 to 530 ps and 344 to
+362 ps after the clock, with spreads of 32.9 and 19.2 ps, and dacen stays below 0.003 mV
+under hold. At ss and −40 °C the falling edges of dacen and dnoff lead the rising ones by
+about 30 ps, over the 30 ps aim (see failures).
 
 Before this change dacen left 514 ps after the clock at tt against 285 to 335 ps for the
 other windows, a spread of 227 ps.
