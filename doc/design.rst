@@ -363,6 +363,11 @@ comparisons at 85 and 105 ns, in the lock pattern.
 A DN latched on through the same window would have put about 200 µA for 80 ns, 16 pC, on cp.
 The first comparison after hold matches the second to 0.34 ps, so no pulse was pending.
 
+At ss and −40 °C (``--corner ss --at temp=-40``, 1.71 V) the same bench gives a reset loop of
+334.8 ps, min_pulse_ps 360.1, lock_offset_ps −16.1, skews of 8.3 ps, idd_ua 27.1,
+hold_charge_fc 0.000001, and a first comparison after hold within 4.8 ps of the second (149.9
+against 148.1 fC).
+
 The lock offset moved from −1.3 to −14.4 ps, because hold's gate in the dnoff flop's clear
 path makes that flop clear 76 ps after q_n, past the 56 ps that the reset loop leaves before
 it ends DN (see failures). The reset loop grew by 3.9 ps, mostly the hold NMOS on rstb.
@@ -1077,6 +1082,10 @@ phase of the clock. The first edge comes 17 clock edges later, the synchroniser'
 then a full division of p = 16, so it lands between p and p + 1 periods after hold falls plus
 out's delay, depending on where hold falls in the period. The divisions that follow count
 as before.
+
+At ss and −40 °C (``--corner ss --at temp=-40``, 1.71 V) the bench fails: every division
+at 1.1 GHz counted 16 while the stimulus asked 14, and the first edge came 10 clock edges
+after hold fell. The 0.55 GHz divisions were right. The cause is open (see failures).
 
 p may change between p_window_early_ns and p_window_late_ns after the divider edge for the
 shortest division, 10 periods at 1.1 GHz. A cycle model of the same equations also ran 1231
