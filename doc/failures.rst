@@ -115,6 +115,13 @@ Hold PMOS drains forward-biased (open)
    about 0.5 V above vpre forward-biases their drains. pd must rise when hold falls, or hold
    must be released from the 0.85 or 1.00 V preset.
 
+Preset steps outlast the settle cycles (open)
+   With the presets at 0.60, 0.85 and 1.10 V the steps into C2 are 0.25 V down and 0.5 V up.
+   C2 settles to 0.1 % in 224 and 264 ns at tt and in 520 and 386 ns at ss and −40 °C (bias
+   block bench), while the band search discards 8 reference cycles, 160 ns, before each
+   count. The count then starts on a moving vctrl unless that wait grows to about 27 cycles
+   at the slow-cold crossing.
+
 Filter
 ------
 

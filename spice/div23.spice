@@ -44,7 +44,7 @@ cw_mx mx vss 0.5f
 
 * hold: ckout low and modout high, the state at the output edge
 * a running clock takes the state through qy; a stopped clock leaves qz and mz floating, so both
-* are also held statically. Neither holding device meets a pull the other way.
+* are also held statically. neither holding device meets a pull the other way.
 xhi holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static input
 xhp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static input
 xqh qy hold qs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a whole clock phase to discharge qy

@@ -23,7 +23,7 @@ cw_out out vss 4f
 * The fourth cell reads p3 up to eight periods after the edge, past the next modulus update,
 * so p3 and p4 are registered at the output edge; extend keeps the fourth cell at its
 * start-of-count state (ckout low, modout high) for moduli 8 to 15.
-* While held, out stays high, so the registers take p on every clock instead.
+* while held, out stays high, so the registers take p on every clock instead.
 xpck out ck hs vss vss vdd vdd pck sky130_fd_sc_hd__mux2_1  $ two flop clocks
 xpr3 pck p3 vss vss vdd vdd pr3 sky130_fd_sc_hd__dfxtp_1  $ smallest kit flop, loaded once a division
 xpr4 pck p4 vss vss vdd vdd pr4 sky130_fd_sc_hd__dfxtp_1  $ smallest kit flop, loaded once a division

@@ -8,7 +8,7 @@ xfup ref hi rstb vss vss vdd vdd upq upqn sky130_fd_sc_hd__dfrbp_1 $ q_n feeds t
 xfdn div hi rstb vss vss vdd vdd dnq dnqn sky130_fd_sc_hd__dfrbp_1 $ matches up
 
 * reset, also held by hold
-* hold cuts the reset gate's supply and pulls rstb low. The switch sits on the supply side, so
+* hold cuts the reset gate's supply and pulls rstb low. the switch sits on the supply side, so
 * the falling edge of the reset loop sees the nand2_2 alone.
 xrst upq dnq vss vss vdd vrst rstb sky130_fd_sc_hd__nand2_2 $ with the reset-to-q of the flip-flops gives the 150 to 250 ps loop
 xrsw vrst hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, the release edge only

@@ -18,7 +18,7 @@ xany none01 none23 stopb vss vss vdd vdd anyb sky130_fd_sc_hd__a21boi_1  $ a and
 xen ck anyb vss vss vdd vdd latq sky130_fd_sc_hd__dfxtp_1  $ named latq because the loop benches preset it low
 
 * hold gate
-* hold stops dacen at the next clock edge. While the divider is held its output stays high,
+* hold stops dacen at the next clock edge. while the divider is held its output stays high,
 * so every tap is high when hold falls; r4 keeps dacen low until they have all cleared.
 xstop r4 hold vss vss vdd vdd stopb sky130_fd_sc_hd__nor2_1  $ the r4 load that its dummy gave before
 
