@@ -1083,6 +1083,8 @@ then a full division of p = 16, so it lands between p and p + 1 periods after ho
 out's delay, depending on where hold falls in the period. The divisions that follow count
 as before.
 
+At ff, 1.71 V and 125 °C (``--corner ff --at vdd=1.71 --at temp=125``) it counts every
+division right, start_edges is 17 again, out_delay_max_ps 142.6 and p_margin_ns 1.159.
 At ss and −40 °C (``--corner ss --at temp=-40``, 1.71 V) the bench fails: every division
 at 1.1 GHz counted 16 while the stimulus asked 14, and the first edge came 10 clock edges
 after hold fell. The 0.55 GHz divisions were right. The cause is open (see failures).
