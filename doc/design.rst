@@ -52,7 +52,7 @@ logic uses that decision to trim the DAC gain (g5..g0, 1 % a step) during start-
 The filter takes the net charge on C1 in parallel with R1 and C2, then R3 and C3 to vctrl.
 The bias derives the pump reference from a supply tap forced across a resistor of the R1
 unit, so I_CP·R1 follows the supply ratio only. Before the loop closes, hold ties cp and
-the node between R1 and C2 to vpre, one of three presets (0.70, 0.85 or 1.00 V). fcount
+the node between R1 and C2 to vpre, one of three presets (0.60, 0.85 or 1.10 V). fcount
 counts ring periods for the band search and the K_VCO measurement, and the 4-bit pump code
 trims the loop gain.
 
@@ -145,7 +145,7 @@ bias
      - high turns the vpre buffer off
    * - sel1, sel0
      - input
-     - vpre preset, 00 for 0.70 V, 01 for 0.85 V, 10 and 11 for 1.00 V
+     - vpre preset, 00 for 0.60 V, 01 for 0.85 V, 10 and 11 for 1.10 V
    * - iref_cp, iref_dac, iref_ring, iref_sd
      - output
      - 10 µA sinks for the pump, DAC, ring and a spare
@@ -157,9 +157,11 @@ A five-transistor OTA forces tap 20 of a 36-unit supply ladder across 12 units o
 resistor, so the current is 10 µA and I_CP·R1 follows VDD only. The OTA tail comes from a
 400 kΩ resistor, so the core has no zero-current state and needs no start-up circuit. A
 PMOS copy feeds a wide-swing cascoded NMOS mirror with four sinks. The vpre buffer is a
-two-stage amplifier in unity gain with a 40/0.5 µm PMOS output, and pd cuts its bias.
+two-stage amplifier in unity gain with a 40/0.5 µm PMOS output, and pd cuts its bias. The
+presets are taps 12, 17 and 22 of the same ladder, 0.60, 0.85 and 1.10 V at 1.8 V, a span of
+0.5 V for the K_VCO count.
 
-.. list-table:: bias, schematic, ``signoff sim signoff/diptych.toml bias_block --corner tt``, supply columns with ``--at vdd=1.71,1.89``
+.. list-table:: bias, schematic, ``signoff sim signoff/diptych.toml bias_block --corner tt``, supply columns with ``--at vdd=1.71,1.89``, with the presets at taps 14, 17 and 20
    :header-rows: 1
 
    * - Figure
@@ -174,22 +176,6 @@ two-stage amplifier in unity gain with a 40/0.5 µm PMOS output, and pd cuts its
      - 0.542
      - 0.460
      - 0.625
-   * - vpre_00, vpre_01, vpre_10, V
-     - 0.6993, 0.8495, 0.9994
-     - 0.6641, 0.8069, 0.9494
-     - 0.7345, 0.8920, 1.0494
-   * - rout_ohm, 106 µA step at 1.00 V
-     - 14.2
-     - 16.3
-     - 12.7
-   * - start_settle_ns, C2 from 0 to 0.70 V, 0.1 %
-     - 81.9
-     - 121.5
-     - 61.3
-   * - step_01_settle_ns, step_10_settle_ns
-     - 148.1, 148.6
-     - 159.9, 160.6
-     - 139.9, 140.0
    * - power_on_mw, power_off_mw
      - 0.288, 0.070
      - 0.259, 0.063
@@ -198,6 +184,59 @@ two-stage amplifier in unity gain with a 40/0.5 µm PMOS output, and pd cuts its
      - 0.13
      - 0.38
      - 0.08
+
+.. list-table:: vpre presets at taps 12, 17 and 22, schematic, ``signoff sim signoff/diptych.toml bias_block`` with ``--corner tt``, ``--corner ss`` (1.71 V), ``--corner ff`` (1.89 V), ``--corner ss --at temp=-40`` (1.71 V) and ``--corner ff --at vdd=1.71 --at temp=125``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss −40 °C
+     - ff 1.71 V 125 °C
+   * - vpre_00_v, vpre_01_v, vpre_10_v
+     - 0.5988, 0.8495, 1.0993
+     - 0.5710, 0.8074, 1.0441
+     - 0.6284, 0.8919, 1.1542
+     - 0.5651, 0.8070, 1.0440
+     - 0.5678, 0.8065, 1.0438
+   * - vpre_err_00_mv, vpre_err_01_mv, vpre_err_10_mv, against the tap
+     - −1.2, −0.5, −0.7
+     - 1.0, −0.1, −0.9
+     - −1.6, −0.6, −0.8
+     - −4.9, −0.5, −1.0
+     - −2.2, −1.0, −1.2
+   * - start_settle_ns, C2 from 0 to the 01 preset, 0.1 %
+     - 125.7
+     - 129.5
+     - 101.6
+     - 299.0
+     - 80.1
+   * - step_00_settle_ns, 01 down to 00, 0.1 %
+     - 224.5
+     - 310.1
+     - 162.8
+     - 520.5
+     - 199.9
+   * - step_10_settle_ns, 00 up to 10, 0.1 %
+     - 263.8
+     - 358.7
+     - 195.8
+     - 386.4
+     - 228.4
+   * - rout_ohm, about 100 µA step at the 10 preset
+     - 19.8
+     - 11.7
+     - 16.9
+     - 37.5
+     - 23.9
+
+The bench steps sel through 01, 00, 10 and 11, the order of the band search and the K_VCO
+count. The buffer drives both ends within 5 mV of its tap at every corner and crossing, the
+worst being the 0.60 V preset at ss and −40 °C, where its input pair and tail have the least
+headroom. The settling takes longer than before, because the steps are now 0.25 and 0.5 V
+into C2. The down step at ss and −40 °C needs 520 ns, more than the 8 reference cycles
+(160 ns) that the band search discards before each count.
 
 At ss and ff (``--corner ss``, ``--corner ff``) I_CP·R1 stays within 1576 to 1581 mV and
 1749 to 1750 mV over −40 to 125 °C, while the sink current moves from 8.19 µA to 12.25 µA.
@@ -231,11 +270,21 @@ pfd
    * - dn, dnb
      - output
      - pump DN switch and its complement
+   * - hold
+     - input
+     - high holds all three flip-flops reset
 
 Two kit dfrbp_1 flip-flops are reset by one nand2_2, and their own reset-to-Q sets the reset
 loop with no added delay gate. dnoff sets a third dfrbp_1, so DN starts after the same
 clock-to-Q as UP and the lock point stays at r3 − e·T_VCO. The DN flip-flop's q_n clears
-that third flop once DN is held by the phase flop, so the reset loop carries no extra load.
+that third flop once DN is held by the phase flop, through an inv_1 and a nor2_1, so the
+reset loop carries no extra load.
+
+hold holds all three flip-flops reset. It cuts the reset nand2_2's supply through a 4 µm
+PMOS and pulls rstb low, and through the nor2_1 it clears the dnoff flop, which otherwise
+would latch DN on at the first dnoff edge of hold. The switch sits on the supply side, so the
+falling edge of the reset loop sees the nand2_2 alone. The loop closes on the first
+reference edge after hold falls, with no pulse pending.
 DN is the OR of the two q_n outputs, made as a nand2_2, and UP takes the same gate. Each
 output pair splits into an inv_2 path and a pass-gate path into inv_4 drivers, so true and
 complement switch together.
@@ -246,37 +295,27 @@ modulator's codes, tt, pump code 2), which adds +0.7 fC per comparison. The pump
 each edge (upb below about 0.2 V, dn above about 1.45 V), which shortens UP more than DN
 and takes more than that back.
 
-.. list-table:: pfd, schematic, ``signoff sim signoff/diptych.toml pfd_block --corner tt`` (ss and ff with ``--corner``), outputs loaded with 20 fF and 3 fF of wire
+.. list-table:: pfd, schematic, ``signoff sim signoff/diptych.toml pfd_block --corner tt``, outputs loaded with 20 fF and 3 fF of wire, with the same bench before the hold gates beside it
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss
-     - ff
+     - tt before hold
    * - min_pulse_ps
+     - 263.4
      - 257.7
-     - 380.7
-     - 183.0
    * - reset_loop_ps
+     - 249.5
      - 245.6
-     - 341.0
-     - 184.4
    * - lock_offset_ps, UP less DN less 1 ns in the lock case
+     - −14.4
      - −1.3
-     - −1.5
-     - 0.0
    * - skew_up_ps, up against upb
-     - 8.1
      - 8.2
-     - 9.1
+     - 8.1
    * - skew_dn_ps
      - 8.2
-     - 8.7
-     - 9.2
-   * - idd_ua, with the three stimulus buffers
-     - 28.5
-     -
-     -
+     - 8.2
 
 .. list-table:: pfd pulse widths, same run at tt, positive delay means div lags ref
    :header-rows: 1
@@ -285,20 +324,53 @@ and takes more than that back.
      - up, ps
      - dn, ps
    * - same edge
-     - 272.4
-     - 273.0
+     - 279.3
+     - 278.6
    * - div lags 50 ps, 500 ps, 2 ns
-     - 321.1, 783.1, 2283.5
-     - 257.7, 261.8, 262.3
+     - 327.6, 788.9, 2289.3
+     - 263.4, 266.5, 266.9
    * - div leads 50 ps, 500 ps, 2 ns
-     - 259.8, 257.8, 257.8
-     - 324.5, 782.7, 2282.8
+     - 266.6, 263.8, 263.8
+     - 329.5, 786.8, 2286.8
    * - lock, ref, then dnoff 1 ns ahead of div 2 ns later
-     - 2283.5
-     - 1284.7
+     - 2289.3
+     - 1303.7
    * - dnoff 1 ns ahead of coincident ref and div
      -
-     - 1293.4
+     - 1308.2
+
+In the hold case a second PFD drives the pump at code 8 into 20 pF at cp. hold is high from
+the start through four reference edges and three dnoff and div pairs, and falls 350 ps after
+the fourth reference edge. The divider then starts, so the next dnoff and div come with the
+comparisons at 85 and 105 ns, in the lock pattern.
+
+.. list-table:: pfd hold case, same run at tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - hold_charge_fc, charge into cp from the start to the first comparison
+     - 0.00001
+   * - hold_up_peak_v, hold_dn_peak_v, hold_dnoff_peak_v, while hold is high
+     - 0.0000003, 0.0000002, 0.0014
+   * - first_up_width_ps, first_dn_width_ps, first comparison after hold
+     - 2301.5, 1313.4
+   * - first_vs_second_ps, UP less DN, first against second comparison
+     - 0.34
+   * - first_charge_fc, second_charge_fc
+     - 186.3, 186.2
+
+A DN latched on through the same window would have put about 200 µA for 80 ns, 16 pC, on cp.
+The first comparison after hold matches the second to 0.34 ps, so no pulse was pending.
+
+At ss and −40 °C (``--corner ss --at temp=-40``, 1.71 V) the same bench gives a reset loop of
+334.8 ps, min_pulse_ps 360.1, lock_offset_ps −16.1, skews of 8.3 ps, idd_ua 27.1,
+hold_charge_fc 0.000001, and a first comparison after hold within 4.8 ps of the second (149.9
+against 148.1 fC).
+
+The lock offset moved from −1.3 to −14.4 ps, because hold's gate in the dnoff flop's clear
+path makes that flop clear 76 ps after q_n, past the 56 ps that the reset loop leaves before
+it ends DN (see failures). The reset loop grew by 3.9 ps, mostly the hold NMOS on rstb.
 
 The reset loop misses the 150 to 250 ps window at ss, where it is 341 ps.
 
@@ -920,9 +992,12 @@ div23 and divider
    * - modout
      - output
      - modulus control to the previous cell
+   * - extend
+     - input
+     - high sets modout at the next clock, for the range extension
    * - hold
      - input
-     - high keeps the cell at ckout low and modout high
+     - high keeps the cell at ckout low and modout high, with its clock running or stopped
 
 .. list-table:: divider
    :header-rows: 1
@@ -942,6 +1017,9 @@ div23 and divider
    * - out
      - output
      - one ring period high, once a division
+   * - hold
+     - input
+     - high holds the divider at a division boundary, out high; counting starts when it falls
 
 Each div23 cell is two TSPC flip-flops with the logic in their first stage, and divides by
 2, or by 3 in the one output period where its modout is high and p is 1. Four cells give
@@ -950,6 +1028,17 @@ extends the range, so no gate sits on the third cell's modin. p0 to p2 are used 
 come, and p3 and p4 are registered at the divider edge, because the fourth cell reads p3 up
 to eight periods after the edge, past the next modulus update. out is the first cell's
 modout, one TSPC delay after ck.
+
+hold is taken on ck by a dfxbp_1, and its output holds every cell at ckout low and modout
+high, the state that all four cells share at the output edge, from which the chain counts
+a full division of p. The first cell reaches the state through its
+second stage while its clock runs, so its first ckout low stops the other cells' clocks,
+and two small devices in every cell keep qz and mz where a stopped clock leaves them
+floating. No holding device meets a pull the other way. The release lands a clock-to-Q
+after a clock edge, so no cell sees hold fall across its sampling edge, and the first
+divider edge follows p clock edges after that one. While held, out stays high, so the p3
+and p4 registers are clocked from ck through a mux2_1 and hold p at the release. The fourth
+cell's extend is a nand2_1 of the registered p4 and the complement of the held hold.
 
 The divider bench drives p from a SystemVerilog stimulus through d_cosim, clocked by the
 retimer's dck through a buf_2. It counts each division against the modulus given 1.2 ns
@@ -966,19 +1055,39 @@ makes it.
    * - count_errors
      - 0
    * - divisions_checked, at 1.1 GHz and 0.55 GHz
-     - 25 (16 and 9)
+     - 24
    * - crossings_15_16
-     - 15
+     - 14
    * - out_high_min_periods, out_high_max_periods
-     - 0.96756, 1.0119
+     - 0.97968, 1.0059
    * - out_delay_max_ps, ck to out at 1.1 GHz
-     - 158.51
+     - 147.09
    * - p_window_early_ns, p_window_late_ns
-     - 3.9869, 9.199
+     - 3.9924, 9.2274
    * - p_change_min_ns, p_change_max_ns, modulator at 1.1 GHz
-     - 7.8769, 7.9091
+     - 7.9456, 7.9733
    * - p_margin_ns, p change to the next edge, least
-     - 1.1986
+     - 1.1241
+   * - start_modulus, p while held
+     - 16
+   * - start_edges, clock edges from hold falling to the first edge
+     - 17
+   * - start_periods, hold falling to the first edge, 1.1 GHz periods
+     - 16.988
+   * - held_out_min_v, out while held
+     - 1.7745
+
+The bench holds the divider from the start and releases it at 20.37 ns, at no particular
+phase of the clock. The first edge comes 17 clock edges later, the synchroniser's edge and
+then a full division of p = 16, so it lands between p and p + 1 periods after hold falls plus
+out's delay, depending on where hold falls in the period. The divisions that follow count
+as before.
+
+At ff, 1.71 V and 125 °C (``--corner ff --at vdd=1.71 --at temp=125``) it counts every
+division right, start_edges is 17 again, out_delay_max_ps 142.6 and p_margin_ns 1.159.
+At ss and −40 °C (``--corner ss --at temp=-40``, 1.71 V) the bench fails: every division
+at 1.1 GHz counted 16 while the stimulus asked 14, and the first edge came 10 clock edges
+after hold fell. The 0.55 GHz divisions were right. The cause is open (see failures).
 
 p may change between p_window_early_ns and p_window_late_ns after the divider edge for the
 shortest division, 10 periods at 1.1 GHz. A cycle model of the same equations also ran 1231
@@ -1018,16 +1127,27 @@ retimer
    * - sb, dck
      - output
      - second sample and modulator clock, r7
+   * - hold
+     - input
+     - high keeps dacen low
 
 Nine kit flip-flops make the windows. Eight shift the one-period pulse into taps r0 to r7,
 and the ninth makes dacen from the OR of r0 to r3, so dacen runs from r1 to r5 and leaves a
 flip-flop like every other window. The OR settles 424 ps after the clock at ss and 1.1 GHz.
 Every window leaves its flop through the same two-inverter driver with hvt PMOS, the lighter
-outputs are padded with MOS capacitance up to the dacen load, and r4, r5 and the dacen flop
+outputs are padded with MOS capacitance up to the dacen load, and r5 and the dacen flop
 carry dummy inputs so that each driving tap loads like r0. The windows then leave within
-15 ps of each other at every corner.
+15 ps of each other at tt, ss and ff.
 
-.. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt`` (ss, ff), ps after the clock edge at 1100 and 550 MHz, real next-stage loads
+hold and r4 gate the D input of the dacen flop through a nor2_1 and an a21boi_1, so dacen
+falls at the first clock edge after hold rises and stays low. The nor2_1 takes the place of
+r4's dummy input, and the a21boi_1 has the AND stack of the nand2_1 it replaces, so no
+window moves. While hold is high the divider holds its output high and every tap fills. When
+hold falls the taps clear from r0 upwards, and r4 clears only after r0 to r3, so no dacen
+pulse comes from the flush. The retimer bench raises hold after its fourth window and reads
+dacen over the two windows that follow.
+
+.. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt`` (ss, ff), ps after the clock edge at 1100 and 550 MHz, real next-stage loads; tt with the hold gate, ss and ff from the bench before it
    :header-rows: 1
 
    * - Figure
@@ -1035,7 +1155,7 @@ carry dummy inputs so that each driving tap loads like r0. The windows then leav
      - ss
      - ff
    * - sa_rise
-     - 371.1, 372.9
+     - 371.1, 373.0
      - 497.9, 501.1
      - 290.8, 297.3
    * - dacen_rise, dacen_fall
@@ -1043,7 +1163,7 @@ carry dummy inputs so that each driving tap loads like r0. The windows then leav
      - 496.2, 491.6
      - 292.1, 296.3
    * - dnoff_rise, dnoff_fall
-     - 368.9, 365.4
+     - 369.5, 364.7
      - 495.3, 487.9
      - 288.7, 291.9
    * - div_rise
@@ -1059,9 +1179,19 @@ carry dummy inputs so that each driving tap loads like r0. The windows then leav
      - 9.94
      - 14.87
    * - power at 1.1 GHz, µW
-     - 318
+     - 321
      - 287
      - 353
+   * - hold_dacen_peak_mv, two windows under hold
+     - 0.0015
+     -
+     -
+
+At the crossings, with the hold gate (``--corner ss --at temp=-40`` at 1.71 V and
+``--corner ff --at vdd=1.71 --at temp=125``), the windows leave 492 to 530 ps and 344 to
+362 ps after the clock, with spreads of 32.9 and 19.2 ps, and dacen stays below 0.003 mV
+under hold. At ss and −40 °C the falling edges of dacen and dnoff lead the rising ones by
+about 30 ps, over the 30 ps aim (see failures).
 
 Before this change dacen left 514 ps after the clock at tt against 285 to 335 ps for the
 other windows, a spread of 227 ps.

@@ -115,6 +115,13 @@ Hold PMOS drains forward-biased (open)
    about 0.5 V above vpre forward-biases their drains. pd must rise when hold falls, or hold
    must be released from the 0.85 or 1.00 V preset.
 
+Preset steps outlast the settle cycles (open)
+   With the presets at 0.60, 0.85 and 1.10 V the steps into C2 are 0.25 V down and 0.5 V up.
+   C2 settles to 0.1 % in 224 and 264 ns at tt and in 520 and 386 ns at ss and −40 °C (bias
+   block bench), while the band search discards 8 reference cycles, 160 ns, before each
+   count. The count then starts on a moving vctrl unless that wait grows to about 27 cycles
+   at the slow-cold crossing.
+
 Filter
 ------
 
@@ -174,6 +181,24 @@ Reset loop at ss not mended by a delay element (open)
    unchanged. A fix needs a reset core faster than the kit flops, for example hand-drawn
    flops whose reset acts on the output node, with a resistor and MOS-load delay in the
    loop, which moved by only 6 % between ss and ff here.
+
+Reset loop lengthened by the hold input
+   An a21oi_2 with hold on its third input made the reset loop 258 ps at tt against 245.6 ps.
+   Its series PMOS sits at the output, so the node between the stacks discharges through rstb
+   on every reset. hold now cuts the nand2_2's supply through a PMOS switch and pulls rstb low
+   through a minimum NMOS, and the loop is 249.4 ps.
+
+dnoff clear on the loop nodes
+   Clearing the dnoff flop from a nor2 of dnq and hold, with a matching dummy on upq, loaded
+   both loop nodes and made the reset loop 277 ps. The clear now starts from the DN flop's q_n.
+
+DN lengthened by the gated dnoff clear (open)
+   The dnoff flop must clear before the reset loop ends DN, and its direct clear from q_n had
+   56 ps to spare at tt. With hold in that path DN ends late in the lock case: an and2_1 left
+   a lock offset of −29 ps, a pass gate −22 ps (it slowed q_n's rising edge by 11 ps), a
+   nor2b_1 −31 ps, and an inv_1 into a nor2_1 −14.5 ps, 76 ps from q_n to the reset pin. The
+   inv_1 and nor2_1 are kept. A clear that needs no gate, such as a second dnoff flop that
+   only hold resets and that enables the first one's output, would restore the margin.
 
 Pump
 ----
@@ -382,6 +407,15 @@ Modulus registered too early
    eight periods after the edge, p0 to p2 up to four. p0 to p2 are now used directly, and
    p3 and p4 are registered at the divider edge.
 
+Wrong counts at 1.1 GHz at ss and −40 °C (open)
+   With the hold devices in place the divider bench at ss and −40 °C counted 16 for every
+   division at 1.1 GHz while the stimulus asked 14 and stopped advancing, 16 errors, and the
+   first edge after hold came 10 clock edges after hold fell instead of 17. All eight
+   divisions at 0.55 GHz were right. The divider had run at tt only before, and the same
+   bench on the divider without the hold devices was stopped unfinished, so whether the
+   holding devices on qy, qz and mz, the pck mux or the slow corner itself causes it is not
+   known yet.
+
 Retimer
 -------
 
@@ -410,6 +444,13 @@ Falling window edges drift against rising ones
    A driver with standard-Vt PMOS balanced this at tt but left the falling edges of dacen
    and dnoff 20 ps late at ff. The driver's PMOS are now hvt like the flop's, with a wider
    first-stage PMOS, and the rise-to-fall difference stays within 9 ps at every corner.
+
+Window spread at ss and −40 °C (open)
+   At the slow-cold crossing (ss, 1.71 V, −40 °C) the falling edges of dacen and dnoff leave
+   about 30 ps before the rising ones, and the window spread is 32.9 ps at 1.1 GHz and
+   28.5 ps at 0.55 GHz, over the 30 ps aim (retimer block bench with the hold gate). The
+   hold gate sits in the dacen flop's d input only and moves no edge at tt. The crossing had
+   not been run before, and the drivers were balanced at tt, ss and ff only.
 
 Sign detector
 -------------
