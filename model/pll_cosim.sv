@@ -58,8 +58,8 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
   // delayed outputs cannot shorten the simulator's steps
   logic ck_model;
   assign ck_model = external ? 1'b0 : ck;
-  divider_model divider (.ck(ck_model), .p, .out(divraw));
-  retimer_model retimer (.ck(ck_model), .divraw, .div, .dnoff, .dacen(dacen_model), .sa, .sb, .dck(dck_model));
+  divider_model divider (.ck(ck_model), .hold, .p, .out(divraw));
+  retimer_model retimer (.ck(ck_model), .hold, .divraw, .div, .dnoff, .dacen(dacen_model), .sa, .sb, .dck(dck_model));
   fcount_model counter (.ck(ck_model), .en(fcount_en), .gray(count_model));
 
   // bench presets: +closed keeps the loop closed from the start, +trim= holds the DAC gain trim

@@ -59,11 +59,14 @@ module vco(vctrl, band4, band3, band2, band1, band0, out, vslow);
   parameter real tdrift = 1.0;
   parameter real tdrift_end = 1.0;
 
+  // silent from rest until the start time that the transistor ring's cold start measures
+  parameter real tstart = 0.0 from [0:inf);
+
   parameter real threshold = 0.5;
   parameter real tresolve = 0.5e-12 from (0:inf);
 
   integer band;
-  real fband, x, freq, fraction, remaining;
+  real fband, x, freq, fraction, remaining, running;
 
   analog begin
     band = 16*(V(band4) > threshold) + 8*(V(band3) > threshold) + 4*(V(band2) > threshold)
@@ -113,16 +116,18 @@ module vco(vctrl, band4, band3, band2, band1, band0, out, vslow);
       freq = freq*(1 + drift*(min($abstime, tdrift_end) - tdrift));
     freq = max(freq, 1e6);
 
-    // phase in cycles on an internal node, held at zero for the operating point
+    // phase in cycles on an internal node, held at zero for the operating point and until tstart;
+    // the output starts low, its first rising crossing a quarter cycle after tstart
+    running = $abstime > tstart ? 1.0 : 0.0;
     I(phase) <+ ddt(V(phase));
-    I(phase) <+ -freq*($abstime > 0 ? 1.0 : 0.0);
+    I(phase) <+ -freq*running;
     I(phase) <+ V(phase)*1e-15;
-    V(out) <+ 0.5 + 0.5*sin(2*`M_PI*V(phase));
+    V(out) <+ 0.5 - 0.5*cos(2*`M_PI*V(phase));
 
     // steps halve towards each rising crossing, so the bridge sees the edge within tresolve;
     // the logic uses rising edges only
-    fraction = V(phase) - floor(V(phase));
-    remaining = (1.0 - fraction)/freq;
+    fraction = V(phase) - 0.25 - floor(V(phase) - 0.25);
+    remaining = running > 0.5 ? (1.0 - fraction)/freq : tstart - $abstime;
     $bound_step(max(0.5*remaining, tresolve));
   end
 endmodule

@@ -18,6 +18,7 @@ F_REF = 50e6
 WORD = 19 * 65536 + 20480
 CLOCK_LOAD = ("200f", "60f")
 SEARCH_PRESET = "01"
+RESET_BAND = 16
 COUNT_PRESETS = ("00", "10")
 ICP_TARGET = 200e-6 * 150e6
 N_NOMINAL = 19.3125
@@ -28,6 +29,9 @@ SLOW_SWING = 0.45
 SLOW_TANH = 0.07
 SUPPLY_STEP = 0.05
 TEMPERATURES = (-40.0, 125.0)
+
+PFD_PORTS = ("vdd", "vss", "ref", "div", "dnoff", "up", "upb", "dn", "dnb")
+RING_PORTS = ("vdd", "vss", "vctrl", "band4", "band3", "band2", "band1", "band0", "iref", "out", "pbias")
 
 # d_cosim output vector of model/pll_cosim.sv, first name is the most significant bit
 COSIM_OUTPUTS = (["div", "dnoff", "dacen", "sa", "sb", "dck", "divraw"]
@@ -109,6 +113,24 @@ class Corner:
         work.mkdir(parents=True, exist_ok=True)
         return cls(os.environ.get("SIGNOFF_CORNER", "tt"), vdd, header, netlist, work)
 
+    def ports(self, name):
+        """Ports of a block's subcircuit in the corner's netlist, following its includes."""
+        seen, queue = set(), [Path(self.netlist)]
+        while queue:
+            path = queue.pop(0)
+            if path in seen:
+                continue
+            seen.add(path)
+            try:
+                text = path.read_text()
+            except OSError as error:
+                raise ModelError(f"{path}: {error}") from None
+            try:
+                return subckt_ports(text, name)
+            except ModelError:
+                queue += [path.parent / found for found in re.findall(r"^\.include\s+\"?([^\s\"]+)", text, re.M | re.I)]
+        raise ModelError(f"no .subckt {name} in {self.netlist} or its includes")
+
     def prologue(self, title):
         return [title, f".include {self.header}", f".include {self.netlist}", f".include {KIT_CELLS}",
                 "vdd vdd 0 {vdd}", "vss vss 0 0"]
@@ -161,6 +183,31 @@ def run_deck(corner, name, lines, control, figures=(), timeout=1200, osdi=False)
     values = parse_figures(text, figures)
     corner.runs[name] = log
     return values, text
+
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)((?:[^\n]*)(?:\n\+[^\n]*)*)", re.M | re.I)
+
+
+def subckt_ports(text, name):
+    """Ports of subcircuit name in a netlist's text, continuation lines included."""
+    for match in SUBCKT.finditer(text):
+        if match.group(1).lower() == name.lower():
+            ports = match.group(2).replace("\n+", " ").split()
+            if not ports or any("=" in port for port in ports):
+                raise ModelError(f".subckt {name}: no port list, or parameters on its header")
+            return [port.lower() for port in ports]
+    raise ModelError(f"no .subckt {name} in the netlist")
+
+
+def connect(instance, name, ports, base, nodes, hold):
+    """Instance line of a subcircuit whose ports are base, or base with hold appended last."""
+    if len(nodes) != len(base):
+        raise ModelError(f"{instance}: {len(nodes)} nodes for {len(base)} ports")
+    if ports == list(base):
+        return f"{instance} {' '.join(nodes)} {name}"
+    if ports == list(base) + ["hold"]:
+        return f"{instance} {' '.join(nodes)} {hold} {name}"
+    raise ModelError(f".subckt {name} has ports {' '.join(ports)}, not {' '.join(base)} with or without hold")
 
 
 def bits(value, width):
@@ -256,6 +303,61 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None)
             raise ModelError(f"band {band}, vctrl {vctrl}: frequency still moving, {early:.6g} then {late:.6g}")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
     return np.array(frequencies)
+
+
+def clock_start(edges, t_end, gap=2.0, periods=50):
+    """Time from which a clock runs without a gap to t_end: the first rising edge after the last
+    period longer than gap times the mean of the last ten, with at least periods edges after it."""
+    edges = measure._edges(edges, "edges", 12)
+    t_end = measure._scalar(t_end, "t_end")
+    if t_end < edges[-1]:
+        raise ModelError(f"t_end {t_end:.4g} s comes before the last edge")
+    intervals = np.diff(edges)
+    final = intervals[-10:].mean()
+    if t_end - edges[-1] > gap * final:
+        raise ModelError(f"the clock stops {t_end - edges[-1]:.4g} s before the end of the record")
+    long = np.flatnonzero(intervals > gap * final)
+    first = 0 if long.size == 0 else long[-1] + 1
+    if edges.size - first < periods:
+        raise ModelError(f"{edges.size - first} edges after the last gap, {periods} needed")
+    return float(edges[first]), float(1 / final)
+
+
+def ring_start(corner, tstop=1.8e-6, ramp=100e-9):
+    """Start time of bias, ring and buffer from rest: supply ramped from 0, hold high, the reset band
+    and the middle preset through the filter, slow path held.
+
+    Steps of at most 100 ps give the start of 20 ps steps within a few nanoseconds; with 1 ns the
+    ring started 0.35 us later.
+    """
+    ports = corner.ports("ring")
+    lines = [f"ring cold start", f".include {corner.header}", f".include {corner.netlist}", f".include {KIT_CELLS}",
+             f".include {ROOT}/spice/slowtune.spice",
+             f"vdd vdd 0 pwl(0 0 {ramp:.4e} {corner.vdd})", "vss vss 0 0",
+             ".option method=trap",
+             "vpd pd 0 0",
+             "xbias vdd vss pd vss vdd iref_cp iref_dac iref_ring iref_sd vpre bias",
+             "xload_cp iref_cp iref_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xload_dac iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xload_sd iref_sd iref_sd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xfilter vdd vss vdd vpre cp vctrl filter",
+             connect("xring", "ring", ports, RING_PORTS,
+                     ["vdd", "vss", "vctrl"] + ["vdd" if bit else "vss" for bit in bits(RESET_BAND, 5)]
+                     + ["iref_ring", "ringout", "itune"], "vdd"),
+             "xslow vdd vss vctrl vss itune slowtune",
+             "xbuffer vdd vss ringout ck buffer",
+             "cw_ringout ringout vss 5f",
+             f"cload ck vss {CLOCK_LOAD[0]}",
+             f"cinputs ck vss {CLOCK_LOAD[1]}"]
+    data = corner.work / "ring_start.txt"
+    run_deck(corner, "ring_start", lines, [f"tran 100p {tstop:.4e} 0 100p uic", f"wrdata {data} v(ck) v(vctrl)"])
+    waves = measure.read_wrdata(data, ["ck", "vctrl"])
+    try:
+        edges = measure.crossings(*waves["ck"], corner.vdd / 2, "rise")
+    except measure.MeasureError:
+        raise ModelError(f"the ring did not start in {tstop * 1e6:.3g} us") from None
+    start, frequency = clock_start(edges, waves["ck"][0][-1])
+    return {"start": start, "frequency": frequency, "vctrl": float(waves["vctrl"][1][-1])}
 
 
 def measure_slow_gm(corner, vctrl):
@@ -400,7 +502,8 @@ def measure_pfd(corner):
         "xbref refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
         "xbdiv divsrc vss vss vdd vdd div sky130_fd_sc_hd__buf_2",
         "vdnoff dnoff 0 0",
-        "xpfd vdd vss ref div dnoff up upb dn dnb pfd",
+        connect("xpfd", "pfd", corner.ports("pfd"), PFD_PORTS, ["vdd", "vss", "ref", "div", "dnoff", "up", "upb", "dn", "dnb"],
+                "vss"),
         "cup up vss 24f", "cupb upb vss 24f", "cdn dn vss 24f", "cdnb dnb vss 24f",
     ]
     half = corner.vdd / 2
@@ -569,6 +672,19 @@ def loop_figures(frequency, z, icp, kvco, n, t_ref=1 / F_REF):
             "peaking_db": float(20 * np.log10(closed.max() / closed[0]))}
 
 
+def margin_peak(frequency, z, icp, kvco, n, t_ref=1 / F_REF, low=0.4, high=2.5, points=241):
+    """Loop gain, relative to icp * kvco, at which the phase margin peaks, and that margin.
+
+    The peak must lie inside the scan from low to high times the gain.
+    """
+    gains = np.logspace(np.log10(low), np.log10(high), points)
+    margins = np.array([loop_figures(frequency, z, icp * g, kvco, n, t_ref)["margin_deg"] for g in gains])
+    k = int(np.argmax(margins))
+    if k == 0 or k == gains.size - 1:
+        raise ModelError(f"the margin peaks at the end of the scan, {gains[k]:.3g} times the gain")
+    return {"gain": float(gains[k]), "margin_deg": float(margins[k])}
+
+
 # transient model
 
 @dataclass
@@ -634,13 +750,13 @@ def lock_point(fit, band, target):
 
 
 def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at=0.0, drift=None, slow=True,
-                boost=None):
+                boost=None, start_at=0.0):
     """Deck of the behavioural loop around pll_ctrl; preset gives vctrl for cp, zero and vctrl.
 
     Feedback edges and DAC windows act on the loop only from enable_at, so that a run from
     presets starts with the first reference edge. slow=False keeps the slow tuning path held
     whatever the logic's release says; boost = (factor, start, end) multiplies its integrator's
-    gm from start to end.
+    gm from start to end. The oscillator stays silent until start_at.
     """
     if not VVP.exists():
         raise ModelError(f"{VVP} is missing: run make build")
@@ -665,7 +781,8 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
         f".model ring_osc vco {band_table} vref={fit.vref:.5f} k1={fit.k1:.6e} k2={fit.k2:.6e}"
         f" k3={fit.k3:.6e} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f}"
         + f" vhold={fit.slow_held:.5f} kslow={fit.kslow:.6e} slow_low={fit.slow_low:.6e} slow_high={fit.slow_high:.6e}"
-        + ("" if drift is None else " drift={:.6e} tdrift={:.6e} tdrift_end={:.6e}".format(*drift)),
+        + ("" if drift is None else " drift={:.6e} tdrift={:.6e} tdrift_end={:.6e}".format(*drift))
+        + f" tstart={start_at:.6e}",
         "nvco vctrl band4 band3 band2 band1 band0 vco vint ring_osc",
 
         "* slow tuning path: integrator on the kit capacitor, held at its set point until released;",
@@ -698,14 +815,18 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
         ".model pfd_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
         f".model pfd_reset d_and(rise_delay={max(fit.pfd_pulse - 2e-12, 1e-12):.4e} fall_delay=1e-12)",
         ".model pfd_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
-        "aup one_d ref_d null clear_d up_d null pfd_flop",
+        "* hold keeps both phase flip-flops and dnoff reset, so the loop closes with no pulse pending",
+        "aup one_d ref_d null reset_d up_d null pfd_flop",
         f"venable enable 0 pwl(0 0 {enable_at:.12e} 0 {enable_at + 1e-12:.12e} 1)" if enable_at > 0 else "venable enable 0 1",
         "aenable [enable] [enable_d] to_digital",
         ".model gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
         "adivgate [div_d enable_d] divgated_d gate",
-        "adn one_d divgated_d null clear_d dnpfd_d null pfd_flop",
+        "adn one_d divgated_d null reset_d dnpfd_d null pfd_flop",
         "aclear [up_d dnpfd_d] clear_d pfd_reset",
-        "adnoffgate [dnoff_d enable_d] dnoffgated_d gate",
+        "areset [clear_d hold_d] reset_d pfd_or",
+        "aholdn hold_d loopon_d invert",
+        "adnoffgate [dnoff_d enable_d loopon_d] dnoffgated_d gate",
         "adnor [dnpfd_d dnoffgated_d] dn_d pfd_or",
 
         "* logic levels",
@@ -752,13 +873,13 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
 
 
 def run_model(corner, fit, name, tstop, plusargs, ref_start, phase_step=0.0, preset=None, extra=(),
-              resolution=1e-9, enable_at=0.0, drift=None, slow=True, boost=None):
+              resolution=1e-9, enable_at=0.0, drift=None, slow=True, boost=None, start_at=0.0):
     """Transient of the behavioural loop: phase of the oscillator in cycles, vctrl and cp on a fixed grid."""
     data = corner.work / f"{name}.txt"
     if data.exists():
         data.unlink()
     lines = corner.prologue(f"behavioural loop, {name}") + model_lines(fit, plusargs, ref_start, phase_step, preset,
-                                                                     enable_at, drift, slow, boost)
+                                                                     enable_at, drift, slow, boost, start_at)
     vectors = ["v(nvco#phase)", "v(vctrl)", "v(cp)"] + [f"v({name})" for name in extra]
     control = [f"tran {resolution:.4e} {tstop:.6e} 0 100p", "linearize " + " ".join(vectors),
                f"wrdata {data} " + " ".join(vectors)]
@@ -982,39 +1103,64 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
     return record
 
 
-def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, reset=1e-9, drift=None,
+def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, start_at=0.0, drift=None,
                boost=None, lock_until=None, name="cold_start", require_lock=True):
-    """Run the model from a discharged filter through reset, band search, K_VCO count and
-    acquisition; returns the record, the lock time from the reset release, and the band and
-    pump code that the logic chose. drift = (relative change per second, start, end) ramps the
-    oscillator's free-running frequency and boost speeds up the slow path (see model_lines); the
-    lock time is then taken from the record up to lock_until."""
-    plusargs = [f"+reset_ns={reset * 1e9:.3f}"]
+    """Run the model from rest through reset, bias settle, band search, K_VCO count and acquisition;
+    returns the record, the lock time from the reset release, and the band and pump code that the
+    logic chose.
+
+    Reset and the register writes are made in the first femtoseconds (+early), since the ring that
+    paces them otherwise stays silent until start_at, so the reset release is the time origin.
+    drift = (relative change per second, start, end) ramps the oscillator's free-running frequency
+    and boost speeds up the slow path (see model_lines); the lock time is then taken from the
+    record up to lock_until.
+    """
+    plusargs = ["+early", "+reset_ns=1"]
     if word != WORD:
         plusargs.append(f"+word={int(word)}")
-    ref_start = 2 * reset if word == WORD else reset + 20e-9
-    extra = ["lock", "band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
+    extra = ["lock", "hold", "band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
              "g5", "g4", "g3", "g2", "g1", "g0", "vint"]
-    record = run_model(corner, fit, name, tstop, plusargs, ref_start, preset=0.0, extra=extra, drift=drift,
-                       boost=boost)
+    record = run_model(corner, fit, name, tstop, plusargs, 1e-9, preset=0.0, extra=extra, drift=drift,
+                       boost=boost, start_at=start_at)
     target = F_REF * word_ratio(word)
     ends, ppm = frequency_ppm(record["t"], record["phase"], target, 16 / F_REF)
     record.update({"ppm_t": ends, "ppm": ppm})
-    until = ends <= (tstop if lock_until is None else lock_until) + 1e-12
+    until = tstop if lock_until is None else lock_until
+    inside = ends <= until + 1e-12
     try:
-        record["lock_time"] = settled_at(ends[until], ppm[until], limit_ppm, margin) - reset
+        record["lock_time"] = settled_at(ends[inside], ppm[inside], limit_ppm, margin)
     except ModelError:
         if require_lock:
             raise
         record["lock_time"] = math.nan
-    last = np.flatnonzero(record["t"] <= (tstop if lock_until is None else lock_until))[-1]
+    last = np.flatnonzero(record["t"] <= until)[-1]
     level = lambda name: int(record[name][last] > 0.5)
     record["band"] = sum(level(f"band{k}") << k for k in range(5))
     record["icp_code"] = sum(level(f"icp{k}") << k for k in range(4))
     record["gain_trim"] = sum(level(f"g{k}") << k for k in range(5)) - 32 * level("g5")
     high = np.flatnonzero(record["lock"] > 0.5)
-    record["lock_flag"] = float(record["t"][high[0]] - reset) if high.size else math.nan
+    record["lock_flag"] = float(record["t"][high[0]]) if high.size else math.nan
+    record["close"], record["vctrl_min_after_close"] = after_close(record["t"], record["hold"] / fit.vdd,
+                                                                   record["vctrl"], until)
     return record
+
+
+def after_close(t, hold, v, until):
+    """First fall of hold (0 to 1) after it was high, and the least v from then to until."""
+    t, hold = measure._wave(t, hold, "hold")
+    v = measure._array(v, "v")
+    if v.size != t.size:
+        raise ModelError(f"{v.size} values against {t.size} times")
+    high = np.flatnonzero(hold > 0.5)
+    if high.size == 0:
+        raise ModelError("hold never rises")
+    falls = np.flatnonzero((hold[:-1] > 0.5) & (hold[1:] <= 0.5))
+    falls = falls[falls >= high[0]]
+    if falls.size == 0 or t[falls[0] + 1] > until:
+        raise ModelError(f"hold does not fall before {until:.4g} s")
+    k = falls[0] + 1
+    after = (t >= t[k]) & (t <= until)
+    return float(t[k]), float(v[after].min())
 
 
 def drift_figures(record, start, limit_ppm=100):

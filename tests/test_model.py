@@ -364,3 +364,118 @@ def test_drift_figures_fail_on_a_start_outside_the_record():
         modellib.drift_figures(drift_record(), 19.5e-6)
     with pytest.raises(ModelError):
         modellib.drift_figures(drift_record(), -1e-6)
+
+
+# subcircuit ports
+
+RING = ["vdd", "vss", "vctrl", "band4", "band3", "band2", "band1", "band0", "iref", "out", "pbias"]
+
+
+def test_subckt_ports_with_continuation_and_case():
+    text = (".subckt pfd vdd vss ref div\n+ dnoff up upb dn dnb\nx1 a b c inv\n.ends\n"
+            ".SUBCKT ring " + " ".join(RING) + " hold\n.ends\n")
+    assert modellib.subckt_ports(text, "pfd") == ["vdd", "vss", "ref", "div", "dnoff", "up", "upb", "dn", "dnb"]
+    assert modellib.subckt_ports(text, "ring") == RING + ["hold"]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt ringx a b\n", ".subckt ring\n", ".subckt ring a b w=1\n"])
+def test_subckt_ports_missing_or_garbled_fails(text):
+    with pytest.raises(ModelError):
+        modellib.subckt_ports(text, "ring")
+
+
+def test_connect_ties_hold_only_where_present():
+    nodes = [f"n{k}" for k in range(len(RING))]
+    assert modellib.connect("xr", "ring", RING, RING, nodes, "vdd") == "xr " + " ".join(nodes) + " ring"
+    assert modellib.connect("xr", "ring", RING + ["hold"], RING, nodes, "vdd") == "xr " + " ".join(nodes) + " vdd ring"
+
+
+def test_connect_rejects_other_ports():
+    nodes = [f"n{k}" for k in range(len(RING))]
+    with pytest.raises(ModelError):
+        modellib.connect("xr", "ring", ["hold"] + RING, RING, nodes, "vdd")
+    with pytest.raises(ModelError):
+        modellib.connect("xr", "ring", RING + ["hold", "en"], RING, nodes, "vdd")
+    with pytest.raises(ModelError):
+        modellib.connect("xr", "ring", RING, RING, nodes[:-1], "vdd")
+
+
+# ring start
+
+def test_clock_start_after_the_last_gap():
+    early = [20e-9, 60e-9, 250e-9]
+    steady = 1.1e-6 + np.arange(200) * 1e-9
+    start, frequency = modellib.clock_start(np.concatenate([early, steady]), steady[-1] + 0.5e-9)
+    assert start == pytest.approx(1.1e-6)
+    assert frequency == pytest.approx(1e9, rel=1e-9)
+    # a slow clock speeding up counts from its first period within twice the final
+    slowing = 1e-6 + np.cumsum(np.concatenate([[4e-9, 3e-9, 2.5e-9, 1.9e-9], np.full(100, 1e-9)]))
+    assert modellib.clock_start(slowing, slowing[-1])[0] == pytest.approx(slowing[2])
+
+
+def test_clock_start_without_gap_is_the_first_edge():
+    edges = 0.3e-6 + np.arange(100) * 1.5e-9
+    assert modellib.clock_start(edges, edges[-1])[0] == pytest.approx(0.3e-6)
+
+
+def test_clock_start_fails_on_stop_few_edges_or_garbled():
+    edges = 1e-6 + np.arange(100) * 1e-9
+    with pytest.raises(ModelError):
+        modellib.clock_start(edges, edges[-1] + 50e-9)
+    with pytest.raises(ModelError):
+        modellib.clock_start(np.concatenate([[0.1e-6], 1e-6 + np.arange(20) * 1e-9]), 1.02e-6)
+    with pytest.raises(measure.MeasureError):
+        modellib.clock_start(edges[::-1], 2e-6)
+    with pytest.raises(measure.MeasureError):
+        modellib.clock_start(np.append(edges, np.nan), 2e-6)
+
+
+# the loop's close
+
+def test_after_close_least_vctrl_from_the_fall():
+    t = np.linspace(0, 10e-6, 10001)
+    hold = np.where((t > 0.2e-6) & (t < 4e-6), 1.0, 0.0)
+    vctrl = 0.85 - 0.3 * np.exp(-((t - 4.5e-6) / 0.2e-6) ** 2) - 0.5 * np.exp(-((t - 1e-6) / 0.1e-6) ** 2)
+    close, least = modellib.after_close(t, hold, vctrl, 10e-6)
+    assert close == pytest.approx(4e-6, abs=2e-9)
+    assert least == pytest.approx(0.55, abs=1e-4)
+    assert modellib.after_close(t, hold, vctrl, 4.2e-6)[1] == pytest.approx(0.85 - 0.3 * math.exp(-2.25), abs=1e-3)
+
+
+def test_after_close_fails_without_fall_or_on_garbled():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(ModelError):
+        modellib.after_close(t, np.zeros(t.size), np.ones(t.size), 10e-6)
+    with pytest.raises(ModelError):
+        modellib.after_close(t, np.where(t > 1e-6, 1.0, 0.0), np.ones(t.size), 10e-6)
+    with pytest.raises(ModelError):
+        modellib.after_close(t, np.where(t < 5e-6, 1.0, 0.0), np.ones(t.size), 4e-6)
+    with pytest.raises(ModelError):
+        modellib.after_close(t, np.where(t < 5e-6, 1.0, 0.0), np.ones(t.size - 1), 10e-6)
+
+
+# margin against loop gain
+
+def lead_lag(c1, c2, r):
+    return 1 / (S * c1 + 1 / (r + 1 / (S * c2)))
+
+
+def peak_gain(c1, c2, r, icp, kvco, n):
+    omega = math.sqrt((1 / (r * c2)) * ((c1 + c2) / (r * c1 * c2)))
+    s = 1j * omega
+    z = 1 / (s * c1 + 1 / (r + 1 / (s * c2)))
+    return 1 / abs(icp * kvco * z / (n * s))
+
+
+@pytest.mark.parametrize("c1, c2", [(1.4e-12, 67.2e-12), (0.7e-12, 67.2e-12), (2.8e-12, 67.2e-12)])
+def test_margin_peak_of_lead_lag(c1, c2):
+    r, icp, kvco, n = 8.3e3, 200e-6, 150e6, 19.3125
+    peak = modellib.margin_peak(F, lead_lag(c1, c2, r), icp, kvco, n, t_ref=1e-15, low=0.1, high=10, points=801)
+    b = 1 + c2 / c1
+    assert peak["margin_deg"] == pytest.approx(math.degrees(math.asin((b - 1) / (b + 1))), abs=0.05)
+    assert peak["gain"] == pytest.approx(peak_gain(c1, c2, r, icp, kvco, n), rel=0.02)
+
+
+def test_margin_peak_at_the_scan_end_fails():
+    with pytest.raises(ModelError):
+        modellib.margin_peak(F, 8.3e3 + 1 / (S * 67e-12), 200e-6, 150e6, 19.3125, t_ref=1e-15)
