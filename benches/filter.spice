@@ -20,7 +20,7 @@ xring_ac vss vctrl_ac vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 
 * hold settling from 0 V, a preset step, then release
 vholdin holdin 0 pwl(0 0 10n 0 10.1n {vdd} 600n {vdd} 600.1n 0)
 xbuf holdin vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
-vpre presrc 0 pwl(0 0.70 300n 0.70 300.5n 1.00)
+vpre presrc 0 pwl(0 0.60 300n 0.60 300.5n 1.10)
 rpre presrc vpre 170
 xf vdd vss hold vpre cp vctrl filter
 cw_cp cp vss 40f
@@ -63,7 +63,7 @@ let f_zero_khz = 1/(2*pi*real(r1)*real(c2))/1e3
 let f_pole_mhz = (real(ac2.c1)+real(c2))/(2*pi*real(r1)*real(ac2.c1)*real(c2))/1e6
 let f_ripple_mhz = 1/(2*pi*real(r3)*real(c3))/1e6
 * drawn geometry of spice/filter.spice
-let mim_area_um2 = 25.9*25.9 + 37*29.9*30 + 15.2*15.2
+let mim_area_um2 = 21*21 + 40*29.9*30 + 14.1*14.1
 echo "c1_pf = $&c1_pf"
 echo "c2_pf = $&c2_pf"
 echo "c3_pf = $&c3_pf"
@@ -78,10 +78,10 @@ echo "mim_area_um2 = $&mim_area_um2"
 * hold settling to 0.1 % of the step
 tran 0.1n 800n
 meas tran t_hold when v(hold)=0.9 rise=1
-meas tran t_cp_start when v(cp)=0.6993 rise=1
-meas tran t_zero_start when v(xf.zero)=0.6993 rise=1
-meas tran t_zero_step when v(xf.zero)=0.9997 rise=1
-meas tran t_cp_step when v(cp)=0.9997 rise=1
+meas tran t_cp_start when v(cp)=0.5994 rise=1
+meas tran t_zero_start when v(xf.zero)=0.5994 rise=1
+meas tran t_zero_step when v(xf.zero)=1.0995 rise=1
+meas tran t_cp_step when v(cp)=1.0995 rise=1
 meas tran v_held find v(cp) at=595n
 meas tran v_released find v(cp) at=700n
 let hold_settle_ns = (max(t_cp_start, t_zero_start) - t_hold)*1e9

@@ -14,7 +14,7 @@ xcint vint 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 btune vtune 0 v = v(vctrl) + 1.3*(v(vint) - 0.85)
 
 * divider, retimer, pfd and modulator
-.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/model/loop_model.vvp" "+ref_start=23.7"] delay=1e-12
+.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/model/loop_model.vvp" "+ref_start=23.7" "+closed"] delay=1e-12
 alogic [vco_d] [release_d ref_d div_d up_d dn_d dacen_d c5 c4 c3 c2 c1 c0] logic_model
 
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12)
