@@ -900,6 +900,17 @@ def choose_band(bands, target):
     return int(np.argmin(np.abs(bands - target)))
 
 
+def tuning_points(vpre, window, spacing=0.015):
+    """vctrl points of the tuning curve: the three presets, then the window's ends and quarters
+    where they are at least spacing from every point already taken."""
+    points = [vpre[sel] for sel in ("00", "01", "10")]
+    low, high = window
+    for v in (low, high, low + (high - low) / 4, high - (high - low) / 4):
+        if all(abs(v - p) >= spacing for p in points):
+            points.append(v)
+    return sorted(points)
+
+
 def fit_corner(corner, target, log=print):
     """Measure every block value the model needs at the corner and fit the model to it."""
     bias = measure_bias(corner)
@@ -908,7 +919,7 @@ def fit_corner(corner, target, log=print):
     bands = ring_sweep(corner, bias, "ring_bands", [(band, vref) for band in range(32)], settle=4e-9, periods=8)
     band = choose_band(bands, target)
 
-    points = sorted({0.60, vpre["00"], vref, vpre["10"], 1.10})
+    points = tuning_points(vpre, LOCK_WINDOW)
     curve = ring_sweep(corner, bias, "ring_curve", [(band, v) for v in points], settle=20e-9)
     index = points.index(vref)
     k1, k2, k3 = fit_tuning(points, curve, vref, curve[index])
@@ -918,8 +929,9 @@ def fit_corner(corner, target, log=print):
     residual = np.max(np.abs(fit.frequency(band, np.array(points)) / curve - 1))
     vlock, kvco = lock_point(fit, band, target)
 
-    # the logic's count sees the slope between the two count presets
-    counted = (fit.frequency(band, vpre[COUNT_PRESETS[1]]) - fit.frequency(band, vpre[COUNT_PRESETS[0]])) / 0.30
+    # the logic's count sees the chord between the two count presets, as the bias block sets them
+    low, high = vpre[COUNT_PRESETS[0]], vpre[COUNT_PRESETS[1]]
+    counted = (fit.frequency(band, high) - fit.frequency(band, low)) / (high - low)
     fit.icp_code = pump_code(counted, target / F_REF)
     pump = measure_pump(corner, bias, fit.icp_code, vlock)
     fit.i_up, fit.i_dn = pump["i_up"], pump["i_dn"]

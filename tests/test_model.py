@@ -479,3 +479,17 @@ def test_margin_peak_of_lead_lag(c1, c2):
 def test_margin_peak_at_the_scan_end_fails():
     with pytest.raises(ModelError):
         modellib.margin_peak(F, 8.3e3 + 1 / (S * 67e-12), 200e-6, 150e6, 19.3125, t_ref=1e-15)
+
+
+# tuning curve points
+
+def test_tuning_points_keep_presets_and_spread():
+    first = modellib.tuning_points({"00": 0.6993, "01": 0.85, "10": 0.9994}, (0.60, 1.10))
+    assert first == pytest.approx([0.60, 0.6993, 0.725, 0.85, 0.975, 0.9994, 1.10])
+    wide = modellib.tuning_points({"00": 0.5993, "01": 0.85, "10": 1.0994}, (0.60, 1.10))
+    assert wide == pytest.approx([0.5993, 0.725, 0.85, 0.975, 1.0994])
+
+
+def test_tuning_points_need_every_preset():
+    with pytest.raises(KeyError):
+        modellib.tuning_points({"00": 0.6, "10": 1.1}, (0.60, 1.10))
