@@ -323,12 +323,13 @@ def clock_start(edges, t_end, gap=2.0, periods=50):
     return float(edges[first]), float(1 / final)
 
 
-def ring_start(corner, tstop=1.8e-6, ramp=100e-9):
+def ring_start(corner, tstops=(1.5e-6, 2.5e-6), ramp=100e-9):
     """Start time of bias, ring and buffer from rest: supply ramped from 0, hold high, the reset band
     and the middle preset through the filter, slow path held.
 
     Steps of at most 100 ps give the start of 20 ps steps within a few nanoseconds; with 1 ns the
-    ring started 0.35 us later.
+    ring started 0.35 us later. The run is made to the first of tstops, and to the next only
+    where the ring has not started with enough edges by then.
     """
     ports = corner.ports("ring")
     lines = [f"ring cold start", f".include {corner.header}", f".include {corner.netlist}", f".include {KIT_CELLS}",
@@ -350,14 +351,17 @@ def ring_start(corner, tstop=1.8e-6, ramp=100e-9):
              f"cload ck vss {CLOCK_LOAD[0]}",
              f"cinputs ck vss {CLOCK_LOAD[1]}"]
     data = corner.work / "ring_start.txt"
-    run_deck(corner, "ring_start", lines, [f"tran 100p {tstop:.4e} 0 100p uic", f"wrdata {data} v(ck) v(vctrl)"])
-    waves = measure.read_wrdata(data, ["ck", "vctrl"])
-    try:
-        edges = measure.crossings(*waves["ck"], corner.vdd / 2, "rise")
-    except measure.MeasureError:
-        raise ModelError(f"the ring did not start in {tstop * 1e6:.3g} us") from None
-    start, frequency = clock_start(edges, waves["ck"][0][-1])
-    return {"start": start, "frequency": frequency, "vctrl": float(waves["vctrl"][1][-1])}
+    for k, tstop in enumerate(tstops):
+        run_deck(corner, "ring_start", lines, [f"tran 100p {tstop:.4e} 0 100p uic", f"wrdata {data} v(ck) v(vctrl)"])
+        waves = measure.read_wrdata(data, ["ck", "vctrl"])
+        try:
+            edges = measure.crossings(*waves["ck"], corner.vdd / 2, "rise")
+            start, frequency = clock_start(edges, waves["ck"][0][-1])
+        except (measure.MeasureError, ModelError) as error:
+            if k == len(tstops) - 1:
+                raise ModelError(f"the ring did not start in {tstop * 1e6:.3g} us: {error}") from None
+            continue
+        return {"start": start, "frequency": frequency, "vctrl": float(waves["vctrl"][1][-1]), "tstop": tstop}
 
 
 def measure_slow_gm(corner, vctrl):
