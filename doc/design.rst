@@ -83,31 +83,31 @@ I_CP 200 µA, K_VCO 150 MHz/V and N 19.3125. The block benches give the values b
      - ring_block
    * - C1
      - 1.4 pF
-     - 1.405 pF, with 40 fF of bench load
+     - 0.972 pF, with 40 fF of bench load, about 1.35 pF with the loads on cp in the loop
      - filter_block
    * - R1
      - 8.3 kΩ
-     - 8.296 kΩ
+     - 8.724 kΩ
      - filter_block
    * - C2
      - 67 pF
-     - 67.16 pF
+     - 72.59 pF
      - filter_block
    * - R3, C3
      -
-     - 20.00 kΩ, 0.504 pF with the ring load
+     - 20.00 kΩ, 0.439 pF with the bench's ring load
      - filter_block
    * - zero, pole
      -
-     - 285.7 kHz, 13.94 MHz
+     - 251.3 kHz, 19.03 MHz (bench loads)
      - filter_block
    * - ripple pole R3 C3
      - near 16 MHz
-     - 15.79 MHz
+     - 18.13 MHz
      - filter_block
    * - MIM area
      - about 69 pF
-     - 34091 µm²
+     - 36520 µm², 74.0 pF
      - filter_block
    * - DAC charge at code 32 against the pump
      - equal after trim
@@ -1305,33 +1305,55 @@ behavioural sources, and pump and DAC are behavioural current sources on cp.
    * - drift of the chosen band over supply and temperature
      - bias, ring, held slow path and buffer at ±5 % supply and at −40 and 125 °C
 
-The pump code is the one that the K_VCO count would choose from the slope between the
-0.70 V and 1.00 V presets. The bandwidth row is the unity-gain frequency of
-I_CP·K_VCO·Z(s)/(N·s)·exp(−s·T_ref/2) with the measured impedance and K_VCO the local slope
-at the lock vctrl. The closed-loop −3 dB bandwidth is printed beside it.
+The fit's pump code is the one that the K_VCO count would choose from the chord between the
+two count presets. The bandwidth and phase-margin rows judge the loop that the cold start
+leaves: the band and pump code that the logic chose, K_VCO the fitted slope at that band's
+lock point, and the filter's impedance with its loads at that band and code. The bandwidth
+row is the unity-gain frequency of I_CP·K_VCO·Z(s)/(N·s)·exp(−s·T_ref/2), and the
+closed-loop −3 dB bandwidth is printed beside it. The bench also prints the same loop at the
+fitted band and code (``bandwidth_fit_mhz``, ``phase_margin_fit_deg``) and at the logic's
+aimed loop gain, I_CP·K_VCO/N of 200 µA × 150 MHz/V over 19.3125, scaled by 0.83 and 1.19,
+the K_VCO count's worst error of 13 % with the pump code's rounding of 5 % (``_nominal``,
+``_gain_low``, ``_gain_high``).
 
-The cold start runs from a discharged filter through reset, band search, K_VCO count,
-acquisition and calibration. Its frequency is taken from the oscillator's phase over
-windows of 16 reference periods, and the lock time is the end of the last window outside
-100 ppm, counted from the reset release, with at least 1 µs inside the limit after it.
+The cold start runs from rest. A transistor run of bias, filter, ring and buffer measures
+when the ring starts at the corner (``ring_start_us``): the supply ramps from 0 in 100 ns,
+hold is high, and the ring sits at the reset band 16 with the middle preset through the
+filter. The start is the first clock edge after the last period longer than twice the
+final one. The model's oscillator stays silent until then, and the logic leaves bias
+settle once fcount has counted it. Reset and the register writes are made in the first
+femtoseconds of the run, since the silent ring cannot pace them, so the lock time counts
+from the reset release at time zero. Its frequency is taken from the oscillator's phase
+over windows of 16 reference periods, and the lock time is the end of the last window
+outside 100 ppm, with at least 1 µs inside the limit after it.
+
+While hold is high no pump or DAC charge reaches cp. Hold resets both PFD flip-flops and
+holds dnoff off, the retimer holds dacen low, and the divider stays at a division boundary.
+Hold falls just after a reference edge, and the divider then counts a whole division of
+its modulus before its first edge, so the first comparison sees a few VCO periods of phase
+error. ``vctrl_min_after_close_v`` is the least vctrl from the fall of hold to the end of the
+run.
 
 The oscillator has a second input for the slow path, with the fitted gain and its range as
 hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the
 kit's 100/100 µm MIM capacitor, held at the set point by 10 kΩ until the logic's
 tune_release goes high. The phase step keeps it held, because the transistor runs that it is
-compared with have no slow path. The cold start runs on after its 12 µs: the oscillator's
-free-running frequency is ramped by the larger of the supply and temperature drifts measured
-at the corner, in its measured direction, over 10 µs, followed by 2 µs at the new value.
-A slew of 165 °C in 100 µs is already far faster than a die warms, and the run shortens it
-ten times more to stay near its CPU time. The integrator's gm is raised ten times during the
-ramp, so ramp and slow loop keep the ratio of the 100 µs case, and the slow loop's unity gain
-(at most 250 kHz then) stays eight times below the loop's. Lock is held
-(``drift_lock_held``) when the logic's lock stays high from the ramp's start to the end,
-vctrl stays within 0.60 to 1.10 V, where the pump keeps its current, and the last 0.5 µs is
-within 100 ppm. ``drift_ppm_worst`` is the worst error of the 16-period windows that end
-after the ramp's start.
+compared with have no slow path.
 
-.. list-table:: drift case of the model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff), model fitted to schematic blocks at the corner
+The drift case is a bench of its own (``scripts/drift_bench.py``, bench ``drift``), so the
+model bench runs only what its rows need. It fits the model as the model bench does and runs
+the same cold start on past its 12 µs: the oscillator's free-running frequency is ramped by
+the larger of the supply and temperature drifts measured at the corner, in its measured
+direction, over 10 µs, followed by 2 µs at the new value. A slew of 165 °C in 100 µs is
+already far faster than a die warms, and the run shortens it ten times more to stay near its
+CPU time. The integrator's gm is raised ten times during the ramp, so ramp and slow loop keep
+the ratio of the 100 µs case, and the slow loop's unity gain (at most 250 kHz then) stays
+eight times below the loop's. Lock is held (``drift_lock_held``) when the logic's lock stays
+high from the ramp's start to the end, vctrl stays within 0.60 to 1.10 V, where the pump
+keeps its current, and the last 0.5 µs is within 100 ppm. ``drift_ppm_worst`` is the worst
+error of the 16-period windows that end after the ramp's start.
+
+.. list-table:: drift case, then part of the model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff) before the split, model fitted to schematic blocks at the corner, first filter
    :header-rows: 1
 
    * - Figure
@@ -1376,8 +1398,8 @@ The worst errors come where the ramp's slope starts and stops at once (at ff 820
 microsecond, ten times the 100 µs case), and a real slew changes its rate far more gently.
 With the gm boost kept on after the ramp, the first attempt left 127 and 131 ppm in the last
 0.5 µs at ss and ff (``runs/model_drift.txt``), because the slow path then moved vint at ten
-times its real rate while vctrl was still returning to the set point. The bench takes 7 to 9
-CPU minutes a corner, over its 5-minute aim, 3 of them for the drift case.
+times its real rate while vctrl was still returning to the set point. The model bench then
+took 7 to 9 CPU minutes a corner, 3 of them for the drift case.
 
 Loop and cycles benches
 -----------------------

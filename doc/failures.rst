@@ -133,6 +133,18 @@ Preset short at −40 °C
    1.1 kΩ. With the PMOS wells on vdd, body effect left the PMOS near threshold. The wells
    now sit on vpre, and the step settles in 214 ns at −40 °C and 139 ns at 27 °C.
 
+Margin peak at half the aimed loop gain
+   In the loop the pump, DAC and sign detector add about 0.43 pF to cp, so the first filter's
+   C1 was 1.75 pF in effect. With the PFD's half-period delay its phase margin peaked at 0.52
+   times the logic's aimed loop gain (58.4°) and fell to 51.3° at 1.19 times, the K_VCO
+   count's worst error (model bench, tt). Centring the peak needs the zero near 0.6 MHz with
+   C1 and the R3–C3 pole both faster, and every such candidate raised the 50 MHz ripple by
+   10 dB or more, while the reference spur had 3.8 dB left at ff. Inside that budget a centred
+   peak reached only 52 to 54°. C1 is now 0.9 pF, C2 73 pF and R1 8.7 kΩ, which puts the
+   window on the margin's flat upper shoulder: 55.6° at the aimed gain and 52.7° at 1.19
+   times at tt (51.8° at ss), with the spur 2.2 dB higher at −39.4 dBc
+   (``runs/model_filter_attempts.txt``).
+
 PFD
 ---
 
@@ -586,6 +598,13 @@ Pump code held I_CP·K_VCO instead of the loop gain
    model's loop gave 3.07 MHz and 40.8° (model fitted at tt), outside the limits of 2.8 MHz
    and 50°. The code is now chosen as the logic chooses it, code 4 there (150 µA), which
    gives 1.89 MHz and 53.7°. Nothing changes at N = 19.3125.
+
+Ring start depends on the time step
+   The first transistor run of the ring's cold start, with steps of up to 1 ns, found the
+   clock starting 1.49 µs after the supply at tt, against 1.14 µs with steps of 20 ps. The
+   ring grows from small swings, and coarse steps delayed that growth. Steps of up to 100 ps
+   give 1.141 µs, within 3 ns of the fine run, in 65 s of CPU instead of 220 s, and the
+   model bench uses them.
 
 Frequency counter
 -----------------
