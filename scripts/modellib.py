@@ -676,7 +676,7 @@ def loop_figures(frequency, z, icp, kvco, n, t_ref=1 / F_REF):
             "peaking_db": float(20 * np.log10(closed.max() / closed[0]))}
 
 
-def margin_peak(frequency, z, icp, kvco, n, t_ref=1 / F_REF, low=0.4, high=2.5, points=241):
+def margin_peak(frequency, z, icp, kvco, n, t_ref=1 / F_REF, low=0.1, high=4.0, points=241):
     """Loop gain, relative to icp * kvco, at which the phase margin peaks, and that margin.
 
     The peak must lie inside the scan from low to high times the gain.
