@@ -121,6 +121,39 @@ I_CP 200 µA, K_VCO 150 MHz/V and N 19.3125. The block benches give the values b
 K_VCO misses the plan's 150 MHz/V. The higher gain keeps the top band overlap above 3 %,
 and the pump code can take the loop gain back (code 4 to 5 at band 7).
 
+The filter is re-centred from the plan's values for the loop that the cold start leaves. In
+the loop the pump, DAC and sign detector add about 0.43 pF to cp, so the plan's C1 acted as
+1.75 pF, and with the PFD's half-period delay the margin peaked at half the logic's aimed
+loop gain and fell to 51.3° at 1.19 times it. A peak at the aimed gain needs the zero near
+0.6 MHz and C1 and the R3–C3 pole both faster, which raises the reference spur by 10 dB or
+more, and within the spur's budget such a peak reached only 52 to 54°. C1 is therefore
+0.9 pF and C2 73 pF, with R1 8.7 kΩ for the bandwidth: the margin is flat across the count's
+error window, and the spur rises 2.2 dB to −39.4 dBc at tt (``runs/model_filter_attempts.txt``).
+
+.. list-table:: loop at the logic's aimed gain and at the K_VCO count's worst error, model bench (``signoff sim signoff/diptych.toml model --corner tt``, ss, ff), schematic blocks, re-centred filter
+   :header-rows: 1
+
+   * - Corner
+     - 0.83 times, MHz / deg
+     - aimed gain, MHz / deg
+     - 1.19 times, MHz / deg
+     - margin peak, times / deg
+   * - tt
+     - 1.63 / 58.0
+     - 1.94 / 55.6
+     - 2.25 / 52.7
+     - 0.48 / 60.9
+   * - ss
+     - 1.52 / 58.0
+     - 1.81 / 55.1
+     - 2.11 / 51.8
+     - 0.42 / 62.4
+   * - ff
+     - 1.75 / 58.2
+     - 2.07 / 56.3
+     - 2.42 / 53.9
+     - 0.56 / 59.6
+
 Blocks
 ------
 
