@@ -130,7 +130,7 @@ more, and within the spur's budget such a peak reached only 52 to 54°. C1 is th
 0.9 pF and C2 73 pF, with R1 8.7 kΩ for the bandwidth: the margin is flat across the count's
 error window, and the spur rises 2.2 dB to −39.4 dBc at tt (``runs/model_filter_attempts.txt``).
 
-.. list-table:: loop at the logic's aimed gain and at the K_VCO count's worst error, model bench (``signoff sim signoff/diptych.toml model --corner tt``, ss, ff), schematic blocks, re-centred filter
+.. list-table:: loop at the logic's aimed gain and at the K_VCO count's worst error, model bench (``signoff sim signoff/diptych.toml model --corner tt``, ss, ff), schematic blocks, re-centred filter, ``runs/model_bench_corners.txt``
    :header-rows: 1
 
    * - Corner
@@ -152,7 +152,7 @@ error window, and the spur rises 2.2 dB to −39.4 dBc at tt (``runs/model_filte
      - 1.75 / 58.2
      - 2.07 / 56.3
      - 2.42 / 53.9
-     - 0.56 / 59.6
+     - 0.57 / 59.6
 
 Blocks
 ------
@@ -1366,6 +1366,56 @@ Hold falls just after a reference edge, and the divider then counts a whole divi
 its modulus before its first edge, so the first comparison sees a few VCO periods of phase
 error. ``vctrl_min_after_close_v`` is the least vctrl from the fall of hold to the end of the
 run.
+
+.. list-table:: model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff), commit 91a0895 with the bias presets at 0.60, 0.85 and 1.10 V, model fitted to schematic blocks at the corner (``runs/model_bench_corners.txt``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ring_start_us
+     - 1.141
+     - 1.326
+     - 1.029
+   * - close_us, lock_flag_us
+     - 5.98, 7.62
+     - 6.18, 7.82
+     - 5.88, 7.52
+   * - lock_time_us
+     - 8.44
+     - 8.68
+     - 7.54
+   * - lock_band, lock_icp_code
+     - 4, 1
+     - 2, 2
+     - 7, 0
+   * - vctrl_min_after_close_v, at a lock point of
+     - 0.597, 0.717
+     - 0.755, 0.766
+     - 0.860, 0.872
+   * - loop gain against the aim
+     - 0.90
+     - 1.01
+     - 1.10
+   * - bandwidth_mhz, phase_margin_deg
+     - 1.765, 56.9
+     - 1.820, 55.0
+     - 2.255, 55.1
+   * - bandwidth_fit_mhz, phase_margin_fit_deg (band and code of the fit)
+     - 2.079, 54.3 (5, 2)
+     - 1.820, 55.0 (2, 2)
+     - 2.255, 55.1 (7, 0)
+   * - cpu_s
+     - 313
+     - 281
+     - 361
+
+Every row holds at every corner. The loop closes 5.9 to 6.2 µs after the reset release,
+0.8 to 1.1 µs later than the budget's 5.1 µs for the stages before the close, and the
+acquisition then takes 1.7 to 2.5 µs, inside its 2.6 µs. At ff the K_VCO of 329 MHz/V leaves the pump at code 0 and the loop 1.10 times the
+aim. The bench takes 5 to 6 CPU minutes a corner, of which the ring's start takes 0.7 to
+1.7 minutes.
 
 The oscillator has a second input for the slow path, with the fitted gain and its range as
 hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the

@@ -625,6 +625,24 @@ Ring start depends on the time step
    give 1.141 µs, within 3 ns of the fine run, in 65 s of CPU instead of 220 s, and the
    model bench uses them.
 
+Count presets out of step with the logic
+   With the logic that counts K_VCO once at 0.60 and 1.10 V merged, the model's cold start at
+   tt chose pump code 7 where the fit gives 2, and the loop it left had 47.5° of margin at
+   1.51 times the aimed gain (model bench, tt). The bias on this branch still set the presets
+   at 0.70 and 1.00 V, so the counted span was 0.3 V where the logic's arithmetic takes 0.5 V.
+   The model reads the presets from the bias block, so nothing in it changes: with the bias
+   that sets 0.60, 0.85 and 1.10 V the cold start chooses code 1 at tt and 2 at ss, and the
+   rows hold (``runs/model_bench_corners.txt``).
+
+Loop closed on the divider's arbitrary phase
+   The corner work's cold starts pulled vctrl to 0.42 V at tt and 0.22 V at ss after the
+   loop closed, because the divider's phase against the reference was whatever the count
+   had left. The model's divider is now held at a division boundary while hold is high and
+   counts a whole division after it falls, hold resets the PFD and holds dnoff and dacen
+   off, and the least vctrl after the close is 0.60 V at tt and 0.76 V at ss, against
+   lock points of 0.72 and 0.77 V. The same gating keeps pump and DAC charge off cp during
+   the K_VCO count, so the count at ss now chooses the fit's code 2 in place of 5.
+
 Frequency counter
 -----------------
 
