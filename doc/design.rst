@@ -1413,9 +1413,9 @@ run.
 
 Every row holds at every corner. The loop closes 5.9 to 6.2 µs after the reset release,
 0.8 to 1.1 µs later than the budget's 5.1 µs for the stages before the close, and the
-acquisition then takes 1.7 to 2.5 µs, inside its 2.6 µs. At ff the K_VCO of 329 MHz/V leaves the pump at code 0 and the loop 1.10 times the
-aim. The bench takes 5 to 6 CPU minutes a corner, of which the ring's start takes 0.7 to
-1.7 minutes.
+acquisition then takes 1.7 to 2.5 µs, inside its 2.6 µs. At ff the K_VCO of 329 MHz/V
+leaves the pump at code 0 and the loop 1.10 times the aim. The bench takes 5 to 6 CPU
+minutes a corner, of which the ring's start takes 0.7 to 1.7 minutes.
 
 The oscillator has a second input for the slow path, with the fitted gain and its range as
 hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the
