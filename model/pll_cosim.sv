@@ -154,9 +154,11 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
         write_register(4'd1, {19'd0, 1'(icp_given), 1'(band_given), 1'b0, 1'(calibrate), 1'(cancel)}, 1'b1);
     end
 
-    // early start: two pulses for the modulator's reset synchronizer, and three more, each a
-    // modulator step, only where a word or cancel other than the reset values must cross
-    if (early) begin
+    // early start of a closed loop: two pulses for the modulator's reset synchronizer, and
+    // three more, each a modulator step, only where a word or cancel other than the reset
+    // values must cross; a cold start leaves the dck domain to the logic, which releases it
+    // and presets the modulator from the word while the divider is held
+    if (early && closed) begin
       repeat (2) pulse_dck();
       for (int k = 0; k < 3 && {ctrl.dck_word, ctrl.dck_cancel} != {ctrl.word, ctrl.cancel}; k++) pulse_dck();
       if ({ctrl.dck_word, ctrl.dck_cancel} != {ctrl.word, ctrl.cancel})
