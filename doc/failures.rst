@@ -625,6 +625,15 @@ Ring start depends on the time step
    give 1.141 µs, within 3 ns of the fine run, in 65 s of CPU instead of 220 s, and the
    model bench uses them.
 
+Word stuck before the modulator in a cold start
+   With the merged logic the model's cold starts at N = 11.0 and 15.5 stopped at once with
+   "word and cancel did not reach the modulator", and the loop never closed. The wrapper
+   wrote the word in the first femtoseconds and pushed it across to the dck domain with
+   clock pulses, but the logic now keeps that domain in reset until the held divider is
+   about to start, and presets the modulator from the word then. A cold start now leaves
+   the dck domain to the logic, and only a run that starts with the loop closed pushes the
+   word across.
+
 Count presets out of step with the logic
    With the logic that counts K_VCO once at 0.60 and 1.10 V merged, the model's cold start at
    tt chose pump code 7 where the fit gives 2, and the loop it left had 47.5° of margin at
