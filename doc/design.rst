@@ -1367,7 +1367,7 @@ its modulus before its first edge, so the first comparison sees a few VCO period
 error. ``vctrl_min_after_close_v`` is the least vctrl from the fall of hold to the end of the
 run.
 
-.. list-table:: model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff), commit 91a0895 with the bias presets at 0.60, 0.85 and 1.10 V, model fitted to schematic blocks at the corner (``runs/model_bench_corners.txt``)
+.. list-table:: model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff), commit 91a0895 (tt repeated at d3b068f, same figures) with the bias presets at 0.60, 0.85 and 1.10 V, model fitted to schematic blocks at the corner (``runs/model_bench_corners.txt``)
    :header-rows: 1
 
    * - Figure
