@@ -648,8 +648,9 @@ Loop closed on the divider's arbitrary phase
    loop closed, because the divider's phase against the reference was whatever the count
    had left. The model's divider is now held at a division boundary while hold is high and
    counts a whole division after it falls, hold resets the PFD and holds dnoff and dacen
-   off, and the least vctrl after the close is 0.60 V at tt and 0.76 V at ss, against
-   lock points of 0.72 and 0.77 V. The same gating keeps pump and DAC charge off cp during
+   off. The least vctrl after the close is now 0.597 V at tt, 2 mV under the 0.60 V preset
+   at which the logic closes the loop there (lock point 0.72 V), and 0.755 V at ss, 11 mV
+   under its lock point. The same gating keeps pump and DAC charge off cp during
    the K_VCO count, so the count at ss now chooses the fit's code 2 in place of 5.
 
 Frequency counter
