@@ -1417,6 +1417,12 @@ acquisition then takes 1.7 to 2.5 µs, inside its 2.6 µs. At ff the K_VCO of 32
 leaves the pump at code 0 and the loop 1.10 times the aim. The bench takes 5 to 6 CPU
 minutes a corner, of which the ring's start takes 0.7 to 1.7 minutes.
 
+``make cold-starts`` runs the model bench at N = 11.0, 15.5 and 22.0 at each corner and
+writes ``runs/model_cold_starts.txt``. Run at commit d3b068f with the bias presets at 0.60,
+0.85 and 1.10 V, every cold start locks within 6.78 to 9.06 µs (the longest at ss and
+N = 15.5), and the loops they leave have 53.1 to 56.8° of margin and 1.67 to 2.27 MHz, with
+pump codes from 0 to 9. At ff the pump stays at code 0 from N = 15.5 up.
+
 The oscillator has a second input for the slow path, with the fitted gain and its range as
 hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the
 kit's 100/100 µm MIM capacitor, held at the set point by 10 kΩ until the logic's
