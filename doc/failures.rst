@@ -637,7 +637,7 @@ Word stuck before the modulator in a cold start
 Count presets out of step with the logic
    With the logic that counts K_VCO once at 0.60 and 1.10 V merged, the model's cold start at
    tt chose pump code 7 where the fit gives 2, and the loop it left had 47.5° of margin at
-   1.51 times the aimed gain (model bench, tt). The bias on this branch still set the presets
+   1.51 times the aimed gain (model bench at tt, commit 4c7c4a9). The bias on this branch still set the presets
    at 0.70 and 1.00 V, so the counted span was 0.3 V where the logic's arithmetic takes 0.5 V.
    The model reads the presets from the bias block, so nothing in it changes: with the bias
    that sets 0.60, 0.85 and 1.10 V the cold start chooses code 1 at tt and 2 at ss, and the
