@@ -1488,7 +1488,9 @@ microsecond, ten times the 100 µs case), and a real slew changes its rate far m
 With the gm boost kept on after the ramp, the first attempt left 127 and 131 ppm in the last
 0.5 µs at ss and ff (``runs/model_drift.txt``), because the slow path then moved vint at ten
 times its real rate while vctrl was still returning to the set point. The model bench then
-took 7 to 9 CPU minutes a corner, 3 of them for the drift case.
+took 7 to 9 CPU minutes a corner, 3 of them for the drift case. On its own bench, from rest
+and with the merged logic, the case holds lock at tt (``drift_lock_held`` 1, 26 ppm at the
+end, vctrl 0.746 to 0.881 V, 519 CPU seconds, ``runs/model_drift.txt``).
 
 Loop and cycles benches
 -----------------------
