@@ -83,31 +83,31 @@ I_CP 200 µA, K_VCO 150 MHz/V and N 19.3125. The block benches give the values b
      - ring_block
    * - C1
      - 1.4 pF
-     - 1.405 pF, with 40 fF of bench load
+     - 0.972 pF, with 40 fF of bench load, about 1.35 pF with the loads on cp in the loop
      - filter_block
    * - R1
      - 8.3 kΩ
-     - 8.296 kΩ
+     - 8.724 kΩ
      - filter_block
    * - C2
      - 67 pF
-     - 67.16 pF
+     - 72.59 pF
      - filter_block
    * - R3, C3
      -
-     - 20.00 kΩ, 0.504 pF with the ring load
+     - 20.00 kΩ, 0.439 pF with the bench's ring load
      - filter_block
    * - zero, pole
      -
-     - 285.7 kHz, 13.94 MHz
+     - 251.3 kHz, 19.03 MHz (bench loads)
      - filter_block
    * - ripple pole R3 C3
      - near 16 MHz
-     - 15.79 MHz
+     - 18.13 MHz
      - filter_block
    * - MIM area
      - about 69 pF
-     - 34091 µm²
+     - 36520 µm², 74.0 pF
      - filter_block
    * - DAC charge at code 32 against the pump
      - equal after trim
@@ -120,6 +120,39 @@ I_CP 200 µA, K_VCO 150 MHz/V and N 19.3125. The block benches give the values b
 
 K_VCO misses the plan's 150 MHz/V. The higher gain keeps the top band overlap above 3 %,
 and the pump code can take the loop gain back (code 4 to 5 at band 7).
+
+The filter is re-centred from the plan's values for the loop that the cold start leaves. In
+the loop the pump, DAC and sign detector add about 0.43 pF to cp, so the plan's C1 acted as
+1.75 pF, and with the PFD's half-period delay the margin peaked at half the logic's aimed
+loop gain and fell to 51.3° at 1.19 times it. A peak at the aimed gain needs the zero near
+0.6 MHz and C1 and the R3–C3 pole both faster, which raises the reference spur by 10 dB or
+more, and within the spur's budget such a peak reached only 52 to 54°. C1 is therefore
+0.9 pF and C2 73 pF, with R1 8.7 kΩ for the bandwidth: the margin is flat across the count's
+error window, and the spur rises 2.2 dB to −39.4 dBc at tt (``runs/model_filter_attempts.txt``).
+
+.. list-table:: loop at the logic's aimed gain and at the K_VCO count's worst error, model bench (``signoff sim signoff/diptych.toml model --corner tt``, ss, ff), schematic blocks, re-centred filter, ``runs/model_bench_corners.txt``
+   :header-rows: 1
+
+   * - Corner
+     - 0.83 times, MHz / deg
+     - aimed gain, MHz / deg
+     - 1.19 times, MHz / deg
+     - margin peak, times / deg
+   * - tt
+     - 1.63 / 58.0
+     - 1.94 / 55.6
+     - 2.25 / 52.7
+     - 0.48 / 60.9
+   * - ss
+     - 1.52 / 58.0
+     - 1.81 / 55.1
+     - 2.11 / 51.8
+     - 0.42 / 62.4
+   * - ff
+     - 1.75 / 58.2
+     - 2.07 / 56.3
+     - 2.42 / 53.9
+     - 0.57 / 59.6
 
 Blocks
 ------
@@ -1435,33 +1468,111 @@ behavioural sources, and pump and DAC are behavioural current sources on cp.
    * - drift of the chosen band over supply and temperature
      - bias, ring, held slow path and buffer at ±5 % supply and at −40 and 125 °C
 
-The pump code is the one that the K_VCO count would choose from the slope between the
-0.70 V and 1.00 V presets. The bandwidth row is the unity-gain frequency of
-I_CP·K_VCO·Z(s)/(N·s)·exp(−s·T_ref/2) with the measured impedance and K_VCO the local slope
-at the lock vctrl. The closed-loop −3 dB bandwidth is printed beside it.
+The fit's pump code is the one that the K_VCO count would choose from the chord between the
+two count presets. The bandwidth and phase-margin rows judge the loop that the cold start
+leaves: the band and pump code that the logic chose, K_VCO the fitted slope at that band's
+lock point, and the filter's impedance with its loads at that band and code. The bandwidth
+row is the unity-gain frequency of I_CP·K_VCO·Z(s)/(N·s)·exp(−s·T_ref/2), and the
+closed-loop −3 dB bandwidth is printed beside it. The bench also prints the same loop at the
+fitted band and code (``bandwidth_fit_mhz``, ``phase_margin_fit_deg``) and at the logic's
+aimed loop gain, I_CP·K_VCO/N of 200 µA × 150 MHz/V over 19.3125, scaled by 0.83 and 1.19,
+the K_VCO count's worst error of 13 % with the pump code's rounding of 5 % (``_nominal``,
+``_gain_low``, ``_gain_high``).
 
-The cold start runs from a discharged filter through reset, band search, K_VCO count,
-acquisition and calibration. Its frequency is taken from the oscillator's phase over
-windows of 16 reference periods, and the lock time is the end of the last window outside
-100 ppm, counted from the reset release, with at least 1 µs inside the limit after it.
+The cold start runs from rest. A transistor run of bias, filter, ring and buffer measures
+when the ring starts at the corner (``ring_start_us``): the supply ramps from 0 in 100 ns,
+hold is high, and the ring sits at the reset band 16 with the middle preset through the
+filter. The start is the first clock edge after the last period longer than twice the
+final one. The model's oscillator stays silent until then, and the logic leaves bias
+settle once fcount has counted it. Reset and the register writes are made in the first
+femtoseconds of the run, since the silent ring cannot pace them, so the lock time counts
+from the reset release at time zero. Its frequency is taken from the oscillator's phase
+over windows of 16 reference periods, and the lock time is the end of the last window
+outside 100 ppm, with at least 1 µs inside the limit after it.
+
+While hold is high no pump or DAC charge reaches cp. Hold resets both PFD flip-flops and
+holds dnoff off, the retimer holds dacen low, and the divider stays at a division boundary.
+Hold falls just after a reference edge, and the divider then counts a whole division of
+its modulus before its first edge, so the first comparison sees a few VCO periods of phase
+error. ``vctrl_min_after_close_v`` is the least vctrl from the fall of hold to the end of the
+run.
+
+.. list-table:: model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff), commit 91a0895 (tt repeated at d3b068f, same figures) with the bias presets at 0.60, 0.85 and 1.10 V, model fitted to schematic blocks at the corner (``runs/model_bench_corners.txt``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ring_start_us
+     - 1.141
+     - 1.326
+     - 1.029
+   * - close_us, lock_flag_us
+     - 5.98, 7.62
+     - 6.18, 7.82
+     - 5.88, 7.52
+   * - lock_time_us
+     - 8.44
+     - 8.68
+     - 7.54
+   * - lock_band, lock_icp_code
+     - 4, 1
+     - 2, 2
+     - 7, 0
+   * - vctrl_min_after_close_v, at a lock point of
+     - 0.597, 0.717
+     - 0.755, 0.766
+     - 0.860, 0.872
+   * - loop gain against the aim
+     - 0.90
+     - 1.01
+     - 1.10
+   * - bandwidth_mhz, phase_margin_deg
+     - 1.765, 56.9
+     - 1.820, 55.0
+     - 2.255, 55.1
+   * - bandwidth_fit_mhz, phase_margin_fit_deg (band and code of the fit)
+     - 2.079, 54.3 (5, 2)
+     - 1.820, 55.0 (2, 2)
+     - 2.255, 55.1 (7, 0)
+   * - cpu_s
+     - 313
+     - 281
+     - 361
+
+Every row holds at every corner. The loop closes 5.9 to 6.2 µs after the reset release,
+0.8 to 1.1 µs later than the budget's 5.1 µs for the stages before the close, and the
+acquisition then takes 1.7 to 2.5 µs, inside its 2.6 µs. At ff the K_VCO of 329 MHz/V
+leaves the pump at code 0 and the loop 1.10 times the aim. The bench takes 5 to 6 CPU
+minutes a corner, of which the ring's start takes 0.7 to 1.7 minutes.
+
+``make cold-starts`` runs the model bench at N = 11.0, 15.5 and 22.0 at each corner and
+writes ``runs/model_cold_starts.txt``. Run at commit d3b068f with the bias presets at 0.60,
+0.85 and 1.10 V, every cold start locks within 6.78 to 9.06 µs (the longest at ss and
+N = 15.5), and the loops they leave have 53.1 to 56.8° of margin and 1.67 to 2.27 MHz, with
+pump codes from 0 to 9. At ff the pump stays at code 0 from N = 15.5 up.
 
 The oscillator has a second input for the slow path, with the fitted gain and its range as
 hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the
 kit's 100/100 µm MIM capacitor, held at the set point by 10 kΩ until the logic's
 tune_release goes high. The phase step keeps it held, because the transistor runs that it is
-compared with have no slow path. The cold start runs on after its 12 µs: the oscillator's
-free-running frequency is ramped by the larger of the supply and temperature drifts measured
-at the corner, in its measured direction, over 10 µs, followed by 2 µs at the new value.
-A slew of 165 °C in 100 µs is already far faster than a die warms, and the run shortens it
-ten times more to stay near its CPU time. The integrator's gm is raised ten times during the
-ramp, so ramp and slow loop keep the ratio of the 100 µs case, and the slow loop's unity gain
-(at most 250 kHz then) stays eight times below the loop's. Lock is held
-(``drift_lock_held``) when the logic's lock stays high from the ramp's start to the end,
-vctrl stays within 0.60 to 1.10 V, where the pump keeps its current, and the last 0.5 µs is
-within 100 ppm. ``drift_ppm_worst`` is the worst error of the 16-period windows that end
-after the ramp's start.
+compared with have no slow path.
 
-.. list-table:: drift case of the model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff), model fitted to schematic blocks at the corner
+The drift case is a bench of its own (``scripts/drift_bench.py``, bench ``drift``), so the
+model bench runs only what its rows need. It fits the model as the model bench does and runs
+the same cold start on past its 12 µs: the oscillator's free-running frequency is ramped by
+the larger of the supply and temperature drifts measured at the corner, in its measured
+direction, over 10 µs, followed by 2 µs at the new value. A slew of 165 °C in 100 µs is
+already far faster than a die warms, and the run shortens it ten times more to stay near its
+CPU time. The integrator's gm is raised ten times during the ramp, so ramp and slow loop keep
+the ratio of the 100 µs case, and the slow loop's unity gain (at most 250 kHz then) stays
+eight times below the loop's. Lock is held (``drift_lock_held``) when the logic's lock stays
+high from the ramp's start to the end, vctrl stays within 0.60 to 1.10 V, where the pump
+keeps its current, and the last 0.5 µs is within 100 ppm. ``drift_ppm_worst`` is the worst
+error of the 16-period windows that end after the ramp's start.
+
+.. list-table:: drift case, then part of the model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff) before the split, model fitted to schematic blocks at the corner, first filter
    :header-rows: 1
 
    * - Figure
@@ -1506,8 +1617,10 @@ The worst errors come where the ramp's slope starts and stops at once (at ff 820
 microsecond, ten times the 100 µs case), and a real slew changes its rate far more gently.
 With the gm boost kept on after the ramp, the first attempt left 127 and 131 ppm in the last
 0.5 µs at ss and ff (``runs/model_drift.txt``), because the slow path then moved vint at ten
-times its real rate while vctrl was still returning to the set point. The bench takes 7 to 9
-CPU minutes a corner, over its 5-minute aim, 3 of them for the drift case.
+times its real rate while vctrl was still returning to the set point. The model bench then
+took 7 to 9 CPU minutes a corner, 3 of them for the drift case. On its own bench, from rest
+and with the merged logic, the case holds lock at tt (``drift_lock_held`` 1, 26 ppm at the
+end, vctrl 0.746 to 0.881 V, 519 CPU seconds, ``runs/model_drift.txt``).
 
 Loop and cycles benches
 -----------------------

@@ -140,6 +140,18 @@ Preset short at −40 °C
    1.1 kΩ. With the PMOS wells on vdd, body effect left the PMOS near threshold. The wells
    now sit on vpre, and the step settles in 214 ns at −40 °C and 139 ns at 27 °C.
 
+Margin peak at half the aimed loop gain
+   In the loop the pump, DAC and sign detector add about 0.43 pF to cp, so the first filter's
+   C1 was 1.75 pF in effect. With the PFD's half-period delay its phase margin peaked at 0.52
+   times the logic's aimed loop gain (58.4°) and fell to 51.3° at 1.19 times, the K_VCO
+   count's worst error (model bench, tt). Centring the peak needs the zero near 0.6 MHz with
+   C1 and the R3–C3 pole both faster, and every such candidate raised the 50 MHz ripple by
+   10 dB or more, while the reference spur had 3.8 dB left at ff. Inside that budget a centred
+   peak reached only 52 to 54°. C1 is now 0.9 pF, C2 73 pF and R1 8.7 kΩ, which puts the
+   window on the margin's flat upper shoulder: 55.6° at the aimed gain and 52.7° at 1.19
+   times at tt (51.8° at ss), with the spur 2.2 dB higher at −39.4 dBc
+   (``runs/model_filter_attempts.txt``).
+
 PFD
 ---
 
@@ -646,6 +658,41 @@ Pump code held I_CP·K_VCO instead of the loop gain
    model's loop gave 3.07 MHz and 40.8° (model fitted at tt), outside the limits of 2.8 MHz
    and 50°. The code is now chosen as the logic chooses it, code 4 there (150 µA), which
    gives 1.89 MHz and 53.7°. Nothing changes at N = 19.3125.
+
+Ring start depends on the time step
+   The first transistor run of the ring's cold start, with steps of up to 1 ns, found the
+   clock starting 1.49 µs after the supply at tt, against 1.14 µs with steps of 20 ps. The
+   ring grows from small swings, and coarse steps delayed that growth. Steps of up to 100 ps
+   give 1.141 µs, within 3 ns of the fine run, in 65 s of CPU instead of 220 s, and the
+   model bench uses them.
+
+Word stuck before the modulator in a cold start
+   With the merged logic the model's cold starts at N = 11.0 and 15.5 stopped at once with
+   "word and cancel did not reach the modulator", and the loop never closed. The wrapper
+   wrote the word in the first femtoseconds and pushed it across to the dck domain with
+   clock pulses, but the logic now keeps that domain in reset until the held divider is
+   about to start, and presets the modulator from the word then. A cold start now leaves
+   the dck domain to the logic, and only a run that starts with the loop closed pushes the
+   word across.
+
+Count presets out of step with the logic
+   With the logic that counts K_VCO once at 0.60 and 1.10 V merged, the model's cold start at
+   tt chose pump code 7 where the fit gives 2, and the loop it left had 47.5° of margin at
+   1.51 times the aimed gain (model bench at tt, commit 4c7c4a9). The bias on this branch still set the presets
+   at 0.70 and 1.00 V, so the counted span was 0.3 V where the logic's arithmetic takes 0.5 V.
+   The model reads the presets from the bias block, so nothing in it changes: with the bias
+   that sets 0.60, 0.85 and 1.10 V the cold start chooses code 1 at tt and 2 at ss, and the
+   rows hold (``runs/model_bench_corners.txt``).
+
+Loop closed on the divider's arbitrary phase
+   The corner work's cold starts pulled vctrl to 0.42 V at tt and 0.22 V at ss after the
+   loop closed, because the divider's phase against the reference was whatever the count
+   had left. The model's divider is now held at a division boundary while hold is high and
+   counts a whole division after it falls, hold resets the PFD and holds dnoff and dacen
+   off. The least vctrl after the close is now 0.597 V at tt, 2 mV under the 0.60 V preset
+   at which the logic closes the loop there (lock point 0.72 V), and 0.755 V at ss, 11 mV
+   under its lock point. The same gating keeps pump and DAC charge off cp during
+   the K_VCO count, so the count at ss now chooses the fit's code 2 in place of 5.
 
 Frequency counter
 -----------------

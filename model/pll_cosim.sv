@@ -58,8 +58,8 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
   // delayed outputs cannot shorten the simulator's steps
   logic ck_model;
   assign ck_model = external ? 1'b0 : ck;
-  divider_model divider (.ck(ck_model), .p, .out(divraw));
-  retimer_model retimer (.ck(ck_model), .divraw, .div, .dnoff, .dacen(dacen_model), .sa, .sb, .dck(dck_model));
+  divider_model divider (.ck(ck_model), .hold, .p, .out(divraw));
+  retimer_model retimer (.ck(ck_model), .hold, .divraw, .div, .dnoff, .dacen(dacen_model), .sa, .sb, .dck(dck_model));
   fcount_model counter (.ck(ck_model), .en(fcount_en), .gray(count_model));
 
   // bench presets: +closed keeps the loop closed from the start, +trim= holds the DAC gain trim
@@ -154,9 +154,11 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
         write_register(4'd1, {19'd0, 1'(icp_given), 1'(band_given), 1'b0, 1'(calibrate), 1'(cancel)}, 1'b1);
     end
 
-    // early start: two pulses for the modulator's reset synchronizer, and three more, each a
-    // modulator step, only where a word or cancel other than the reset values must cross
-    if (early) begin
+    // early start of a closed loop: two pulses for the modulator's reset synchronizer, and
+    // three more, each a modulator step, only where a word or cancel other than the reset
+    // values must cross; a cold start leaves the dck domain to the logic, which releases it
+    // and presets the modulator from the word while the divider is held
+    if (early && closed) begin
       repeat (2) pulse_dck();
       for (int k = 0; k < 3 && {ctrl.dck_word, ctrl.dck_cancel} != {ctrl.word, ctrl.cancel}; k++) pulse_dck();
       if ({ctrl.dck_word, ctrl.dck_cancel} != {ctrl.word, ctrl.cancel})
