@@ -70,7 +70,9 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
 
   assign dck = external ? dck_in : dck_model;
   assign dacen = external ? dacen_in : dacen_model;
-  assign count = external ? count_in : count_model;
+  // +closed holds the sequencer in bias settle, as the transistor benches do, so that its own
+  // close does not preset the modulator again in the middle of the run
+  assign count = external ? count_in : closed ? 5'd0 : count_model;
 
   // the Icarus shim handles ports of at most 32 bits, so the outputs are two ports in a row
   assign timing_out = {div, dnoff, dacen, sa, sb, dck, divraw, therm, bin, p};
