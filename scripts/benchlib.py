@@ -16,7 +16,8 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 F_REF = 50e6
 CLOCK_LOAD = "200f"
 INPUT_LOAD = "60f"
-C1, C2, C3 = 1.4e-12, 67e-12, 0.50e-12
+# loop capacitors of spice/filter.spice with the loads on cp and vctrl
+C1, C2, C3 = 1.35e-12, 72.6e-12, 0.50e-12
 VCTRL_POINTS = [0.60, 0.75, 0.90, 1.05, 1.20]
 
 

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from benchlib import C1, C2, C3  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -27,7 +28,7 @@ VCTRL_WINDOW = (0.60, 1.10)
 CP_WINDOW = (0.45, 1.25)
 CODES = [16, 40, 63]
 ICP_CODE = 8
-C_LOOP = (1.4e-12, 67e-12, 0.47e-12)
+C_LOOP = (C1, C2, C3)
 SETTLE_CYCLES = 1
 HARMONICS = 4
 CLOCK_START = 7e-9
