@@ -227,3 +227,91 @@ each finding with the test or run that now covers it.
      - maintenance
      - ``scripts/benchlib.py`` shared by ``loop_bench.py`` and ``cycles_bench.py``
      - python tests
+
+Review of the corner work
+-------------------------
+
+The logic, the model and the three corners were reviewed against a clean-clone CI run, the
+oscillator bench at the slow-cold crossing and the design's own records, by working cases by
+hand. Rows marked pending stand in ``signoff/pending`` with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The ring's noise alone misses the jitter row: −83 dBc/Hz at 1 MHz at tt, about 17 ps
+       through the 2 MHz loop
+     - blocks jitter
+     - bias low-pass at the stage gates, tuning share on its own diode, stronger sinks
+     - pending: the quiet-ring attempt estimates −95.1, −96.5 and −94.2 dBc/Hz at tt, ss and
+       ff but misses the band and drift rows, so it is not in the design
+       (``runs/ring_quiet/``); the project row comes with that ring
+   * - D2
+     - Pump and DAC charged cp through hold, so the K_VCO count read a fifth short and the rows
+       judged the fit, not the loop that runs
+     - blocks phase margin
+     - hold gates the PFD's flip-flops and dacen and holds the divider; the bandwidth and
+       phase-margin rows take the band and pump code of the model's cold start
+     - model bench at every corner in CI, with ``bandwidth_fit_mhz`` and
+       ``phase_margin_fit_deg`` beside the rows; at ss the cold start now picks code 2, the
+       fit's code (``runs/model_bench_corners.txt``)
+   * - D3
+     - A PFD held reset latched DN on through the dnoff flip-flop
+     - blocks phase margin with D2
+     - hold clears the UP, DN and dnoff flip-flops
+     - pfd block bench, hold case: ``hold_charge_fc`` near zero and the first comparison after
+       hold within 0.34 ps of the second at tt (``runs/hold_gating.txt``)
+   * - D4
+     - Bias settle waited on fcount while fcount was off, and a silent ring hung the start
+     - blocks every cold start
+     - fcount enabled in bias settle; a 3 µs time-out sets status bit 18
+     - logic bench cases for a normal start and a silent ring
+   * - D5
+     - The cold start was counted from a running ring
+     - costs lock-time margin
+     - the model's oscillator stays silent for ``ring_start_us``, measured at the corner by a
+       transistor start of bias and ring; lock time counts from reset release; one K_VCO count
+     - model bench at every corner and ``make cold-starts`` (``runs/model_cold_starts.txt``);
+       pending: the hold-driven bias bypass comes with the quiet ring
+   * - D6
+     - Little margin for the count's error
+     - costs phase-margin and bandwidth margin
+     - presets at 0.60 and 1.10 V, 48-cycle counts, filter with C2 72.6 pF and R1 8.72 kΩ
+     - model bench prints the margin at 0.83 and 1.19 times the aimed gain; pending: the peak
+       sits at 0.42 to 0.57 times, because a centred peak raises the 50 MHz ripple past the
+       spur row (``runs/model_filter_attempts.txt``)
+   * - D7
+     - A larger tuning share doubles K_VCO
+     - blocks bandwidth and phase margin
+     - tuning share set by the 100 to 250 MHz/V aim
+     - pending with the quiet ring (127 to 191 MHz/V in its attempt)
+   * - D8
+     - Bands and drift fail at the slow-cold and fast-hot crossings
+     - blocks band overlap at a crossing
+     - the ring is designed for both crossings
+     - pending: ``make crossings`` runs both, recorded for the attempt in
+       ``runs/ring_quiet/oscillator_crossings.txt``
+   * - D9
+     - No pump code left below the loop gain at ff
+     - costs bandwidth margin
+     - K_VCO aimed so that the code sits inside its range
+     - model bench prints the chosen code; pending: ff still picks code 0 at 329 MHz/V
+   * - D10
+     - The loop closed on an arbitrary phase and the first pulses pulled vctrl to 0.42 V at tt
+       and 0.22 V at ss
+     - costs lock-time margin
+     - the divider is held while hold is high and starts on the edge where hold falls
+     - divider block bench, first edge after hold; model bench prints
+       ``vctrl_min_after_close_v``, 0.597, 0.755 and 0.860 V at tt, ss and ff
+   * - D11
+     - Runs of same-way gain-trim steps pushed the frequency past 100 ppm after the lock flag
+     - blocks lock time away from the nominal word
+     - at most one step every 16 comparisons, the way most votes went
+     - logic bench checks the 16-cycle frequency during calibration; pending: the worst window
+       reads 98.9 ppm at N = 11.3, inside the row but with about 1 ppm to spare

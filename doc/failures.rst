@@ -383,6 +383,82 @@ PTAT mirror of another length broke the temperature drift
    nominal band grew from −4.7 to −9.9 % (tt) and from −3.2 to −7.9 % (ss). The mirror is
    back at 46.4/2 µm with a separate MOS capacitor on its gate.
 
+Quiet ring attempt
+------------------
+
+The ring that meets the phase-noise budget is not in the design yet, because it misses the
+band and drift rows (``runs/ring_quiet/``). These failures were met on the way to it.
+
+Large stage devices stopped starving
+   The first quiet ring gave its fixed sources 96/1 µm and its sinks 48/1.5 µm for less
+   flicker, and ran at 2.5 GHz in band 5 with 3.7 % of tuning span. The sources and sinks sat
+   in triode through most of the cycle, and half their gate capacitance then hung on sp and sn
+   as a charge store that drove each edge past the starving current. The stage devices are
+   back at 0.5 µm, and the sinks lose flicker weight by being stronger than the stage needs.
+
+Filtered gates far from their state in a short run
+   With the low pass in place, the gates pf and nf keep the charge of the operating point,
+   where the ring stands still. Once it oscillates, the stage devices' channel charge moves
+   them by 30 to 60 mV, and they return only with the filter's 20 µs time constant. Every
+   bench that measures frequency from an operating point therefore runs with hold high, as
+   the band search does, and the bypass settles the gates in about 10 ns. The noise runs keep
+   hold low.
+
+MOS filter capacitors added channel noise
+   The first 20/20 µm MOS capacitors on pf and nf left 3.7 and 4.5 nV/√Hz on the filtered
+   gates at 1 MHz, the thermal noise of their own channels, and the bias term stayed at
+   −96.7 dBc/Hz. Both capacitors are now 4 pF MIM, and the gates carry 0.45 nV/√Hz.
+
+Tuning on the PMOS side alone too weak
+   With the tuning share feeding only the stage sources, K_VCO was 76 MHz/V in band 5 and the
+   bands spanned 3.7 %. The tuning resistor was halved, so the tuning sources carry about a
+   quarter of the source current at the lock point.
+
+Phase-noise estimate read the output node
+   The first estimate kicked the ring output and masked the impulse sensitivity by the output's
+   slope to stand for each device. Its mean over the cycle gave the tuning devices 14 dB more
+   slow gain than the measured K_VCO. Slow noise (flicker, bias, tuning) now goes through
+   measured gains, K_VCO for the tuning gate and a forced 5 mV step for the filtered gates,
+   and white noise through kicks on sp1 and sn1, where the devices drive. The earlier
+   expressions also took a quarter of the flicker and half of the white term of
+   L = (Γ_dc² S_flicker + Γ_rms² S_white)/(2Δω²).
+
+Lighter starve moved the drift (open)
+   Sinks eight times the unit let the sources set the speed and brought the sinks to
+   −99 dBc/Hz, but the ring then rose with the supply (+7.4 % over ±5 %) and slowed when hot
+   (−11.8 % from −40 to 125 °C at tt). Dropping the iref share, which rose with the supply,
+   for a PTAT-only fixed share took the temperature drift to −7.2 %. Sinks six times the unit
+   held the drift to +4.1 and −2.2 %, but the sinks then gave −94.6 dBc/Hz and the estimate
+   −93.1 dBc/Hz. The kept ring drifts +6.9 and −7.1 % at tt, and follow_combined_margin_pct is
+   −3.9 %. The drift beyond the slow path's reach stays open.
+
+Slow path's reach down limited by the tuning diode
+   The slow tuning path sources into the tuning diode to slow the ring, and that diode now
+   carries only the tuning share, about 10 µA near the lock point. The reach down fell from
+   9.4 to 4.2 % at tt.
+
+Top band overlap short (open)
+   The band steps are widest at the top of the bank, and there the lightly starved stages
+   tune least: at tt band 0 spans 9 % against a 7.6 % step to band 1, and the least overlap is
+   1.54 % at band 0 (2.74 % at band 3 at ff, 1.71 V, 125 °C). A steeper branch for bands 0 to 3
+   barely helped, since those stages are not limited by their sources. More fixed capacitance
+   trades the overlap against the top frequency at ss and −40 °C (band 0 reaches 1144 MHz).
+
+Oscillator bench over its time
+   The phase-noise estimate added kicks, gate steps and .noise to the band sweep, and the bench
+   now takes about 990 CPU seconds at tt against the aim of about ten minutes. Run on one
+   ngspice process, the fast-hot run passed its 15-minute time-out. The runs use two processes.
+
+End runs sized too fast for slow-cold
+   At ss, 1.71 V and −40 °C band 31 runs near 260 MHz at 0.60 V, below the 300 MHz from which
+   the bench sized its first runs, and only four edges fell in the window. The end runs are now
+   sized from 200 MHz.
+
+Slow path's far end settled slowly
+   At ss and 1.62 V the reach run with the slow path at its lowest current starved the tuning
+   diode, whose node then settled too slowly for the 4 ns step. The reach runs now wait 12 ns
+   after each step.
+
 Buffer
 ------
 

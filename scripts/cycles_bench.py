@@ -78,7 +78,7 @@ def cycles_bench(bench, cycles, step_ps, cancel):
         f"vctrl vctrl 0 {vlock:.5f}",
         f".ic v(xring.n1)=0 {divider_start('', bench.vdd, pfd=False)}",
     ]
-    first = bench.run("cycles_start", lines, ["v(ck)", "v(div)", "v(divraw)"], 2.2 / F_REF)
+    first = bench.run("cycles_start", lines, ["v(ck)", "v(div)", "v(divraw)"], max(2.2 / F_REF, 40 * period))
     div_start = measure.crossings(*first["div"], bench.vdd / 2, "rise")
     raw_start = measure.crossings(*first["divraw"], bench.vdd / 2, "rise")
     counted = div_start[div_start > raw_start[0]]
