@@ -609,9 +609,9 @@ filter
      - output
      - ring control voltage
 
-C1 is one 1.36 pF MIM, C2 is 37 MIM units of 29.9 by 30 µm, and R1 and R3 are
+C1 is one 21 by 21 µm MIM, C2 is 40 MIM units of 29.9 by 30 µm, and R1 and R3 are
 res_high_po_0p35. A small transmission gate ties cp to vpre and a large one (40 µm NMOS,
-120 µm PMOS) ties the node between R1 and C2, since R1·C2 is 0.56 µs. The hold PMOS wells
+120 µm PMOS) ties the node between R1 and C2, since R1·C2 is 0.63 µs. The hold PMOS wells
 sit on vpre.
 
 .. list-table:: filter, schematic, ``signoff sim signoff/diptych.toml filter_block --corner tt``
@@ -620,34 +620,33 @@ sit on vpre.
    * - Figure
      - Value
    * - c1_pf, with 40 fF of bench load
-     - 1.405
+     - 0.972
    * - c2_pf
-     - 67.16
+     - 72.59
    * - c3_pf, with ring load
-     - 0.504
+     - 0.439
    * - ctot_pf
-     - 69.07
+     - 74.01
    * - r1_kohm, r3_kohm
-     - 8.296, 20.00
+     - 8.724, 20.00
    * - f_zero_khz, f_pole_mhz
-     - 285.7, 13.94
+     - 251.3, 19.03
    * - f_ripple_mhz, R3 and C3
-     - 15.79
-   * - hold_settle_ns, 0 to 0.70 V, 0.1 %, from 170 Ω
-     - 106
-   * - step_settle_ns, 0.70 to 1.00 V, 0.1 %
-     - 139
+     - 18.13
+   * - hold_settle_ns, 0 to 0.60 V, 0.1 %, from 170 Ω
+     - 104.5
+   * - step_settle_ns, 0.60 to 1.10 V, 0.1 %
+     - 128.8
    * - release_step_mv
-     - 0.17
+     - 0.38
    * - mim_area_um2
-     - 34091
+     - 36520
 
-At ss and ff (``--corner ss``, ``--corner ff``) the zero moves to 218.9 and 375.5 kHz and
-the pole to 10.71 and 18.27 MHz. At −40 °C (``--at temp=-40``) the preset step settles in
-214 ns. With hold low and the vpre buffer still on, cp more than about 0.5 V above vpre
-forward-biases the hold PMOS drains, so pd must rise when hold falls, or hold must be
-released from the 0.85 or 1.00 V preset. Leakage of the hold gates at hot corners is not
-measured.
+The corner and −40 °C figures of the earlier filter (zero 218.9 and 375.5 kHz at ss and ff)
+have not been rerun for these values. With hold low and the vpre buffer still on, cp more
+than about 0.5 V above vpre forward-biases the hold PMOS drains, so pd must rise when hold
+falls, or hold must be released from the 0.85 or 1.10 V preset. Leakage of the hold gates at
+hot corners is not measured.
 
 ring
 ~~~~
