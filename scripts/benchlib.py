@@ -230,6 +230,14 @@ def cosim_lines(bench, plusargs, inputs, direct, ported):
     return lines + [f"xport_{o} vdd vss {o}_l {o} logic_out" for o in ported]
 
 
+def flop_low(flop, vdd):
+    """A kit flop's storage nodes for q low, so that the operating point cannot hold the opposite state."""
+    if flop.rsplit(".", 1)[-1].startswith("xf"):
+        return [f"v({flop}.a_1283_21#)={vdd}", f"v({flop}.a_1847_47#)=0"]
+    return [f"v({flop}.a_1059_315#)={vdd}", f"v({flop}.a_891_413#)=0", f"v({flop}.a_466_413#)={vdd}",
+            f"v({flop}.a_634_159#)=0"]
+
+
 def last_before(log, times):
     index = np.searchsorted(log[:, 0], times) - 1
     if np.any(index < 0):

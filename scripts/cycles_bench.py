@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
 from benchlib import (C1, C2, C3, CLOCK_LOAD, COSIM_VVP, F_REF, Bench, BenchError, Word, cosim_lines,  # noqa: E402
-                      last_before, main_guard, period_near, preset_plusargs, report, slowtune_ratio)
+                      flop_low, last_before, main_guard, period_near, preset_plusargs, report, slowtune_ratio)
 
 CORE = ("xcore vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0"
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0"
@@ -27,14 +27,6 @@ def logic(bench, band, icp, cancel, reset_ns):
         "adigital [dck] [dck_d] to_digital",
     ]
     return lines + cosim_lines(bench, plusargs, {"dck": "dck_d"}, [], ports)
-
-
-def flop_low(flop, vdd):
-    """A kit flop's storage nodes for q low, so that the operating point cannot hold the opposite state."""
-    if flop.rsplit(".", 1)[-1].startswith("xf"):
-        return [f"v({flop}.a_1283_21#)={vdd}", f"v({flop}.a_1847_47#)=0"]
-    return [f"v({flop}.a_1059_315#)={vdd}", f"v({flop}.a_891_413#)=0", f"v({flop}.a_466_413#)={vdd}",
-            f"v({flop}.a_634_159#)=0"]
 
 
 def divider_start(prefix, vdd, pfd=True):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
 from benchlib import (COSIM_VVP, F_REF, VCTRL_POINTS, Bench, BenchError, Word, cosim_lines,  # noqa: E402
-                      main_guard, preset_plusargs, report, ring_edges, seconds)
+                      flop_low, main_guard, preset_plusargs, report, ring_edges, seconds)
 
 RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div", "rise", "div_delay"),
                  ("dnoff", "rise", "dnoff_rise"), ("dnoff", "fall", "dnoff_fall"),
@@ -172,6 +172,8 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     t_lock = div_edges[0] - (2 + error) * period
     t_ref0 = t_lock + step_ps * 1e-12
 
+    # the pfd flip-flops start reset, as hold leaves them: at ss the operating point can
+    # otherwise hold dnoff set and run dn until the first feedback edge
     lines = bench.prologue("closed loop, behavioural oscillator and dividers")
     lines += bench.controls(icp, trim) + behavioural(t_lock - period / 2)
     lines += [
@@ -180,7 +182,8 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         "xring_load vdd vss iref_ring ring_bias_load",
         f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
         "rref refsource ref 200",
-        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f}",
+        f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f} "
+        + " ".join(node for flop in ("xfup", "xfdn", "xfoff") for node in flop_low(f"xcharge.xpfd.{flop}", bench.vdd)),
     ]
     waves = bench.run("loop", lines, ["v(ref)", "v(div)", "v(cp)", "v(vctrl)"], t_ref0 + tstop, maxstep=100e-12)
     t_stop = waves["ref"][0][-1]
