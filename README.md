@@ -55,8 +55,8 @@ devices are noiseless.
 | ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −39.6 | −43.8 | −34.1 | pump bench | schematic |
 | lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 28.6 | 30.6 | 34.2 | loop bench, 300 ps step from presets | schematic charge path, behavioural oscillator and dividers fitted at the corner |
 | agreement, model against transistors | at most 20 % | 12.4 | 9.4 | 7.9 | loop bench | schematic against model |
-| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | CYC_FF | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
-| power, analog blocks in lock | at most 22 mW | 5.32 | 4.65 | PWR_FF | cycles bench | schematic, logic excluded |
+| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
+| power, analog blocks in lock | at most 22 mW | 5.32 | 4.65 | 6.20 | cycles bench | schematic, logic excluded |
 | duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
 | logic_bench, failed checks of 311 | 0 | 0 |  |  | logic bench | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
