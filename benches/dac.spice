@@ -4,13 +4,15 @@ dac block bench
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* 10 uA sinks on the dac and pump iref from kit resistors and nmos mirrors
+* 10 uA sinks on the dac and pump iref from kit resistors and nmos mirrors, one each for the idle halves
 xrd vdd nrd vss sky130_fd_pr__res_high_po_0p35 l=95
 xdd nrd nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd irefd nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrp vdd nrp vss sky130_fd_pr__res_high_po_0p35 l=95
 xdp nrp nrp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp irefp nrp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd irefpd nrp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdp irefdp nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dacen and the pump switches through kit buffers
 ven en 0 dc 0 pulse(0 {vdd} 5n 50p 50p 4.142n 1u)
@@ -66,8 +68,11 @@ xbicp2 sicp2 vss vss vdd vdd icp2 sky130_fd_sc_hd__buf_2
 xbicp1 sicp1 vss vss vdd vdd icp1 sky130_fd_sc_hd__buf_2
 xbicp0 sicp0 vss vss vdd vdd icp0 sky130_fd_sc_hd__buf_2
 
-xdac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 irefd outd dac
-xpump vdd vss up upb dn dnb icp3 icp2 icp1 icp0 irefp outp pump
+* one cell drives outd from its dac, the other outp from its pump
+xdac vdd vss vss vdd vss vdd dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0
++ icp3 icp2 icp1 icp0 irefpd irefd outd pump_dac
+xpump vdd vss up upb dn dnb vss t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0
++ icp3 icp2 icp1 icp0 irefp irefdp outp pump_dac
 
 * outputs held at mid window through 100 ohm
 vholdd holdd 0 dc 0.85

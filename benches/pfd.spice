@@ -59,13 +59,15 @@ cw_gdnb gdnb vss 4f
 xrr vddg nr vss sky130_fd_pr__res_high_po_0p35 l=95
 xnd nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnm irefm nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnmd irefd nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 viref iref irefm dc 0
-xpump vddg vss gup gupb gdn gdnb vddg vss vss vss iref pumpout pump
+xpump vddg vss gup gupb gdn gdnb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vddg vss vss vss iref irefd pumpout pump_dac
 vsense pumpout cp dc 0
 ccp cp vss 20p
 rcp cp cpset 1g
 vcpset cpset 0 0.85
-.include $ROOT/spice/pump.spice
+.include $ROOT/spice/pump_dac.spice
 
 .control
 set num_threads=1

@@ -30,7 +30,12 @@ xb1 c1 vss vss vdd vdd icp1 sky130_fd_sc_hd__buf_2
 xb0 c0 vss vss vdd vdd icp0 sky130_fd_sc_hd__buf_2
 
 viref iref irefm dc 0
-xdut vdd vss up upb dn dnb icp3 icp2 icp1 icp0 iref out pump
+* dac idle, its enable low on its own 10 uA sink
+xrd vdd nrd vss sky130_fd_pr__res_high_po_0p35 l=95
+xdd nrd nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd irefd nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdut vdd vss up upb dn dnb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ icp3 icp2 icp1 icp0 iref irefd out pump_dac
 
 * output held through 100 ohm
 vhold hold 0 dc 0.85

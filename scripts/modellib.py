@@ -481,7 +481,10 @@ def measure_pump(corner, bias, code, vout):
         f"icp iref_cp 0 {bias['iref_cp']:.6e}",
         *static_levels(corner, ["icp3", "icp2", "icp1", "icp0"], code),
         f"vup up 0 0", f"vupb upb 0 {corner.vdd}", "vdn dn 0 0", f"vdnb dnb 0 {corner.vdd}",
-        "xpump vdd vss up upb dn dnb icp3 icp2 icp1 icp0 iref_cp out pump",
+        f"idac iref_dac 0 {bias['iref_dac']:.6e}", "vdacen dacen 0 0",
+        *static_levels(corner, ["t6", "t5", "t4", "t3", "t2", "t1", "t0", "b2", "b1", "b0"], 0),
+        *static_levels(corner, ["g5", "g4", "g3", "g2", "g1", "g0"], 0),
+        "xpumpdac vdd vss up upb dn dnb dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_cp iref_dac out pump_dac",
         f"vout out 0 {vout:.5f}",
     ]
     control = [
@@ -539,7 +542,9 @@ def measure_dac(corner, bias, icp_code, vout, window):
         *static_levels(corner, ["g5", "g4", "g3", "g2", "g1", "g0"], 0),
         f"vdacen dacensrc 0 pulse(0 {corner.vdd} 1n 50p 50p {window - 50e-12:.5e} 40n)",
         "xbdacen dacensrc vss vss vdd vdd dacen sky130_fd_sc_hd__buf_2",
-        "xdac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_dac out dac",
+        f"icp iref_cp 0 {bias['iref_cp']:.6e}",
+        "vup up 0 0", f"vupb upb 0 {corner.vdd}", "vdn dn 0 0", f"vdnb dnb 0 {corner.vdd}",
+        "xpumpdac vdd vss up upb dn dnb dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_cp iref_dac out pump_dac",
         f"vout out 0 {vout:.5f}",
     ]
     control = []
@@ -592,8 +597,7 @@ def measure_filter(corner, bias, band, vlock, icp_code):
         *levels(["g5", "g4", "g3", "g2", "g1", "g0"], 0),
         "vup up 0 0", f"vupb upb 0 {corner.vdd}", "vdn dn 0 0", f"vdnb dnb 0 {corner.vdd}",
         "vdacen dacen 0 0", "vsa sa 0 0", "vsb sb 0 0",
-        "xpump vdd vss up upb dn dnb icp3 icp2 icp1 icp0 iref_cp cp pump",
-        "xdac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_dac cp dac",
+        "xpumpdac vdd vss up upb dn dnb dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_cp iref_dac cp pump_dac",
         "xsigndet vdd vss cp sa sb sign signdet",
         "csign sign vss 5f",
         "xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout ring_pbias ring",

@@ -5,8 +5,8 @@
 + icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl
 xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias
 xpfd vdd vss ref div dnoff up upb dn dnb hold pfd
-xpump vdd vss up upb dn dnb icp3 icp2 icp1 icp0 iref_cp cp pump
-xdac vdd vss dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 icp3 icp2 icp1 icp0 iref_dac cp dac
+xpumpdac vdd vss up upb dn dnb dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0
++ icp3 icp2 icp1 icp0 iref_cp iref_dac cp pump_dac
 xfilter vdd vss hold vpre cp vctrl filter
 xsigndet vdd vss cp sa sb sign signdet
 
