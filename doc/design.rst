@@ -407,8 +407,15 @@ it ends DN (see failures). The reset loop grew by 3.9 ps, mostly the hold NMOS o
 
 The reset loop misses the 150 to 250 ps window at ss, where it is 341 ps.
 
+pump and DAC
+~~~~~~~~~~~~
+
+The pump and the DAC are one leaf cell, ``pump_dac`` (``spice/pump_dac.spice``), because they
+are drawn together. Its ports are those of the two tables below, with the pump's reference
+sink on iref_cp, the DAC's on iref_dac, and one output to cp. The two halves share no device.
+
 pump
-~~~~
+""""
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +432,7 @@ pump
    * - icp3..icp0
      - input
      - pump code, I_CP = 100 + 12.5·code µA
-   * - iref
+   * - iref_cp
      - input
      - 10 µA sink from the bias into a diode PMOS
    * - out
@@ -495,7 +502,7 @@ rose by 10.1 and 7.2 fC and q_pair_fc moved from −0.89 to +3.06 fC (−3.68 to
 per comparison at the lock point rose by 1.7 fC at pump code 2 and by about 4 fC at code 8.
 
 dac
-~~~
+"""
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +528,7 @@ dac
    * - icp3..icp0
      - input
      - pump code, so that I_LSB = I_CP/128
-   * - iref
+   * - iref_dac
      - input
      - 10 µA sink from the bias into a diode PMOS
    * - out
