@@ -172,16 +172,4 @@ xda_b0 dacen b0 vss vss vdd vdd nb_b0 sky130_fd_sc_hd__nand2_1
 xdi_b0 nb_b0 vss vss vdd vdd on_b0 sky130_fd_sc_hd__inv_1
 xdf_b0 dacen on_b0 vss vss vdd vdd off_b0 sky130_fd_sc_hd__nand2_1
 
-* wires, estimated until drawn
-cw_out out vss 13f
-cw_dacen dacen vss 10f
-cw_vbp vbp vss 4f
-cw_nref nref vss 4f
-cw_vcn vcn vss 3f
-cw_vcp vcp vss 3f
-cw_rep rep vss 2f
-cw_nrd nrd vss 5f
-cw_dvcn dvcn vss 5f
-cw_n1 n1 vss 3f
-cw_p2 p2 vss 3f
 .ends
