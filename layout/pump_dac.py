@@ -370,17 +370,15 @@ def switch_row(columns_x):
     return items
 
 
-def cascode_row():
+def cascode_row(columns_x):
+    widths = {"b2": 1, "b1": 0.5, "b0": 0.42}
     items = [Finger("vss", "vss", "vss", 2, 0.3)]
-    for column in COLUMNS[:7]:
-        items.append(Finger(f"s_{column}", "dvcn", f"c_{column}", 2, 0.3))
-    items.append(Finger("dsr", "dvcn", "dxr", 2, 0.3))
-    items.append(Finger("vss", "vss", "vss", 2, 0.3))
-    items.append(Finger("s_b2", "dvcn", "c_b2", 1, 0.3))
-    items.append(Finger("s_b1", "dvcn", "c_b1", 0.5, 0.3))
-    items.append(Finger("s_b0", "dvcn", "c_b0", 0.42, 0.3))
-    items.append(Finger("nrd", "vdd", "dxr", 0.42, 0.15))
-    items.append(Finger("vss", "dvcn", "dvcn", 0.42, 1))
+    for index, column in enumerate(COLUMNS):
+        items.append(Gap(at=columns_x[index] / 1000))
+        items.append(Finger(f"s_{column}", "dvcn", f"c_{column}", widths.get(column, 2), 0.3))
+    items += [Finger("vss", "vss", "vss", 0.42, 0.3), Gap()]
+    items += [Finger("dsr", "dvcn", "dxr", 2, 0.3), Finger("nrd", "vdd", "dxr", 0.42, 0.15),
+              Finger("vss", "dvcn", "dvcn", 0.42, 1)]
     return items
 
 
@@ -423,7 +421,7 @@ def stack():
     dac_units = {"iref_dac": 8, "n1": 8, "dl3": 8, "dl2": 4, "dl1": 2, "dl0": 1, "dvcn": 8}
     rows = [
         Row("switches", "n", switch_row(columns_x), gate_down=True),
-        Row("dac_cascodes", "n", cascode_row()),
+        Row("dac_cascodes", "n", cascode_row(columns_x)),
         Row("pump_switches", "n", pump_switch_row(), gate_down=True),
         Row("pump_cascodes", "p", pump_cascode_row(), gate_down=True),
         Row("pump_sources", "p", mirror_row({"sp": 30, "spr": 3}, "vbp", 4, 0.5)),
