@@ -7,7 +7,7 @@ COSIM_SOURCES := $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model
 	model/pll_cosim.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount slowtune
 
-.PHONY: all build test test-measure test-model test-dsm signoff lock loop-words cycles-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth cold-starts clean
+.PHONY: all build layout test test-measure test-model test-dsm signoff lock loop-words cycles-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth cold-starts clean
 
 all: build
 
@@ -17,7 +17,15 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 build: $(VENV)/ready build/model/pll_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp \
-	build/model/vco.osdi
+	build/model/vco.osdi build/gds/pump_dac.gds
+
+PYTHON_EXE ?= python3
+
+layout: build/gds/pump_dac.gds
+
+build/gds/pump_dac.gds: layout/pump_dac.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/pump_dac.py $@
 
 build/model/pll_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(dir $@)

@@ -667,8 +667,8 @@ def right_column_risers(extent):
         "out": [(start, (3, 0), "via")],
         "outf": [(start + 4000, (11, 0), "via"), (start + 4200, (11, 0), "via2")],
         "vss": [(start + 8000, (12, 0), "via2")],
-        "vbp": [(start + 30000, (5, 0), "via2")],
-        "rep": [(start + 32500, (3, 0), "via2")],
+        "vbp": [(start + 3400, (5, 0), "via2")],
+        "rep": [(start + 8800, (3, 0), "via2")],
     }
 
 
@@ -678,7 +678,7 @@ def right_column(shapes, extent, track_y, labels):
     outf_y = track_y[((11, 0), "outf")]
     resistor(shapes, start, out_y, outf_y)
     mim(shapes, start + 6000, start + 4200, start + 8000, nm(22), outf_y, track_y[((12, 0), "vss")])
-    mim(shapes, start + 31700, start + 30000, start + 32500, nm(20), track_y[((5, 0), "vbp")],
+    mim(shapes, start + 6000, start + 3400, start + 8800, nm(20), track_y[((5, 0), "vbp")],
         track_y[((3, 0), "rep")])
 
 
