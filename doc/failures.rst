@@ -968,3 +968,33 @@ DAC followers matched to the switch (not kept)
    the pump's switching charge. The followers stay at 0.15 µm until the pump's switching
    charge is mended.
 
+
+Pump and DAC layout
+-------------------
+
+Implant gaps between device islands
+   The first DRC of pump_dac found 37 nsdm and 10 psdm spacings under 0.38 µm (nsdm.1,
+   psdm.1). Each diffusion island had its own implant with 0.125 µm of margin, and islands
+   0.34 µm apart left 0.09 µm slots between them. The steering gates, spread out for their
+   metal3 pin straps, left the same slots between the kit cells' implants. Each row now has
+   one implant over all its islands, and the gaps between the gates are filled with the
+   cells' own nsdm and psdm bands.
+
+Contact enclosures on local interconnect and metal1
+   Local interconnect exactly as wide as its contacts broke li.5 (0.08 µm on two adjacent
+   edges), and 0.26 µm metal1 straps held their vias by only 0.055 µm on each side, under
+   the 0.085 µm that via.5a asks on two adjacent edges. The li over every contact is now
+   0.33 µm wide and the straps 0.32 µm.
+
+Switch gates drawn as cell pin straps
+   Magic reported 168 metal3 spacings and 80 uncovered mcons in the band under the DAC
+   switches. That band is shared by the steering gates and the switch row, and the script
+   added the switch row's gate terminals to the gates' own terminal list, which it then
+   drew as metal3 pin straps. The band now holds a copy of that list, and the switch gates
+   reach their tracks on metal1.
+
+Long switched nodes in the DAC
+   The first clean layout had 4 to 12 fF of wiring on the switched nodes c_t0 to c_b0, because
+   the cascodes sat in one packed group while the switches followed the steering gates across
+   the row. Each cascode now sits under its own switch pair, and those nodes carry 2.2 to 2.4 fF
+   (signoff extract, drawn layout).
