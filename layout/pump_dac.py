@@ -56,7 +56,7 @@ class Shapes:
             self.boxes[layer].extend(box.transformed(transform) for box in boxes)
 
 
-def cut_column(x, low, high, pitch=CUT_PITCH):
+def cut_column(low, high, pitch=CUT_PITCH):
     count = max(1, (high - low - CUT) // pitch + 1)
     start = (low + high) // 2 - ((count - 1) * pitch + CUT) // 2
     return [start + i * pitch for i in range(count)]
@@ -86,12 +86,12 @@ class Gap:
 
 
 class Terminal:
-    def __init__(self, net, x, y, side, layer="met1"):
-        self.net, self.x, self.y, self.side, self.layer = net, x, y, side, layer
+    def __init__(self, net, x, y, side):
+        self.net, self.x, self.y, self.side = net, x, y, side
 
 
 class Row:
-    """fingers in local coordinates: diffusion from y = 0 up, gates contacted above, straps to diffusion go down"""
+    """fingers drawn with the diffusion from y = 0 up, gate contacts above it and diffusion straps going down"""
 
     def __init__(self, name, kind, items, gate_down=False, body=None):
         self.name, self.kind, self.gate_down = name, kind, gate_down
@@ -104,7 +104,7 @@ class Row:
         shapes = self.shapes
         shapes.box("diff", x, 0, x + STRIP, width)
         centre = x + STRIP // 2
-        cuts = cut_column(centre, 60, width - 60)
+        cuts = cut_column(60, width - 60)
         for y in cuts:
             shapes.box("licon", centre - CUT // 2, y, centre + CUT // 2, y + CUT)
             shapes.box("mcon", centre - CUT // 2, y, centre + CUT // 2, y + CUT)
@@ -188,10 +188,10 @@ class Row:
         shapes.box("li", outer[0] + 50, outer[1] + 50, outer[2] - 50, outer[1] + RING_TAP - 50)
         shapes.box("li", outer[0] + 50, outer[3] - RING_TAP + 50, outer[2] - 50, outer[3] - 50)
         for xc in (outer[0] + half, outer[2] - half):
-            for y in cut_column(xc, outer[1] + RING_TAP + 100, outer[3] - RING_TAP - 100, 510):
+            for y in cut_column(outer[1] + RING_TAP + 100, outer[3] - RING_TAP - 100, 510):
                 shapes.box("licon", xc - CUT // 2, y, xc + CUT // 2, y + CUT)
         for yc in (outer[1] + half, outer[3] - half):
-            for x in cut_column(yc, outer[0] + RING_TAP + 100, outer[2] - RING_TAP - 100, 510):
+            for x in cut_column(outer[0] + RING_TAP + 100, outer[2] - RING_TAP - 100, 510):
                 shapes.box("licon", x, yc - CUT // 2, x + CUT, yc + CUT // 2)
         corner_x, corner_y = outer[0] + half, outer[1] + half
         shapes.centred("mcon", corner_x, corner_y, CUT, CUT)
@@ -262,7 +262,7 @@ class Logic:
         shapes.centred("via", strap, PIN_Y, 150, 150)
         shapes.centred("met2", strap, PIN_Y, 380, 380)
         shapes.centred("via2", strap, PIN_Y, 200, 200)
-        self.terminals.append(Terminal(net, strap, PIN_Y - 200, "up", "met3"))
+        self.terminals.append(Terminal(net, strap, PIN_Y - 200, "up"))
 
     def well_tap(self, x):
         shapes = self.shapes
@@ -298,7 +298,7 @@ def centroid(counts):
     return half[::-1] + middle + half
 
 
-def mirror_row(units, gate, width, length, source="vdd", kind="p", lvt=False):
+def mirror_row(units, gate, width, length, source="vdd", lvt=False):
     """units of one gate and source, paired on shared drains, with dummies at both ends"""
     pairs = {net: count // 2 for net, count in units.items() if count // 2}
     singles = [net for net, count in units.items() if count % 2]
@@ -409,7 +409,7 @@ def sink_row():
     units.update({f"s_{column}": 2 for column in COLUMNS[:7]})
     gates = {net: "nref" for net in units}
     gates.update({net: "nrd" for net in units if net.startswith("s_") or net == "dsr"})
-    items = mirror_row(units, gates, 2, 0.5, source="vss", kind="n")
+    items = mirror_row(units, gates, 2, 0.5, source="vss")
     items += [Gap(), Finger("s_b1", "nrd", "vss", 1, 0.5), Finger("vss", "nrd", "s_b0", 0.5, 0.5)]
     return items
 
@@ -492,14 +492,14 @@ def build(path):
     for kind, origin in logic.placed:
         top.insert(db.CellInstArray(cells[kind].cell_index(), db.Trans(origin, 0)))
 
-    # halves: band i sits below row i; half 0 holds the row below's terminals, half 1 the row above's
+    # band i sits below row i, half 0 of it takes the row below and half 1 the row above
     halves = defaultdict(list)
     halves[(0, 0)] = list(logic.terminals)
     for index, row in enumerate(rows):
         down, up = facing(row)
         halves[(index, 1)] += down
         halves[(index + 1, 0)] += up
-    # the band under the switches is shared: metal3 straps from below, metal1 from above
+    # the gates' metal3 straps and the switch row's metal1 straps share the band under the switches
     halves[(0, 0)] += halves.pop((0, 1))
 
     places = defaultdict(set)
@@ -512,9 +512,7 @@ def build(path):
     extent = max(max(row.width for row in rows), logic.width)
     fixed = right_column_risers(extent)
     for net in sorted(places, key=lambda net: -len(places[net])):
-        if net in riser_x or (len(places[net]) < 2 and net not in fixed):
-            continue
-        if len(places[net]) < 2:
+        if net in riser_x or len(places[net]) < 2:
             continue
         bands = [band for band, _ in places[net]]
         span = (min(bands), max(bands))
@@ -581,7 +579,6 @@ def build(path):
         row_y.append((y, y + outer[3] - outer[1]))
         shapes.merge(row.shapes, transform)
         y += outer[3] - outer[1] + BAND_MARGIN
-    height = y
 
     # wells between p rows
     for index in range(1, len(rows)):
@@ -594,30 +591,29 @@ def build(path):
     labels = {}
     for key, (assignment, intervals) in tracks.items():
         for net, (low, high) in intervals.items():
-            ty = track_y[(key, net)]
-            shapes.box("met2", low, ty - TRACK // 2, high, ty + TRACK // 2)
+            level = track_y[(key, net)]
+            shapes.box("met2", low, level - TRACK // 2, high, level + TRACK // 2)
             if net in PORTS and net not in labels:
-                labels[net] = ("met2", (low + high) // 2, ty)
+                labels[net] = ("met2", (low + high) // 2, level)
             if net in riser_x and (len(places[net]) > 1 or net in ("vss", "vdd")):
-                shapes.centred("via2", riser_x[net], ty, 200, 200)
+                shapes.centred("via2", riser_x[net], level, 200, 200)
             for x, band, via in fixed.get(net, []):
                 if band == key and via == "via2":
-                    shapes.centred("via2", x, ty, 200, 200)
+                    shapes.centred("via2", x, level, 200, 200)
     for key, terminals in halves.items():
         for terminal in terminals:
-            ty = track_y[(key, terminal.net)]
+            level = track_y[(key, terminal.net)]
             owner = terminal_owner(terminal, rows, logic)
             if owner is logic:
-                sy = terminal.y
-                shapes.box("met3", terminal.x - RISER // 2, sy, terminal.x + RISER // 2, ty + 200)
-                shapes.centred("via2", terminal.x, ty, 200, 200)
+                shapes.box("met3", terminal.x - RISER // 2, terminal.y, terminal.x + RISER // 2, level + 200)
+                shapes.centred("via2", terminal.x, level, 200, 200)
                 continue
             point = owner.transform.trans(db.Point(terminal.x, terminal.y))
-            if ty < point.y:
-                shapes.box("met1", terminal.x - STRAP // 2, ty - 160, terminal.x + STRAP // 2, point.y)
+            if level < point.y:
+                shapes.box("met1", terminal.x - STRAP // 2, level - 160, terminal.x + STRAP // 2, point.y)
             else:
-                shapes.box("met1", terminal.x - STRAP // 2, point.y, terminal.x + STRAP // 2, ty + 160)
-            shapes.centred("via", terminal.x, ty, 150, 150)
+                shapes.box("met1", terminal.x - STRAP // 2, point.y, terminal.x + STRAP // 2, level + 160)
+            shapes.centred("via", terminal.x, level, 150, 150)
 
     # risers
     for net, x in riser_x.items():
