@@ -172,33 +172,33 @@ class Row:
         self.ring(0, -ENDCAP, x, pad + CUT + 90)
 
     def ring(self, x1, y1, x2, y2):
-        shapes = self.shapes
         inner = (x1 - RING_MARGIN, y1 - RING_MARGIN, x2 + RING_MARGIN, y2 + RING_MARGIN)
-        outer = (inner[0] - RING_TAP, inner[1] - RING_TAP, inner[2] + RING_TAP, inner[3] + RING_TAP)
-        self.outer = outer
-        sides = [(outer[0], outer[1], inner[0], outer[3]), (inner[2], outer[1], outer[2], outer[3]),
-                 (outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3])]
-        implant = "psdm" if self.kind == "n" else "nsdm"
-        for side in sides:
-            shapes.box("tap", *side)
-            shapes.box(implant, side[0] - 125, side[1] - 125, side[2] + 125, side[3] + 125)
-        half = RING_TAP // 2
-        shapes.box("li", outer[0] + 50, outer[1] + 50, outer[0] + RING_TAP - 50, outer[3] - 50)
-        shapes.box("li", outer[2] - RING_TAP + 50, outer[1] + 50, outer[2] - 50, outer[3] - 50)
-        shapes.box("li", outer[0] + 50, outer[1] + 50, outer[2] - 50, outer[1] + RING_TAP - 50)
-        shapes.box("li", outer[0] + 50, outer[3] - RING_TAP + 50, outer[2] - 50, outer[3] - 50)
-        for xc in (outer[0] + half, outer[2] - half):
-            for y in cut_column(outer[1] + RING_TAP + 100, outer[3] - RING_TAP - 100, 510):
-                shapes.box("licon", xc - CUT // 2, y, xc + CUT // 2, y + CUT)
-        for yc in (outer[1] + half, outer[3] - half):
-            for x in cut_column(outer[0] + RING_TAP + 100, outer[2] - RING_TAP - 100, 510):
-                shapes.box("licon", x, yc - CUT // 2, x + CUT, yc + CUT // 2)
-        corner_x, corner_y = outer[0] + half, outer[1] + half
-        shapes.centred("mcon", corner_x, corner_y, CUT, CUT)
-        shapes.centred("met1", corner_x, corner_y, STRAP, 290)
-        self.terminals.append(Terminal(self.body, corner_x, corner_y + 145, "diff"))
+        self.outer, corner = guard_ring(self.shapes, "psdm" if self.kind == "n" else "nsdm", inner)
+        self.terminals.append(Terminal(self.body, corner.x, corner.y + 145, "diff"))
         if self.kind == "p":
-            shapes.box("nwell", outer[0] - 180, outer[1] - 180, outer[2] + 180, outer[3] + 180)
+            outer = self.outer
+            self.shapes.box("nwell", outer[0] - 180, outer[1] - 180, outer[2] + 180, outer[3] + 180)
+
+
+def guard_ring(shapes, implant, inner):
+    outer = (inner[0] - RING_TAP, inner[1] - RING_TAP, inner[2] + RING_TAP, inner[3] + RING_TAP)
+    sides = [(outer[0], outer[1], inner[0], outer[3]), (inner[2], outer[1], outer[2], outer[3]),
+             (outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3])]
+    for side in sides:
+        shapes.box("tap", *side)
+        shapes.box(implant, side[0] - 125, side[1] - 125, side[2] + 125, side[3] + 125)
+        shapes.box("li", side[0] + 50, side[1] + 50, side[2] - 50, side[3] - 50)
+    half = RING_TAP // 2
+    for xc in (outer[0] + half, outer[2] - half):
+        for y in cut_column(outer[1] + RING_TAP + 100, outer[3] - RING_TAP - 100, 510):
+            shapes.box("licon", xc - CUT // 2, y, xc + CUT // 2, y + CUT)
+    for yc in (outer[1] + half, outer[3] - half):
+        for x in cut_column(outer[0] + RING_TAP + 100, outer[2] - RING_TAP - 100, 510):
+            shapes.box("licon", x, yc - CUT // 2, x + CUT, yc + CUT // 2)
+    corner = db.Point(outer[0] + half, outer[1] + half)
+    shapes.centred("mcon", corner.x, corner.y, CUT, CUT)
+    shapes.centred("met1", corner.x, corner.y, STRAP, 290)
+    return outer, corner
 
 
 # standard cells
@@ -662,7 +662,7 @@ def right_column_risers(extent):
     return {
         "out": [(start, (3, 0), "via")],
         "outf": [(start + 4000, (11, 0), "via"), (start + 4200, (11, 0), "via2")],
-        "vss": [(start + 8000, (12, 0), "via2")],
+        "vss": [(start + 8000, (12, 0), "via2"), (start - 1400, (3, 0), "via")],
         "vbp": [(start + 3400, (5, 0), "via2")],
         "rep": [(start + 8800, (3, 0), "via2")],
     }
@@ -672,19 +672,19 @@ def right_column(shapes, extent, track_y, labels):
     start = extent + 3000
     out_y = track_y[((3, 0), "out")]
     outf_y = track_y[((11, 0), "outf")]
-    resistor(shapes, start, out_y, outf_y)
+    resistor(shapes, start, out_y, outf_y, track_y[((3, 0), "vss")])
     mim(shapes, start + 6000, start + 4200, start + 8000, nm(22), outf_y, track_y[((12, 0), "vss")])
     mim(shapes, start + 6000, start + 3400, start + 8800, nm(20), track_y[((5, 0), "vbp")],
         track_y[((3, 0), "rep")])
 
 
-def resistor(shapes, x, out_y, outf_y):
+def resistor(shapes, x, out_y, outf_y, vss_y):
     """three straight high-resistance poly bars in series, 36 um each"""
     body = nm(36)
     width = nm(0.35)
     head = 2100
     pitch = 2000
-    bottom = out_y + 2500
+    bottom = out_y + 4000
     centres = [x, x + pitch, x + 2 * pitch]
     for centre in centres:
         left = centre - width // 2
@@ -701,6 +701,11 @@ def resistor(shapes, x, out_y, outf_y):
                bottom + body + head + 95)
     top_head = bottom + body + head // 2
     low_head = bottom - head // 2
+    _, corner = guard_ring(shapes, "psdm", (x - width // 2 - 1000, bottom - head - 1000,
+                                            centres[-1] + width // 2 + 1000, bottom + body + head + 1000))
+    shapes.box("met1", corner.x - STRAP // 2, min(corner.y, vss_y) - 160, corner.x + STRAP // 2,
+               max(corner.y, vss_y) + 160)
+    shapes.centred("via", corner.x, vss_y, 150, 150)
     shapes.box("li", centres[0], top_head - 300, centres[1], top_head + 300)
     shapes.box("li", centres[1], low_head - 300, centres[2], low_head + 300)
     for centre, y, target in ((centres[0], low_head, out_y), (centres[2], top_head, outf_y)):
