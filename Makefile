@@ -19,13 +19,12 @@ $(VENV)/ready: requirements.txt
 build: $(VENV)/ready build/model/pll_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp \
 	build/model/vco.osdi build/gds/pump_dac.gds
 
-PYTHON_EXE ?= python3
-
 layout: build/gds/pump_dac.gds
+	$(PYTHON) layout/pump_dac_png.py $< doc/pump_dac_layout.png
 
-build/gds/pump_dac.gds: layout/pump_dac.py
+build/gds/pump_dac.gds: layout/pump_dac.py $(VENV)/ready
 	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/pump_dac.py $@
+	$(PYTHON) layout/pump_dac.py $@
 
 build/model/pll_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(dir $@)
