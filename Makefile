@@ -3,6 +3,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/diptych.toml
+ANALOG := signoff/pump_dac.toml
 COSIM_SOURCES := $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model.sv model/fcount_model.sv \
 	model/pll_cosim.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount slowtune
@@ -59,8 +60,15 @@ logic-synth:
 	yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv; synth -top pll_ctrl; dfflibmap -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; abc -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; opt_clean; stat -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 	grep -E "cells|Chip area" build/logic/synth.log | tail -3
 
+# the drawn cell's configuration runs beside the loop's at the lowest priority, so that it takes
+# only the cores that the loop's long benches leave idle
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	nice -n 19 $(SIGNOFF) run $(ANALOG) > build/signoff_analog.log 2>&1 & analog=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$analog || status=1; \
+	cat build/signoff_analog.log; \
+	exit $$status
 
 test: build
 	@bash scripts/stage.sh "python tests" $(MAKE) --no-print-directory test-measure

@@ -85,7 +85,7 @@ Two commands, from the project's root. Each sets up its own Python environment i
 
 ```
 make lock    # the loop bench at tt, then writes doc/lock_transient.png
-make test    # python tests, modulator testbench, then signoff run on signoff/diptych.toml
+make test    # python tests, modulator testbench, then signoff run on both configurations
 ```
 
 `make lock` draws the plot from its run even where a row of the loop bench misses, and then
@@ -94,8 +94,10 @@ exits non-zero. `.ci/run` installs what the tests need and calls `make test`.
 The project needs these tools of the machine: ngspice 45 with d_cosim, Icarus Verilog 13
 (iverilog and vvp, with ngspice's ivlng shim), OpenVAF, Yosys with read_slang, Python 3 with
 the packages of `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command. `signoff run signoff/diptych.toml` judges every row of the specification;
-only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+sign-off command. `signoff run signoff/diptych.toml` judges every row of the specification,
+and `signoff run signoff/pump_dac.toml` judges the drawn pump and DAC (DRC, LVS, extraction and
+the charge match on the extracted cell). `make test` runs both, the second at the lowest
+priority beside the first. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending` with its reason.
 
 Other targets:
@@ -103,6 +105,7 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make blocks` | each block's own bench at tt |
+| `make layout` | `build/gds/pump_dac.gds` from `layout/pump_dac.py`, and `doc/pump_dac_layout.png` |
 | `make oscillator` | the oscillator bench at tt, and `doc/tuning_curves.png` |
 | `make logic-bench`, `make logic-synth` | the logic bench, and Yosys synthesis of pll_ctrl |
 | `make loop-words` | the loop bench at N = 11.0625, 15.5, 17.6 and 21.999 at tt, records in `runs/` |
