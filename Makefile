@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 build: $(VENV)/ready build/model/pll_cosim.vvp build/model/loop_model.vvp build/divider_stimulus.vvp \
-	build/model/vco.osdi build/gds/pump_dac.gds
+	build/model/vco.osdi build/gds/pump_dac.gds build/extracted/pump_dac_merged.spice
 
 layout: build/gds/pump_dac.gds
 	$(PYTHON) layout/pump_dac_png.py $< doc/pump_dac_layout.png
@@ -26,6 +26,10 @@ layout: build/gds/pump_dac.gds
 build/gds/pump_dac.gds: layout/pump_dac.py $(VENV)/ready
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/pump_dac.py $@
+
+build/extracted/pump_dac_merged.spice: build/gds/pump_dac.gds spice/pump_dac.spice scripts/merge_parallel.py
+	$(SIGNOFF) extract layout/extract.toml pump_dac
+	$(PYTHON) scripts/merge_parallel.py build/extracted/pump_dac.spice $@
 
 build/model/pll_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(dir $@)
