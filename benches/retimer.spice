@@ -56,7 +56,7 @@ cdnb dnb vss 20f
 cw_div div vss 3f
 cw_dnoff dnoff vss 3f
 vcp cp 0 0.85
-xsigndet vdd vss cp sa sb sign signdet
+xsigndet vdd vss cp sa sb sign vss vss vss vss vss vss signdet
 cw_sa sa vss 5f
 cw_sb sb vss 5f
 

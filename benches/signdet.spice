@@ -34,7 +34,17 @@ cw_sb sb vss 5f
 
 * supply of the detector through an ammeter
 vmeas vdd vddsd 0
-xdut vddsd vss cp sa sb sign signdet
+xdut vddsd vss cp sa sb sign o5 o4 o3 o2 o1 o0 signdet
+
+* offset trim code, two's complement
+.param trim=0
+.param word={trim < 0 ? trim + 64 : trim}
+vo5 o5 0 {vdd*(floor(word/32) - 2*floor(word/64))}
+vo4 o4 0 {vdd*(floor(word/16) - 2*floor(word/32))}
+vo3 o3 0 {vdd*(floor(word/8) - 2*floor(word/16))}
+vo2 o2 0 {vdd*(floor(word/4) - 2*floor(word/8))}
+vo1 o1 0 {vdd*(floor(word/2) - 2*floor(word/4))}
+vo0 o0 0 {vdd*(word - 2*floor(word/2))}
 xload sign vss vss vdd vdd signl sky130_fd_sc_hd__buf_2
 cw_sign sign vss 5f
 
@@ -119,10 +129,53 @@ tran 5p 52n
 meas tran va1 find v(cp) when v(xdut.tra)=0.9 fall=1
 meas tran vb1 find v(cp) when v(xdut.trb)=0.9 fall=1
 let offset_mv = 1e3*(vb1-va1)
+set offset_zero = $&offset_mv
+
+* offset at the trim's ends, by bisection over a wider step
+foreach code 31 -32
+  alterparam trim = $code
+  set lo = -2.5
+  set hi = 2.5
+  set k = 1
+  while $k le 12
+    let mid = ($lo + $hi)/2
+    set m = $&mid
+    alterparam amp = $m
+    reset
+    tran 5p 52n
+    meas tran s1 find v(sign) at=51.9n
+    if s1 gt 0.9
+      set hi = $m
+    else
+      set lo = $m
+    end
+    let kn = $k + 1
+    set k = $&kn
+  end
+  let mid = ($lo + $hi)/2
+  alterparam amp = $&mid
+  reset
+  tran 5p 52n
+  meas tran va1 find v(cp) when v(xdut.tra)=0.9 fall=1
+  meas tran vb1 find v(cp) when v(xdut.trb)=0.9 fall=1
+  let trimmed = 1e3*(vb1-va1)
+  if $code gt 0
+    set offset_high = $&trimmed
+  else
+    set offset_low = $&trimmed
+  end
+end
+alterparam trim = 0
+let trim_step_mv = (($offset_low) - ($offset_high))/63
+let trim_reach_up_mv = ($offset_zero) - ($offset_high)
+let trim_reach_down_mv = ($offset_low) - ($offset_zero)
+echo "trim_step_mv = $&trim_step_mv"
+echo "trim_reach_up_mv = $&trim_reach_up_mv"
+echo "trim_reach_down_mv = $&trim_reach_down_mv"
 
 let decision_delay_ns = 1e9*$delay_worst
 echo "decisions_wrong = $wrong"
-echo "offset_mv = $&offset_mv"
+echo "offset_mv = $offset_zero"
 echo "kickback_mv = $kick_worst"
 echo "kickback_net_mv = $net_worst"
 echo "decision_delay_ns = $&decision_delay_ns"

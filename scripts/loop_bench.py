@@ -136,7 +136,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     delays = fit_retimer(bench, band, vlock)
     period = bench.word.period
     plusargs = preset_plusargs(bench.word, band, icp, trim, cancel, reset_ns=1.0, external=True)
-    ports = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
+    ports = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)] + [f"o{k}" for k in range(5, -1, -1)]
     gated = ["div", "dnoff", "dacen"]
 
     def behavioural(enable_at):
@@ -178,7 +178,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     lines += bench.controls(icp, trim) + behavioural(t_lock - period / 2)
     lines += [
         "xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold icp3 icp2 icp1 icp0"
-        " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge",
+        " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl o5 o4 o3 o2 o1 o0 pll_charge",
         "xring_load vdd vss iref_ring ring_bias_load",
         f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
         "rref refsource ref 200",

@@ -179,6 +179,7 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.ring_ports, self.bands = ring_bands()
+        self.n_int = N_INT
 
     def prologue(self, title):
         return [
@@ -260,7 +261,7 @@ class Bench:
 
     # charge path
 
-    def windows(self, period, comparisons, leads):
+    def windows(self, period, comparisons, leads, flush=FLUSH):
         """Clock bursts, divider pulses and reference edges for a run of comparisons.
 
         The clock runs at f_VCO from three periods before each divider pulse until the retimer has
@@ -268,11 +269,11 @@ class Bench:
         retimer sees it, so the quiet part costs time and changes nothing on cp. The first burst
         starts six periods early to flush the flip-flops' power-up states.
         """
-        ref_period = N_INT * period
+        ref_period = self.n_int * period
         clock, raw = [(0.0, 0.0)], [(0.0, 0.0)]
         for m in range(comparisons + 1):
             base = CLOCK_START + m * ref_period
-            for k in range(-FLUSH if m == 0 else 0, BURST):
+            for k in range(-flush if m == 0 else 0, BURST):
                 rise = base + k * period
                 clock += [(rise, 0.0), (rise + EDGE, self.vdd), (rise + period / 2, self.vdd),
                           (rise + period / 2 + EDGE, 0.0)]
@@ -301,10 +302,10 @@ class Bench:
             "cdck dck vss 10f",
         ]
 
-    def window_timing(self, period):
+    def window_timing(self, period, flush=FLUSH, presets=()):
         """Time of the first feedback edge, with the PFD as its load."""
         self.t_div = CLOCK_START + (RAW_PHASE + 6.3) * period
-        lines = self.prologue("window timing") + self.windows(period, 1, [0.0]) + [
+        lines = self.prologue("window timing") + self.windows(period, 1, [0.0], flush) + list(presets) + [
             "xpfd vdd vss ref div dnoff up upb dn dnb vss pfd",
             "cup up vss 10f",
             "cupb upb vss 10f",
@@ -326,7 +327,7 @@ class Bench:
         dacen powers up high and stays so until the first r5, so the run opens with one comparison
         at code 0 with the reference at r4, whose UP and dnoff cancel.
         """
-        ref_period = N_INT * period
+        ref_period = self.n_int * period
         per_code = SETTLE_CYCLES + 1
         sequence = [0] + [code for code in codes for _ in range(per_code)]
         leads = [-1.0] + [(code - 32) / 32 for code in sequence[1:]]
@@ -346,14 +347,14 @@ class Bench:
         lines += [
             "xcharge vdd vss ref div dnoff dacen sa sb tiehigh tielow tiehigh tielow "
             + " ".join(icp) + " " + " ".join(["tielow"] * 6)
-            + " t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge",
+            + " t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl " + " ".join(["tielow"] * 6) + " pll_charge",
             "xring_load vdd vss iref_ring ring_bias_load",
             "cw_dacen dacen vss 8f",
             "csign sign vss 5f",
             f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f}",
             ".nodeset v(xretimer.latq)=0 " + " ".join(f"v(xretimer.r{k})=0" for k in range(8)),
         ]
-        tstop = self.t_div + (len(leads) - 1) * ref_period + (N_INT - 4) * period
+        tstop = self.t_div + (len(leads) - 1) * ref_period + (self.n_int - 4) * period
         waves = self.run("comparisons", lines, ["v(ref)", "v(div)", "v(cp)", "v(vctrl)", "v(xcharge.xfilter.zero)"],
                          tstop, maxstep="40p")
         t = waves["cp"][0]

@@ -2,13 +2,13 @@
 .include slowtune.spice
 
 .subckt pll_charge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold
-+ icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl
++ icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl o5 o4 o3 o2 o1 o0
 xbias vdd vss pd sel1 sel0 iref_cp iref_dac iref_ring iref_sd vpre bias
 xpfd vdd vss ref div dnoff up upb dn dnb hold pfd
 xpumpdac vdd vss up upb dn dnb dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0
 + icp3 icp2 icp1 icp0 iref_cp iref_dac cp pump_dac
 xfilter vdd vss hold vpre cp vctrl filter
-xsigndet vdd vss cp sa sb sign signdet
+xsigndet vdd vss cp sa sb sign o5 o4 o3 o2 o1 o0 signdet
 
 * spare sink, held for a later signdet bias
 csd iref_sd vss 1f
@@ -24,9 +24,9 @@ cw_vpre vpre vss 10f
 
 .subckt pll_core vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0
 + g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0 vctrl cp
-+ release
++ release o5 o4 o3 o2 o1 o0
 xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold
-+ icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl pll_charge
++ icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl o5 o4 o3 o2 o1 o0 pll_charge
 xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout itune ring
 xslow vdd vss vctrl release itune slowtune
 xbuffer vdd vss ringout ck buffer

@@ -1,4 +1,4 @@
-.subckt signdet vdd vss in sa sb sign
+.subckt signdet vdd vss in sa sb sign o5 o4 o3 o2 o1 o0
 
 * tie cell
 xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1 $ d input of the sample flip-flops
@@ -27,9 +27,30 @@ xrbias pbias vss vss sky130_fd_pr__res_high_po_0p35 l=27 $ 25 kohm sets the bias
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
 xpa oa pa tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for gain, long for matching
 xpb ob pb tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches a
-xra oa vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ 42 kohm, 0.3 V common mode keeps the pair saturated
-xrb ob vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ matches a
+xra oa ta vss sky130_fd_pr__res_high_po_0p35 l=34 $ with its tap section 42 kohm, 0.3 V common mode keeps the pair saturated
+xrta ta vss vss sky130_fd_pr__res_high_po_0p35 l=11 $ a quarter of the load, where the trim current enters
+xrb ob tb vss sky130_fd_pr__res_high_po_0p35 l=34 $ matches a
+xrtb tb vss vss sky130_fd_pr__res_high_po_0p35 l=11 $ matches a
 xeq oa trb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equalises until b is held
+
+* offset trim, two's complement: binary currents from the preamplifier bias into a load tap
+* o4 to o0 raise ob and o5 raises oa, so a positive code acts as a positive sampled difference
+xto0 so0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, about 0.25 uA for 1 mV at the input
+xto1 so1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=11 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units
+xto2 so2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=11 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
+xto3 so3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=11 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ eight units
+xto4 so4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=11 ad=1.95 as=1.95 pd=14.02 ps=14.02 $ sixteen units
+xto5 so5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=11 ad=3.90 as=3.90 pd=27.46 ps=27.46 $ thirty-two units, the sign bit
+xso0 so0 o0 tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the tap sits near vss
+xso1 so1 o1 tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the tap sits near vss
+xso2 so2 o2 tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the tap sits near vss
+xso3 so3 o3 tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the tap sits near vss
+xso4 so4 o4 tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the tap sits near vss
+xso5 so5 o5 ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the tap sits near vss
+xdso1 vdd vss ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy off switch, both taps carry five
+xdso2 vdd vss ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy off switch, both taps carry five
+xdso3 vdd vss ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy off switch, both taps carry five
+xdso4 vdd vss ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy off switch, both taps carry five
 
 * latch clock and clear
 xdclk hb vss vss vdd vdd hbd sky130_fd_sc_hd__dlygate4sd3_1 $ preamplifier settles after b is held
