@@ -591,6 +591,43 @@ it was 97.16 % before the followers were narrowed. The operating points above gi
 of the currents. The steps differ from 1 % because the trim units' drain voltages differ
 from the diode's.
 
+pump_dac layout
+"""""""""""""""
+
+``layout/pump_dac.py`` draws the cell from the kit's layers with klayout.db (``make layout``).
+Each device group is one row in its own guard ring, a p+ ring for NMOS and an n+ ring in
+nwell for PMOS, with dummies at the row ends tied to the rail. The pump's and the DAC's 2/1 µm
+mirror units sit in interleaved rows. The pump's DN sink and the DAC's segment sinks share
+the 2/0.5 µm unit and one ring, interleaved, because their current densities must match. The
+231 trim units fill six rows placed symmetrically about the array's centre, and each DAC
+cascode sits under its own switch pair above its steering gates, which are kit cells placed as
+instances. The two MIM capacitors stand beside the 108 µm resistor, drawn as three bars in
+series with its own tap ring. Rows face each other across bands of horizontal metal2, and nets
+that span several bands run on vertical metal3.
+
+.. list-table:: pump_dac layout, ``signoff run signoff/pump_dac.toml --only drc,lvs,pex`` (``runs/pump_dac_layout.txt``)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, Magic's full rules and the kit's KLayout deck
+     - 0 errors
+   * - LVS, netgen
+     - match, 212 devices and 30 ports
+   * - Area
+     - 19414 µm² (108.07 by 179.64 µm)
+   * - Wiring capacitance, extracted
+     - 1699 fF, of which out 38.6, dacen 34.6, n1 263.6, vbp 87.7, rep 74.9, nref 74.3 fF
+
+Magic writes each finger as its own transistor, 636 in all, so every time step evaluates the
+trim bank's 231 units one by one. ``scripts/merge_parallel.py`` merges fingers on the same nets
+with the same model and size into one device with m, and drops the shorted dummies, which
+leaves 209 devices. Both configurations simulate that netlist (``extracted`` of pump_dac), and
+signoff checks that it matches the schematic and keeps Magic's capacitance. The pump bench at
+tt gives −41.807 dBc from it and −41.795 dBc from Magic's own netlist.
+
+.. image:: pump_dac_layout.png
+
 filter
 ~~~~~~
 
@@ -1746,7 +1783,7 @@ through 300 Ω) at 550, 965 and 1100 MHz into 260 fF, and prints the duty farthe
 Not run yet
 -----------
 
-- The sign detector's offset trim input, the match bench and the drawn pump and DAC.
+- The match bench on the drawn pump and DAC.
 - The noise bench, the flow of the logic, the runs at the crossings of the ranges and the
   runs with cancellation off.
 - A settling run with every block on transistors at ss and ff.
