@@ -102,42 +102,33 @@ while il le 3
   let il = il + 1
 end
 
-* offset by bisection on the first comparison at 0.85 V
+* input offset and the trim's ends, by bisection on the first comparison at 0.85 V
+* each search starts from a bracket of about 30 mV on either side, wide enough for the
+* offset under mismatch and for the trim's reach, and a search that ends on an edge fails
 alterparam level = 0.85
-set lo = -0.05
-set hi = 0.05
-set k = 1
-while $k le 8
-  let mid = ($lo + $hi)/2
-  set m = $&mid
-  alterparam amp = $m
-  reset
-  tran 5p 52n
-  meas tran s1 find v(sign) at=51.9n
-  if s1 gt 0.9
-    set hi = $m
-  else
-    set lo = $m
-  end
-  let kn = $k + 1
-  set k = $&kn
-end
-let mid = ($lo + $hi)/2
-alterparam amp = $&mid
-reset
-tran 5p 52n
-meas tran va1 find v(cp) when v(xdut.tra)=0.9 fall=1
-meas tran vb1 find v(cp) when v(xdut.trb)=0.9 fall=1
-let offset_mv = 1e3*(vb1-va1)
-set offset_zero = $&offset_mv
-
-* offset at the trim's ends, by bisection over a wider step
-foreach code 31 -32
+foreach code 0 31 -32
   alterparam trim = $code
-  set lo = -2.5
-  set hi = 2.5
+  if $code eq 0
+    set lo = -3.5
+    set hi = 3.5
+    set steps = 11
+  end
+  if $code gt 0
+    let edge = $centre - 3.5
+    set lo = $&edge
+    set hi = $centre
+    set steps = 10
+  end
+  if $code lt 0
+    let edge = $centre + 3.5
+    set lo = $centre
+    set hi = $&edge
+    set steps = 10
+  end
+  set first_lo = $lo
+  set first_hi = $hi
   set k = 1
-  while $k le 12
+  while $k le $steps
     let mid = ($lo + $hi)/2
     set m = $&mid
     alterparam amp = $m
@@ -152,17 +143,30 @@ foreach code 31 -32
     let kn = $k + 1
     set k = $&kn
   end
+  if $lo eq $first_lo
+    echo "error: the offset search at trim $code ended on its lower edge"
+    quit 1
+  end
+  if $hi eq $first_hi
+    echo "error: the offset search at trim $code ended on its upper edge"
+    quit 1
+  end
   let mid = ($lo + $hi)/2
   alterparam amp = $&mid
   reset
   tran 5p 52n
   meas tran va1 find v(cp) when v(xdut.tra)=0.9 fall=1
   meas tran vb1 find v(cp) when v(xdut.trb)=0.9 fall=1
-  let trimmed = 1e3*(vb1-va1)
+  let found = 1e3*(vb1-va1)
+  if $code eq 0
+    set centre = $&mid
+    set offset_zero = $&found
+  end
   if $code gt 0
-    set offset_high = $&trimmed
-  else
-    set offset_low = $&trimmed
+    set offset_high = $&found
+  end
+  if $code lt 0
+    set offset_low = $&found
   end
 end
 alterparam trim = 0
