@@ -562,6 +562,21 @@ Offset under mismatch (open)
    mV of random offset, above the 0.5 mV resolution, and an offset-cancelled preamplifier
    would be needed.
 
+Offset under mismatch of about 10 mV
+   Eight seeds at tt gave a sigma of about 10 mV, far beyond the trim's reach at three
+   sigma. The latch's own offset, about 30 mV, was divided only by the preamplifier's gain
+   of 3.4. A second gain stage of about 5 now sits between the preamplifier and the latch,
+   and the first pair is 8/1 µm so that its own offset does not take over.
+
+Latch upset by a larger input pair
+   A 2/0.5 µm latch input pair on the second stage's 0.55 V common mode moved the offset
+   without mismatch to about −22 mV, so the latch pair stays 1/0.3 µm.
+
+Offset search stuck on its bracket
+   The bench's bisection spanned only about ±0.5 mV, which a mismatched comparator's offset
+   leaves, so under mismatch the search would end on an edge and print the edge. The bracket is now about
+   ±30 mV, and a search that ends on an edge fails the run.
+
 Bench scripts
 -------------
 
