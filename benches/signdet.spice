@@ -152,14 +152,15 @@ foreach code 0 31 -32
     quit 1
   end
   let mid = ($lo + $hi)/2
-  alterparam amp = $&mid
+  set middle = $&mid
+  alterparam amp = $middle
   reset
   tran 5p 52n
   meas tran va1 find v(cp) when v(xdut.tra)=0.9 fall=1
   meas tran vb1 find v(cp) when v(xdut.trb)=0.9 fall=1
   let found = 1e3*(vb1-va1)
   if $code eq 0
-    set centre = $&mid
+    set centre = $middle
     set offset_zero = $&found
   end
   if $code gt 0

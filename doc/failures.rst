@@ -562,11 +562,14 @@ Offset under mismatch (open)
    mV of random offset, above the 0.5 mV resolution, and an offset-cancelled preamplifier
    would be needed.
 
-Offset under mismatch of about 10 mV
+Offset under mismatch of about 10 mV (open)
    Eight seeds at tt gave a sigma of about 10 mV, far beyond the trim's reach at three
-   sigma. The latch's own offset, about 30 mV, was divided only by the preamplifier's gain
-   of 3.4. A second gain stage of about 5 now sits between the preamplifier and the latch,
-   and the first pair is 8/1 µm so that its own offset does not take over.
+   sigma. The latch's own offset, about 30 mV, is divided only by the preamplifier's gain
+   of 3.4. A second gain stage of about 5 between the preamplifier and the latch, with an
+   8/1 µm first pair, cut the sigma to 2.95 mV over eight seeds (commit 336ca10), but in the
+   block bench the second comparison of a run then failed to move sign at several levels,
+   and the trim step at ss rose to 0.68 mV against 0.45 mV planned. The schematic is back to
+   the single stage until both are solved.
 
 Latch upset by a larger input pair
    A 2/0.5 µm latch input pair on the second stage's 0.55 V common mode moved the offset

@@ -25,23 +25,17 @@ xrbias pbias vss vss sky130_fd_pr__res_high_po_0p35 l=27 $ 25 kohm sets the bias
 
 * preamplifier, pmos pair at a common mode near vss
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
-xpa oa pa tail tail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2 for matching, since its offset is not divided down
-xpb ob pb tail tail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches a
-xra oa ta vss sky130_fd_pr__res_high_po_0p35 l=38.8 $ with its tap section 42 kohm, 0.3 V common mode keeps the pair saturated
-xrta ta vss vss sky130_fd_pr__res_high_po_0p35 l=6.2 $ a seventh of the load, sets the trim step near 0.45 mV
-xrb ob tb vss sky130_fd_pr__res_high_po_0p35 l=38.8 $ matches a
-xrtb tb vss vss sky130_fd_pr__res_high_po_0p35 l=6.2 $ matches a
-
-* second gain stage, gates crossed so that qa follows oa
-xtail2 tail2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 times the first tail, a faster second stage
-xqa qa ob tail2 tail2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate load on the first stage
-xqb qb oa tail2 tail2 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches a
-xrqa qa vss vss sky130_fd_pr__res_high_po_0p35 l=64.6 $ 60 kohm, 0.55 V common mode keeps the pair saturated
-xrqb qb vss vss sky130_fd_pr__res_high_po_0p35 l=64.6 $ matches a
+xpa oa pa tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for gain, long for matching
+xpb ob pb tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches a
+xra oa ta vss sky130_fd_pr__res_high_po_0p35 l=34 $ with its tap section 42 kohm, 0.3 V common mode keeps the pair saturated
+xrta ta vss vss sky130_fd_pr__res_high_po_0p35 l=11 $ a quarter of the load, where the trim current enters
+xrb ob tb vss sky130_fd_pr__res_high_po_0p35 l=34 $ matches a
+xrtb tb vss vss sky130_fd_pr__res_high_po_0p35 l=11 $ matches a
+xeq oa trb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equalises until b is held
 
 * offset trim, two's complement: binary currents from the preamplifier bias into a load tap
 * o4 to o0 raise ob and o5 raises oa, so a positive code acts as a positive sampled difference
-xto0 so0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, about 0.25 uA a step
+xto0 so0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, about 0.25 uA for 1 mV at the input
 xto1 so1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=11 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units
 xto2 so2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=11 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
 xto3 so3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=11 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ eight units
@@ -65,8 +59,8 @@ xdclr latb vss vss vdd vdd clrb sky130_fd_sc_hd__dlygate4sd3_1 $ holds the latch
 
 * strongarm latch, pmos input for the low common mode
 xlt lt latb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast evaluation
-xla xa qa lt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, a larger pair upset the decision at this common mode
-xlb xb qb lt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
+xla xa oa lt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, less kick into the preamplifier
+xlb xb ob lt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
 xpca la lb xa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
 xpcb lb la xb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
 xnca la lb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ regeneration
@@ -92,7 +86,4 @@ cw_lb lb vss 1f
 cw_latb latb vss 3f
 cw_clrb clrb vss 3f
 cw_tail tail vss 2f
-cw_qa qa vss 2f
-cw_qb qb vss 2f
-cw_tail2 tail2 vss 2f
 .ends signdet
