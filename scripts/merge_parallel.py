@@ -3,8 +3,9 @@
 
 Magic writes every drawn finger as its own transistor, which costs a model evaluation each at
 every time step. Fingers on the same nets with the same model, w and l become one device whose
-junctions are their mean, and a transistor with drain, gate and source on one net is dropped,
-as LVS drops it.
+junctions are their mean and whose m and mult are their count, because the kit scales its
+mismatch by mult. A transistor with drain, gate and source on one net is dropped, as LVS drops
+it.
 """
 import re
 import sys
@@ -54,6 +55,7 @@ def merge(lines):
             if drain == gate == source:
                 continue
             count = int(number(params.pop("m", "1")))
+            params.pop("mult", None)
             ends = tuple(sorted((drain, source)))
             key = (model, gate, bulk, ends, params["w"], params["l"])
             if key not in groups:
@@ -80,8 +82,9 @@ def merge(lines):
             if name in JUNCTION:
                 value = f"{group['junction'][name] / count:.6g}"
             fields.append(f"{name}={value}")
+        # the kit scales mismatch by mult, not m, so N fingers draw N times the area's spread
         if count > 1:
-            fields.append(f"m={count}")
+            fields += [f"m={count}", f"mult={count}"]
         merged.append(" ".join(fields))
     return merged, before, len(groups)
 

@@ -28,6 +28,7 @@ def test_fingers_merge_with_mean_junctions():
     (device,) = devices(merged)
     values = params(device)
     assert values["m"] == "2"
+    assert values["mult"] == "2"
     assert float(values["ad"]) == pytest.approx(0.4)
     assert float(values["pd"]) == pytest.approx(2.0)
     assert device[1:5] == ["d", "g", "s", "vss"]
@@ -41,6 +42,7 @@ def test_existing_multiplier_weights_the_mean():
     merged, _, _ = merge(lines)
     values = params(devices(merged)[0])
     assert values["m"] == "4"
+    assert values["mult"] == "4"
     assert float(values["ad"]) == pytest.approx((3 * 0.1 + 0.5) / 4)
 
 
@@ -54,7 +56,7 @@ def test_existing_multiplier_weights_the_mean():
 def test_devices_that_differ_stay_apart(second):
     merged, before, after = merge([f"X0 d g s vss {NFET} w=2 l=0.5", second])
     assert (before, after) == (2, 2)
-    assert all("m" not in params(words) for words in devices(merged))
+    assert all("m" not in params(words) and "mult" not in params(words) for words in devices(merged))
 
 
 def test_shorted_dummy_dropped_and_other_lines_kept():
