@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -12,67 +13,218 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from benchlib import Word, flop_low  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from pump_bench import EDGE, ICP_CODE, Bench, BenchError  # noqa: E402
+from pump_bench import EDGE, ICP_CODE, KIT_CELLS, BenchError  # noqa: E402
 
 STARTS = (-20, 20)
-PAIRS = 40
-TRIM_LIMITS = (-31, 31)
+OFFSET_LIMITS = (-32, 31)
 VLOCK = 0.85
-# the comparison's charges lie between r0 and the last switch edge after r5
-CHARGE_WINDOW = (-6, 2)
+LEAD = 0.1e-9
+# the charges of a comparison have flowed by r7, two periods after the feedback edge
+CHARGE_END = 2
 DECISION_WAIT = 3e-9
+LATCH_MARGIN = 0.6e-9
+SIGN_DELAY = 0.3e-9
+WINDOWS = ("sa", "sb", "dacen")
+PFD_OUTPUTS = ("up", "upb", "dn", "dnb")
+SIDES = (1, -1)
+# the sign detector block bench's offset trim step, to order the search only
+TRIM_STEP_GUESS = 0.64e-3
 
-DECISION = re.compile(r"^decision start=(\S+) pair=(\S+) side=(\S+) offset=(\S+) gain=(\S+) sign=(\S+)"
-                      r" la=(\S+) lb=(\S+) dv=(\S+)\s*$", re.M)
+
+class ReachError(MeasureError):
+    pass
 
 
-# measurement
+# search
 
-def pair_steps(plus, minus):
-    """Offset and gain trim steps from one pair's decisions (1: v(sb) above v(sa)) at e = +0.5 and -0.5.
+def split_offset(pair, gain, guess, limits=OFFSET_LIMITS, bracket=None, seen=None, gallop=False):
+    """Offset trim at which the pair's decisions split, by bisection on their mean.
 
-    Equal decisions move the offset trim against them; split ones move the gain trim the way
-    the larger e decided, since a DAC that sinks too little leaves v(sb) higher at e = +0.5.
+    pair(offset, gain) gives the decisions (1: v(sb) above v(sa)) at e = +0.5 and -0.5. Equal
+    decisions move the offset trim against them; split ones return (offset, direction), with
+    direction +1 when the larger e decided high, that is when the DAC sinks too little and the
+    gain trim must rise. bracket narrows the codes that can split, from other gains; a window
+    narrower than one trim step returns (offset, 0), and one beyond the trim's ends raises
+    ReachError. seen(offset, plus, minus) is told every pair. With gallop, the search steps out
+    from a close guess until both sides have answered.
     """
-    if plus not in (0, 1) or minus not in (0, 1):
-        raise MeasureError(f"decisions {plus!r} and {minus!r} are not 0 or 1")
-    if plus == minus:
-        return (-1 if plus else 1), 0
-    return 0, plus - minus
+    low, high = bracket or limits
+    offset = int(np.clip(round(guess), low, high))
+    reach, closed = 1, {"low": False, "high": False}
+    while True:
+        plus, minus = pair(offset, gain)
+        if plus not in (0, 1) or minus not in (0, 1):
+            raise MeasureError(f"decisions {plus!r} and {minus!r} are not 0 or 1")
+        if seen:
+            seen(offset, plus, minus)
+        if plus != minus:
+            return offset, plus - minus
+        if plus:
+            high = offset - 1
+        else:
+            low = offset + 1
+        if high < limits[0]:
+            raise ReachError(f"gain trim {gain}: both decisions high at offset trim {limits[0]}, the comparator's"
+                             " offset and the pair's mean lie beyond the trim's reach")
+        if low > limits[1]:
+            raise ReachError(f"gain trim {gain}: both decisions low at offset trim {limits[1]}, the comparator's"
+                             " offset and the pair's mean lie beyond the trim's reach")
+        if low > high:
+            return high, 0
+
+        # gallop away from the guess until the other side has answered, then bisect
+        closed["high" if plus else "low"] = True
+        if not gallop or (closed["low"] and closed["high"]):
+            offset = (low + high) // 2
+        else:
+            offset = int(np.clip(offset - reach if plus else offset + reach, low, high))
+            reach *= 2
 
 
-def replay(records, start, limits=TRIM_LIMITS):
-    """Trims after each pair of one start's decision records, by the rule of pair_steps.
+class Predictor:
+    """Where to look first, from the sampled differences that the decisions ran on.
 
-    records: (pair, side, offset, gain, decision), side +1 for e = +0.5 and -1 for e = -0.5, with
-    the trims that the comparison ran at. Every pair needs both sides at the trims reached so
-    far; returns the list of (offset, gain) that each pair ran at, and the trims after the last.
+    The decisions alone set the trims reached; this only orders the search. dv(e) is linear in
+    the gain trim, so two gains give the trim at which both sides sample alike, and each decision
+    bounds the comparator's own offset, given the trim step.
     """
-    if not records:
-        raise MeasureError(f"start {start}: no decisions")
-    pairs = {}
-    for pair, side, offset, gain, decision in records:
-        if side not in (1, -1):
-            raise MeasureError(f"start {start}, pair {pair}: side {side}")
-        if (pair, side) in pairs:
-            raise MeasureError(f"start {start}, pair {pair}: side {side} twice")
-        pairs[pair, side] = (offset, gain, decision)
-    count = max(pair for pair, _ in pairs) + 1
-    offset, gain = 0, start
-    history = []
-    for pair in range(count):
-        if (pair, 1) not in pairs or (pair, -1) not in pairs:
-            raise MeasureError(f"start {start}, pair {pair}: a side is missing")
-        for side in (1, -1):
-            ran = pairs[pair, side][:2]
-            if ran != (offset, gain):
-                raise MeasureError(f"start {start}, pair {pair}, side {side}: ran at trims {ran},"
-                                   f" the rule gives {(offset, gain)}")
-        history.append((offset, gain))
-        step_offset, step_gain = pair_steps(pairs[pair, 1][2], pairs[pair, -1][2])
-        offset = int(np.clip(offset + step_offset, *limits))
-        gain = int(np.clip(gain + step_gain, *limits))
-    return history, (offset, gain)
+
+    def __init__(self, step=TRIM_STEP_GUESS):
+        self.step = step
+        self.samples = {side: {} for side in SIDES}
+        self.offset_bounds = [-np.inf, np.inf]
+
+    def add(self, side, offset, gain, difference, decision):
+        self.samples[side].setdefault(gain, []).append(difference)
+        edge = -difference - self.step * offset
+        if decision:
+            self.offset_bounds[0] = max(self.offset_bounds[0], edge)
+        else:
+            self.offset_bounds[1] = min(self.offset_bounds[1], edge)
+
+    def line(self, side):
+        gains = sorted(self.samples[side])
+        if len(gains) < 2:
+            return None
+        return np.polyfit(gains, [np.mean(self.samples[side][g]) for g in gains], 1)
+
+    def gain(self):
+        lines = [self.line(side) for side in SIDES]
+        if any(line is None for line in lines):
+            return None
+        slope, intercept = lines[0] - lines[1]
+        return None if slope == 0 else -intercept / slope
+
+    def offset(self, gain):
+        lines = [self.line(side) for side in SIDES]
+        if any(line is None for line in lines) or not np.all(np.isfinite(self.offset_bounds)):
+            return None
+        mean = np.mean([np.polyval(line, gain) for line in lines])
+        return -(mean + np.mean(self.offset_bounds)) / self.step
+
+
+class Search:
+    """Where a gear-shifted sign-LMS of the gain trim ends from each start, sharing decisions.
+
+    The offset that splits a pair moves with the gain trim (the trim also scales the DAC's
+    half-scale charge), so every gain trim tried gets its own offset bisection. Each side's
+    threshold rises with the gain trim, so the decisions at other gains bound it.
+    """
+
+    def __init__(self, pair, starts=STARTS, offset_limits=OFFSET_LIMITS, predictor=None):
+        self.pair = pair
+        self.predictor = predictor
+        self.starts = tuple(starts)
+        self.limits = (min(starts), max(starts))
+        self.offset_limits = offset_limits
+        self.found = {}
+        self.bounds = {}
+
+    def note(self, gain, offset, decisions):
+        """A decision of 0 puts that side's threshold above offset, a decision of 1 at or below it."""
+        bound = self.bounds.setdefault(gain, {side: [-np.inf, np.inf] for side in SIDES})
+        for side, decision in zip(SIDES, decisions):
+            if decision:
+                bound[side][1] = min(bound[side][1], offset)
+            else:
+                bound[side][0] = max(bound[side][0], offset)
+
+    def bracket(self, gain):
+        """Codes that can split the pair at gain, from the thresholds' bounds at other gains."""
+        lows, highs = [], []
+        for side in SIDES:
+            lows.append(max([b[side][0] for g, b in self.bounds.items() if g <= gain], default=-np.inf))
+            highs.append(min([b[side][1] for g, b in self.bounds.items() if g >= gain], default=np.inf))
+        low = max(self.offset_limits[0], min(lows) + 1)
+        high = min(self.offset_limits[1], max(highs) - 1)
+        return int(low), int(high)
+
+    def guess(self, gain, bracket):
+        """Offset between the nearest gains on either side that split, where the windows are narrowest."""
+        predicted = self.predictor.offset(gain) if self.predictor else None
+        if predicted is not None:
+            return predicted
+        below = [g for g in self.found if g < gain]
+        above = [g for g in self.found if g > gain]
+        if not below or not above:
+            return (bracket[0] + bracket[1]) / 2
+        low, high = max(below), min(above)
+        offsets = self.found[low][0], self.found[high][0]
+        return offsets[0] + (offsets[1] - offsets[0]) * (gain - low) / (high - low)
+
+    def direction(self, gain):
+        if gain not in self.found:
+            bracket = self.bracket(gain)
+            if bracket[0] > bracket[1]:
+                self.found[gain] = (bracket[1], 0)
+            else:
+                guided = bool(self.predictor) and self.predictor.offset(gain) is not None
+                self.found[gain] = split_offset(self.pair, gain, self.guess(gain, bracket), self.offset_limits,
+                                                bracket, lambda o, p, m: self.note(gain, o, (p, m)), guided)
+        return self.found[gain][1]
+
+    def ends(self, start):
+        """Gain trims that the loop from start settles on: one where no pair splits, else the two it toggles."""
+        direction = self.direction(start)
+        rail = self.limits[1] if direction > 0 else self.limits[0]
+        if direction == 0 or start == rail:
+            return [start]
+
+        # nearest trim towards the rail that no longer moves this way
+        moving, stopped = start, None
+        if self.direction(rail) != direction:
+            stopped = rail
+        else:
+            return [rail]
+        step = 1 if stopped > moving else -1
+        while True:
+            inside = [g for g in self.found if (g - moving) * step > 0 and (stopped - g) * step > 0]
+            for g in sorted(inside, key=lambda g: (g - moving) * step):
+                if self.found[g][1] == direction:
+                    moving = g
+                else:
+                    stopped = g
+                    break
+            if abs(stopped - moving) <= 1:
+                break
+            middle = (moving + stopped) // 2
+            predicted = self.predictor.gain() if self.predictor else None
+            if predicted is not None and np.isfinite(predicted):
+                nearest = int(np.floor(predicted)) if step > 0 else int(np.ceil(predicted))
+                if (nearest - moving) * step > 0 and (stopped - nearest) * step > 0 and nearest not in self.found:
+                    middle = nearest
+                elif (nearest + step - moving) * step > 0 and (stopped - nearest - step) * step > 0 \
+                        and nearest + step not in self.found:
+                    middle = nearest + step
+                elif abs(predicted - stopped) < 2:
+                    middle = stopped - step
+            if self.direction(middle) == direction:
+                moving = middle
+            else:
+                stopped = middle
+        if self.direction(stopped) == 0:
+            return [stopped]
+        return sorted([moving, stopped])
 
 
 def dac_error_pct(total, pump):
@@ -97,212 +249,365 @@ def largest(values):
     return value
 
 
+def latch_decision(t, la, lb, sign, after, vdd):
+    """Decision of the sign detector's latch after the sb edge: 1 when la rose, 0 when lb rose.
+
+    Returns (decision, time la or lb crossed vdd/2); None when neither has risen yet, or too
+    late for the held sign output to follow. Both high, or a sign output that disagrees, fail.
+    """
+    t, la = measure._wave(t, la, "la")
+    _, lb = measure._wave(t, lb, "lb")
+    _, sign = measure._wave(t, sign, "sign")
+    late = t > after
+    if not np.any(late):
+        raise MeasureError(f"record ends at {t[-1]:.4g} s, before the sb edge at {after:.4g} s")
+    high_a, high_b = la[late].max() > vdd / 2, lb[late].max() > vdd / 2
+    if high_a and high_b:
+        raise MeasureError(f"latch outputs both rose after {after:.4g} s, not one decision")
+    if not high_a and not high_b:
+        return None
+    decision = int(high_a)
+    rose = measure.crossings(t[late], (la if high_a else lb)[late], vdd / 2, "rise")[0]
+    if t[-1] < rose + SIGN_DELAY:
+        return None
+    if (sign[-1] > vdd / 2) != bool(decision):
+        raise MeasureError(f"latch decided {decision} at {rose:.4g} s but the sign output ends at {sign[-1]:.3g} V")
+    return decision, float(rose)
+
+
+def sampled_difference(t, cp, track_a, track_b, vdd):
+    """v(cp) when the b switch opened less v(cp) when the a switch opened."""
+    t, cp = measure._wave(t, cp, "cp")
+    opened = [measure.crossings(t, measure._wave(t, track, name)[1], vdd / 2, "fall")
+              for name, track in (("tra", track_a), ("trb", track_b))]
+    if opened[0].size != 1 or opened[1].size != 1 or opened[1][0] <= opened[0][0]:
+        raise MeasureError(f"sampling switches opened at {opened[0]} and {opened[1]} s, once each and a first")
+    return float(np.interp(opened[1][0], t, cp) - np.interp(opened[0][0], t, cp))
+
+
+def thin(t, v, tolerance):
+    """Points of a waveform that rebuild it by linear interpolation within tolerance."""
+    t, v = measure._wave(t, v)
+    keep = [0]
+    start = 0
+    for k in range(2, t.size):
+        segment = slice(start, k + 1)
+        line = v[start] + (v[k] - v[start]) * (t[segment] - t[start]) / (t[k] - t[start])
+        if np.max(np.abs(line - v[segment])) > tolerance:
+            keep.append(k - 1)
+            start = k - 1
+    keep.append(t.size - 1)
+    return t[keep], v[keep]
+
+
+def pwl(t, v):
+    return "pwl(time, " + ", ".join(f"{a:.6e}, {b:.5g}" for a, b in zip(t, v)) + ")"
+
+
+def tag(side):
+    return "plus" if side > 0 else "minus"
+
+
+def trim_bits(vector):
+    """Two's complement bits 0 to 5 of a 6-bit trim."""
+    if int(vector) != vector or not -32 <= vector <= 31:
+        raise MeasureError(f"trim {vector} outside -32 to 31")
+    word = int(vector) & 0x3F
+    return [(word >> k) & 1 for k in range(6)]
+
+
 # simulation
 
-class MatchBench(Bench):
-    def __init__(self, work, word):
-        super().__init__(work)
-        self.word = word
-        self.period = word.period
-        self.n_int = word.n_int
-        self.timing_presets = [node for k in range(8) for node in flop_low(f"xretimer.xr{k}", self.vdd)]
-        self.timing_presets += flop_low("xretimer.xen", self.vdd)
-        self.timing_presets += [node for flop in ("xfup", "xfdn", "xfoff") for node in flop_low(f"xpfd.{flop}", self.vdd)]
-        self.presets = self.timing_presets + [f"v(cp)={VLOCK}", f"v(vctrl)={VLOCK}", f"v(xfilter.zero)={VLOCK}"]
+class Session:
+    """One ngspice process in pipe mode, fed one command batch at a time."""
 
-    def charge_path(self):
-        """pll_charge with a sense source between pump_dac and cp; trims and DAC code from sources that alter sets."""
+    MARK = "@@batch_done"
+    FAILED = re.compile(r"error|failed|aborted|too small|no such|singular|cannot", re.I)
+
+    def __init__(self, work, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=work, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.batch([f"source {deck}"])
+
+    def batch(self, commands):
+        self.process.stdin.write("\n".join(commands + [f"echo {self.MARK}"]) + "\n")
+        self.process.stdin.flush()
         lines = []
-        for k in range(6):
-            lines += [f"vo{k} o{k} 0 0", f"vg{k} gs{k} 0 0", f"xport_g{k} vdd vss gs{k} g{k} logic_out"]
-        for name in [f"t{k}" for k in range(7)] + [f"b{k}" for k in range(3)]:
-            lines += [f"v{name} s{name} 0 0", f"xport_{name} vdd vss s{name} {name} logic_out"]
-        icp = " ".join(self.level((ICP_CODE >> k) & 1) for k in (3, 2, 1, 0))
-        return lines + [
-            "xbias vdd vss tiehigh tielow tiehigh iref_cp iref_dac iref_ring iref_sd vpre bias",
-            "xpfd vdd vss ref div dnoff up upb dn dnb tielow pfd",
-            "xpumpdac vdd vss up upb dn dnb dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 "
-            f"{icp} iref_cp iref_dac pumpout pump_dac",
-            "vsense pumpout cp 0",
-            "xfilter vdd vss tielow vpre cp vctrl filter",
-            "xsigndet vdd vss cp sa sb sign o5 o4 o3 o2 o1 o0 signdet",
-            "csd iref_sd vss 1f",
-            "xring_load vdd vss iref_ring ring_bias_load",
-            "cw_up up vss 4f",
-            "cw_upb upb vss 4f",
-            "cw_dn dn vss 4f",
-            "cw_dnb dnb vss 4f",
-            "cw_cp cp vss 10f",
-            "cw_vpre vpre vss 10f",
-            "cw_dacen dacen vss 8f",
-            "csign sign vss 5f",
-        ]
-
-    def reference(self, side):
-        """Reference edge at r5 - (2 + e) periods, e = side/2."""
-        rise = self.t_div - (2 + side / 2) * self.period - EDGE / 2
-        return f"{rise:.6e}"
-
-    def side_lines(self, side, dac=1):
-        """alter lines for the DAC code 32 + 32e and the reference edge of one side."""
-        code = dac * (32 + 16 * side)
-        units, rest = divmod(code, 8)
-        lines = [f"alter @vt{k}[dc] = {self.vdd if k < units else 0}" for k in range(7)]
-        lines += [f"alter @vb{k}[dc] = {self.vdd * ((rest >> k) & 1)}" for k in range(3)]
-        return lines + [f"alter @vref[pulse] = [ 0 {self.vdd} {self.reference(side)} {EDGE} {EDGE} 5n 1 ]"]
-
-    def trim_lines(self, source, vector):
-        """alter lines that put a trim vector's two's complement bits on sources source0 to source5."""
-        lines = [f"let word = {vector} + 64*({vector} lt 0)"]
-        for k in range(6):
-            lines += [f"let bit = floor(word/{2 ** k}) - 2*floor(word/{2 ** (k + 1)})",
-                      f"alter @{source}{k}[dc] = {self.vdd}*bit"]
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise BenchError("ngspice ended during a batch, see the session log")
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        failed = [x for x in lines if self.FAILED.search(x) and "redefinition" not in x]
+        if failed:
+            self.log.flush()
+            raise BenchError(f"ngspice: {failed[0].strip()}")
         return lines
 
-    def deck(self, starts, pairs):
-        """One session: sign-LMS from each start, then the charges at the trims reached and at gain 0."""
-        period, t_div = self.period, self.t_div
-        t_sb = t_div + 1.5 * period
-        t_decide = t_div + 2 * period + DECISION_WAIT
-        t_charge = t_div + (CHARGE_WINDOW[1] + 0.5) * period
-        windows = [line for line in self.windows(period, 1, [0.0], flush=2) if not line.startswith(("vref", "rref"))]
-        lines = self.prologue("pump and DAC charge match with the sign detector") + windows
-        lines += [f"vref refsource 0 pulse(0 {self.vdd} {self.reference(1)} {EDGE} {EDGE} 5n 1)", "rref refsource ref 200"]
-        lines += self.charge_path() + [".ic " + " ".join(self.presets)]
-        lines += [".option method=trap klu", ".control", "set num_threads=1", "set numdgt=12"]
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
 
-        # sign-LMS from each start
-        decide = [
-            f"tran 10p {t_decide:.6e} 0 40p",
-            f"meas tran sign_end find v(sign) at={t_decide - 20e-12:.6e}",
-            f"meas tran la_max max v(xsigndet.la) from={t_sb:.6e} to={t_decide - 20e-12:.6e}",
-            f"meas tran lb_max max v(xsigndet.lb) from={t_sb:.6e} to={t_decide - 20e-12:.6e}",
-            "meas tran va find v(cp) when v(xsigndet.tra)=0.9 fall=1",
-            "meas tran vb find v(cp) when v(xsigndet.trb)=0.9 fall=1",
-            "let dv = vb - va",
-            "let decided = sign_end gt 0.9",
+
+class MatchBench:
+    def __init__(self, work, word):
+        self.work = Path(work)
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.period = word.period
+        self.transients = 0
+        self.wait = DECISION_WAIT
+
+    def prologue(self, title):
+        return [title, f".include {self.header}", f".include {self.netlist}", f".include {KIT_CELLS}",
+                "vdd vdd 0 {vdd}", "vss vss 0 0"]
+
+    def clock(self, k):
+        return LEAD + k * self.period
+
+    # windows of the transistor retimer and pfd, recorded with the inputs they drive as loads
+
+    def windows_deck(self):
+        period, vdd = self.period, self.vdd
+        presets = [f"v(xretimer.xr0.a_466_413#)=0", f"v(xretimer.xr0.a_634_159#)={vdd}",
+                   f"v(xretimer.xr0.a_891_413#)=0", f"v(xretimer.xr0.a_1059_315#)={vdd}"]
+        presets += [node for k in range(1, 8) for node in flop_low(f"xretimer.xr{k}", vdd)]
+        presets += flop_low("xretimer.xen", vdd)
+        presets += [node for flop in ("xfup", "xfdn", "xfoff") for node in flop_low(f"xpfd.{flop}", vdd)]
+        fall = self.clock(0.5)
+        lines = self.prologue("retimer and pfd windows at the lock point") + [
+            f"vck cksource 0 pulse(0 {vdd} {LEAD - EDGE / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
+            "rck cksource ckin 100",
+            "xckbuf ckin vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_8",
+            "cload ck vss 200f",
+            f"vraw rawsource 0 pwl(0 {vdd} {fall:.6e} {vdd} {fall + EDGE:.6e} 0)",
+            "rraw rawsource divraw 300",
+            f"vref refsource 0 pulse(0 {vdd} 1 {EDGE} {EDGE} 1 2)",
+            "rref refsource ref 200",
+            "xretimer vdd vss ck divraw div dnoff dacen sa sb dck vss retimer",
+            "xpfd vdd vss ref div dnoff up upb dn dnb vss pfd",
+            "cw_divraw divraw vss 5f",
+            "cw_div div vss 3f",
+            "cw_dnoff dnoff vss 3f",
+            "cdck dck vss 10f",
+            "* inputs that the decisions replay these windows into, as wire and gate capacitance",
+            "cw_dacen dacen vss 54f",
+            "cw_sa sa vss 7f",
+            "cw_sb sb vss 7f",
+            "cw_up up vss 12f",
+            "cw_upb upb vss 24f",
+            "cw_dn dn vss 24f",
+            "cw_dnb dnb vss 12f",
+            ".ic " + " ".join(presets),
+            ".option method=trap klu",
+            ".control",
+            "set num_threads=1",
+            "set numdgt=12",
         ]
-        for start in starts:
-            lines += ["let offset = 0", f"let gain = {start}", "let pair = 0", f"while pair lt {pairs}"]
-            lines += self.trim_lines("vo", "offset") + self.trim_lines("vg", "gain")
-            for side, name in ((1, "up"), (-1, "down")):
-                lines += self.side_lines(side) + decide + [
-                    f'echo "decision start={start} pair=$&pair side={side} offset=$&offset gain=$&gain'
-                    ' sign=$&decided la=$&la_max lb=$&lb_max dv=$&dv"',
-                    f"let {name} = decided",
-                ]
+        t_sb = self.clock(7)
+        lines += [
+            f"tran 10p {t_sb + 0.8e-9:.6e} 0 40p",
+            f"wrdata {self.work / 'windows.txt'} " + " ".join(f"v({n})" for n in WINDOWS + ("div",)),
+            "meas tran t_div when v(div)=0.9 rise=1",
+        ]
+        for side in SIDES:
+            lines += [f"let rise = t_div - {(2 + side / 2) * period:.6e} - {EDGE / 2:.6e}",
+                      f'set rise_{tag(side)} = "$&rise"']
+        for side in SIDES:
             lines += [
-                "let same = up eq down",
-                "if same",
-                "  let offset = offset - 2*up + 1",
-                "else",
-                "  let gain = gain + up - down",
-                "end",
+                f"alter @vref[pulse] = [ 0 {vdd} $rise_{tag(side)} {EDGE} {EDGE} 1 2 ]",
+                f"tran 10p {self.clock(6) + 0.8e-9:.6e} 0 40p",
+                f"wrdata {self.work / f'pfd_{side}.txt'} " + " ".join(f"v({n})" for n in PFD_OUTPUTS + ("ref", "div")),
             ]
-            for vector in ("offset", "gain"):
-                lines += [f"if {vector} lt {TRIM_LIMITS[0]}", f"  let {vector} = {TRIM_LIMITS[0]}", "end",
-                          f"if {vector} gt {TRIM_LIMITS[1]}", f"  let {vector} = {TRIM_LIMITS[1]}", "end"]
-            lines += [
-                "let pair = pair + 1",
-                "end",
-                f'echo "reached start={start} offset=$&offset gain=$&gain"',
-                f"let offset_{self.tag(start)} = offset",
-                f"let gain_{self.tag(start)} = gain",
-            ]
+        return lines + ["quit", ".endc", ".end"]
 
-        # charges through the sense source, the pump's alone with the DAC at code 0
-        settings = [(f"pump_{side}", f"offset_{self.tag(starts[0])}", "0", 0, side) for side in (1, -1)]
-        settings += [(f"untrimmed_{side}", f"offset_{self.tag(starts[0])}", "0", 1, side) for side in (1, -1)]
-        settings += [(f"{self.tag(start)}_{side}", f"offset_{self.tag(start)}", f"gain_{self.tag(start)}", 1, side)
-                     for start in starts for side in (1, -1)]
-        for name, offset, gain, dac, side in settings:
-            lines += self.trim_lines("vo", offset) + self.trim_lines("vg", gain) + self.side_lines(side, dac)
-            lines += [
-                f"tran 10p {t_charge:.6e} 0 40p",
-                f"wrdata {self.work / f'charge_{name}.txt'} i(vsense) v(ref) v(div)",
-            ]
-        lines += ["quit", ".endc", ".end"]
-        return lines, [name for name, *_ in settings]
-
-    @staticmethod
-    def tag(start):
-        return f"{'minus' if start < 0 else 'plus'}{abs(start)}"
-
-    def session(self, starts, pairs):
-        lines, names = self.deck(starts, pairs)
-        for name in names:
-            (self.work / f"charge_{name}.txt").unlink(missing_ok=True)
-        deck = self.work / "match.spice"
-        deck.write_text("\n".join(lines) + "\n")
-        log = self.work / "match.log"
+    def record_windows(self):
+        deck = self.work / "windows.spice"
+        deck.write_text("\n".join(self.windows_deck()) + "\n")
+        log = self.work / "windows.log"
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.work, stdout=out, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed on {deck}, see {log}")
-        failed = [line for line in text.splitlines() if re.search(r"failed|error|aborted|too small|no such", line, re.I)]
-        if failed:
-            raise BenchError(f"{deck}: {failed[0].strip()}; see {log}")
-        return text, names
+        failed = [x for x in text.splitlines() if Session.FAILED.search(x) and "redefinition" not in x]
+        if result.returncode != 0 or failed:
+            raise BenchError(f"window run failed ({failed[0].strip() if failed else result.returncode}), see {log}")
+        self.transients += 3
 
+        waves = measure.read_wrdata(self.work / "windows.txt", list(WINDOWS) + ["div"])
+        self.t_div = float(measure.crossings(*waves["div"], self.vdd / 2, "rise")[0])
+        self.t_sb = float(measure.crossings(*waves["sb"], self.vdd / 2, "rise")[0])
+        sa = measure.crossings(*waves["sa"], self.vdd / 2, "rise")
+        if sa.size != 1 or not sa[0] < self.t_div < self.t_sb:
+            raise BenchError(f"windows out of order: sa {sa}, div {self.t_div:.4g}, sb {self.t_sb:.4g} s")
+        self.t_sa = float(sa[0])
+        self.replay = {name: thin(*waves[name], 2e-3) for name in WINDOWS}
+        self.leads = {}
+        for side in SIDES:
+            pfd = measure.read_wrdata(self.work / f"pfd_{side}.txt", list(PFD_OUTPUTS) + ["ref", "div"])
+            ref = measure.crossings(*pfd["ref"], self.vdd / 2, "rise")
+            div = measure.crossings(*pfd["div"], self.vdd / 2, "rise")
+            self.leads[side] = float((div[0] - ref[0]) / self.period - 2)
+            if abs(self.leads[side] - side / 2) > 0.03:
+                raise BenchError(f"side {side}: the reference leads r3 by {self.leads[side]:.3f} periods")
+            for name in PFD_OUTPUTS:
+                self.replay[f"{name}_{side}"] = thin(*pfd[name], 2e-3)
 
-def read_decisions(text, starts):
-    """{start: [(pair, side, offset, gain, decision)]} from the session's log; each decision must have fired."""
-    found = {start: [] for start in starts}
-    for match in DECISION.finditer(text):
-        start, pair, side, offset, gain, sign, la, lb, _ = (float(x) for x in match.groups())
-        if int(start) not in found:
-            raise MeasureError(f"decision from start {start}, not one of {starts}")
-        if (la > 0.9) == (lb > 0.9):
-            raise MeasureError(f"start {start:g}, pair {pair:g}, side {side:g}: latch outputs {la:.3g} and {lb:.3g} V,"
-                               " not one decision")
-        found[int(start)].append((int(pair), int(side), int(round(offset)), int(round(gain)), int(sign)))
-    return found
+    # decisions and charges on pump_dac, the filter and the sign detector
+
+    def decision_deck(self):
+        lines = self.prologue("pump and DAC charge match with the sign detector") + [
+            "* 10 uA sinks on both references from a kit resistor and nmos mirror",
+            "xrref vdd nref vss sky130_fd_pr__res_high_po_0p35 l=95",
+            "xnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xncp iref_cp nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xndac iref_dac nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        ]
+        lines += ["* recorded windows as functions of time, so that their corners force no breakpoints",
+                  "vside side 0 1"]
+        lines += [f"b{name} {name} 0 v = {pwl(*self.replay[name])}" for name in WINDOWS]
+        for name in PFD_OUTPUTS:
+            plus, minus = (pwl(*self.replay[f"{name}_{side}"]) for side in SIDES)
+            lines += [f"b{name} {name} 0 v = v(side)*{plus} + (1 - v(side))*{minus}"]
+        lines += [f"v{name} {name} 0 0" for name in [f"t{k}" for k in range(7)] + [f"b{k}" for k in range(3)]]
+        lines += [f"vg{k} g{k} 0 0" for k in range(6)] + [f"vo{k} o{k} 0 0" for k in range(6)]
+        lines += [f"vicp{k} icp{k} 0 {self.vdd * ((ICP_CODE >> k) & 1)}" for k in range(4)]
+        lines += [
+            "xpumpdac vdd vss up upb dn dnb dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0 "
+            "icp3 icp2 icp1 icp0 iref_cp iref_dac pumpout pump_dac",
+            "vsense pumpout cp 0",
+            f"vpre vpre 0 {VLOCK}",
+            "xfilter vdd vss vss vpre cp vctrl filter",
+            "xsigndet vdd vss cp sa sb sign o5 o4 o3 o2 o1 o0 signdet",
+            "csign sign vss 5f",
+            "cw_cp cp vss 10f",
+            f".ic v(cp)={VLOCK} v(vctrl)={VLOCK} v(xfilter.zero)={VLOCK}",
+            "* direct newton stalls on pump_dac's idle nodes: start at gmin stepping in large steps, and",
+            "* give every node 1 tohm, 1 pA at 1 V",
+            ".option method=trap klu noopiter rshunt=1e12 gminfactor=100",
+            ".control",
+            "set num_threads=1",
+            "set numdgt=12",
+            ".endc",
+            ".end",
+        ]
+        return lines
+
+    def start_session(self):
+        deck = self.work / "decisions.spice"
+        deck.write_text("\n".join(self.decision_deck()) + "\n")
+        self.session = Session(self.work, deck, self.work / "decisions.log")
+
+    def settings(self, side, offset, gain, dac=True):
+        code = (32 + 16 * side) if dac else 0
+        units, rest = divmod(code, 8)
+        commands = [f"alter vt{k} dc = {self.vdd if k < units else 0}" for k in range(7)]
+        commands += [f"alter vb{k} dc = {self.vdd * ((rest >> k) & 1)}" for k in range(3)]
+        commands += [f"alter vo{k} dc = {self.vdd * bit}" for k, bit in enumerate(trim_bits(offset))]
+        commands += [f"alter vg{k} dc = {self.vdd * bit}" for k, bit in enumerate(trim_bits(gain))]
+        return commands + [f"alter vside dc = {1 if side > 0 else 0}"]
+
+    def transient(self, name, commands, tstop, vectors):
+        data = self.work / f"{name}.txt"
+        data.unlink(missing_ok=True)
+        self.session.batch(commands + [f"tran 10p {tstop:.6e} 0 40p",
+                                       f"wrdata {data} " + " ".join(vectors), "destroy all"])
+        self.transients += 1
+        names = [v.replace("v(", "").replace("i(", "i_").rstrip(")").replace("xsigndet.", "") for v in vectors]
+        waves = measure.read_wrdata(data, names)
+        if waves[names[0]][0][-1] < 0.999 * tstop:
+            raise BenchError(f"{name}: stopped at {waves[names[0]][0][-1]:.4g} s of {tstop:.4g} s")
+        return waves
+
+    def check_preset(self, waves, name):
+        """v(cp) at the start of a run sits at the filter's preset and holds until sa."""
+        t, cp = waves["cp"]
+        before = cp[t < self.t_sa - 0.1e-9]
+        if abs(cp[0] - VLOCK) > 1e-4 or before.size < 2 or np.ptp(before) > 1e-4:
+            raise BenchError(f"{name}: v(cp) starts at {cp[0]:.5f} V and moves {np.ptp(before) * 1e3:.3f} mV before sa,"
+                             f" against the {VLOCK} V preset")
+
+    def decide(self, side, offset, gain):
+        name = f"decision_{tag(side)}_o{offset}_g{gain}"
+        vectors = ["v(cp)", "v(xsigndet.la)", "v(xsigndet.lb)", "v(sign)", "v(xsigndet.tra)", "v(xsigndet.trb)"]
+        for wait in (self.wait, DECISION_WAIT):
+            waves = self.transient(name, self.settings(side, offset, gain), self.t_sb + wait, vectors)
+            self.check_preset(waves, name)
+            found = latch_decision(waves["la"][0], waves["la"][1], waves["lb"][1], waves["sign"][1], self.t_sb,
+                                   self.vdd)
+            if found:
+                decision, rose = found
+                self.wait = min(self.wait, rose - self.t_sb + LATCH_MARGIN)
+                difference = sampled_difference(waves["cp"][0], waves["cp"][1], waves["tra"][1], waves["trb"][1],
+                                                self.vdd)
+                self.decisions.append((side, offset, gain, decision, difference))
+                self.predictor.add(side, offset, gain, difference, decision)
+                return decision
+        raise BenchError(f"{name}: the latch has not decided {DECISION_WAIT * 1e9:.1f} ns after sb")
+
+    def pair(self, offset, gain):
+        return self.decide(1, offset, gain), self.decide(-1, offset, gain)
+
+    def charge(self, side, offset, gain, dac=True):
+        name = f"charge_{tag(side)}_g{gain}{'' if dac else '_pump'}"
+        tstop = self.t_div + (CHARGE_END + 0.1) * self.period
+        waves = self.transient(name, self.settings(side, offset, gain, dac), tstop, ["i(vsense)", "v(cp)"])
+        self.check_preset(waves, name)
+        t, current = waves["i_vsense"]
+        return float(measure.charge_between(t, current, [0.0, self.t_div + CHARGE_END * self.period])[0])
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/match_bench"))
     parser.add_argument("--word", type=float, default=19.3125)
-    parser.add_argument("--pairs", type=int, default=PAIRS)
     args = parser.parse_args()
-    word = Word(args.word)
-    bench = MatchBench(Path(args.work).resolve(), word)
-    bench.window_timing(word.period, flush=2, presets=[".ic " + " ".join(bench.timing_presets)])
-    text, names = bench.session(STARTS, args.pairs)
+    started = time.process_time(), os.times()
+    bench = MatchBench(Path(args.work).resolve(), Word(args.word))
+    bench.record_windows()
+    bench.start_session()
+    bench.decisions = []
+    bench.predictor = Predictor()
+    try:
+        search = Search(bench.pair, predictor=bench.predictor)
+        ends = {start: search.ends(start) for start in STARTS}
 
-    records = read_decisions(text, STARTS)
-    reached = {}
+        # charges at every trim the loops end on, the pump's alone with the DAC at code 0
+        offset = search.found[ends[STARTS[0]][0]][0]
+        pump = {side: bench.charge(side, offset, 0, dac=False) for side in SIDES}
+        untrimmed = dac_error_pct({side: bench.charge(side, offset, 0) for side in SIDES}, pump)
+        errors = {}
+        for gain in sorted({g for codes in ends.values() for g in codes}):
+            errors[gain] = dac_error_pct({side: bench.charge(side, search.found[gain][0], gain) for side in SIDES}, pump)
+    finally:
+        bench.session.close()
+
+    by_start = {start: largest([errors[g] for g in ends[start]]) for start in STARTS}
+    figures = {"error_pct": largest([by_start[s] for s in STARTS]), "error_untrimmed_pct": untrimmed}
     for start in STARTS:
-        _, reached[start] = replay(records[start], start)
-        logged = re.search(rf"^reached start={start} offset=(\S+) gain=(\S+)", text, re.M)
-        if not logged or tuple(int(round(float(x))) for x in logged.groups()) != reached[start]:
-            raise BenchError(f"start {start}: the session's trims differ from the rule's {reached[start]}")
-
-    period = word.period
-    charge = {}
-    for name in names:
-        waves = measure.read_wrdata(bench.work / f"charge_{name}.txt", ["i_vsense", "ref", "div"])
-        div = measure.crossings(*waves["div"], bench.vdd / 2, "rise")
-        if div.size != 1:
-            raise BenchError(f"charge run {name}: {div.size} feedback edges, one expected")
-        t, current = waves["i_vsense"]
-        window = div[0] + np.array(CHARGE_WINDOW) * period
-        charge[name] = float(measure.charge_between(t, current, window)[0])
-
-    pump = {1: charge["pump_1"], -1: charge["pump_-1"]}
-    untrimmed = dac_error_pct({1: charge["untrimmed_1"], -1: charge["untrimmed_-1"]}, pump)
-    errors = {start: dac_error_pct({side: charge[f"{bench.tag(start)}_{side}"] for side in (1, -1)}, pump)
-              for start in STARTS}
-    figures = {"error_pct": largest(list(errors.values())), "error_untrimmed_pct": untrimmed}
-    for start in STARTS:
-        tag = bench.tag(start)
-        figures[f"error_from_{tag}_pct"] = errors[start]
-        figures[f"gain_trim_from_{tag}"] = reached[start][1]
-        figures[f"offset_trim_from_{tag}"] = reached[start][0]
-    figures["offset_trim"] = reached[STARTS[0]][0]
+        tag = f"{'minus' if start < 0 else 'plus'}{abs(start)}"
+        figures[f"error_from_{tag}_pct"] = by_start[start]
+        figures[f"gain_trim_from_{tag}"] = max(ends[start], key=lambda g: abs(errors[g]))
+        figures[f"offset_trim_from_{tag}"] = search.found[figures[f"gain_trim_from_{tag}"]][0]
+    for gain, error in sorted(errors.items()):
+        figures[f"error_at_gain{gain}_pct".replace("-", "minus")] = error
     figures["pump_step_fc"] = (pump[1] - pump[-1]) * 1e15
-    figures["pairs"] = args.pairs
+    figures["reference_lead_plus"] = bench.leads[1]
+    figures["reference_lead_minus"] = bench.leads[-1]
+    figures["decisions"] = len(bench.decisions)
+    figures["transients"] = bench.transients
+    children = os.times()
+    figures["cpu_s"] = (time.process_time() - started[0]) + (children.children_user + children.children_system
+                                                            - started[1].children_user - started[1].children_system)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -310,6 +615,9 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+    except ReachError as error:
+        print(f"bench failed: offset beyond the trim's reach: {error}", file=sys.stderr)
+        sys.exit(1)
     except (BenchError, MeasureError, KeyError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
