@@ -139,6 +139,7 @@ class Search:
         self.offset_limits = offset_limits
         self.found = {}
         self.bounds = {}
+        self.unreachable = {}
 
     def note(self, gain, offset, decisions):
         """A decision of 0 puts that side's threshold above offset, a decision of 1 at or below it."""
@@ -173,14 +174,20 @@ class Search:
         return offsets[0] + (offsets[1] - offsets[0]) * (gain - low) / (high - low)
 
     def direction(self, gain):
+        if gain in self.unreachable:
+            raise self.unreachable[gain]
         if gain not in self.found:
             bracket = self.bracket(gain)
             if bracket[0] > bracket[1]:
                 self.found[gain] = (bracket[1], 0)
             else:
                 guided = bool(self.predictor) and self.predictor.offset(gain) is not None
-                self.found[gain] = split_offset(self.pair, gain, self.guess(gain, bracket), self.offset_limits,
-                                                bracket, lambda o, p, m: self.note(gain, o, (p, m)), guided)
+                try:
+                    self.found[gain] = split_offset(self.pair, gain, self.guess(gain, bracket), self.offset_limits,
+                                                    bracket, lambda o, p, m: self.note(gain, o, (p, m)), guided)
+                except ReachError as error:
+                    self.unreachable[gain] = error
+                    raise
         return self.found[gain][1]
 
     def ends(self, start):
@@ -191,11 +198,12 @@ class Search:
             return [start]
 
         # nearest trim towards the rail that no longer moves this way
-        moving, stopped = start, None
-        if self.direction(rail) != direction:
-            stopped = rail
-        else:
-            return [rail]
+        moving, stopped = start, rail
+        try:
+            if self.direction(rail) == direction:
+                return [rail]
+        except ReachError:
+            pass
         step = 1 if stopped > moving else -1
         while True:
             inside = [g for g in self.found if (g - moving) * step > 0 and (stopped - g) * step > 0]
@@ -225,6 +233,16 @@ class Search:
         if self.direction(stopped) == 0:
             return [stopped]
         return sorted([moving, stopped])
+
+    def all_ends(self):
+        """{start: codes} for every start, and {start: ReachError} for those whose offset lies beyond reach."""
+        ends, failed = {}, {}
+        for start in self.starts:
+            try:
+                ends[start] = self.ends(start)
+            except ReachError as error:
+                failed[start] = error
+        return ends, failed
 
 
 def dac_error_pct(total, pump):
@@ -579,10 +597,12 @@ def main():
     bench.predictor = Predictor()
     try:
         search = Search(bench.pair, predictor=bench.predictor)
-        ends = {start: search.ends(start) for start in STARTS}
+        ends, failed = search.all_ends()
+        if not ends:
+            raise next(iter(failed.values()))
 
         # charges at every trim the loops end on, the pump's alone with the DAC at code 0
-        offset = search.found[ends[STARTS[0]][0]][0]
+        offset = search.found[next(iter(ends.values()))[0]][0]
         pump = {side: bench.charge(side, offset, 0, dac=False) for side in SIDES}
         untrimmed = dac_error_pct({side: bench.charge(side, offset, 0) for side in SIDES}, pump)
         errors = {}
@@ -591,9 +611,9 @@ def main():
     finally:
         bench.session.close()
 
-    by_start = {start: largest([errors[g] for g in ends[start]]) for start in STARTS}
-    figures = {"error_pct": largest([by_start[s] for s in STARTS]), "error_untrimmed_pct": untrimmed}
-    for start in STARTS:
+    by_start = {start: largest([errors[g] for g in codes]) for start, codes in ends.items()}
+    figures = {"error_pct": largest(list(by_start.values())), "error_untrimmed_pct": untrimmed}
+    for start in ends:
         tag = f"{'minus' if start < 0 else 'plus'}{abs(start)}"
         figures[f"error_from_{tag}_pct"] = by_start[start]
         figures[f"gain_trim_from_{tag}"] = max(ends[start], key=lambda g: abs(errors[g]))
@@ -608,8 +628,11 @@ def main():
     children = os.times()
     figures["cpu_s"] = (time.process_time() - started[0]) + (children.children_user + children.children_system
                                                             - started[1].children_user - started[1].children_system)
+    figures["starts_beyond_reach"] = len(failed)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for start, error in failed.items():
+        raise ReachError(f"start {start}: {error}")
 
 
 if __name__ == "__main__":

@@ -149,6 +149,13 @@ def test_search_dead_band_ends_at_each_edge():
     assert search.ends(20) == [4]
 
 
+def test_search_one_start_beyond_reach():
+    search = match_bench.Search(Comparator(match=2.5, mean=10.0, slope=2.0).pair)
+    ends, failed = search.all_ends()
+    assert list(failed) == [-20]
+    assert ends == {20: [2, 3]}
+
+
 def test_search_match_beyond_the_rail():
     search = match_bench.Search(Comparator(match=25.0, mean=-30.0).pair)
     assert search.ends(-20) == [20]
