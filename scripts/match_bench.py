@@ -385,6 +385,7 @@ class MatchBench:
         self.period = word.period
         self.transients = 0
         self.wait = DECISION_WAIT
+        self.charges = {}
 
     def prologue(self, title):
         return [title, f".include {self.header}", f".include {self.netlist}", f".include {KIT_CELLS}",
@@ -556,7 +557,8 @@ class MatchBench:
 
     def decide(self, side, offset, gain):
         name = f"decision_{tag(side)}_o{offset}_g{gain}"
-        vectors = ["v(cp)", "v(xsigndet.la)", "v(xsigndet.lb)", "v(sign)", "v(xsigndet.tra)", "v(xsigndet.trb)"]
+        vectors = ["v(cp)", "v(xsigndet.la)", "v(xsigndet.lb)", "v(sign)", "v(xsigndet.tra)", "v(xsigndet.trb)",
+                   "i(vsense)"]
         for wait in (self.wait, DECISION_WAIT):
             waves = self.transient(name, self.settings(side, offset, gain), self.t_sb + wait, vectors)
             self.check_preset(waves, name)
@@ -568,6 +570,7 @@ class MatchBench:
                 difference = sampled_difference(waves["cp"][0], waves["cp"][1], waves["tra"][1], waves["trb"][1],
                                                 self.vdd)
                 self.decisions.append((side, offset, gain, decision, difference))
+                self.charges[side, offset, gain] = self.integrate(waves)
                 self.predictor.add(side, offset, gain, difference, decision)
                 return decision
         raise BenchError(f"{name}: the latch has not decided {DECISION_WAIT * 1e9:.1f} ns after sb")
@@ -575,13 +578,19 @@ class MatchBench:
     def pair(self, offset, gain):
         return self.decide(1, offset, gain), self.decide(-1, offset, gain)
 
+    def integrate(self, waves):
+        t, current = waves["i_vsense"]
+        return float(measure.charge_between(t, current, [0.0, self.t_div + CHARGE_END * self.period])[0])
+
     def charge(self, side, offset, gain, dac=True):
+        """Net charge into cp of one comparison; a decision's own record serves where there is one."""
+        if dac and (side, offset, gain) in self.charges:
+            return self.charges[side, offset, gain]
         name = f"charge_{tag(side)}_g{gain}{'' if dac else '_pump'}"
         tstop = self.t_div + (CHARGE_END + 0.1) * self.period
         waves = self.transient(name, self.settings(side, offset, gain, dac), tstop, ["i(vsense)", "v(cp)"])
         self.check_preset(waves, name)
-        t, current = waves["i_vsense"]
-        return float(measure.charge_between(t, current, [0.0, self.t_div + CHARGE_END * self.period])[0])
+        return self.integrate(waves)
 
 
 def main():
