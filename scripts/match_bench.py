@@ -156,6 +156,9 @@ class Search:
         for side in SIDES:
             lows.append(max([b[side][0] for g, b in self.bounds.items() if g <= gain], default=-np.inf))
             highs.append(min([b[side][1] for g, b in self.bounds.items() if g >= gain], default=np.inf))
+        if min(lows) + 1 > self.offset_limits[1] or max(highs) - 1 < self.offset_limits[0]:
+            raise ReachError(f"gain trim {gain}: the decisions at other gains put both thresholds beyond the"
+                             " trim's reach")
         low = max(self.offset_limits[0], min(lows) + 1)
         high = min(self.offset_limits[1], max(highs) - 1)
         return int(low), int(high)
@@ -177,7 +180,11 @@ class Search:
         if gain in self.unreachable:
             raise self.unreachable[gain]
         if gain not in self.found:
-            bracket = self.bracket(gain)
+            try:
+                bracket = self.bracket(gain)
+            except ReachError as error:
+                self.unreachable[gain] = error
+                raise
             if bracket[0] > bracket[1]:
                 self.found[gain] = (bracket[1], 0)
             else:

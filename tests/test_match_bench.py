@@ -156,6 +156,12 @@ def test_search_one_start_beyond_reach():
     assert ends == {20: [2, 3]}
 
 
+def test_search_whole_range_beyond_reach():
+    search = match_bench.Search(Comparator(match=2.5, mean=-100.0).pair)
+    ends, failed = search.all_ends()
+    assert ends == {} and sorted(failed) == [-20, 20]
+
+
 def test_search_match_beyond_the_rail():
     search = match_bench.Search(Comparator(match=25.0, mean=-30.0).pair)
     assert search.ends(-20) == [20]
