@@ -22,6 +22,8 @@ LEAD = 0.1e-9
 # the charges of a comparison have flowed by r7, two periods after the feedback edge
 CHARGE_END = 2
 DECISION_WAIT = 3e-9
+# the retimer's and pfd's delays after the clock edge, 1 ns at ss, with room
+WINDOW_TAIL = 2e-9
 LATCH_MARGIN = 0.6e-9
 SIGN_DELAY = 0.3e-9
 WINDOWS = ("sa", "sb", "dacen")
@@ -440,9 +442,8 @@ class MatchBench:
             "set num_threads=1",
             "set numdgt=12",
         ]
-        t_sb = self.clock(7)
         lines += [
-            f"tran 10p {t_sb + 0.8e-9:.6e} 0 40p",
+            f"tran 10p {self.clock(7) + WINDOW_TAIL:.6e} 0 40p",
             f"wrdata {self.work / 'windows.txt'} " + " ".join(f"v({n})" for n in WINDOWS + ("div",)),
             "meas tran t_div when v(div)=0.9 rise=1",
         ]
@@ -452,7 +453,7 @@ class MatchBench:
         for side in SIDES:
             lines += [
                 f"alter @vref[pulse] = [ 0 {vdd} $rise_{tag(side)} {EDGE} {EDGE} 1 2 ]",
-                f"tran 10p {self.clock(6) + 0.8e-9:.6e} 0 40p",
+                f"tran 10p {self.clock(5) + WINDOW_TAIL:.6e} 0 40p",
                 f"wrdata {self.work / f'pfd_{side}.txt'} " + " ".join(f"v({n})" for n in PFD_OUTPUTS + ("ref", "div")),
             ]
         return lines + ["quit", ".endc", ".end"]
@@ -476,6 +477,9 @@ class MatchBench:
         if sa.size != 1 or not sa[0] < self.t_div < self.t_sb:
             raise BenchError(f"windows out of order: sa {sa}, div {self.t_div:.4g}, sb {self.t_sb:.4g} s")
         self.t_sa = float(sa[0])
+        for name in ("sa", "dacen"):
+            if waves[name][1][-1] > self.vdd / 2:
+                raise BenchError(f"{name} is still high at the end of the window run")
         self.replay = {name: thin(*waves[name], 2e-3) for name in WINDOWS}
         self.leads = {}
         for side in SIDES:
@@ -486,7 +490,11 @@ class MatchBench:
             if abs(self.leads[side] - side / 2) > 0.03:
                 raise BenchError(f"side {side}: the reference leads r3 by {self.leads[side]:.3f} periods")
             for name in PFD_OUTPUTS:
-                self.replay[f"{name}_{side}"] = thin(*pfd[name], 2e-3)
+                t, v = pfd[name]
+                idle = 0 if name in ("up", "dn") else self.vdd
+                if abs(v[0] - idle) > 0.05 or abs(v[-1] - idle) > 0.05:
+                    raise BenchError(f"side {side}: {name} runs from {v[0]:.3f} to {v[-1]:.3f} V, not from idle to idle")
+                self.replay[f"{name}_{side}"] = thin(t, v, 2e-3)
 
     # decisions and charges on pump_dac, the filter and the sign detector
 
