@@ -22,8 +22,8 @@ LEAD = 0.1e-9
 # the charges of a comparison have flowed by r7, two periods after the feedback edge
 CHARGE_END = 2
 DECISION_WAIT = 3e-9
-# the retimer's and pfd's delays after the clock edge, 1 ns at ss, with room
-WINDOW_TAIL = 2e-9
+# the retimer's delay after its clock edge and the pfd's reset after div, each about 1 ns at ss, with room
+WINDOW_TAIL = 3e-9
 LATCH_MARGIN = 0.6e-9
 SIGN_DELAY = 0.3e-9
 WINDOWS = ("sa", "sb", "dacen")
@@ -450,10 +450,11 @@ class MatchBench:
         for side in SIDES:
             lines += [f"let rise = t_div - {(2 + side / 2) * period:.6e} - {EDGE / 2:.6e}",
                       f'set rise_{tag(side)} = "$&rise"']
+        lines += [f"let stop = t_div + {WINDOW_TAIL:.6e}", 'set side_stop = "$&stop"']
         for side in SIDES:
             lines += [
                 f"alter @vref[pulse] = [ 0 {vdd} $rise_{tag(side)} {EDGE} {EDGE} 1 2 ]",
-                f"tran 10p {self.clock(5) + WINDOW_TAIL:.6e} 0 40p",
+                "tran 10p $side_stop 0 40p",
                 f"wrdata {self.work / f'pfd_{side}.txt'} " + " ".join(f"v({n})" for n in PFD_OUTPUTS + ("ref", "div")),
             ]
         return lines + ["quit", ".endc", ".end"]
