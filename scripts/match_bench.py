@@ -609,12 +609,17 @@ class MatchBench:
         return self.integrate(waves)
 
 
+def cpu_seconds():
+    """CPU time of this script and of the ngspice runs it has waited for."""
+    times = os.times()
+    return time.process_time() + times.children_user + times.children_system
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/match_bench"))
     parser.add_argument("--word", type=float, default=19.3125)
     args = parser.parse_args()
-    started = time.process_time(), os.times()
     bench = MatchBench(Path(args.work).resolve(), Word(args.word))
     bench.record_windows()
     bench.start_session()
@@ -650,9 +655,7 @@ def main():
     figures["reference_lead_minus"] = bench.leads[-1]
     figures["decisions"] = len(bench.decisions)
     figures["transients"] = bench.transients
-    children = os.times()
-    figures["cpu_s"] = (time.process_time() - started[0]) + (children.children_user + children.children_system
-                                                            - started[1].children_user - started[1].children_system)
+    figures["cpu_s"] = cpu_seconds()
     figures["starts_beyond_reach"] = len(failed)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -664,6 +667,7 @@ if __name__ == "__main__":
     try:
         main()
     except ReachError as error:
+        print(f"cpu_s = {cpu_seconds():.6g}")
         print(f"bench failed: offset beyond the trim's reach: {error}", file=sys.stderr)
         sys.exit(1)
     except (BenchError, MeasureError, KeyError, OSError) as error:
