@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from benchlib import Word, flop_low  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from pump_bench import EDGE, ICP_CODE, KIT_CELLS, BenchError  # noqa: E402
+from pump_bench import EDGE, ICP_CODE, KIT_CELLS, ROOT, BenchError  # noqa: E402
 
 STARTS = (-20, 20)
 OFFSET_LIMITS = (-32, 31)
@@ -396,9 +396,18 @@ class MatchBench:
         self.wait = DECISION_WAIT
         self.charges = {}
 
-    def prologue(self, title):
-        return [title, f".include {self.header}", f".include {self.netlist}", f".include {KIT_CELLS}",
-                "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    def prologue(self, title, blocks):
+        """Header, netlist and kit cells; a block that the netlist lacks comes from its schematic.
+
+        The drawn cell's configuration lists pump_dac alone, so its netlist holds no other block.
+        pump_dac itself must be in the netlist.
+        """
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(self.netlist).read_text(errors="replace"), re.M | re.I))
+        if "pump_dac" in blocks and "pump_dac" not in defined:
+            raise BenchError(f"{self.netlist} has no pump_dac")
+        lines = [title, f".include {self.header}", f".include {self.netlist}", f".include {KIT_CELLS}"]
+        lines += [f".include {ROOT}/spice/{block}.spice" for block in blocks if block not in defined]
+        return lines + ["vdd vdd 0 {vdd}", "vss vss 0 0"]
 
     def clock(self, k):
         return LEAD + k * self.period
@@ -413,7 +422,7 @@ class MatchBench:
         presets += flop_low("xretimer.xen", vdd)
         presets += [node for flop in ("xfup", "xfdn", "xfoff") for node in flop_low(f"xpfd.{flop}", vdd)]
         fall = self.clock(0.5)
-        lines = self.prologue("retimer and pfd windows at the lock point") + [
+        lines = self.prologue("retimer and pfd windows at the lock point", ("retimer", "pfd")) + [
             f"vck cksource 0 pulse(0 {vdd} {LEAD - EDGE / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
             "rck cksource ckin 100",
             "xckbuf ckin vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_8",
@@ -500,7 +509,7 @@ class MatchBench:
     # decisions and charges on pump_dac, the filter and the sign detector
 
     def decision_deck(self):
-        lines = self.prologue("pump and DAC charge match with the sign detector") + [
+        lines = self.prologue("pump and DAC charge match with the sign detector", ("pump_dac", "filter", "signdet")) + [
             "* 10 uA sinks on both references from a kit resistor and nmos mirror",
             "xrref vdd nref vss sky130_fd_pr__res_high_po_0p35 l=95",
             "xnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
