@@ -669,7 +669,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for start, error in failed.items():
-        raise ReachError(f"start {start}: {error}")
+        sys.exit(f"bench failed: offset beyond the trim's reach: start {start}: {error}")
 
 
 if __name__ == "__main__":
