@@ -131,8 +131,12 @@ Second review
        samples of the sign detector, larger than a 3 % gain error gives
      - blocks DAC match
      - an offset trim in signdet, balanced at +e and −e before the gain is trimmed
-     - lms has the second sign-LMS for the offset trim (logic bench, built); the sign detector's
-       trim input and the match bench are not built yet (``signoff/pending``)
+     - lms has the second sign-LMS for the offset trim (logic bench, built); signdet has a
+       6-bit offset trim, 0.64 mV a step and about 20 mV each way at tt (signdet block bench,
+       ``runs/signdet_offset.txt``); the match bench sets that trim from the pair's mean
+       decision on the drawn pump_dac (``runs/match_corners.txt``), but under mismatch the
+       comparator's offset and the pair's mean term together exceed the trim's reach in most
+       samples, so dac_match stays in ``signoff/pending``
 
 Review of the first loop and of the plan's changes
 --------------------------------------------------
@@ -172,7 +176,10 @@ each finding with the test or run that now covers it.
      - The match bench cannot converge on raw decisions at e = ±0.5
      - blocks DAC match
      - offset trim first, then gain, from −20 % and +20 % starts; the charge is judged
-     - lms offset trim in the logic bench (built); match bench not built (pending)
+     - lms offset trim in the logic bench (built); match bench, offset from the pair's mean
+       decision, then the gain from −20 % and +20 % starts, judged on integrated charge
+       (``runs/match_corners.txt``: within 0.65 % at tt and 0.31 % at ff without mismatch; the
+       mismatch samples fail on the offset trim's reach, pending)
    * - C4
      - A loop bench run for the cold-start lock time costs about 93 CPU minutes a corner
      - costs CI time

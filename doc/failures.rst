@@ -1016,3 +1016,12 @@ Long switched nodes in the DAC
    the cascodes sat in one packed group while the switches followed the steering gates across
    the row. Each cascode now sits under its own switch pair, and those nodes carry 2.2 to 2.4 fF
    (signoff extract, drawn layout).
+
+Mismatch of multiplied devices
+------------------------------
+
+The match bench's first mismatch samples spread the pump's charge step from 136 to 195 fC.
+The kit's transistor subcircuits scale their mismatch by the square root of w·l·mult and
+ignore m, so an instance with m=30 drew one finger's spread for all 30. The merged extraction
+of pump_dac now gives each merged device mult equal to its m. Twelve w=2, l=0.5 µm NMOS with
+m=30 spread their current by 4.94 % without it and 1.04 % with it.

@@ -28,6 +28,8 @@ start-up still suits as the supply and the die temperature drift.
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the kit's
 devices, with the reason for each size beside the device. `spice/pll_core.spice` joins them.
+The pump and the DAC are one cell, `pump_dac`, drawn by `layout/pump_dac.py` (klayout.db) and
+checked by Magic and netgen through signoff; every bench simulates its extracted netlist.
 The control logic is `rtl/pll_ctrl.sv` with its modules in `rtl/`. The behavioural model is in
 `model/`: a Verilog-A oscillator compiled by OpenVAF, behavioural PFD, pump, DAC and dividers,
 the kit's filter and `pll_ctrl` through d_cosim.
@@ -75,6 +77,8 @@ the corner work. Records of runs too long for CI and the attempts at the rows st
 in `runs/`.
 
 ![tuning curves](doc/tuning_curves.png)
+
+![pump_dac layout](doc/pump_dac_layout.png)
 
 ![lock transient](doc/lock_transient.png)
 
