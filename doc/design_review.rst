@@ -178,8 +178,9 @@ each finding with the test or run that now covers it.
      - offset trim first, then gain, from −20 % and +20 % starts; the charge is judged
      - lms offset trim in the logic bench (built); match bench, offset from the pair's mean
        decision, then the gain from −20 % and +20 % starts, judged on integrated charge
-       (``runs/match_corners.txt``: within 0.65 % at tt and 0.31 % at ff without mismatch; the
-       mismatch samples fail on the offset trim's reach, pending)
+       (``runs/match_corners.txt``: within 0.65 % at tt and 0.31 % at ff without mismatch;
+       ``runs/match_tt_samples.txt``: 9 of 10 samples at tt within 1.6 %, but 5 fail because
+       one start lies beyond the offset trim's reach, pending)
    * - C4
      - A loop bench run for the cold-start lock time costs about 93 CPU minutes a corner
      - costs CI time
