@@ -1296,13 +1296,19 @@ signdet
    * - sign
      - output
      - held until the next decision
+   * - o5..o0
+     - input
+     - offset trim, two's complement, from lms
 
 Two 200 fF MIM capacitors have their bottom plates on in, and NMOS switches hold their top
 plates at vss while tracking. A dfrtp_1 on each of sa and sb opens its switch on the rising
 edge, so after sb the top plates differ by v(in at sb) − v(in at sa) at a common mode near
 vss. A PMOS pair with resistor loads drives a PMOS-input StrongARM latch clocked through a
 dlygate4sd3_1, and a nor2 latch holds sign. Half-width dummies take back the switch charge.
-The detector biases itself from a 25 kΩ resistor and does not use iref_sd.
+The detector biases itself from a 25 kΩ resistor and does not use iref_sd. The offset trim
+switches six binary PMOS currents from the preamplifier's bias into taps a quarter of the way up
+the load resistors, o4 to o0 into the b side and o5 into the a side, so that a positive code acts
+as a positive sampled difference. Dummy off switches give both taps the same load.
 
 .. list-table:: signdet, schematic, ``signoff sim signoff/diptych.toml signdet_block --corner tt``, real filter preset and then floating, sa and sb 7 ns apart
    :header-rows: 1
@@ -1322,11 +1328,14 @@ The detector biases itself from a 25 kΩ resistor and does not use iref_sd.
    * - current_ua
      - 36.5
 
+With the trim the same bench gives 0.64 mV a step, +20.9 and −19.5 mV of reach, an offset
+of −0.13 mV, kickback_mv 1.106 and kickback_net_mv 0.24 (its kickback case differs from the
+table's), a delay of 1.487 ns and 37.8 µA. Under mismatch the comparator's offset is about
+9 mV sigma at tt (``runs/signdet_offset.txt``), so the trim covers about two sigma.
+
 The smallest steps decided right are +0.483 and −0.567 mV. The kickback peak misses the
 0.5 mV aim. It is a spike of about 100 ps at the switch edges, and what is left on cp is
-below 0.03 mV. The offset under mismatch is not simulated. The 4/0.5 µm pair is likely to
-have several mV of random offset, above the 0.5 mV resolution, which would need an
-offset-cancelled preamplifier.
+below 0.03 mV. The preamplifier's gain of about 3.4 leaves the latch's own offset dominant.
 
 fcount
 ~~~~~~
