@@ -1329,8 +1329,8 @@ as a positive sampled difference. Dummy off switches give both taps the same loa
      - 36.5
 
 With the trim the same bench gives 0.64 mV a step, +20.9 and −19.5 mV of reach, an offset
-of −0.13 mV, kickback_mv 1.106 and kickback_net_mv 0.24 (its kickback case differs from the
-table's), a delay of 1.487 ns and 37.8 µA. Under mismatch the comparator's offset is about
+of −0.13 mV, kickback_mv 1.106 and kickback_net_mv 0.24 (1.104 and 0.24 before the trim, so the
+table's kickback figures come from an earlier state of the bench), a delay of 1.487 ns and 37.8 µA. Under mismatch the comparator's offset is about
 9 mV sigma at tt (``runs/signdet_offset.txt``), so the trim covers about two sigma.
 
 The smallest steps decided right are +0.483 and −0.567 mV. The kickback peak misses the
