@@ -37,8 +37,9 @@ the kit's filter and `pll_ctrl` through d_cosim.
 ## Results
 
 Figures of `signoff run signoff/diptych.toml`, run by `.ci/run` on a clean clone of commit
-46c21c2 with an empty HOME, on the schematic with estimated wire loads (no block is drawn
-yet). The model rows come from the model fitted at each corner to that run's own block
+3ac8912 with an empty HOME. Every bench simulates the extracted netlist of the drawn pump_dac
+(capacitance only, fingers merged) and the schematic of every other block, with estimated
+wire loads. The model rows come from the model fitted at each corner to that run's own block
 simulations, and judge the loop that the model's cold start leaves, from rest, with the band
 and pump code that the logic chose. Every row that is missed or not built yet stands in
 `signoff/pending` with its reason. Random jitter is not estimated yet, and a transient run's
@@ -50,31 +51,39 @@ devices are noiseless.
 | band_high, highest band at vctrl 0.60 to 1.10 V | at least 1100 MHz | 1423.0 | 1191.9 | 1577.7 | oscillator bench | schematic |
 | band_overlap, least overlap of adjacent bands | at least 3 % | 6.61 | 3.75 | 9.02 | oscillator bench | schematic |
 | drift_follow, supply and temperature drift inside the loop's pull and the slow path's range | margin at least 0 % | 6.35 | 7.40 | 5.31 | oscillator bench | schematic |
-| bandwidth, open-loop unity gain of the loop the cold start leaves | 1.4 to 2.8 MHz | 1.765 | 1.820 | 2.255 | model bench | model fitted to schematic blocks at the corner |
-| phase_margin, of the same loop | at least 50° | 56.9 | 55.0 | 55.1 | model bench | model fitted to schematic blocks at the corner |
-| lock_time, from reset release with the ring at rest to 100 ppm | at most 10 µs | 8.44 | 8.68 | 7.54 | model bench | model fitted to schematic blocks at the corner |
-| drift_lock, lock held through the drift ramp after the cold start | 1 | 1 | 1 | 1 | drift bench, 10 µs ramp standing for 100 µs | model fitted to schematic blocks at the corner |
-| ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −39.6 | −43.8 | −34.1 | pump bench | schematic |
-| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 28.6 | 30.6 | 34.2 | loop bench, 300 ps step from presets | schematic charge path, behavioural oscillator and dividers fitted at the corner |
-| agreement, model against transistors | at most 20 % | 12.4 | 9.4 | 7.9 | loop bench | schematic against model |
-| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | schematic, every block on transistors |
-| power, analog blocks in lock | at most 22 mW | 5.32 | 4.65 | 6.20 | cycles bench | schematic, logic excluded |
+| bandwidth, open-loop unity gain of the loop the cold start leaves | 1.4 to 2.8 MHz | 1.761 | 1.817 | 2.250 | model bench | model fitted to the blocks at the corner |
+| phase_margin, of the same loop | at least 50° | 56.9 | 54.9 | 55.1 | model bench | model fitted to the blocks at the corner |
+| lock_time, from reset release with the ring at rest to 100 ppm | at most 10 µs | 8.46 | 8.98 | 7.78 | model bench | model fitted to the blocks at the corner |
+| drift_lock, lock held through the drift ramp after the cold start | 1 | 1 | 1 | 1 | drift bench, 10 µs ramp standing for 100 µs | model fitted to the blocks at the corner |
+| ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −41.8 | −46.4 | −35.6 | pump bench | extracted pump_dac, schematic blocks |
+| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 33.1 | 28.7 | 43.0 | loop bench, 300 ps step from presets | extracted pump_dac, schematic charge path, behavioural oscillator and dividers fitted at the corner |
+| agreement, model against transistors | at most 20 % | 14.7 | 12.0 | 11.6 | loop bench | the same against the model |
+| cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | extracted pump_dac, every other block on transistors |
+| power, analog blocks in lock | at most 22 mW | 5.33 | 4.66 | 6.22 | cycles bench | the same, logic excluded |
 | duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
 | logic_bench, failed checks of 311 | 0 | 0 |  |  | logic bench | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
 
 The power row is judged at tt; ss and ff are that run's own figures. The model bench prints
-the fit at the lock point beside its rows (2.079 MHz and 54.3° at tt, the same as the rows at
-ss and ff, where the cold start picks the fit's pump code), the band and pump code chosen
-(4 and 1, 2 and 2, 7 and 0), the ring's measured start (1.14, 1.33 and 1.03 µs) and the least
-vctrl after the loop closes (0.597, 0.755 and 0.860 V). The loop bench prints the mean
-reference edge against r3 (−0.099, −0.092 and −0.051 periods at tt, ss and ff, against the 0.05 aim, which
-stays in `signoff/pending`). `make cold-starts` runs the model's cold start at N = 11.0, 15.5
-and 22.0 at every corner (`runs/model_cold_starts.txt`: 6.78 to 9.06 µs, 53.1 to 56.8°,
-1.67 to 2.27 MHz). The quiet ring that meets the phase-noise budget misses the band and
-drift rows, so it is kept as a record in `runs/ring_quiet/` and the ring above is the one of
-the corner work. Records of runs too long for CI and the attempts at the rows still missed are
-in `runs/`.
+the fit at the lock point beside its rows (2.076 MHz and 54.3° at tt, the same as the rows at
+ss and ff, where the cold start picks the fit's pump code), the pump code chosen (1, 2 and 0),
+the ring's measured start (1.14, 1.33 and 1.03 µs) and the least vctrl after the loop closes
+(0.597, 0.755 and 0.859 V). The loop bench prints the mean reference edge against r3 (−0.079,
+−0.062 and −0.022 periods at tt, ss and ff, against the 0.05 aim, which stays in
+`signoff/pending`). `make cold-starts` runs the model's cold start at N = 11.0, 15.5 and 22.0
+at every corner (`runs/model_cold_starts.txt`, schematic pump and DAC). The quiet ring that
+meets the phase-noise budget misses the band and drift rows, so it is kept as a record in
+`runs/ring_quiet/` and the ring above is the one of the corner work. Records of runs too long
+for CI and the attempts at the rows still missed are in `runs/`.
+
+`signoff run signoff/pump_dac.toml` judges the drawn cell: DRC clean in Magic's full rules
+and the kit's KLayout deck, LVS matched by netgen (212 devices, 30 ports), 19414 µm², 1699 fF
+of extracted wiring, and its planted layout fault caught by LVS. Its row dac_match is not met
+(`signoff/pending`): at tt 9 of 10 mismatch samples trim the DAC to within 1.6 % of the pump's
+charge, but in 5 of them one start leaves the sign detector's offset beyond its trim's reach
+(`runs/match_tt_samples.txt`).
+That `.ci/run` took 3042 s on eight cores, both configurations side by side; each ended
+SIGNOFF OPEN, with every failed item in `signoff/pending`.
 
 ![tuning curves](doc/tuning_curves.png)
 
