@@ -83,7 +83,7 @@ test: build
 lock: build
 	status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt || status=$$?; \
 	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt doc/lock_transient.png \
-		"loop bench, extracted pump_dac, schematic blocks, behavioural oscillator and dividers, 300 ps step" && exit $$status
+		"loop bench, extracted pump_dac, 300 ps step" && exit $$status
 
 loop-words: build
 	status=0; for word in 11.0625 15.5 17.6 21.999; do \

@@ -1025,3 +1025,11 @@ The kit's transistor subcircuits scale their mismatch by the square root of w·l
 ignore m, so an instance with m=30 drew one finger's spread for all 30. The merged extraction
 of pump_dac now gives each merged device mult equal to its m. Twelve w=2, l=0.5 µm NMOS with
 m=30 spread their current by 4.94 % without it and 1.04 % with it.
+
+Sign detector at slow-cold
+--------------------------
+
+At ss, 1.71 V and −40 °C the signdet block bench fails its delay measure, because sign does
+not move on the second comparison at some input levels. The detector from before the offset
+trim fails the same way, so the trim is not the cause. It is not traced yet. The match bench
+at ss, 125 °C also loses decisions to a slow sign output in most mismatch samples.
