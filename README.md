@@ -123,6 +123,7 @@ Other targets:
 | `make logic-bench`, `make logic-synth` | the logic bench, and Yosys synthesis of pll_ctrl |
 | `make loop-words` | the loop bench at N = 11.0625, 15.5, 17.6 and 21.999 at tt, records in `runs/` |
 | `make cycles-words` | the cycles bench at N = 15.5 and 11.3 at tt, records in `runs/` |
+| `make match-words` | the match bench at N = 11.3 and 22 at tt, records in `runs/` |
 | `make loop-trim TRIM=1` | the loop bench at tt with a DAC gain trim, record in `runs/` |
 | `make behavioural` | the first behavioural loop |
 | `make transistor-lock` | the settling run with every block on transistors (hours of CPU) |
