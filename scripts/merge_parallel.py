@@ -82,7 +82,7 @@ def merge(lines):
             if name in JUNCTION:
                 value = f"{group['junction'][name] / count:.6g}"
             fields.append(f"{name}={value}")
-        # the kit scales mismatch by mult, not m, so N fingers draw N times the area's spread
+        # the kit scales mismatch by mult, not m; without mult, N fingers would draw one finger's spread
         if count > 1:
             fields += [f"m={count}", f"mult={count}"]
         merged.append(" ".join(fields))
