@@ -49,6 +49,11 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
+def signoff_environment():
+    """Kit header, netlist and supply of the corner that signoff runs."""
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -58,9 +63,7 @@ class Bench:
     def __init__(self, work, word):
         self.work = Path(work)
         self.work.mkdir(parents=True, exist_ok=True)
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header, self.netlist, self.vdd = signoff_environment()
         self.word = word
         self.static = {}
 

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from benchlib import Word, flop_low  # noqa: E402
+from benchlib import Word, flop_low, signoff_environment  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from pump_bench import EDGE, ICP_CODE, KIT_CELLS, ROOT, BenchError  # noqa: E402
 
@@ -388,9 +388,7 @@ class MatchBench:
     def __init__(self, work, word):
         self.work = Path(work)
         self.work.mkdir(parents=True, exist_ok=True)
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header, self.netlist, self.vdd = signoff_environment()
         self.period = word.period
         self.transients = 0
         self.wait = DECISION_WAIT
