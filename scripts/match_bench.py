@@ -21,13 +21,16 @@ VLOCK = 0.85
 LEAD = 0.1e-9
 # the charges of a comparison have flowed by r7, two periods after the feedback edge
 CHARGE_END = 2
-DECISION_WAIT = 3e-9
+DECISION_WAIT = 5e-9
 # the retimer's delay after its clock edge and the pfd's reset after div, each about 1 ns at ss, with room
 WINDOW_TAIL = 3e-9
-LATCH_MARGIN = 0.6e-9
+LATCH_MARGIN = 1.2e-9
+# the held sign output follows the latch through a nor2 pair and a buffer, up to about 0.6 ns at ss
 SIGN_DELAY = 0.3e-9
+SIGN_SETTLE = 1.5e-9
 WINDOWS = ("sa", "sb", "dacen")
 PFD_OUTPUTS = ("up", "upb", "dn", "dnb")
+REFERENCE_OUTPUTS = ("up", "upb")
 SIDES = (1, -1)
 # the sign detector block bench's offset trim step, to order the search only
 TRIM_STEP_GUESS = 0.64e-3
@@ -128,8 +131,8 @@ class Predictor:
 class Search:
     """Where a gear-shifted sign-LMS of the gain trim ends from each start, sharing decisions.
 
-    The offset that splits a pair moves with the gain trim (the trim also scales the DAC's
-    half-scale charge), so every gain trim tried gets its own offset bisection. Each side's
+    The offset that splits a pair moves with the gain trim through the shape of the charge pair,
+    so every gain trim tried gets its own offset bisection. Each side's
     threshold rises with the gain trim, so the decisions at other gains bound it.
     """
 
@@ -280,7 +283,8 @@ def latch_decision(t, la, lb, sign, after, vdd):
     """Decision of the sign detector's latch after the sb edge: 1 when la rose, 0 when lb rose.
 
     Returns (decision, time la or lb crossed vdd/2); None when neither has risen yet, or too
-    late for the held sign output to follow. Both high, or a sign output that disagrees, fail.
+    late for the held sign output to follow. Both high, or a sign output that still disagrees
+    SIGN_SETTLE after the latch, fail.
     """
     t, la = measure._wave(t, la, "la")
     _, lb = measure._wave(t, lb, "lb")
@@ -298,6 +302,8 @@ def latch_decision(t, la, lb, sign, after, vdd):
     if t[-1] < rose + SIGN_DELAY:
         return None
     if (sign[-1] > vdd / 2) != bool(decision):
+        if t[-1] < rose + SIGN_SETTLE:
+            return None
         raise MeasureError(f"latch decided {decision} at {rose:.4g} s but the sign output ends at {sign[-1]:.3g} V")
     return decision, float(rose)
 
@@ -327,8 +333,32 @@ def thin(t, v, tolerance):
     return t[keep], v[keep]
 
 
-def pwl(t, v):
-    return "pwl(time, " + ", ".join(f"{a:.6e}, {b:.5g}" for a, b in zip(t, v)) + ")"
+def pwl(t, v, at="time"):
+    return f"pwl({at}, " + ", ".join(f"{a:.6e}, {b:.5g}" for a, b in zip(t, v)) + ")"
+
+
+def split_pulse(t, v, vdd):
+    """A pulse cut halfway between its two edges into (middle, leading part, trailing part, level).
+
+    The leading part holds the level after the middle and the trailing part holds it before, so
+    lead(t - s) + trail(t) - level is the pulse with its leading edge moved by s.
+    """
+    t, v = measure._wave(t, v)
+    edges = []
+    for edge in ("rise", "fall"):
+        try:
+            edges += list(measure.crossings(t, v, vdd / 2, edge))
+        except MeasureError:
+            pass
+    if len(edges) != 2:
+        raise MeasureError(f"{len(edges)} edges where a pulse has two")
+    edges = np.array(edges)
+    middle = float(edges.mean())
+    level = float(np.interp(middle, t, v))
+    before = t < middle
+    lead = np.append(t[before], middle), np.append(v[before], level)
+    trail = np.insert(t[~before], 0, middle), np.insert(v[~before], 0, level)
+    return middle, lead, trail, level
 
 
 def tag(side):
@@ -393,6 +423,7 @@ class MatchBench:
         self.transients = 0
         self.wait = DECISION_WAIT
         self.charges = {}
+        self.centring = None
 
     def prologue(self, title, blocks):
         """Header, netlist and kit cells; a block that the netlist lacks comes from its schematic.
@@ -490,6 +521,7 @@ class MatchBench:
                 raise BenchError(f"{name} is still high at the end of the window run")
         self.replay = {name: thin(*waves[name], 2e-3) for name in WINDOWS}
         self.leads = {}
+        self.room = np.inf
         for side in SIDES:
             pfd = measure.read_wrdata(self.work / f"pfd_{side}.txt", list(PFD_OUTPUTS) + ["ref", "div"])
             ref = measure.crossings(*pfd["ref"], self.vdd / 2, "rise")
@@ -503,6 +535,10 @@ class MatchBench:
                 if abs(v[0] - idle) > 0.05 or abs(v[-1] - idle) > 0.05:
                     raise BenchError(f"side {side}: {name} runs from {v[0]:.3f} to {v[-1]:.3f} V, not from idle to idle")
                 self.replay[f"{name}_{side}"] = thin(t, v, 2e-3)
+                if name in REFERENCE_OUTPUTS:
+                    middle, lead, trail, level = split_pulse(*self.replay[f"{name}_{side}"], self.vdd)
+                    self.replay[f"{name}_{side}"] = (lead, trail, level)
+                    self.room = min(self.room, middle - lead[0][np.argmax(np.abs(lead[1] - lead[1][0]) > self.vdd / 2)])
 
     # decisions and charges on pump_dac, the filter and the sign detector
 
@@ -518,8 +554,13 @@ class MatchBench:
                   "vside side 0 1"]
         lines += [f"b{name} {name} 0 v = {pwl(*self.replay[name])}" for name in WINDOWS]
         for name in PFD_OUTPUTS:
-            plus, minus = (pwl(*self.replay[f"{name}_{side}"]) for side in SIDES)
+            if name in REFERENCE_OUTPUTS:
+                plus, minus = (f"({pwl(*lead, at='(time - v(shift))')} + {pwl(*trail)} - {level:.5g})"
+                               for lead, trail, level in (self.replay[f"{name}_{side}"] for side in SIDES))
+            else:
+                plus, minus = (pwl(*self.replay[f"{name}_{side}"]) for side in SIDES)
             lines += [f"b{name} {name} 0 v = v(side)*{plus} + (1 - v(side))*{minus}"]
+        lines += ["* the reference edge's shift from its recorded place, in seconds as volts", "vshift shift 0 0"]
         lines += [f"v{name} {name} 0 0" for name in [f"t{k}" for k in range(7)] + [f"b{k}" for k in range(3)]]
         lines += [f"vg{k} g{k} 0 0" for k in range(6)] + [f"vo{k} o{k} 0 0" for k in range(6)]
         lines += [f"vicp{k} icp{k} 0 {self.vdd * ((ICP_CODE >> k) & 1)}" for k in range(4)]
@@ -556,7 +597,36 @@ class MatchBench:
         commands += [f"alter vb{k} dc = {self.vdd * ((rest >> k) & 1)}" for k in range(3)]
         commands += [f"alter vo{k} dc = {self.vdd * bit}" for k, bit in enumerate(trim_bits(offset))]
         commands += [f"alter vg{k} dc = {self.vdd * bit}" for k, bit in enumerate(trim_bits(gain))]
+        commands += [f"alter vshift dc = {self.shift(gain):.6e}"]
         return commands + [f"alter vside dc = {1 if side > 0 else 0}"]
+
+    def shift(self, gain):
+        if self.centring is None:
+            return 0.0
+        centre, per_step = self.centring
+        return centre + per_step * gain
+
+    def centre(self):
+        """Reference edge shift at each gain trim that holds the pair's mean net charge at zero.
+
+        In lock the loop's integral path holds the mean charge of the comparisons at zero, so the
+        reference edge moves with the DAC's half-scale charge as the gain trim scales it. The
+        shift at gain 0 comes from the charges there, its slope from the nominal 1 % a gain step.
+        Returns the pump's charges alone, {side: charge}.
+        """
+        self.centring = None
+        pump = {side: self.charge(side, 0, 0, dac=False) for side in SIDES}
+        total = {side: self.charge(side, 0, 0) for side in SIDES}
+        current = (pump[1] - pump[-1]) / self.period
+        if current <= 0:
+            raise BenchError(f"the pump's charge does not rise with e: {pump[-1]:.4g} to {pump[1]:.4g} C")
+        sunk = np.mean([pump[side] - total[side] for side in SIDES])
+        self.centring = (np.mean(list(total.values())) / current, -sunk / 100 / current)
+        widest = max(abs(self.shift(gain)) for gain in STARTS)
+        if widest > 0.8 * self.room:
+            raise BenchError(f"a reference shift of {widest * 1e12:.1f} ps leaves the up pulse's middle,"
+                             f" {self.room * 1e12:.1f} ps from its edge")
+        return pump
 
     def transient(self, name, commands, tstop, vectors):
         data = self.work / f"{name}.txt"
@@ -633,6 +703,7 @@ def main():
     bench.decisions = []
     bench.predictor = Predictor()
     try:
+        pump = bench.centre()
         search = Search(bench.pair, predictor=bench.predictor)
         ends, failed = search.all_ends()
         if not ends:
@@ -640,7 +711,6 @@ def main():
 
         # charges at every trim the loops end on, the pump's alone with the DAC at code 0
         offset = search.found[next(iter(ends.values()))[0]][0]
-        pump = {side: bench.charge(side, offset, 0, dac=False) for side in SIDES}
         untrimmed = dac_error_pct({side: bench.charge(side, offset, 0) for side in SIDES}, pump)
         errors = {}
         for gain in sorted({g for codes in ends.values() for g in codes}):
@@ -660,6 +730,8 @@ def main():
     figures["pump_step_fc"] = (pump[1] - pump[-1]) * 1e15
     figures["reference_lead_plus"] = bench.leads[1]
     figures["reference_lead_minus"] = bench.leads[-1]
+    figures["reference_shift_ps"] = bench.shift(0) * 1e12
+    figures["reference_shift_per_step_ps"] = bench.centring[1] * 1e12
     figures["decisions"] = len(bench.decisions)
     figures["transients"] = bench.transients
     figures["cpu_s"] = cpu_seconds()

@@ -237,11 +237,18 @@ def test_latch_decision_not_yet():
     assert match_bench.latch_decision(*latch(2.9e-9, None, False), 1e-9, 1.8) is None
 
 
+def test_latch_decision_sign_still_following():
+    assert match_bench.latch_decision(*latch(2e-9, None, False), 1e-9, 1.8) is None
+    assert match_bench.latch_decision(*latch(None, 2e-9, True), 1e-9, 1.8) is None
+
+
 def test_latch_decision_faults():
     with pytest.raises(MeasureError):
         match_bench.latch_decision(*latch(2e-9, 2e-9, True), 1e-9, 1.8)
     with pytest.raises(MeasureError):
-        match_bench.latch_decision(*latch(2e-9, None, False), 1e-9, 1.8)
+        match_bench.latch_decision(*latch(2e-9, None, False, end=4e-9), 1e-9, 1.8)
+    with pytest.raises(MeasureError):
+        match_bench.latch_decision(*latch(None, 2e-9, True, end=4e-9), 1e-9, 1.8)
     with pytest.raises(MeasureError):
         match_bench.latch_decision(*latch(2e-9, None, True), 4e-9, 1.8)
     t, la, lb, sign = latch(2e-9, None, True)
@@ -264,6 +271,54 @@ def test_thin_rebuilds_an_edge():
 def test_pwl_expression():
     text = match_bench.pwl(np.array([0.0, 1e-9]), np.array([0.0, 1.8]))
     assert text == "pwl(time, 0.000000e+00, 0, 1.000000e-09, 1.8)"
+
+
+def test_pwl_of_a_shifted_time():
+    text = match_bench.pwl(np.array([0.0, 1e-9]), np.array([0.0, 1.8]), at="(time - v(shift))")
+    assert text.startswith("pwl((time - v(shift)), 0.000000e+00, 0,")
+
+
+def pulse(rise, fall, low=0.0, high=1.8):
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.where((t > rise) & (t < fall), high, low)
+    return t, v
+
+
+def rebuilt(split, t, shift):
+    middle, lead, trail, level = split
+    return np.interp(t - shift, *lead) + np.interp(t, *trail) - level
+
+
+def test_split_pulse_moves_the_leading_edge_only():
+    t, v = pulse(1e-9, 3e-9)
+    split = match_bench.split_pulse(t, v, 1.8)
+    assert split[0] == pytest.approx(2e-9, abs=2e-12) and split[3] == pytest.approx(1.8)
+    assert np.max(np.abs(rebuilt(split, t, 0.0) - v)) < 1e-9
+    moved = rebuilt(split, t, 0.3e-9)
+    rise = measure.crossings(t, moved, 0.9, "rise")[0]
+    fall = measure.crossings(t, moved, 0.9, "fall")[0]
+    assert rise == pytest.approx(1.3e-9, abs=2e-12) and fall == pytest.approx(3e-9, abs=2e-12)
+    early = rebuilt(split, t, -0.3e-9)
+    assert measure.crossings(t, early, 0.9, "rise")[0] == pytest.approx(0.7e-9, abs=2e-12)
+
+
+def test_split_pulse_of_a_low_going_pulse():
+    t, v = pulse(1e-9, 2e-9, low=1.8, high=0.0)
+    split = match_bench.split_pulse(t, v, 1.8)
+    assert split[0] == pytest.approx(1.5e-9, abs=2e-12) and split[3] == pytest.approx(0.0)
+    moved = rebuilt(split, t, 0.2e-9)
+    assert measure.crossings(t, moved, 0.9, "fall")[0] == pytest.approx(1.2e-9, abs=2e-12)
+    assert measure.crossings(t, moved, 0.9, "rise")[0] == pytest.approx(2e-9, abs=2e-12)
+
+
+def test_split_pulse_needs_two_edges():
+    t, v = pulse(1e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        match_bench.split_pulse(t, v, 1.8)
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.where(((t > 0.5e-9) & (t < 1e-9)) | ((t > 2e-9) & (t < 3e-9)), 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        match_bench.split_pulse(t, v, 1.8)
 
 
 def test_trim_bits():
