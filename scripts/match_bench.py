@@ -48,14 +48,17 @@ def split_offset(pair, gain, guess, limits=OFFSET_LIMITS, bracket=None, seen=Non
     pair(offset, gain) gives the decisions (1: v(sb) above v(sa)) at e = +0.5 and -0.5. Equal
     decisions move the offset trim against them; split ones return (offset, direction), with
     direction +1 when the larger e decided high, that is when the DAC sinks too little and the
-    gain trim must rise. bracket narrows the codes that can split, from other gains; a window
-    narrower than one trim step returns (offset, 0), and one beyond the trim's ends raises
+    gain trim must rise. bracket narrows the codes that can split, from other gains; it is only
+    a hint, so an end of it that closes the search is tried before the search gives up. Two
+    adjacent codes tried at this gain, the lower deciding both low and the upper both high,
+    return (lower, 0); both high at the trim's lowest code, or both low at its highest, raise
     ReachError. seen(offset, plus, minus) is told every pair. With gallop, the search steps out
     from a close guess until both sides have answered.
     """
     low, high = bracket or limits
     offset = int(np.clip(round(guess), low, high))
     reach, closed = 1, {"low": False, "high": False}
+    tried = {}
     while True:
         plus, minus = pair(offset, gain)
         if plus not in (0, 1) or minus not in (0, 1):
@@ -64,6 +67,7 @@ def split_offset(pair, gain, guess, limits=OFFSET_LIMITS, bracket=None, seen=Non
             seen(offset, plus, minus)
         if plus != minus:
             return offset, plus - minus
+        tried[offset] = plus
         if plus:
             high = offset - 1
         else:
@@ -75,7 +79,12 @@ def split_offset(pair, gain, guess, limits=OFFSET_LIMITS, bracket=None, seen=Non
             raise ReachError(f"gain trim {gain}: both decisions low at offset trim {limits[1]}, the comparator's"
                              " offset and the pair's mean lie beyond the trim's reach")
         if low > high:
-            return high, 0
+            low = max([o for o, d in tried.items() if not d], default=limits[0] - 1) + 1
+            high = min([o for o, d in tried.items() if d], default=limits[1] + 1) - 1
+            if low > high:
+                return high, 0
+            closed = {"low": low - 1 in tried, "high": high + 1 in tried}
+            reach = 1
 
         # gallop away from the guess until the other side has answered, then bisect
         closed["high" if plus else "low"] = True
@@ -185,21 +194,21 @@ class Search:
         if gain in self.unreachable:
             raise self.unreachable[gain]
         if gain not in self.found:
+            # the other gains' bounds hold only while each side's threshold is monotonic in the gain
+            # trim, which the trim's own mismatch can break, so an empty bracket searches every code
             try:
                 bracket = self.bracket(gain)
+            except ReachError:
+                bracket = self.offset_limits
+            if bracket[0] > bracket[1]:
+                bracket = self.offset_limits
+            guided = bool(self.predictor) and self.predictor.offset(gain) is not None
+            try:
+                self.found[gain] = split_offset(self.pair, gain, self.guess(gain, bracket), self.offset_limits,
+                                                bracket, lambda o, p, m: self.note(gain, o, (p, m)), guided)
             except ReachError as error:
                 self.unreachable[gain] = error
                 raise
-            if bracket[0] > bracket[1]:
-                self.found[gain] = (bracket[1], 0)
-            else:
-                guided = bool(self.predictor) and self.predictor.offset(gain) is not None
-                try:
-                    self.found[gain] = split_offset(self.pair, gain, self.guess(gain, bracket), self.offset_limits,
-                                                    bracket, lambda o, p, m: self.note(gain, o, (p, m)), guided)
-                except ReachError as error:
-                    self.unreachable[gain] = error
-                    raise
         return self.found[gain][1]
 
     def ends(self, start):
@@ -521,7 +530,7 @@ class MatchBench:
                 raise BenchError(f"{name} is still high at the end of the window run")
         self.replay = {name: thin(*waves[name], 2e-3) for name in WINDOWS}
         self.leads = {}
-        self.room = np.inf
+        self.room, self.lead_room = np.inf, np.inf
         for side in SIDES:
             pfd = measure.read_wrdata(self.work / f"pfd_{side}.txt", list(PFD_OUTPUTS) + ["ref", "div"])
             ref = measure.crossings(*pfd["ref"], self.vdd / 2, "rise")
@@ -538,7 +547,9 @@ class MatchBench:
                 if name in REFERENCE_OUTPUTS:
                     middle, lead, trail, level = split_pulse(*self.replay[f"{name}_{side}"], self.vdd)
                     self.replay[f"{name}_{side}"] = (lead, trail, level)
-                    self.room = min(self.room, middle - lead[0][np.argmax(np.abs(lead[1] - lead[1][0]) > self.vdd / 2)])
+                    moving = np.flatnonzero(np.abs(lead[1] - level) > 0.02 * self.vdd)
+                    self.room = min(self.room, middle - lead[0][moving[-1] + 1])
+                    self.lead_room = min(self.lead_room, lead[0][np.argmax(np.abs(lead[1] - lead[1][0]) > 0.02 * self.vdd)])
 
     # decisions and charges on pump_dac, the filter and the sign detector
 
@@ -622,10 +633,11 @@ class MatchBench:
             raise BenchError(f"the pump's charge does not rise with e: {pump[-1]:.4g} to {pump[1]:.4g} C")
         sunk = np.mean([pump[side] - total[side] for side in SIDES])
         self.centring = (np.mean(list(total.values())) / current, -sunk / 100 / current)
-        widest = max(abs(self.shift(gain)) for gain in STARTS)
-        if widest > 0.8 * self.room:
-            raise BenchError(f"a reference shift of {widest * 1e12:.1f} ps leaves the up pulse's middle,"
-                             f" {self.room * 1e12:.1f} ps from its edge")
+        latest, earliest = (f(self.shift(gain) for gain in STARTS) for f in (max, min))
+        if latest > self.room or -earliest > self.lead_room:
+            raise BenchError(f"reference shifts of {earliest * 1e12:.1f} to {latest * 1e12:.1f} ps move the up"
+                             f" pulse's leading edge past its middle ({self.room * 1e12:.1f} ps after the settled"
+                             f" edge) or its start ({self.lead_room * 1e12:.1f} ps)")
         return pump
 
     def transient(self, name, commands, tstop, vectors):

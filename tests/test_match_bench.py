@@ -75,6 +75,21 @@ def test_split_offset_narrow_window():
     assert abs(offset + 0.37) < 1
 
 
+def test_split_offset_wrong_bracket_searches_on():
+    comparator = Comparator()
+    offset, direction = match_bench.split_offset(comparator.pair, -20, 6, bracket=(5, 8))
+    assert comparator.pair(offset, -20) == (1, 0) and direction == 1
+    assert -32 <= offset < -16
+
+
+def test_split_offset_dead_band_needs_both_codes_tried():
+    comparator = Comparator(match=2.0)
+    tried = []
+    offset, direction = match_bench.split_offset(comparator.pair, 2, 3, bracket=(3, 3),
+                                                 seen=lambda o, p, m: tried.append(o))
+    assert direction == 0 and offset in tried and offset + 1 in tried
+
+
 def test_split_offset_beyond_reach_both_ways():
     with pytest.raises(match_bench.ReachError):
         match_bench.split_offset(Comparator(mean=20.0).pair, -20, 0)
@@ -129,6 +144,21 @@ def test_sampled_difference():
         match_bench.sampled_difference(t, cp, trb, tra, 1.8)
     with pytest.raises(MeasureError):
         match_bench.sampled_difference(t, cp, tra, np.full_like(t, 1.8), 1.8)
+
+
+class StepMean(Comparator):
+    """A mean that jumps with the gain trim's code, as the trim's own mismatch can make it."""
+
+    def difference(self, side, offset, gain):
+        return super().difference(side, offset, gain) + 6.0 * ((gain % 3) - 1)
+
+
+def test_search_mean_not_monotonic_in_gain():
+    for starts in ((-20, 20), (20, -20)):
+        comparator = StepMean(match=2.5, slope=2.0)
+        search = match_bench.Search(comparator.pair, starts=starts)
+        ends, failed = search.all_ends()
+        assert failed == {} and ends == {-20: [2, 3], 20: [2, 3]}
 
 
 def test_search_ends_negative_match():
