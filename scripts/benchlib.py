@@ -56,7 +56,13 @@ def signoff_environment():
 
 def report(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this script and of the simulations it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 class Bench:

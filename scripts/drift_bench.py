@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
+from benchlib import cpu_seconds, report  # noqa: E402
 
 
 # the drift ramp follows the cold start: 165 C in 100 us is run as 10 us with the slow path's
@@ -20,16 +20,6 @@ DRIFT_RAMP_US = 10.0
 DRIFT_AFTER_US = 2.0
 DRIFT_BOOST = 10.0
 SLOW_CAP = 20e-12
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 def slow_figures(fit):

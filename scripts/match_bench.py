@@ -4,14 +4,13 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from benchlib import Word, flop_low, signoff_environment  # noqa: E402
+from benchlib import Word, cpu_seconds, flop_low, signoff_environment  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from pump_bench import EDGE, ICP_CODE, KIT_CELLS, ROOT, BenchError  # noqa: E402
 
@@ -696,12 +695,6 @@ class MatchBench:
         waves = self.transient(name, self.settings(side, offset, gain, dac), tstop, ["i(vsense)", "v(cp)"])
         self.check_preset(waves, name)
         return self.integrate(waves)
-
-
-def cpu_seconds():
-    """CPU time of this script and of the ngspice runs it has waited for."""
-    times = os.times()
-    return time.process_time() + times.children_user + times.children_system
 
 
 def main():

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modellib  # noqa: E402
+from benchlib import cpu_seconds, report  # noqa: E402
 
 COLD_US = 12.0
 
@@ -15,16 +15,6 @@ COLD_US = 12.0
 # adds up to 5 %
 GAIN_LOW = (1 - 0.13) * (1 - 0.05)
 GAIN_HIGH = (1 + 0.13) * (1 + 0.05)
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 def loop_report(suffix, loop):
