@@ -31,6 +31,9 @@ WINDOWS = ("sa", "sb", "dacen")
 PFD_OUTPUTS = ("up", "upb", "dn", "dnb")
 REFERENCE_OUTPUTS = ("up", "upb")
 SIDES = (1, -1)
+# the replayed windows carry no breakpoints, and at 40 ps the solver stepped over their edges,
+# which moved a comparison's charge by up to 4 fC with the offset trim alone
+MAX_STEP = "20p"
 # the sign detector block bench's offset trim step, to order the search only
 TRIM_STEP_GUESS = 0.64e-3
 
@@ -489,7 +492,7 @@ class MatchBench:
             "set numdgt=12",
         ]
         lines += [
-            f"tran 10p {self.clock(7) + WINDOW_TAIL:.6e} 0 40p",
+            f"tran 10p {self.clock(7) + WINDOW_TAIL:.6e} 0 {MAX_STEP}",
             f"wrdata {self.work / 'windows.txt'} " + " ".join(f"v({n})" for n in WINDOWS + ("div",)),
             "meas tran t_div when v(div)=0.9 rise=1",
         ]
@@ -500,7 +503,7 @@ class MatchBench:
         for side in SIDES:
             lines += [
                 f"alter @vref[pulse] = [ 0 {vdd} $rise_{tag(side)} {EDGE} {EDGE} 1 2 ]",
-                "tran 10p $side_stop 0 40p",
+                f"tran 10p $side_stop 0 {MAX_STEP}",
                 f"wrdata {self.work / f'pfd_{side}.txt'} " + " ".join(f"v({n})" for n in PFD_OUTPUTS + ("ref", "div")),
             ]
         return lines + ["quit", ".endc", ".end"]
@@ -642,7 +645,7 @@ class MatchBench:
     def transient(self, name, commands, tstop, vectors):
         data = self.work / f"{name}.txt"
         data.unlink(missing_ok=True)
-        self.session.batch(commands + [f"tran 10p {tstop:.6e} 0 40p",
+        self.session.batch(commands + [f"tran 10p {tstop:.6e} 0 {MAX_STEP}",
                                        f"wrdata {data} " + " ".join(vectors), "destroy all"])
         self.transients += 1
         names = [v.replace("v(", "").replace("i(", "i_").rstrip(")").replace("xsigndet.", "") for v in vectors]
