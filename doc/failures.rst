@@ -1033,3 +1033,40 @@ At ss, 1.71 V and −40 °C the signdet block bench fails its delay measure, bec
 not move on the second comparison at some input levels. The detector from before the offset
 trim fails the same way, so the trim is not the cause. It is not traced yet. The match bench
 at ss, 125 °C also loses decisions to a slow sign output in most mismatch samples.
+
+Match bench at fixed windows
+----------------------------
+
+The match bench replayed the retimer's and PFD's windows at the recorded lock point whatever
+the gain trim. At a trim of ±20 the DAC's half-scale charge then left up to 19 mV of mean
+between the two samples, which the loop's integral path removes in lock by moving the
+reference edge. With the comparator's own offset, that put one start of 15 samples in 30
+beyond the offset trim's reach. The bench now moves the reference edge at each gain trim so
+that the pair's mean charge is zero, from the charges at gain 0 and the nominal 1 % a step.
+
+Offset bracket taken from other gains
+-------------------------------------
+
+The search took the offset codes that decisions at other gains had bounded as certain. The
+gain trim's own mismatch makes the pair's mean step with the code, so a bracket could hold
+no split, and the search then reported a dead band at a code whose neighbour it had never
+tried (ss sample 6: ends at gain 7 and 10 from the two starts). A bracket is now only where
+the search starts, and a dead band needs both adjacent codes tried at that gain.
+
+Solver stepping over replayed edges
+-----------------------------------
+
+At a 40 ps maximum step one comparison's charge moved by up to 4.5 fC, 2 % of the pump's
+step, with the offset trim alone (ff sample 1, gain 0, offset trims −13, −10 and 10). The
+replayed windows are behavioural sources and set no breakpoints, so the solver stepped over
+their edges. At 20 ps the charges agree within 0.001 fC across the trim and within 0.22 fC
+of a 10 ps run, at 1.5 times the CPU time.
+
+Held sign output at ss
+----------------------
+
+The bench took a decision 0.3 ns after the latch had decided, and required the held sign
+output to agree by then. At ss the nor2 pair and the buffer take longer, so six samples
+failed with a right decision. The bench now waits up to 1.5 ns for the sign output, which
+lms samples a reference period later. Where the output still does not follow, the latch's
+pulse was too short to set the nor2 pair, which is a fault of the detector.
