@@ -1,18 +1,17 @@
 dac block bench
-.option method=trap
+* klu factors the extracted cell's matrix in half the default solver's time
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* 10 uA sinks on the dac and pump iref from kit resistors and nmos mirrors, one each for the idle halves
-xrd vdd nrd vss sky130_fd_pr__res_high_po_0p35 l=95
-xdd nrd nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmd irefd nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrp vdd nrp vss sky130_fd_pr__res_high_po_0p35 l=95
-xdp nrp nrp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp irefp nrp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd irefpd nrp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdp irefdp nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 uA sinks on the dac and pump iref from kit resistors and nmos mirrors
+xrd vdd nrd vss sky130_fd_pr__res_high_po_0p35 l=95 $ about 88 kohm, 10 uA into the diode
+xdd nrd nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode for matching
+xmd irefd nrd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the diode
+xrp vdd nrp vss sky130_fd_pr__res_high_po_0p35 l=95 $ about 88 kohm, 10 uA into the diode
+xdp nrp nrp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode for matching
+xmp irefp nrp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the diode
 
 * dacen and the pump switches through kit buffers
 ven en 0 dc 0 pulse(0 {vdd} 5n 50p 50p 4.142n 1u)
@@ -68,19 +67,15 @@ xbicp2 sicp2 vss vss vdd vdd icp2 sky130_fd_sc_hd__buf_2
 xbicp1 sicp1 vss vss vdd vdd icp1 sky130_fd_sc_hd__buf_2
 xbicp0 sicp0 vss vss vdd vdd icp0 sky130_fd_sc_hd__buf_2
 
-* one cell drives outd from its dac, the other outp from its pump
-xdac vdd vss vss vdd vss vdd dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0
-+ icp3 icp2 icp1 icp0 irefpd irefd outd pump_dac
-xpump vdd vss up upb dn dnb vss t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0
-+ icp3 icp2 icp1 icp0 irefp irefdp outp pump_dac
+* one cell drives out, from its dac in the first nine transients and from its pump in the last,
+* because a second cell idle in nine of ten transients doubled the cost of every step
+xcell vdd vss up upb dn dnb dacen t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 g5 g4 g3 g2 g1 g0
++ icp3 icp2 icp1 icp0 irefp irefd out pump_dac
 
-* outputs held at mid window through 100 ohm
-vholdd holdd 0 dc 0.85
-rholdd holdd outd 100
-vholdp holdp 0 dc 0.85
-rholdp holdp outp 100
-cw_outd outd vss 5f
-cw_outp outp vss 5f
+* output held at mid window through 100 ohm
+vhold hold 0 dc 0.85
+rhold hold out 100 $ small against the cell's output resistance
+cw_out out vss 5f $ wire estimate
 
 .control
 set num_threads=1
@@ -99,7 +94,7 @@ alter vb2 dc = 0
 alter vb1 dc = 0
 alter vb0 dc = 0
 tran 2p 20n
-meas tran qd integ vholdd#branch from=4n to=18n
+meas tran qd integ vhold#branch from=4n to=18n
 let q = -qd*1e15
 echo "q_dac_code0_fc = $&q"
 set q0 = $&q
@@ -114,7 +109,7 @@ alter vb2 dc = 0
 alter vb1 dc = 0
 alter vb0 dc = 0
 tran 2p 20n
-meas tran qd integ vholdd#branch from=4n to=18n
+meas tran qd integ vhold#branch from=4n to=18n
 let q = -qd*1e15
 echo "q_dac_code16_fc = $&q"
 set q16 = $&q
@@ -129,7 +124,7 @@ alter vb2 dc = 0
 alter vb1 dc = 0
 alter vb0 dc = 0
 tran 2p 20n
-meas tran qd integ vholdd#branch from=4n to=18n
+meas tran qd integ vhold#branch from=4n to=18n
 let q = -qd*1e15
 echo "q_dac_code48_fc = $&q"
 set q48 = $&q
@@ -144,10 +139,10 @@ alter vb2 dc = $&vh
 alter vb1 dc = $&vh
 alter vb0 dc = $&vh
 tran 2p 20n
-meas tran qd integ vholdd#branch from=4n to=18n
+meas tran qd integ vhold#branch from=4n to=18n
 let q = -qd*1e15
 echo "q_dac_code63_fc = $&q"
-meas tran qoff integ vholdd#branch from=1n to=4n
+meas tran qoff integ vhold#branch from=1n to=4n
 let ioff = -qoff/3n*1e9
 echo "i_off_code63_na = $&ioff"
 set q63 = $&q
@@ -162,7 +157,7 @@ alter vb2 dc = 0
 alter vb1 dc = 0
 alter vb0 dc = 0
 tran 2p 20n
-meas tran qd integ vholdd#branch from=4n to=18n
+meas tran qd integ vhold#branch from=4n to=18n
 let q = -qd*1e15
 echo "q_dac_code32_fc = $&q"
 set q32 = $&q
@@ -175,7 +170,7 @@ alter vg2 dc = 0
 alter vg1 dc = 0
 alter vg0 dc = $&vh
 tran 2p 20n
-meas tran qd integ vholdd#branch from=4n to=18n
+meas tran qd integ vhold#branch from=4n to=18n
 let g = 100*(-qd*1e15/$q32 - 1)
 echo "gain_p1_pct = $&g"
 alter vg5 dc = $&vh
@@ -185,7 +180,7 @@ alter vg2 dc = $&vh
 alter vg1 dc = $&vh
 alter vg0 dc = $&vh
 tran 2p 20n
-meas tran qd integ vholdd#branch from=4n to=18n
+meas tran qd integ vhold#branch from=4n to=18n
 let g = 100*(-qd*1e15/$q32 - 1)
 echo "gain_m1_pct = $&g"
 alter vg5 dc = $&vh
@@ -195,7 +190,7 @@ alter vg2 dc = $&vh
 alter vg1 dc = 0
 alter vg0 dc = 0
 tran 2p 20n
-meas tran qd integ vholdd#branch from=4n to=18n
+meas tran qd integ vhold#branch from=4n to=18n
 let g = 100*(-qd*1e15/$q32 - 1)
 echo "gain_m20_pct = $&g"
 alter vg5 dc = 0
@@ -205,7 +200,7 @@ alter vg2 dc = 0
 alter vg1 dc = $&vh
 alter vg0 dc = $&vh
 tran 2p 20n
-meas tran qd integ vholdd#branch from=4n to=18n
+meas tran qd integ vhold#branch from=4n to=18n
 let g = 100*(-qd*1e15/$q32 - 1)
 echo "gain_p19_pct = $&g"
 alter vg5 dc = 0
@@ -220,7 +215,7 @@ alter @ven[pulse] = [ 0 0 5n 50p 50p 4.142n 1u ]
 alter @vpu[pulse] = [ 0 $&vh 5n 50p 50p $&tvco 1u ]
 alter @vpub[pulse] = [ $&vh 0 5n 50p 50p $&tvco 1u ]
 tran 2p 20n
-meas tran qp integ vholdp#branch from=4n to=18n
+meas tran qp integ vhold#branch from=4n to=18n
 let qpump = qp*1e15
 echo "q_pump_1tvco_fc = $&qpump"
 let r = 100*$q32/qpump
