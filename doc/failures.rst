@@ -1033,3 +1033,18 @@ At ss, 1.71 V and −40 °C the signdet block bench fails its delay measure, bec
 not move on the second comparison at some input levels. The detector from before the offset
 trim fails the same way, so the trim is not the cause. It is not traced yet. The match bench
 at ss, 125 °C also loses decisions to a slow sign output in most mismatch samples.
+
+DAC at slow-cold
+----------------
+
+At ss, 1.71 V and −40 °C the dac block bench on the extracted pump_dac gives 80.62 % of the
+lone UP pulse's charge at code 32 and trim 0 (89.72 % at tt, 93.77 % at ff, 1.71 V and
+125 °C), so the DAC needs +24 % of gain trim there, beyond the ±20 % that the trim is used
+to (``runs/dac_crossings.txt``). Three effects compound. The trim stage's units copy the n1
+diode with their drains at p2, and at slow-cold the p2 diode needs 1.24 V of source-gate
+voltage, so p2 sits 0.20 V below n1 and the units carry 4.4 % less than the diode. The
+DAC's code-32 pulse also delivers its static current for 3.80 ns against 3.92 ns at tt,
+while the UP pulse lengthens from 1.097 to 1.122 ns of the DN sink's current. No fix is
+made yet, and the cell is unchanged. The bench itself had not finished at the crossings
+within signoff sim's 30 minutes, mainly because it held a second, idle pump_dac, and with one
+cell and klu it now runs in about 11 minutes.
