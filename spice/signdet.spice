@@ -54,27 +54,35 @@ xdso4 vdd vss ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * latch clock and clear
 xdclk hb vss vss vdd vdd hbd sky130_fd_sc_hd__dlygate4sd3_1 $ preamplifier settles after b is held
-xclk hbd vss vss vdd vdd latb sky130_fd_sc_hd__inv_2 $ drives the latch tail and resets
-xdclr latb vss vss vdd vdd clrb sky130_fd_sc_hd__dlygate4sd3_1 $ holds the latch clock long enough to decide
+xclk hbd vss vss vdd vdd latb sky130_fd_sc_hd__inv_2 $ drives the first stage
+xclk2 latb vss vss vdd vdd lat sky130_fd_sc_hd__inv_2 $ drives the second stage after the first
+xdclr latb vss vss vdd vdd clrd sky130_fd_sc_hd__dlygate4sd3_1 $ first half of the evaluation window
+xdclr2 clrd vss vss vdd vdd clrb sky130_fd_sc_hd__dlygate4sd3_1 $ second half
 
-* strongarm latch, pmos input for the low common mode
-xlt lt latb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast evaluation
-xla xa oa lt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, less kick into the preamplifier
-xlb xb ob lt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
-xpca la lb xa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-xpcb lb la xb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
-xnca la lb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ regeneration
-xncb lb la vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ matches a
-xrxa xa latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
-xrxb xb latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
-xrla la latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
-xrlb lb latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
+* first stage, pmos input for the low common mode, integrates onto fa and fb
+xt1 lt latb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast integration
+xia fa oa lt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ area for offset, light load on the preamplifier
+xib fb ob lt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches a
+xrfa fa latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
+xrfb fb latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
+
+* second stage, cross-coupled inverters held high until fa or fb rises
+xt2 l2 lat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak against xmqa and xmqb, so that fa and fb decide
+xnqa qa qb l2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+xnqb qb qa l2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
+xpqa qa qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
+xpqb qb qa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
+xmqa qa fa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds qa high until fa rises
+xmqb qb fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches a
+
+* decision, la or lb rises
+xila qa vss vss vdd vdd la sky130_fd_sc_hd__inv_1 $ decision 1
+xilb qb vss vss vdd vdd lb sky130_fd_sc_hd__inv_1 $ decision 0
 
 * set-reset latch holds the decision until the next one
-xsra lb signb vss vss vdd vdd signq sky130_fd_sc_hd__nor2_1 $ equal loads on both latch outputs
-xsrb la signq vss vss vdd vdd signb sky130_fd_sc_hd__nor2_1 $ equal loads on both latch outputs
-xout signq vss vss vdd vdd sign sky130_fd_sc_hd__buf_2 $ drives the logic input
-xoutb signb vss vss vdd vdd signd sky130_fd_sc_hd__buf_1 $ matches the load of signq
+xsra lb signb vss vss vdd vdd sign sky130_fd_sc_hd__nor2_2 $ drives the logic input, at most two gates after the latch
+xsrb la sign vss vss vdd vdd signb sky130_fd_sc_hd__nor2_2 $ matches a
+xoutb signb vss vss vdd vdd signd sky130_fd_sc_hd__buf_2 $ matches the load on sign
 
 * wire loads
 cw_pa pa vss 2f
@@ -84,6 +92,11 @@ cw_ob ob vss 2f
 cw_la la vss 1f
 cw_lb lb vss 1f
 cw_latb latb vss 3f
+cw_lat lat vss 2f
+cw_fa fa vss 1f
+cw_fb fb vss 1f
+cw_qa qa vss 1f
+cw_qb qb vss 1f
 cw_clrb clrb vss 3f
 cw_tail tail vss 2f
 .ends signdet

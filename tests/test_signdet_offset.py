@@ -1,0 +1,126 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import signdet_offset
+from signdet_offset import BenchError
+
+VDD = 1.8
+
+
+def bisection_log(offset, rest=1e-3, undecided=None):
+    """The lines that the deck echoes for a comparator whose decision turns high above offset."""
+    lo, hi, lines = -signdet_offset.BRACKET_MV / 1e3, signdet_offset.BRACKET_MV / 1e3, []
+    for _ in range(signdet_offset.STEPS):
+        mid = (lo + hi) / 2
+        high = mid > offset
+        la, lb = (1.8, 0.0) if high else (0.0, 1.8)
+        if undecided is not None and abs(mid - undecided) < 1e-12:
+            la = lb = 0.0
+        lines.append(f"step {mid:.9g} rest {rest} la {la} lb {lb} sign {1.8 if high else 0.0}")
+        hi, lo = (mid, lo) if high else (hi, mid)
+    return "noise\n" + "\n".join(lines) + "\n"
+
+
+# threshold
+
+@pytest.mark.parametrize("offset", [3.1e-3, -7.45e-3, 0.2e-3])
+def test_threshold_finds_offset(offset):
+    found = signdet_offset.threshold(bisection_log(offset), VDD)
+    assert found == pytest.approx(offset, abs=2 * signdet_offset.BRACKET_MV / 1e3 / 2 ** signdet_offset.STEPS)
+
+
+def test_threshold_keeps_sign():
+    assert signdet_offset.threshold(bisection_log(5e-3), VDD) > 4e-3
+    assert signdet_offset.threshold(bisection_log(-5e-3), VDD) < -4e-3
+
+
+def test_threshold_fails_on_edge():
+    with pytest.raises(BenchError, match="edge"):
+        signdet_offset.threshold(bisection_log(70e-3), VDD)
+
+
+def test_threshold_fails_without_decision():
+    log = bisection_log(1e-3, undecided=0.0)
+    with pytest.raises(BenchError, match="no single decision"):
+        signdet_offset.threshold(log, VDD)
+
+
+def test_threshold_fails_when_mismatch_moves():
+    log = bisection_log(1e-3).replace("rest 0.001", "rest 0.0012", 1)
+    with pytest.raises(BenchError, match="bias node"):
+        signdet_offset.threshold(log, VDD)
+
+
+def test_threshold_fails_on_swapped_sign():
+    log = bisection_log(1e-3).replace("la 1.8 lb 0.0 sign 1.8", "la 1.8 lb 0.0 sign 0.0", 1)
+    with pytest.raises(BenchError, match="against the latch"):
+        signdet_offset.threshold(log, VDD)
+
+
+def test_threshold_fails_on_short_log():
+    log = "\n".join(bisection_log(1e-3).split("\n")[:-3])
+    with pytest.raises(BenchError, match="bisection steps"):
+        signdet_offset.threshold(log, VDD)
+
+
+# statistics
+
+def test_statistics_known_sample():
+    figures = signdet_offset.statistics([1.0, -1.0, 3.0, -3.0])
+    assert figures["offset_mean_mv"] == pytest.approx(0.0)
+    assert figures["offset_sigma_mv"] == pytest.approx((20 / 3) ** 0.5)
+
+
+@pytest.mark.parametrize("offsets, worst", [([2.0, -5.0, 4.0], -5.0), ([-2.0, 5.0, -4.0], 5.0)])
+def test_statistics_worst_in_both_orders(offsets, worst):
+    assert signdet_offset.statistics(offsets)["offset_worst_mv"] == worst
+
+
+def test_statistics_fails_on_missing_sample():
+    with pytest.raises(BenchError):
+        signdet_offset.statistics([1.0, float("nan")])
+    with pytest.raises(BenchError):
+        signdet_offset.statistics([1.0])
+
+
+# models
+
+def test_header_swaps_passive_corner(tmp_path):
+    library = tmp_path / "kit.lib.spice"
+    library.write_text(".lib ss_mm\n.param MC_MM_SWITCH=1\n.include continuous/parameters_res_nom.spice\n"
+                       ".include rescap/res_typical__cap_typical.spice\n.endl ss_mm\n")
+    text = signdet_offset.header("ss", 3, library)
+    assert f".include {tmp_path}/continuous/parameters_res_high.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert ".option seed=3" in text and ".temp 125" in text and ".param vdd=1.71" in text
+
+
+def test_header_fails_on_missing_section(tmp_path):
+    library = tmp_path / "kit.lib.spice"
+    library.write_text(".lib tt\n.endl tt\n")
+    with pytest.raises(BenchError, match="no section"):
+        signdet_offset.header("tt", 1, library)
+
+
+# trim
+
+def test_trim_figures_known_codes():
+    figures = signdet_offset.trim_figures({0: 0.5, 31: -30.5, -32: 32.5})
+    assert figures["trim_step_mv"] == pytest.approx(1.0)
+    assert figures["trim_reach_up_mv"] == pytest.approx(31.0)
+    assert figures["trim_reach_down_mv"] == pytest.approx(32.0)
+
+
+def test_trim_figures_fail_without_an_end():
+    with pytest.raises(BenchError, match="codes"):
+        signdet_offset.trim_figures({0: 0.5, 31: -30.5})
+
+
+def test_header_without_mismatch(tmp_path):
+    library = tmp_path / "kit.lib.spice"
+    library.write_text(".lib tt\n.param MC_MM_SWITCH=0\n.endl tt\n.lib tt_mm\n.param MC_MM_SWITCH=1\n.endl tt_mm\n")
+    assert "MC_MM_SWITCH=0" in signdet_offset.header("tt", 0, library)
+    assert "MC_MM_SWITCH=1" in signdet_offset.header("tt", 5, library)
