@@ -27,15 +27,15 @@ xrbias pbias vss vss sky130_fd_pr__res_high_po_0p35 l=27 $ 25 kohm sets the bias
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
 xpa oa pa tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for gain, long for matching
 xpb ob pb tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches a
-xra oa ta vss sky130_fd_pr__res_high_po_0p35 l=34 $ with its tap section 42 kohm, 0.3 V common mode keeps the pair saturated
-xrta ta vss vss sky130_fd_pr__res_high_po_0p35 l=11 $ a quarter of the load, where the trim current enters
-xrb ob tb vss sky130_fd_pr__res_high_po_0p35 l=34 $ matches a
-xrtb tb vss vss sky130_fd_pr__res_high_po_0p35 l=11 $ matches a
+xra oa ta vss sky130_fd_pr__res_high_po_0p35 l=23 $ with its tap section 42 kohm, 0.3 V common mode keeps the pair saturated
+xrta ta vss vss sky130_fd_pr__res_high_po_0p35 l=22 $ half the load, where the trim current enters, for 1 mV a step at slow-cold
+xrb ob tb vss sky130_fd_pr__res_high_po_0p35 l=23 $ matches a
+xrtb tb vss vss sky130_fd_pr__res_high_po_0p35 l=22 $ matches a
 xeq oa trb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equalises until b is held
 
 * offset trim, two's complement: binary currents from the preamplifier bias into a load tap
 * o4 to o0 raise ob and o5 raises oa, so a positive code acts as a positive sampled difference
-xto0 so0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, about 0.25 uA for 1 mV at the input
+xto0 so0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, about 0.25 uA
 xto1 so1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=11 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units
 xto2 so2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=11 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
 xto3 so3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=11 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ eight units
@@ -56,8 +56,9 @@ xdso4 vdd vss ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xdclk hb vss vss vdd vdd hbd sky130_fd_sc_hd__dlygate4sd3_1 $ preamplifier settles after b is held
 xclk hbd vss vss vdd vdd latb sky130_fd_sc_hd__inv_2 $ drives the first stage
 xclk2 latb vss vss vdd vdd lat sky130_fd_sc_hd__inv_2 $ drives the second stage after the first
-xdclr latb vss vss vdd vdd clrd sky130_fd_sc_hd__dlygate4sd3_1 $ first half of the evaluation window
-xdclr2 clrd vss vss vdd vdd clrb sky130_fd_sc_hd__dlygate4sd3_1 $ second half
+xdclr latb vss vss vdd vdd clrd sky130_fd_sc_hd__dlygate4sd3_1 $ first part of the evaluation window
+xdclr2 clrd vss vss vdd vdd clre sky130_fd_sc_hd__dlygate4sd3_1 $ second part
+xdclr3 clre vss vss vdd vdd clrb sky130_fd_sc_hd__dlygate4sd1_1 $ ends the window near 2.5 ns after sb at ss, inside the match bench's 3 ns
 
 * first stage, pmos input for the low common mode, integrates onto fa and fb
 xt1 lt latb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast integration
@@ -67,17 +68,19 @@ xrfa fa latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xrfb fb latb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, reset only
 
 * second stage, cross-coupled inverters held high until fa or fb rises
-xt2 l2 lat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak against xmqa and xmqb, so that fa and fb decide
-xnqa qa qb l2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-xnqb qb qa l2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
-xpqa qa qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration
-xpqb qb qa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches a
-xmqa qa fa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds qa high until fa rises
-xmqb qb fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches a
+xt2 l2 lat vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ weak against xmqa and xmqb, so that fa and fb decide
+xnqa qa qb l2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration
+xnqb qb qa l2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches a
+xpqa qa qb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regeneration
+xpqb qb qa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches a
+xmqa qa fa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds qa high until fa rises
+xmqb qb fb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches a
 
 * decision, la or lb rises
-xila qa vss vss vdd vdd la sky130_fd_sc_hd__inv_1 $ decision 1
-xilb qb vss vss vdd vdd lb sky130_fd_sc_hd__inv_1 $ decision 0
+xnla la qa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ resets la
+xpla la qa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so that la rises only when qa has fallen well below vdd/2
+xnlb lb qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches a
+xplb lb qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches a
 
 * set-reset latch holds the decision until the next one
 xsra lb signb vss vss vdd vdd sign sky130_fd_sc_hd__nor2_2 $ drives the logic input, at most two gates after the latch
@@ -98,5 +101,6 @@ cw_fb fb vss 1f
 cw_qa qa vss 1f
 cw_qb qb vss 1f
 cw_clrb clrb vss 3f
+cw_clre clre vss 1f
 cw_tail tail vss 2f
 .ends signdet
