@@ -103,8 +103,8 @@ while il le 3
 end
 
 * input offset and the trim's ends, by bisection on the first comparison at 0.85 V
-* each search starts from a bracket of about 30 mV on either side, wide enough for the
-* offset under mismatch and for the trim's reach, and a search that ends on an edge fails
+* the trim's ends are searched over about 70 mV on their side of the untrimmed offset, wide
+* enough for the trim's reach at every corner, and a search that ends on an edge fails
 alterparam level = 0.85
 foreach code 0 31 -32
   alterparam trim = $code
@@ -114,16 +114,16 @@ foreach code 0 31 -32
     set steps = 11
   end
   if $code gt 0
-    let edge = $centre - 3.5
+    let edge = $centre - 5.5
     set lo = $&edge
     set hi = $centre
-    set steps = 10
+    set steps = 11
   end
   if $code lt 0
-    let edge = $centre + 3.5
+    let edge = $centre + 5.5
     set lo = $centre
     set hi = $&edge
-    set steps = 10
+    set steps = 11
   end
   set first_lo = $lo
   set first_hi = $hi
