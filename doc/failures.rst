@@ -1033,3 +1033,42 @@ At ss, 1.71 V and −40 °C the signdet block bench fails its delay measure, bec
 not move on the second comparison at some input levels. The detector from before the offset
 trim fails the same way, so the trim is not the cause. It is not traced yet. The match bench
 at ss, 125 °C also loses decisions to a slow sign output in most mismatch samples.
+
+Sign detector at slow-cold, traced
+----------------------------------
+
+The strongarm latch of the sign detector stacked its input pmos, a cross-coupled pmos and a
+cross-coupled nmos between vdd and vss. At ss, 1.71 V and −40 °C both thresholds are high, so
+la and lb rose together to about 0.8 V and hardly separated in the 0.93 ns between the latch
+clock and its clear: at a 1 mV step neither crossed vdd/2, and the set-reset latch kept the
+last decision. The latch is now a double tail, a pmos integrating stage followed by
+cross-coupled inverters that are held high until the first stage's outputs rise, and the
+clear comes about 0.6 ns later. The block bench at slow-cold decides at every level.
+
+Decision repeated by the sign latch's load
+------------------------------------------
+
+The first double-tail draft drove the set-reset nand gates from the latch nodes qa and qb
+directly. A nand input whose output can switch loads its node with more Miller charge than
+one whose output is held, so the latch leaned towards its previous decision and at tt
+repeated it at ±0.5 mV. The latch nodes now drive only two matched inverters, la and lb, and
+the set-reset nor gates hang on those.
+
+Offset of the double tail's second stage
+----------------------------------------
+
+With minimum devices in the second stage the double tail had 15.1 mV of input-referred offset
+sigma at tt (scripts/signdet_offset.py, seeds 1 to 8), more than the strongarm, because the
+second stage decided while its hold devices still conducted and its own mismatch set the
+outcome. Four times the area in the cross-coupled pair and the hold devices took the two
+worst samples from 22.6 and −23.5 mV to −2.2 and 1.0 mV.
+
+Offset trim step against temperature
+------------------------------------
+
+The trim current comes from the preamplifier's bias and enters a tap of its load, so its
+input-referred step is the unit current over the pair's transconductance. The pair runs near
+weak inversion, which makes the step nearly proportional to absolute temperature: 0.50 mV at
+slow-cold, 0.62 at ff (−40 °C), 0.64 at tt and 0.76 at ss (125 °C) with the quarter tap. With
+63 steps a reach of 30 mV on both sides and steps of at most 1 mV leave the step only 0.968 to
+1.0 mV, which no step tied to the supply or to this bias can hold over the corners.
