@@ -25,6 +25,8 @@ CONDITIONS = {
 # bisection bracket on the sampled difference, and its steps
 BRACKET_MV = 64.0
 STEPS = 12
+# a step this close to the threshold may end its window undecided
+UNDECIDED_V = 0.25e-3
 # the bias node may move between runs of one sample by no more than this
 REPEAT_V = 1e-7
 
@@ -137,8 +139,9 @@ STEP_LINE = re.compile(r"^step (\S+) rest (\S+) la (\S+) lb (\S+) sign (\S+)$", 
 def threshold(log, vdd):
     """Sampled difference at which the decision turns high, from the bisection's log, in volts.
 
-    Every step must have decided once (one latch output high, sign on its side), and the
-    bias node must repeat, so that the sample kept its mismatch.
+    Every step must have decided once (one latch output high, sign on its side), but for steps
+    within UNDECIDED_V of the threshold, and the bias node must repeat, so that the sample kept
+    its mismatch.
     """
     steps = [tuple(map(float, found)) for found in STEP_LINE.findall(log)]
     if len(steps) != STEPS:
@@ -146,10 +149,11 @@ def threshold(log, vdd):
     rests = np.array([step[1] for step in steps])
     if np.ptp(rests) > REPEAT_V:
         raise BenchError(f"the bias node moved {np.ptp(rests) * 1e6:.3f} uV between runs")
-    high, low = [], []
+    high, low, undecided = [], [], []
     for amp, _, la, lb, sign in steps:
         if (la > vdd / 2) == (lb > vdd / 2):
-            raise BenchError(f"no single decision at {amp * 1e3:.4f} mV: la {la:.3f} V, lb {lb:.3f} V")
+            undecided.append((amp, la, lb))
+            continue
         if (la > vdd / 2) != (sign > vdd / 2):
             raise BenchError(f"sign {sign:.3f} V against the latch at {amp * 1e3:.4f} mV")
         (high if sign > vdd / 2 else low).append(amp)
@@ -157,7 +161,12 @@ def threshold(log, vdd):
         raise BenchError(f"the search ended on an edge of its {BRACKET_MV:g} mV bracket")
     if max(low) >= min(high):
         raise BenchError(f"decisions out of order: high at {min(high) * 1e3:.4f} mV, low at {max(low) * 1e3:.4f} mV")
-    return (max(low) + min(high)) / 2
+    found = (max(low) + min(high)) / 2
+    for amp, la, lb in undecided:
+        if abs(amp - found) > UNDECIDED_V:
+            raise BenchError(f"no single decision at {amp * 1e3:.4f} mV, {abs(amp - found) * 1e3:.3f} mV from the"
+                             f" threshold: la {la:.3f} V, lb {lb:.3f} V")
+    return found
 
 
 def trim_figures(offsets):

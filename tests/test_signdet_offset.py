@@ -42,10 +42,20 @@ def test_threshold_fails_on_edge():
         signdet_offset.threshold(bisection_log(70e-3), VDD)
 
 
-def test_threshold_fails_without_decision():
+def test_threshold_fails_without_decision_far_from_it():
     log = bisection_log(1e-3, undecided=0.0)
     with pytest.raises(BenchError, match="no single decision"):
         signdet_offset.threshold(log, VDD)
+
+
+def test_threshold_allows_no_decision_next_to_it():
+    lo, hi = -signdet_offset.BRACKET_MV / 1e3, signdet_offset.BRACKET_MV / 1e3
+    for _ in range(8):
+        mid = (lo + hi) / 2
+        hi, lo = (mid, lo) if mid > 1e-3 else (hi, mid)
+    log = bisection_log(1e-3, undecided=(lo + hi) / 2)
+    assert "la 0.0 lb 0.0" in log
+    assert signdet_offset.threshold(log, VDD) == pytest.approx(1e-3, abs=0.05e-3)
 
 
 def test_threshold_fails_when_mismatch_moves():
