@@ -139,9 +139,10 @@ STEP_LINE = re.compile(r"^step (\S+) rest (\S+) la (\S+) lb (\S+) sign (\S+)$", 
 def threshold(log, vdd):
     """Sampled difference at which the decision turns high, from the bisection's log, in volts.
 
-    Every step must have decided once (one latch output high, sign on its side), but for steps
-    within UNDECIDED_V of the threshold, and the bias node must repeat, so that the sample kept
-    its mismatch.
+    Returns the threshold and the counts of steps left undecided and of steps whose latch output
+    crossed vdd/2 without setting sign before the clear. Every step must have decided once (one
+    latch output high, sign on its side), but for steps within UNDECIDED_V of the threshold, and
+    the bias node must repeat, so that the sample kept its mismatch.
     """
     steps = [tuple(map(float, found)) for found in STEP_LINE.findall(log)]
     if len(steps) != STEPS:
@@ -149,13 +150,14 @@ def threshold(log, vdd):
     rests = np.array([step[1] for step in steps])
     if np.ptp(rests) > REPEAT_V:
         raise BenchError(f"the bias node moved {np.ptp(rests) * 1e6:.3f} uV between runs")
-    high, low, undecided = [], [], []
+    high, low, undecided, runts = [], [], [], []
     for amp, _, la, lb, sign in steps:
         if (la > vdd / 2) == (lb > vdd / 2):
             undecided.append((amp, la, lb))
             continue
         if (la > vdd / 2) != (sign > vdd / 2):
-            raise BenchError(f"sign {sign:.3f} V against the latch at {amp * 1e3:.4f} mV")
+            runts.append((amp, la, lb, sign))
+            continue
         (high if sign > vdd / 2 else low).append(amp)
     if not high or not low:
         raise BenchError(f"the search ended on an edge of its {BRACKET_MV:g} mV bracket")
@@ -166,7 +168,10 @@ def threshold(log, vdd):
         if abs(amp - found) > UNDECIDED_V:
             raise BenchError(f"no single decision at {amp * 1e3:.4f} mV, {abs(amp - found) * 1e3:.3f} mV from the"
                              f" threshold: la {la:.3f} V, lb {lb:.3f} V")
-    return found
+    for amp, la, lb, sign in runts:
+        if abs(amp - found) > UNDECIDED_V:
+            raise BenchError(f"sign {sign:.3f} V against the latch at {amp * 1e3:.4f} mV: la {la:.3f} V, lb {lb:.3f} V")
+    return found, len(undecided), len(runts)
 
 
 def trim_figures(offsets):
@@ -197,7 +202,9 @@ def run(condition, seed, work, schematic, trim):
     (folder / "offset.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"ngspice exit {done.returncode} at {condition}, sample {seed}; see {folder / 'offset.log'}")
-    return threshold(done.stdout, CONDITIONS[condition][4])
+    found, undecided, runts = threshold(done.stdout, CONDITIONS[condition][4])
+    print(f"undecided_steps_seed_{seed}_trim_{trim} = {undecided}\nrunt_steps_seed_{seed}_trim_{trim} = {runts}")
+    return found
 
 
 def codes(text):

@@ -28,7 +28,7 @@ xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xpa oa pa tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for gain, long for matching
 xpb ob pb tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches a
 xra oa ta vss sky130_fd_pr__res_high_po_0p35 l=23 $ with its tap section 42 kohm, 0.3 V common mode keeps the pair saturated
-xrta ta vss vss sky130_fd_pr__res_high_po_0p35 l=22 $ half the load, where the trim current enters, for 1 mV a step at slow-cold
+xrta ta vss vss sky130_fd_pr__res_high_po_0p35 l=22 $ half the load, where the trim current enters, so that slow-cold, the weakest condition, steps near 0.9 mV
 xrb ob tb vss sky130_fd_pr__res_high_po_0p35 l=23 $ matches a
 xrtb tb vss vss sky130_fd_pr__res_high_po_0p35 l=22 $ matches a
 xeq oa trb ob vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equalises until b is held
@@ -58,7 +58,7 @@ xclk hbd vss vss vdd vdd latb sky130_fd_sc_hd__inv_2 $ drives the first stage
 xclk2 latb vss vss vdd vdd lat sky130_fd_sc_hd__inv_2 $ drives the second stage after the first
 xdclr latb vss vss vdd vdd clrd sky130_fd_sc_hd__dlygate4sd3_1 $ first part of the evaluation window
 xdclr2 clrd vss vss vdd vdd clre sky130_fd_sc_hd__dlygate4sd3_1 $ second part
-xdclr3 clre vss vss vdd vdd clrb sky130_fd_sc_hd__dlygate4sd1_1 $ ends the window near 2.5 ns after sb at ss, inside the match bench's 3 ns
+xdclr3 clre vss vss vdd vdd clrb sky130_fd_sc_hd__dlygate4sd1_1 $ lengthens the evaluation window for slow decisions at ss
 
 * first stage, pmos input for the low common mode, integrates onto fa and fb
 xt1 lt latb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast integration

@@ -28,13 +28,13 @@ def bisection_log(offset, rest=1e-3, undecided=None):
 
 @pytest.mark.parametrize("offset", [3.1e-3, -7.45e-3, 0.2e-3])
 def test_threshold_finds_offset(offset):
-    found = signdet_offset.threshold(bisection_log(offset), VDD)
+    found = signdet_offset.threshold(bisection_log(offset), VDD)[0]
     assert found == pytest.approx(offset, abs=2 * signdet_offset.BRACKET_MV / 1e3 / 2 ** signdet_offset.STEPS)
 
 
 def test_threshold_keeps_sign():
-    assert signdet_offset.threshold(bisection_log(5e-3), VDD) > 4e-3
-    assert signdet_offset.threshold(bisection_log(-5e-3), VDD) < -4e-3
+    assert signdet_offset.threshold(bisection_log(5e-3), VDD)[0] > 4e-3
+    assert signdet_offset.threshold(bisection_log(-5e-3), VDD)[0] < -4e-3
 
 
 def test_threshold_fails_on_edge():
@@ -55,7 +55,9 @@ def test_threshold_allows_no_decision_next_to_it():
         hi, lo = (mid, lo) if mid > 1e-3 else (hi, mid)
     log = bisection_log(1e-3, undecided=(lo + hi) / 2)
     assert "la 0.0 lb 0.0" in log
-    assert signdet_offset.threshold(log, VDD) == pytest.approx(1e-3, abs=0.05e-3)
+    found, undecided, runts = signdet_offset.threshold(log, VDD)
+    assert found == pytest.approx(1e-3, abs=0.05e-3)
+    assert (undecided, runts) == (1, 0)
 
 
 def test_threshold_fails_when_mismatch_moves():
@@ -65,7 +67,7 @@ def test_threshold_fails_when_mismatch_moves():
 
 
 def test_threshold_fails_on_swapped_sign():
-    log = bisection_log(1e-3).replace("la 1.8 lb 0.0 sign 1.8", "la 1.8 lb 0.0 sign 0.0", 1)
+    log = bisection_log(1e-3).replace("la 0.0 lb 1.8 sign 0.0", "la 0.0 lb 1.8 sign 1.8", 1)
     with pytest.raises(BenchError, match="against the latch"):
         signdet_offset.threshold(log, VDD)
 
@@ -134,3 +136,13 @@ def test_header_without_mismatch(tmp_path):
     library.write_text(".lib tt\n.param MC_MM_SWITCH=0\n.endl tt\n.lib tt_mm\n.param MC_MM_SWITCH=1\n.endl tt_mm\n")
     assert "MC_MM_SWITCH=0" in signdet_offset.header("tt", 0, library)
     assert "MC_MM_SWITCH=1" in signdet_offset.header("tt", 5, library)
+
+
+def test_threshold_counts_runt_next_to_it():
+    log = bisection_log(1e-3).split("\n")
+    last = log[-2].split()
+    last[-1] = "0.0" if float(last[-1]) > 0.9 else "1.8"
+    log[-2] = " ".join(last)
+    found, undecided, runts = signdet_offset.threshold("\n".join(log), VDD)
+    assert found == pytest.approx(1e-3, abs=0.05e-3)
+    assert (undecided, runts) == (0, 1)
