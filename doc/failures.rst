@@ -1072,3 +1072,12 @@ weak inversion, which makes the step nearly proportional to absolute temperature
 slow-cold, 0.62 at ff (−40 °C), 0.64 at tt and 0.76 at ss (125 °C) with the quarter tap. With
 63 steps a reach of 30 mV on both sides and steps of at most 1 mV leave the step only 0.968 to
 1.0 mV, which no step tied to the supply or to this bias can hold over the corners.
+
+Runt decision next to the threshold
+-----------------------------------
+
+In the offset bench at ss, sample 5, an input 0.03 mV from the threshold raised la to 0.97 V
+just before the fixed clear reset the latch, and sign did not follow. The match bench reads
+such an la as a decision and then fails on the sign output. The clear still comes a fixed
+delay after the latch clock. A clear that waits for la or lb, with the delay chain as a
+time-out, would let every decision inside the match bench's 3 ns complete; it is not built.
