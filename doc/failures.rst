@@ -1061,7 +1061,9 @@ With minimum devices in the second stage the double tail had 15.1 mV of input-re
 sigma at tt (scripts/signdet_offset.py, seeds 1 to 8), more than the strongarm, because the
 second stage decided while its hold devices still conducted and its own mismatch set the
 outcome. Four times the area in the cross-coupled pair and the hold devices took the two
-worst samples from 22.6 and −23.5 mV to −2.2 and 1.0 mV.
+worst samples from 22.6 and −23.5 mV to −2.2 and 1.0 mV, but over all eight seeds the design
+still has 11.0 mV of sigma at tt (runs/signdet_decision.txt). In one sample the preamplifier
+itself held 7.7 mV of it, so the preamplifier's pair and load set much of the offset.
 
 Offset trim step against temperature
 ------------------------------------
