@@ -1085,3 +1085,53 @@ while the UP pulse lengthens from 1.097 to 1.122 ns of the DN sink's current. No
 made yet, and the cell is unchanged. The bench itself had not finished at the crossings
 within signoff sim's 30 minutes, mainly because it held a second, idle pump_dac, and with one
 cell and klu it now runs in about 11 minutes.
+
+Sign detector at slow-cold, traced
+----------------------------------
+
+The strongarm latch of the sign detector stacked its input pmos, a cross-coupled pmos and a
+cross-coupled nmos between vdd and vss. At ss, 1.71 V and −40 °C both thresholds are high, so
+la and lb rose together to about 0.8 V and hardly separated in the 0.93 ns between the latch
+clock and its clear: at a 1 mV step neither crossed vdd/2, and the set-reset latch kept the
+last decision. The latch is now a double tail, a pmos integrating stage followed by
+cross-coupled inverters that are held high until the first stage's outputs rise, and the
+clear comes about 0.6 ns later. The block bench at slow-cold decides at every level.
+
+Decision repeated by the sign latch's load
+------------------------------------------
+
+The first double-tail draft drove the set-reset nand gates from the latch nodes qa and qb
+directly. A nand input whose output can switch loads its node with more Miller charge than
+one whose output is held, so the latch leaned towards its previous decision and at tt
+repeated it at ±0.5 mV. The latch nodes now drive only two matched inverters, la and lb, and
+the set-reset nor gates hang on those.
+
+Offset of the double tail's second stage
+----------------------------------------
+
+With minimum devices in the second stage the double tail had 15.1 mV of input-referred offset
+sigma at tt (scripts/signdet_offset.py, seeds 1 to 8), more than the strongarm, because the
+second stage decided while its hold devices still conducted and its own mismatch set the
+outcome. Four times the area in the cross-coupled pair and the hold devices took the two
+worst samples from 22.6 and −23.5 mV to −2.2 and 1.0 mV, but over all eight seeds the design
+still has 11.0 mV of sigma at tt (runs/signdet_decision.txt). In one sample the preamplifier
+itself held 7.7 mV of it, so the preamplifier's pair and load set much of the offset.
+
+Offset trim step against temperature
+------------------------------------
+
+The trim current comes from the preamplifier's bias and enters a tap of its load, so its
+input-referred step is the unit current over the pair's transconductance. The pair runs near
+weak inversion, which makes the step nearly proportional to absolute temperature: 0.50 mV at
+slow-cold, 0.62 at ff (−40 °C), 0.64 at tt and 0.76 at ss (125 °C) with the quarter tap. With
+63 steps a reach of 30 mV on both sides and steps of at most 1 mV leave the step only 0.968 to
+1.0 mV, which no step tied to the supply or to this bias can hold over the corners.
+
+Runt decision next to the threshold
+-----------------------------------
+
+In the offset bench at ss, sample 5, an input 0.03 mV from the threshold raised la to 0.97 V
+just before the fixed clear reset the latch, and sign did not follow. The match bench reads
+such an la as a decision and then fails on the sign output. The clear still comes a fixed
+delay after the latch clock. A clear that waits for la or lb, with the delay chain as a
+time-out, would let every decision inside the match bench's 3 ns complete; it is not built.

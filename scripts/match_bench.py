@@ -35,7 +35,7 @@ SIDES = (1, -1)
 # which moved a comparison's charge by up to 4 fC with the offset trim alone
 MAX_STEP = "20p"
 # the sign detector block bench's offset trim step, to order the search only
-TRIM_STEP_GUESS = 0.64e-3
+TRIM_STEP_GUESS = 1.2e-3
 
 
 class ReachError(MeasureError):
