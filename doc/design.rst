@@ -1303,39 +1303,69 @@ signdet
 Two 200 fF MIM capacitors have their bottom plates on in, and NMOS switches hold their top
 plates at vss while tracking. A dfrtp_1 on each of sa and sb opens its switch on the rising
 edge, so after sb the top plates differ by v(in at sb) − v(in at sa) at a common mode near
-vss. A PMOS pair with resistor loads drives a PMOS-input StrongARM latch clocked through a
-dlygate4sd3_1, and a nor2 latch holds sign. Half-width dummies take back the switch charge.
-The detector biases itself from a 25 kΩ resistor and does not use iref_sd. The offset trim
-switches six binary PMOS currents from the preamplifier's bias into taps a quarter of the way up
-the load resistors, o4 to o0 into the b side and o5 into the a side, so that a positive code acts
-as a positive sampled difference. Dummy off switches give both taps the same load.
+vss. A PMOS pair with resistor loads drives a double-tail latch. Its first stage, a PMOS
+pair clocked through a dlygate4sd3_1, integrates onto fa and fb. Its second stage is a pair
+of cross-coupled inverters that are held high until fa or fb rises, and two small inverters
+(la, lb) drive the nor2 latch that holds sign. The clear comes through two dlygate4sd3_1 and
+one dlygate4sd1_1, so the latch evaluates for 1.44 ns at the crossings. Half-width dummies
+take back the switch charge. The detector biases itself from a 25 kΩ resistor and does not
+use iref_sd. The offset trim switches six binary PMOS currents from the preamplifier's bias
+into taps halfway up the load resistors, o4 to o0 into the b side and o5 into the a side, so
+that a positive code acts as a positive sampled difference. Dummy off switches give both
+taps the same load.
 
-.. list-table:: signdet, schematic, ``signoff sim signoff/diptych.toml signdet_block --corner tt``, real filter preset and then floating, sa and sb 7 ns apart
+.. list-table:: signdet, schematic, ``signoff sim signoff/diptych.toml signdet_block`` (``runs/signdet_decision.txt``), real filter preset and then floating, sa and sb 7 ns apart
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - decisions_wrong, steps of about ±1 mV and ±0.5 mV at 0.5, 0.85 and 1.2 V
+   * - Condition
+     - Wrong decisions
+     - Trim step, mV
+     - Reach up, down, mV
+     - Kickback, mV
+     - sb to sign, ns
+     - Current, µA
+   * - tt
      - 0
-   * - offset_mv, bisection at 0.85 V, systematic only
-     - −0.069
-   * - kickback_mv, peak on floating cp
-     - 0.660
-   * - kickback_net_mv, cp shift after the comparison
-     - 0.022
-   * - decision_delay_ns, sb to sign
-     - 1.496
-   * - current_ua
-     - 36.5
+     - 1.184
+     - 38.3, 36.3
+     - 1.087
+     - 1.62
+     - 57.0
+   * - ss
+     - 0
+     - 1.379
+     - 44.1, 42.7
+     - 1.037
+     - 2.03
+     - 53.9
+   * - ff
+     - 0
+     - 1.110
+     - 36.3, 33.6
+     - 1.176
+     - 1.21
+     - 64.3
+   * - ss, 1.71 V, −40 °C
+     - 0
+     - 0.907
+     - 29.9, 27.3
+     - 0.898
+     - 1.65
+     - 46.5
+   * - ff, 1.71 V, 125 °C
+     - 0
+     - 1.359
+     - 44.1, 41.5
+     - 1.146
+     - 1.70
+     - 56.7
 
-With the trim the same bench gives 0.64 mV a step, +20.9 and −19.5 mV of reach, an offset
-of −0.13 mV, kickback_mv 1.106 and kickback_net_mv 0.24 (1.104 and 0.24 before the trim, so the
-table's kickback figures come from an earlier state of the bench), a delay of 1.487 ns and 37.8 µA. Under mismatch the comparator's offset is about
-9 mV sigma at tt (``runs/signdet_offset.txt``), so the trim covers about two sigma.
-
-The smallest steps decided right are +0.483 and −0.567 mV. The kickback peak misses the
-0.5 mV aim. It is a spike of about 100 ps at the switch edges, and what is left on cp is
-below 0.03 mV. The preamplifier's gain of about 3.4 leaves the latch's own offset dominant.
+The trim current enters a tap of the load, so its input-referred step is the unit current
+over the pair's transconductance. The pair runs near weak inversion, and the step follows
+absolute temperature. The kickback peak misses the 0.5 mV aim. It is a spike of about 100 ps
+at the switch edges. Under the kit's mismatch models the input-referred offset is 11.0, 11.2
+and 11.5 mV sigma at tt, ss and ff over seeds 1 to 8 (``scripts/signdet_offset.py``), and
+the preamplifier sets about as much of it as the latch.
 
 fcount
 ~~~~~~
