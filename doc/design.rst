@@ -1819,10 +1819,56 @@ vctrl. The sign-LMS zeroes the part of this charge that is linear in e, which le
 from a source shaped like the ring at tt (46 % duty, edges of 0.27 and 0.17 of a period,
 through 300 Ω) at 550, 965 and 1100 MHz into 260 fF, and prints the duty farthest from 50 %.
 
+Match bench
+-----------
+
+The match bench (``scripts/match_bench.py``) judges the DAC's charge against the pump's after
+the two sign-LMS loops have trimmed it, on the drawn pump_dac with the real filter and the
+transistor sign detector. It records the transistor retimer's and PFD's windows once, with the
+reference edge at r3 − eT for e = +0.5 and −0.5, and replays them into one ngspice session per
+mismatch sample, so that the sample's mismatch holds over the whole search. In lock the loop's
+integral path holds the comparisons' mean charge at zero, so the bench moves the reference
+edge with the gain trim by the same amount. The shift at gain 0 comes from the charges there,
+and its slope from the nominal 1 % a gain step.
+
+At each gain trim that the loops visit, the offset trim is bisected until the pair's
+decisions split, and the way they split moves the gain trim. A gain trim at which two adjacent
+offset codes, both tried, give both decisions low and both high is a dead band, where the
+loops stop. From starts of −20 % and +20 % the bench follows the gain trim to the codes that it
+settles on or toggles between, and then integrates the pump's and the DAC's charges at those
+codes. error_pct is the worst DAC charge step against the pump's between e = +0.5 and −0.5,
+never a decision. The replayed windows set no breakpoints, so every transient runs at a
+20 ps maximum step. A sample costs about 4 CPU minutes.
+
+.. list-table:: match bench, extracted pump_dac, schematic sign detector, retimer, PFD and filter, ten mismatch samples a corner (``runs/match_attempts.txt``, attempt 3)
+   :header-rows: 1
+
+   * - Corner
+     - error_pct, least and greatest
+     - error_untrimmed_pct, least and greatest
+     - Gain trims ended on
+   * - tt
+     - −2.07, 2.40
+     - −17.70, 20.54
+     - −19 to 20
+   * - ss
+     - −1.42, 2.73
+     - −15.92, 19.39
+     - −18 to 20
+   * - ff
+     - −2.41, 1.21
+     - −18.88, 21.58
+     - −20 to 20
+
+The DAC untrimmed is within ±22 % of the pump in every sample, so the trim's ±20 % is nearly
+used up. What is left after trim follows the reference edge's place in lock, which the pump's
+UP/DN mismatch and the DAC's half-scale charge set up to 0.2 T from r3. That offset puts a
+term linear in e into the first moment of the comparison's charge, which the sign-LMS takes
+for a gain error, by about 0.01 % a picosecond.
+
 Not run yet
 -----------
 
-- The match bench on the drawn pump and DAC.
 - The noise bench, the flow of the logic, the runs at the crossings of the ranges and the
   runs with cancellation off.
 - A settling run with every block on transistors at ss and ff.

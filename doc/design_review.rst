@@ -31,7 +31,9 @@ First review
        DAC window on r3
      - blocks DAC match
      - dnoff shortened to r4–r5; the reference edge sits at r3 − eT, centred on dacen
-     - loop bench prints the mean reference edge against r3 (built); match bench (to come)
+     - loop bench prints the mean reference edge against r3 (built); match bench on the drawn
+       pump_dac with the real filter and the transistor sign detector, at every corner (built,
+       ``runs/match_attempts.txt``)
    * - 3
      - A trim that keeps stepping in lock adds 11 to 13 ps rms
      - blocks jitter
@@ -46,23 +48,23 @@ First review
      - cp leaves the pump's window when UP runs alone before DN and the DAC
      - costs margin, can block lock at ss
      - centring halves the swing; lock window vctrl 0.60 to 1.10 V
-     - loop bench prints the cp swing around vctrl (built); pump bench (to come)
+     - loop bench prints the cp swing around vctrl (built); pump bench (built)
    * - 6
      - Counting through the divider is too coarse for the band and K_VCO decisions
      - blocks lock time
      - fcount, a ÷2 and 5-bit Gray counter of ring periods
-     - fcount block bench (built); lock time in the model (to come)
+     - fcount block bench (built); lock time in the model at every corner (built)
    * - 7
      - A PTAT reference moves the loop gain 33 % over temperature
      - blocks bandwidth at ss and ff
      - I_CP from V/R, so I_CP·R1 follows VDD alone
      - bias block bench prints I_CP·R1 at −40, 27 and 125 °C at tt (built); bandwidth in the
-       model at every corner (to come)
+       model at every corner (built)
    * - 8
      - A reference-spur bench without the DAC measures no spur
      - hides a timing regression
      - the pump bench runs pump and DAC on the filter with the retimer's windows
-     - pump bench (to come)
+     - pump bench, ref_spur at every corner (built)
    * - 9
      - CI over its time aim
      - costs CI time
@@ -132,11 +134,10 @@ Second review
      - blocks DAC match
      - an offset trim in signdet, balanced at +e and −e before the gain is trimmed
      - lms has the second sign-LMS for the offset trim (logic bench, built); signdet has a
-       6-bit offset trim, 0.64 mV a step and about 20 mV each way at tt (signdet block bench,
-       ``runs/signdet_offset.txt``); the match bench sets that trim from the pair's mean
-       decision on the drawn pump_dac (``runs/match_corners.txt``), but under mismatch the
-       comparator's offset and the pair's mean term together exceed the trim's reach in most
-       samples, so dac_match stays in ``signoff/pending``
+       6-bit offset trim, 1.18 mV a step and about 37 mV each way at tt (signdet block bench,
+       ``runs/signdet_decision.txt``); the match bench sets that trim from the pair's mean
+       decision on the drawn pump_dac, and no start of 30 mismatch samples lies beyond its
+       reach (``runs/match_attempts.txt``, attempt 3)
 
 Review of the first loop and of the plan's changes
 --------------------------------------------------
@@ -177,10 +178,9 @@ each finding with the test or run that now covers it.
      - blocks DAC match
      - offset trim first, then gain, from −20 % and +20 % starts; the charge is judged
      - lms offset trim in the logic bench (built); match bench, offset from the pair's mean
-       decision, then the gain from −20 % and +20 % starts, judged on integrated charge
-       (``runs/match_corners.txt``: within 0.65 % at tt and 0.31 % at ff without mismatch;
-       ``runs/match_tt_samples.txt``: 9 of 10 samples at tt within 1.6 %, but 5 fail because
-       one start lies beyond the offset trim's reach, pending)
+       decision, then the gain from −20 % and +20 % starts, judged on integrated charge, with
+       the reference edge where the loop holds it at each gain trim (``runs/match_attempts.txt``:
+       30 of 30 samples within 2.73 % in attempt 3; ``.ci/run`` in ``runs/match_ci_b26ed33.txt``)
    * - C4
      - A loop bench run for the cold-start lock time costs about 93 CPU minutes a corner
      - costs CI time
