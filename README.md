@@ -36,8 +36,8 @@ the kit's filter and `pll_ctrl` through d_cosim.
 
 ## Results
 
-Figures of `signoff run signoff/diptych.toml`, run by `.ci/run` on a clean clone of commit
-3ac8912 with an empty HOME. Every bench simulates the extracted netlist of the drawn pump_dac
+Figures of `signoff run signoff/diptych.toml` and `signoff run signoff/pump_dac.toml`, run by
+`.ci/run` on a clean clone of commit b26ed33 with an empty HOME. Every bench simulates the extracted netlist of the drawn pump_dac
 (capacitance only, fingers merged) and the schematic of every other block, with estimated
 wire loads. The model rows come from the model fitted at each corner to that run's own block
 simulations, and judge the loop that the model's cold start leaves, from rest, with the band
@@ -56,11 +56,12 @@ devices are noiseless.
 | lock_time, from reset release with the ring at rest to 100 ppm | at most 10 µs | 8.46 | 8.98 | 7.78 | model bench | model fitted to the blocks at the corner |
 | drift_lock, lock held through the drift ramp after the cold start | 1 | 1 | 1 | 1 | drift bench, 10 µs ramp standing for 100 µs | model fitted to the blocks at the corner |
 | ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −41.8 | −46.4 | −35.6 | pump bench | extracted pump_dac, schematic blocks |
-| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 33.1 | 28.7 | 43.0 | loop bench, 300 ps step from presets | extracted pump_dac, schematic charge path, behavioural oscillator and dividers fitted at the corner |
-| agreement, model against transistors | at most 20 % | 14.7 | 12.0 | 11.6 | loop bench | the same against the model |
+| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 35.1 | 27.9 | 41.4 | loop bench, 300 ps step from presets | extracted pump_dac, schematic charge path, behavioural oscillator and dividers fitted at the corner |
+| agreement, model against transistors | at most 20 % | 14.6 | 12.0 | 11.6 | loop bench | the same against the model |
 | cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | extracted pump_dac, every other block on transistors |
-| power, analog blocks in lock | at most 22 mW | 5.33 | 4.66 | 6.22 | cycles bench | the same, logic excluded |
+| power, analog blocks in lock | at most 22 mW | 5.37 | 4.70 | 6.26 | cycles bench | the same, logic excluded |
 | duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
+| dac_match, DAC charge step against the pump's after trim, worst of ten mismatch samples | at most 3 % | 2.40 | 2.73 | −2.41 | match bench, trims from −20 and +20 % starts (`signoff/pump_dac.toml`) | extracted pump_dac, schematic sign detector, retimer, PFD and filter |
 | logic_bench, failed checks of 311 | 0 | 0 |  |  | logic bench | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
 
@@ -68,7 +69,7 @@ The power row is judged at tt; ss and ff are that run's own figures. The model b
 the fit at the lock point beside its rows (2.076 MHz and 54.3° at tt, the same as the rows at
 ss and ff, where the cold start picks the fit's pump code), the pump code chosen (1, 2 and 0),
 the ring's measured start (1.14, 1.33 and 1.03 µs) and the least vctrl after the loop closes
-(0.597, 0.755 and 0.859 V). The loop bench prints the mean reference edge against r3 (−0.079,
+(0.597, 0.755 and 0.859 V). The loop bench prints the mean reference edge against r3 (−0.078,
 −0.062 and −0.022 periods at tt, ss and ff, against the 0.05 aim, which stays in
 `signoff/pending`). `make cold-starts` runs the model's cold start at N = 11.0, 15.5 and 22.0
 at every corner (`runs/model_cold_starts.txt`, schematic pump and DAC). The quiet ring that
@@ -78,12 +79,12 @@ for CI and the attempts at the rows still missed are in `runs/`.
 
 `signoff run signoff/pump_dac.toml` judges the drawn cell: DRC clean in Magic's full rules
 and the kit's KLayout deck, LVS matched by netgen (212 devices, 30 ports), 19414 µm², 1699 fF
-of extracted wiring, and its planted layout fault caught by LVS. Its row dac_match is not met
-(`signoff/pending`): at tt 9 of 10 mismatch samples trim the DAC to within 1.6 % of the pump's
-charge, but in 5 of them one start leaves the sign detector's offset beyond its trim's reach
-(`runs/match_tt_samples.txt`).
-That `.ci/run` took 3042 s on eight cores, both configurations side by side; each ended
-SIGNOFF OPEN, with every failed item in `signoff/pending`.
+of extracted wiring, and its planted layout fault caught by LVS. Its row dac_match is met in
+all 30 mismatch samples (`runs/match_ci_b26ed33.txt`), and that configuration ends SIGNOFF
+PASS. The loop configuration does not run the match bench, whose samples cost about 4 CPU
+minutes each, so its own dac_match row stays in `signoff/pending`.
+That `.ci/run` took 3058 s on eight cores, both configurations side by side. The loop
+configuration ended SIGNOFF OPEN, with every failed item in `signoff/pending`.
 
 ![tuning curves](doc/tuning_curves.png)
 
