@@ -1364,7 +1364,7 @@ The trim current enters a tap of the load, so its input-referred step is the uni
 over the pair's transconductance. The pair runs near weak inversion, and the step follows
 absolute temperature. The kickback peak misses the 0.5 mV aim. It is a spike of about 100 ps
 at the switch edges. Under the kit's mismatch models the input-referred offset is 11.0, 11.2
-and 11.5 mV sigma at tt, ss and ff over seeds 1 to 8 (``scripts/signdet_offset.py``), and
+and 11.5 mV sigma at tt, ss and ff over eight samples (``signoff sim signoff/diptych.toml signdet_offset --samples 8``), and
 the preamplifier sets about as much of it as the latch.
 
 fcount

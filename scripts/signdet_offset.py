@@ -10,18 +10,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-LIBRARY = PDK / "libs.tech/combined/sky130.lib.spice"
-KIT_CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# process, resistor and capacitor corner, temperature and supply, as in signoff/diptych.limits.toml
-CONDITIONS = {
-    "tt": ("tt", "typ", "typ", 27, 1.8),
-    "ss": ("ss", "high", "high", 125, 1.71),
-    "ff": ("ff", "low", "low", -40, 1.89),
-    "slow-cold": ("ss", "high", "high", -40, 1.71),
-    "fast-hot": ("ff", "low", "low", 125, 1.71),
-}
 # bisection bracket on the sampled difference, and its steps
 BRACKET_MV = 64.0
 STEPS = 12
@@ -35,61 +25,17 @@ class BenchError(RuntimeError):
     pass
 
 
-def section(name, library=LIBRARY):
-    """Model cards of a library section, with whole paths and called sections written out."""
-    text = library.read_text()
-    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not found:
-        raise BenchError(f"{library} has no section {name}")
-    lines = []
-    for line in found[1].split("\n"):
-        words = line.split()
-        if line.startswith(".lib "):
-            lines += section(words[2], library.parent / words[1])
-        elif line.startswith(".include "):
-            lines.append(f".include {library.parent / words[1]}")
-        elif line.startswith("."):
-            lines.append(line)
-    return lines
-
-
-def header(condition, seed, library=LIBRARY):
-    """Mismatch models of one sample at a condition, with the passive corner swapped in as signoff does.
-
-    Seed 0 gives the models without mismatch.
-    """
-    process, res, cap, temp, vdd = CONDITIONS[condition]
-    name = f"{process}_mm" if seed else process
-    text = "\n".join(section(name, library))
-    if res != "typ":
-        if "res_nom" not in text:
-            raise BenchError(f"section {name} names no passive corner to replace")
-        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
-        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-    return f"{text}\n.option seed={seed or 1}\n.temp {temp}\n.param vdd={vdd}\n"
-
-
-def kit_cells(names, library=KIT_CELLS):
-    text = library.read_text()
-    cells = []
-    for name in sorted(names):
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M | re.I)
-        if not found:
-            raise BenchError(f"{library} has no cell {name}")
-        cells.append(found[0])
-    return "\n".join(cells) + "\n"
-
-
-def deck(condition, seed, schematic, trim):
-    body = schematic.read_text()
-    names = set(re.findall(r"sky130_fd_sc_hd__\w+", body)) | {"sky130_fd_sc_hd__buf_2"}
+def deck(header, netlist, vdd, trim):
+    """The sample's header and netlist, an ideal step between sa and sb, and a bisection on it."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace"), re.M | re.I))
+    if "signdet" not in defined:
+        raise BenchError(f"{netlist} has no signdet")
     word = trim % 64
-    vdd = CONDITIONS[condition][4]
     bits = "\n".join(f"vo{k} o{k} 0 {vdd * ((word >> k) & 1)}" for k in range(6))
-    return f"""signdet offset, {condition}, sample {seed}
-{header(condition, seed)}
-{kit_cells(names)}
-{body}
+    return f"""signdet offset, trim {trim}
+.include {header}
+.include {netlist}
+.include {KIT_CELLS}
 .option method=trap
 vdd vdd 0 {{vdd}}
 vss vss 0 0
@@ -182,28 +128,17 @@ def trim_figures(offsets):
             "trim_reach_down_mv": offsets[-32] - offsets[0]}
 
 
-def statistics(offsets):
-    offsets = np.asarray(offsets, float)
-    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
-        raise BenchError(f"need two or more finite offsets, not {offsets}")
-    worst = offsets[np.argmax(np.abs(offsets))]
-    return {"offset_mean_mv": offsets.mean(), "offset_sigma_mv": offsets.std(ddof=1), "offset_worst_mv": worst}
-
-
-def run(condition, seed, work, schematic, trim):
-    folder = Path(work) / f"{condition}_seed_{seed}_trim_{trim}"
+def run(work, header, netlist, vdd, trim):
+    folder = Path(work) / f"trim_{trim}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                       "set ngbehavior=hsa\n")
     path = folder / "offset.spice"
-    path.write_text(deck(condition, seed, schematic, trim))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    path.write_text(deck(header, netlist, vdd, trim))
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
     (folder / "offset.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise BenchError(f"ngspice exit {done.returncode} at {condition}, sample {seed}; see {folder / 'offset.log'}")
-    found, undecided, runts = threshold(done.stdout, CONDITIONS[condition][4])
-    print(f"undecided_steps_seed_{seed}_trim_{trim} = {undecided}\nrunt_steps_seed_{seed}_trim_{trim} = {runts}")
+        raise BenchError(f"ngspice exit {done.returncode} at trim {trim}; see {folder / 'offset.log'}")
+    found, undecided, runts = threshold(done.stdout, vdd)
+    print(f"undecided_steps_trim_{trim} = {undecided}\nrunt_steps_trim_{trim} = {runts}")
     return found
 
 
@@ -214,33 +149,25 @@ def codes(text):
     return found
 
 
-def seeds(text):
-    first, _, last = text.partition("-")
-    return list(range(int(first), int(last or first) + 1))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=CONDITIONS, default="tt")
-    parser.add_argument("--seeds", type=seeds, default=seeds("1-8"), help="first-last; 0 is the sample without mismatch")
     parser.add_argument("--trims", type=codes, default=[0], help="offset trim codes, with commas between them")
-    parser.add_argument("--schematic", type=Path, default=ROOT / "spice/signdet.spice")
-    parser.add_argument("--work", type=Path)
+    parser.add_argument("--work", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; the bench runs under signoff sim") from None
     work = args.work or Path(tempfile.mkdtemp(prefix="signdet_offset_"))
-    untrimmed = []
-    for seed in args.seeds:
-        offsets = {}
-        for trim in args.trims:
-            offsets[trim] = 1e3 * run(args.corner, seed, work, args.schematic, trim)
-            print(f"offset_seed_{seed}_trim_{trim}_mv = {offsets[trim]:.4f}", flush=True)
-        if len(args.trims) > 1:
-            for name, value in trim_figures(offsets).items():
-                print(f"{name.replace('trim_', f'trim_seed_{seed}_', 1)} = {value:.4f}")
-        if 0 in offsets:
-            untrimmed.append(offsets[0])
-    if len(untrimmed) > 1:
-        for name, value in statistics(untrimmed).items():
+    offsets = {}
+    for trim in args.trims:
+        offsets[trim] = 1e3 * run(work, header, netlist, vdd, trim)
+        print(f"offset_trim_{trim}_mv".replace("-", "minus") + f" = {offsets[trim]:.4f}", flush=True)
+    if 0 in offsets:
+        print(f"offset_mv = {offsets[0]:.4f}")
+    if len(offsets) > 1:
+        for name, value in trim_figures(offsets).items():
             print(f"{name} = {value:.4f}")
 
 

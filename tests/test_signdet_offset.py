@@ -78,45 +78,6 @@ def test_threshold_fails_on_short_log():
         signdet_offset.threshold(log, VDD)
 
 
-# statistics
-
-def test_statistics_known_sample():
-    figures = signdet_offset.statistics([1.0, -1.0, 3.0, -3.0])
-    assert figures["offset_mean_mv"] == pytest.approx(0.0)
-    assert figures["offset_sigma_mv"] == pytest.approx((20 / 3) ** 0.5)
-
-
-@pytest.mark.parametrize("offsets, worst", [([2.0, -5.0, 4.0], -5.0), ([-2.0, 5.0, -4.0], 5.0)])
-def test_statistics_worst_in_both_orders(offsets, worst):
-    assert signdet_offset.statistics(offsets)["offset_worst_mv"] == worst
-
-
-def test_statistics_fails_on_missing_sample():
-    with pytest.raises(BenchError):
-        signdet_offset.statistics([1.0, float("nan")])
-    with pytest.raises(BenchError):
-        signdet_offset.statistics([1.0])
-
-
-# models
-
-def test_header_swaps_passive_corner(tmp_path):
-    library = tmp_path / "kit.lib.spice"
-    library.write_text(".lib ss_mm\n.param MC_MM_SWITCH=1\n.include continuous/parameters_res_nom.spice\n"
-                       ".include rescap/res_typical__cap_typical.spice\n.endl ss_mm\n")
-    text = signdet_offset.header("ss", 3, library)
-    assert f".include {tmp_path}/continuous/parameters_res_high.spice" in text
-    assert "res_high__cap_high.spice" in text
-    assert ".option seed=3" in text and ".temp 125" in text and ".param vdd=1.71" in text
-
-
-def test_header_fails_on_missing_section(tmp_path):
-    library = tmp_path / "kit.lib.spice"
-    library.write_text(".lib tt\n.endl tt\n")
-    with pytest.raises(BenchError, match="no section"):
-        signdet_offset.header("tt", 1, library)
-
-
 # trim
 
 def test_trim_figures_known_codes():
@@ -131,13 +92,6 @@ def test_trim_figures_fail_without_an_end():
         signdet_offset.trim_figures({0: 0.5, 31: -30.5})
 
 
-def test_header_without_mismatch(tmp_path):
-    library = tmp_path / "kit.lib.spice"
-    library.write_text(".lib tt\n.param MC_MM_SWITCH=0\n.endl tt\n.lib tt_mm\n.param MC_MM_SWITCH=1\n.endl tt_mm\n")
-    assert "MC_MM_SWITCH=0" in signdet_offset.header("tt", 0, library)
-    assert "MC_MM_SWITCH=1" in signdet_offset.header("tt", 5, library)
-
-
 def test_threshold_counts_runt_next_to_it():
     log = bisection_log(1e-3).split("\n")
     last = log[-2].split()
@@ -146,3 +100,22 @@ def test_threshold_counts_runt_next_to_it():
     found, undecided, runts = signdet_offset.threshold("\n".join(log), VDD)
     assert found == pytest.approx(1e-3, abs=0.05e-3)
     assert (undecided, runts) == (0, 1)
+
+
+# deck and environment
+
+def test_deck_needs_signdet_in_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pump_dac a b\n.ends\n")
+    with pytest.raises(BenchError, match="no signdet"):
+        signdet_offset.deck("header.spice", netlist, 1.8, 0)
+    netlist.write_text(".subckt signdet vdd vss in sa sb sign o5 o4 o3 o2 o1 o0\n.ends\n")
+    text = signdet_offset.deck("header.spice", netlist, 1.8, -1)
+    assert ".include header.spice" in text
+    assert "vo0 o0 0 1.8" in text and "vo5 o5 0 1.8" in text
+
+
+def test_main_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(BenchError, match="signoff sim"):
+        signdet_offset.main([])
