@@ -33,7 +33,8 @@ First review
      - dnoff shortened to r4–r5; the reference edge sits at r3 − eT, centred on dacen
      - loop bench prints the mean reference edge against r3 (built); match bench on the drawn
        pump_dac with the real filter and the transistor sign detector, at every corner (built,
-       ``runs/match_attempts.txt``)
+       ``runs/match_attempts.txt``); ``make match-words`` at N = 11.3 trims 9 of 10 samples
+       within 3 % (``runs/match_tt_n11.3.txt``, pending), N = 22 not rerun on this bench
    * - 3
      - A trim that keeps stepping in lock adds 11 to 13 ps rms
      - blocks jitter
