@@ -54,6 +54,11 @@ def signoff_environment():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
 
 
+def defined_subcircuits(netlist):
+    """Names of the subcircuits that a netlist file defines."""
+    return {match.group(1) for match in modellib.SUBCKT.finditer(Path(netlist).read_text(errors="replace"))}
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from benchlib import Word, cpu_seconds, flop_low, signoff_environment  # noqa: E402
+from benchlib import Word, cpu_seconds, defined_subcircuits, flop_low, signoff_environment  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from pump_bench import EDGE, ICP_CODE, KIT_CELLS, ROOT, BenchError  # noqa: E402
 
@@ -442,7 +442,7 @@ class MatchBench:
         The drawn cell's configuration lists pump_dac alone, so its netlist holds no other block.
         pump_dac itself must be in the netlist.
         """
-        defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(self.netlist).read_text(errors="replace"), re.M | re.I))
+        defined = defined_subcircuits(self.netlist)
         if "pump_dac" in blocks and "pump_dac" not in defined:
             raise BenchError(f"{self.netlist} has no pump_dac")
         lines = [title, f".include {self.header}", f".include {self.netlist}", f".include {KIT_CELLS}"]

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from benchlib import KIT_CELLS, BenchError, defined_subcircuits  # noqa: E402
 
 # bisection bracket on the sampled difference, and its steps
 BRACKET_MV = 64.0
@@ -21,14 +21,9 @@ UNDECIDED_V = 0.25e-3
 REPEAT_V = 1e-7
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def deck(header, netlist, vdd, trim):
     """The sample's header and netlist, an ideal step between sa and sb, and a bisection on it."""
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace"), re.M | re.I))
-    if "signdet" not in defined:
+    if "signdet" not in defined_subcircuits(netlist):
         raise BenchError(f"{netlist} has no signdet")
     word = trim % 64
     bits = "\n".join(f"vo{k} o{k} 0 {vdd * ((word >> k) & 1)}" for k in range(6))

@@ -108,3 +108,11 @@ def test_slowtune_ratio_of_the_design_and_a_missing_resistor(tmp_path):
     deck.write_text("xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=17.1\n")
     with pytest.raises(benchlib.BenchError):
         benchlib.slowtune_ratio(deck)
+
+
+def test_defined_subcircuits(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pump_dac vdd vss\n+ out\n.ends\n* .subckt commented\n.SUBCKT signdet a b\n.ends\n")
+    assert benchlib.defined_subcircuits(netlist) == {"pump_dac", "signdet"}
+    with pytest.raises(OSError):
+        benchlib.defined_subcircuits(tmp_path / "missing.spice")
