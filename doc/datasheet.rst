@@ -1,0 +1,826 @@
+Datasheet
+=========
+
+diptych is a fractional-N charge-pump PLL that generates the core clock of an inference
+accelerator on SKY130. It synthesises 550 to 1100 MHz from a 50 MHz reference in steps of
+763 Hz, from one 1.8 V supply, with a loop bandwidth near 2 MHz. The modulator's
+quantization error is cancelled by a DAC in the charge path, so the loop can stay wide
+enough to clean up the ring oscillator and still meet its jitter budget in fractional
+mode. The PLL consists of the analog core ``pll_core`` (``spice/pll_core.spice``) and the
+control logic ``pll_ctrl`` (``rtl/pll_ctrl.sv``). The accelerator sees a reference input,
+a clock output, a lock output, a reset and a register port.
+
+Operation
+---------
+
+A second-order delta-sigma modulator turns the 21-bit frequency word into one division a
+reference cycle, 10 to 24 VCO periods, which a divider of four TSPC 2/3 cells counts on
+the buffered ring clock. Eight retiming flip-flops (taps r0 to r7) align every window of a
+comparison to whole VCO periods. The tri-state PFD compares the reference with r5, and a
+fixed DN offset of one VCO period (dnoff, r4 to r5) keeps the pump on one side of its
+characteristic. In the same comparison the DAC sinks code·I_CP/128 for four VCO periods
+(dacen, r1 to r5), where code = 32 + 32e and e is the divider's accumulated lateness in VCO
+periods. Pump and DAC charge then balance for every e (I_CP·T_VCO = I_DAC·T_DAC), and the
+filter sees only the gain error between them.
+
+The gain error is trimmed in calibration. A sampling sign detector compares v(cp) before
+and after each comparison, and a sign-LMS loop in the logic steps the DAC gain trim by 1 %
+(±20 % range) and the detector's own offset trim. Once the trims have converged they are
+frozen.
+
+The ring is a three-stage current-starved oscillator with 32 switched-capacitor bands (0
+fastest, 31 slowest). At start-up the logic picks the band by a binary search with fcount
+counting the ring at the 0.85 V preset, then counts the ring at the 0.60 V and 1.10 V
+presets to measure K_VCO and sets the 4-bit pump code so that the loop gain I_CP·K_VCO/N is
+the same for every band and word. Once the loop has closed, a slow integrator compares
+vctrl with a set point of 17/36 of vdd (0.85 V at 1.8 V) and feeds a second tuning current
+to the ring. Its unity gain is 6 to 25 kHz, well below the loop's, so it only holds vctrl
+near the middle of the 0.60 to 1.10 V lock window as supply and temperature drift.
+
+The synthesised frequency is f_ref·(N_int + (frac + 0.5)/2¹⁶). The half step comes from
+the modulator's LSB dither, and it places the output 381 Hz above the word's nominal value.
+
+.. image:: tuning_curves.png
+
+The tuning curves of every band come from the oscillator bench at tt
+(``signoff sim signoff/diptych.toml oscillator --corner tt``, bench of commit e6db315,
+schematic of bias, ring and buffer, ``make oscillator``).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply vdd
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - Temperature
+     - −40
+     - 27
+     - 125
+     - °C
+   * - Reference frequency
+     -
+     - 50
+     -
+     - MHz
+   * - Output frequency
+     - 550
+     - 965.625
+     - 1100
+     - MHz
+   * - Division ratio N
+     - 11.0
+     - 19.3125
+     - 22.0
+     -
+   * - Frequency step (f_ref/2¹⁶)
+     -
+     - 762.9
+     -
+     - Hz
+   * - Load on ck as simulated, besides the divider, retimer and fcount
+     -
+     - 200
+     -
+     - fF
+
+The benches drive the reference through 200 Ω with 50 ps edges. Every jitter figure takes
+the reference as noiseless.
+
+Ports
+-----
+
+The accelerator connects to the ports below. ref drives both the PFD in ``pll_core`` and
+ref_clk of ``pll_ctrl``, and clk_out is the ck port of ``pll_core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Direction
+     - Domain
+     - Function
+   * - vdd, vss
+     - supply
+     - analog
+     - 1.8 V supply and ground of every block
+   * - ref (ref_clk)
+     - input
+     - ref_clk
+     - 50 MHz reference, rising edge compared
+   * - ck (clk_out)
+     - output
+     - ck
+     - buffered ring clock, 550 to 1100 MHz, valid only while lock is high
+   * - rst_n
+     - input
+     - asynchronous
+     - reset, low active, asserted at once and released on each clock by two flip-flops
+   * - reg_write
+     - input
+     - ref_clk
+     - register write strobe, taken on the rising edge of ref_clk
+   * - reg_addr[3:0]
+     - input
+     - ref_clk
+     - register address
+   * - reg_wdata[23:0]
+     - input
+     - ref_clk
+     - write data
+   * - reg_rdata[23:0]
+     - output
+     - ref_clk
+     - read data, a combinational read of reg_addr
+   * - lock
+     - output
+     - ref_clk
+     - high in the calibration and frozen states
+   * - cp, vctrl
+     - output
+     - analog
+     - filter nodes, brought out for observation only, because any load on them adds to the
+       loop filter
+
+The nets between ``pll_core`` and ``pll_ctrl`` stay inside the PLL. They are listed for
+integration and test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pll_core
+     - pll_ctrl
+     - Direction
+     - Domain
+     - Function
+   * - pd
+     - pd
+     - to core
+     - ref_clk
+     - high turns the vpre buffer off, from the acquisition state on
+   * - sel1, sel0
+     - sel[1:0]
+     - to core
+     - ref_clk
+     - vpre preset, 00 for 0.60 V, 01 for 0.85 V, 10 and 11 for 1.10 V
+   * - hold
+     - hold
+     - to core
+     - ref_clk
+     - holds cp at vpre, the PFD and dacen cleared and the divider at a division boundary
+   * - en
+     - fcount_en
+     - to core
+     - ref_clk
+     - fcount enable
+   * - fg4..fg0
+     - count[4:0]
+     - to logic
+     - ck
+     - Gray count of ring periods over two, synchronised in the logic
+   * - band4..band0
+     - band[4:0]
+     - to core
+     - ref_clk
+     - ring band
+   * - icp3..icp0
+     - icp[3:0]
+     - to core
+     - ref_clk
+     - pump code, I_CP = 100 + 12.5·code µA, also scales the DAC
+   * - p4..p0
+     - p[4:0]
+     - to core
+     - dck
+     - divider modulus of the next division
+   * - t6..t0, b2..b0
+     - therm[6:0], bin[2:0]
+     - to core
+     - dck
+     - DAC code as seven thermometer units of 8 LSB and three binary bits
+   * - g5..g0
+     - gain_trim[5:0]
+     - to core
+     - dck
+     - DAC gain trim, two's complement, 1 % a step
+   * - o5..o0
+     - offset_trim[5:0]
+     - to core
+     - dck
+     - sign detector offset trim, two's complement
+   * - dck
+     - dck
+     - to logic
+     - ck
+     - retimer tap r7, clock of the modulator and calibration, one edge a division
+   * - sign
+     - sign
+     - to logic
+     - dck
+     - sign detector decision, resolved after r7
+   * - release
+     - tune_release
+     - to core
+     - ref_clk
+     - high lets the slow tuning path integrate, low holds it at its set point
+   * - (none)
+     - dacen
+     - to logic
+     - ck
+     - DAC window r1 to r5, sampled by the lock detector on both edges of ref_clk
+
+dacen is an output of the retimer inside ``pll_core``, which does not bring it out as a
+port yet. The loop and model benches feed the lock detector from their behavioural
+retimer.
+
+Register map
+------------
+
+Registers are 24 bits wide and are written on the rising edge of ref_clk while reg_write is
+high, one register a cycle. Drive reg_write, reg_addr and reg_wdata from the falling edge of
+ref_clk. The first write taken after reset is the one at the third rising edge of ref_clk
+after rst_n rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0
+     - word
+     - read, write
+     - 0x135000
+     - [20:16] N_int and [15:0] frac, reset to N = 19.3125 (965.625 MHz), read back as the
+       target word
+   * - 1
+     - control
+     - read, write
+     - 0x000003
+     - fields below
+   * - 2
+     - band_override
+     - read, write
+     - 0x000010
+     - [4:0] band used while the band override is enabled
+   * - 3
+     - pump_override
+     - read, write
+     - 0x000008
+     - [3:0] pump code used while the pump override is enabled
+   * - 4
+     - status
+     - read, and any write clears bits 3 and 18
+     - 0x011000
+     - fields below
+   * - 5
+     - trims
+     - read
+     - 0x000000
+     - [5:0] gain_trim, [13:8] offset_trim, two's complement
+   * - 6 to 15
+     -
+     - read
+     - 0x000000
+     - not used
+
+.. list-table:: control, address 1
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Reset
+     - Function
+   * - 0
+     - cancel
+     - 1
+     - quantization-error cancellation, 0 holds the DAC code at 32
+   * - 1
+     - calibrate
+     - 1
+     - calibration after lock, 0 goes from acquisition straight to the frozen state
+   * - 2
+     - rerun
+     - 0
+     - writing 1 restarts the sequence from hold, reads as 0
+   * - 3
+     - band_override_en
+     - 0
+     - drives band_override to the ring and skips the band search
+   * - 4
+     - pump_override_en
+     - 0
+     - drives pump_override to the pump and DAC and skips the K_VCO count
+   * - 23:5
+     -
+     - 0
+     - must be written as 0
+
+.. list-table:: status, address 4
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Reset
+     - Content
+   * - 0
+     - lock
+     - 0
+     - the lock output
+   * - 1
+     - cal_done
+     - 0
+     - 256 updates made for the current calibration
+   * - 2
+     - rail
+     - 0
+     - the frozen gain trim is at +20 or −20
+   * - 3
+     - refused
+     - 0
+     - a write was refused, sticky until a write to address 4
+   * - 7:4
+     - state
+     - 0
+     - sequencer state (start-up table below)
+   * - 12:8
+     - band
+     - 16
+     - band driven to the ring
+   * - 16:13
+     - pump code
+     - 8
+     - code driven to the pump and DAC
+   * - 17
+     - moving
+     - 0
+     - the word applied to the modulator differs from the target
+   * - 18
+     - ring time-out
+     - 0
+     - bias settle passed 3 µs without counting the ring, sticky until a write to address 4
+   * - 23:19
+     -
+     - 0
+     - 0
+
+A write is refused, and the old value kept, when the word is below 0x0B0000 (11.0), above
+0x160000 (22.0) or has a bit of 23:21 set, when a control, band or pump value has a bit set
+beyond its field, or when the address is 5 to 15. A refused write sets the refused bit. A
+write to the status register is never refused.
+
+The word and the overrides steer the first start-up when they are written within 30
+reference cycles of the reset release, before the sequencer leaves hold. A later change of
+the override enables takes effect at the next start-up, which a write of the rerun bit
+begins at once. For a manual start, write band_override, pump_override and then control
+0x1B within those 30 cycles, or control 0x1F later.
+
+Start-up and calibration
+------------------------
+
+After reset the sequencer steps through the states below. The state is readable in status
+bits 7:4, and the lengths are in reference cycles (20 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Name
+     - Length
+     - What happens
+   * - 0
+     - reset
+     - 1
+     - hold high, vpre at 0.85 V
+   * - 1
+     - bias settle
+     - about 8 after the ring starts
+     - fcount runs until the ring has been counted in 4 steady steps
+   * - 2
+     - hold
+     - 17
+     - loop held at the 0.85 V preset, dck domain leaves reset
+   * - 3
+     - band search
+     - about 90
+     - five-step binary search over 32 bands at the 0.85 V preset
+   * - 4
+     - K_VCO count
+     - about 126
+     - 48 ring-count cycles at 0.60 V and at 1.10 V, pump code and closing preset chosen
+   * - 5
+     - loop close
+     - 17
+     - hold falls, divider starts on that reference edge, slow path released
+   * - 6
+     - acquisition
+     - 66 to 2048
+     - vpre buffer off, lock detector counts good windows
+   * - 7
+     - calibration
+     - 256 gain updates
+     - lock high, sign-LMS trims DAC gain and detector offset
+   * - 8
+     - frozen
+     - until a restart
+     - lock high, trims held at their mean over the last 128 updates
+
+Every comparison is judged by sampling dacen on both edges of ref_clk. In lock the rising
+edge falls inside dacen and the falling edge outside it. Lock is declared after 64 good
+windows in a row and lost after 2 bad windows in a row. The falling-edge sample catches a
+stopped ring.
+
+clk_out is valid only while lock is high, so the accelerator's glitch-free clock switch
+must take the lock output. A loss of lock, or an acquisition without lock within 2048
+cycles, returns the sequencer to hold, the band search and the K_VCO count, and lock stays
+low until the loop has locked again.
+
+Calibration takes about 11 µs from the lock flag (10.8 to 11.4 µs at N = 11.3 to 20.1 in the
+logic bench). A gain update is made for \|e\| ≥ 0.25 when the sign of e differs from that of
+the previous update, and the trim moves by at most one step every 16 comparisons, because
+each step moves the locked phase by about 10 ps. At an integer N the error can keep one sign
+for a long time, and calibration then stays pending with lock high. A gain trim frozen at
++20 or −20 sets the rail bit, and the loop stays locked. The trims stay frozen until the next
+start-up.
+
+.. image:: lock_transient.png
+
+The lock transient is the loop bench at tt (``make lock`` on a fresh clone of commit
+b2d95d3), with the extracted pump_dac, the schematic charge path and the behavioural
+oscillator and dividers fitted at the corner, settling from a 300 ps phase step.
+
+Frequency word changes
+~~~~~~~~~~~~~~~~~~~~~~
+
+A written word is the target, and the word applied to the modulator follows it by these
+rules. The trim window is \|ΔN\| ≤ 0.15 (7.5 MHz), within which the loop follows without a
+new search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Applied word
+     - lock
+   * - not locked
+     - the target at once, with a new search when \|ΔN\| > 0.15
+     - low
+   * - locked, \|ΔN\| ≤ 0.15
+     - the target, at least 101 cycles (2.02 µs) after the previous change
+     - kept
+   * - locked, \|ΔN\| > 0.15, target inside the band's counted range
+     - steps of 0.15 (9830 LSB), 101 cycles apart
+     - kept
+   * - locked, target outside the band's counted range or the range not measured
+     - the target at once, then hold, band search and K_VCO count
+     - falls
+
+The whole 21-bit word crosses to the modulator's clock in one handshake, so a write across an
+integer boundary never presents a mixed word. Status bit 17 stays high while the applied word
+walks toward the target.
+
+Performance
+-----------
+
+The figures below come from ``signoff run signoff/diptych.toml`` and ``signoff run
+signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit b26ed33. Corners are
+tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
+The pump_dac cell is its extracted netlist (capacitance only) in every bench, and the other
+blocks are schematics with estimated wire loads. Model rows come from the behavioural model
+fitted at each corner to that run's own block simulations. Transient runs are noiseless, so
+no figure below is random jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+     - Source
+   * - band_low, lowest band at vctrl 0.60 to 1.10 V, MHz
+     - ≤ 550
+     - 424.5
+     - 369.6
+     - 491.3
+     - oscillator bench
+     - schematic
+   * - band_high, highest band at vctrl 0.60 to 1.10 V, MHz
+     - ≥ 1100
+     - 1423.0
+     - 1191.9
+     - 1577.7
+     - oscillator bench
+     - schematic
+   * - band_overlap, least overlap of adjacent bands, %
+     - ≥ 3
+     - 6.61
+     - 3.75
+     - 9.02
+     - oscillator bench
+     - schematic
+   * - drift_follow, margin of loop pull and slow path over supply and temperature drift, %
+     - ≥ 0
+     - 6.35
+     - 7.40
+     - 5.31
+     - oscillator bench
+     - schematic
+   * - bandwidth, open-loop unity gain of the loop left by the cold start, MHz
+     - 1.4 to 2.8
+     - 1.761
+     - 1.817
+     - 2.250
+     - model bench
+     - model
+   * - phase_margin, same loop, degrees
+     - ≥ 50
+     - 56.9
+     - 54.9
+     - 55.1
+     - model bench
+     - model
+   * - lock_time, reset release with the ring at rest to 100 ppm, µs
+     - ≤ 10
+     - 8.46
+     - 8.98
+     - 7.78
+     - model bench
+     - model
+   * - drift_lock, lock held through the drift ramp
+     - 1
+     - 1
+     - 1
+     - 1
+     - drift bench, 10 µs ramp for 100 µs
+     - model
+   * - jitter, integrated 10 kHz to 25 MHz at 965.625 MHz, ps rms
+     - ≤ 15
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - noise bench
+     - model, estimate from device noise
+   * - cancel_gain, jitter with cancellation off against on, dB (stretch)
+     - ≥ 6
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - noise bench
+     - model
+   * - frac_spur, dBc (stretch)
+     - ≤ −40
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - noise bench
+     - model
+   * - ref_spur, pump ripple with the oscillator gain, dBc
+     - ≤ −32
+     - −41.8
+     - −46.4
+     - −35.6
+     - pump bench
+     - extracted pump_dac, schematic blocks
+   * - duty, worst of ten mismatch samples, %
+     - 47 to 53
+     - 48.34
+     - 47.77
+     - 49.05
+     - buffer bench
+     - schematic
+   * - dac_match, DAC charge step against the pump's after trim, worst of ten samples, %
+     - ≤ 3
+     - 2.40
+     - 2.73
+     - −2.41
+     - match bench, ``signoff/pump_dac.toml``
+     - extracted pump_dac, schematic sign detector, retimer, PFD and filter
+   * - dac_untrimmed, the same before trim, % (printed only)
+     -
+     - −17.70 to 20.54
+     - −15.92 to 19.39
+     - −18.88 to 21.58
+     - match bench, ``signoff/pump_dac.toml``
+     - the same
+   * - lock_typical and lock_corners, transistor loop holds lock, ppm
+     - ≤ 100
+     - 35.1
+     - 27.9
+     - 41.4
+     - loop bench, 300 ps step from presets
+     - extracted pump_dac, schematic charge path, behavioural oscillator and dividers
+   * - agreement, model against transistors on the step response, %
+     - ≤ 20
+     - 14.6
+     - 12.0
+     - 11.6
+     - loop bench
+     - the same against the model
+   * - cycles_typical and cycles_corners, wrong counts and wrong-signed corrections
+     - 0
+     - 0
+     - 0
+     - 0
+     - cycles bench, ten reference cycles from lock
+     - extracted pump_dac, every other block schematic
+   * - power, analog blocks in lock, mW
+     - ≤ 22 at tt
+     - 5.37
+     - 4.70
+     - 6.26
+     - cycles bench
+     - the same, logic excluded
+   * - logic_bench, failed checks of 311
+     - 0
+     - 0
+     -
+     -
+     - logic bench
+     - RTL in Icarus
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - logic bench
+     - RTL in Icarus
+   * - setup_slack, slow and fast, 5 % derate, ns
+     - ≥ 0
+     - not measured yet
+     -
+     -
+     - flow
+     - routed logic
+   * - hold_slack, slow and fast, 5 % derate, ns
+     - ≥ 0
+     - not measured yet
+     -
+     -
+     - flow
+     - routed logic
+   * - route_violations
+     - 0
+     - not measured yet
+     -
+     -
+     - flow
+     - routed logic
+
+No row of this run is missed. The loop configuration does not run the match bench, so its
+own dac_match row stands open with that reason, and the jitter and flow rows stand open
+because their benches are not built yet. The drawn pump_dac is DRC clean, matches its
+schematic in LVS (212 devices, 30 ports) and covers 19414 µm².
+
+Cancellation off
+~~~~~~~~~~~~~~~~
+
+With cancel cleared in the control register the DAC code is held at 32, so the DAC still
+sinks its half-scale charge but no longer follows e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cancellation on, tt / ss / ff
+     - Cancellation off
+     - Run
+   * - jitter, ps rms
+     - not measured yet
+     - not run yet
+     - noise bench
+   * - lock_ppm, transistor loop
+     - 35.1 / 27.9 / 41.4
+     - not run yet
+     - loop bench with ``--cancel 0``
+   * - cycles errors
+     - 0 / 0 / 0
+     - not run yet
+     - cycles bench with ``--cancel 0``
+
+Power
+-----
+
+The specification's power row is judged on the cycles bench, which runs every analog block
+on transistors in lock at N = 19.3125 and takes the mean supply power over ten reference
+cycles. It reads 5.37 mW at tt. The block benches below were run once each at tt on commit
+a93bb33 (``signoff sim signoff/diptych.toml BENCH --corner tt``, schematic, the pump_dac
+extracted where a bench holds it), and each states its own operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power, mW
+     - Bench and operating point
+   * - ring
+     - 2.542
+     - ring_block, band 5 at vctrl 0.85 V (920.9 MHz)
+   * - buffer
+     - 1.232
+     - ring_block, 260 fF on ck
+   * - retimer
+     - 0.321
+     - retimer_block, at 1.1 GHz (0.159 at 550 MHz)
+   * - slowtune
+     - 0.153
+     - slowtune_block, held at its set point
+   * - signdet
+     - 0.103
+     - signdet_block, 57.0 µA over a decision
+   * - bias
+     - 0.071
+     - bias_block, vpre buffer off as in lock (0.290 with it on)
+   * - pfd
+     - 0.053
+     - pfd_block, 29.41 µA at 50 MHz in the dnoff case, input buffers included
+   * - fcount
+     - 0.014
+     - fcount_block, idle as in lock (7.76 µA), 0.306 while counting
+   * - sum of the blocks above
+     - 4.49
+     -
+   * - divider, pump_dac, filter
+     - not measured
+     - their benches print no supply current
+   * - analog blocks in lock, whole core
+     - 5.37
+     - cycles bench, ``.ci/run`` of commit b26ed33
+   * - logic
+     - not measured yet
+     - the flow's power estimate, not part of the transistor figure
+
+The difference between the cycles bench and the sum of the blocks is the divider, the pump
+and DAC and the filter's hold gates, with the ring and retimer running at another frequency
+than their block benches.
+
+Layout
+------
+
+.. image:: pump_dac_layout.png
+
+The pump and DAC are one drawn cell, pump_dac, 108.07 by 179.64 µm, with 1699 fF of extracted
+wiring (``signoff run signoff/pump_dac.toml``). The other blocks are not drawn yet.
+
+Phase noise
+-----------
+
+.. image:: phase_noise.png
+
+The phase noise by source is written by the noise bench, which combines simulated
+sensitivities with the devices' .noise at the cycle's bias points. It is an estimate, since
+ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Limitations
+-----------
+
+These are known misses at the time of the run above. Each stands open with its reason.
+
+- The ring's phase noise is estimated at −81.7 dBc/Hz at 1 MHz at tt (oscillator bench's
+  estimator, schematic), against −93 dBc/Hz in the jitter budget. The jitter row is not
+  estimated yet, and a quieter ring that meets the budget misses the band and drift rows.
+- At ff, 1.71 V and 125 °C the slowest band stops at 583 MHz, so 550 to 583 MHz is not
+  reached there. At ss, 1.71 V and −40 °C bands 1 and 2 overlap by 0.75 %.
+- At ss, 1.71 V and −40 °C the divider counts 16 where 14 is asked in every 1.1 GHz division
+  of its block bench. The 550 MHz divisions are right. The cause is not known yet.
+- At ss, 1.71 V and −40 °C the untrimmed DAC gives 80.6 % of the pump's charge at code 32,
+  which needs +24 % of trim against the ±20 % available, so calibration would end on the
+  rail there.
+- At N = 11.3 (565 MHz) one of ten mismatch samples at tt trims to −3.53 %, outside the
+  specification's 3 %.
+- After the lock flag the logic bench's worst 16-cycle window reads 98.9 ppm at N = 11.3,
+  inside the 100 ppm lock criterion by about 1 ppm.
+- In the loop bench the mean reference edge sits −0.078, −0.062 and −0.022 VCO periods from
+  r3 at tt, ss and ff, against an aim of 0.05 periods, so the static phase offset misses
+  that aim at tt and ss.
+- The ring starts 1.0 to 1.3 µs after the supply ramp, over the 0.5 µs that the cold-start
+  budget allows, and the cold start locks in 6.78 to 9.06 µs over N = 11.0 to 22.0 at every
+  corner, inside the 10 µs row but over the 7.7 µs budget.
+- K_VCO is 329 MHz/V at ff, above the 100 to 250 MHz/V aim, so the pump code is 0 there and
+  the loop runs at 1.10 times its aimed gain.
+- Two 48-cycle K_VCO counts leave the loop gain within 8.3 to 9.8 % instead of 6 %. The
+  bandwidth and margin rows hold at 0.83 and 1.19 times the aimed gain at every corner.
+- The PFD reset loop is 334.8 ps at ss, 1.71 V and −40 °C against a 150 to 250 ps window,
+  and its lock offset is −14.4 ps at tt.
+- The retimer's windows spread 32.9 ps at 1.1 GHz at ss, 1.71 V and −40 °C, against 30 ps.
+- The sign detector's kickback peaks at 1.09 mV on cp at tt against a 0.5 mV aim, and its
+  offset under mismatch is 11.0 to 11.5 mV sigma, inside the trim's reach of +38.3 and
+  −36.3 mV at tt.
+- The band search waits 160 ns after each preset change, while vpre settles in 224 to
+  264 ns at tt and up to 520 ns at ss and −40 °C.
+- The block benches have not all been run at the crossings of the supply and temperature
+  ranges, and the settling run with every block on transistors has not finished at any
+  corner (about 8.5 hours at tt).

@@ -133,6 +133,7 @@ Other targets:
 
 | File | Content |
 |---|---|
+| `doc/datasheet.rst` | the PLL as an integrator sees it: ports, registers, start-up, results, power and limitations |
 | `doc/design.rst` | blocks, ports, loop values, the model and the benches |
 | `doc/registers.rst` | the control logic, its start-up, calibration and register map |
 | `doc/design_review.rst` | the faults found in the plan, their fixes and the tests that cover them |
