@@ -5,8 +5,7 @@ diptych is a fractional-N charge-pump PLL that generates the core clock of an in
 accelerator on SKY130. It synthesises 550 to 1100 MHz from a 50 MHz reference in steps of
 763 Hz, from one 1.8 V supply, with a loop bandwidth near 2 MHz. The modulator's
 quantization error is cancelled by a DAC in the charge path, so the loop can stay wide
-enough to clean up the ring oscillator and still meet its jitter budget in fractional
-mode. The PLL consists of the analog core ``pll_core`` (``spice/pll_core.spice``) and the
+enough to suppress the ring oscillator's noise without passing the modulator's. The PLL consists of the analog core ``pll_core`` (``spice/pll_core.spice``) and the
 control logic ``pll_ctrl`` (``rtl/pll_ctrl.sv``). The accelerator sees a reference input,
 a clock output, a lock output, a reset and a register port.
 
@@ -31,8 +30,8 @@ frozen.
 The ring is a three-stage current-starved oscillator with 32 switched-capacitor bands (0
 fastest, 31 slowest). At start-up the logic picks the band by a binary search with fcount
 counting the ring at the 0.85 V preset, then counts the ring at the 0.60 V and 1.10 V
-presets to measure K_VCO and sets the 4-bit pump code so that the loop gain I_CP·K_VCO/N is
-the same for every band and word. Once the loop has closed, a slow integrator compares
+presets to measure K_VCO and sets the 4-bit pump code so that the loop gain I_CP·K_VCO/N
+stays near its nominal value for every band and word. Once the loop has closed, a slow integrator compares
 vctrl with a set point of 17/36 of vdd (0.85 V at 1.8 V) and feeds a second tuning current
 to the ring. Its unity gain is 6 to 25 kHz, well below the loop's, so it only holds vctrl
 near the middle of the 0.60 to 1.10 V lock window as supply and temperature drift.
@@ -43,8 +42,10 @@ the modulator's LSB dither, and it places the output 381 Hz above the word's nom
 .. image:: tuning_curves.png
 
 The tuning curves of every band come from the oscillator bench at tt
-(``signoff sim signoff/diptych.toml oscillator --corner tt``, bench of commit e6db315,
-schematic of bias, ring and buffer, ``make oscillator``).
+(``signoff sim signoff/diptych.toml oscillator --corner tt``, ``make oscillator``) on the
+schematic of bias, ring and buffer of commit e6db315. That run predates the slow tuning
+path and the 0.60 and 1.10 V presets, and the band rows under Performance come from the
+later run named there.
 
 Operating conditions
 --------------------
@@ -436,7 +437,7 @@ bits 7:4, and the lengths are in reference cycles (20 ns).
      - until a restart
      - lock high, trims held at their mean over the last 128 updates
 
-Every comparison is judged by sampling dacen on both edges of ref_clk. In lock the rising
+The lock detector samples dacen on both edges of ref_clk. In lock the rising
 edge falls inside dacen and the falling edge outside it. Lock is declared after 64 good
 windows in a row and lost after 2 bad windows in a row. The falling-edge sample catches a
 stopped ring.
@@ -717,8 +718,8 @@ Power
 The specification's power row is judged on the cycles bench, which runs every analog block
 on transistors in lock at N = 19.3125 and takes the mean supply power over ten reference
 cycles. It reads 5.37 mW at tt. The block benches below were run once each at tt on commit
-a93bb33 (``signoff sim signoff/diptych.toml BENCH --corner tt``, schematic, the pump_dac
-extracted where a bench holds it), and each states its own operating point.
+a93bb33 (``signoff sim signoff/diptych.toml BENCH --corner tt``, schematic), and each
+states its own operating point.
 
 .. list-table::
    :header-rows: 1
@@ -763,9 +764,9 @@ extracted where a bench holds it), and each states its own operating point.
      - not measured yet
      - the flow's power estimate, not part of the transistor figure
 
-The difference between the cycles bench and the sum of the blocks is the divider, the pump
-and DAC and the filter's hold gates, with the ring and retimer running at another frequency
-than their block benches.
+The 0.88 mW between the cycles bench and the sum of the blocks holds the divider, the pump
+and DAC and the filter's hold gates, which no block bench measures, and the difference
+between each block bench's operating point and the loop's.
 
 Layout
 ------
@@ -780,9 +781,10 @@ Phase noise
 
 .. image:: phase_noise.png
 
-The phase noise by source is written by the noise bench, which combines simulated
-sensitivities with the devices' .noise at the cycle's bias points. It is an estimate, since
-ngspice has no periodic noise analysis and its devices are silent in transient.
+The phase noise by source is plotted by the noise bench, which is not built yet. It will
+combine simulated sensitivities with the devices' .noise at the cycle's bias points, so the
+plot and the jitter row are estimates, because ngspice has no periodic noise analysis and
+its devices are silent in transient.
 
 Limitations
 -----------
@@ -800,19 +802,21 @@ These are known misses at the time of the run above. Each stands open with its r
   which needs +24 % of trim against the ±20 % available, so calibration would end on the
   rail there.
 - At N = 11.3 (565 MHz) one of ten mismatch samples at tt trims to −3.53 %, outside the
-  specification's 3 %.
+  specification's 3 %. The match bench has not been run at N = 22 with the present sign
+  detector.
 - After the lock flag the logic bench's worst 16-cycle window reads 98.9 ppm at N = 11.3,
   inside the 100 ppm lock criterion by about 1 ppm.
 - In the loop bench the mean reference edge sits −0.078, −0.062 and −0.022 VCO periods from
   r3 at tt, ss and ff, against an aim of 0.05 periods, so the static phase offset misses
   that aim at tt and ss.
 - The ring starts 1.0 to 1.3 µs after the supply ramp, over the 0.5 µs that the cold-start
-  budget allows, and the cold start locks in 6.78 to 9.06 µs over N = 11.0 to 22.0 at every
-  corner, inside the 10 µs row but over the 7.7 µs budget.
+  budget allows. The model's cold start locks in 6.78 to 9.06 µs at N = 11.0, 15.5 and 22.0
+  at every corner, inside the 10 µs row but over the 7.7 µs budget.
 - K_VCO is 329 MHz/V at ff, above the 100 to 250 MHz/V aim, so the pump code is 0 there and
   the loop runs at 1.10 times its aimed gain.
 - Two 48-cycle K_VCO counts leave the loop gain within 8.3 to 9.8 % instead of 6 %. The
   bandwidth and margin rows hold at 0.83 and 1.19 times the aimed gain at every corner.
+  The phase margin peaks at 0.42 to 0.57 times the aimed gain rather than at it.
 - The PFD reset loop is 334.8 ps at ss, 1.71 V and −40 °C against a 150 to 250 ps window,
   and its lock offset is −14.4 ps at tt.
 - The retimer's windows spread 32.9 ps at 1.1 GHz at ss, 1.71 V and −40 °C, against 30 ps.
@@ -821,6 +825,8 @@ These are known misses at the time of the run above. Each stands open with its r
   −36.3 mV at tt.
 - The band search waits 160 ns after each preset change, while vpre settles in 224 to
   264 ns at tt and up to 520 ns at ss and −40 °C.
+- The slow tuning path is not a listed cell, so the sign-off netlists do not carry it. The
+  loop top and the oscillator and model benches include its schematic directly.
 - The block benches have not all been run at the crossings of the supply and temperature
   ranges, and the settling run with every block on transistors has not finished at any
   corner (about 8.5 hours at tt).
