@@ -719,7 +719,8 @@ The specification's power row is judged on the cycles bench, which runs every an
 on transistors in lock at N = 19.3125 and takes the mean supply power over ten reference
 cycles. It reads 5.37 mW at tt. The block benches below were run once each at tt on commit
 a93bb33 (``signoff sim signoff/diptych.toml BENCH --corner tt``, schematic), and each
-states its own operating point.
+states its own operating point. The oscillator bench ran with ``OSCILLATOR_PARALLEL=1``, one
+deck at a time, and repeated the tt figures of the band and drift rows above.
 
 .. list-table::
    :header-rows: 1
@@ -728,8 +729,9 @@ states its own operating point.
      - Power, mW
      - Bench and operating point
    * - ring
-     - 2.542
-     - ring_block, band 5 at vctrl 0.85 V (920.9 MHz)
+     - 2.655
+     - oscillator, band 5 at vctrl 0.85 V (964.05 MHz), slow path held (2.542 at 920.9 MHz
+       without it in ring_block)
    * - buffer
      - 1.232
      - ring_block, 260 fF on ck
@@ -752,7 +754,7 @@ states its own operating point.
      - 0.014
      - fcount_block, idle as in lock (7.76 µA), 0.306 while counting
    * - sum of the blocks above
-     - 4.49
+     - 4.60
      -
    * - divider, pump_dac, filter
      - not measured
@@ -764,7 +766,7 @@ states its own operating point.
      - not measured yet
      - the flow's power estimate, not part of the transistor figure
 
-The 0.88 mW between the cycles bench and the sum of the blocks holds the divider, the pump
+The 0.77 mW between the cycles bench and the sum of the blocks holds the divider, the pump
 and DAC and the filter's hold gates, which no block bench measures, and the difference
 between each block bench's operating point and the loop's.
 
