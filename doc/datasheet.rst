@@ -93,9 +93,20 @@ Operating conditions
      - 200
      -
      - fF
+   * - Loop bandwidth, open-loop unity gain
+     - 1.4
+     - 1.761
+     - 2.8
+     - MHz
+   * - Lock time from reset release, within 100 ppm
+     -
+     - 8.46
+     - 10
+     - µs
 
-The benches drive the reference through 200 Ω with 50 ps edges. Every jitter figure takes
-the reference as noiseless.
+The typical bandwidth and lock time are the model bench's at tt in the run named under
+Performance. The benches drive the reference through 200 Ω with 50 ps edges, and the jitter
+budget takes the reference as noiseless.
 
 Ports
 -----
