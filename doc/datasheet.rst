@@ -802,7 +802,8 @@ its devices are silent in transient.
 Limitations
 -----------
 
-These are known misses at the time of the run above. Each stands open with its reason.
+The misses below stand in ``signoff/pending``, each with its reason and the record of its
+run.
 
 - The ring's phase noise is estimated at −81.7 dBc/Hz at 1 MHz at tt (oscillator bench's
   estimator, schematic), against −93 dBc/Hz in the jitter budget. The jitter row is not
