@@ -8,7 +8,7 @@ COSIM_SOURCES := $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model
 	model/pll_cosim.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount slowtune
 
-.PHONY: all build layout test test-measure test-model test-dsm signoff lock loop-words cycles-words match-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth cold-starts clean
+.PHONY: all build layout test test-measure test-model test-dsm signoff lock loop-words cycles-words match-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth cold-starts noise clean
 
 all: build
 
@@ -149,6 +149,13 @@ cold-starts: build
 		done; echo; \
 	done; done; } > runs/model_cold_starts.txt
 	cat runs/model_cold_starts.txt
+
+# the plot is copied even where the jitter row misses; the target still fails then
+NOISE_DIR := build/signoff/diptych.sim.noise/spec/noise/tt
+noise: build
+	$(PYTHON) -m pytest -q tests/test_noise_budget.py
+	status=0; $(SIGNOFF) sim $(CONFIG) noise --corner tt || status=$$?; \
+	cp $(NOISE_DIR)/phase_noise.png doc/phase_noise.png && exit $$status
 
 transistor-lock: build
 	bash scripts/transistor_lock.sh
