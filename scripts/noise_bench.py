@@ -279,6 +279,8 @@ def ring_noise(bench, band, vctrl, vint, kvco, f_target, grid, kicks=KICKS, spac
         white["sources"] + white["sinks"]))
     total = sum(parts.values())
     figures["ring_phase_noise_dbc"] = 10 * math.log10(at(total))
+    figures["slowtune_10khz_nv_per_rthz"] = math.sqrt(s_slow[0]) * 1e9
+    figures["slowtune_1mhz_nv_per_rthz"] = math.sqrt(at(s_slow)) * 1e9
     return total, s_slow, figures
 
 
