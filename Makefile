@@ -150,11 +150,14 @@ cold-starts: build
 	done; done; } > runs/model_cold_starts.txt
 	cat runs/model_cold_starts.txt
 
-# the plot is copied even where the jitter row misses; the target still fails then
+# the plot is copied even where the jitter row misses; the target still fails then.
+# NOISE_OPTIONS=--no-modulator runs the device noise alone, without jitter_ps
 NOISE_DIR := build/signoff/diptych.sim.noise/spec/noise/tt
+NOISE_OPTIONS ?=
 noise: build
 	$(PYTHON) -m pytest -q tests/test_noise_budget.py
-	status=0; $(SIGNOFF) sim $(CONFIG) noise --corner tt || status=$$?; \
+	status=0; $(SIGNOFF) sim $(CONFIG) noise --corner tt $(if $(NOISE_OPTIONS),-D "noise_options=$(NOISE_OPTIONS)") \
+		|| status=$$?; \
 	cp $(NOISE_DIR)/phase_noise.png doc/phase_noise.png && exit $$status
 
 transistor-lock: build

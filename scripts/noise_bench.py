@@ -553,7 +553,7 @@ def main():
                                                      np.asarray(records[0]["phase_psd"], dtype=float))}
 
     title = (f"output phase noise by source, {corner.name}, N = {n:g} ({target / 1e6:.3f} MHz), "
-             "estimate from device noise, model loop")
+             "estimate from device noise, model loop" + ("" if modulator else ", modulator not run"))
     phase_plot(corner.work / "phase_noise.png", grid, curves, modulator, title)
     report({"cpu_s": cpu_seconds()})
 
