@@ -22,13 +22,16 @@ KICK_STEP = 5e-12
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 5e-12
 KICK_SETTLE = 12e-9
+KICK_NODES = ("sp1", "sn1")
+GATE_STEP = 0.005
+GATE_TSTOP = 50e-9
+GATE_SETTLE = 25e-9
 WHITE_POINT = 1e9
 NOISE_SWEEP = "dec 20 10k 1g"
 OFFSET = 1e6
 PUMP_WHITE_POINT = 25e6
 DAC_HALF_CODE = 32
 RETIMER_STAGES = 6
-SOURCES = ("ring", "pump_dac", "filter", "slowtune", "divider")
 
 
 class BenchError(RuntimeError):
@@ -53,21 +56,6 @@ def kick_steps(reference, kicked, index, spacing, period, charge):
             raise BenchError(f"no clock edge {spacing} after edge {k} of {count}")
         steps.append(-2 * np.pi * (offset[k + spacing] - offset[k]) / period / charge)
     return np.array(steps)
-
-
-def rising_at(t, v, times, half_width=5e-12):
-    """True where v rises through each time."""
-    t, v = measure._wave(t, v)
-    times = np.asarray(times, dtype=float)
-    return np.interp(times + half_width, t, v) > np.interp(times - half_width, t, v)
-
-
-def referred(noise, exclude=None):
-    """Input-referred density (V^2/Hz) of a .noise run, split into the devices matching exclude and the rest."""
-    gain = (noise["onoise"] / noise["inoise"]) ** 2
-    total = noise["onoise"] ** 2
-    part = budget.device_power(noise, exclude) if exclude else np.zeros_like(total)
-    return (total - part) / gain, part / gain
 
 
 def on_grid(frequency, density, grid):
@@ -106,11 +94,12 @@ def modulator_shares(on, off, f_out, band=budget.BAND):
     """Jitter of the modulator's residue with cancellation on and off, and its fractional spur."""
     shares = {}
     for suffix, record in (("", on), ("_off", off)):
-        missing = {"frequency", "phase_psd", "spur_dbc", "spur_hz"} - set(record)
+        missing = {"frequency", "phase_psd", "jitter_ps", "spur_dbc", "spur_hz"} - set(record)
         if missing:
             raise BenchError(f"modulator record lacks {sorted(missing)}")
         variance = budget.integrate_linear(record["frequency"], record["phase_psd"], band)
         shares[f"jitter_modulator{suffix}_ps"] = budget.jitter_ps(variance, f_out)
+        shares[f"modulator_record{suffix}_jitter_ps"] = float(record["jitter_ps"])
     spur, offset = float(on["spur_dbc"]), float(on["spur_hz"])
     if not (math.isfinite(spur) and math.isfinite(offset)):
         raise BenchError(f"fractional spur {spur} dBc at {offset} Hz is not a figure")
@@ -129,10 +118,13 @@ def load_modulator():
 # decks
 
 def noise_control(label, work, output, source, extra=()):
+    # ngspice numbers a noise run's plots after the plots already held, so every run starts from none
+    # and its spectra are then noise1
     data = work / f"{label}.txt"
     if data.exists():
         data.unlink()
-    return [*extra, f"noise {output} {source} {NOISE_SWEEP} 1", "setplot noise1", f"wrdata {data} all", "destroy all"], data
+    return [*extra, "destroy all", f"noise {output} {source} {NOISE_SWEEP} 1", "setplot noise1", f"wrdata {data} all",
+            "destroy all"], data
 
 
 def run_noise(bench, name, deck, runs):
@@ -177,111 +169,174 @@ def band_lines(bench, band):
     return [f"alter vcode{k} dc = {bench.vdd * ((band >> k) & 1)}" for k in range(5)]
 
 
-def kick_run(bench, band, vctrl, times, label, tstop, step):
-    """Clock edges and ring output at band and vctrl, with charge kicks on the ring output at times."""
+def kick_run(bench, band, vctrl, kicks, label, tstop, step):
+    """Clock edges at band and vctrl, with charge kicks (time, ring node, sign) of KICK_CHARGE."""
     deck = bench.circuit(f"ring impulse sensitivity, {label}")
     middle = oscillator_bench.MIDDLE
     deck[deck.index(f"vset setpoint 0 pwl(0 {middle} 1 {middle})")] = f"vset setpoint 0 {vctrl:.5f}"
-    corners = ["0 0"]
-    level = KICK_CHARGE / KICK_WIDTH
-    for time in times:
-        corners += [f"{time:.6g} 0", f"{time + 1e-12:.6g} {level:.6g}", f"{time + 1e-12 + KICK_WIDTH:.6g} {level:.6g}",
-                    f"{time + 2e-12 + KICK_WIDTH:.6g} 0"]
-    deck.append("ikick 0 ringout pwl(" + " ".join(corners) + ")")
+    for node in KICK_NODES:
+        corners = ["0 0"]
+        for time, _, sign in (kick for kick in kicks if kick[1] == node):
+            level = sign * KICK_CHARGE / KICK_WIDTH
+            corners += [f"{time:.6g} 0", f"{time + 1e-12:.6g} {level:.6g}",
+                        f"{time + 1e-12 + KICK_WIDTH:.6g} {level:.6g}", f"{time + 2e-12 + KICK_WIDTH:.6g} 0"]
+        deck.append(f"ikick_{node} 0 xring.{node} pwl(" + " ".join(corners) + ")")
     data = bench.work / f"{label}.txt"
     if data.exists():
         data.unlink()
     control = [".control", "set num_threads=1", "set wr_vecnames", "option numdgt=15", *band_lines(bench, band),
-               f"tran 1p {tstop:.6g} 0 {step:.4g}", f"wrdata {data} v(ck) v(ringout)", "quit", ".endc", ".end"]
+               f"tran 1p {tstop:.6g} 0 {step:.4g}", f"wrdata {data} v(ck)", "quit", ".endc", ".end"]
     bench.ngspice(label, deck + control)
-    wave = measure.read_wrdata(data, ["v(ck)", "v(ringout)"])
+    wave = measure.read_wrdata(data, ["v(ck)"])
     t = wave["v(ck)"][0]
     if t[-1] < 0.999 * tstop:
         raise BenchError(f"{label}: stopped at {t[-1]:.4g} s of {tstop:.4g} s")
-    return measure.crossings(*wave["v(ck)"], bench.vdd / 2, "rise"), wave["v(ringout)"]
+    return measure.crossings(*wave["v(ck)"], bench.vdd / 2, "rise")
 
 
-def ring_noise(bench, band, vctrl, vint, kvco, f_target, grid, kicks=KICKS, spacing=KICK_SPACING, step=KICK_STEP):
-    """The ring's free-running L(f), from the oscillator bench's estimate at band and vctrl, and the slow
-    path's voltage noise referred to vctrl.
+def gate_gains(bench, band, vctrl, pbias, nbias):
+    """Frequency per volt on the stage sources' gate (pbias) and the sinks' gate (nbias), each forced
+    either side of its operating point with the other held there.
 
-    Stage sources and sinks: white and flicker through the impulse sensitivity of charge kicks on the
-    ring output, a source while the output rises and a sink while it falls; bias and tuning network:
-    .noise referred to vctrl as the mean of the pbias and nbias outputs, through K_VCO.
+    The slow path stays held here, as in the kick runs, because its free integrator node stalls the
+    transient once both gates are forced.
+    """
+    forced = bench.circuit(f"ring stage gates forced at band {band}, vctrl {vctrl:.4f}")
+    middle = oscillator_bench.MIDDLE
+    forced[forced.index(f"vset setpoint 0 pwl(0 {middle} 1 {middle})")] = f"vset setpoint 0 {vctrl:.5f}"
+    forced += [f"vfp itune 0 dc {pbias:.6f}", f"vfn xring.nbias 0 dc {nbias:.6f}"]
+    control = [".control", "set num_threads=1", "set wr_vecnames", "option numdgt=15", *band_lines(bench, band)]
+    files = {}
+    for gate in ("p", "n"):
+        for sign in (-1, 1):
+            data = bench.work / f"gate_{gate}{'+' if sign > 0 else '-'}.txt"
+            if data.exists():
+                data.unlink()
+            files[(gate, sign)] = data
+            control += [f"alter vfp dc = {pbias + (sign * GATE_STEP if gate == 'p' else 0):.6f}",
+                        f"alter vfn dc = {nbias + (sign * GATE_STEP if gate == 'n' else 0):.6f}",
+                        f"tran 10p {GATE_TSTOP:.4g} 0 10p", f"wrdata {data} v(ck)", "destroy all"]
+    bench.ngspice("ring_gates", forced + control + ["quit", ".endc", ".end"])
+    frequency = {}
+    for key, data in files.items():
+        wave = measure.read_wrdata(data, ["v(ck)"])
+        t = wave["v(ck)"][0]
+        if t[-1] < 0.999 * GATE_TSTOP:
+            raise BenchError(f"{data.name}: stopped at {t[-1]:.4g} s of {GATE_TSTOP:.4g} s")
+        edges = measure.crossings(*wave["v(ck)"], bench.vdd / 2, "rise")
+        edges = edges[edges > GATE_SETTLE]
+        if edges.size < 10:
+            raise BenchError(f"{data.name}: {edges.size} clock edges after {GATE_SETTLE:.3g} s")
+        frequency[key] = (edges.size - 1) / (edges[-1] - edges[0])
+    return {gate: (frequency[(gate, 1)] - frequency[(gate, -1)]) / (2 * GATE_STEP) for gate in ("p", "n")}
+
+
+def ring_noise(bench, band, vctrl, vint, f_target, grid, kicks=KICKS, spacing=KICK_SPACING, step=KICK_STEP):
+    """The ring's free-running L(f) at band and vctrl, and the slow path's, from the oscillator bench's
+    estimate.
+
+    Stage sources and sinks: white noise through the impulse sensitivity of charge kicks on the nodes
+    that they drive; flicker, slow against the period, through the frequency per ampere of one device
+    (the forced gate's gain over three stages' gm). Bias and tuning network: .noise of the frequency that the two stage gates set, each through
+    its forced gain, with the slow path's devices taken out as their own share.
     """
     deck = ring_deck(bench, f"ring noise at band {band}, vctrl {vctrl:.4f}", vctrl, vint)
-    ops = [*band_lines(bench, band), "op", "let pb = v(itune)", "let nb = v(xring.nbias)",
-           "echo \"pbias = $&pb\"", "echo \"nbias = $&nb\""]
-    found, spectra = run_noise(bench, "ring_bias_noise", deck, [
-        ("ring_pbias", "v(itune)", "vset", ops), ("ring_nbias", "v(xring.nbias)", "vset", band_lines(bench, band))])
-    for name in ("pbias", "nbias"):
-        if name not in found:
-            raise BenchError(f"ring bias: no {name} operating point")
-    ring_v, slow_v = [], []
-    for label in ("ring_pbias", "ring_nbias"):
-        ring_part, slow_part = referred(spectra[label], ".xslow.")
-        frequency = spectra[label]["frequency"]
-        ring_v.append(on_grid(frequency, ring_part, grid))
-        slow_v.append(on_grid(frequency, slow_part, grid))
-    s_bias = (ring_v[0] + ring_v[1]) / 2
-    s_slow = (slow_v[0] + slow_v[1]) / 2
+    found = bench.ngspice("ring_op", deck + [".control", "set num_threads=1", *band_lines(bench, band), "op",
+                                             "let pb = v(itune)", "let nb = v(xring.nbias)",
+                                             "echo \"pbias = $&pb\"", "echo \"nbias = $&nb\"", "quit", ".endc",
+                                             ".end"])
+    if "pbias" not in found or "nbias" not in found:
+        raise BenchError("ring: no operating point of pbias and nbias")
+    pbias, nbias = found["pbias"], found["nbias"]
 
-    # stage source and sink replicas at the operating bias
-    replica = oscillator_bench.ring_noise_deck(bench, found["pbias"], found["nbias"])
-    currents = ["op", "let ip = -i(vsp)", "let inn = i(vsn)", "echo \"ip = $&ip\"", "echo \"in = $&inn\""]
-    devices, spectra = run_noise(bench, "ring_stage_noise", replica, [
-        ("stage_source", "v(op)", "vgp", currents), ("stage_sink", "v(on)", "vgn", [])])
+    # stage source and sink replicas at the operating bias: gm, then white and flicker
+    replica = oscillator_bench.ring_noise_deck(bench, pbias, nbias)
+    steps = []
+    for name, offset in (("low", -GATE_STEP), ("high", GATE_STEP)):
+        steps += [f"alter vgp dc = {pbias + offset:.6f}", f"alter vgn dc = {nbias + offset:.6f}", "op",
+                  "let ip = -i(vsp)", "let inn = i(vsn)", f"echo \"ip_{name} = $&ip\"", f"echo \"in_{name} = $&inn\""]
+    steps += [f"alter vgp dc = {pbias:.6f}", f"alter vgn dc = {nbias:.6f}"]
+    currents, spectra = run_noise(bench, "ring_stage_noise", replica, [
+        ("stage_source", "v(op)", "vgp", steps), ("stage_sink", "v(on)", "vgn", [])])
     stage = {}
     for kind, label in (("p", "stage_source"), ("n", "stage_sink")):
+        names = [f"i{kind}_low", f"i{kind}_high"]
+        if any(name not in currents for name in names):
+            raise BenchError(f"ring: no replica currents {names}")
+        gm = abs(currents[names[1]] - currents[names[0]]) / (2 * GATE_STEP)
         density = (spectra[label]["onoise"] / 1e6) ** 2
         white, flicker = budget.split_white(spectra[label]["frequency"], density, WHITE_POINT)
-        stage[kind] = (white, on_grid(spectra[label]["frequency"], np.maximum(flicker, 1e-300), grid),
-                       np.interp(OFFSET, spectra[label]["frequency"], density))
+        stage[kind] = {"gm": gm, "white": white,
+                       "flicker": on_grid(spectra[label]["frequency"], np.maximum(flicker, 1e-300), grid),
+                       "at_offset": float(np.interp(OFFSET, spectra[label]["frequency"], density))}
 
-    # impulse sensitivity: the last kicks * spacing periods of one transient, a kick every spacing periods
-    tstop = KICK_SETTLE + (kicks + 2) * spacing / (0.8 * f_target)
-    edges, _ = kick_run(bench, band, vctrl, [], "kick_reference", tstop, step)
-    period = float(np.median(np.diff(edges[-kicks * spacing:])))
-    first = edges.size - kicks * spacing - spacing
+    gains = gate_gains(bench, band, vctrl, pbias, nbias)
+
+    # bias and tuning network as frequency noise, referred to vctrl by .noise's own gain
+    network = deck + [f"bfrequency fnoise 0 v = {gains['p']:.6e}*v(itune) + {gains['n']:.6e}*v(xring.nbias)"]
+    _, spectra = run_noise(bench, "ring_bias_noise", network, [("ring_frequency", "v(fnoise)", "vset",
+                                                                band_lines(bench, band))])
+    noise = spectra["ring_frequency"]
+    slow_part = budget.device_power(noise, ".xslow.")
+    s_bias = on_grid(noise["frequency"], noise["onoise"] ** 2 - slow_part, grid)
+    s_slow = on_grid(noise["frequency"], slow_part, grid)
+    kvco_gates = float(np.interp(OFFSET, noise["frequency"], noise["onoise"] / noise["inoise"]))
+
+    # impulse sensitivity where the stage 1 source and sink meet their switches, kicks alternating
+    # between the two nodes; a kick on sn1 draws charge, as the sink does
+    count = len(KICK_NODES) * kicks
+    tstop = KICK_SETTLE + (count + 2) * spacing / (0.8 * f_target)
+    edges = kick_run(bench, band, vctrl, [], "kick_reference", tstop, step)
+    period = float(np.median(np.diff(edges[-count * spacing:])))
+    first = edges.size - count * spacing - spacing
     if first < 5:
-        raise BenchError(f"{edges.size} reference edges are too few for {kicks} kicks {spacing} apart")
-    index = [first + k * spacing for k in range(kicks)]
+        raise BenchError(f"{edges.size} reference edges are too few for {count} kicks {spacing} apart")
+    index = [first + k * spacing for k in range(count)]
     phases = np.arange(kicks) / kicks
-    times = [edges[i] + phase * period for i, phase in zip(index, phases)]
-    kicked, _ = kick_run(bench, band, vctrl, times, "kick_kicked", tstop, step)
-    sensitivity = kick_steps(edges, kicked, index, spacing, period, KICK_CHARGE)
-    reference = measure.read_wrdata(bench.work / "kick_reference.txt", ["v(ck)", "v(ringout)"])["v(ringout)"]
-    rising = rising_at(*reference, times)
+    plan = [(edges[i] + phases[k // 2] * period, KICK_NODES[k % 2], 1 if k % 2 == 0 else -1)
+            for k, i in enumerate(index)]
+    kicked = kick_run(bench, band, vctrl, plan, "kick_kicked", tstop, step)
+    steps = kick_steps(edges, kicked, index, spacing, period, KICK_CHARGE)
+    sensitivity = {"p": steps[0::2], "n": steps[1::2]}
 
-    parts = {
-        "sources": budget.stage_phase(grid, sensitivity * rising, stage["p"][0], stage["p"][1], STAGES),
-        "sinks": budget.stage_phase(grid, sensitivity * ~rising, stage["n"][0], stage["n"][1], STAGES),
-        "bias": budget.phase_from_frequency_noise(grid, s_bias, kvco),
-    }
+    parts = {}
+    for kind, name in (("p", "sources"), ("n", "sinks")):
+        slow_gain = gains[kind] / (STAGES * stage[kind]["gm"])
+        parts[f"{name}_white"] = budget.stage_phase(grid, sensitivity[kind], stage[kind]["white"],
+                                                    np.zeros(grid.size), STAGES)
+        parts[f"{name}_flicker"] = budget.flicker_phase(grid, slow_gain, stage[kind]["flicker"], STAGES)
+    parts["bias"] = budget.phase_from_frequency_noise(grid, s_bias)
+    l_slow = budget.phase_from_frequency_noise(grid, s_slow)
+
     at = lambda values: float(np.exp(np.interp(math.log(OFFSET), np.log(grid), np.log(values))))
+    dbc = lambda values: 10 * math.log10(at(values))
+    total = sum(parts.values())
     figures = {
         "ring_f_mhz": 1 / period / 1e6,
         "ring_kicks": kicks,
         "ring_kick_spacing": spacing,
-        "isf_rms_rad_per_fc": float(np.sqrt(np.mean(sensitivity ** 2))) * 1e-15,
-        "isf_dc_rad_per_fc": float(np.mean(sensitivity)) * 1e-15,
-        "vctrl_noise_nv_per_rthz": math.sqrt(at(s_bias)) * 1e9,
-        "source_white_pa_per_rthz": math.sqrt(stage["p"][0]) * 1e12,
-        "source_1mhz_pa_per_rthz": math.sqrt(stage["p"][2]) * 1e12,
-        "sink_white_pa_per_rthz": math.sqrt(stage["n"][0]) * 1e12,
-        "sink_1mhz_pa_per_rthz": math.sqrt(stage["n"][2]) * 1e12,
-        **{f"ring_{name}_dbc": 10 * math.log10(at(values)) for name, values in parts.items()},
+        **{f"isf_{node}_rms_rad_per_fc": float(np.sqrt(np.mean(sensitivity[kind] ** 2))) * 1e-15
+           for kind, node in zip("pn", KICK_NODES)},
+        "gate_gain_pbias_mhz_per_v": gains["p"] / 1e6,
+        "gate_gain_nbias_mhz_per_v": gains["n"] / 1e6,
+        "kvco_gates_mhz_per_v": kvco_gates / 1e6,
+        "vctrl_noise_nv_per_rthz": math.sqrt(at(s_bias)) / kvco_gates * 1e9,
+        "source_gm_ms": stage["p"]["gm"] * 1e3,
+        "sink_gm_ms": stage["n"]["gm"] * 1e3,
+        "source_white_pa_per_rthz": math.sqrt(stage["p"]["white"]) * 1e12,
+        "source_1mhz_pa_per_rthz": math.sqrt(stage["p"]["at_offset"]) * 1e12,
+        "sink_white_pa_per_rthz": math.sqrt(stage["n"]["white"]) * 1e12,
+        "sink_1mhz_pa_per_rthz": math.sqrt(stage["n"]["at_offset"]) * 1e12,
     }
-    white = {"sources": budget.stage_phase(grid, sensitivity * rising, stage["p"][0], 0 * grid, STAGES),
-             "sinks": budget.stage_phase(grid, sensitivity * ~rising, stage["n"][0], 0 * grid, STAGES)}
-    figures["ring_white_dbc"] = 10 * math.log10(at(white["sources"] + white["sinks"]))
-    figures["ring_stage_flicker_dbc"] = 10 * math.log10(at(parts["sources"] + parts["sinks"]) - at(
-        white["sources"] + white["sinks"]))
-    total = sum(parts.values())
-    figures["ring_phase_noise_dbc"] = 10 * math.log10(at(total))
-    figures["slowtune_10khz_nv_per_rthz"] = math.sqrt(s_slow[0]) * 1e9
-    figures["slowtune_1mhz_nv_per_rthz"] = math.sqrt(at(s_slow)) * 1e9
-    return total, s_slow, figures
+
+    # the kicks' own slow gain, which the flicker terms do not use, beside the forced gates'
+    for kind, name in (("p", "sources"), ("n", "sinks")):
+        mean = float(np.mean(sensitivity[kind]))
+        figures[f"isf_gain_{name}_mhz_per_v"] = abs(STAGES * mean * stage[kind]["gm"] / (2 * np.pi)) / 1e6
+    figures.update({f"ring_{name}_dbc": dbc(values) for name, values in parts.items()})
+    figures["ring_phase_noise_dbc"] = dbc(total)
+    figures["slowtune_1mhz_dbc"] = dbc(l_slow)
+    return total, l_slow, figures
 
 
 def pump_noise(corner, bias, icp_code, trim, vlock, grid, duties):
@@ -321,7 +376,7 @@ def pump_noise(corner, bias, icp_code, trim, vlock, grid, duties):
             data.unlink()
         files[state] = data
         control += reset + setting + ["op", f"let i_{state} = i(vout)", f"echo \"i_{state} = $&i_{state}\"",
-                                      f"noise v(isense) vout {NOISE_SWEEP} 1", "setplot noise1",
+                                      "destroy all", f"noise v(isense) vout {NOISE_SWEEP} 1", "setplot noise1",
                                       f"wrdata {data} all", "destroy all"]
     values, _ = modellib.run_deck(corner, "pump_noise", lines, control, [f"i_{state}" for state in states],
                                   timeout=600)
@@ -434,7 +489,7 @@ def divider_noise(corner, period, grid):
     control = ["set wr_vecnames", "set wr_singlescale", "op", "let i_n = i(vsn)", "let i_p = -i(vsp)",
                "echo \"i_n = $&i_n\"", "echo \"i_p = $&i_p\""]
     for kind, path in files.items():
-        control += [f"noise v(o{kind}) vg{kind} {NOISE_SWEEP} 1", "setplot noise1", f"wrdata {path} all",
+        control += ["destroy all", f"noise v(o{kind}) vg{kind} {NOISE_SWEEP} 1", "setplot noise1", f"wrdata {path} all",
                     "destroy all"]
     currents, _ = modellib.run_deck(corner, "switch_noise", lines, control, ["i_n", "i_p"], timeout=600)
     white, flicker = [], []
@@ -459,7 +514,8 @@ def phase_plot(path, grid, curves, modulator, title):
 
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=80)
     for name, values in curves.items():
-        axes.semilogx(grid, budget.dbc(values), label=name, lw=1.2 if name == "devices" else 1)
+        style = {"color": "k", "lw": 1.6} if name == "devices" else {"lw": 1}
+        axes.semilogx(grid, budget.dbc(values), label=name, **style)
     for name, (frequency, values) in modulator.items():
         inside = (frequency >= grid[0]) & (frequency <= grid[-1])
         axes.semilogx(frequency[inside], budget.dbc(values[inside]), label=name, lw=0.6, alpha=0.8)
@@ -513,7 +569,7 @@ def main():
 
     # device noise
     oscillator = oscillator_bench.Bench(corner.work)
-    l_ring, s_slow, figures = ring_noise(oscillator, band, vlock, fit.slow_held, kvco, target, grid, args.kicks,
+    l_ring, l_slow, figures = ring_noise(oscillator, band, vlock, fit.slow_held, target, grid, args.kicks,
                                          args.kick_spacing, args.kick_step)
     report({**figures, "ring_cpu_s": cpu_seconds()})
     duties = pump_duties(1 / target, fit.pfd_pulse)
@@ -528,7 +584,7 @@ def main():
         "ring": budget.oscillator_phase(l_ring, loop),
         "pump_dac": budget.current_phase(s_pump, loop, icp, n),
         "filter": budget.vctrl_phase(grid, s_filter, loop, kvco),
-        "slowtune": budget.vctrl_phase(grid, s_slow, loop, kvco),
+        "slowtune": budget.oscillator_phase(l_slow, loop),
         "divider": budget.edge_phase(grid, s_edge, loop, target),
     }
     shares = {f"jitter_{name}_ps": budget.jitter_ps(budget.integrate(grid, values), target)
@@ -552,7 +608,7 @@ def main():
                      "modulator, cancellation off": (np.asarray(records[0]["frequency"], dtype=float),
                                                      np.asarray(records[0]["phase_psd"], dtype=float))}
 
-    title = (f"output phase noise by source, {corner.name}, N = {n:g} ({target / 1e6:.3f} MHz), "
+    title = (f"output phase noise by source, {corner.name}, N = {n:g} ({target / 1e6:.3f} MHz)\n"
              "estimate from device noise, model loop" + ("" if modulator else ", modulator not run"))
     phase_plot(corner.work / "phase_noise.png", grid, curves, modulator, title)
     report({"cpu_s": cpu_seconds()})

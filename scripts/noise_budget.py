@@ -106,11 +106,25 @@ def edge_phase(frequency, s_time, loop, f_out):
     return np.asarray(s_time, dtype=float) * (2 * np.pi * f_out) ** 2 * forward_shaping(loop)
 
 
-def phase_from_frequency_noise(frequency, s_voltage, kvco):
-    """Free-running L(f) of a voltage noise (V^2/Hz) on a tuning input of kvco Hz/V."""
+def phase_from_frequency_noise(frequency, s_voltage, kvco=1.0):
+    """Free-running L(f) of a voltage noise (V^2/Hz) on a tuning input of kvco Hz/V, or of a
+    frequency noise (Hz^2/Hz) with kvco left at 1."""
     kvco = _positive(kvco, "kvco")
     frequency = np.asarray(frequency, dtype=float)
     return kvco ** 2 * np.asarray(s_voltage, dtype=float) / (2 * frequency ** 2)
+
+
+def flicker_phase(frequency, slow_gain, flicker, stages=3):
+    """Free-running L(f) of one device kind's flicker in every stage, uncorrelated stage to stage.
+
+    slow_gain is the frequency change per ampere of one device's current (Hz/A); flicker its excess
+    current noise over white (A^2/Hz) at each frequency.
+    """
+    frequency, flicker = _spectrum(frequency, flicker, "flicker", least=1)
+    slow_gain = float(slow_gain)
+    if not math.isfinite(slow_gain):
+        raise BudgetError(f"slow gain {slow_gain} is not finite")
+    return stages * slow_gain ** 2 * flicker / (2 * frequency ** 2)
 
 
 def stage_phase(frequency, sensitivity, white, flicker, stages=3):

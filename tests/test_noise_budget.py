@@ -111,6 +111,15 @@ def test_stage_phase_white_and_flicker():
     assert both[0] == approx(3 * g ** 2 * 1e-22 / (2 * (2 * np.pi * 1e6) ** 2), rel=1e-12)
 
 
+def test_flicker_through_slow_gain_matches_the_sensitivity_mean():
+    g = 2e12
+    flicker = np.array([4e-22])
+    through_mean = budget.stage_phase(np.array([1e6]), np.full(8, g), 0.0, flicker)
+    through_gain = budget.flicker_phase(np.array([1e6]), g / (2 * np.pi), flicker)
+    assert through_gain == approx(through_mean, rel=1e-12)
+    assert budget.flicker_phase(np.array([2e6]), g / (2 * np.pi), flicker) == approx(through_mean / 4, rel=1e-12)
+
+
 def test_switched_current_weights():
     assert budget.switched_current(1.0, 0.0, 0.25) == approx(0.25)
     assert budget.switched_current(0.0, 1.0, 0.25) == approx(0.0625)
@@ -184,14 +193,6 @@ def test_bad_noise_file_fails(name):
         budget.read_noise(CASES / name)
 
 
-def test_referred_split():
-    noise = budget.read_noise(CASES / "noise_contributions.txt")
-    rest, slow = noise_bench.referred(noise, ".xslow.")
-    gain = (noise["onoise"] / noise["inoise"]) ** 2
-    assert slow == pytest.approx(16e-18 / gain, rel=1e-6)
-    assert rest + slow == pytest.approx(noise["inoise"] ** 2, rel=1e-6)
-
-
 # bench measurements
 
 def test_kick_steps_sign_and_size():
@@ -204,12 +205,6 @@ def test_kick_steps_sign_and_size():
     assert steps == approx([-2 * np.pi * 2e-3 / 1e-15, 2 * np.pi * 1e-3 / 1e-15])
     with pytest.raises(noise_bench.BenchError):
         noise_bench.kick_steps(reference, kicked, [38], 4, period, 1e-15)
-
-
-def test_rising_at():
-    t = np.linspace(0, 1e-9, 1001)
-    v = np.sin(2 * np.pi * 1e9 * t)
-    assert list(noise_bench.rising_at(t, v, [0.1e-9, 0.5e-9, 0.9e-9])) == [True, False, True]
 
 
 def test_pump_duties():
@@ -242,6 +237,7 @@ def test_modulator_shares():
     assert shares["jitter_modulator_ps"] == approx(expected, rel=1e-6)
     assert shares["jitter_modulator_off_ps"] == approx(expected * math.sqrt(40), rel=1e-6)
     assert shares["frac_spur_dbc"] == -52.0
+    assert shares["modulator_record_jitter_ps"] == 0.0
 
     swapped = noise_bench.modulator_shares(off, on, F_OUT)
     assert swapped["frac_spur_dbc"] == -31.0
