@@ -16,8 +16,8 @@ from benchlib import cpu_seconds, report  # noqa: E402
 
 COLD_US = 12.0
 STAGES = 3
-KICKS = 12
-KICK_SPACING = 4
+KICKS = 8
+KICK_SPACING = 3
 KICK_STEP = 5e-12
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 5e-12
