@@ -130,8 +130,8 @@ def flicker_phase(frequency, slow_gain, flicker, stages=3):
 def stage_phase(frequency, sensitivity, white, flicker, stages=3):
     """Free-running L(f) of one device kind in every stage, uncorrelated stage to stage.
 
-    sensitivity is the impulse sensitivity in rad/C while the device drives its node, zero
-    elsewhere, at phases spread evenly over a cycle; white is the device's white current noise
+    sensitivity is the impulse sensitivity in rad/C at the node that the device drives, at phases
+    spread evenly over a cycle; white is the device's white current noise
     (A^2/Hz) and flicker its excess over white at each frequency. From phi' = g(t) i(t):
     L = (mean(g)^2 S_flicker + mean(g^2) S_white) / (2 w^2).
     """

@@ -207,6 +207,14 @@ def test_kick_steps_sign_and_size():
         noise_bench.kick_steps(reference, kicked, [38], 4, period, 1e-15)
 
 
+def test_on_grid_power_law_and_range():
+    frequency = np.logspace(4, 9, 101)
+    found = noise_bench.on_grid(frequency, 1e-20 / frequency, np.array([3e4, 2e6]))
+    assert found == approx(1e-20 / np.array([3e4, 2e6]))
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.on_grid(frequency, 1e-20 / frequency, np.array([5e3, 1e6]))
+
+
 def test_pump_duties():
     duties = noise_bench.pump_duties(1e-9, 0.2e-9)
     assert duties == approx({"up": 2.2 / 20, "dn": 1.2 / 20, "dac": 4 / 20})
