@@ -378,8 +378,7 @@ def pump_noise(corner, bias, icp_code, trim, vlock, grid, duties):
         control += reset + setting + ["op", f"let i_{state} = i(vout)", f"echo \"i_{state} = $&i_{state}\"",
                                       "destroy all", f"noise v(isense) vout {NOISE_SWEEP} 1", "setplot noise1",
                                       f"wrdata {data} all", "destroy all"]
-    values, _ = modellib.run_deck(corner, "pump_noise", lines, control, [f"i_{state}" for state in states],
-                                  timeout=600)
+    values, _ = modellib.run_deck(corner, "pump_noise", lines, control, [f"i_{state}" for state in states])
     currents = {state: values[f"i_{state}"] - values["i_off"] for state in states}
     if not (currents["up"] > 0 > currents["dn"] and currents["dac"] < 0):
         raise BenchError(f"pump and dac currents of the wrong sign at the lock point: {currents}")
@@ -437,7 +436,7 @@ def filter_noise(corner, bias, band, icp_code, vlock, grid):
         data.unlink()
     control = ["set wr_vecnames", "set wr_singlescale", f"noise v(vctrl) vlock {NOISE_SWEEP} 1", "setplot noise1",
                f"wrdata {data} all"]
-    modellib.run_deck(corner, "filter_noise", lines, control, timeout=600)
+    modellib.run_deck(corner, "filter_noise", lines, control)
     try:
         spectrum = budget.read_noise(data)
         density = budget.device_power(spectrum, ".xfilter.")
@@ -467,7 +466,7 @@ def divider_noise(corner, period, grid):
                f"meas tran t_div when v(div)={corner.vdd / 2} rise=1",
                "let div_at = t_div", "echo \"div_at = $&div_at\""]
     control.append(f"wrdata {corner.work / 'retimer_edges.txt'} v(ck)")
-    values, _ = modellib.run_deck(corner, "retimer_delay", lines, control, ["div_at"], timeout=600)
+    values, _ = modellib.run_deck(corner, "retimer_delay", lines, control, ["div_at"])
     waves = measure.read_wrdata(corner.work / "retimer_edges.txt", ["ck"])
     clock = measure.crossings(*waves["ck"], corner.vdd / 2, "rise")
     before = clock[clock < values["div_at"]]
@@ -491,7 +490,7 @@ def divider_noise(corner, period, grid):
     for kind, path in files.items():
         control += ["destroy all", f"noise v(o{kind}) vg{kind} {NOISE_SWEEP} 1", "setplot noise1", f"wrdata {path} all",
                     "destroy all"]
-    currents, _ = modellib.run_deck(corner, "switch_noise", lines, control, ["i_n", "i_p"], timeout=600)
+    currents, _ = modellib.run_deck(corner, "switch_noise", lines, control, ["i_n", "i_p"])
     white, flicker = [], []
     for kind, path in files.items():
         try:
