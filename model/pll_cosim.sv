@@ -37,7 +37,7 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
   logic hold_ctrl, pd_ctrl, release_ctrl;
   logic [5:0] gain_trim_ctrl;
   real reset_ns;
-  integer log, edges;
+  integer log, edges, lfsr_start;
 
   // one femtosecond, the step of the configuration made at the start of the run
   localparam realtime TICK = 1e-6;
@@ -174,6 +174,17 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
       if (reset_ns > $realtime) #(reset_ns - $realtime);
       wait (!dck) dck_open = 1'b1;
     end
+  end
+
+  // +lfsr= moves the dither LFSR to a state further along its sequence once the modulator is out
+  // of reset: from its reset value of 1 its ones stay sparse for about a thousand steps, which
+  // shifts the output phase by a few picoseconds and would be read as noise by a record taken
+  // soon after reset
+  initial if ($value$plusargs("lfsr=%d", lfsr_start)) begin
+    wait (ctrl.dck_rst_n === 1'b1);
+    @(negedge dck_ctrl);
+    ctrl.modulator.lfsr = 23'(lfsr_start);
+    $display("dither lfsr = %0d at %.3f ns", ctrl.modulator.lfsr, $realtime);
   end
 
   // modulator log, just after each modulator clock

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -23,6 +22,8 @@ FLOOR_HALF_WIDTH = 16
 # in white noise the largest of 150 lobes reached 13 times the floor's share once in 300
 # records, so a line must hold 16 times that share to count as a spur
 LINE_THRESHOLD = 16.0
+LFSR_BITS = 23
+LFSR_SKIP = 4096
 DRIFT_PPM = 5.0
 SLIP_CYCLES = 0.5
 LN2 = math.log(2)
@@ -178,6 +179,18 @@ def largest_spur(frequency, psd, offsets, reference=F_REF):
     return 10 * math.log10(power / 2), float(offset), bool(detected)
 
 
+def lfsr_state(steps, seed=1):
+    """State of the modulator's dither LFSR (rtl/dsm.sv) steps clocks after it held seed."""
+    seed, steps = int(seed), int(steps)
+    mask = (1 << LFSR_BITS) - 1
+    if not 0 < seed <= mask or steps < 0:
+        raise ModelError(f"LFSR seed {seed} or step count {steps} out of range")
+    state = seed
+    for _ in range(steps):
+        state = ((state << 1) & mask) | (((state >> 22) ^ (state >> 17)) & 1)
+    return state
+
+
 def record_figures(t, cycles, word, periods, start):
     """Spectrum, jitter and fractional spur of periods reference periods of the oscillator's phase
     (cycles against t) from start; a record that slips a cycle or runs off frequency fails."""
@@ -196,24 +209,31 @@ def record_figures(t, cycles, word, periods, start):
             "resolution_hz": float(frequency[1]), "drift_ppm": drift, "wander_cycles": float(wander)}
 
 
-def modulator_run(corner, fit, band, icp_code, gain_trim, word, cancel, periods, name=None):
+def modulator_run(corner, fit, band, icp_code, gain_trim, word, cancel, periods, lfsr, name=None):
     """Model run from the presets at the lock point, long enough for SETTLE_PERIODS and then periods
-    reference periods; returns the run and the time at which the record starts."""
+    reference periods, with the dither LFSR set to lfsr once the registers are written; returns
+    the run and the time at which the record starts."""
     carrier = F_REF * modellib.word_ratio(word)
     period = 1 / carrier
 
     # first comparison at the lock point, as in the phase step
     vlock, _ = modellib.lock_point(fit, band, carrier)
     plusargs = modellib.manual_plusargs(band, icp_code, word, gain_trim, cancel)
+    plusargs.append(f"+lfsr={int(lfsr)}")
     first, error = modellib.first_feedback_edge(corner, fit, plusargs, vlock, after=modellib.START_CYCLES * period,
                                                 word=word)
     ref_start = first - (2 + error) * period
 
     start = ref_start + SETTLE_PERIODS / F_REF
     tstop = start + (periods + 1) / F_REF
-    run = modellib.run_model(corner, fit, name or f"modulator_{'on' if cancel else 'off'}", tstop, plusargs,
-                             ref_start, preset=vlock, resolution=1 / (F_REF * SAMPLES_PER_PERIOD),
-                             enable_at=ref_start - period / 2, slow=False)
+    name = name or f"modulator_{'on' if cancel else 'off'}"
+    run = modellib.run_model(corner, fit, name, tstop, plusargs, ref_start, preset=vlock,
+                             resolution=1 / (F_REF * SAMPLES_PER_PERIOD), enable_at=ref_start - period / 2,
+                             slow=False)
+
+    # a model built before the +lfsr hook ignores it
+    if f"dither lfsr = {int(lfsr)} " not in Path(corner.runs[name]).read_text():
+        raise ModelError(f"{name}: the model did not set the dither LFSR, rebuild {modellib.VVP}")
     return run, start
 
 
@@ -224,26 +244,25 @@ def modulator_record(corner, fit, band, icp_code, gain_trim, word, cancel, seed=
     given (calibration off, slow path held), settles for SETTLE_PERIODS and then records the
     oscillator's phase. Every device in the model is noiseless, so the record holds only the
     modulator's quantization noise, or its residue after cancellation. That noise is
-    deterministic for a word: the dither LFSR restarts from 1 at reset and has no seed input,
-    so seed must be 1.
+    deterministic for a word and a seed. The logic resets its dither LFSR to 1 (seed 1), and
+    the run moves it LFSR_SKIP steps along its sequence, past the start in which its ones are
+    sparse; another seed gives another stretch of the same sequence.
 
     phase_psd is one-sided in rad^2/Hz at the output, so its integral over frequency is the
     phase variance. jitter_ps integrates it from 10 kHz to 25 MHz (from the first bin where the
     resolution is coarser), and spur_dbc, spur_hz and spur_detected are largest_spur's figures
     over the word's fractional offsets up to half the output frequency.
     """
-    if seed != 1:
-        raise ModelError(f"seed {seed}: the modulator's dither always starts from 1")
+    lfsr = lfsr_state(LFSR_SKIP, seed)
     if cancel not in (0, 1):
         raise ModelError(f"cancel {cancel} is neither 0 nor 1")
     periods = int(periods)
     if periods < 16:
         raise ModelError(f"{periods} reference periods is too short a record")
-    before = os.times()
-    run, start = modulator_run(corner, fit, band, icp_code, gain_trim, word, cancel, periods)
+    before = cpu_seconds()
+    run, start = modulator_run(corner, fit, band, icp_code, gain_trim, word, cancel, periods, lfsr)
     figures = record_figures(run["t"], run["phase"], word, periods, start)
-    after = os.times()
-    figures["cpu_s"] = sum(after[:4]) - sum(before[:4])
+    figures["cpu_s"] = cpu_seconds() - before
     log(f"cancel {cancel}: {periods} periods at N = {modellib.word_ratio(word):.6g}, band {band}, pump code "
         f"{icp_code}, gain trim {gain_trim}: {figures['jitter_ps']:.3f} ps, spur {figures['spur_dbc']:.1f} dBc at "
         f"{figures['spur_hz'] / 1e6:.4f} MHz{'' if figures['spur_detected'] else ' (limit, no line stands out)'}, "
@@ -256,9 +275,10 @@ def main():
     parser.add_argument("--word", type=float, default=modellib.N_NOMINAL, help="division ratio, 11.0 to 22.0")
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--icp-code", type=int, required=True)
-    parser.add_argument("--gain-trim", type=int, required=True)
+    parser.add_argument("--gain-trim", type=int, nargs="+", required=True)
     parser.add_argument("--cancel", type=int, nargs="+", default=[1, 0])
     parser.add_argument("--periods", type=int, default=1000)
+    parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--windows", type=int, nargs="*", default=[],
                         help="also cut the run into consecutive records of these lengths")
     parser.add_argument("--work", default=None)
@@ -269,16 +289,17 @@ def main():
     fit, _ = modellib.fit_corner(corner, F_REF * modellib.word_ratio(word))
     report({"fit_cpu_s": cpu_seconds()})
     for cancel in args.cancel:
-        before = cpu_seconds()
-        run, start = modulator_run(corner, fit, args.band, args.icp_code, args.gain_trim, word, cancel, args.periods)
-        cpu = cpu_seconds() - before
-        for length in sorted(set(args.windows + [args.periods])):
-            for index in range(args.periods // length):
-                figures = record_figures(run["t"], run["phase"], word, length, start + index * length / F_REF)
-                report({f"cancel{cancel}_{length}_{index}_{name}": figures[name] for name in
-                        ("jitter_ps", "spur_dbc", "spur_hz", "spur_detected", "drift_ppm", "wander_cycles")})
-        report({f"cancel{cancel}_{args.periods}_cpu_s": cpu})
-
+        for trim in args.gain_trim:
+            before = cpu_seconds()
+            run, start = modulator_run(corner, fit, args.band, args.icp_code, trim, word, cancel, args.periods,
+                                       lfsr_state(LFSR_SKIP, args.seed))
+            prefix = f"cancel{cancel}_trim{trim}"
+            report({f"{prefix}_cpu_s": cpu_seconds() - before})
+            for length in sorted(set(args.windows + [args.periods])):
+                for index in range(args.periods // length):
+                    figures = record_figures(run["t"], run["phase"], word, length, start + index * length / F_REF)
+                    report({f"{prefix}_{length}_{index}_{name}": figures[name] for name in
+                            ("jitter_ps", "spur_dbc", "spur_hz", "spur_detected", "drift_ppm", "wander_cycles")})
 
 if __name__ == "__main__":
     try:

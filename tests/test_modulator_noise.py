@@ -258,8 +258,34 @@ def test_record_off_frequency_fails(ppm):
         mn.record_figures(t, cycles, WORD, PERIODS, 100 / 50e6)
 
 
-@pytest.mark.parametrize("arguments", [{"seed": 2}, {"cancel": 2}, {"periods": 8}])
+@pytest.mark.parametrize("arguments", [{"seed": 0}, {"seed": 1 << 23}, {"cancel": 2}, {"periods": 8}])
 def test_record_arguments_fail_before_any_run(arguments):
     keywords = {"cancel": 1, **arguments}
     with pytest.raises(ModelError):
         mn.modulator_record(None, None, 4, 1, 1, WORD, **keywords)
+
+
+# dither sequence
+
+def test_lfsr_first_steps_from_reset():
+    assert mn.lfsr_state(0) == 1
+    assert mn.lfsr_state(5) == 1 << 5
+    # bit 17 reaches the feedback first, then bit 22 shifts out and feeds back
+    assert mn.lfsr_state(18) == (1 << 18) | 1
+    assert mn.lfsr_state(23) == (1 << 5) | 1
+
+
+def test_lfsr_steps_add_up():
+    assert mn.lfsr_state(3000) == mn.lfsr_state(1000, mn.lfsr_state(2000))
+    assert mn.lfsr_state(100, 5) != mn.lfsr_state(100, 6)
+
+
+def test_lfsr_ones_are_balanced_after_the_skip_and_sparse_before():
+    outputs = []
+    state = mn.lfsr_state(mn.LFSR_SKIP)
+    for _ in range(2000):
+        outputs.append(state >> 22 & 1)
+        state = mn.lfsr_state(1, state)
+    assert abs(np.mean(outputs) - 0.5) < 0.03
+    early = [mn.lfsr_state(k) >> 22 & 1 for k in range(500)]
+    assert np.mean(early) < 0.3
