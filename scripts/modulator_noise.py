@@ -211,8 +211,8 @@ def record_figures(t, cycles, word, periods, start):
 
 def modulator_run(corner, fit, band, icp_code, gain_trim, word, cancel, periods, lfsr, name=None):
     """Model run from the presets at the lock point, long enough for SETTLE_PERIODS and then periods
-    reference periods, with the dither LFSR set to lfsr once the registers are written; returns
-    the run and the time at which the record starts."""
+    reference periods, with the dither LFSR set to lfsr once the modulator is out of reset;
+    returns the run and the time at which the record starts."""
     carrier = F_REF * modellib.word_ratio(word)
     period = 1 / carrier
 
@@ -265,7 +265,7 @@ def modulator_record(corner, fit, band, icp_code, gain_trim, word, cancel, seed=
     figures["cpu_s"] = cpu_seconds() - before
     log(f"cancel {cancel}: {periods} periods at N = {modellib.word_ratio(word):.6g}, band {band}, pump code "
         f"{icp_code}, gain trim {gain_trim}: {figures['jitter_ps']:.3f} ps, spur {figures['spur_dbc']:.1f} dBc at "
-        f"{figures['spur_hz'] / 1e6:.4f} MHz{'' if figures['spur_detected'] else ' (limit, no line stands out)'}, "
+        f"{figures['spur_hz'] / 1e6:.4f} MHz{'' if figures['spur_detected'] else ' (lobe power, no line stands out)'}, "
         f"{figures['cpu_s']:.0f} CPU s")
     return figures
 
@@ -300,6 +300,7 @@ def main():
                     figures = record_figures(run["t"], run["phase"], word, length, start + index * length / F_REF)
                     report({f"{prefix}_{length}_{index}_{name}": figures[name] for name in
                             ("jitter_ps", "spur_dbc", "spur_hz", "spur_detected", "drift_ppm", "wander_cycles")})
+
 
 if __name__ == "__main__":
     try:

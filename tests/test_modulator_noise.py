@@ -289,3 +289,49 @@ def test_lfsr_ones_are_balanced_after_the_skip_and_sparse_before():
     assert abs(np.mean(outputs) - 0.5) < 0.03
     early = [mn.lfsr_state(k) >> 22 & 1 for k in range(500)]
     assert np.mean(early) < 0.3
+
+
+# the record around a stand-in for the model
+
+class StandIn:
+    def __init__(self, folder, echo=True):
+        self.work, self.runs, self.echo, self.plusargs = folder, {}, echo, []
+
+    def edge(self, corner, fit, plusargs, preset, after, word):
+        self.plusargs.append(plusargs)
+        return 200e-9, 0.25
+
+    def run(self, corner, fit, name, tstop, plusargs, ref_start, preset, resolution, enable_at, slow):
+        self.plusargs.append(plusargs)
+        t = np.arange(0.0, tstop, resolution)
+        log = self.work / f"{name}.log"
+        lfsr = [arg for arg in plusargs if arg.startswith("+lfsr=")][0][6:]
+        log.write_text(f"dither lfsr = {lfsr} at 54.965 ns\n" if self.echo else "no hook\n")
+        corner.runs[name] = log
+        return {"t": t, "phase": CARRIER * t + tone(t, 0.01 / (2 * np.pi), 15.625e6)}
+
+
+def stand_in(monkeypatch, tmp_path, echo=True):
+    model = StandIn(tmp_path, echo)
+    monkeypatch.setattr(modellib, "first_feedback_edge", model.edge)
+    monkeypatch.setattr(modellib, "run_model", model.run)
+    monkeypatch.setattr(modellib, "lock_point", lambda fit, band, target: (0.717, 240e6))
+    return model
+
+
+def test_record_of_a_stand_in_model(monkeypatch, tmp_path):
+    model = stand_in(monkeypatch, tmp_path)
+    lines = []
+    figures = mn.modulator_record(model, None, 4, 1, 1, WORD, 1, log=lines.append)
+    assert figures["jitter_ps"] == pytest.approx(0.01 / math.sqrt(2) / (2 * np.pi * CARRIER) * 1e12, rel=0.01)
+    assert figures["spur_dbc"] == pytest.approx(20 * math.log10(0.01 / 2), abs=0.1)
+    assert figures["cpu_s"] >= 0 and len(lines) == 1
+    lfsr = f"+lfsr={mn.lfsr_state(mn.LFSR_SKIP)}"
+    assert all(lfsr in plusargs and "+cancel=1" in plusargs and "+trim=1" in plusargs
+               for plusargs in model.plusargs)
+
+
+def test_model_without_the_lfsr_hook_fails(monkeypatch, tmp_path):
+    model = stand_in(monkeypatch, tmp_path, echo=False)
+    with pytest.raises(ModelError, match="LFSR"):
+        mn.modulator_record(model, None, 4, 1, 1, WORD, 0, log=lambda line: None)
