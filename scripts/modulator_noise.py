@@ -92,16 +92,22 @@ def drift_ppm(t, phase, carrier):
     return float(slope / (2 * np.pi * _positive(carrier, "carrier")) * 1e6)
 
 
-def phase_psd(phase, rate):
+def phase_psd(phase, rate, segment=None):
     """One-sided PSD of a uniformly sampled phase record in rad^2/Hz, Hann window, linear trend removed.
 
     The sum of psd * df over every bin is the variance of the record, so psd / 2 is L(f) for
-    small phase deviations.
+    small phase deviations. With segment (samples), the PSD is the mean over Hann segments of
+    that length overlapping by half, which weights the record evenly at a coarser resolution.
     """
     phase = _record(phase, "phase", 64)
     rate = _positive(rate, "rate")
-    frequency, psd = signal.periodogram(phase, rate, window="hann", detrend="linear", scaling="density")
-    return frequency, psd
+    if segment is None:
+        return signal.periodogram(phase, rate, window="hann", detrend="linear", scaling="density")
+    segment = int(segment)
+    if not 64 <= segment <= phase.size:
+        raise ModelError(f"segment of {segment} samples for a record of {phase.size}")
+    return signal.welch(phase, rate, window="hann", nperseg=segment, noverlap=segment // 2,
+                        detrend="linear", scaling="density")
 
 
 def band_variance(frequency, psd, low=BAND[0], high=BAND[1]):
@@ -281,6 +287,8 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--windows", type=int, nargs="*", default=[],
                         help="also cut the run into consecutive records of these lengths")
+    parser.add_argument("--welch", type=int, default=None,
+                        help="also the whole run's mean PSD over segments of this many periods")
     parser.add_argument("--work", default=None)
     args = parser.parse_args()
 
@@ -300,6 +308,12 @@ def main():
                     figures = record_figures(run["t"], run["phase"], word, length, start + index * length / F_REF)
                     report({f"{prefix}_{length}_{index}_{name}": figures[name] for name in
                             ("jitter_ps", "spur_dbc", "spur_hz", "spur_detected", "drift_ppm", "wander_cycles")})
+            if args.welch:
+                t, cycles = record_window(run["t"], run["phase"], start, args.periods)
+                frequency, psd = phase_psd(excess_phase(t, cycles, F_REF * modellib.word_ratio(word)),
+                                           F_REF * SAMPLES_PER_PERIOD, args.welch * SAMPLES_PER_PERIOD)
+                report({f"{prefix}_{args.periods}_welch{args.welch}_jitter_ps":
+                        jitter_seconds(frequency, psd, F_REF * modellib.word_ratio(word)) * 1e12})
 
 
 if __name__ == "__main__":

@@ -335,3 +335,21 @@ def test_model_without_the_lfsr_hook_fails(monkeypatch, tmp_path):
     model = stand_in(monkeypatch, tmp_path, echo=False)
     with pytest.raises(ModelError, match="LFSR"):
         mn.modulator_record(model, None, 4, 1, 1, WORD, 0, log=lambda line: None)
+
+
+def test_segment_mean_keeps_density_and_tone_power():
+    rng = np.random.default_rng(8)
+    sigma = 0.02
+    t = grid()
+    segment = 250 * mn.SAMPLES_PER_PERIOD
+    frequency, psd = mn.phase_psd(rng.normal(0, sigma, t.size), RATE, segment)
+    assert frequency[1] == pytest.approx(4 * 50e3)
+    assert np.mean(psd[10:-10]) == pytest.approx(2 * sigma ** 2 / RATE, rel=0.03)
+    frequency, psd = mn.phase_psd(tone(t, 0.01, 3.2e6), RATE, segment)
+    assert mn.jitter_seconds(frequency, psd, CARRIER) == pytest.approx(0.01 / math.sqrt(2) / (2 * np.pi * CARRIER),
+                                                                       rel=0.01)
+
+
+def test_segment_must_fit_the_record():
+    with pytest.raises(ModelError):
+        mn.phase_psd(np.zeros(1000), RATE, 2000)
