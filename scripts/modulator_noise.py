@@ -19,8 +19,8 @@ SETTLE_PERIODS = 100
 # a Hann line spreads over its own bin and two on each side
 LINE_HALF_WIDTH = 2
 FLOOR_HALF_WIDTH = 16
-# in white noise the largest of 150 lobes reached 13 times the floor's share once in 300
-# records, so a line must hold 16 times that share to count as a spur
+# white noise fills the largest of 150 lobes to 4.6 times the floor's share on average and to
+# 13 times once in 300 records, so a line must hold 16 times that share to count
 LINE_THRESHOLD = 16.0
 LFSR_BITS = 23
 LFSR_SKIP = 4096

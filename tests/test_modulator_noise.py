@@ -353,3 +353,11 @@ def test_segment_mean_keeps_density_and_tone_power():
 def test_segment_must_fit_the_record():
     with pytest.raises(ModelError):
         mn.phase_psd(np.zeros(1000), RATE, 2000)
+
+
+def test_white_noise_holds_no_line_at_any_fractional_offset():
+    rng = np.random.default_rng(9)
+    offsets = mn.fractional_offsets(WORD, CARRIER / 2)
+    for _ in range(40):
+        frequency, psd = spectrum(rng.normal(0, 1e-3, PERIODS * mn.SAMPLES_PER_PERIOD))
+        assert not mn.largest_spur(frequency, psd, offsets)[2]
