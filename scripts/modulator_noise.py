@@ -19,7 +19,7 @@ SETTLE_PERIODS = 100
 # a Hann line spreads over its own bin and two on each side
 LINE_HALF_WIDTH = 2
 FLOOR_HALF_WIDTH = 16
-# white noise fills the largest of 150 lobes to 4.6 times the floor's share on average and to
+# white noise fills the largest of 150 lobes to 4.6 times the floor's share in a typical record and
 # 13 times once in 300 records, so a line must hold 16 times that share to count
 LINE_THRESHOLD = 16.0
 LFSR_BITS = 23
