@@ -78,6 +78,11 @@ def pump_duties(period, pfd_pulse, t_ref=1 / modellib.F_REF):
     return {"up": (2 * period + pfd_pulse) / t_ref, "dn": (period + pfd_pulse) / t_ref, "dac": 4 * period / t_ref}
 
 
+# record lengths within about 1.2 dB of 5000-period records at tt (runs/modulator_noise.txt); the
+# residue with cancellation on is the slower to converge, and reads high when short
+RECORD_PERIODS = {1: 1000, 0: 500}
+
+
 def edge_sigma(white_relative, delay):
     """rms jitter of an edge through a path of gates, from each stage's white current noise.
 
@@ -595,7 +600,7 @@ def main():
     # the modulator's residue, cancellation on and off, at the trim the cold start left
     modulator = {}
     if record is not None:
-        records = {cancel: record(corner, fit, band, code, trim, word, cancel, seed=1,
+        records = {cancel: record(corner, fit, band, code, trim, word, cancel, seed=1, periods=RECORD_PERIODS[cancel],
                                   log=lambda text: print(text, file=sys.stderr))
                    for cancel in (1, 0)}
         found = modulator_shares(records[1], records[0], target)
