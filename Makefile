@@ -8,7 +8,7 @@ COSIM_SOURCES := $(wildcard rtl/*.sv) model/divider_model.sv model/retimer_model
 	model/pll_cosim.sv
 BLOCKS := bias pfd pump dac filter ring buffer divider retimer signdet fcount slowtune
 
-.PHONY: all build layout test test-measure test-model test-dsm signoff lock loop-words cycles-words match-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth cold-starts clean
+.PHONY: all build layout test test-measure test-model test-dsm signoff lock loop-words cycles-words match-words loop-trim blocks oscillator behavioural transistor-lock logic-bench logic-synth flow cold-starts clean
 
 all: build
 
@@ -63,6 +63,9 @@ logic-synth:
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang rtl/*.sv; synth -top pll_ctrl; dfflibmap -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; abc -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; opt_clean; stat -liberty $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 	grep -E "cells|Chip area" build/logic/synth.log | tail -3
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # the drawn cell's configuration runs beside the loop's at the lowest priority, so that it takes
 # only the cores that the loop's long benches leave idle
