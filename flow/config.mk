@@ -14,6 +14,9 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 
+# ABC maps the modulator's adders faster than the kit's full-adder chains
+export ADDER_MAP_FILE :=
+
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.50
 export TNS_END_PERCENT  = 100

@@ -30,9 +30,10 @@ set_output_delay -clock ref_clk -min 0.0 $ref_outputs
 set_input_delay -clock dck -max 2.5 [get_ports sign]
 set_input_delay -clock dck -min 1.2 [get_ports sign]
 
-# the divider bench's window for p at a 10-period division at 1.1 GHz closes 2.3 ns after dck
-# (p_window_late_ns); the DAC code is needed later, at r1 after that division
-set modulator_budget 2.3
+# p must settle before the next divider edge, where the divider takes it. The shortest division,
+# 10 periods, occurs only below N = 12, so that edge comes at least three periods of 1.67 ns
+# after r7, less the retimer's 0.5 ns at ss. The DAC code is needed later, at the next r1.
+set modulator_budget 4.5
 set modulator_outputs [get_ports {p[*] therm[*] bin[*]}]
 set_output_delay -clock dck -max [expr {$dck_period - $modulator_budget}] $modulator_outputs
 set_output_delay -clock dck -min 0.0 $modulator_outputs
@@ -42,7 +43,9 @@ set trim_outputs [get_ports {gain_trim[*] offset_trim[*]}]
 set_output_delay -clock dck -max [expr {0.5 * $dck_period}] $trim_outputs
 set_output_delay -clock dck -min 0.0 $trim_outputs
 
-# asynchronous inputs, each into synchronisers
+# asynchronous inputs, each into synchronisers; the input delay gives their paths a start,
+# and the maximum delays below replace its clock
+set_input_delay -clock ref_clk 0.0 [get_ports {count[*] dacen rst_n}]
 # the Gray count steps every two VCO periods (1.8 ns at 1.1 GHz), so its bits are held within 1.5 ns
 set_max_delay 1.5 -ignore_clock_latency -from [get_ports {count[*]}]
 set_false_path -hold -from [get_ports {count[*]}]

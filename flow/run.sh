@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 work=${SIGNOFF_DIR:-$root/build/flow}/orfs
-cores=${NUM_CORES:-2}
+cores=2
 
 # a fresh run directory every time, so no stage is taken from an older run
 rm -rf "$work"
