@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -73,12 +74,12 @@ def antenna_violations(route_log):
 
 def check_corners(log_text):
     """The final report must have read the slow and fast views and no other."""
-    read = dict(re.findall(r"^read_liberty -corner (\S+) (\S+)\s*$", log_text, re.M))
+    views = dict(re.findall(r"^read_liberty -corner (\S+) (\S+)\s*$", log_text, re.M))
     for corner, library in CORNERS.items():
-        if corner not in read or Path(read[corner]).name != library:
+        if corner not in views or Path(views[corner]).name != library:
             raise BenchError(f"the final report did not read {library} for corner {corner}")
-    if set(read) != set(CORNERS):
-        raise BenchError(f"the final report read corners {sorted(read)}")
+    if set(views) != set(CORNERS):
+        raise BenchError(f"the final report read corners {sorted(views)}")
 
 
 def check_derates(sdc_text):
@@ -130,7 +131,14 @@ def logic_cells(log_text):
 def metric(metrics, key):
     if key not in metrics:
         raise BenchError(f"no {key} in the final metrics")
-    return float(metrics[key])
+    try:
+        value = float(metrics[key])
+    except (TypeError, ValueError):
+        raise BenchError(f"{key} is not a number: {metrics[key]!r}") from None
+    # OpenSTA gives about 1e30 where no path was timed
+    if not math.isfinite(value) or abs(value) >= 1e29:
+        raise BenchError(f"{key} is {value}, so nothing was timed")
+    return value
 
 
 def figures(work):

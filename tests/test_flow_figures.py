@@ -58,6 +58,15 @@ def test_negative_slack_keeps_its_sign(run):
     assert figures["hold_slack_ns"] == pytest.approx(-0.031)
 
 
+@pytest.mark.parametrize("value", [1e30, "N/A", None, float("nan")])
+def test_untimed_slack_fails(run, value):
+    metrics = json.loads((run / PLACES["report.json"]).read_text())
+    metrics["finish__timing__hold__ws"] = value
+    (run / PLACES["report.json"]).write_text(json.dumps(metrics))
+    with pytest.raises(BenchError):
+        flow_figures.figures(run)
+
+
 def test_power_follows_corner_names_in_either_order(run):
     text = (run / PLACES["finish.rpt"]).read_text()
     head, body = text.split("Corner: slow\n")
