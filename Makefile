@@ -150,7 +150,7 @@ cold-starts: build
 	done; done; } > runs/model_cold_starts.txt
 	cat runs/model_cold_starts.txt
 
-# loop and cycles benches with the DAC held at code 0, side by side, against the tt figures of
+# loop and cycles benches with the DAC code held at 32, side by side, against the tt figures of
 # .ci/run of b26ed33 with cancellation on
 cancel-off: build
 	@status=0; \
@@ -184,7 +184,8 @@ define cross_sim
 endef
 
 # bench, transistor corner, passive corner. signoff sets res and cap only through a corner of the
-# locked limits file, so the corner's own decks are run again by ngspice with the passive lines swapped
+# locked limits file, so the corner's own decks are run again by ngspice with the passive lines
+# swapped, under the .spiceinit that signoff wrote for the corner's run
 define cross_passive
 	-for run in $(CROSS_DIR)/$(1)_$(2)/spec/$(1)/*/; do \
 		copy=$(CROSS_DIR)/$(1)_$(2)_rc_$(3)/$$(basename $$run); \
@@ -193,7 +194,8 @@ define cross_passive
 			-e 's/parameters_cap_[a-z]*\.spice/parameters_cap_$(3).spice/' \
 			-e 's/rescap\/res_[a-z]*__cap_[a-z]*/rescap\/res_$(3)__cap_$(3)/' \
 			-e '1s/res [a-z]*, cap [a-z]*/res $(3), cap $(3)/' $$copy/run.sp && \
-		(cd $$copy && ngspice -b run.sp > run.log 2>&1; echo "exit status $$?" >> run.log); \
+		(cd $$copy && SPICE_USERINIT_DIR=$(CURDIR)/$(CROSS_DIR)/$(1)_$(2)/spice ngspice -b run.sp > run.log 2>&1; \
+			echo "exit status $$?" >> run.log); \
 	done
 
 endef
