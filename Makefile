@@ -172,7 +172,7 @@ cancel-off: build
 CROSS_DIR := build/crossings
 CROSS_BENCHES := bias_block pfd_block pump_block filter_block buffer_block buffer divider_block retimer_block \
 	fcount_block slowtune_block ring_block signdet_block
-PASSIVE_BENCHES := bias_block pump_block filter_block buffer_block buffer ring_block slowtune_block signdet_block
+PASSIVE_BENCHES := bias_block pump_block dac_block filter_block buffer_block buffer ring_block slowtune_block signdet_block
 SLOW_COLD := --corner ss --at vdd=1.71 --at temp=-40
 FAST_HOT := --corner ff --at vdd=1.71 --at temp=125
 
