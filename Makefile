@@ -173,6 +173,7 @@ CROSS_DIR := build/crossings
 CROSS_BENCHES := bias_block pfd_block pump_block filter_block buffer_block buffer divider_block retimer_block \
 	fcount_block slowtune_block ring_block signdet_block
 PASSIVE_BENCHES := bias_block pump_block dac_block filter_block buffer_block buffer ring_block slowtune_block signdet_block
+ALL_BENCHES := $(CROSS_BENCHES) $(filter-out $(CROSS_BENCHES),$(PASSIVE_BENCHES))
 SLOW_COLD := --corner ss --at vdd=1.71 --at temp=-40
 FAST_HOT := --corner ff --at vdd=1.71 --at temp=125
 
@@ -221,7 +222,7 @@ endif
 	  echo "conditions: tt (--corner tt), slow_cold ($(SLOW_COLD)), fast_hot ($(FAST_HOT)), ss and ff as"; \
 	  echo "defined, ss_rc_low and ff_rc_high (the ss and ff decks rerun by ngspice -b with the kit's low or"; \
 	  echo "high resistor and capacitor corner in place of the corner's own)"; } > runs/crossings_blocks.txt
-	@for bench in $(CROSS_BENCHES); do for condition in tt slow_cold fast_hot ss ff; do \
+	@for bench in $(ALL_BENCHES); do for condition in tt slow_cold fast_hot ss ff; do \
 		out=$(CROSS_DIR)/$${bench}_$$condition.txt; [ -f $$out ] || continue; \
 		{ echo; echo "$$bench $$condition"; sed 's/^/  /' $$out; } >> runs/crossings_blocks.txt; \
 		for run in $(CROSS_DIR)/$${bench}_$$condition/spec/$$bench/*/; do \
