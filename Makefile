@@ -162,7 +162,7 @@ noise: build
 	status=0; $(SIGNOFF) sim $(CONFIG) noise --corner tt $(if $(NOISE_OPTIONS),-D "noise_options=$(NOISE_OPTIONS)") \
 		|| status=$$?; \
 	cp $(NOISE_DIR)/phase_noise.png doc/phase_noise.png && exit $$status
-=======
+
 # loop and cycles benches with the DAC code held at 32, side by side, against the tt figures of
 # .ci/run of b26ed33 with cancellation on
 cancel-off: build
