@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -125,14 +126,15 @@ def model_response(bench, band, vlock, icp, step_ps, cancel, trim):
     fit, _ = modellib.fit_corner(corner, bench.word.f_target)
     model_vlock, _ = modellib.lock_point(fit, band, bench.word.f_target)
     return modellib.phase_step(corner, fit, band, model_vlock, icp, bench.word.value, step_ps * 1e-12, MODEL_TSTOP,
-                               trim=trim, cancel=cancel)
+                               trim=trim, cancel=cancel, require_settled=bool(cancel))
 
 
 def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     band, freqs, vlock, kvco, icp = bench.presets()
     model = model_response(bench, band, vlock, icp, step_ps, cancel, trim)
+    # with cancellation off the model need not settle, and the transistor loop then runs its whole limit
     settling = model["settling"]
-    tstop = min(tstop_limit, settling + WINDOW + 0.2e-6)
+    tstop = tstop_limit if math.isnan(settling) else min(tstop_limit, settling + WINDOW + 0.2e-6)
     delays = fit_retimer(bench, band, vlock)
     period = bench.word.period
     plusargs = preset_plusargs(bench.word, band, icp, trim, cancel, reset_ns=1.0, external=True)
@@ -189,7 +191,8 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     t_stop = waves["ref"][0][-1]
     shift = t_ref0 - model["ref_start"]
     agreement = modellib.agreement_pct(model["t"] + shift, model["vctrl"], *waves["vctrl"], t_ref0,
-                                       t_ref0 + max(settling, AGREEMENT_SPAN), baseline=t_lock - period)
+                                       t_ref0 + (tstop - WINDOW if math.isnan(settling) else max(settling, AGREEMENT_SPAN)),
+                                       baseline=t_lock - period)
     div_edges = measure.crossings(*waves["div"], bench.vdd / 2, "rise")
     counted = div_edges[div_edges > t_stop - WINDOW - 2 / F_REF]
     lock_ppm, _ = measure.frequency_error_ppm(ring_edges(counted, bench.work / "logic.txt"), bench.word.f_target,
@@ -204,7 +207,6 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     figures = {
         "lock_ppm": lock_ppm,
         "agreement_pct": agreement,
-        "model_settling_us": settling * 1e6,
         "run_us": tstop * 1e6,
         "cp_swing_mv": peak * 1e3,
         "cp_above_vctrl_mv": high * 1e3,
@@ -219,6 +221,8 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         "word_n": bench.word.n,
         "gain_trim": trim,
     }
+    if not math.isnan(settling):
+        figures["model_settling_us"] = settling * 1e6
     figures.update({f"retimer_{key}_ps": value * 1e12 for key, value in delays.items()})
     report(figures)
 

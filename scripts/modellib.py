@@ -1102,7 +1102,7 @@ def manual_plusargs(band, icp_code, word, trim=None, cancel=1):
 
 
 def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None, cancel=1, limit_ppm=100,
-               start_cycles=START_CYCLES, gate=True):
+               start_cycles=START_CYCLES, gate=True, require_settled=True):
     """Run the model from preset band, vctrl, pump code and word with the reference moved by step seconds.
 
     The reference starts at the lock point of the first comparison after the modulator has taken
@@ -1110,7 +1110,8 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
     (positive: reference late). Until then feedback edges and DAC windows are kept off the loop
     (gate=False lets them act from the start, as on transistors). The slow tuning path stays
     held, as in the transistor runs that this response is compared with. Returns the record,
-    the frequency error and the settling time from the first reference edge.
+    the frequency error and the settling time from the first reference edge, which is nan for a
+    record that does not settle where require_settled is false.
     """
     plusargs = manual_plusargs(band, icp_code, word, trim, cancel)
     period = 1 / (F_REF * word_ratio(word))
@@ -1120,7 +1121,12 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
                        enable_at=ref_start - period / 2 if gate else 0.0, slow=False)
     ends, ppm = frequency_ppm(record["t"], record["phase"], F_REF * word_ratio(word), 16 / F_REF)
     record.update({"ref_start": ref_start + step, "ppm_t": ends, "ppm": ppm})
-    record["settling"] = settled_at(ends, ppm, limit_ppm, 0.5e-6) - (ref_start + step)
+    try:
+        record["settling"] = settled_at(ends, ppm, limit_ppm, 0.5e-6) - (ref_start + step)
+    except NotSettled:
+        if require_settled:
+            raise
+        record["settling"] = math.nan
     return record
 
 
