@@ -39,7 +39,8 @@ First review
      - A trim that keeps stepping in lock adds 11 to 13 ps rms
      - blocks jitter
      - the trim is frozen after start-up until a re-run is asked
-     - logic bench and noise bench (to come)
+     - logic bench (built); noise bench, with the modulator's records at the gain trim that the
+       model's cold start leaves (built, ``runs/noise_tt.txt``)
    * - 4
      - Code 64 wraps to 0; e without the dither drifts out of range
      - blocks jitter in use
@@ -70,7 +71,7 @@ First review
      - CI over its time aim
      - costs CI time
      - model split into dynamics and noise, fixed 3 µs settling, faults on short benches
-     - ``.ci/run`` prints the wall time of each stage (built)
+     - ``.ci/run`` prints the wall and CPU time of each stage and of the whole run (built)
    * - 10
      - A frequency word written in two parts asks for ±5 % for one division
      - blocks use by the power manager
