@@ -336,3 +336,21 @@ def lock_point(lateness, charge):
     if gain <= 0:
         raise MeasureError(f"charge falls as the feedback edge comes later (gain {_show(gain)}): wrong sign")
     return float(-intercept / gain), float(gain)
+
+
+def kick_steps(reference, kicked, index, spacing, period, charge):
+    """Phase step per unit charge (rad/C) of each kick, from clock edges with and without the kicks.
+
+    Kick k falls between reference edges index[k] and index[k] + 1; its step is the change of the
+    kicked run's edge offset from that edge to spacing edges later. A late edge is a phase lag.
+    """
+    reference = _edges(reference, "reference edges", 2)
+    kicked = _edges(kicked, "kicked edges", 2)
+    count = min(reference.size, kicked.size)
+    offset = kicked[:count] - reference[:count]
+    steps = []
+    for k in index:
+        if k < 0 or k + spacing >= count:
+            raise MeasureError(f"no clock edge {spacing} after edge {k} of {count}")
+        steps.append(-2 * np.pi * (offset[k + spacing] - offset[k]) / period / charge)
+    return np.array(steps)

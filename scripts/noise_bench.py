@@ -40,24 +40,6 @@ class BenchError(RuntimeError):
 
 # measurement
 
-def kick_steps(reference, kicked, index, spacing, period, charge):
-    """Phase step per unit charge (rad/C) of each kick, from clock edges with and without the kicks.
-
-    Kick k falls between reference edges index[k] and index[k] + 1; its step is the change of the
-    kicked run's edge offset from that edge to spacing edges later. A late edge is a phase lag.
-    """
-    reference = measure._edges(reference, "reference edges", 2)
-    kicked = measure._edges(kicked, "kicked edges", 2)
-    count = min(reference.size, kicked.size)
-    offset = kicked[:count] - reference[:count]
-    steps = []
-    for k in index:
-        if k < 0 or k + spacing >= count:
-            raise BenchError(f"no clock edge {spacing} after edge {k} of {count}")
-        steps.append(-2 * np.pi * (offset[k + spacing] - offset[k]) / period / charge)
-    return np.array(steps)
-
-
 def on_grid(frequency, density, grid):
     """A .noise density (per Hz) on the offsets, interpolated in log-log."""
     frequency, density = budget._spectrum(frequency, density, "density")
@@ -301,7 +283,7 @@ def ring_noise(bench, band, vctrl, vint, f_target, grid, kicks=KICKS, spacing=KI
     plan = [(edges[i] + phases[k // 2] * period, KICK_NODES[k % 2], 1 if k % 2 == 0 else -1)
             for k, i in enumerate(index)]
     kicked = kick_run(bench, band, vctrl, plan, "kick_kicked", tstop, step)
-    steps = kick_steps(edges, kicked, index, spacing, period, KICK_CHARGE)
+    steps = measure.kick_steps(edges, kicked, index, spacing, period, KICK_CHARGE)
     sensitivity = {"p": steps[0::2], "n": steps[1::2]}
 
     parts = {}

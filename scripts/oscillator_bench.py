@@ -379,22 +379,8 @@ OFFSET = 1e6
 
 
 def kick_sensitivity(ref_edges, kick_edges, kick_index, period, charge):
-    """Phase step per unit charge (rad/C) of each kick, from clock edges with and without the kicks.
-
-    Kick k falls between reference edges kick_index[k] and kick_index[k] + 1; its step is read from the
-    edge offsets just before it and just before the next kick.
-    """
-    ref = measure._array(ref_edges, "ref_edges", 2)
-    kicked = measure._array(kick_edges, "kick_edges", 2)
-    n = min(ref.size, kicked.size)
-    offset = kicked[:n] - ref[:n]
-    steps = []
-    for k in kick_index:
-        after = k + KICK_SPACING
-        if after >= n:
-            raise MeasureError(f"no clock edge {after} after the kick at edge {k}")
-        steps.append(-2 * np.pi * (offset[after] - offset[k]) / period / charge)
-    return np.array(steps)
+    """Phase step per unit charge (rad/C) of each kick, read KICK_SPACING edges after it."""
+    return measure.kick_steps(ref_edges, kick_edges, kick_index, KICK_SPACING, period, charge)
 
 
 def ring_noise_deck(bench, pbias, nbias):

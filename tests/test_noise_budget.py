@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
 import noise_bench  # noqa: E402
 import noise_budget as budget  # noqa: E402
 from noise_budget import BudgetError  # noqa: E402
@@ -201,10 +202,10 @@ def test_kick_steps_sign_and_size():
     kicked = reference.copy()
     kicked[12:] += 2e-12
     kicked[24:] -= 1e-12
-    steps = noise_bench.kick_steps(reference, kicked, [10, 22], 4, period, 1e-15)
+    steps = measure.kick_steps(reference, kicked, [10, 22], 4, period, 1e-15)
     assert steps == approx([-2 * np.pi * 2e-3 / 1e-15, 2 * np.pi * 1e-3 / 1e-15])
-    with pytest.raises(noise_bench.BenchError):
-        noise_bench.kick_steps(reference, kicked, [38], 4, period, 1e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_steps(reference, kicked, [38], 4, period, 1e-15)
 
 
 def test_on_grid_power_law_and_range():
