@@ -106,7 +106,8 @@ make test    # python tests, modulator testbench, then signoff run on both confi
 exits non-zero. `.ci/run` installs what the tests need and calls `make test`.
 
 The project needs these tools of the machine: ngspice 45 with d_cosim, Icarus Verilog 13
-(iverilog and vvp, with ngspice's ivlng shim), OpenVAF, Yosys with read_slang, Python 3 with
+(iverilog and vvp, with ngspice's ivlng shim), OpenVAF, Yosys with read_slang, OpenROAD-flow-scripts
+at `$FLOW_HOME` with its sky130hd platform, Python 3 with
 the packages of `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command. `signoff run signoff/diptych.toml` judges every row of the specification,
 and `signoff run signoff/pump_dac.toml` judges the drawn pump and DAC (DRC, LVS, extraction and
@@ -127,6 +128,10 @@ Other targets:
 | `make match-words` | the match bench at N = 11.3 and 22 at tt, records in `runs/` |
 | `make loop-trim TRIM=1` | the loop bench at tt with a DAC gain trim, record in `runs/` |
 | `make behavioural` | the first behavioural loop |
+| `make noise` | the noise bench at tt, then `doc/phase_noise.png` |
+| `make flow` | the logic through the kit's OpenROAD flow, slow and fast corners |
+| `make cancel-off` | the loop and cycles benches at tt with cancellation off, records in `runs/` |
+| `make crossings-blocks` | every block bench at the crossings of the ranges (about 3 CPU hours), `runs/crossings_blocks.txt` |
 | `make transistor-lock` | the settling run with every block on transistors (hours of CPU) |
 
 ## Documents
