@@ -1866,9 +1866,260 @@ UP/DN mismatch and the DAC's half-scale charge set up to 0.2 T from r3. That off
 term linear in e into the first moment of the comparison's charge, which the sign-LMS takes
 for a gain error, by about 0.01 % a picosecond.
 
+Noise bench
+-----------
+
+``scripts/noise_bench.py`` estimates the integrated jitter from 10 kHz to 25 MHz at
+965.625 MHz, one corner a run. It first finds the loop that the cold start leaves at the
+corner, as the model bench does (band, pump code, gain trim, lock vctrl and K_VCO at that
+band, loaded filter impedance). Every device source is then referred to the output through
+that loop with ``scripts/noise_budget.py``: the ring's own noise through 1/(1 + G), current
+noise into cp through 2πN/I_CP and G/(1 + G), vctrl noise through K_VCO/f and 1/(1 + G),
+edge-time noise at div through 2πf_out and G/(1 + G). ngspice's devices are silent in
+transient, so every device share is an estimate from simulated sensitivities and .noise.
+The reference is taken as noiseless.
+
+.. list-table:: sources
+   :header-rows: 1
+
+   * - Source
+     - How it is found
+   * - ring
+     - impulse sensitivity from 8 charge kicks of 1 fC on each of the first stage's source and
+       sink nodes, 3 periods apart, at the lock band and vctrl; white stage noise from .noise of
+       replica devices at their gate voltages; flicker and the bias network through the gate
+       gains measured by forcing each gate 5 mV, with one .noise of the frequency that both
+       gates set, so their correlation is kept
+   * - pump and DAC
+     - .noise of the current into cp in four states (UP, DN, DAC at code 32, all off) on the
+       extracted pump_dac; white noise weighted by each state's share of the period, flicker by
+       its square
+   * - filter
+     - .noise at vctrl of the filter's resistors, loaded as in lock
+   * - slow tuning path
+     - its devices' share of the ring's bias .noise
+   * - divider and retimer
+     - ck to div delay of the retimer and the current noise of one kit flip-flop's devices
+   * - modulator
+     - the model in lock from presets at the cold start's band, code and trim, with
+       cancellation on (1000 reference periods) and off (500), seed 1; its quantization noise
+       is deterministic, and its phase record gives the spectrum and the fractional spur
+       (``scripts/modulator_noise.py``)
+
+The ring's estimate with 8 kicks a node is within 0.06 dB of one with 24 kicks a node 6
+periods apart at a seventh of the CPU time, and the modulator's records are within 1.2 dB of
+5000-period records (``runs/noise_tt.txt``, ``runs/modulator_noise.txt``). A corner costs
+about 9.5 CPU minutes.
+
+.. list-table:: noise bench, ``signoff sim signoff/diptych.toml noise`` at commit 56a94ab (``runs/noise_tt.txt``), model loop fitted to the schematic blocks and the extracted pump_dac, estimate from device noise
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ring_phase_noise_dbc, ring at its lock point, 1 MHz (dBc/Hz)
+     - −82.11
+     - −85.62
+     - −80.52
+   * - jitter_ring_ps
+     - 19.81
+     - 13.88
+     - 19.16
+   * - jitter_pump_dac_ps
+     - 9.50
+     - 10.26
+     - 11.07
+   * - jitter_slowtune_ps
+     - 2.88
+     - 2.24
+     - 2.65
+   * - jitter_filter_ps
+     - 0.91
+     - 1.13
+     - 0.92
+   * - jitter_divider_ps
+     - 0.07
+     - 0.12
+     - 0.05
+   * - jitter_modulator_ps, cancellation on
+     - 3.03
+     - 2.28
+     - 3.57
+   * - jitter_ps, every source (row: at most 15)
+     - 22.38
+     - 17.59
+     - 22.58
+   * - jitter_modulator_off_ps
+     - 47.56
+     - 46.15
+     - 65.95
+   * - jitter_cancel_off_ps
+     - 52.48
+     - 49.34
+     - 69.62
+   * - cancel_gain_db (stretch: at least 6)
+     - 7.40
+     - 8.96
+     - 9.78
+   * - frac_spur_dbc, an upper bound (stretch: at most −40)
+     - −58.82
+     - −59.21
+     - −54.97
+   * - lock band, pump code, gain trim
+     - 4, 1, 1
+     - 2, 2, 5
+     - 7, 0, 4
+
+The ring sets the jitter row's miss. At its lock point it estimates −82.1 dBc/Hz at 1 MHz at
+tt, where its budget line needs −93 dBc/Hz, and the pump and DAC give 9.5 ps against a 3 ps
+line. About three quarters of the pump's UP-state noise at 1 MHz comes from the two 1/10
+replica sinks of its reference (``xsr`` and ``xsnr``), whose noise reaches the output about
+ten times larger through nref and the replica loop. The slow tuning path has no line in the
+budget and gives about 2.9 ps.
+
+The ring's estimate here departs from the oscillator bench's phase-noise mode, which stays
+for design runs. That mode runs at vctrl 0.85 V rather than at the lock point, takes its
+kicks on the ring output, where a device's mean sensitivity reads 2 to 4.6 times the forced
+gate's gain, and divides its stage terms by 4 and 8 where one-sided densities give 2.
+
+Flow
+----
+
+``flow/run.sh`` takes ``pll_ctrl`` through the kit's stock OpenROAD-flow-scripts (sky130hd)
+in a fresh run directory under ``build/``, and ``scripts/flow_figures.py`` reads the figures
+from the flow's final report, metrics and routing log. The flow repairs and times both
+corners in one session, ss_100C_1v60 and ff_n40C_1v95, with 5 % early and late derates on
+cells and nets and setup and hold margins of 0.1 ns. The slow view lies below the supply
+range (1.60 V), and the kit has no view at 125 °C. ABC maps the modulator's adders, because
+the kit's full-adder chains left its start path 0.29 ns short at the slow corner.
+
+.. list-table:: constraints, ``flow/pll_ctrl.sdc``
+   :header-rows: 1
+
+   * - Clock, port or path
+     - Constraint
+     - Reason
+   * - ref_clk
+     - 20 ns
+     - reference
+   * - dck
+     - 18 ns
+     - shortest division, 10 periods at 550 MHz
+   * - register port, reference-domain outputs
+     - 4 ns outside ref_clk
+     - a fifth of the period
+   * - sign
+     - 1.2 to 2.5 ns after dck
+     - sb to sign, 1.21 to 2.03 ns (signdet bench)
+   * - p, therm, bin
+     - within 4.5 ns of dck
+     - next divider edge: three periods of 1.67 ns below N = 12, less the retimer's delay
+   * - gain_trim, offset_trim
+     - within half a dck period
+     - at most one step in 16 comparisons
+   * - count, dacen, rst_n
+     - at most 1.5, 1.0 and 20 ns, no hold check
+     - synchronisers; Gray step of two VCO periods, lock window of two periods
+   * - ref_clk to dck and back
+     - at most 18 ns, no hold check
+     - handshake synchronisers and held words
+   * - start word
+     - at most 38 ns into dck registers, 20 ns to p, therm and bin
+     - frozen a reference period before hold falls
+
+.. list-table:: flow, routed logic, ``signoff sim signoff/diptych.toml flow --corner tt`` (commit 8d5655a, 18.3 CPU minutes)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - setup_slack_ns, worst of slow and fast
+     - 0.339
+   * - hold_slack_ns, worst of slow and fast
+     - 0.105
+   * - route_violations, after detailed routing
+     - 0
+   * - antenna_violations
+     - 0
+   * - cells, fill, tap and antenna cells aside
+     - 5269
+   * - cell_area_um2
+     - 45345
+   * - core_area_um2
+     - 101888
+   * - power_slow_mw, power_fast_mw, default activity
+     - 4.02, 5.80
+
+The worst setup path is dacen into the lock detector's first sample at the slow corner
+(0.38 ns against its 1.0 ns bound), then therm, which leaves 4.05 ns after dck. The worst
+hold path is the reset release into the sequencer at the fast corner. The power is OpenSTA's
+estimate with its default input activity and dck at 18 ns, not a simulated workload. Note
+that p, code, therm and bin pass through a multiplexer on ``starting`` after their registers,
+and that path is the slowest modulator output. The divider bench still feeds p 1.2 ns after
+dck, and it has not been rerun with the routed logic's delay.
+
+Cancellation off
+----------------
+
+With the cancel bit of the control register low, the modulator holds the DAC code at 32,
+so the DAC sinks a fixed charge and the pump carries the divider's accumulated error into
+the filter. The noise bench runs the modulator's record both ways at every corner, and the
+cycles and loop benches take ``-D cancel=0`` (``make cancel-off``).
+
+.. list-table:: cancellation off against on, tt, N = 19.3125
+   :header-rows: 1
+
+   * - Figure
+     - Off
+     - On
+     - Run and source
+   * - jitter, 10 kHz to 25 MHz (ps rms)
+     - 52.5
+     - 22.4
+     - noise bench (``runs/noise_tt.txt``), estimate from device noise and the model's
+       quantization noise
+   * - modulator's share alone (ps rms)
+     - 47.6
+     - 3.0
+     - the same
+   * - wrong counts and wrong-signed corrections
+     - 0
+     - 0
+     - cycles bench, every block on transistors (``runs/cycles_tt_cancel_off.txt``)
+   * - phase after ten comparisons, the modulator's lateness removed (ps)
+     - 86.3
+     - 4 to 35
+     - the same
+   * - power (mW)
+     - 5.36
+     - 5.37
+     - the same
+   * - lock_ppm, last microsecond
+     - 518, model
+     - 35.1
+     - the loop bench's model record (``runs/loop_tt_cancel_off.txt``); its transistor run has no record yet
+
+Crossings
+---------
+
+Every block's shortest bench was run at the crossings that the specification's ranges
+allow: ss transistors at 1.71 V and −40 °C with high passives (slow-cold), ff transistors at
+1.71 V and 125 °C with low passives (fast-hot), and ss or ff transistors with the opposite
+resistor and capacitor corner (``make crossings-blocks``, ``runs/crossings.txt``, schematic
+blocks and the extracted pump_dac). signoff takes the resistor and capacitor corner only
+from a corner of the locked configuration, so the passive crossings are the ss and ff decks
+that signoff wrote, rerun by ngspice with the kit's other resistor and capacitor sections.
+
+Every block but the divider keeps its function there. The pump holds its current within
+1.6 % over 0.45 to 1.25 V, fcount, signdet and the slow tuning path work as at tt, and the
+duty stays within 47.7 to 49.9 % over ten mismatch samples. At slow-cold the divider counts
+16 where 14 is asked in every 1.1 GHz division, the PFD's reset loop is 335 ps against 150
+to 250 ps, the retimer's windows spread 32.9 ps against 30 ps, the untrimmed DAC needs
++24 % of gain trim against the ±20 % available, and the 0.60 V preset sits 8.8 mV below its
+tap. The ring's slowest band at 0.60 V stays above 550 MHz at fast-hot (561 MHz) and with ss
+transistors and low passives (571 to 584 MHz). Each of these stands in ``signoff/pending``.
+
 Not run yet
 -----------
 
-- The noise bench, the flow of the logic, the runs at the crossings of the ranges and the
-  runs with cancellation off.
 - A settling run with every block on transistors at ss and ff.
