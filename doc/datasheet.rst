@@ -579,26 +579,26 @@ no figure below is random jitter.
      - 1
      - drift bench, 10 µs ramp for 100 µs
      - model
-   * - jitter, integrated 10 kHz to 25 MHz at 965.625 MHz, ps rms
+   * - jitter, integrated 10 kHz to 25 MHz at 965.625 MHz, ps rms (missed)
      - ≤ 15
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - noise bench
-     - model, estimate from device noise
+     - 22.38
+     - 17.59
+     - 22.58
+     - noise bench at commit 56a94ab (``runs/noise_tt.txt``)
+     - model loop, estimate from device noise
    * - cancel_gain, jitter with cancellation off against on, dB (stretch)
      - ≥ 6
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - noise bench
-     - model
-   * - frac_spur, dBc (stretch)
+     - 7.40
+     - 8.96
+     - 9.78
+     - noise bench at commit 56a94ab
+     - model loop, estimate from device noise
+   * - frac_spur, dBc (stretch), an upper bound where no line stands out
      - ≤ −40
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - noise bench
+     - −58.8
+     - −59.2
+     - −55.0
+     - noise bench at commit 56a94ab
      - model
    * - ref_spur, pump ripple with the oscillator gain, dBc
      - ≤ −32
@@ -672,29 +672,32 @@ no figure below is random jitter.
      - RTL in Icarus
    * - setup_slack, slow and fast, 5 % derate, ns
      - ≥ 0
-     - not measured yet
+     - 0.339
      -
      -
-     - flow
+     - flow bench at commit 8d5655a (``runs/flow.txt``)
      - routed logic
    * - hold_slack, slow and fast, 5 % derate, ns
      - ≥ 0
-     - not measured yet
+     - 0.105
      -
      -
-     - flow
+     - flow bench at commit 8d5655a (``runs/flow.txt``)
      - routed logic
    * - route_violations
      - 0
-     - not measured yet
+     - 0
      -
      -
-     - flow
+     - flow bench at commit 8d5655a (``runs/flow.txt``)
      - routed logic
 
-No row of this run is missed. The loop configuration does not run the match bench, so its
-own dac_match row stands open with that reason, and the jitter and flow rows stand open
-because their benches are not built yet. The drawn pump_dac is DRC clean, matches its
+The jitter row is missed at every corner. The ring in the design gives 19.8 ps of it at tt
+(−82.1 dBc/Hz at 1 MHz at its lock point) and the pump and DAC 9.5 ps, and it stands open
+until the ring is replaced. The jitter, stretch and flow figures come from the noise and flow
+benches run alone at the commits named, not from the ``.ci/run`` of b26ed33. The loop
+configuration does not run the match bench, so its own dac_match row stands open with that
+reason. The drawn pump_dac is DRC clean, matches its
 schematic in LVS (212 devices, 30 ports) and covers 19414 µm².
 
 Cancellation off
@@ -711,17 +714,26 @@ sinks its half-scale charge but no longer follows e.
      - Cancellation off
      - Run
    * - jitter, ps rms
-     - not measured yet
-     - not run yet
-     - noise bench
-   * - lock_ppm, transistor loop
+     - 22.38 / 17.59 / 22.58
+     - 52.48 / 49.34 / 69.62
+     - noise bench at commit 56a94ab, model loop, estimate from device noise
+   * - modulator's share of the jitter, ps rms
+     - 3.03 / 2.28 / 3.57
+     - 47.56 / 46.15 / 65.95
+     - the same, the model's quantization noise
+   * - lock_ppm, loop bench, last microsecond
      - 35.1 / 27.9 / 41.4
-     - not run yet
-     - loop bench with ``--cancel 0``
-   * - cycles errors
+     - 518 at tt, model
+     - loop bench with ``-D cancel=0`` (``runs/loop_tt_cancel_off.txt``); its transistor run has
+       no record yet
+   * - cycles errors, every block on transistors
      - 0 / 0 / 0
-     - not run yet
-     - cycles bench with ``--cancel 0``
+     - 0 at tt
+     - cycles bench with ``-D cancel=0`` at commit e064915 (``runs/cycles_tt_cancel_off.txt``)
+   * - power, analog blocks, mW
+     - 5.37 at tt
+     - 5.36 at tt
+     - the same
 
 Power
 -----
@@ -774,8 +786,9 @@ deck at a time, and repeated the tt figures of the band and drift rows above.
      - 5.37
      - cycles bench, ``.ci/run`` of commit b26ed33
    * - logic
-     - not measured yet
-     - the flow's power estimate, not part of the transistor figure
+     - 4.02 to 5.80
+     - the flow's estimate at the slow and fast corners with OpenSTA's default activity and dck
+       at 18 ns (``runs/flow.txt``, commit 8d5655a), not part of the transistor figure
 
 The 0.77 mW between the cycles bench and the sum of the blocks holds the divider, the pump
 and DAC and the filter's hold gates, which no block bench measures, and the difference
@@ -794,10 +807,12 @@ Phase noise
 
 .. image:: phase_noise.png
 
-The phase noise by source is plotted by the noise bench, which is not built yet. It will
-combine simulated sensitivities with the devices' .noise at the cycle's bias points, so the
-plot and the jitter row are estimates, because ngspice has no periodic noise analysis and
-its devices are silent in transient.
+The phase noise by source at tt is plotted by the noise bench (``make noise``, model loop
+fitted to the schematic blocks and the extracted pump_dac). It combines simulated
+sensitivities with the devices' .noise at the cycle's bias points, so the plot and the
+jitter row are estimates, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The modulator's curves are its quantization noise in the noiseless
+model with cancellation on and off.
 
 Limitations
 -----------
