@@ -42,8 +42,9 @@ Figures of `signoff run signoff/diptych.toml` and `signoff run signoff/pump_dac.
 wire loads. The model rows come from the model fitted at each corner to that run's own block
 simulations, and judge the loop that the model's cold start leaves, from rest, with the band
 and pump code that the logic chose. Every row that is missed or not built yet stands in
-`signoff/pending` with its reason. Random jitter is not estimated yet, and a transient run's
-devices are noiseless.
+`signoff/pending` with its reason. A transient run's devices are noiseless, so the jitter row
+is an estimate from simulated sensitivities and device noise, referred to the output through
+the model's loop (the noise bench).
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -64,6 +65,12 @@ devices are noiseless.
 | dac_match, DAC charge step against the pump's after trim, worst of ten mismatch samples | at most 3 % | 2.40 | 2.73 | −2.41 | match bench, trims from −20 and +20 % starts (`signoff/pump_dac.toml`) | extracted pump_dac, schematic sign detector, retimer, PFD and filter |
 | logic_bench, failed checks of 311 | 0 | 0 |  |  | logic bench | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
+| jitter, 10 kHz to 25 MHz at 965.625 MHz, missed | at most 15 ps | 22.38 | 17.59 | 22.58 | noise bench, commit 56a94ab (`runs/noise_tt.txt`) | model loop fitted at the corner, estimate from device noise |
+| cancel_gain, stretch, jitter with cancellation off against on | at least 6 dB | 7.40 | 8.96 | 9.78 | noise bench, the same runs | the same, with the model's quantization noise |
+| frac_spur, stretch, an upper bound where no line stands out | at most −40 dBc | −58.8 | −59.2 | −55.0 | noise bench, the same runs | model |
+| setup_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.339 |  |  | flow bench, commit 8d5655a (`runs/flow.txt`) | routed logic |
+| hold_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.105 |  |  | flow bench, the same run | routed logic |
+| route_violations, after detailed routing | 0 | 0 |  |  | flow bench, the same run | routed logic |
 
 The power row is judged at tt; ss and ff are that run's own figures. The model bench prints
 the fit at the lock point beside its rows (2.076 MHz and 54.3° at tt, the same as the rows at
@@ -76,6 +83,14 @@ at every corner (`runs/model_cold_starts.txt`, schematic pump and DAC). The quie
 meets the phase-noise budget misses the band and drift rows, so it is kept as a record in
 `runs/ring_quiet/` and the ring above is the one of the corner work. Records of runs too long
 for CI and the attempts at the rows still missed are in `runs/`.
+
+The ring in the design estimates −82.1 dBc/Hz at 1 MHz at its lock point at tt, which alone
+gives 19.8 ps of the jitter, and the pump and DAC 9.5 ps. The jitter row therefore stays in
+`signoff/pending` until the ring is replaced. With cancellation off the same estimate reads
+52.5 ps at tt, and the cycles bench on transistors still counts and corrects without error
+(`runs/cycles_tt_cancel_off.txt`). The block benches at the crossings of the ranges are in
+`runs/crossings.txt`. The datasheet (`doc/datasheet.rst`) gives every row and the power by
+block.
 
 `signoff run signoff/pump_dac.toml` judges the drawn cell: DRC clean in Magic's full rules
 and the kit's KLayout deck, LVS matched by netgen (212 devices, 30 ports), 19414 µm², 1699 fF
