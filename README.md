@@ -107,6 +107,8 @@ configuration ended SIGNOFF OPEN, with every failed item in `signoff/pending`.
 
 ![lock transient](doc/lock_transient.png)
 
+![phase noise by source](doc/phase_noise.png)
+
 ## Use
 
 Two commands, from the project's root. Each sets up its own Python environment in
