@@ -1135,3 +1135,59 @@ just before the fixed clear reset the latch, and sign did not follow. The match 
 such an la as a decision and then fails on the sign output. The clear still comes a fixed
 delay after the latch clock. A clear that waits for la or lb, with the delay chain as a
 time-out, would let every decision inside the match bench's 3 ns complete; it is not built.
+
+Flow constraints taken from the wrong edge
+------------------------------------------
+
+The first flow runs put p, therm and bin within 1.2 ns of dck and the sign input 9 ns after
+dck, and timed every reference-to-dck path within one dck period. Setup came out −5.94 ns,
+because the start word reaches p through the modulator's start path and the sign path runs
+through lms, neither of which the design times that way. The constraints now follow the
+design (``flow/pll_ctrl.sdc``): p and the DAC code within 4.5 ns of dck, since divisions of
+10 occur only below N = 12, sign 1.2 to 2.5 ns after dck from the signdet bench, and the
+start word frozen a reference period before hold falls (``runs/flow.txt``).
+
+Full-adder chains on the modulator's start path
+-----------------------------------------------
+
+With the kit's full-adder cells the modulator's start path through its 19-bit sum into
+p_held left 0.29 ns of setup short at the slow corner before the clock tree was built.
+ABC now maps the adders (``ADDER_MAP_FILE`` empty in ``flow/config.mk``), and the routed
+setup slack is 0.339 ns.
+
+Ring estimate of the oscillator bench
+-------------------------------------
+
+The oscillator bench's phase-noise mode runs at vctrl 0.85 V rather than at the lock point,
+and its charge kicks on the ring output give each stage device a mean sensitivity 4.6 times
+(sources) and 2.1 times (sinks) the gain that forcing its gate measures, so its flicker terms
+read 13 and 6 dB high. Its stage terms also divide by 4 and 8 where one-sided densities give
+2. The noise bench therefore kicks the first stage's source and sink nodes, takes flicker and
+the bias network through the forced gate gains, and checks their sum against the fitted
+K_VCO, within 1.3 % at every corner (``runs/noise_tt.txt``). The design-run mode of the
+oscillator bench is left as it was.
+
+Sparse dither at the start of a record
+--------------------------------------
+
+The modulator's dither LFSR resets to 1, and its ones stay sparse for about 1000 steps (41
+in the first 250), which moved the output phase by a few picoseconds for the first 20 µs.
+A 1000-period record from reset read 3.07 ps against 2.92 ps. The model's wrapper now takes
+``+lfsr=N`` to start the register further along its sequence, and the noise records start
+4096 steps in (``runs/modulator_noise.txt``).
+
+Loop bench with cancellation off
+--------------------------------
+
+The loop bench sizes its transistor run from the model's settling time. With cancellation
+off the model's frequency never stays within 100 ppm, so the bench stopped before the
+transistor run. The transistor loop now runs its whole 3 µs limit where the model does not
+settle, and the agreement is taken over that run.
+
+Calibration settles short of the match
+--------------------------------------
+
+In the noise bench's cold start at tt the sign-LMS leaves the gain trim toggling between 0
+and 1, while the model's DAC matches the pump near trim 5.6. The 4.4 % gain error left adds
+about 0.6 ps to the modulator's residue (2.92 ps at trim 1 against 2.32 ps at trim 5,
+``runs/modulator_noise.txt``). The cause is not traced.
