@@ -43,9 +43,8 @@ the modulator's LSB dither, and it places the output 381 Hz above the word's nom
 
 The tuning curves of every band come from the oscillator bench at tt
 (``signoff sim signoff/diptych.toml oscillator --corner tt``, ``make oscillator``) on the
-schematic of bias, ring and buffer of commit e6db315. That run predates the slow tuning
-path and the 0.60 and 1.10 V presets, and the band rows under Performance come from the
-later run named there.
+schematic of bias, ring and buffer of commit 8da7d28 (424.5 to 1423.0 MHz over vctrl 0.60 to
+1.10 V, least overlap 6.61 %, the same figures as the band rows under Performance).
 
 Operating conditions
 --------------------
