@@ -722,9 +722,9 @@ sinks its half-scale charge but no longer follows e.
      - the same, the model's quantization noise
    * - lock_ppm, loop bench, last microsecond
      - 35.1 / 27.9 / 41.4
-     - 518 at tt, model
-     - loop bench with ``-D cancel=0`` (``runs/loop_tt_cancel_off.txt``); its transistor run has
-       no record yet
+     - 471.6 at tt
+     - loop bench with ``-D cancel=0`` at commit d49f621 (``runs/loop_tt_cancel_off.txt``),
+       schematic charge path with behavioural oscillator and dividers
    * - cycles errors, every block on transistors
      - 0 / 0 / 0
      - 0 at tt

@@ -2095,9 +2095,10 @@ cycles and loop benches take ``-D cancel=0`` (``make cancel-off``).
      - 5.37
      - the same
    * - lock_ppm, last microsecond
-     - 518, model
+     - 471.6
      - 35.1
-     - the loop bench's model record (``runs/loop_tt_cancel_off.txt``); its transistor run has no record yet
+     - loop bench at commit d49f621, extracted pump_dac, schematic charge path, behavioural
+       oscillator and dividers (``runs/loop_tt_cancel_off.txt``)
 
 Crossings
 ---------
