@@ -87,8 +87,9 @@ for CI and the attempts at the rows still missed are in `runs/`.
 The ring in the design estimates −82.1 dBc/Hz at 1 MHz at its lock point at tt, which alone
 gives 19.8 ps of the jitter, and the pump and DAC 9.5 ps. The jitter row therefore stays in
 `signoff/pending` until the ring is replaced. With cancellation off the same estimate reads
-52.5 ps at tt, and the cycles bench on transistors still counts and corrects without error
-(`runs/cycles_tt_cancel_off.txt`). The block benches at the crossings of the ranges are in
+52.5 ps at tt, the loop bench's frequency stays within 471.6 ppm against 35.1 ppm with it on
+(`runs/loop_tt_cancel_off.txt`), and the cycles bench on transistors still counts and corrects
+without error (`runs/cycles_tt_cancel_off.txt`). The block benches at the crossings of the ranges are in
 `runs/crossings.txt`. The datasheet (`doc/datasheet.rst`) gives every row and the power by
 block.
 
