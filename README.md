@@ -37,7 +37,8 @@ the kit's filter and `pll_ctrl` through d_cosim.
 ## Results
 
 Figures of `signoff run signoff/diptych.toml` and `signoff run signoff/pump_dac.toml`, run by
-`.ci/run` on a clean clone of commit b26ed33 with an empty HOME. Every bench simulates the extracted netlist of the drawn pump_dac
+`.ci/run` on a clean clone of commit 1b55cc0 with an empty HOME (every figure below is also that
+of the earlier clean-clone run of b26ed33, where both ran). Every bench simulates the extracted netlist of the drawn pump_dac
 (capacitance only, fingers merged) and the schematic of every other block, with estimated
 wire loads. The model rows come from the model fitted at each corner to that run's own block
 simulations, and judge the loop that the model's cold start leaves, from rest, with the band
@@ -65,10 +66,10 @@ the model's loop (the noise bench).
 | dac_match, DAC charge step against the pump's after trim, worst of ten mismatch samples | at most 3 % | 2.40 | 2.73 | −2.41 | match bench, trims from −20 and +20 % starts (`signoff/pump_dac.toml`) | extracted pump_dac, schematic sign detector, retimer, PFD and filter |
 | logic_bench, failed checks of 311 | 0 | 0 |  |  | logic bench | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
-| jitter, 10 kHz to 25 MHz at 965.625 MHz, missed | at most 15 ps | 22.38 | 17.59 | 22.58 | noise bench, commit 56a94ab (`runs/noise_tt.txt`) | model loop fitted at the corner, estimate from device noise |
+| jitter, 10 kHz to 25 MHz at 965.625 MHz, missed | at most 15 ps | 22.38 | 17.59 | 22.58 | noise bench (`runs/noise_tt.txt`) | model loop fitted at the corner, estimate from device noise |
 | cancel_gain, stretch, jitter with cancellation off against on | at least 6 dB | 7.40 | 8.96 | 9.78 | noise bench, the same runs | the same, with the model's quantization noise |
 | frac_spur, stretch, an upper bound where no line stands out | at most −40 dBc | −58.8 | −59.2 | −55.0 | noise bench, the same runs | model |
-| setup_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.339 |  |  | flow bench, commit 8d5655a (`runs/flow.txt`) | routed logic |
+| setup_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.339 |  |  | flow bench (`runs/flow.txt`) | routed logic |
 | hold_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.105 |  |  | flow bench, the same run | routed logic |
 | route_violations, after detailed routing | 0 | 0 |  |  | flow bench, the same run | routed logic |
 
@@ -99,8 +100,10 @@ of extracted wiring, and its planted layout fault caught by LVS. Its row dac_mat
 all 30 mismatch samples (`runs/match_ci_b26ed33.txt`), and that configuration ends SIGNOFF
 PASS. The loop configuration does not run the match bench, whose samples cost about 4 CPU
 minutes each, so its own dac_match row stays in `signoff/pending`.
-That `.ci/run` took 3058 s on eight cores, both configurations side by side. The loop
-configuration ended SIGNOFF OPEN, with every failed item in `signoff/pending`.
+That `.ci/run` took 1968 s on eight cores, both configurations side by side, and 216.7 CPU
+minutes (user and system of every child), over the 200 that a two-core machine allows; the
+item ci_cpu_time in `signoff/pending` holds it. The loop configuration ended SIGNOFF OPEN, with
+every failed item in `signoff/pending`, and the analog configuration SIGNOFF PASS.
 
 ![tuning curves](doc/tuning_curves.png)
 
