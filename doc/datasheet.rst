@@ -505,7 +505,8 @@ Performance
 -----------
 
 The figures below come from ``signoff run signoff/diptych.toml`` and ``signoff run
-signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit b26ed33. Corners are
+signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit 1b55cc0, which gave
+the same figures as the earlier run of b26ed33 for every row that both ran. Corners are
 tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
 The pump_dac cell is its extracted netlist (capacitance only) in every bench, and the other
 blocks are schematics with estimated wire loads. Model rows come from the behavioural model
@@ -693,8 +694,8 @@ no figure below is random jitter.
 
 The jitter row is missed at every corner. The ring in the design gives 19.8 ps of it at tt
 (−82.1 dBc/Hz at 1 MHz at its lock point) and the pump and DAC 9.5 ps, and it stands open
-until the ring is replaced. The jitter, stretch and flow figures come from the noise and flow
-benches run alone at the commits named, not from the ``.ci/run`` of b26ed33. The loop
+until the ring is replaced. The jitter, stretch and flow figures are those of the same ``.ci/run``, and of the noise and
+flow benches run alone at the commits named, which gave the same figures. The loop
 configuration does not run the match bench, so its own dac_match row stands open with that
 reason. The drawn pump_dac is DRC clean, matches its
 schematic in LVS (212 devices, 30 ports) and covers 19414 µm².
@@ -783,7 +784,7 @@ deck at a time, and repeated the tt figures of the band and drift rows above.
      - their benches print no supply current
    * - analog blocks in lock, whole core
      - 5.37
-     - cycles bench, ``.ci/run`` of commit b26ed33
+     - cycles bench, ``.ci/run`` of commits b26ed33 and 1b55cc0
    * - logic
      - 4.02 to 5.80
      - the flow's estimate at the slow and fast corners with OpenSTA's default activity and dck
