@@ -304,7 +304,7 @@ Register map
    * - 4
      - status
      - read; a write clears the refused and ring time-out flags
-     - 0
+     - 0x011000 (band 16, pump code 8)
      - see below
    * - 5
      - trims
