@@ -75,11 +75,11 @@ while point < 3
   alter vcode4 dc = $&b4
   let setting = settings[point]
   alter vset dc = $&setting
-  let tail = 12*(1 + 0.045*code)/1.05e9
+  let tail = 24*(1 + 0.045*code)/1.05e9
   let tend = 40e-9 + tail
   tran 10p $&tend 0 10p
 
-  * ten periods after the coupling capacitor has settled
+  * ten periods after the coupling capacitor has settled; the tail holds twenty at tt, so that ten fit at slow-cold
   let tailstart = tend - tail
   meas tran first_rise when v(clk)=$&half rise=1 td=$&tailstart
   meas tran tenth_rise when v(clk)=$&half rise=11 td=$&tailstart

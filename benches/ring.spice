@@ -56,7 +56,7 @@ destroy all
 * fastest band at the top of the window, slowest at the bottom, then the nominal band
 compose codes values 0 31 5 5 5
 compose settings values 1.1 0.6 0.8 0.9 0.85
-compose ends values 25e-9 65e-9 40e-9 40e-9 40e-9
+compose ends values 25e-9 130e-9 60e-9 60e-9 60e-9
 let found = vector(5)
 let power = vector(2)
 let point = 0
