@@ -1191,3 +1191,11 @@ In the noise bench's cold start at tt the sign-LMS leaves the gain trim toggling
 and 1, while the model's DAC matches the pump near trim 5.6. The 4.4 % gain error left adds
 about 0.6 ps to the modulator's residue (2.92 ps at trim 1 against 2.32 ps at trim 5,
 ``runs/modulator_noise.txt``). The cause is not traced.
+
+Block benches sized for tt
+--------------------------
+
+The buffer and ring block benches sized their measuring windows from tt frequencies, so at
+slow-cold the ring's slower bands gave too few edges and both benches stopped. The windows
+are now twice as long (20 periods at tt), and both benches measure at slow-cold with their
+tt figures unchanged (``runs/crossings.txt``).
