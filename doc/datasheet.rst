@@ -505,7 +505,7 @@ Performance
 -----------
 
 The figures below come from ``signoff run signoff/diptych.toml`` and ``signoff run
-signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit 1b55cc0, which gave
+signoff/pump_dac.toml``, run by ``.ci/run`` on clean clones of commits 1b55cc0 and 4d7f141, which gave
 the same figures as the earlier run of b26ed33 for every row that both ran. Corners are
 tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
 The pump_dac cell is its extracted netlist (capacitance only) in every bench, and the other
@@ -784,7 +784,7 @@ deck at a time, and repeated the tt figures of the band and drift rows above.
      - their benches print no supply current
    * - analog blocks in lock, whole core
      - 5.37
-     - cycles bench, ``.ci/run`` of commits b26ed33 and 1b55cc0
+     - cycles bench, ``.ci/run`` of commits b26ed33, 1b55cc0 and 4d7f141
    * - logic
      - 4.02 to 5.80
      - the flow's estimate at the slow and fast corners with OpenSTA's default activity and dck

@@ -37,7 +37,7 @@ the kit's filter and `pll_ctrl` through d_cosim.
 ## Results
 
 Figures of `signoff run signoff/diptych.toml` and `signoff run signoff/pump_dac.toml`, run by
-`.ci/run` on a clean clone of commit 1b55cc0 with an empty HOME (every figure below is also that
+`.ci/run` on a clean clone of commit 4d7f141 with an empty HOME (every figure below is also that
 of the earlier clean-clone run of b26ed33, where both ran). Every bench simulates the extracted netlist of the drawn pump_dac
 (capacitance only, fingers merged) and the schematic of every other block, with estimated
 wire loads. The model rows come from the model fitted at each corner to that run's own block
@@ -100,9 +100,10 @@ of extracted wiring, and its planted layout fault caught by LVS. Its row dac_mat
 all 30 mismatch samples (`runs/match_ci_b26ed33.txt`), and that configuration ends SIGNOFF
 PASS. The loop configuration does not run the match bench, whose samples cost about 4 CPU
 minutes each, so its own dac_match row stays in `signoff/pending`.
-That `.ci/run` took 1968 s on eight cores, both configurations side by side, and 216.7 CPU
-minutes (user and system of every child), over the 200 that a two-core machine allows; the
-item ci_cpu_time in `signoff/pending` holds it. The loop configuration ended SIGNOFF OPEN, with
+That `.ci/run` took 1702 s on eight cores, both configurations side by side, and 184.4 CPU
+minutes (user and system of every child), alone on the machine. The run of 1b55cc0, with
+another bench beside it, took 216.7 CPU minutes, so the margin to the 200 CPU minutes that a
+two-core machine allows is thin. The loop configuration ended SIGNOFF OPEN, with
 every failed item in `signoff/pending`, and the analog configuration SIGNOFF PASS.
 
 ![tuning curves](doc/tuning_curves.png)
