@@ -134,7 +134,8 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     model = model_response(bench, band, vlock, icp, step_ps, cancel, trim)
     # with cancellation off the model need not settle, and the transistor loop then runs its whole limit
     settling = model["settling"]
-    tstop = tstop_limit if math.isnan(settling) else min(tstop_limit, settling + WINDOW + 0.2e-6)
+    settled = not math.isnan(settling)
+    tstop = min(tstop_limit, settling + WINDOW + 0.2e-6) if settled else tstop_limit
     delays = fit_retimer(bench, band, vlock)
     period = bench.word.period
     plusargs = preset_plusargs(bench.word, band, icp, trim, cancel, reset_ns=1.0, external=True)
@@ -191,7 +192,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     t_stop = waves["ref"][0][-1]
     shift = t_ref0 - model["ref_start"]
     agreement = modellib.agreement_pct(model["t"] + shift, model["vctrl"], *waves["vctrl"], t_ref0,
-                                       t_ref0 + (tstop - WINDOW if math.isnan(settling) else max(settling, AGREEMENT_SPAN)),
+                                       t_ref0 + (max(settling, AGREEMENT_SPAN) if settled else tstop - WINDOW),
                                        baseline=t_lock - period)
     div_edges = measure.crossings(*waves["div"], bench.vdd / 2, "rise")
     counted = div_edges[div_edges > t_stop - WINDOW - 2 / F_REF]
@@ -221,7 +222,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         "word_n": bench.word.n,
         "gain_trim": trim,
     }
-    if not math.isnan(settling):
+    if settled:
         figures["model_settling_us"] = settling * 1e6
     figures.update({f"retimer_{key}_ps": value * 1e12 for key, value in delays.items()})
     report(figures)
