@@ -1,7 +1,10 @@
 `timescale 1ns / 1ps
 
 module band_search #(
-  parameter int KVCO_CYCLES = 48
+  parameter int KVCO_CYCLES = 48,
+  // threshold below the target, (5 CENTRE N64^2 >> 17) in 1/128 of a 40-cycle count: about half
+  // a band step, since the ring's band step in frequency grows as f^2
+  parameter int CENTRE = 21
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -61,6 +64,8 @@ module band_search #(
   logic        last_cycle;
   logic [16:0] measured;
   logic [16:0] wanted;
+  logic [21:0] n_square;
+  logic [16:0] centring;
   logic signed [20:0] target;
   logic signed [20:0] low;
   logic signed [20:0] offset;
@@ -92,10 +97,13 @@ module band_search #(
   assign last_cycle = cycle == 7'(window) + 7'd1;
   assign total_next = total + (in_window ? 10'(ring_step) : 10'd0);
 
-  // search decision against N in steps of 1/64, which is word[20:10]
+  // search decision against N in steps of 1/64, which is word[20:10], less half a band step,
+  // so that the kept band locks near the middle tap
+  assign n_square = 22'(word[20:10]) * 22'(word[20:10]);
+  assign centring = 17'((35'(n_square) * 35'(5 * CENTRE)) >> 17);
   assign measured = {total_next, 7'd0};
-  assign wanted   = window == 6'd40 ? (17'(word[20:10]) << 5) + (17'(word[20:10]) << 3)
-                                    : (17'(word[20:10]) << 3) + (17'(word[20:10]) << 1);
+  assign wanted   = window == 6'd40 ? (17'(word[20:10]) << 5) + (17'(word[20:10]) << 3) - centring
+                                    : (17'(word[20:10]) << 3) + (17'(word[20:10]) << 1) - (centring >> 2);
 
   // target and counts in 1/128 of a count over KVCO_CYCLES
   assign target = 21'(word[20:10]) * 21'(KVCO_CYCLES);

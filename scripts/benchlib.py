@@ -167,21 +167,14 @@ class Bench:
         return (edges.size - 1) / (edges[-1] - edges[0])
 
     def choose_band(self):
-        """Band whose frequency at vctrl 0.85 V lies nearest the target, by bisection (code 0 fastest)."""
-        target = self.word.f_target
-        low, high = 0, 31
-        tried = {}
-        while low < high:
-            band = (low + high) // 2
-            tried[band] = self.ring_frequency(band, 0.85)
-            if tried[band] > target:
-                low = band + 1
-            else:
-                high = band
-        for band in (low - 1, low):
-            if 0 <= band <= 31 and band not in tried:
-                tried[band] = self.ring_frequency(band, 0.85)
-        return min((b for b in tried if b in (low - 1, low)), key=lambda b: abs(tried[b] - target))
+        """Band that the search keeps for the word (modellib.choose_band), on the ring at 0.85 V."""
+        band = 0
+        for bit in range(4, -1, -1):
+            trial = band | 1 << bit
+            threshold = modellib.search_threshold(self.word.value, 40 if bit == 0 else 10)
+            if self.ring_frequency(trial, 0.85) >= threshold:
+                band = trial
+        return band
 
     def fit_ring(self, band):
         freqs = [self.ring_frequency(band, v) for v in VCTRL_POINTS]

@@ -19,6 +19,7 @@ WORD = 19 * 65536 + 20480
 CLOCK_LOAD = ("200f", "60f")
 SEARCH_PRESET = "01"
 RESET_BAND = 16
+BAND_CENTRE = 21
 COUNT_PRESETS = ("00", "10")
 ICP_TARGET = 200e-6 * 150e6
 N_NOMINAL = 19.3125
@@ -901,12 +902,31 @@ def run_model(corner, fit, name, tstop, plusargs, ref_start, phase_step=0.0, pre
     return {"t": t, **{n: waves[n][1] for n in names}}
 
 
-def choose_band(bands, target):
-    """Band whose frequency at the search preset is nearest the target, as the search ends."""
+def search_threshold(word, cycles):
+    """Frequency that a band must reach at the search preset to be kept in a step of the given
+    length, as rtl/band_search.sv compares its counts: the target less about half a band step."""
+    if cycles not in (10, 40):
+        raise ModelError(f"search steps are 10 or 40 cycles, not {cycles}")
+    n64 = int(word) >> 10
+    centring = (n64 * n64 * 5 * BAND_CENTRE) >> 17
+    wanted = n64 * cycles - (centring if cycles == 40 else centring >> 2)
+    return wanted * 2 * F_REF / (128 * cycles)
+
+
+def choose_band(bands, word):
+    """Band that the search keeps: successive approximation from band 16, keeping a trial band
+    while its frequency at the search preset reaches the threshold, the last step over 40 cycles."""
     bands = measure._array(bands, "bands", 32)
+    if bands.size != 32:
+        raise ModelError(f"{bands.size} bands, not 32")
     if np.any(np.diff(bands) >= 0):
         raise ModelError("band table not falling with the band code")
-    return int(np.argmin(np.abs(bands - target)))
+    band = 0
+    for bit in range(4, -1, -1):
+        trial = band | 1 << bit
+        if bands[trial] >= search_threshold(word, 40 if bit == 0 else 10):
+            band = trial
+    return band
 
 
 def tuning_points(vpre, window, spacing=0.015):
@@ -926,7 +946,7 @@ def fit_corner(corner, target, log=print):
     vpre = {sel: bias[f"vpre_{sel}"] for sel in ("00", "01", "10")}
     vref = vpre[SEARCH_PRESET]
     bands = ring_sweep(corner, bias, "ring_bands", [(band, vref) for band in range(32)], settle=4e-9, periods=8)
-    band = choose_band(bands, target)
+    band = choose_band(bands, frequency_word(target / F_REF))
 
     points = tuning_points(vpre, LOCK_WINDOW)
     curve = ring_sweep(corner, bias, "ring_curve", [(band, v) for v in points], settle=20e-9)

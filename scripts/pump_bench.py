@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from benchlib import C1, C2, C3  # noqa: E402
+import modellib  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -128,25 +129,23 @@ def oscillator_gain(points, freqs, target):
     return float(kvco), float(points[0] + (target - freqs[0]) / kvco)
 
 
-def search_band(frequency, bands, target):
-    """Band whose frequency is nearest target, for frequency(band) falling as the band code rises."""
-    if bands < 2:
-        raise MeasureError(f"{bands} bands")
-    low, high = 0, bands - 1
+def search_band(frequency, bands, word):
+    """Band that the search keeps for the register word (modellib.choose_band), by successive
+    approximation over bands codes, frequency(band) falling as the band code rises."""
+    if bands < 2 or bands & (bands - 1):
+        raise MeasureError(f"{bands} bands, not a power of two")
+    band = 0
     tried = {}
-    while low < high:
-        band = (low + high) // 2
+    bit = bands >> 1
+    while bit:
+        trial = band | bit
+        tried[trial] = frequency(trial)
+        if tried[trial] >= modellib.search_threshold(word, 40 if bit == 1 else 10):
+            band = trial
+        bit >>= 1
+    if band not in tried:
         tried[band] = frequency(band)
-        if tried[band] > target:
-            low = band + 1
-        else:
-            high = band
-    for band in (low - 1, low):
-        if 0 <= band < bands and band not in tried:
-            tried[band] = frequency(band)
-    near = [b for b in (low - 1, low) if b in tried]
-    best = min(near, key=lambda b: abs(tried[b] - target))
-    return best, tried
+    return band, tried
 
 
 def dac_bits(code):
@@ -250,7 +249,8 @@ class Bench:
         return (edges.size - 1) / (edges[-1] - edges[0])
 
     def oscillator(self):
-        band, tried = search_band(lambda b: self.ring_frequency(b, VCTRL_BAND), 2 ** len(self.bands), F_TARGET)
+        band, tried = search_band(lambda b: self.ring_frequency(b, VCTRL_BAND), 2 ** len(self.bands),
+                                  modellib.WORD)
         points = [VCTRL_BAND - VCTRL_STEP, VCTRL_BAND + VCTRL_STEP]
         freqs = [self.ring_frequency(band, v) for v in points]
         kvco, vlock = oscillator_gain(points, freqs, F_TARGET)

@@ -181,12 +181,41 @@ def test_frequency_held_linear_outside_window():
     assert fit.frequency(0, 1.2) == pytest.approx(inside + fit.bands[0] * 0.2 * 0.1)
 
 
-def test_choose_band_nearest():
-    bands = 1.3e9 * 0.97 ** np.arange(32)
-    assert modellib.choose_band(bands, bands[7] * 1.001) == 7
-    assert modellib.choose_band(bands, bands[8] * 0.999) == 8
+def test_search_threshold_half_band_below_target():
+    word = modellib.frequency_word(19.3125)
+    assert modellib.search_threshold(word, 40) == pytest.approx(965.625e6 * (1 - 1223 / 49440))
+    assert modellib.search_threshold(word, 10) == pytest.approx(965.625e6 * (1 - 305 / 12360))
+    low = modellib.search_threshold(modellib.frequency_word(11.0), 40) / 550e6
+    high = modellib.search_threshold(modellib.frequency_word(22.0), 40) / 1.1e9
+    assert 1 - low == pytest.approx(0.0141, abs=2e-4)
+    assert 1 - high == pytest.approx(0.0282, abs=2e-4)
     with pytest.raises(ModelError):
-        modellib.choose_band(bands[::-1], bands[7])
+        modellib.search_threshold(word, 20)
+
+
+def test_choose_band_centres_lock_point():
+    bands = 1.3e9 * 0.95 ** np.arange(32)
+    word = modellib.frequency_word(19.3125)
+    threshold = modellib.search_threshold(word, 40)
+    # band 9 just above the threshold is kept, although it is below the target
+    bands_above = bands * threshold * 1.001 / bands[9]
+    assert bands_above[9] < 965.625e6
+    assert modellib.choose_band(bands_above, word) == 9
+    # just below it, the faster band 8 is kept
+    assert modellib.choose_band(bands * threshold * 0.999 / bands[9], word) == 8
+    assert modellib.choose_band(bands * 0.1, word) == 0
+    assert modellib.choose_band(bands * 10, word) == 31
+    with pytest.raises(ModelError):
+        modellib.choose_band(bands[::-1], word)
+    with pytest.raises(measure.MeasureError):
+        modellib.choose_band(bands[:31], word)
+    with pytest.raises(ModelError):
+        modellib.choose_band(1.3e9 * 0.95 ** np.arange(33), word)
+
+
+def test_band_centre_matches_logic():
+    text = (modellib.ROOT / "rtl/band_search.sv").read_text()
+    assert f"parameter int CENTRE = {modellib.BAND_CENTRE}" in text
 
 
 # responses

@@ -524,6 +524,18 @@ module logic_tb;
     return best;
   endfunction
 
+  // word at which band b's 0.85 V frequency meets the search threshold, the target less
+  // (5 * 21 * N64^2 >> 17) of a 40-cycle count
+  function automatic real boundary_word(input int b);
+    real n, h;
+    n = model.band_frequency(b, 0.85) / 0.05;
+    repeat (6) begin
+      h = 5.0 * 21.0 * n * 64.0 / 131072.0 / 40.0;
+      n = model.band_frequency(b, 0.85) / 0.05 / (1.0 - h);
+    end
+    return n;
+  endfunction
+
   // pump code that sets I_CP K_VCO / N to 200 uA at 150 MHz/V and N 19.3125, from a
   // count difference over KVCO_CYCLES between 0.60 and 1.10 V; each count is within one
   // of the true one, so the difference is within two
@@ -623,7 +635,7 @@ module logic_tb;
   endtask
 
   initial begin
-    real took, error;
+    real took, error, n_boundary;
     real t_lock;
     bit reached;
     logic [23:0] status, value;
@@ -693,6 +705,15 @@ module logic_tb;
     read_reg(4'd4, status);
     check(status[18] == 1'b0, "ring time-out flag not cleared by a status write");
     $display("late_ring_lock_us = %0.3f", took / 1000.0);
+
+    // kept band: band 12 just below its boundary word, band 11 just above it
+    n_boundary = boundary_word(12);
+    cold_start("band_kept_below", n_boundary * 0.994, took);
+    check(band == 5'd12, $sformatf("band %0d kept below the boundary, not 12", band));
+    $display("band_kept_below = %0d", band);
+    cold_start("band_kept_above", n_boundary * 1.006, took);
+    check(band == 5'd11, $sformatf("band %0d kept above the boundary, not 11", band));
+    $display("band_kept_above = %0d", band);
 
     // pump code against the measured K_VCO
     model_tuning = 0.20;
