@@ -2,8 +2,8 @@
 
 module band_search #(
   parameter int KVCO_CYCLES = 48,
-  // threshold below the target, (5 CENTRE N64^2 >> 17) in 1/128 of a 40-cycle count: about half
-  // a band step, since the ring's band step in frequency grows as f^2
+  // threshold below the target, (5 CENTRE N4^2 >> 9) in 1/128 of a 40-cycle count with N4 the
+  // word in quarters: about half a band step, since the ring's band step in frequency grows as f^2
   parameter int CENTRE = 21
 ) (
   input  logic        clk,
@@ -64,7 +64,7 @@ module band_search #(
   logic        last_cycle;
   logic [16:0] measured;
   logic [16:0] wanted;
-  logic [21:0] n_square;
+  logic [10:0] centring_table [128];
   logic [16:0] centring;
   logic signed [20:0] target;
   logic signed [20:0] low;
@@ -99,8 +99,10 @@ module band_search #(
 
   // search decision against N in steps of 1/64, which is word[20:10], less half a band step,
   // so that the kept band locks near the middle tap
-  assign n_square = 22'(word[20:10]) * 22'(word[20:10]);
-  assign centring = 17'((35'(n_square) * 35'(5 * CENTRE)) >> 17);
+  for (genvar q = 0; q < 128; q++) begin : g_centring
+    assign centring_table[q] = 11'((q * q * 5 * CENTRE) >> 9);
+  end
+  assign centring = 17'(centring_table[word[20:14]]);
   assign measured = {total_next, 7'd0};
   assign wanted   = window == 6'd40 ? (17'(word[20:10]) << 5) + (17'(word[20:10]) << 3) - centring
                                     : (17'(word[20:10]) << 3) + (17'(word[20:10]) << 1) - (centring >> 2);

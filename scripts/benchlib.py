@@ -190,10 +190,13 @@ class Bench:
         return freqs, vlock, kvco
 
     def presets(self):
-        """Band, vctrl and pump code at this corner, as the start-up would leave them."""
+        """Band, vctrl and pump code at this corner, as the start-up would leave them: the pump code
+        comes from the chord between the count presets, taps 12 and 22 of 36, as the logic counts it."""
         band = self.choose_band()
         freqs, vlock, kvco = self.fit_ring(band)
-        return band, freqs, vlock, kvco, modellib.pump_code(kvco, self.word.n)
+        low, high = self.vdd * 12 / 36, self.vdd * 22 / 36
+        chord = (self.ring_frequency(band, high) - self.ring_frequency(band, low)) / (high - low)
+        return band, freqs, vlock, kvco, modellib.pump_code(chord, self.word.n)
 
     def controls(self, icp, trim=0):
         """Closed-loop static controls: vpre buffer off, preset 0.85 V, hold low, fcount idle."""

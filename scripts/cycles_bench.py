@@ -14,19 +14,20 @@ from benchlib import (C1, C2, C3, CLOCK_LOAD, COSIM_VVP, F_REF, Bench, BenchErro
 
 CORE = ("xcore vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0"
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0"
-        " vctrl cp tiehigh o5 o4 o3 o2 o1 o0 pll_core")
+        " vctrl cp tiehigh o5 o4 o3 o2 o1 o0 dacen pll_core")
 
 
 def logic(bench, band, icp, cancel, reset_ns):
-    """pll_ctrl with external timing, clocked by the transistor retimer's dck."""
+    """pll_ctrl with external timing, clocked by the transistor retimer's dck, its lock detector
+    sampling the transistor retimer's dacen."""
     plusargs = preset_plusargs(bench.word, band, icp, 0, cancel, reset_ns, external=True)
     ports = [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)] \
         + [f"p{k}" for k in range(4, -1, -1)] + [f"o{k}" for k in range(5, -1, -1)]
     lines = [
         f".model to_digital adc_bridge(in_low={bench.vdd / 2} in_high={bench.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
-        "adigital [dck] [dck_d] to_digital",
+        "adigital [dck dacen] [dck_d dacen_d] to_digital",
     ]
-    return lines + cosim_lines(bench, plusargs, {"dck": "dck_d"}, [], ports)
+    return lines + cosim_lines(bench, plusargs, {"dck": "dck_d", "dacen": "dacen_d"}, [], ports)
 
 
 def divider_start(prefix, vdd, pfd=True):

@@ -907,8 +907,8 @@ def search_threshold(word, cycles):
     length, as rtl/band_search.sv compares its counts: the target less about half a band step."""
     if cycles not in (10, 40):
         raise ModelError(f"search steps are 10 or 40 cycles, not {cycles}")
-    n64 = int(word) >> 10
-    centring = (n64 * n64 * 5 * BAND_CENTRE) >> 17
+    n64, n4 = int(word) >> 10, int(word) >> 14
+    centring = (n4 * n4 * 5 * BAND_CENTRE) >> 9
     wanted = n64 * cycles - (centring if cycles == 40 else centring >> 2)
     return wanted * 2 * F_REF / (128 * cycles)
 

@@ -24,7 +24,7 @@ cw_vpre vpre vss 10f
 
 .subckt pll_core vdd vss ref pd sel1 sel0 hold en icp3 icp2 icp1 icp0 band4 band3 band2 band1 band0
 + g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 p4 p3 p2 p1 p0 ck dck sign fg4 fg3 fg2 fg1 fg0 vctrl cp
-+ release o5 o4 o3 o2 o1 o0
++ release o5 o4 o3 o2 o1 o0 dacen
 xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold
 + icp3 icp2 icp1 icp0 g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl o5 o4 o3 o2 o1 o0 pll_charge
 xring vdd vss vctrl band4 band3 band2 band1 band0 iref_ring ringout itune ring

@@ -183,8 +183,8 @@ def test_frequency_held_linear_outside_window():
 
 def test_search_threshold_half_band_below_target():
     word = modellib.frequency_word(19.3125)
-    assert modellib.search_threshold(word, 40) == pytest.approx(965.625e6 * (1 - 1223 / 49440))
-    assert modellib.search_threshold(word, 10) == pytest.approx(965.625e6 * (1 - 305 / 12360))
+    assert modellib.search_threshold(word, 40) == pytest.approx(965.625e6 * (1 - 1215 / 49440))
+    assert modellib.search_threshold(word, 10) == pytest.approx(965.625e6 * (1 - 303 / 12360))
     low = modellib.search_threshold(modellib.frequency_word(11.0), 40) / 550e6
     high = modellib.search_threshold(modellib.frequency_word(22.0), 40) / 1.1e9
     assert 1 - low == pytest.approx(0.0141, abs=2e-4)

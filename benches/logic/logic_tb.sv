@@ -525,12 +525,12 @@ module logic_tb;
   endfunction
 
   // word at which band b's 0.85 V frequency meets the search threshold, the target less
-  // (5 * 21 * N64^2 >> 17) of a 40-cycle count
+  // (5 * 21 * N4^2 >> 9) of a 40-cycle count, N4 the word in quarters
   function automatic real boundary_word(input int b);
     real n, h;
     n = model.band_frequency(b, 0.85) / 0.05;
     repeat (6) begin
-      h = 5.0 * 21.0 * n * 64.0 / 131072.0 / 40.0;
+      h = 5.0 * 21.0 * $floor(n * 4.0) * $floor(n * 4.0) / 512.0 / (n * 64.0 * 40.0);
       n = model.band_frequency(b, 0.85) / 0.05 / (1.0 - h);
     end
     return n;
