@@ -1508,8 +1508,23 @@ Logic
 The control logic is ``rtl/pll_ctrl.sv`` around the modulator, with the register block,
 sequencer, band search, lock detector and calibration, one module a file. Its ports,
 registers, start-up sequence and the logic bench are in ``doc/registers.rst``. Yosys maps
-it to 2903 cells, 27 324 µm² and 468 flip-flops on sky130_fd_sc_hd at tt (``make
+it to 4092 cells, 35 622 µm² and 513 flip-flops on sky130_fd_sc_hd at tt (``make
 logic-synth``).
+
+The band search is a successive approximation from band 16 at the middle tap (17/36 of
+vdd), four steps of 10 reference cycles and a last one of 40. A trial band is kept while its
+count reaches the target less about half a band step, so the kept band locks near the middle
+tap rather than anywhere from the tap to a whole step below it. The ring's band step grows
+about as f² in frequency (its period is linear in the band code), so the threshold is
+lowered by (105·N4² >> 9)/128 of a 40-cycle count, with N4 the word in quarters, which is
+2.46 % of the target at N = 19.3125 and 1.41 % and 2.82 % at the range ends. The
+threshold comes from a table of 128 entries on N4 (``rtl/band_search.sv``).
+``modellib.search_threshold`` and ``modellib.choose_band`` make the same decisions on a
+table of band frequencies, and the oscillator, model, loop, cycles and pump benches keep
+their band by them. The logic bench checks the kept band on its own band table with the
+target 0.6 % either side of the word at which band 12 meets the threshold (cases
+``band_kept_below`` and ``band_kept_above``); the search without the offset keeps band 11
+and 10 there and fails both.
 
 Model
 -----
@@ -1709,10 +1724,12 @@ Loop and cycles benches
 
 ``scripts/loop_bench.py`` and ``scripts/cycles_bench.py`` share ``scripts/benchlib.py``.
 Both take the word (``-D word=…``) and size every window in VCO periods. Both first pick the
-band nearest the target at 0.85 V by a binary search on the transistor ring and buffer at
-the corner, fit its frequency at five vctrl points from 0.60 to 1.20 V with the ring
-output's wire load, and choose the pump code whose I_CP·K_VCO/N is nearest its nominal
-value (200 µA × 150 MHz/V at N = 19.3125), as the K_VCO count does. cp, vctrl and C2 are preset to the lock
+band that the search keeps, by the search's own successive approximation on the transistor
+ring and buffer at 0.85 V against its threshold (``modellib.search_threshold``), and fit its
+frequency at five vctrl points from 0.60 to 1.20 V with the ring output's wire load. The pump
+code is the one whose I_CP·K_VCO/N is nearest its nominal value (200 µA × 150 MHz/V at
+N = 19.3125) with K_VCO taken as the chord between the count presets (taps 12 and 22 of 36),
+as the K_VCO count takes it. cp, vctrl and C2 are preset to the lock
 voltage. The reference is a 50 MHz source through 200 Ω with 50 ps edges.
 
 The loop bench is the settling run. Bias, pfd, pump, dac, filter and signdet are on

@@ -1199,3 +1199,15 @@ The buffer and ring block benches sized their measuring windows from tt frequenc
 slow-cold the ring's slower bands gave too few edges and both benches stopped. The windows
 are now twice as long (20 periods at tt), and both benches measure at slow-cold with their
 tt figures unchanged (``runs/crossings.txt``).
+
+Kept band judged at another band
+--------------------------------
+
+The band search kept the slowest band that reached the target at the middle tap, so the loop
+locked anywhere from the tap to a whole band step below it, while the oscillator bench, the
+model's fit and the loop and cycles benches took the band nearest the target. At tt the loop
+locked on band 4 (vctrl 0.717 V in the noise bench's cold start) while every band figure came
+from band 5, and at ss on band 2 against band 3. The search's threshold now sits about half a
+band step below the target, and every bench keeps its band by the same rule
+(``modellib.choose_band``). The logic bench's ``band_kept_below`` and ``band_kept_above`` cases
+fail on the old search and pass on the new one.
