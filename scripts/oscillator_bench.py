@@ -11,12 +11,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import modellib  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 F_TARGET = 965.625e6
+F_REF = 50e6
+WORD_RANGE = (550e6, 1100e6)
+WORD_STEP = 1e6
 BANDS = 32
 LOW, MIDDLE, HIGH = 0.60, 0.85, 1.10
 KVCO_POINTS = (0.80, 0.90)
@@ -71,11 +75,103 @@ def least_overlap_pct(low, high):
     return float(overlap.min()), int(np.argmin(overlap))
 
 
-def chosen_band(middle, target):
-    """Band whose frequency at the middle of the window is nearest the target."""
-    middle = measure._array(middle, "middle")
+def kept_band(middle, target):
+    """Band that the search keeps for the target's word (modellib.choose_band), band 0 fastest."""
+    middle = measure._array(middle, "middle", BANDS)
     target = measure._scalar(target, "target")
-    return int(np.argmin(np.abs(middle - target)))
+    try:
+        return modellib.choose_band(middle, modellib.frequency_word(target / F_REF))
+    except modellib.ModelError as error:
+        raise MeasureError(f"band search: {error}") from None
+
+
+def curve_points(freqs):
+    """A band's three frequencies at LOW, MIDDLE and HIGH; they must rise with vctrl."""
+    freqs = measure._array(freqs, "curve", 3)
+    if freqs.size != 3:
+        raise MeasureError(f"curve of {freqs.size} points, not 3")
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError(f"frequency does not rise with vctrl: {freqs.tolist()}")
+    return freqs
+
+
+def lock_point(freqs, target):
+    """vctrl where the quadratic through a band's three points reaches the target, and its slope there.
+
+    The root taken is the one on the rising side of the quadratic; it may lie outside the window.
+    """
+    freqs = curve_points(freqs)
+    target = measure._scalar(target, "target")
+    below, above = MIDDLE - LOW, HIGH - MIDDLE
+    lower, upper = (freqs[1] - freqs[0]) / below, (freqs[2] - freqs[1]) / above
+    slope = (lower * above + upper * below) / (below + above)
+    curvature = (upper - lower) / (below + above)
+    offset = target - freqs[1]
+    discriminant = slope * slope + 4 * curvature * offset
+    if discriminant <= 0:
+        raise MeasureError(f"curve {freqs.tolist()} never rises through {target:.6g}")
+    root = np.sqrt(discriminant)
+    return float(MIDDLE + 2 * offset / (slope + root)), float(root)
+
+
+def slope_ratio(freqs):
+    """Slope over LOW to MIDDLE against MIDDLE to HIGH, larger over smaller."""
+    freqs = curve_points(freqs)
+    lower = (freqs[1] - freqs[0]) / (MIDDLE - LOW)
+    upper = (freqs[2] - freqs[1]) / (HIGH - MIDDLE)
+    return float(max(lower, upper) / min(lower, upper))
+
+
+def words(f_low, f_high, step):
+    """Register words for the frequencies from f_low to f_high in steps."""
+    targets = np.arange(f_low, f_high + step / 2, step)
+    if targets.size < 2:
+        raise MeasureError(f"no range of words from {f_low:.6g} to {f_high:.6g} Hz")
+    try:
+        grid = np.array(sorted({modellib.frequency_word(f / F_REF) for f in targets}))
+    except modellib.ModelError as error:
+        raise MeasureError(str(error)) from None
+    return grid
+
+
+def gain_survey(curves, grid):
+    """K_VCO/f at the lock point of the band that the search keeps for each word, over the words.
+
+    curves holds each band's frequencies at LOW, MIDDLE and HIGH, band 0 fastest.
+    """
+    try:
+        curves = np.asarray(curves, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"curves: not numeric ({error})") from None
+    if curves.shape != (BANDS, 3):
+        raise MeasureError(f"curves of shape {curves.shape}, not ({BANDS}, 3)")
+    if not np.isfinite(curves).all():
+        raise MeasureError("curves: a value is not finite")
+    grid = measure._array(grid, "words")
+    gains, locks, kept = [], [], []
+    for word in grid:
+        target = word / 65536 * F_REF
+        band = kept_band(curves[:, 1], target)
+        vlock, slope = lock_point(curves[band], target)
+        kept.append(band)
+        locks.append(vlock)
+        gains.append(slope / target)
+    gains = np.array(gains)
+    least, largest = int(np.argmin(gains)), int(np.argmax(gains))
+    used = sorted(set(kept))
+    ratios = [slope_ratio(curves[b]) for b in used]
+    return {
+        "kvco_over_f_least": float(gains[least]),
+        "kvco_over_f_least_mhz": grid[least] / 65536 * F_REF / 1e6,
+        "kvco_over_f_largest": float(gains[largest]),
+        "kvco_over_f_largest_mhz": grid[largest] / 65536 * F_REF / 1e6,
+        "kept_bands_lowest": used[0],
+        "kept_bands_highest": used[-1],
+        "lock_vctrl_lowest_v": min(locks),
+        "lock_vctrl_highest_v": max(locks),
+        "slope_ratio_largest": max(ratios),
+        "slope_ratio_band": used[int(np.argmax(ratios))],
+    }
 
 
 def drift_pct(f_from, f_to, f_reference):
@@ -525,8 +621,9 @@ def main():
         low, middle, high = curves[:, 0], curves[:, 1], curves[:, 2]
         overlap, worst = least_overlap_pct(low, high)
 
-        # the band the search leaves for the target, then its gain, drift and power
-        band = chosen_band(middle, F_TARGET)
+        # the band the search keeps for the target, then its gain, drift and power
+        band = kept_band(middle, F_TARGET)
+        survey = gain_survey(curves, words(*WORD_RANGE, WORD_STEP))
         slow, fast = f_slow[band] / 1.3, f_fast[band] * 1.3
         drift = [bench.point("kvco", band, KVCO_POINTS, slow, fast),
                  bench.point("supply_low", band, (MIDDLE,), slow, fast, vdd=bench.vdd * (1 - SUPPLY_STEP)),
@@ -577,6 +674,7 @@ def main():
                                                             pull_high + slow_up),
             "reach_margin_pct": min(min(reach_down), min(reach_up)),
             "power_mw": power,
+            **survey,
         }
     except (MeasureError, BenchError) as error:
         print(f"oscillator bench failed at {corner}: {error}", file=sys.stderr)

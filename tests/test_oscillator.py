@@ -101,16 +101,32 @@ def test_overlap_fails_on_mismatched_or_missing_input():
 
 # band choice, drift, pull and gain
 
-def test_chosen_band_nearest_in_both_orders():
-    assert bench.chosen_band([1100.0, 990.0, 950.0, 900.0], 965.625) == 2
-    assert bench.chosen_band([1100.0, 975.0, 940.0, 900.0], 965.625) == 1
+def band_table(f8, f9):
+    bands = 965.625e6 * 1.04 ** (8.5 - np.arange(32))
+    bands[8], bands[9] = f8, f9
+    return bands
 
 
-def test_chosen_band_fails_on_garbled_input():
+def test_kept_band_differs_from_nearest_in_both_orders():
+    bands = band_table(970e6, 945e6)
+    assert np.argmin(np.abs(bands - 965.625e6)) == 8
+    assert bench.kept_band(bands, 965.625e6) == 9
+    bands = band_table(1000e6, 940e6)
+    assert np.argmin(np.abs(bands - 965.625e6)) == 9
+    assert bench.kept_band(bands, 965.625e6) == 8
+
+
+def test_kept_band_fails_on_garbled_input():
     with pytest.raises(MeasureError):
-        bench.chosen_band([], 965.625)
+        bench.kept_band([], 965.625e6)
     with pytest.raises(MeasureError):
-        bench.chosen_band([1.0, "x"], 965.625)
+        bench.kept_band([1.0, "x"], 965.625e6)
+    with pytest.raises(MeasureError):
+        bench.kept_band(band_table(970e6, 945e6)[:31], 965.625e6)
+    with pytest.raises(MeasureError):
+        bench.kept_band(band_table(970e6, 945e6)[::-1], 965.625e6)
+    with pytest.raises(MeasureError):
+        bench.kept_band(band_table(970e6, float("nan")), 965.625e6)
 
 
 def test_drift_sign_and_scale():
@@ -195,3 +211,116 @@ def test_follow_margin_fails_on_missing_input():
         bench.follow_margin_pct([1.0, float("nan")], 5.0, 9.0)
     with pytest.raises(MeasureError):
         bench.follow_margin_pct([1.0], None, 9.0)
+
+
+# gain at the lock point over the words
+
+def curve(middle, slope, curvature=0.0):
+    return [middle + slope * x + curvature * x * x for x in (-0.25, 0.0, 0.25)]
+
+
+def test_lock_point_linear():
+    assert bench.lock_point(curve(900e6, 200e6), 950e6) == pytest.approx((1.10, 200e6))
+    assert bench.lock_point(curve(900e6, 200e6), 880e6) == pytest.approx((0.75, 200e6))
+
+
+def test_lock_point_curved_either_way():
+    assert bench.lock_point(curve(900e6, 200e6, 160e6), 921.6e6) == pytest.approx((0.95, 232e6))
+    assert bench.lock_point(curve(900e6, 200e6, -160e6), 918.4e6) == pytest.approx((0.95, 168e6))
+    assert bench.lock_point(curve(900e6, 200e6, 160e6), 881.6e6) == pytest.approx((0.75, 168e6))
+
+
+def test_lock_point_fails_on_bad_curves():
+    with pytest.raises(MeasureError, match="never rises"):
+        bench.lock_point(curve(900e6, 200e6, -160e6), 1000e6)
+    with pytest.raises(MeasureError, match="does not rise"):
+        bench.lock_point([940e6, 900e6, 860e6], 900e6)
+    with pytest.raises(MeasureError):
+        bench.lock_point([860e6, float("nan"), 940e6], 900e6)
+    with pytest.raises(MeasureError):
+        bench.lock_point([860e6, 940e6], 900e6)
+    with pytest.raises(MeasureError):
+        bench.lock_point(curve(900e6, 200e6), None)
+
+
+def test_slope_ratio_larger_over_smaller():
+    assert bench.slope_ratio(curve(900e6, 200e6, 160e6)) == pytest.approx(1.5)
+    assert bench.slope_ratio(curve(900e6, 200e6, -160e6)) == pytest.approx(1.5)
+    assert bench.slope_ratio(curve(900e6, 200e6, 320e6)) == pytest.approx(280 / 120)
+    assert bench.slope_ratio(curve(900e6, 200e6)) == pytest.approx(1.0)
+
+
+def test_words_cover_the_range():
+    grid = bench.words(550e6, 1100e6, 1e6)
+    assert grid.size == 551
+    assert grid[0] == 11 * 65536
+    assert grid[-1] == 22 * 65536
+    assert grid[415] / 65536 * 50e6 == pytest.approx(965e6, abs=400)
+    with pytest.raises(MeasureError):
+        bench.words(500e6, 1100e6, 1e6)
+    with pytest.raises(MeasureError):
+        bench.words(1100e6, 550e6, 1e6)
+
+
+def linear_bank(gains, curvatures=None):
+    """32 bands at 1.4 GHz times 0.96 per band at 0.85 V, each with its K_VCO/f0 (per volt)."""
+    middle = 1.4e9 * 0.96 ** np.arange(32)
+    curvatures = curvatures or {}
+    return np.array([curve(f, gains.get(b, 0.2) * f, curvatures.get(b, 0.0) * f) for b, f in enumerate(middle)])
+
+
+def survey_words():
+    return [bench.modellib.frequency_word(965.625 / 50), bench.modellib.frequency_word(12.0)]
+
+
+def test_gain_survey_linear_bands_known_gain():
+    bands = linear_bank({})
+    figures = bench.gain_survey(bands, survey_words())
+    assert figures["kept_bands_lowest"] == 9
+    assert figures["kept_bands_highest"] == 21
+    gain_9 = 0.2 * bands[9, 1] / 965.625e6
+    gain_21 = 0.2 * bands[21, 1] / 600e6
+    assert figures["kvco_over_f_least"] == pytest.approx(min(gain_9, gain_21), rel=1e-9)
+    assert figures["kvco_over_f_largest"] == pytest.approx(max(gain_9, gain_21), rel=1e-9)
+    assert 0.19 < gain_21 < gain_9 < 0.21
+    assert figures["kvco_over_f_least_mhz"] == pytest.approx(600.0)
+    assert figures["kvco_over_f_largest_mhz"] == pytest.approx(965.625)
+    v_21 = 0.85 + (600e6 / bands[21, 1] - 1) / 0.2
+    assert figures["lock_vctrl_lowest_v"] == pytest.approx(min(v_21, 0.85 + (965.625e6 / bands[9, 1] - 1) / 0.2))
+    assert figures["slope_ratio_largest"] == pytest.approx(1.0)
+
+
+def test_gain_survey_least_and_largest_in_both_orders():
+    figures = bench.gain_survey(linear_bank({21: 0.3}), survey_words())
+    assert figures["kvco_over_f_largest_mhz"] == pytest.approx(600.0)
+    assert figures["kvco_over_f_least_mhz"] == pytest.approx(965.625)
+    assert figures["kvco_over_f_largest"] == pytest.approx(0.3 * 1.4e9 * 0.96 ** 21 / 600e6)
+    figures = bench.gain_survey(linear_bank({9: 0.3}), survey_words())
+    assert figures["kvco_over_f_largest_mhz"] == pytest.approx(965.625)
+    assert figures["kvco_over_f_least_mhz"] == pytest.approx(600.0)
+    assert figures["kvco_over_f_least"] == pytest.approx(0.2 * 1.4e9 * 0.96 ** 21 / 600e6)
+
+
+def test_gain_survey_slope_ratio_of_used_bands_only():
+    figures = bench.gain_survey(linear_bank({}, {0: 1.0, 9: 0.16, 21: 0.32}), survey_words())
+    assert figures["slope_ratio_largest"] == pytest.approx(280 / 120)
+    assert figures["slope_ratio_band"] == 21
+    figures = bench.gain_survey(linear_bank({}, {0: 1.0, 9: 0.32, 21: 0.16}), survey_words())
+    assert figures["slope_ratio_largest"] == pytest.approx(280 / 120)
+    assert figures["slope_ratio_band"] == 9
+
+
+def test_gain_survey_fails_on_garbled_input():
+    bands = linear_bank({})
+    with pytest.raises(MeasureError):
+        bench.gain_survey(bands[:31], survey_words())
+    broken = bands.copy()
+    broken[30, 0] = np.nan
+    with pytest.raises(MeasureError):
+        bench.gain_survey(broken, survey_words())
+    falling = bands.copy()
+    falling[21] = falling[21, ::-1]
+    with pytest.raises(MeasureError):
+        bench.gain_survey(falling, survey_words())
+    with pytest.raises(MeasureError):
+        bench.gain_survey(bands, [])
