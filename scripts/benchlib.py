@@ -167,12 +167,13 @@ class Bench:
         return (edges.size - 1) / (edges[-1] - edges[0])
 
     def choose_band(self):
-        """Band that the search keeps for the word (modellib.choose_band), on the ring at 0.85 V."""
+        """Band that the search keeps for the word (modellib.choose_band), on the ring at the
+        middle tap, 17/36 of vdd."""
         band = 0
         for bit in range(4, -1, -1):
             trial = band | 1 << bit
             threshold = modellib.search_threshold(self.word.value, 40 if bit == 0 else 10)
-            if self.ring_frequency(trial, 0.85) >= threshold:
+            if self.ring_frequency(trial, self.vdd * 17 / 36) >= threshold:
                 band = trial
         return band
 

@@ -23,6 +23,7 @@ WORD_RANGE = (550e6, 1100e6)
 WORD_STEP = 1e6
 BANDS = 32
 LOW, MIDDLE, HIGH = 0.60, 0.85, 1.10
+SEARCH_TAP = 17 / 36
 KVCO_POINTS = (0.80, 0.90)
 SUPPLY_STEP = 0.05
 TEMPERATURES = (-40.0, 125.0)
@@ -114,6 +115,18 @@ def lock_point(freqs, target):
     return float(MIDDLE + 2 * offset / (slope + root)), float(root)
 
 
+def quadratic_at(freqs, vctrl):
+    """Frequency of the quadratic through a band's three points at vctrl."""
+    freqs = curve_points(freqs)
+    vctrl = measure._scalar(vctrl, "vctrl")
+    points = (LOW, MIDDLE, HIGH)
+    total = 0.0
+    for k, (v, f) in enumerate(zip(points, freqs)):
+        others = [u for j, u in enumerate(points) if j != k]
+        total += f * (vctrl - others[0]) * (vctrl - others[1]) / ((v - others[0]) * (v - others[1]))
+    return float(total)
+
+
 def slope_ratio(freqs):
     """Slope over LOW to MIDDLE against MIDDLE to HIGH, larger over smaller."""
     freqs = curve_points(freqs)
@@ -134,10 +147,11 @@ def words(f_low, f_high, step):
     return grid
 
 
-def gain_survey(curves, grid):
+def gain_survey(curves, grid, search=None):
     """K_VCO/f at the lock point of the band that the search keeps for each word, over the words.
 
-    curves holds each band's frequencies at LOW, MIDDLE and HIGH, band 0 fastest.
+    curves holds each band's frequencies at LOW, MIDDLE and HIGH, band 0 fastest; search the
+    frequencies at the search preset, MIDDLE's column where not given.
     """
     try:
         curves = np.asarray(curves, dtype=float)
@@ -148,10 +162,11 @@ def gain_survey(curves, grid):
     if not np.isfinite(curves).all():
         raise MeasureError("curves: a value is not finite")
     grid = measure._array(grid, "words")
+    search = curves[:, 1] if search is None else measure._array(search, "search", BANDS)
     gains, locks, kept = [], [], []
     for word in grid:
         target = word / 65536 * F_REF
-        band = kept_band(curves[:, 1], target)
+        band = kept_band(search, target)
         vlock, slope = lock_point(curves[band], target)
         kept.append(band)
         locks.append(vlock)
@@ -621,9 +636,11 @@ def main():
         low, middle, high = curves[:, 0], curves[:, 1], curves[:, 2]
         overlap, worst = least_overlap_pct(low, high)
 
-        # the band the search keeps for the target, then its gain, drift and power
-        band = kept_band(middle, F_TARGET)
-        survey = gain_survey(curves, words(*WORD_RANGE, WORD_STEP))
+        # the band the search keeps for the target at the middle tap of this supply, then its
+        # gain, drift and power
+        search = np.array([quadratic_at(curve, bench.vdd * SEARCH_TAP) for curve in curves])
+        band = kept_band(search, F_TARGET)
+        survey = gain_survey(curves, words(*WORD_RANGE, WORD_STEP), search)
         slow, fast = f_slow[band] / 1.3, f_fast[band] * 1.3
         drift = [bench.point("kvco", band, KVCO_POINTS, slow, fast),
                  bench.point("supply_low", band, (MIDDLE,), slow, fast, vdd=bench.vdd * (1 - SUPPLY_STEP)),
@@ -657,6 +674,8 @@ def main():
             "overlap_pct": overlap,
             "overlap_band": worst,
             "band": band,
+            "search_tap_v": bench.vdd * SEARCH_TAP,
+            "f_band_tap_mhz": search[band] / 1e6,
             "f_band_mhz": f_band / 1e6,
             "kvco_mhz_per_v": kvco(found[("kvco", KVCO_POINTS[0])][0], found[("kvco", KVCO_POINTS[1])][0],
                                    *KVCO_POINTS) / 1e6,

@@ -249,7 +249,7 @@ class Bench:
         return (edges.size - 1) / (edges[-1] - edges[0])
 
     def oscillator(self):
-        band, tried = search_band(lambda b: self.ring_frequency(b, VCTRL_BAND), 2 ** len(self.bands),
+        band, tried = search_band(lambda b: self.ring_frequency(b, self.vdd * 17 / 36), 2 ** len(self.bands),
                                   modellib.WORD)
         points = [VCTRL_BAND - VCTRL_STEP, VCTRL_BAND + VCTRL_STEP]
         freqs = [self.ring_frequency(band, v) for v in points]

@@ -324,3 +324,25 @@ def test_gain_survey_fails_on_garbled_input():
         bench.gain_survey(falling, survey_words())
     with pytest.raises(MeasureError):
         bench.gain_survey(bands, [])
+
+
+def test_quadratic_at_known_curve():
+    def curve(v):
+        return 900e6 + 200e6 * (v - 0.85) - 150e6 * (v - 0.85) ** 2
+
+    freqs = [curve(v) for v in (bench.LOW, bench.MIDDLE, bench.HIGH)]
+    for v in (0.8075, 0.85, 0.8925, 1.0):
+        assert bench.quadratic_at(freqs, v) == pytest.approx(curve(v), rel=1e-12)
+    assert bench.quadratic_at(freqs, 0.8075) < freqs[1]
+    with pytest.raises(MeasureError):
+        bench.quadratic_at(freqs[:2], 0.8)
+    with pytest.raises(MeasureError):
+        bench.quadratic_at(freqs, float("nan"))
+
+
+def test_gain_survey_takes_search_column():
+    curves = np.array([[f * 0.94, f, f * 1.06] for f in 1.3e9 * 0.97 ** np.arange(bench.BANDS)])
+    grid = bench.words(900e6, 910e6, 5e6)
+    plain = bench.gain_survey(curves, grid)
+    lowered = bench.gain_survey(curves, grid, curves[:, 1] * 0.97)
+    assert lowered["kept_bands_highest"] == plain["kept_bands_highest"] - 1
