@@ -24,6 +24,7 @@ WORD_STEP = 1e6
 BANDS = 32
 LOW, MIDDLE, HIGH = 0.60, 0.85, 1.10
 SEARCH_TAP = 17 / 36
+SEARCH_SETTLE_NS = 120.0
 KVCO_POINTS = (0.80, 0.90)
 SUPPLY_STEP = 0.05
 TEMPERATURES = (-40.0, 125.0)
@@ -425,7 +426,7 @@ class Bench:
                 merged.update(part)
         return merged
 
-    def point(self, label, band, levels, f_slow, f_fast, vdd=None, temp=None, offsets=None):
+    def point(self, label, band, levels, f_slow, f_fast, vdd=None, temp=None, offsets=None, start_ns=START_NS):
         """A run through the vctrl levels, sized from the slowest and fastest frequency it may show.
 
         offsets gives, for each level, the integrator node's offset from its held value; None leaves it held.
@@ -433,7 +434,7 @@ class Bench:
         measured = (MEASURED_CYCLES + 1.2) / f_slow
         segments, end = [], 0.0
         for k, level in enumerate(levels):
-            settle = START_NS * 1e-9 + START_CYCLES / f_slow if k == 0 else STEP_NS * 1e-9 + STEP_CYCLES / f_slow
+            settle = start_ns * 1e-9 + START_CYCLES / f_slow if k == 0 else STEP_NS * 1e-9 + STEP_CYCLES / f_slow
             segments.append((level, end, end + settle + measured))
             end += settle + measured
         return {"label": label, "band": band, "segments": segments, "vdd": vdd or self.vdd,
@@ -638,8 +639,21 @@ def main():
 
         # the band the search keeps for the target at the middle tap of this supply, then its
         # gain, drift and power
-        search = np.array([quadratic_at(curve, bench.vdd * SEARCH_TAP) for curve in curves])
+        tap = bench.vdd * SEARCH_TAP
+        search = np.array([quadratic_at(curve, tap) for curve in curves])
         band = kept_band(search, F_TARGET)
+
+        # the sweep reads up to 0.7 % low, because the ring's bias takes about 100 ns to settle
+        # after a start; the bands beside the decision are measured again, settled, at the tap
+        settled = set()
+        while not {b for b in (band - 1, band, band + 1) if 0 <= b < BANDS} <= settled:
+            near = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS and b not in settled]
+            found.update(bench.run_many("search", [bench.point(f"tap{b:02d}", b, (tap,), f_slow[b], f_fast[b],
+                                                               start_ns=SEARCH_SETTLE_NS) for b in near]))
+            for b in near:
+                search[b] = found[(f"tap{b:02d}", tap)][0]
+            settled.update(near)
+            band = kept_band(search, F_TARGET)
         survey = gain_survey(curves, words(*WORD_RANGE, WORD_STEP), search)
         slow, fast = f_slow[band] / 1.3, f_fast[band] * 1.3
         drift = [bench.point("kvco", band, KVCO_POINTS, slow, fast),
