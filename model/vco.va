@@ -40,10 +40,76 @@ module vco(vctrl, band4, band3, band2, band1, band0, out, vslow);
   parameter real fband30 = 1e9 from (0:inf);
   parameter real fband31 = 1e9 from (0:inf);
 
-  // relative tuning curve around vref, fitted at the chosen band
+  // each band's relative gain at vref, per volt
+  parameter real kband0 = 0.2 from [0:inf);
+  parameter real kband1 = 0.2 from [0:inf);
+  parameter real kband2 = 0.2 from [0:inf);
+  parameter real kband3 = 0.2 from [0:inf);
+  parameter real kband4 = 0.2 from [0:inf);
+  parameter real kband5 = 0.2 from [0:inf);
+  parameter real kband6 = 0.2 from [0:inf);
+  parameter real kband7 = 0.2 from [0:inf);
+  parameter real kband8 = 0.2 from [0:inf);
+  parameter real kband9 = 0.2 from [0:inf);
+  parameter real kband10 = 0.2 from [0:inf);
+  parameter real kband11 = 0.2 from [0:inf);
+  parameter real kband12 = 0.2 from [0:inf);
+  parameter real kband13 = 0.2 from [0:inf);
+  parameter real kband14 = 0.2 from [0:inf);
+  parameter real kband15 = 0.2 from [0:inf);
+  parameter real kband16 = 0.2 from [0:inf);
+  parameter real kband17 = 0.2 from [0:inf);
+  parameter real kband18 = 0.2 from [0:inf);
+  parameter real kband19 = 0.2 from [0:inf);
+  parameter real kband20 = 0.2 from [0:inf);
+  parameter real kband21 = 0.2 from [0:inf);
+  parameter real kband22 = 0.2 from [0:inf);
+  parameter real kband23 = 0.2 from [0:inf);
+  parameter real kband24 = 0.2 from [0:inf);
+  parameter real kband25 = 0.2 from [0:inf);
+  parameter real kband26 = 0.2 from [0:inf);
+  parameter real kband27 = 0.2 from [0:inf);
+  parameter real kband28 = 0.2 from [0:inf);
+  parameter real kband29 = 0.2 from [0:inf);
+  parameter real kband30 = 0.2 from [0:inf);
+  parameter real kband31 = 0.2 from [0:inf);
+
+  // each band's relative curvature at vref, per volt squared
+  parameter real cband0 = 0.0;
+  parameter real cband1 = 0.0;
+  parameter real cband2 = 0.0;
+  parameter real cband3 = 0.0;
+  parameter real cband4 = 0.0;
+  parameter real cband5 = 0.0;
+  parameter real cband6 = 0.0;
+  parameter real cband7 = 0.0;
+  parameter real cband8 = 0.0;
+  parameter real cband9 = 0.0;
+  parameter real cband10 = 0.0;
+  parameter real cband11 = 0.0;
+  parameter real cband12 = 0.0;
+  parameter real cband13 = 0.0;
+  parameter real cband14 = 0.0;
+  parameter real cband15 = 0.0;
+  parameter real cband16 = 0.0;
+  parameter real cband17 = 0.0;
+  parameter real cband18 = 0.0;
+  parameter real cband19 = 0.0;
+  parameter real cband20 = 0.0;
+  parameter real cband21 = 0.0;
+  parameter real cband22 = 0.0;
+  parameter real cband23 = 0.0;
+  parameter real cband24 = 0.0;
+  parameter real cband25 = 0.0;
+  parameter real cband26 = 0.0;
+  parameter real cband27 = 0.0;
+  parameter real cband28 = 0.0;
+  parameter real cband29 = 0.0;
+  parameter real cband30 = 0.0;
+  parameter real cband31 = 0.0;
+
+  // relative tuning curve around vref: the band's gain and curvature, and one cubic term for all bands
   parameter real vref = 0.85;
-  parameter real k1 = 0.2 from [0:inf);
-  parameter real k2 = 0.0;
   parameter real k3 = 0.0;
   parameter real vlow = 0.3;
   parameter real vhigh = 1.4;
@@ -66,51 +132,51 @@ module vco(vctrl, band4, band3, band2, band1, band0, out, vslow);
   parameter real tresolve = 0.5e-12 from (0:inf);
 
   integer band;
-  real fband, x, freq, fraction, remaining, running;
+  real fband, kband, cband, x, freq, fraction, remaining, running;
 
   analog begin
     band = 16*(V(band4) > threshold) + 8*(V(band3) > threshold) + 4*(V(band2) > threshold)
          + 2*(V(band1) > threshold) + (V(band0) > threshold);
     case (band)
-      0: fband = fband0;
-      1: fband = fband1;
-      2: fband = fband2;
-      3: fband = fband3;
-      4: fband = fband4;
-      5: fband = fband5;
-      6: fband = fband6;
-      7: fband = fband7;
-      8: fband = fband8;
-      9: fband = fband9;
-      10: fband = fband10;
-      11: fband = fband11;
-      12: fband = fband12;
-      13: fband = fband13;
-      14: fband = fband14;
-      15: fband = fband15;
-      16: fband = fband16;
-      17: fband = fband17;
-      18: fband = fband18;
-      19: fband = fband19;
-      20: fband = fband20;
-      21: fband = fband21;
-      22: fband = fband22;
-      23: fband = fband23;
-      24: fband = fband24;
-      25: fband = fband25;
-      26: fband = fband26;
-      27: fband = fband27;
-      28: fband = fband28;
-      29: fband = fband29;
-      30: fband = fband30;
-      31: fband = fband31;
-      default: fband = fband0;
+      0: begin fband = fband0; kband = kband0; cband = cband0; end
+      1: begin fband = fband1; kband = kband1; cband = cband1; end
+      2: begin fband = fband2; kband = kband2; cband = cband2; end
+      3: begin fband = fband3; kband = kband3; cband = cband3; end
+      4: begin fband = fband4; kband = kband4; cband = cband4; end
+      5: begin fband = fband5; kband = kband5; cband = cband5; end
+      6: begin fband = fband6; kband = kband6; cband = cband6; end
+      7: begin fband = fband7; kband = kband7; cband = cband7; end
+      8: begin fband = fband8; kband = kband8; cband = cband8; end
+      9: begin fband = fband9; kband = kband9; cband = cband9; end
+      10: begin fband = fband10; kband = kband10; cband = cband10; end
+      11: begin fband = fband11; kband = kband11; cband = cband11; end
+      12: begin fband = fband12; kband = kband12; cband = cband12; end
+      13: begin fband = fband13; kband = kband13; cband = cband13; end
+      14: begin fband = fband14; kband = kband14; cband = cband14; end
+      15: begin fband = fband15; kband = kband15; cband = cband15; end
+      16: begin fband = fband16; kband = kband16; cband = cband16; end
+      17: begin fband = fband17; kband = kband17; cband = cband17; end
+      18: begin fband = fband18; kband = kband18; cband = cband18; end
+      19: begin fband = fband19; kband = kband19; cband = cband19; end
+      20: begin fband = fband20; kband = kband20; cband = cband20; end
+      21: begin fband = fband21; kband = kband21; cband = cband21; end
+      22: begin fband = fband22; kband = kband22; cband = cband22; end
+      23: begin fband = fband23; kband = kband23; cband = cband23; end
+      24: begin fband = fband24; kband = kband24; cband = cband24; end
+      25: begin fband = fband25; kband = kband25; cband = cband25; end
+      26: begin fband = fband26; kband = kband26; cband = cband26; end
+      27: begin fband = fband27; kband = kband27; cband = cband27; end
+      28: begin fband = fband28; kband = kband28; cband = cband28; end
+      29: begin fband = fband29; kband = kband29; cband = cband29; end
+      30: begin fband = fband30; kband = kband30; cband = cband30; end
+      31: begin fband = fband31; kband = kband31; cband = cband31; end
+      default: begin fband = fband0; kband = kband0; cband = cband0; end
     endcase
 
-    // the cubic is held linear outside the fitted window
+    // the cubic is held linear, at the band's gain, outside the fitted window
     x = min(max(V(vctrl), vlow), vhigh) - vref;
-    freq = fband*(1 + k1*x + k2*x*x + k3*x*x*x);
-    freq = freq + fband*k1*(V(vctrl) - vref - x);
+    freq = fband*(1 + kband*x + cband*x*x + k3*x*x*x);
+    freq = freq + fband*kband*(V(vctrl) - vref - x);
     freq = freq + fband*min(max(kslow*(V(vslow) - vhold), slow_low), slow_high);
     if ($abstime > tdrift)
       freq = freq*(1 + drift*(min($abstime, tdrift_end) - tdrift));

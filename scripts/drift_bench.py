@@ -22,9 +22,9 @@ DRIFT_BOOST = 10.0
 SLOW_CAP = 20e-12
 
 
-def slow_figures(fit):
-    """Slow path as fitted; its unity gain is taken with the integrating capacitor at its drawn value."""
-    ratio = fit.kslow / fit.k1
+def slow_figures(fit, band):
+    """Slow path as fitted at a band; its unity gain is taken with the integrating capacitor at its drawn value."""
+    ratio = fit.kslow / fit.gains[band]
     return {
         "slow_gm_us": fit.slow_gm * 1e6,
         "slow_set_v": fit.slow_vset,
@@ -47,7 +47,7 @@ def main():
     corner = modellib.Corner.from_environment(args.work)
     word = modellib.frequency_word(args.word)
     fit, info = modellib.fit_corner(corner, modellib.F_REF * modellib.word_ratio(word))
-    report(slow_figures(fit))
+    report(slow_figures(fit, info["band"]))
 
     # the larger of the supply and temperature drifts at this corner, ramped after the cold start
     if args.drift_pct is None:

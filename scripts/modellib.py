@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import math
 import os
 import re
@@ -21,6 +23,8 @@ SEARCH_PRESET = "01"
 RESET_BAND = 16
 BAND_CENTRE = 21
 COUNT_PRESETS = ("00", "10")
+COUNT_CYCLES = 48
+PUMP_RATIO = 103
 ICP_TARGET = 200e-6 * 150e6
 N_NOMINAL = 19.3125
 LOCK_WINDOW = (0.60, 1.10)
@@ -243,23 +247,25 @@ def measure_bias(corner):
     return values
 
 
-def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None):
+def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None, settle_step=0.0):
     """Frequency of ring and buffer at each (band, vctrl), held in turn in one transient.
 
     The buffer's input bias takes about 30 ns to settle from the operating point, so one run
-    carries every setting and the first gets that time on top of its own. slow gives the slow
-    path's integrator voltage for each setting, released and forced; without it the ring's
-    second input is left open, which is the held path's zero current.
+    carries every setting and the first gets that time on top of its own. A setting whose vctrl
+    differs from the one before gets settle_step on top of settle. slow gives the slow path's
+    integrator voltage for each setting, released and forced; without it the ring's second input
+    is left open, which is the held path's zero current.
     """
     settings = [(int(band), float(vctrl)) for band, vctrl in settings]
     if not settings:
         raise ModelError("no ring settings")
-    starts, t = [], 30e-9
-    for band, _ in settings:
+    starts, settles, t = [], [], 30e-9
+    for k, (band, vctrl) in enumerate(settings):
         if not 0 <= band <= 31:
             raise ModelError(f"band {band} outside 0 to 31")
         starts.append(t)
-        t += settle + periods * 1.3 * (1 + 0.045 * band) / 1.1e9
+        settles.append(settle + (settle_step if k and vctrl != settings[k - 1][1] else 0.0))
+        t += settles[-1] + periods * 1.3 * (1 + 0.045 * band) / 1.1e9
     stop = t
 
     def pwl(values):
@@ -293,8 +299,8 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None)
     waves = measure.read_wrdata(data, ["ck"])
     edges = measure.crossings(*waves["ck"], corner.vdd / 2, "rise")
     frequencies = []
-    for (band, vctrl), start, end in zip(settings, starts, starts[1:] + [stop]):
-        inside = edges[(edges > start + settle) & (edges < end)]
+    for (band, vctrl), start, wait, end in zip(settings, starts, settles, starts[1:] + [stop]):
+        inside = edges[(edges > start + wait) & (edges < end)]
         if inside.size < periods // 2 + 2:
             raise ModelError(f"band {band}, vctrl {vctrl}: {inside.size} edges in its window")
         half = inside.size // 2
@@ -699,12 +705,16 @@ def margin_peak(frequency, z, icp, kvco, n, t_ref=1 / F_REF, low=0.1, high=4.0, 
 
 @dataclass
 class Fit:
-    """Values of the behavioural loop at one corner, each from a block simulation."""
+    """Values of the behavioural loop at one corner, each from a block simulation.
+
+    bands, gains and curvatures hold each band's frequency (Hz), relative gain (1/V) and relative
+    curvature (1/V^2) at vref; k3 is one cubic term for all bands.
+    """
     vdd: float
     bands: list
+    gains: list
+    curvatures: list
     vref: float
-    k1: float
-    k2: float
     k3: float
     vlow: float
     vhigh: float
@@ -727,27 +737,72 @@ class Fit:
 
     def frequency(self, band, vctrl):
         """Oscillator frequency of the Verilog-A model, in Hz."""
+        band = int(band)
+        if not 0 <= band <= 31:
+            raise ModelError(f"band {band} outside 0 to 31")
+        gain, curvature = self.gains[band], self.curvatures[band]
         vctrl = np.asarray(vctrl, dtype=float)
         x = np.clip(vctrl, self.vlow, self.vhigh) - self.vref
-        relative = 1 + self.k1 * x + self.k2 * x ** 2 + self.k3 * x ** 3 + self.k1 * (vctrl - self.vref - x)
-        return self.bands[int(band)] * relative
+        relative = 1 + gain * x + curvature * x ** 2 + self.k3 * x ** 3 + gain * (vctrl - self.vref - x)
+        return self.bands[band] * relative
 
 
-def fit_tuning(vctrl, frequency, vref, f_ref):
-    """Cubic in (v - vref) of frequency/f_ref through the measured points, least squares."""
-    vctrl = measure._edges(vctrl, "vctrl", 4)
+def save_fit(path, fit, **extra):
+    """Write a fit and named values beside it as JSON."""
+    Path(path).write_text(json.dumps({"fit": dataclasses.asdict(fit), **extra}, indent=1) + "\n")
+
+
+def load_fit(path):
+    """A fit and the values saved beside it; a missing, garbled or incomplete file fails."""
+    try:
+        data = json.loads(Path(path).read_text())
+        fit = Fit(**data.pop("fit"))
+    except (OSError, ValueError, TypeError, KeyError, AttributeError) as error:
+        raise ModelError(f"{path}: no fit ({error})") from None
+    for name in ("bands", "gains", "curvatures"):
+        values = getattr(fit, name)
+        if not isinstance(values, list) or len(values) != 32:
+            raise ModelError(f"{path}: {name} is not 32 values")
+        measure._array(values, name, 32)
+    return fit, data
+
+
+def fit_tuning(vctrl, frequency, vref, f_ref, k3=None):
+    """Gain, curvature and cubic term in (v - vref) of frequency/f_ref through the measured points,
+    least squares; with k3 given, gain and curvature alone, the cubic term held at k3."""
+    vctrl = measure._edges(vctrl, "vctrl", 3 if k3 is not None else 4)
     frequency = measure._array(frequency, "frequency", vctrl.size)
     if frequency.size != vctrl.size or np.any(frequency <= 0):
         raise ModelError("tuning points do not match, or a frequency is not positive")
     x = vctrl - vref
-    design = np.column_stack([x, x ** 2, x ** 3])
-    coefficients, *_ = np.linalg.lstsq(design, frequency / f_ref - 1, rcond=None)
-    return [float(c) for c in coefficients]
+    if k3 is None:
+        coefficients, *_ = np.linalg.lstsq(np.column_stack([x, x ** 2, x ** 3]), frequency / f_ref - 1, rcond=None)
+        return [float(c) for c in coefficients]
+    k3 = measure._scalar(k3, "k3")
+    coefficients, *_ = np.linalg.lstsq(np.column_stack([x, x ** 2]), frequency / f_ref - 1 - k3 * x ** 3, rcond=None)
+    return [float(c) for c in coefficients] + [k3]
+
+
+def fit_bands(presets, table, vref, k3):
+    """Each band's frequency, gain and curvature at vref through its frequencies at the presets.
+
+    table holds one row of 32 band frequencies for each preset voltage, one of which is vref.
+    """
+    presets = measure._edges(presets, "presets", 3)
+    table = np.asarray(table, dtype=float)
+    if table.shape != (presets.size, 32) or not np.all(np.isfinite(table)):
+        raise ModelError(f"band table of shape {table.shape}, not {presets.size} presets by 32 bands")
+    middle = np.flatnonzero(np.isclose(presets, vref, rtol=0, atol=1e-9))
+    if middle.size != 1:
+        raise ModelError(f"vref {vref} is not one of the presets {presets}")
+    rows = [fit_tuning(presets, table[:, band], vref, table[middle[0], band], k3) for band in range(32)]
+    return table[middle[0]].tolist(), [row[0] for row in rows], [row[1] for row in rows]
 
 
 def lock_point(fit, band, target):
-    """vctrl and K_VCO (Hz/V) where the band reaches target, inside the fitted window."""
-    grid = np.linspace(fit.vlow, fit.vhigh, 2001)
+    """vctrl and K_VCO (Hz/V) where the band reaches target, between 0 and vdd; outside the fitted
+    window the model's frequency goes on at the band's gain."""
+    grid = np.linspace(0.0, fit.vdd, 3601)
     frequency = fit.frequency(band, grid)
     if np.any(np.diff(frequency) <= 0):
         raise ModelError(f"band {band}: fitted frequency not rising with vctrl")
@@ -755,7 +810,7 @@ def lock_point(fit, band, target):
         raise ModelError(f"band {band}: {target / 1e6:.3f} MHz outside {frequency[0] / 1e6:.1f} to "
                          f"{frequency[-1] / 1e6:.1f} MHz")
     vlock = float(np.interp(target, frequency, grid))
-    slope = float((fit.frequency(band, vlock + 1e-3) - fit.frequency(band, vlock - 1e-3)) / 2e-3)
+    slope = float((fit.frequency(band, vlock + 1e-4) - fit.frequency(band, vlock - 1e-4)) / 2e-4)
     return vlock, slope
 
 
@@ -782,14 +837,18 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
             "g5", "g4", "g3", "g2", "g1", "g0", "icp3", "icp2", "icp1", "icp0",
             "band4", "band3", "band2", "band1", "band0", "pd", "sel1", "sel0", "sa", "sb", "lock", "fcount_en",
             "release"]
-    band_table = " ".join(f"fband{b}={f:.7e}" for b, f in enumerate(fit.bands))
+    if not len(fit.bands) == len(fit.gains) == len(fit.curvatures) == 32:
+        raise ModelError("band table, gains and curvatures need 32 values each")
+    band_table = ["+ " + " ".join(f"{name}{b}={value:.7e}" for b, value in enumerate(values))
+                  for name, values in (("fband", fit.bands), ("kband", fit.gains), ("cband", fit.curvatures))]
     start = preset if preset is not None else 0.0
     lines = [
         ".option method=trap",
 
         "* oscillator",
-        f".model ring_osc vco {band_table} vref={fit.vref:.5f} k1={fit.k1:.6e} k2={fit.k2:.6e}"
-        f" k3={fit.k3:.6e} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f}"
+        ".model ring_osc vco",
+        *band_table,
+        f"+ vref={fit.vref:.5f} k3={fit.k3:.6e} vlow={fit.vlow:.4f} vhigh={fit.vhigh:.4f}"
         + f" vhold={fit.slow_held:.5f} kslow={fit.kslow:.6e} slow_low={fit.slow_low:.6e} slow_high={fit.slow_high:.6e}"
         + ("" if drift is None else " drift={:.6e} tdrift={:.6e} tdrift_end={:.6e}".format(*drift))
         + f" tstart={start_at:.6e}",
@@ -929,6 +988,33 @@ def choose_band(bands, word):
     return band
 
 
+def count_code(difference, word):
+    """Pump code that the logic's K_VCO count sets from the frequency difference (Hz) between the two
+    count presets, as rtl/band_search.sv decides on the counts, here unrounded: the smallest code
+    with 103 (17 + 2 code) dc >= 96 N64, where dc is the count difference over 48 cycles (half the
+    ring's cycles) and N64 the word in steps of 1/64; 15 where no code reaches, 8 where the
+    difference is not positive."""
+    difference = measure._scalar(difference, "difference")
+    word_ratio(word)
+    if difference <= 0:
+        return 8
+    dc = difference * COUNT_CYCLES / (2 * F_REF)
+    wanted = 2 * COUNT_CYCLES * (int(word) >> 10)
+    return next((code for code in range(15) if PUMP_RATIO * (17 + 2 * code) * dc >= wanted), 15)
+
+
+def logic_choice(fit, word):
+    """Band and pump code that the logic leaves with the fitted oscillator: the band that the search
+    keeps, the code that its chord between the two count presets sets, and the band one step
+    toward the target where the target lies outside that chord."""
+    search = choose_band(fit.bands, word)
+    low, high = (float(fit.frequency(search, fit.vpre[sel])) for sel in COUNT_PRESETS)
+    target = F_REF * (int(word) >> 10) / 64
+    band = min(search + 1, 31) if target < low else max(search - 1, 0) if target > high else search
+    return {"search_band": search, "band": band, "code": count_code(high - low, word), "difference": high - low,
+            "low": low, "high": high}
+
+
 def tuning_points(vpre, window, spacing=0.015):
     """vctrl points of the tuning curve: the three presets, then the window's ends and quarters
     where they are at least spacing from every point already taken."""
@@ -940,28 +1026,67 @@ def tuning_points(vpre, window, spacing=0.015):
     return sorted(points)
 
 
-def fit_corner(corner, target, log=print):
-    """Measure every block value the model needs at the corner and fit the model to it."""
-    bias = measure_bias(corner)
+def fit_oscillator(corner, bias, word):
+    """Band table, each band's gain and curvature, and the cubic term, from the ring and buffer.
+
+    One transient takes every band at the three presets, through which each band's gain and
+    curvature pass; a second takes the tuning curve of the band that the search keeps for word at
+    the presets and up to four more points, whose cubic term serves every band and whose own gain
+    and curvature that band keeps. The band table is scaled to the curve's frequency at vref, as
+    the two transients leave the ring's bias differently disturbed.
+    """
     vpre = {sel: bias[f"vpre_{sel}"] for sel in ("00", "01", "10")}
     vref = vpre[SEARCH_PRESET]
-    bands = ring_sweep(corner, bias, "ring_bands", [(band, vref) for band in range(32)], settle=4e-9, periods=8)
-    band = choose_band(bands, frequency_word(target / F_REF))
+    presets = [vpre[sel] for sel in ("00", "01", "10")]
+
+    # band by band, the presets in alternate directions: each step leaves a slow disturbance in the
+    # ring's bias, nearly the same at a band's three points this way. Against a run from the operating
+    # point for each setting, this order reads within 0.3 % and each chord within 0.8 % at tt; one
+    # preset after the other read the later presets 0.6 % low, and band 5's chord 5 % low
+    settings = [(band, v) for band in range(32) for v in (presets if band % 2 == 0 else presets[::-1])]
+    swept = ring_sweep(corner, bias, "ring_bands", settings, settle=4e-9, periods=8, settle_step=6e-9)
+    table = np.zeros((3, 32))
+    for (band, v), frequency in zip(settings, swept):
+        table[presets.index(v), band] = frequency
+    search = choose_band(table[presets.index(vref)], word)
 
     points = tuning_points(vpre, LOCK_WINDOW)
-    curve = ring_sweep(corner, bias, "ring_curve", [(band, v) for v in points], settle=20e-9)
+    curve = ring_sweep(corner, bias, "ring_curve", [(search, v) for v in points], settle=20e-9)
     index = points.index(vref)
     k1, k2, k3 = fit_tuning(points, curve, vref, curve[index])
-    scaled = list(bands * curve[index] / bands[band])
-    fit = Fit(corner.vdd, scaled, vref, k1, k2, k3, points[0], points[-1], 0, 0, 0, 0, 0, 0, 4 / target,
-              0, 0, vpre)
-    residual = np.max(np.abs(fit.frequency(band, np.array(points)) / curve - 1))
-    vlock, kvco = lock_point(fit, band, target)
+    bands, gains, curvatures = fit_bands(presets, table, vref, k3)
+    three_point = Fit(corner.vdd, bands, gains, curvatures, vref, k3, points[0], points[-1], 0, 0, 0, 0, 0, 0, 0,
+                      0, 0, vpre)
+    scale = curve[index] / bands[search]
+    bands = [f * scale for f in bands]
+    gains, curvatures = list(gains), list(curvatures)
+    gains[search], curvatures[search] = k1, k2
+    fit = Fit(corner.vdd, bands, gains, curvatures, vref, k3, points[0], points[-1], 0, 0, 0, 0, 0, 0, 0, 0, 0, vpre)
+    checks = {
+        "search_band": search,
+        "curve": (points, curve),
+        "table": table,
+        "tuning_residual": float(np.max(np.abs(fit.frequency(search, points) / curve - 1))),
+        "three_point_residual": float(np.max(np.abs(three_point.frequency(search, points) * scale / curve - 1))),
+        "sweep_vs_curve": float(np.max(np.abs(table[:, search] * scale / np.interp(presets, points, curve) - 1))),
+    }
+    return fit, checks
 
-    # the logic's count sees the chord between the two count presets, as the bias block sets them
-    low, high = vpre[COUNT_PRESETS[0]], vpre[COUNT_PRESETS[1]]
-    counted = (fit.frequency(band, high) - fit.frequency(band, low)) / (high - low)
-    fit.icp_code = pump_code(counted, target / F_REF)
+
+def fit_corner(corner, target, log=print):
+    """Measure every block value the model needs at the corner and fit the model to it.
+
+    Pump, DAC and filter are measured at the band and pump code that the logic leaves for the
+    target, at that band's lock point.
+    """
+    word = frequency_word(target / F_REF)
+    bias = measure_bias(corner)
+    fit, info = fit_oscillator(corner, bias, word)
+    choice = logic_choice(fit, word)
+    band = choice["band"]
+    vlock, kvco = lock_point(fit, band, target)
+    fit.window = 4 / target
+    fit.icp_code = choice["code"]
     pump = measure_pump(corner, bias, fit.icp_code, vlock)
     fit.i_up, fit.i_dn = pump["i_up"], pump["i_dn"]
     dac = measure_dac(corner, bias, fit.icp_code, vlock, fit.window)
@@ -970,11 +1095,12 @@ def fit_corner(corner, target, log=print):
     fit.pfd_pulse = (pfd["pulse_up"] + pfd["pulse_dn"]) / 2
     sweep = measure_filter(corner, bias, band, vlock, fit.icp_code)
     fit.c_cp_load = cp_load(sweep)
-    slow = measure_slow(corner, bias, band, vref)
+    slow = measure_slow(corner, bias, band, fit.vref)
     fit.slow_vset, fit.slow_held, fit.slow_gm = slow["vset"], slow["held"], slow["gm"]
     fit.kslow, fit.slow_low, fit.slow_high = slow["kslow"], slow["slow_low"], slow["slow_high"]
-    info = {"band": band, "vlock": vlock, "kvco": kvco, "kvco_counted": counted, "tuning_residual": residual,
-            "sweep": sweep, "bias": bias, "curve": (points, curve)}
+    low, high = (fit.vpre[sel] for sel in COUNT_PRESETS)
+    info.update({"band": band, "vlock": vlock, "kvco": kvco, "kvco_counted": choice["difference"] / (high - low),
+                 "choice": choice, "sweep": sweep, "bias": bias})
     return fit, info
 
 
@@ -1005,6 +1131,18 @@ def settled_at(times, ppm, limit, margin):
     if start is None or times[-1] - start < margin:
         raise NotSettled(f"not settled within {limit} ppm for {margin:.3g} s before the end of the record")
     return float(start)
+
+
+def worst_after(ends, ppm, start, window):
+    """Largest |ppm| over the windows, stamped at their ends, that begin at or after start."""
+    ends = measure._edges(ends, "ends", 1)
+    ppm = measure._array(ppm, "ppm", ends.size)
+    if ppm.size != ends.size:
+        raise ModelError(f"{ppm.size} values against {ends.size} window ends")
+    after = ends - measure._scalar(window, "window") >= measure._scalar(start, "start") - 1e-15
+    if not np.any(after):
+        raise ModelError(f"no whole window after {start:.4g} s")
+    return float(np.max(np.abs(ppm[after])))
 
 
 def cycle_means(t, v, start, stop, period):
@@ -1153,8 +1291,8 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
 def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, start_at=0.0, drift=None,
                boost=None, lock_until=None, name="cold_start", require_lock=True):
     """Run the model from rest through reset, bias settle, band search, K_VCO count and acquisition;
-    returns the record, the lock time from the reset release, and the band and pump code that the
-    logic chose.
+    returns the record, the lock time from the reset release, the band and pump code that the
+    logic chose, and the worst 16-cycle frequency error from the lock flag on.
 
     Reset and the register writes are made in the first femtoseconds (+early), since the ring that
     paces them otherwise stays silent until start_at, so the reset release is the time origin.
@@ -1187,6 +1325,10 @@ def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, 
     record["gain_trim"] = sum(level(f"g{k}") << k for k in range(5)) - 32 * level("g5")
     high = np.flatnonzero(record["lock"] > 0.5)
     record["lock_flag"] = float(record["t"][high[0]]) if high.size else math.nan
+    # the worst frequency error over the windows from the lock flag on, none where it rises too late
+    whole = high.size and ends[inside][-1] - 16 / F_REF >= record["lock_flag"]
+    record["ppm_after_lock"] = (worst_after(ends[inside], ppm[inside], record["lock_flag"], 16 / F_REF)
+                                if whole else math.nan)
     record["close"], record["vctrl_min_after_close"] = after_close(record["t"], record["hold"] / fit.vdd,
                                                                    record["vctrl"], until)
     return record

@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -141,10 +144,16 @@ def test_cp_load_from_two_impedances():
 
 # oscillator fit
 
-def make_fit(k1=0.2, k2=-0.05, k3=0.1):
+PRESETS = {"00": 0.6, "01": 0.85, "10": 1.1}
+
+
+def make_fit(gain=0.2, curvature=-0.05, k3=0.1):
     bands = list(1.3e9 * 0.97 ** np.arange(32))
-    return modellib.Fit(1.8, bands, 0.85, k1, k2, k3, 0.6, 1.1, 8, 2e-4, 2e-4, 6.4e-15, 0, 0.01, 4e-9,
-                        2.6e-10, 0, {"00": 0.7, "01": 0.85, "10": 1.0})
+    gains = list(gain * (1 + 0.02 * np.arange(32)))
+    curvatures = list(np.full(32, curvature))
+    return modellib.Fit(vdd=1.8, bands=bands, gains=gains, curvatures=curvatures, vref=0.85, k3=k3, vlow=0.6,
+                        vhigh=1.1, icp_code=8, i_up=2e-4, i_dn=2e-4, q_lsb=6.4e-15, q_offset=0, trim_step=0.01,
+                        window=4e-9, pfd_pulse=2.6e-10, c_cp_load=0, vpre=dict(PRESETS))
 
 
 def test_fit_tuning_recovers_cubic():
@@ -154,31 +163,261 @@ def test_fit_tuning_recovers_cubic():
     assert modellib.fit_tuning(v, f, 0.85, 1e9) == pytest.approx([0.2, -0.05, 0.1], abs=1e-9)
 
 
+def test_fit_tuning_with_cubic_held():
+    v = np.array([0.6, 0.85, 1.1])
+    x = v - 0.85
+    f = 1e9 * (1 + 0.3 * x + 0.12 * x ** 2 - 0.2 * x ** 3)
+    assert modellib.fit_tuning(v, f, 0.85, 1e9, k3=-0.2) == pytest.approx([0.3, 0.12, -0.2], abs=1e-9)
+    # the cubic term held at the wrong sign moves the gain by 2 k3 x^2
+    assert modellib.fit_tuning(v, f, 0.85, 1e9, k3=0.2)[0] == pytest.approx(0.3 - 0.4 * 0.25 ** 2, abs=1e-9)
+
+
 def test_fit_tuning_rejects_few_or_bad_points():
     with pytest.raises(measure.MeasureError):
         modellib.fit_tuning([0.6, 0.85, 1.1], [1e9, 1e9, 1e9], 0.85, 1e9)
+    with pytest.raises(measure.MeasureError):
+        modellib.fit_tuning([0.6, 0.85], [1e9, 1e9], 0.85, 1e9, k3=0.0)
     with pytest.raises(ModelError):
         modellib.fit_tuning([0.6, 0.7, 0.85, 1.1], [1e9, -1e9, 1e9, 1e9], 0.85, 1e9)
+    with pytest.raises(measure.MeasureError):
+        modellib.fit_tuning([0.6, 0.85, 1.1], [1e9, 1e9, 1e9], 0.85, 1e9, k3=float("nan"))
 
 
-def test_lock_point_of_linear_band():
-    fit = make_fit(k1=0.2, k2=0, k3=0)
-    f0 = fit.bands[3]
-    vlock, slope = modellib.lock_point(fit, 3, f0 * 1.02)
-    assert vlock == pytest.approx(0.85 + 0.1, abs=1e-4)
-    assert slope == pytest.approx(0.2 * f0, rel=1e-6)
+def band_table(gains, curvatures, k3, presets=(0.6, 0.85, 1.1)):
+    centre = 1.3e9 * 0.97 ** np.arange(32)
+    x = np.array(presets)[:, None] - 0.85
+    return centre, centre * (1 + gains * x + curvatures * x ** 2 + k3 * x ** 3)
+
+
+def test_fit_bands_recovers_each_band():
+    gains = 0.2 + 0.15 * (np.arange(32) < 4)
+    curvatures = np.linspace(0.15, 0.06, 32)
+    centre, table = band_table(gains, curvatures, -0.18)
+    bands, fitted_gains, fitted_curvatures = modellib.fit_bands([0.6, 0.85, 1.1], table, 0.85, -0.18)
+    assert bands == pytest.approx(centre, rel=1e-12)
+    assert fitted_gains == pytest.approx(gains, abs=1e-9)
+    assert fitted_curvatures == pytest.approx(curvatures, abs=1e-9)
+
+
+def test_fit_bands_rejects_garbled_table():
+    _, table = band_table(np.full(32, 0.2), np.zeros(32), 0.0)
+    with pytest.raises(ModelError):
+        modellib.fit_bands([0.6, 0.85, 1.1], table[:, :31], 0.85, 0.0)
+    with pytest.raises(ModelError):
+        modellib.fit_bands([0.6, 0.85, 1.1], table, 0.8, 0.0)
+    bad = table.copy()
+    bad[1, 7] = np.nan
+    with pytest.raises(ModelError):
+        modellib.fit_bands([0.6, 0.85, 1.1], bad, 0.85, 0.0)
+    with pytest.raises(measure.MeasureError):
+        modellib.fit_bands([1.1, 0.85, 0.6], table, 0.85, 0.0)
+
+
+def test_frequency_follows_each_band():
+    fit = make_fit(gain=0.2, curvature=0.1, k3=-0.2)
+    for band in (0, 17, 31):
+        f = fit.frequency(band, [0.6, 0.85, 1.1])
+        gain = 0.2 * (1 + 0.02 * band)
+        expected = fit.bands[band] * (1 + gain * np.array([-0.25, 0, 0.25]) + 0.1 * 0.0625
+                                      * np.array([1, 0, 1]) - 0.2 * np.array([-1, 0, 1]) * 0.25 ** 3)
+        assert f == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(ModelError):
+        fit.frequency(32, 0.85)
+
+
+def test_frequency_held_linear_outside_window():
+    fit = make_fit()
+    gain = fit.gains[5]
+    assert fit.frequency(5, 1.2) == pytest.approx(fit.frequency(5, 1.1) + fit.bands[5] * gain * 0.1)
+    assert fit.frequency(5, 0.4) == pytest.approx(fit.frequency(5, 0.6) - fit.bands[5] * gain * 0.2)
+
+
+def test_lock_point_slope_of_its_band():
+    fit = make_fit(gain=0.2, curvature=0, k3=0)
+    for band in (3, 20):
+        f0 = fit.bands[band]
+        gain = fit.gains[band]
+        vlock, slope = modellib.lock_point(fit, band, f0 * (1 + gain * 0.1))
+        assert vlock == pytest.approx(0.95, abs=1e-4)
+        assert slope == pytest.approx(gain * f0, rel=1e-6)
+
+
+def test_lock_point_with_curvature():
+    fit = make_fit(gain=0.25, curvature=0.12, k3=0)
+    f0, gain = fit.bands[9], fit.gains[9]
+    vlock, slope = modellib.lock_point(fit, 9, f0 * (1 + gain * 0.1 + 0.12 * 0.01))
+    assert vlock == pytest.approx(0.95, abs=1e-4)
+    assert slope == pytest.approx(f0 * (gain + 2 * 0.12 * 0.1), rel=1e-5)
+
+
+def test_lock_point_beyond_the_window():
+    # a band that starts above the target at the window's low end locks below it, at the band's gain
+    fit = make_fit(gain=0.2, curvature=0, k3=0)
+    f0, gain = fit.bands[6], fit.gains[6]
+    vlock, slope = modellib.lock_point(fit, 6, f0 * (1 - gain * 0.3))
+    assert vlock == pytest.approx(0.55, abs=1e-4)
+    assert slope == pytest.approx(gain * f0, rel=1e-6)
 
 
 def test_lock_point_outside_band_fails():
     fit = make_fit()
     with pytest.raises(ModelError):
         modellib.lock_point(fit, 3, fit.bands[3] * 1.5)
+    fit = make_fit(gain=0.2, curvature=-3.0, k3=0)
+    with pytest.raises(ModelError):
+        modellib.lock_point(fit, 3, fit.bands[3])
 
 
-def test_frequency_held_linear_outside_window():
+def test_model_lines_carry_each_band():
+    if not modellib.VVP.exists():
+        pytest.skip("build/model/pll_cosim.vvp not built")
+    fit = make_fit(gain=0.2, curvature=0.07, k3=-0.18)
+    text = "\n".join(modellib.model_lines(fit, [], 1e-6))
+    values = dict(re.findall(r"\b([a-z]+\d*)=([-+0-9.e]+)", text))
+    for band in (0, 13, 31):
+        assert float(values[f"fband{band}"]) == pytest.approx(fit.bands[band], rel=1e-7)
+        assert float(values[f"kband{band}"]) == pytest.approx(fit.gains[band], rel=1e-6)
+        assert float(values[f"cband{band}"]) == pytest.approx(0.07, rel=1e-6)
+    assert float(values["k3"]) == pytest.approx(-0.18, rel=1e-6)
+    assert "k1=" not in text
+    fit.gains = fit.gains[:31]
+    with pytest.raises(ModelError):
+        modellib.model_lines(fit, [], 1e-6)
+
+
+def test_model_parameters_match_verilog_a():
+    text = (modellib.ROOT / "model/vco.va").read_text()
+    for name in ("fband", "kband", "cband"):
+        assert all(f"parameter real {name}{band} " in text for band in range(32))
+        assert all(f"{name} = {name}{band};" in text for band in range(32))
+    assert "fband*(1 + kband*x + cband*x*x + k3*x*x*x)" in text
+
+
+@pytest.mark.parametrize("band, vctrl", [(3, 0.7), (20, 1.3)])
+def test_verilog_a_runs_at_fit_frequency(tmp_path, band, vctrl):
+    if not modellib.OSDI.exists() or shutil.which("ngspice") is None:
+        pytest.skip("build/model/vco.osdi not built or no ngspice")
+    fit = make_fit(gain=0.3, curvature=0.12, k3=-0.2)
+    fit.gains[20], fit.curvatures[20] = 0.21, 0.06
+    lines = modellib.model_lines(fit, [], 1e-6) if modellib.VVP.exists() else None
+    model = [line for line in (lines or []) if line.startswith((".model ring_osc", "+ "))][:5]
+    if not model:
+        pytest.skip("build/model/pll_cosim.vvp not built")
+    deck = ["vco alone", *model, "nvco vctrl band4 band3 band2 band1 band0 out vslow ring_osc",
+            f"vctrl vctrl 0 {vctrl}", f"vslow vslow 0 {fit.slow_held}", "rout out 0 1meg"]
+    deck += [f"vband{bit} band{bit} 0 {level}" for bit, level in zip("43210", modellib.bits(band, 5))]
+    deck += [".control", f"pre_osdi {modellib.OSDI}", "tran 1p 60n", f"wrdata {tmp_path}/out.txt v(out)", ".endc",
+             ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", str(tmp_path / "deck.sp")], capture_output=True, check=True, timeout=120)
+    edges = measure.crossings(*measure.read_wrdata(tmp_path / "out.txt", ["out"])["out"], 0.5, "rise")
+    assert (edges.size - 1) / (edges[-1] - edges[0]) == pytest.approx(fit.frequency(band, vctrl), rel=1e-5)
+
+
+def test_save_and_load_fit(tmp_path):
+    fit = make_fit(gain=0.23, curvature=0.08, k3=-0.15)
+    path = tmp_path / "fit.json"
+    modellib.save_fit(path, fit, corner="ss", bias={"iref_cp": 1e-5}, word=11.5)
+    loaded, extra = modellib.load_fit(path)
+    assert loaded == fit
+    assert extra == {"corner": "ss", "bias": {"iref_cp": 1e-5}, "word": 11.5}
+    assert loaded.frequency(7, 0.93) == pytest.approx(fit.frequency(7, 0.93), rel=1e-15)
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"corner": "tt"}', '{"fit": {"vdd": 1.8}}', "[1, 2]"])
+def test_load_fit_garbled_fails(tmp_path, text):
+    path = tmp_path / "fit.json"
+    path.write_text(text)
+    with pytest.raises(ModelError):
+        modellib.load_fit(path)
+    with pytest.raises(ModelError):
+        modellib.load_fit(tmp_path / "missing.json")
+
+
+def test_load_fit_short_band_list_fails(tmp_path):
     fit = make_fit()
-    inside = fit.frequency(0, 1.1)
-    assert fit.frequency(0, 1.2) == pytest.approx(inside + fit.bands[0] * 0.2 * 0.1)
+    fit.curvatures = fit.curvatures[:30]
+    path = tmp_path / "fit.json"
+    modellib.save_fit(path, fit)
+    with pytest.raises(ModelError):
+        modellib.load_fit(path)
+
+
+# the logic's count
+
+def test_count_constants_match_logic():
+    text = (modellib.ROOT / "rtl/band_search.sv").read_text()
+    assert f"parameter int KVCO_CYCLES = {modellib.COUNT_CYCLES}" in text
+    assert f"localparam int PUMP_RATIO = {modellib.PUMP_RATIO}" in text
+
+
+def test_count_code_at_the_nominal_gain():
+    word = modellib.frequency_word(19.3125)
+    # 150 MHz/V over the 0.5 V between the presets at 1.8 V: 200 uA, code 8, as pump_code gives
+    assert modellib.count_code(75e6, word) == 8 == modellib.pump_code(150e6, 19.3125)
+    # twice the chord halves the current: 100 uA, code 0; half the chord asks for 400 uA, past code 15
+    assert modellib.count_code(150e6, word) == 0
+    assert modellib.count_code(37.5e6, word) == 15
+    assert modellib.count_code(0.0, word) == 8
+    assert modellib.count_code(-5e6, word) == 8
+
+
+def test_count_code_rounds_at_the_middle_current():
+    word = modellib.frequency_word(19.3125)
+    # code 8 and 9 meet at 206.25 uA: the chord that asks for it
+    boundary = 75e6 * 200 / 206.25 * (1236 / 64) / 19.3125
+    assert modellib.count_code(boundary * 1.001, word) == 8
+    assert modellib.count_code(boundary * 0.999, word) == 9
+
+
+def test_count_code_follows_the_word():
+    # the same chord at N 11.0 asks for 11/19.3125 of the current: 113.9 uA, code 1
+    assert modellib.count_code(75e6, modellib.frequency_word(11.0)) == 1
+    assert modellib.count_code(75e6, modellib.frequency_word(22.0)) == 10
+    with pytest.raises(ModelError):
+        modellib.count_code(75e6, 10 * 65536)
+    with pytest.raises(measure.MeasureError):
+        modellib.count_code(float("nan"), modellib.frequency_word(11.0))
+
+
+def choice_fit(target, low_share, gain):
+    """Fit whose band 9 is kept by the search for target (its middle tap 1 % below it) and whose
+    chord starts at target * low_share."""
+    fit = make_fit(gain=gain, curvature=0, k3=0)
+    centre = target * 0.99
+    fit.bands = list(centre * 1.04 ** (9 - np.arange(32)))
+    fit.gains = list(np.full(32, gain))
+    # the low preset sits 0.25 V below vref
+    fit.gains[9] = (1 - target * low_share / centre) / 0.25
+    return fit
+
+
+def test_logic_choice_keeps_the_band_inside_its_chord():
+    word = modellib.frequency_word(19.3125)
+    target = modellib.F_REF * 19.3125
+    fit = choice_fit(target, 0.95, 0.2)
+    choice = modellib.logic_choice(fit, word)
+    assert (choice["search_band"], choice["band"]) == (9, 9)
+    assert choice["difference"] == pytest.approx(fit.bands[9] * fit.gains[9] * 0.5, rel=1e-9)
+    assert choice["code"] == modellib.count_code(choice["difference"], word)
+
+
+def test_logic_choice_steps_toward_the_target():
+    word = modellib.frequency_word(19.3125)
+    target = modellib.F_REF * 19.3125
+    # the band starts above the target at the low preset: one band slower
+    fit = choice_fit(target, 1.002, 0.2)
+    choice = modellib.logic_choice(fit, word)
+    assert (choice["search_band"], choice["band"]) == (9, 10)
+    # the band ends below the target at the high preset: one band faster
+    fit = choice_fit(target, 0.95, 0.2)
+    fit.gains[9] = 0.03
+    fit.bands[9] = target * 0.99
+    fit.curvatures[9] = 0.0
+    choice = modellib.logic_choice(fit, word)
+    assert (choice["search_band"], choice["band"]) == (9, 8)
+    # the code still comes from the searched band's chord
+    assert choice["code"] == modellib.count_code(target * 0.99 * 0.03 * 0.5, word)
 
 
 def test_search_threshold_half_band_below_target():
@@ -248,6 +487,32 @@ def test_settled_at_fails_without_margin():
         modellib.settled_at(times, [0] * 8 + [200, 0], 100, 2e-6)
     with pytest.raises(ModelError):
         modellib.settled_at(times, [0] * 9 + [200], 100, 2e-6)
+
+
+def test_worst_after_takes_whole_windows_from_the_start():
+    ends = np.arange(1, 21) * 1e-6
+    ppm = np.array([900, -700, 50, 60, -120, 30, 20, 10, 5, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, -40.0])
+    # windows of 1 us starting at 2 us or later end at 3 us or later
+    assert modellib.worst_after(ends, ppm, 2e-6, 1e-6) == pytest.approx(120)
+    assert modellib.worst_after(ends, ppm, 1e-6, 1e-6) == pytest.approx(700)
+    assert modellib.worst_after(ends, ppm, 5e-6, 1e-6) == pytest.approx(40)
+    # with 2 us windows, the window ending at 6 us starts at 4 us
+    assert modellib.worst_after(ends, ppm, 4e-6, 2e-6) == pytest.approx(40)
+    assert modellib.worst_after(ends, ppm, 3e-6, 2e-6) == pytest.approx(120)
+
+
+def test_worst_after_fails_without_window_or_on_garbled():
+    ends = np.arange(1, 11) * 1e-6
+    with pytest.raises(ModelError):
+        modellib.worst_after(ends, np.zeros(10), 9.5e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        modellib.worst_after(ends, np.zeros(9), 2e-6, 1e-6)
+    with pytest.raises(ModelError):
+        modellib.worst_after(ends, np.zeros(11), 2e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        modellib.worst_after(ends, np.zeros(10), float("nan"), 1e-6)
+    with pytest.raises(measure.MeasureError):
+        modellib.worst_after(ends[::-1], np.zeros(10), 2e-6, 1e-6)
 
 
 def step_response(t, scale):
