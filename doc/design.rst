@@ -1530,10 +1530,12 @@ behavioural sources, and pump and DAC are behavioural current sources on cp.
      - Simulation
    * - vpre presets, bias sinks
      - operating point of bias
-   * - band table, every band at the 0.85 V preset
-     - ring and buffer on 265 fF, all 32 bands in one transient
-   * - tuning curve of the chosen band, cubic over 0.60 to 1.10 V
-     - same, five vctrl points
+   * - each band's frequency, gain and curvature at the 0.85 V preset
+     - ring and buffer on 265 fF, all 32 bands at the three presets in one transient, band by
+       band, the presets in alternate directions
+   * - tuning curve of the band that the search keeps: its gain and curvature, and the cubic
+       term of every band, over 0.60 to 1.10 V
+     - same, the three presets and the window's ends and quarters, at most seven points
    * - UP and DN current at the pump code
      - operating point of pump at the lock vctrl
    * - DAC charge per LSB, offset and trim step
@@ -1550,12 +1552,20 @@ behavioural sources, and pump and DAC are behavioural current sources on cp.
    * - drift of the chosen band over supply and temperature
      - bias, ring, held slow path and buffer at ±5 % supply and at −40 and 125 °C
 
-The fit's pump code is the one that the K_VCO count would choose from the chord between the
-two count presets. The bandwidth and phase-margin rows judge the loop that the cold start
-leaves: the band and pump code that the logic chose, K_VCO the fitted slope at that band's
-lock point, and the filter's impedance with its loads at that band and code. The bandwidth
-row is the unity-gain frequency of I_CP·K_VCO·Z(s)/(N·s)·exp(−s·T_ref/2), and the
-closed-loop −3 dB bandwidth is printed beside it. The bench also prints the same loop at the
+Each band's curve is f_band·(1 + k_band·x + c_band·x² + k3·x³) with x = vctrl − 0.85 V,
+held linear at the band's gain outside the fitted window. Through its three presets each
+band's K_VCO count and its slope at the lock point follow the ring's; at tt the gain over
+the frequency runs from 0.21 to 0.36 per volt over the bands, at ss from 0.16 to 0.26, at ff
+from 0.25 to 0.47. The fit's band and pump code are those that the logic reaches with the
+fitted curves: the search's band, the code that the K_VCO count sets from its chord between
+the two count presets (the logic's own arithmetic, on unrounded counts), and one band toward
+the target where the target lies outside that chord. Where the target lies beyond a band's
+window, the lock point is taken on the band's straight continuation. The bandwidth and
+phase-margin rows judge the loop that the cold start leaves: the band and pump code that the
+logic chose, K_VCO the fitted slope at that band's lock point, and the filter's impedance
+with its loads at that band and code. The bandwidth row is the unity-gain frequency of
+I_CP·K_VCO·Z(s)/(N·s)·exp(−s·T_ref/2), and the closed-loop −3 dB bandwidth is printed
+beside it. The bench also prints the same loop at the
 fitted band and code (``bandwidth_fit_mhz``, ``phase_margin_fit_deg``) and at the logic's
 aimed loop gain, I_CP·K_VCO/N of 200 µA × 150 MHz/V over 19.3125, scaled by 0.83 and 1.19,
 the K_VCO count's worst error of 13 % with the pump code's rounding of 5 % (``_nominal``,
@@ -1570,7 +1580,8 @@ settle once fcount has counted it. Reset and the register writes are made in the
 femtoseconds of the run, since the silent ring cannot pace them, so the lock time counts
 from the reset release at time zero. Its frequency is taken from the oscillator's phase
 over windows of 16 reference periods, and the lock time is the end of the last window
-outside 100 ppm, with at least 1 µs inside the limit after it.
+outside 100 ppm, with at least 1 µs inside the limit after it. ``ppm_after_lock_worst`` is
+the worst of the windows that begin at or after the rise of the logic's lock flag.
 
 While hold is high no pump or DAC charge reaches cp. Hold resets both PFD flip-flops and
 holds dnoff off, the retimer holds dacen low, and the divider stays at a division boundary.
@@ -1579,7 +1590,7 @@ its modulus before its first edge, so the first comparison sees a few VCO period
 error. ``vctrl_min_after_close_v`` is the least vctrl from the fall of hold to the end of the
 run.
 
-.. list-table:: model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff), commit 91a0895 (tt repeated at d3b068f, same figures) with the bias presets at 0.60, 0.85 and 1.10 V, model fitted to schematic blocks at the corner (``runs/model_bench_corners.txt``)
+.. list-table:: model bench, ``signoff sim signoff/diptych.toml model --corner tt`` (ss, ff), commit 594ce9e, model fitted to schematic blocks at the corner, each band with its own gain and curvature (``runs/model_bench_corners.txt``)
    :header-rows: 1
 
    * - Figure
@@ -1595,45 +1606,68 @@ run.
      - 6.18, 7.82
      - 5.88, 7.52
    * - lock_time_us
-     - 8.44
-     - 8.68
-     - 7.54
+     - 7.70
+     - 8.98
+     - 7.78
+   * - ppm_after_lock_worst
+     - 57.1
+     - 160.1
+     - 99.9
    * - lock_band, lock_icp_code
-     - 4, 1
-     - 2, 2
+     - 5, 2
+     - 2, 3
      - 7, 0
    * - vctrl_min_after_close_v, at a lock point of
-     - 0.597, 0.717
-     - 0.755, 0.766
-     - 0.860, 0.872
+     - 0.849, 0.911
+     - 0.752, 0.766
+     - 0.859, 0.872
+   * - lock_kvco_mhz_per_v
+     - 260.0
+     - 241.5
+     - 329.0
    * - loop gain against the aim
-     - 0.90
-     - 1.01
+     - 1.08
+     - 1.11
      - 1.10
    * - bandwidth_mhz, phase_margin_deg
-     - 1.765, 56.9
-     - 1.820, 55.0
-     - 2.255, 55.1
-   * - bandwidth_fit_mhz, phase_margin_fit_deg (band and code of the fit)
-     - 2.079, 54.3 (5, 2)
-     - 1.820, 55.0 (2, 2)
-     - 2.255, 55.1 (7, 0)
+     - 2.076, 54.3
+     - 1.978, 53.2
+     - 2.250, 55.1
+   * - band_fit, icp_code_fit (the logic's rules on the fitted curves)
+     - 5, 2
+     - 2, 3
+     - 7, 0
+   * - tuning_fit_error_pct, tuning_three_point_error_pct
+     - 0.016, 0.042
+     - 0.020, 0.065
+     - 0.036, 0.041
    * - cpu_s
-     - 313
-     - 281
-     - 361
+     - 180
+     - 195
+     - 231
 
 Every row holds at every corner. The loop closes 5.9 to 6.2 µs after the reset release,
 0.8 to 1.1 µs later than the budget's 5.1 µs for the stages before the close, and the
-acquisition then takes 1.7 to 2.5 µs, inside its 2.6 µs. At ff the K_VCO of 329 MHz/V
-leaves the pump at code 0 and the loop 1.10 times the aim. The bench takes 5 to 6 CPU
-minutes a corner, of which the ring's start takes 0.7 to 1.7 minutes.
+acquisition then takes 1.7 to 2.8 µs, against its 2.6 µs (over it at ss). At ss the lock
+flag rises 1.16 µs before the error stays within 100 ppm. At ff the K_VCO of 329 MHz/V
+leaves the pump at code 0 and the loop 1.10 times the aim. The logic chose the band and
+code of the fit at every corner. The bench takes 3 to 4 CPU minutes a corner, of which the
+fit takes 1.6 to 2.0 minutes (the 96 ring settings 1.2 at tt) and the ring's start 0.3 to 0.7.
 
-``make cold-starts`` runs the model bench at N = 11.0, 15.5 and 22.0 at each corner and
-writes ``runs/model_cold_starts.txt``. Run at commit d3b068f with the bias presets at 0.60,
-0.85 and 1.10 V, every cold start locks within 6.78 to 9.06 µs (the longest at ss and
-N = 15.5), and the loops they leave have 53.1 to 56.8° of margin and 1.67 to 2.27 MHz, with
-pump codes from 0 to 9. At ff the pump stays at code 0 from N = 15.5 up.
+``make cold-starts`` fits the model once a corner at N = 19.3125 (the model bench with
+``--save-fit``) and runs the cold start on that fit at every 0.5 of N from 11.0 to 22.0
+(``--fit``), with the filter's impedance taken again at the band and code that the logic
+left; it writes ``runs/model_cold_starts.txt``. At commit 594ce9e the 72 cold starts lock
+within 6.54 to 9.86 µs except ff at N = 11.5, 10.92 µs, where two 16-cycle windows reach
+103 ppm after 3 µs within 100 ppm; fitted at that word (``runs/model_cold_starts_full.txt``)
+the same cold start locks in 7.38 µs. The loops they leave have 1.73 to 2.28 MHz and at least 51.6° of
+margin, with pump codes from 0 to 6. The lock flag rises before the error stays within
+100 ppm in 30 of the 72 runs, with up to 343 ppm after it (ss, N = 11.5). In 15 runs the
+logic's band or code differs from the fit's. In 12 it is one band or one code, from the
+rounding of the search's and the K_VCO count's counts near a threshold. In 3 (tt at 12.5,
+ss at 11.0, ff at 14.5) the logic refuses band 16 and ends on band 15: the first search
+step's 10-cycle count comes out short (61 counts where band 16 gives 63.6 at tt and
+N = 12.5), so band 16 is refused within about 4 % above its threshold.
 
 The oscillator has a second input for the slow path, with the fitted gain and its range as
 hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the

@@ -79,8 +79,9 @@ ss and ff, where the cold start picks the fit's pump code), the pump code chosen
 the ring's measured start (1.14, 1.33 and 1.03 µs) and the least vctrl after the loop closes
 (0.597, 0.755 and 0.859 V). The loop bench prints the mean reference edge against r3 (−0.078,
 −0.062 and −0.022 periods at tt, ss and ff, against the 0.05 aim, which stays in
-`signoff/pending`). `make cold-starts` runs the model's cold start at N = 11.0, 15.5 and 22.0
-at every corner (`runs/model_cold_starts.txt`, schematic pump and DAC). The quiet ring that
+`signoff/pending`). `make cold-starts` runs the model's cold start at every 0.5 of N from 11.0
+to 22.0 and at 19.3125 at every corner, on the model fitted once a corner at 19.3125
+(`runs/model_cold_starts.txt`, schematic pump and DAC). The quiet ring that
 meets the phase-noise budget misses the band and drift rows, so it is kept as a record in
 `runs/ring_quiet/` and the ring above is the one of the corner work. Records of runs too long
 for CI and the attempts at the rows still missed are in `runs/`.
