@@ -32,6 +32,7 @@ xrset setpoint vctrl vss sky130_fd_pr__res_high_po_0p35 l=5.2
 
 xring vdd_ring vss vctrl band4 band3 band2 band1 band0 iref ring_out ring_pbias ring
 xbuffer vdd_buffer vss ring_out clk buffer
+cw_ring_out ring_out vss 5f
 
 * clock root, then retimer clocks, divider and fcount inputs
 cw_clk clk vss 200f

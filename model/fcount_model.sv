@@ -14,9 +14,11 @@ module fcount_model (
     void'($value$plusargs("fcount_delay=%f", delay));
   end
 
-  always @(posedge ck) half <= ~half;
+  // ck passes a clock gate that en opens, as in the transistor counter
+  always @(posedge ck) if (en) half <= ~half;
 
-  // en crosses into the divided clock through two flops, as in the transistor counter
+  // en crosses into the divided clock through two flops, which keep their state while the
+  // clock is gated
   always @(posedge half) begin
     enable_sync <= {enable_sync[0], en};
     if (enable_sync[1]) count <= count + 5'd1;

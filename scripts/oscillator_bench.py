@@ -291,6 +291,7 @@ class Bench:
             "xdrive_release relsource vss vss vdd vdd release sky130_fd_sc_hd__buf_2",
             "xslow vdd vss vctrl release itune slowtune",
             "xbuffer vdd vss ringout ck buffer",
+            "cw_ringout ringout vss 5f",
             "",
             "* clock root, then divider, retimer and fcount inputs",
             "cw_clk ck vss 200f",

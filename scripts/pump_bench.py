@@ -236,6 +236,7 @@ class Bench:
             "xbias vdd vss tiehigh tielow tiehigh iref_cp iref_dac iref_ring iref_sd vpre bias",
             ring,
             "xbuffer vdd vss ringout ck buffer",
+            "cw_ringout ringout vss 5f",
             "cload ck vss 200f",
             "cinputs ck vss 60f",
             f"vctrl vctrl 0 {vctrl:.4f}",

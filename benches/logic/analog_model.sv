@@ -62,6 +62,7 @@ module analog_model (
   int  modulus;
   logic [7:0] tap;
   logic [4:0] counter;
+  logic [1:0] enable_sync;
   int  code_window;
   longint ring_edges;
 
@@ -147,7 +148,7 @@ module analog_model (
   initial begin
     restart(0.0);
     ck = 0; up = 0; dn = 0; dnoff = 0; div = 0; divraw = 0; sa = 0; sb = 0;
-    dacen = 0; dck = 0; sign = 0; half = 0; counter = '0; count = '0;
+    dacen = 0; dck = 0; sign = 0; half = 0; counter = '0; enable_sync = '0; count = '0;
     divider_count = 0; modulus = 19; tap = '0; code_window = 32; ring_edges = 0;
   end
 
@@ -167,14 +168,19 @@ module analog_model (
     ck = ~ck;
   end
 
-  // fcount: divide by 2 and a gray counter, idle while disabled
+  // fcount: divide by 2 and a gray counter on a clock gated by en; en reaches the counter
+  // through two flops on the divided clock, which hold their state while the clock is gated,
+  // as in the transistor counter
   always @(posedge ck) begin
     ring_edges++;
     if (fcount_en) begin
       half = ~half;
       if (half) begin
-        counter = counter + 5'd1;
-        count <= #0.05 counter ^ (counter >> 1);
+        if (enable_sync[1]) begin
+          counter = counter + 5'd1;
+          count <= #0.05 counter ^ (counter >> 1);
+        end
+        enable_sync = {enable_sync[0], fcount_en};
       end
     end
   end
