@@ -22,6 +22,9 @@ CLOCK_LOAD = ("200f", "60f")
 SEARCH_PRESET = "01"
 RESET_BAND = 16
 BAND_CENTRE = 21
+# the ring's bias settles over about 100 ns from the operating point, most slowly at ff; the
+# curve that scales the band table starts after it
+CURVE_START = 120e-9
 COUNT_PRESETS = ("00", "10")
 COUNT_CYCLES = 48
 PUMP_RATIO = 103
@@ -247,11 +250,11 @@ def measure_bias(corner):
     return values
 
 
-def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None, settle_step=0.0):
+def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None, settle_step=0.0, start=30e-9):
     """Frequency of ring and buffer at each (band, vctrl), held in turn in one transient.
 
     The buffer's input bias takes about 30 ns to settle from the operating point, so one run
-    carries every setting and the first gets that time on top of its own. A setting whose vctrl
+    carries every setting and the first gets start on top of its own. A setting whose vctrl
     differs from the one before gets settle_step on top of settle. slow gives the slow path's
     integrator voltage for each setting, released and forced; without it the ring's second input
     is left open, which is the held path's zero current.
@@ -259,7 +262,7 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None,
     settings = [(int(band), float(vctrl)) for band, vctrl in settings]
     if not settings:
         raise ModelError("no ring settings")
-    starts, settles, t = [], [], 30e-9
+    starts, settles, t = [], [], start
     for k, (band, vctrl) in enumerate(settings):
         if not 0 <= band <= 31:
             raise ModelError(f"band {band} outside 0 to 31")
@@ -1051,7 +1054,7 @@ def fit_oscillator(corner, bias, word):
     search = choose_band(table[presets.index(vref)], word)
 
     points = tuning_points(vpre, LOCK_WINDOW)
-    curve = ring_sweep(corner, bias, "ring_curve", [(search, v) for v in points], settle=20e-9)
+    curve = ring_sweep(corner, bias, "ring_curve", [(search, v) for v in points], settle=20e-9, start=CURVE_START)
     index = points.index(vref)
     k1, k2, k3 = fit_tuning(points, curve, vref, curve[index])
     bands, gains, curvatures = fit_bands(presets, table, vref, k3)
