@@ -1211,3 +1211,35 @@ from band 5, and at ss on band 2 against band 3. The search's threshold now sits
 band step below the target, and every bench keeps its band by the same rule
 (``modellib.choose_band``). The logic bench's ``band_kept_below`` and ``band_kept_above`` cases
 fail on the old search and pass on the new one.
+
+Oscillator bench without the ring output's wire
+-----------------------------------------------
+
+Once every bench kept its band by the search's rule, the oscillator bench and the model's fit
+kept different bands at ss and ff. The oscillator bench had no wire load on ringout, while
+``spice/pll_core.spice``, the model's fit and the loop and cycles benches carry 5 fF there,
+so the bench read every band 1.5 to 2 % fast (band 5 at 0.85 V and tt: 967.9 MHz settled,
+against 949.8 MHz with the wire). The pump bench had the same omission. Both now load ringout
+as the core does. At the kept band, band_high at tt falls from 1423 to 1390 MHz and
+drift_follow at ss reads 1.27 % at band 2 (``runs/ring_oscillator_ss.txt``), where the
+bench without the wire gave −1.46 %.
+
+Counter enable in the model
+---------------------------
+
+In the model's cold starts at three words (tt N = 12.5, ss N = 11.0, ff N = 14.5) the band
+search refused band 16 and ended on band 15, because its first 10-cycle step counted 61 where
+band 16 gives 63.6. The model's fcount synchronised its enable on a free-running divided clock,
+so every enable started the count about 8 ns late. In the transistor counter the clock gate
+stops the synchroniser while en is low, so it keeps its state, and after the bias settle has
+counted the ring once the search's enable counts at once. ``model/fcount_model.sv`` and the
+logic bench's counter now gate the synchroniser's clock as the transistor counter does.
+
+Band table scaled by an unsettled curve
+---------------------------------------
+
+The model scales its band table to the tuning curve of the band that the search keeps, and that
+curve's first point came 30 ns after the operating point. At ff the ring's bias needs about
+100 ns, so the table read band 8 0.3 % low, just under the search's threshold, and the model kept
+band 7 where the transistor ring keeps band 8. The curve now starts 120 ns after the operating
+point.
