@@ -942,56 +942,63 @@ range at vctrl 0.85 V to the pull on each side, and ``reach_margin_pct`` is the 
 of the target from the frequencies reached with vctrl and the slow path together at both ends,
 at the corner and at each end of supply and temperature.
 
-.. list-table:: drift against pull, schematic, ``signoff sim signoff/diptych.toml oscillator --corner tt`` (ss, ff), band nearest 965.625 MHz at 0.85 V
+.. list-table:: drift against pull at the band that the search keeps, schematic with 5 fF on ringout, ``signoff sim signoff/diptych.toml oscillator --corner tt`` (ss, ff) of commit d17d2ac (``runs/ring_oscillator_tt.txt``, ``_ss``, ``_ff``)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - band
-     - 5
-     - 3
-     - 7
+   * - band kept at the middle tap (0.85, 0.8075, 0.8925 V), settled frequency there
+     - 5, 949.8 MHz
+     - 2, 975.7 MHz
+     - 8, 943.0 MHz
    * - drift_supply_pct, drift_temp_pct
-     - −3.42, −5.46
-     - +2.40, −3.30
-     - −8.58, +5.94
+     - −3.44, −4.92
+     - +2.66, −5.46
+     - −8.24, +6.71
    * - pull_low_pct, pull_high_pct
-     - 5.87, 6.64
-     - 7.74, 4.38
-     - 6.31, 9.70
+     - 7.66, 4.69
+     - 4.03, 8.15
+     - 10.85, 4.45
    * - pull_margin_pct, loop alone
-     - +0.41
-     - +1.08
-     - −2.27
+     - −0.22
+     - −1.43
+     - −3.78
    * - slow_range_down_pct, slow_range_up_pct
-     - 9.36, 15.88
-     - 5.36, 9.66
-     - 13.52, 22.13
+     - 9.20, 15.67
+     - 5.35, 9.80
+     - 12.79, 21.13
    * - follow_low_pct, follow_high_pct
-     - 15.23, 22.52
-     - 13.10, 14.04
-     - 19.83, 31.83
+     - 16.86, 20.37
+     - 9.38, 17.95
+     - 23.64, 25.58
    * - follow_margin_pct, loop and slow path
-     - +9.77
-     - +9.80
-     - +11.25
-   * - follow_combined_margin_pct, against both drifts together
-     - +6.35
-     - +7.40
-     - +5.31
+     - +11.95
+     - +3.92
+     - +15.40
+   * - follow_combined_margin_pct, against both drifts together (drift_follow)
+     - +8.51
+     - +1.27
+     - +8.69
    * - reach_margin_pct
-     - +12.78
-     - +8.83
-     - +10.29
+     - +13.09
+     - +2.55
+     - +14.03
+
+The kept band's lock point lies within about half a band step of the middle tap, on either
+side. At ss the target sits 1.0 % below band 2's tap frequency, and the slow path's smaller
+downward range there leaves drift_follow 1.27 % in hand, the least of the three corners.
+Before the bench carried the ringout wire it read every band 1.5 to 2 % fast, and before it
+took the search's rule it judged the band nearest the target at 0.85 V, which the search does
+not always keep.
 
 With the held path on pbias the supply drift moved from −2.57 to −3.42 % at tt, from +2.99 to
 +2.40 % at ss and from −7.60 to −8.58 % at ff against the ring alone, so the held path's
 output current moves with the supply by about 1 µA. Once released, the integrator takes that
-up with the rest of the drift. Each combined margin is printed by a second oscillator run of
-the same code. Without the slow path the loop alone misses at ff by 2.3 %, and by 3.0 % at tt
-and 1.3 % at ss with both drifts together. With it every corner keeps at least 5.3 % in hand.
+up with the rest of the drift (those three pairs come from the bench before the ringout wire).
+At the kept band the loop alone misses by 0.2, 1.4 and 3.8 % at tt, ss and ff, and the slow
+path covers both drifts together at every corner, with at least 1.27 % in hand.
 The phase noise estimate at tt, band 5, with the held path on pbias is −83.1 dBc/Hz at 1 MHz
 against −83.0 without it (``runs/ring_phase_noise.txt``), so the path leaves the ring's noise
 as it was.
