@@ -325,3 +325,74 @@ hand. Rows marked pending stand in ``signoff/pending`` with their reasons.
      - at most one step every 16 comparisons, the way most votes went
      - logic bench checks the 16-cycle frequency during calibration; pending: the worst window
        reads 98.9 ppm at N = 11.3, inside the row but with about 1 ppm to spare
+
+Review of the band and noise work
+---------------------------------
+
+The band search, the benches that judge the bands, the model and the noise bench were reviewed
+against the design's records by working cases by hand. Rows marked pending stand in
+``signoff/pending`` with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The ring misses the jitter budget, and the quiet ring misses its bands
+     - blocks jitter
+     - the ring replaced once, on a band plan made first
+     - pending: ``ring_phase_noise`` and the jitter row; ``runs/jitter_attempts.txt`` shows
+       the jitter row met with the quiet ring (10.97 ps at tt)
+   * - E2
+     - The benches judged a band that the loop does not use
+     - blocks drift after lock
+     - the search's threshold sits about half a band step below the target; every bench keeps
+       its band by the same rule at the middle tap of its supply
+     - logic bench cases ``band_kept_below`` and ``band_kept_above``, which fail on the old
+       search; oscillator bench prints the kept band and judges drift_follow there
+       (``runs/ring_oscillator_tt.txt``, ``_ss``, ``_ff``); loop, cycles and pump benches
+       preset it
+   * - E3
+     - The pump code cannot trim K_VCO/f over the bands
+     - costs bandwidth margin
+     - K_VCO/f within the codes' range at every band a word keeps; the model fits each band's gain
+     - oscillator bench prints ``kvco_over_f_least`` and ``kvco_over_f_largest``; pending
+       ``ring_kvco_ff`` (0.349 at tt and 0.343 at ff against 0.276); the model picks the
+       logic's band and pump code from each band's own chord (``runs/model_bench_corners.txt``)
+   * - E4
+     - The count measures a chord, the loop runs at a slope
+     - blocks phase_margin
+     - the model fits each band's curvature; lock point centred
+     - model bench rows on the cold start's loop; oscillator bench prints
+       ``slope_ratio_largest`` (1.21, 1.20 and 1.27 at tt, ss and ff; the ring's band plan
+       holds it within 1.2, pending with the ring)
+   * - E5
+     - New band laws break the benches' assumptions
+     - blocks the ring's replacement
+     - benches sized from the chosen band law
+     - pending with the ring
+   * - E6
+     - The ring's estimate in CI costs time
+     - CI time
+     - the estimate made once, in the noise bench
+     - ``.ci/run`` prints its CPU time beside its stage times
+   * - E7, E8
+     - Divider and DAC fail at the slow-cold crossing
+     - blocks lock at a legal condition
+     - divider and DAC mended for ss, 1.71 V, −40 °C
+     - pending: ``divider_slow_cold``, ``dac_block_crossings``
+   * - E9
+     - Calibration wanders after the lock flag at the low end of the range
+     - blocks lock time
+     - trim steps that leave the frequency inside 100 ppm
+     - pending: ``calibration_step_margin``, ``cold_start_after_lock``
+   * - E10
+     - Model and transistors part away from the nominal word
+     - blocks agreement
+     - the model fits each band's gain and curvature; agreement shown at more words
+     - ``make loop-words`` (``runs/loop_words.txt``)

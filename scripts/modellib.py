@@ -1,7 +1,10 @@
 import dataclasses
+import fcntl
+import hashlib
 import json
 import math
 import os
+import pickle
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -14,6 +17,7 @@ import measure
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 OSDI = ROOT / "build/model/vco.osdi"
+FIT_CACHE = ROOT / "build/fit_cache"
 VVP = ROOT / "build/model/pll_cosim.vvp"
 
 F_REF = 50e6
@@ -1076,7 +1080,45 @@ def fit_oscillator(corner, bias, word):
     return fit, checks
 
 
+def fit_key(corner, target):
+    """Digest of what a fit reads: the corner's kit header and netlist without their comment lines,
+    the slow path's cell, the fitting code and the target."""
+    digest = hashlib.sha256(f"{corner.name} {corner.vdd!r} {float(target)!r}".encode())
+    digest.update(os.environ.get("SIGNOFF_TEMP", "").encode())
+    for path in (corner.header, corner.netlist, ROOT / "spice/slowtune.spice", Path(__file__),
+                 Path(measure.__file__)):
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise ModelError(f"{path}: {error}") from None
+        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+    return digest.hexdigest()[:24]
+
+
 def fit_corner(corner, target, log=print):
+    """The fit of fit_corner_once, shared by the benches of one run at the same corner and word.
+
+    The first bench to ask fits and stores it under build/fit_cache; the others wait on its lock and
+    take the stored fit, which names the folder that holds its simulations.
+    """
+    FIT_CACHE.mkdir(parents=True, exist_ok=True)
+    path = FIT_CACHE / f"{fit_key(corner, target)}.pickle"
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            with open(path, "rb") as stored:
+                fit, info = pickle.load(stored)
+            log(f"fit taken from {path}, simulated in {info['fitted_in']}")
+            return fit, info
+        fit, info = fit_corner_once(corner, target, log)
+        info["fitted_in"] = str(corner.work)
+        with open(path.with_suffix(".part"), "wb") as stored:
+            pickle.dump((fit, info), stored)
+        path.with_suffix(".part").rename(path)
+        return fit, info
+
+
+def fit_corner_once(corner, target, log=print):
     """Measure every block value the model needs at the corner and fit the model to it.
 
     Pump, DAC and filter are measured at the band and pump code that the logic leaves for the

@@ -787,3 +787,49 @@ def test_tuning_points_keep_presets_and_spread():
 def test_tuning_points_need_every_preset():
     with pytest.raises(KeyError):
         modellib.tuning_points({"00": 0.6, "10": 1.1}, (0.60, 1.10))
+
+
+# fit shared between benches
+
+def cache_corner(tmp_path, netlist_text, name="tt"):
+    header = tmp_path / "header.spice"
+    header.write_text("* kit header\n.lib models tt\n")
+    netlist = tmp_path / f"cells_{abs(hash(netlist_text))}.spice"
+    netlist.write_text(netlist_text)
+    return modellib.Corner(name, 1.8, str(header), str(netlist), tmp_path / "work")
+
+
+def test_fit_key_ignores_comment_lines(tmp_path):
+    first = cache_corner(tmp_path, "* The cells of bench loop\n.subckt ring a b\n.ends\n")
+    second = cache_corner(tmp_path, "* The cells of bench model\n.subckt ring a b\n.ends\n")
+    changed = cache_corner(tmp_path, "* The cells of bench model\n.subckt ring a c\n.ends\n")
+    assert modellib.fit_key(first, 965.625e6) == modellib.fit_key(second, 965.625e6)
+    assert modellib.fit_key(first, 965.625e6) != modellib.fit_key(changed, 965.625e6)
+    assert modellib.fit_key(first, 965.625e6) != modellib.fit_key(first, 550e6)
+    other = cache_corner(tmp_path, "* The cells of bench loop\n.subckt ring a b\n.ends\n", name="ss")
+    assert modellib.fit_key(first, 965.625e6) != modellib.fit_key(other, 965.625e6)
+
+
+def test_fit_key_missing_file_fails(tmp_path):
+    corner = cache_corner(tmp_path, ".subckt ring a b\n.ends\n")
+    Path(corner.netlist).unlink()
+    with pytest.raises(ModelError):
+        modellib.fit_key(corner, 965.625e6)
+
+
+def test_fit_corner_fits_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(modellib, "FIT_CACHE", tmp_path / "cache")
+    calls = []
+
+    def fake(corner, target, log):
+        calls.append(target)
+        return {"target": target}, {"band": 5}
+
+    monkeypatch.setattr(modellib, "fit_corner_once", fake)
+    corner = cache_corner(tmp_path, ".subckt ring a b\n.ends\n")
+    first = modellib.fit_corner(corner, 965.625e6, log=lambda text: None)
+    second = modellib.fit_corner(corner, 965.625e6, log=lambda text: None)
+    third = modellib.fit_corner(corner, 550e6, log=lambda text: None)
+    assert calls == [965.625e6, 550e6]
+    assert first == second and first[1]["fitted_in"] == str(corner.work)
+    assert third[0] == {"target": 550e6}
