@@ -1574,6 +1574,12 @@ behavioural sources, and pump and DAC are behavioural current sources on cp.
    * - drift of the chosen band over supply and temperature
      - bias, ring, held slow path and buffer at ±5 % supply and at −40 and 125 °C
 
+The model, drift, loop and noise benches of one run share the fit at each corner and word:
+the first to ask for it fits and stores it in ``build/fit_cache`` under a digest of the kit
+header, the netlist without its comment lines, the slow path's cell and the fitting code, and
+the others wait on its lock and take it. Each bench's log names the folder that holds the
+fit's simulations. A patched netlist, as the filter fault's, fits anew.
+
 Each band's curve is f_band·(1 + k_band·x + c_band·x² + k3·x³) with x = vctrl − 0.85 V,
 held linear at the band's gain outside the fitted window. Through its three presets each
 band's K_VCO count and its slope at the lock point follow the ring's; at tt the gain over
