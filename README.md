@@ -146,7 +146,8 @@ Other targets:
 | `make layout` | `build/gds/pump_dac.gds` from `layout/pump_dac.py`, and `doc/pump_dac_layout.png` |
 | `make oscillator` | the oscillator bench at tt, and `doc/tuning_curves.png` |
 | `make logic-bench`, `make logic-synth` | the logic bench, and Yosys synthesis of pll_ctrl |
-| `make loop-words` | the loop bench at N = 11.0625, 15.5, 17.6 and 21.999 at tt, records in `runs/` |
+| `make loop-words` | the loop bench at N = 11.0625, 13.0, 15.5, 17.6 and 21.999 at tt, ss and ff, `runs/loop_words.txt` |
+| `make cold-starts` | the model's cold start at every 0.5 of N from 11.0 to 22.0 and at 19.3125 at every corner, `runs/model_cold_starts.txt` |
 | `make cycles-words` | the cycles bench at N = 15.5 and 11.3 at tt, records in `runs/` |
 | `make match-words` | the match bench at N = 11.3 and 22 at tt, records in `runs/` |
 | `make loop-trim TRIM=1` | the loop bench at tt with a DAC gain trim, record in `runs/` |
