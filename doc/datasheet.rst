@@ -243,15 +243,14 @@ integration and test.
      - to core
      - ref_clk
      - high lets the slow tuning path integrate, low holds it at its set point
-   * - (none)
+   * - dacen
      - dacen
      - to logic
      - ck
      - DAC window r1 to r5, sampled by the lock detector on both edges of ref_clk
 
-dacen is an output of the retimer inside ``pll_core``, which does not bring it out as a
-port yet. The loop and model benches feed the lock detector from their behavioural
-retimer.
+The cycles bench joins the lock detector to the transistor retimer's dacen through this
+port. The loop and model benches feed it from their behavioural retimer.
 
 Register map
 ------------
