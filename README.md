@@ -37,59 +37,63 @@ the kit's filter and `pll_ctrl` through d_cosim.
 ## Results
 
 Figures of `signoff run signoff/diptych.toml` and `signoff run signoff/pump_dac.toml`, run by
-`.ci/run` on a clean clone of commit 4d7f141 with an empty HOME (every figure below is also that
-of the earlier clean-clone run of b26ed33, where both ran). Every bench simulates the extracted netlist of the drawn pump_dac
-(capacitance only, fingers merged) and the schematic of every other block, with estimated
-wire loads. The model rows come from the model fitted at each corner to that run's own block
-simulations, and judge the loop that the model's cold start leaves, from rest, with the band
-and pump code that the logic chose. Every row that is missed or not built yet stands in
-`signoff/pending` with its reason. A transient run's devices are noiseless, so the jitter row
-is an estimate from simulated sensitivities and device noise, referred to the output through
-the model's loop (the noise bench).
+`.ci/run` on a clean clone of commit 2bbdb9e with an empty HOME. Every bench simulates the
+extracted netlist of the drawn pump_dac (capacitance only, fingers merged) and the schematic of
+every other block, with estimated wire loads. Every band figure is taken at the band that the
+band search keeps for 965.625 MHz at the corner. The model rows come from the model fitted at
+each corner to that run's own block simulations, and judge the loop that the model's cold
+start leaves, from rest, with the band and pump code that the logic chose. Every row that is
+missed or not built yet stands in `signoff/pending` with its reason. A transient run's devices
+are noiseless, so the jitter row is an estimate from simulated sensitivities and device noise,
+referred to the output through the model's loop (the noise bench).
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| band_low, lowest band at vctrl 0.60 to 1.10 V | at most 550 MHz | 424.5 | 369.6 | 491.3 | oscillator bench | schematic |
-| band_high, highest band at vctrl 0.60 to 1.10 V | at least 1100 MHz | 1423.0 | 1191.9 | 1577.7 | oscillator bench | schematic |
-| band_overlap, least overlap of adjacent bands | at least 3 % | 6.61 | 3.75 | 9.02 | oscillator bench | schematic |
-| drift_follow, supply and temperature drift inside the loop's pull and the slow path's range | margin at least 0 % | 6.35 | 7.40 | 5.31 | oscillator bench | schematic |
-| bandwidth, open-loop unity gain of the loop the cold start leaves | 1.4 to 2.8 MHz | 1.761 | 1.817 | 2.250 | model bench | model fitted to the blocks at the corner |
-| phase_margin, of the same loop | at least 50° | 56.9 | 54.9 | 55.1 | model bench | model fitted to the blocks at the corner |
-| lock_time, from reset release with the ring at rest to 100 ppm | at most 10 µs | 8.46 | 8.98 | 7.78 | model bench | model fitted to the blocks at the corner |
+| band_low, lowest band at vctrl 0.60 to 1.10 V | at most 550 MHz | 421.0 | 366.9 | 486.9 | oscillator bench | schematic |
+| band_high, highest band at vctrl 0.60 to 1.10 V | at least 1100 MHz | 1390.1 | 1168.4 | 1536.8 | oscillator bench | schematic |
+| band_overlap, least overlap of adjacent bands | at least 3 % | 6.67 | 3.92 | 9.06 | oscillator bench | schematic |
+| drift_follow, supply and temperature drift of the kept band inside the loop's pull and the slow path's range | margin at least 0 % | 8.51 | 1.27 | 8.69 | oscillator bench | schematic |
+| bandwidth, open-loop unity gain of the loop the cold start leaves | 1.4 to 2.8 MHz | 2.073 | 1.813 | 2.250 | model bench | model fitted to the blocks at the corner |
+| phase_margin, of the same loop | at least 50° | 54.4 | 55.0 | 55.1 | model bench | model fitted to the blocks at the corner |
+| lock_time, from reset release with the ring at rest to 100 ppm | at most 10 µs | 7.70 | 8.98 | 7.90 | model bench | model fitted to the blocks at the corner |
 | drift_lock, lock held through the drift ramp after the cold start | 1 | 1 | 1 | 1 | drift bench, 10 µs ramp standing for 100 µs | model fitted to the blocks at the corner |
-| ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −41.8 | −46.4 | −35.6 | pump bench | extracted pump_dac, schematic blocks |
-| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 35.1 | 27.9 | 41.4 | loop bench, 300 ps step from presets | extracted pump_dac, schematic charge path, behavioural oscillator and dividers fitted at the corner |
-| agreement, model against transistors | at most 20 % | 14.6 | 12.0 | 11.6 | loop bench | the same against the model |
+| ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −42.2 | −41.7 | −35.8 | pump bench | extracted pump_dac, schematic blocks |
+| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 34.6 | 27.9 | 41.4 | loop bench, 300 ps step from presets | extracted pump_dac, schematic charge path, behavioural oscillator and dividers fitted at the corner |
+| agreement, model against transistors | at most 20 % | 13.9 | 12.1 | 11.9 | loop bench | the same against the model |
 | cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | extracted pump_dac, every other block on transistors |
-| power, analog blocks in lock | at most 22 mW | 5.37 | 4.70 | 6.26 | cycles bench | the same, logic excluded |
+| power, analog blocks in lock | at most 22 mW | 5.43 | 4.70 | 6.26 | cycles bench | the same, logic excluded |
 | duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
 | dac_match, DAC charge step against the pump's after trim, worst of ten mismatch samples | at most 3 % | 2.40 | 2.73 | −2.41 | match bench, trims from −20 and +20 % starts (`signoff/pump_dac.toml`) | extracted pump_dac, schematic sign detector, retimer, PFD and filter |
-| logic_bench, failed checks of 311 | 0 | 0 |  |  | logic bench | RTL in Icarus |
+| logic_bench, failed checks of 341 | 0 | 0 |  |  | logic bench | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
-| jitter, 10 kHz to 25 MHz at 965.625 MHz, missed | at most 15 ps | 22.38 | 17.59 | 22.58 | noise bench (`runs/noise_tt.txt`) | model loop fitted at the corner, estimate from device noise |
-| cancel_gain, stretch, jitter with cancellation off against on | at least 6 dB | 7.40 | 8.96 | 9.78 | noise bench, the same runs | the same, with the model's quantization noise |
-| frac_spur, stretch, an upper bound where no line stands out | at most −40 dBc | −58.8 | −59.2 | −55.0 | noise bench, the same runs | model |
-| setup_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.339 |  |  | flow bench (`runs/flow.txt`) | routed logic |
-| hold_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.105 |  |  | flow bench, the same run | routed logic |
+| jitter, 10 kHz to 25 MHz at 965.625 MHz, missed | at most 15 ps | 19.93 | 17.47 | 22.20 | noise bench | model loop fitted at the corner, estimate from device noise |
+| cancel_gain, stretch, jitter with cancellation off against on | at least 6 dB | 9.61 | 8.99 | 9.91 | noise bench, the same runs | the same, with the model's quantization noise |
+| frac_spur, stretch, an upper bound where no line stands out | at most −40 dBc | −56.9 | −59.3 | −55.0 | noise bench, the same runs | model |
+| setup_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.330 |  |  | flow bench | routed logic |
+| hold_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.086 |  |  | flow bench, the same run | routed logic |
 | route_violations, after detailed routing | 0 | 0 |  |  | flow bench, the same run | routed logic |
 
-The power row is judged at tt; ss and ff are that run's own figures. The model bench prints
-the fit at the lock point beside its rows (2.076 MHz and 54.3° at tt, the same as the rows at
-ss and ff, where the cold start picks the fit's pump code), the pump code chosen (1, 2 and 0),
-the ring's measured start (1.14, 1.33 and 1.03 µs) and the least vctrl after the loop closes
-(0.597, 0.755 and 0.859 V). The loop bench prints the mean reference edge against r3 (−0.078,
-−0.062 and −0.022 periods at tt, ss and ff, against the 0.05 aim, which stays in
-`signoff/pending`). `make cold-starts` runs the model's cold start at every 0.5 of N from 11.0
+The power row is judged at tt; ss and ff are that run's own figures. The cold start keeps
+bands 5, 2 and 7 at tt, ss and ff with pump codes 2, 2 and 0. The oscillator bench keeps
+band 8 at ff, which reaches the search's threshold by 0.12 % (`signoff/pending`,
+model_band_ff). The model bench prints the ring's measured start (1.14, 1.33 and 1.03 µs)
+and the least vctrl after the loop closes (0.849, 0.753 and 0.858 V). The loop bench prints
+the mean reference edge against r3 (−0.068, −0.062 and −0.022 periods at tt, ss and ff,
+against the 0.05 aim, which stays in `signoff/pending`). `make loop-words` runs the loop
+bench at five words at every corner (`runs/loop_words.txt`): lock holds at every one, and the
+agreement misses at N = 17.6 at all three corners (`signoff/pending`). `make cold-starts` runs the model's cold start at every 0.5 of N from 11.0
 to 22.0 and at 19.3125 at every corner, on the model fitted once a corner at 19.3125
 (`runs/model_cold_starts.txt`, schematic pump and DAC). The quiet ring that
 meets the phase-noise budget misses the band and drift rows, so it is kept as a record in
 `runs/ring_quiet/` and the ring above is the one of the corner work. Records of runs too long
 for CI and the attempts at the rows still missed are in `runs/`.
 
-The ring in the design estimates −82.1 dBc/Hz at 1 MHz at its lock point at tt, which alone
-gives 19.8 ps of the jitter, and the pump and DAC 9.5 ps. The jitter row therefore stays in
-`signoff/pending` until the ring is replaced. With cancellation off the same estimate reads
-52.5 ps at tt, the loop bench's frequency stays within 471.6 ppm against 35.1 ppm with it on
+The ring in the design estimates −82.9 dBc/Hz at 1 MHz at its lock point at tt, which alone
+gives 16.4 ps of the jitter, and the pump and DAC 10.7 ps. The jitter row therefore stays in
+`signoff/pending` until the ring is replaced; its three attempts are in
+`runs/jitter_attempts.txt`, where the quiet ring of `runs/ring_quiet/` brings it to 10.97 ps.
+With cancellation off the same estimate reads 60.3 ps at tt. The loop bench's frequency stays
+within 471.6 ppm with cancellation off against 35.1 ppm with it on, at the commit of that record
 (`runs/loop_tt_cancel_off.txt`), and the cycles bench on transistors still counts and corrects
 without error (`runs/cycles_tt_cancel_off.txt`). The block benches at the crossings of the ranges are in
 `runs/crossings.txt`. The datasheet (`doc/datasheet.rst`) gives every row and the power by
@@ -98,14 +102,13 @@ block.
 `signoff run signoff/pump_dac.toml` judges the drawn cell: DRC clean in Magic's full rules
 and the kit's KLayout deck, LVS matched by netgen (212 devices, 30 ports), 19414 µm², 1699 fF
 of extracted wiring, and its planted layout fault caught by LVS. Its row dac_match is met in
-all 30 mismatch samples (`runs/match_ci_b26ed33.txt`), and that configuration ends SIGNOFF
+all 30 mismatch samples (the .ci/run of 2bbdb9e; `runs/match_ci_b26ed33.txt` has an earlier run), and that configuration ends SIGNOFF
 PASS. The loop configuration does not run the match bench, whose samples cost about 4 CPU
 minutes each, so its own dac_match row stays in `signoff/pending`.
-That `.ci/run` took 1702 s on eight cores, both configurations side by side, and 184.4 CPU
-minutes (user and system of every child), alone on the machine. The run of 1b55cc0, with
-another bench beside it, took 216.7 CPU minutes, so the margin to the 200 CPU minutes that a
-two-core machine allows is thin. The loop configuration ended SIGNOFF OPEN, with
-every failed item in `signoff/pending`, and the analog configuration SIGNOFF PASS.
+That `.ci/run` took 1950 s on eight cores, both configurations side by side, and 212 CPU
+minutes (user and system of every child), over the 200 CPU minutes that a two-core machine
+allows, which stands in `signoff/pending` (ci_cpu_time). The loop configuration ended SIGNOFF
+OPEN, with every failed item in `signoff/pending`, and the analog configuration SIGNOFF PASS.
 
 ![tuning curves](doc/tuning_curves.png)
 
