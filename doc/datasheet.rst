@@ -43,8 +43,8 @@ the modulator's LSB dither, and it places the output 381 Hz above the word's nom
 
 The tuning curves of every band come from the oscillator bench at tt
 (``signoff sim signoff/diptych.toml oscillator --corner tt``, ``make oscillator``) on the
-schematic of bias, ring and buffer of commit 8da7d28 (424.5 to 1423.0 MHz over vctrl 0.60 to
-1.10 V, least overlap 6.61 %, the same figures as the band rows under Performance).
+schematic of bias, ring and buffer of commit d17d2ac (421.0 to 1390.1 MHz over vctrl 0.60 to
+1.10 V, least overlap 6.67 %, the same figures as the band rows under Performance).
 
 Operating conditions
 --------------------
@@ -94,12 +94,12 @@ Operating conditions
      - fF
    * - Loop bandwidth, open-loop unity gain
      - 1.4
-     - 1.761
+     - 2.073
      - 2.8
      - MHz
    * - Lock time from reset release, within 100 ppm
      -
-     - 8.46
+     - 7.70
      - 10
      - µs
 
@@ -504,8 +504,8 @@ Performance
 -----------
 
 The figures below come from ``signoff run signoff/diptych.toml`` and ``signoff run
-signoff/pump_dac.toml``, run by ``.ci/run`` on clean clones of commits 1b55cc0 and 4d7f141, which gave
-the same figures as the earlier run of b26ed33 for every row that both ran. Corners are
+signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit 2bbdb9e, with every band figure at the band
+that the search keeps at the corner. Corners are
 tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
 The pump_dac cell is its extracted netlist (capacitance only) in every bench, and the other
 blocks are schematics with estimated wire loads. Model rows come from the behavioural model
@@ -524,51 +524,51 @@ no figure below is random jitter.
      - Source
    * - band_low, lowest band at vctrl 0.60 to 1.10 V, MHz
      - ≤ 550
-     - 424.5
-     - 369.6
-     - 491.3
+     - 421.0
+     - 366.9
+     - 486.9
      - oscillator bench
      - schematic
    * - band_high, highest band at vctrl 0.60 to 1.10 V, MHz
      - ≥ 1100
-     - 1423.0
-     - 1191.9
-     - 1577.7
+     - 1390.1
+     - 1168.4
+     - 1536.8
      - oscillator bench
      - schematic
    * - band_overlap, least overlap of adjacent bands, %
      - ≥ 3
-     - 6.61
-     - 3.75
-     - 9.02
+     - 6.67
+     - 3.92
+     - 9.06
      - oscillator bench
      - schematic
    * - drift_follow, margin of loop pull and slow path over supply and temperature drift, %
      - ≥ 0
-     - 6.35
-     - 7.40
-     - 5.31
+     - 8.51
+     - 1.27
+     - 8.69
      - oscillator bench
      - schematic
    * - bandwidth, open-loop unity gain of the loop left by the cold start, MHz
      - 1.4 to 2.8
-     - 1.761
-     - 1.817
+     - 2.073
+     - 1.813
      - 2.250
      - model bench
      - model
    * - phase_margin, same loop, degrees
      - ≥ 50
-     - 56.9
-     - 54.9
+     - 54.4
+     - 55.0
      - 55.1
      - model bench
      - model
    * - lock_time, reset release with the ring at rest to 100 ppm, µs
      - ≤ 10
-     - 8.46
+     - 7.70
      - 8.98
-     - 7.78
+     - 7.90
      - model bench
      - model
    * - drift_lock, lock held through the drift ramp
@@ -580,30 +580,30 @@ no figure below is random jitter.
      - model
    * - jitter, integrated 10 kHz to 25 MHz at 965.625 MHz, ps rms (missed)
      - ≤ 15
-     - 22.38
-     - 17.59
-     - 22.58
-     - noise bench at commit 56a94ab (``runs/noise_tt.txt``)
+     - 19.93
+     - 17.47
+     - 22.20
+     - noise bench
      - model loop, estimate from device noise
    * - cancel_gain, jitter with cancellation off against on, dB (stretch)
      - ≥ 6
-     - 7.40
-     - 8.96
-     - 9.78
-     - noise bench at commit 56a94ab
+     - 9.61
+     - 8.99
+     - 9.91
+     - noise bench
      - model loop, estimate from device noise
    * - frac_spur, dBc (stretch), an upper bound where no line stands out
      - ≤ −40
-     - −58.8
-     - −59.2
+     - −56.9
+     - −59.3
      - −55.0
-     - noise bench at commit 56a94ab
+     - noise bench
      - model
    * - ref_spur, pump ripple with the oscillator gain, dBc
      - ≤ −32
-     - −41.8
-     - −46.4
-     - −35.6
+     - −42.2
+     - −41.7
+     - −35.8
      - pump bench
      - extracted pump_dac, schematic blocks
    * - duty, worst of ten mismatch samples, %
@@ -629,16 +629,16 @@ no figure below is random jitter.
      - the same
    * - lock_typical and lock_corners, transistor loop holds lock, ppm
      - ≤ 100
-     - 35.1
+     - 34.6
      - 27.9
      - 41.4
      - loop bench, 300 ps step from presets
      - extracted pump_dac, schematic charge path, behavioural oscillator and dividers
    * - agreement, model against transistors on the step response, %
      - ≤ 20
-     - 14.6
-     - 12.0
-     - 11.6
+     - 13.9
+     - 12.1
+     - 11.9
      - loop bench
      - the same against the model
    * - cycles_typical and cycles_corners, wrong counts and wrong-signed corrections
@@ -650,12 +650,12 @@ no figure below is random jitter.
      - extracted pump_dac, every other block schematic
    * - power, analog blocks in lock, mW
      - ≤ 22 at tt
-     - 5.37
+     - 5.43
      - 4.70
      - 6.26
      - cycles bench
      - the same, logic excluded
-   * - logic_bench, failed checks of 311
+   * - logic_bench, failed checks of 341
      - 0
      - 0
      -
@@ -671,30 +671,31 @@ no figure below is random jitter.
      - RTL in Icarus
    * - setup_slack, slow and fast, 5 % derate, ns
      - ≥ 0
-     - 0.339
+     - 0.330
      -
      -
-     - flow bench at commit 8d5655a (``runs/flow.txt``)
+     - flow bench
      - routed logic
    * - hold_slack, slow and fast, 5 % derate, ns
      - ≥ 0
-     - 0.105
+     - 0.086
      -
      -
-     - flow bench at commit 8d5655a (``runs/flow.txt``)
+     - flow bench
      - routed logic
    * - route_violations
      - 0
      - 0
      -
      -
-     - flow bench at commit 8d5655a (``runs/flow.txt``)
+     - flow bench
      - routed logic
 
-The jitter row is missed at every corner. The ring in the design gives 19.8 ps of it at tt
-(−82.1 dBc/Hz at 1 MHz at its lock point) and the pump and DAC 9.5 ps, and it stands open
-until the ring is replaced. The jitter, stretch and flow figures are those of the same ``.ci/run``, and of the noise and
-flow benches run alone at the commits named, which gave the same figures. The loop
+The jitter row is missed at every corner. The ring in the design gives 16.4 ps of it at tt
+(−82.9 dBc/Hz at 1 MHz at its lock point) and the pump and DAC 10.7 ps, and it stands open
+until the ring is replaced (three attempts in ``runs/jitter_attempts.txt``). Every figure of
+the table is that ``.ci/run``'s, the dac_untrimmed ranges excepted, which come from the run of
+4d7f141. The loop
 configuration does not run the match bench, so its own dac_match row stands open with that
 reason. The drawn pump_dac is DRC clean, matches its
 schematic in LVS (212 devices, 30 ports) and covers 19414 µm².
@@ -713,15 +714,15 @@ sinks its half-scale charge but no longer follows e.
      - Cancellation off
      - Run
    * - jitter, ps rms
-     - 22.38 / 17.59 / 22.58
-     - 52.48 / 49.34 / 69.62
-     - noise bench at commit 56a94ab, model loop, estimate from device noise
+     - 19.93 / 17.47 / 22.20
+     - 60.27 / 49.16 / 69.50
+     - noise bench in the ``.ci/run`` of 2bbdb9e, model loop, estimate from device noise
    * - modulator's share of the jitter, ps rms
-     - 3.03 / 2.28 / 3.57
-     - 47.56 / 46.15 / 65.95
+     - 2.72 / 2.28 / 3.57
+     - 56.94 / 46.00 / 65.95
      - the same, the model's quantization noise
    * - lock_ppm, loop bench, last microsecond
-     - 35.1 / 27.9 / 41.4
+     - 34.6 / 27.9 / 41.4
      - 471.6 at tt
      - loop bench with ``-D cancel=0`` at commit d49f621 (``runs/loop_tt_cancel_off.txt``),
        schematic charge path with behavioural oscillator and dividers
@@ -730,7 +731,7 @@ sinks its half-scale charge but no longer follows e.
      - 0 at tt
      - cycles bench with ``-D cancel=0`` at commit e064915 (``runs/cycles_tt_cancel_off.txt``)
    * - power, analog blocks, mW
-     - 5.37 at tt
+     - 5.43 at tt
      - 5.36 at tt
      - the same
 
@@ -739,7 +740,7 @@ Power
 
 The specification's power row is judged on the cycles bench, which runs every analog block
 on transistors in lock at N = 19.3125 and takes the mean supply power over ten reference
-cycles. It reads 5.37 mW at tt. The block benches below were run once each at tt on commit
+cycles. It reads 5.43 mW at tt (``.ci/run`` of 2bbdb9e). The block benches below were run once each at tt on commit
 a93bb33 (``signoff sim signoff/diptych.toml BENCH --corner tt``, schematic), and each
 states its own operating point. The oscillator bench ran with ``OSCILLATOR_PARALLEL=1``, one
 deck at a time, and repeated the tt figures of the band and drift rows above.
@@ -752,8 +753,8 @@ deck at a time, and repeated the tt figures of the band and drift rows above.
      - Bench and operating point
    * - ring
      - 2.655
-     - oscillator, band 5 at vctrl 0.85 V (964.05 MHz), slow path held (2.542 at 920.9 MHz
-       without it in ring_block)
+     - oscillator, band 5 at vctrl 0.85 V (964.05 MHz without the 5 fF on ringout that the bench
+       now carries), slow path held (2.542 at 920.9 MHz without it in ring_block)
    * - buffer
      - 1.232
      - ring_block, 260 fF on ck
@@ -782,14 +783,16 @@ deck at a time, and repeated the tt figures of the band and drift rows above.
      - not measured
      - their benches print no supply current
    * - analog blocks in lock, whole core
-     - 5.37
-     - cycles bench, ``.ci/run`` of commits b26ed33, 1b55cc0 and 4d7f141
+     - 5.43
+     - cycles bench, ``.ci/run`` of 2bbdb9e (5.37 in the runs of b26ed33 to 4d7f141, before
+       the presets kept the search's band and pump code)
    * - logic
-     - 4.02 to 5.80
+     - 4.09 to 5.88
      - the flow's estimate at the slow and fast corners with OpenSTA's default activity and dck
-       at 18 ns (``runs/flow.txt``, commit 8d5655a), not part of the transistor figure
+       at 18 ns (flow bench in the ``.ci/run`` of 2bbdb9e, 5786 cells), not part of the
+       transistor figure
 
-The 0.77 mW between the cycles bench and the sum of the blocks holds the divider, the pump
+The 0.83 mW between the cycles bench and the sum of the blocks holds the divider, the pump
 and DAC and the filter's hold gates, which no block bench measures, and the difference
 between each block bench's operating point and the loop's.
 
@@ -819,9 +822,17 @@ Limitations
 The misses below stand in ``signoff/pending``, each with its reason and the record of its
 run.
 
-- The ring's phase noise is estimated at −81.7 dBc/Hz at 1 MHz at tt (oscillator bench's
-  estimator, schematic), against −93 dBc/Hz in the jitter budget. The jitter row is not
-  estimated yet, and a quieter ring that meets the budget misses the band and drift rows.
+- The ring's phase noise is estimated at −82.9 dBc/Hz at 1 MHz at tt at its lock point
+  (noise bench, schematic), against −93 dBc/Hz in the jitter budget, and the jitter row is
+  missed at every corner (19.93 ps at tt). A quieter ring that meets the budget misses the
+  band and drift rows.
+- K_VCO/f at the lock points of the kept bands spans 0.187 to 0.349 per volt at tt and 0.229
+  to 0.343 at ff, beyond the 0.113 to 0.276 that the pump code trims, so words above about
+  1 GHz at tt and most words at ff run at pump code 0.
+- At N = 17.6 the model's step response parts from the transistor loop's by 25 to 30 %
+  at every corner, against the 20 % agreement row, while the lock holds.
+- After the lock flag the model's cold start can still read up to 355 ppm in a 16-cycle window
+  (ss, N = 19) before the frequency settles within 100 ppm.
 - At ff, 1.71 V and 125 °C the slowest band stops at 583 MHz, so 550 to 583 MHz is not
   reached there. At ss, 1.71 V and −40 °C bands 1 and 2 overlap by 0.75 %.
 - At ss, 1.71 V and −40 °C the divider counts 16 where 14 is asked in every 1.1 GHz division
@@ -834,14 +845,14 @@ run.
   detector.
 - After the lock flag the logic bench's worst 16-cycle window reads 98.9 ppm at N = 11.3,
   inside the 100 ppm lock criterion by about 1 ppm.
-- In the loop bench the mean reference edge sits −0.078, −0.062 and −0.022 VCO periods from
+- In the loop bench the mean reference edge sits −0.068, −0.062 and −0.022 VCO periods from
   r3 at tt, ss and ff, against an aim of 0.05 periods, so the static phase offset misses
   that aim at tt and ss.
 - The ring starts 1.0 to 1.3 µs after the supply ramp, over the 0.5 µs that the cold-start
-  budget allows. The model's cold start locks in 6.78 to 9.06 µs at N = 11.0, 15.5 and 22.0
-  at every corner, inside the 10 µs row but over the 7.7 µs budget.
-- K_VCO is 329 MHz/V at ff, above the 100 to 250 MHz/V aim, so the pump code is 0 there and
-  the loop runs at 1.10 times its aimed gain.
+  budget allows. The model's cold start locks in 6.48 to 9.84 µs at every 0.5 of N from 11.0
+  to 22.0 at every corner, inside the 10 µs row but over the 7.7 µs budget.
+- K_VCO is 310 MHz/V at ff at the kept band, above the 100 to 250 MHz/V aim, so the pump code
+  is 0 there.
 - Two 48-cycle K_VCO counts leave the loop gain within 8.3 to 9.8 % instead of 6 %. The
   bandwidth and margin rows hold at 0.83 and 1.19 times the aimed gain at every corner.
   The phase margin peaks at 0.42 to 0.57 times the aimed gain rather than at it.
