@@ -809,8 +809,9 @@ Phase noise
 
 .. image:: phase_noise.png
 
-The phase noise by source at tt is plotted by the noise bench (``make noise``, model loop
-fitted to the schematic blocks and the extracted pump_dac). It combines simulated
+The phase noise by source at tt is plotted by the noise bench (``make noise``; the plot is
+that of the noise bench at tt in the ``.ci/run`` of 2bbdb9e, model loop fitted to the
+schematic blocks and the extracted pump_dac). It combines simulated
 sensitivities with the devices' .noise at the cycle's bias points, so the plot and the
 jitter row are estimates, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The modulator's curves are its quantization noise in the noiseless
