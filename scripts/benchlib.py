@@ -77,6 +77,7 @@ class Bench:
         self.header, self.netlist, self.vdd = signoff_environment()
         self.word = word
         self.static = {}
+        self.ring_frequencies = {}
 
     def prologue(self, title):
         self.static = {}
@@ -150,7 +151,14 @@ class Bench:
         ]
 
     def ring_frequency(self, band, vctrl):
-        """Ring frequency through the buffer; 12 periods to start, 12 to measure, at the word's period."""
+        """Ring frequency through the buffer; 12 periods to start, 12 to measure, at the word's period.
+        A band and vctrl already run are not run again."""
+        key = (int(band), round(float(vctrl), 6))
+        if key not in self.ring_frequencies:
+            self.ring_frequencies[key] = self.run_ring(band, vctrl)
+        return self.ring_frequencies[key]
+
+    def run_ring(self, band, vctrl):
         lines = self.prologue(f"ring at band {band}, vctrl {vctrl}") + self.oscillator(band)
         lines += [
             f"cinputs ck vss {INPUT_LOAD}",
@@ -167,15 +175,9 @@ class Bench:
         return (edges.size - 1) / (edges[-1] - edges[0])
 
     def choose_band(self):
-        """Band that the search keeps for the word (modellib.choose_band), on the ring at the
-        middle tap, 17/36 of vdd."""
-        band = 0
-        for bit in range(4, -1, -1):
-            trial = band | 1 << bit
-            threshold = modellib.search_threshold(self.word.value, 40 if bit == 0 else 10)
-            if self.ring_frequency(trial, self.vdd * 17 / 36) >= threshold:
-                band = trial
-        return band
+        """Band that the search keeps for the word, on the ring at the middle tap."""
+        return modellib.search_bands(lambda band: self.ring_frequency(band, self.vdd * modellib.SEARCH_TAP),
+                                     self.word.value)
 
     def fit_ring(self, band):
         freqs = [self.ring_frequency(band, v) for v in VCTRL_POINTS]

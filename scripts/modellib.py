@@ -26,6 +26,8 @@ CLOCK_LOAD = ("200f", "60f")
 SEARCH_PRESET = "01"
 RESET_BAND = 16
 BAND_CENTRE = 21
+# the search preset, the middle tap of the bias ladder, as a fraction of vdd
+SEARCH_TAP = 17 / 36
 # the ring's bias settles over about 100 ns from the operating point, most slowly at ff; the
 # curve that scales the band table starts after it
 CURVE_START = 120e-9
@@ -979,20 +981,25 @@ def search_threshold(word, cycles):
     return wanted * 2 * F_REF / (128 * cycles)
 
 
+def search_bands(frequency, word, bits=5):
+    """Band that the search keeps: successive approximation from the top bit, keeping a trial band
+    while frequency(trial) at the search preset reaches the threshold, the last step over 40 cycles."""
+    band = 0
+    for bit in range(bits - 1, -1, -1):
+        trial = band | 1 << bit
+        if frequency(trial) >= search_threshold(word, 40 if bit == 0 else 10):
+            band = trial
+    return band
+
+
 def choose_band(bands, word):
-    """Band that the search keeps: successive approximation from band 16, keeping a trial band
-    while its frequency at the search preset reaches the threshold, the last step over 40 cycles."""
+    """search_bands on a table of the 32 bands' frequencies at the search preset."""
     bands = measure._array(bands, "bands", 32)
     if bands.size != 32:
         raise ModelError(f"{bands.size} bands, not 32")
     if np.any(np.diff(bands) >= 0):
         raise ModelError("band table not falling with the band code")
-    band = 0
-    for bit in range(4, -1, -1):
-        trial = band | 1 << bit
-        if bands[trial] >= search_threshold(word, 40 if bit == 0 else 10):
-            band = trial
-    return band
+    return search_bands(lambda band: bands[band], word)
 
 
 def count_code(difference, word):

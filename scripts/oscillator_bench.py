@@ -23,7 +23,6 @@ WORD_RANGE = (550e6, 1100e6)
 WORD_STEP = 1e6
 BANDS = 32
 LOW, MIDDLE, HIGH = 0.60, 0.85, 1.10
-SEARCH_TAP = 17 / 36
 SEARCH_SETTLE_NS = 120.0
 KVCO_POINTS = (0.80, 0.90)
 SUPPLY_STEP = 0.05
@@ -640,7 +639,7 @@ def main():
 
         # the band the search keeps for the target at the middle tap of this supply, then its
         # gain, drift and power
-        tap = bench.vdd * SEARCH_TAP
+        tap = bench.vdd * modellib.SEARCH_TAP
         search = np.array([quadratic_at(curve, tap) for curve in curves])
         band = kept_band(search, F_TARGET)
 
@@ -689,7 +688,7 @@ def main():
             "overlap_pct": overlap,
             "overlap_band": worst,
             "band": band,
-            "search_tap_v": bench.vdd * SEARCH_TAP,
+            "search_tap_v": bench.vdd * modellib.SEARCH_TAP,
             "f_band_tap_mhz": search[band] / 1e6,
             "f_band_mhz": f_band / 1e6,
             "kvco_mhz_per_v": kvco(found[("kvco", KVCO_POINTS[0])][0], found[("kvco", KVCO_POINTS[1])][0],

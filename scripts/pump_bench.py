@@ -130,19 +130,17 @@ def oscillator_gain(points, freqs, target):
 
 
 def search_band(frequency, bands, word):
-    """Band that the search keeps for the register word (modellib.choose_band), by successive
-    approximation over bands codes, frequency(band) falling as the band code rises."""
+    """Band that the search keeps for the register word (modellib.search_bands) over bands codes,
+    frequency(band) falling as the band code rises, with each frequency taken."""
     if bands < 2 or bands & (bands - 1):
         raise MeasureError(f"{bands} bands, not a power of two")
-    band = 0
     tried = {}
-    bit = bands >> 1
-    while bit:
-        trial = band | bit
-        tried[trial] = frequency(trial)
-        if tried[trial] >= modellib.search_threshold(word, 40 if bit == 1 else 10):
-            band = trial
-        bit >>= 1
+
+    def measured(band):
+        tried[band] = frequency(band)
+        return tried[band]
+
+    band = modellib.search_bands(measured, word, bands.bit_length() - 1)
     if band not in tried:
         tried[band] = frequency(band)
     return band, tried
@@ -250,8 +248,8 @@ class Bench:
         return (edges.size - 1) / (edges[-1] - edges[0])
 
     def oscillator(self):
-        band, tried = search_band(lambda b: self.ring_frequency(b, self.vdd * 17 / 36), 2 ** len(self.bands),
-                                  modellib.WORD)
+        band, tried = search_band(lambda b: self.ring_frequency(b, self.vdd * modellib.SEARCH_TAP),
+                                  2 ** len(self.bands), modellib.WORD)
         points = [VCTRL_BAND - VCTRL_STEP, VCTRL_BAND + VCTRL_STEP]
         freqs = [self.ring_frequency(band, v) for v in points]
         kvco, vlock = oscillator_gain(points, freqs, F_TARGET)
