@@ -107,7 +107,8 @@ PASS. The loop configuration does not run the match bench, whose samples cost ab
 minutes each, so its own dac_match row stays in `signoff/pending`.
 That `.ci/run` took 1950 s on eight cores, both configurations side by side, and 212 CPU
 minutes (user and system of every child), over the 200 CPU minutes that a two-core machine
-allows, which stands in `signoff/pending` (ci_cpu_time). The loop configuration ended SIGNOFF
+allows. The run of 5c1804d, with the same figures, took 1810 s and 197.9 CPU minutes, so the
+margin stays thin and stands in `signoff/pending` (ci_cpu_time). The loop configuration ended SIGNOFF
 OPEN, with every failed item in `signoff/pending`, and the analog configuration SIGNOFF PASS.
 
 ![tuning curves](doc/tuning_curves.png)
