@@ -1526,9 +1526,16 @@ about as f² in frequency (its period is linear in the band code), so the thresh
 lowered by (105·N4² >> 9)/128 of a 40-cycle count, with N4 the word in quarters, which is
 2.46 % of the target at N = 19.3125 and 1.41 % and 2.82 % at the range ends. The
 threshold comes from a table of 128 entries on N4 (``rtl/band_search.sv``).
-``modellib.search_threshold`` and ``modellib.choose_band`` make the same decisions on a
-table of band frequencies, and the oscillator, model, loop, cycles and pump benches keep
-their band by them. The logic bench checks the kept band on its own band table with the
+The count is a whole number of ring/2 edges in the window, the lower or the upper neighbour of
+f·cycles/(2·f_ref) as the window falls against the ring, so a band is kept in every start from
+the whole count that reaches the threshold (95 counts, 950 MHz, in a 10-cycle step at
+N = 19.3125), and in none a count below it; ``modellib.search_threshold`` takes the frequency
+at which it is kept in half of the starts (945 MHz there). ``modellib.settled_search`` makes
+the search's decisions on a table of band frequencies, with the bands beside the decision read
+again 120 ns after the ring's start, as the ring's bias settles over about 100 ns. The
+oscillator, model, loop, cycles and pump benches keep their band by it. At ff and
+N = 19.3125 band 8 reads 943.0 MHz settled at the tap, so the logic keeps it in about 30 % of
+its starts and band 7 in the rest; the benches judge band 7. The logic bench checks the kept band on its own band table with the
 target 0.6 % either side of the word at which band 12 meets the threshold (cases
 ``band_kept_below`` and ``band_kept_above``); the search without the offset keeps band 11
 and 10 there and fails both.
@@ -1772,11 +1779,11 @@ Loop and cycles benches
 ``scripts/loop_bench.py`` and ``scripts/cycles_bench.py`` share ``scripts/benchlib.py``.
 Both take the word (``-D word=…``) and size every window in VCO periods. Both first pick the
 band that the search keeps, by the search's own successive approximation on the transistor
-ring and buffer at 0.85 V against its threshold (``modellib.search_threshold``), and fit its
-frequency at five vctrl points from 0.60 to 1.20 V with the ring output's wire load. The pump
-code is the one whose I_CP·K_VCO/N is nearest its nominal value (200 µA × 150 MHz/V at
-N = 19.3125) with K_VCO taken as the chord between the count presets (taps 12 and 22 of 36),
-as the K_VCO count takes it. cp, vctrl and C2 are preset to the lock
+ring and buffer at the middle tap against its threshold (``modellib.settled_search``), and fit
+its frequency at five vctrl points from 0.60 to 1.20 V with the ring output's wire load. The
+pump code is the one that the logic's K_VCO count sets from the searched band's frequencies at
+the count presets (taps 12 and 22 of 36, ``modellib.count_code``), and the band moves one step
+toward the target where the target lies outside them, as in ``modellib.logic_choice``. cp, vctrl and C2 are preset to the lock
 voltage. The reference is a 50 MHz source through 200 Ω with 50 ps edges.
 
 The loop bench is the settling run. Bias, pfd, pump, dac, filter and signdet are on
@@ -1793,7 +1800,11 @@ first comparison 145 VCO periods after reset (150 ns at N = 19.3125), once the m
 runs the word, at r5 − (2 + e)·T_VCO, plus the step, and keep the feedback
 edge, dnoff and the DAC window away from the charge path until half a period before that
 lock point, so that the modulator's first divisions after reset do not add to the step.
-The transistor run then lasts the model's settling time plus the 1 µs measuring window and
+The model takes the word a few divisions later than the bench's logic, which is configured
+before its first step, so the model's first comparison is the first of its divisions after
+those 145 periods whose error word is that of the transistor run's first comparison
+(``modellib.matching_edge``): both responses then see the same modulator sequence. The
+transistor run then lasts the model's settling time plus the 1 µs measuring window and
 0.2 µs after the first reference edge, at most 3 µs. It prints lock_ppm (the worst
 frequency error over windows of 16 reference cycles in the last 1 µs, from the feedback
 edges with each division's ring periods spread evenly between them), the cp swing around

@@ -1243,3 +1243,30 @@ curve's first point came 30 ns after the operating point. At ff the ring's bias 
 100 ns, so the table read band 8 0.3 % low, just under the search's threshold, and the model kept
 band 7 where the transistor ring keeps band 8. The curve now starts 120 ns after the operating
 point.
+
+Step responses from different points of the modulator's sequence
+-----------------------------------------------------------------
+
+At N = 17.6 the loop bench's agreement read 26.3, 25.0 and 29.6 % (``make loop-words``),
+while the other words gave 12 to 17 %. Both runs started their reference at the first
+comparison 145 VCO periods after reset, but the model takes the word three divisions later
+than the bench's logic, which is configured before its first step, so the model's first
+comparison had e = −0.6 where the transistor run's had +0.6. At 17.6 the error words swing
+by ±0.8 of a period, and each period's mean of vctrl follows the pump and DAC pulses of its
+own e, so the two responses differed by 14 mV in their first period. The model now takes
+the first of its divisions whose error word is the transistor run's
+(``modellib.matching_edge``); at tt the agreement reads 19.8 %.
+
+Search threshold taken as a frequency
+-------------------------------------
+
+The benches kept a band when its frequency at the tap reached the search's threshold taken
+as a frequency, wanted/128 counts. The logic compares whole counts: a count of ring/2 edges
+over 10 reference cycles is the lower or the upper neighbour of f·10/(2·f_ref) as the window
+falls against the ring. At ff and N = 19.3125 band 8 reads 943.0 MHz settled, 0.12 % above
+that threshold (941.9 MHz), so the oscillator bench kept band 8, but the logic keeps it only
+when the count reaches 95, 950 MHz in every start, which 943.0 MHz does in 30 % of them. The
+model, the loop and the cycles benches, whose reads came 0.3 % lower, kept band 7.
+``modellib.search_threshold`` now gives the frequency at which a band is kept in half of the
+starts, and every bench reads the bands beside the decision settled
+(``modellib.settled_search``).

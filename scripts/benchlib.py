@@ -150,24 +150,25 @@ class Bench:
             f"cload ck vss {CLOCK_LOAD}",
         ]
 
-    def ring_frequency(self, band, vctrl):
-        """Ring frequency through the buffer; 12 periods to start, 12 to measure, at the word's period.
-        A band and vctrl already run are not run again."""
-        key = (int(band), round(float(vctrl), 6))
+    def ring_frequency(self, band, vctrl, settled=False):
+        """Ring frequency through the buffer; 12 periods to start, 12 to measure, at the word's period,
+        or settled, from modellib.CURVE_START after the operating point. A band and vctrl already
+        run are not run again."""
+        key = (int(band), round(float(vctrl), 6), bool(settled))
         if key not in self.ring_frequencies:
-            self.ring_frequencies[key] = self.run_ring(band, vctrl)
+            self.ring_frequencies[key] = self.run_ring(band, vctrl, settled)
         return self.ring_frequencies[key]
 
-    def run_ring(self, band, vctrl):
+    def run_ring(self, band, vctrl, settled=False):
         lines = self.prologue(f"ring at band {band}, vctrl {vctrl}") + self.oscillator(band)
         lines += [
             f"cinputs ck vss {INPUT_LOAD}",
             f"vctrl vctrl 0 {vctrl}",
             ".ic v(xring.n1)=0",
         ]
-        settle = 12 * 2 * self.word.period
-        waves = self.run(f"ring_b{band}_v{int(round(vctrl * 1000))}", lines, ["v(ck)"],
-                         settle + 12 * 2 * self.word.period)
+        settle = 12 * 2 * self.word.period + (modellib.CURVE_START if settled else 0.0)
+        waves = self.run(f"ring_b{band}_v{int(round(vctrl * 1000))}{'_settled' if settled else ''}", lines,
+                         ["v(ck)"], settle + 12 * 2 * self.word.period)
         edges = measure.crossings(*waves["ck"], self.vdd / 2, "rise")
         edges = edges[edges > settle]
         if edges.size < 5:
@@ -175,9 +176,12 @@ class Bench:
         return (edges.size - 1) / (edges[-1] - edges[0])
 
     def choose_band(self):
-        """Band that the search keeps for the word, on the ring at the middle tap."""
-        return modellib.search_bands(lambda band: self.ring_frequency(band, self.vdd * modellib.SEARCH_TAP),
-                                     self.word.value)
+        """Band that the search keeps for the word, on the ring at the middle tap, with the bands
+        beside its decision read settled (modellib.settled_search)."""
+        tap = self.vdd * modellib.SEARCH_TAP
+        band, _ = modellib.settled_search(lambda b: self.ring_frequency(b, tap),
+                                          lambda b: self.ring_frequency(b, tap, settled=True), self.word.value)
+        return band
 
     def fit_ring(self, band):
         freqs = [self.ring_frequency(band, v) for v in VCTRL_POINTS]
@@ -193,13 +197,17 @@ class Bench:
         return freqs, vlock, kvco
 
     def presets(self):
-        """Band, vctrl and pump code at this corner, as the start-up would leave them: the pump code
-        comes from the chord between the count presets, taps 12 and 22 of 36, as the logic counts it."""
+        """Band, vctrl and pump code at this corner, as the start-up would leave them (modellib.logic_choice):
+        the pump code that the logic's count sets from the searched band's frequencies at the count
+        presets, taps 12 and 22 of 36, and the band one step toward the target where the target lies
+        outside them."""
         band = self.choose_band()
+        f_low, f_high = (self.ring_frequency(band, self.vdd * tap / 36) for tap in (12, 22))
+        code = modellib.count_code(f_high - f_low, self.word.value)
+        target = self.word.f_target
+        band = min(band + 1, 31) if target < f_low else max(band - 1, 0) if target > f_high else band
         freqs, vlock, kvco = self.fit_ring(band)
-        low, high = self.vdd * 12 / 36, self.vdd * 22 / 36
-        chord = (self.ring_frequency(band, high) - self.ring_frequency(band, low)) / (high - low)
-        return band, freqs, vlock, kvco, modellib.pump_code(chord, self.word.n)
+        return band, freqs, vlock, kvco, code
 
     def controls(self, icp, trim=0):
         """Closed-loop static controls: vpre buffer off, preset 0.85 V, hold low, fcount idle."""

@@ -20,6 +20,8 @@ DIVRAW_PERIODS = 20
 WINDOW = 1e-6
 MODEL_TSTOP = 2.5e-6
 AGREEMENT_SPAN = 0.5e-6
+FIRST_DIVISIONS = 8
+FIRST_ERROR = 0.25
 
 
 def fit_retimer(bench, band, vlock):
@@ -120,22 +122,18 @@ def digital_timing(delays):
     return lines
 
 
-def model_response(bench, band, vlock, icp, step_ps, cancel, trim):
-    """The model fitted at this corner, run from the same band, pump code and phase step, at its own lock vctrl."""
+def model_response(bench, band, icp, step_ps, cancel, trim, error_word):
+    """The model fitted at this corner, run from the same band, pump code and phase step, at its own lock
+    vctrl, from the division of the modulator's sequence that has the transistor run's first error word."""
     corner = modellib.Corner.from_environment(bench.work / "model")
     fit, _ = modellib.fit_corner(corner, bench.word.f_target)
     model_vlock, _ = modellib.lock_point(fit, band, bench.word.f_target)
     return modellib.phase_step(corner, fit, band, model_vlock, icp, bench.word.value, step_ps * 1e-12, MODEL_TSTOP,
-                               trim=trim, cancel=cancel, require_settled=bool(cancel))
+                               trim=trim, cancel=cancel, require_settled=bool(cancel), error_word=error_word)
 
 
 def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     band, freqs, vlock, kvco, icp = bench.presets()
-    model = model_response(bench, band, vlock, icp, step_ps, cancel, trim)
-    # with cancellation off the model need not settle, and the transistor loop then runs its whole limit
-    settling = model["settling"]
-    settled = not math.isnan(settling)
-    tstop = min(tstop_limit, settling + WINDOW + 0.2e-6) if settled else tstop_limit
     delays = fit_retimer(bench, band, vlock)
     period = bench.word.period
     plusargs = preset_plusargs(bench.word, band, icp, trim, cancel, reset_ns=1.0, external=True)
@@ -164,16 +162,25 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     # the reference starts at the lock point r5 - (2 + e) periods of the first comparison once the
     # modulator runs the word, plus the step; feedback, dnoff and DAC windows reach the charge path only
     # from half a period before that lock point, as in the model
+    # the first comparison is one whose division has |e| <= 1/4: the DAC's first window after the
+    # gate carries e, and a window that has not run before does not deliver a settled pulse
     start = modellib.START_CYCLES * period
     lines = bench.prologue("timing of the first comparison") + behavioural(0.0) + [f"vctrl vctrl 0 {vlock:.5f}"]
-    first = bench.run("loop_start", lines, ["v(div)"], start + 40 * period)
+    first = bench.run("loop_start", lines, ["v(div)"], start + 40 * period + FIRST_DIVISIONS / F_REF)
     div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
     div_edges = div_edges[div_edges > start]
-    if div_edges.size == 0:
-        raise BenchError(f"no feedback edge after {start * 1e9:.0f} ns")
-    error = modellib.edge_error(bench.work / "logic.txt", div_edges[0], bench.word.value)
-    t_lock = div_edges[0] - (2 + error) * period
+    errors = [modellib.edge_error(bench.work / "logic.txt", edge, bench.word.value) for edge in div_edges]
+    small = [(edge, error) for edge, error in zip(div_edges, errors) if abs(error) <= FIRST_ERROR]
+    if not small:
+        raise BenchError(f"no feedback edge with |e| <= {FIRST_ERROR} in {div_edges.size} after {start * 1e9:.0f} ns")
+    first_edge, error = small[0]
+    t_lock = first_edge - (2 + error) * period
     t_ref0 = t_lock + step_ps * 1e-12
+    model = model_response(bench, band, icp, step_ps, cancel, trim, round(error * 65536))
+    # with cancellation off the model need not settle, and the transistor loop then runs its whole limit
+    settling = model["settling"]
+    settled = not math.isnan(settling)
+    tstop = min(tstop_limit, settling + WINDOW + 0.2e-6) if settled else tstop_limit
 
     # the pfd flip-flops start reset, as hold leaves them: at ss the operating point can
     # otherwise hold dnoff set and run dn until the first feedback edge
@@ -219,6 +226,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         "ring_kvco_mhz_per_v": kvco / 1e6,
         "vctrl_end_v": waves["vctrl"][1][-1],
         "phase_step_ps": step_ps,
+        "first_error_periods": error,
         "word_n": bench.word.n,
         "gain_trim": trim,
     }

@@ -44,6 +44,7 @@ def fit_figures(fit, info, n):
         "tuning_fit_error_pct": 100 * info["tuning_residual"],
         "tuning_three_point_error_pct": 100 * info["three_point_residual"],
         "sweep_vs_curve_pct": 100 * info["sweep_vs_curve"],
+        "settled_vs_curve_pct": 100 * info["settled_vs_curve"],
         "icp_ua": icp * 1e6,
         "updn_mismatch_pct": 100 * (fit.i_up - fit.i_dn) / icp,
         "dac_lsb_vs_pump_pct": 100 * fit.q_lsb / fit.window / (icp / 128),
@@ -86,8 +87,8 @@ def main():
         bias = info["bias"]
         fit_figures(fit, info, n)
 
-        # the ring's own start from rest, on transistors
-        ring = modellib.ring_start(corner)
+        # the ring's own start from rest, on transistors, and the cold start from it
+        ring, cold = modellib.shared_start(corner, fit, target, word, COLD_US * 1e-6)
         report({"ring_start_us": ring["start"] * 1e6, "ring_start_mhz": ring["frequency"] / 1e6,
                 "ring_start_cpu_s": cpu_seconds()})
         if args.save_fit:
@@ -102,10 +103,11 @@ def main():
         print(f"fit taken from {args.fit}, fitted at N = {saved['word']}, curve band {saved['band']}")
         report({"fit_word": saved["word"], "search_band_fit": choice["search_band"], "band_fit": choice["band"],
                 "icp_code_fit": choice["code"], "ring_start_us": ring["start"] * 1e6})
+        cold = modellib.cold_start(corner, fit, word, tstop=COLD_US * 1e-6, start_at=ring["start"],
+                                   require_lock=False)
     icp = (fit.i_up + fit.i_dn) / 2
     scale = icp / modellib.pump_current(fit.icp_code)
 
-    cold = modellib.cold_start(corner, fit, word, tstop=COLD_US * 1e-6, start_at=ring["start"], require_lock=False)
     report({
         "lock_band": cold["band"],
         "lock_icp_code": cold["icp_code"],

@@ -971,14 +971,16 @@ def run_model(corner, fit, name, tstop, plusargs, ref_start, phase_step=0.0, pre
 
 
 def search_threshold(word, cycles):
-    """Frequency that a band must reach at the search preset to be kept in a step of the given
-    length, as rtl/band_search.sv compares its counts: the target less about half a band step."""
+    """Frequency at which a band is kept in half of the search's starts, in a step of the given
+    length: rtl/band_search.sv keeps it when its whole count of ring/2 edges reaches the target
+    less about half a band step (wanted, in 1/128 of a count), and that count is the lower or
+    the upper whole number of f cycles / (2 f_ref) as the window falls against the ring."""
     if cycles not in (10, 40):
         raise ModelError(f"search steps are 10 or 40 cycles, not {cycles}")
     n64, n4 = int(word) >> 10, int(word) >> 14
     centring = (n4 * n4 * 5 * BAND_CENTRE) >> 9
     wanted = n64 * cycles - (centring if cycles == 40 else centring >> 2)
-    return wanted * 2 * F_REF / (128 * cycles)
+    return (-(-wanted // 128) - 0.5) * 2 * F_REF / cycles
 
 
 def search_bands(frequency, word, bits=5):
@@ -990,6 +992,20 @@ def search_bands(frequency, word, bits=5):
         if frequency(trial) >= search_threshold(word, 40 if bit == 0 else 10):
             band = trial
     return band
+
+
+def settled_search(fast, settled, word, bits=5):
+    """Band that the search keeps on fast reads of the ring, taken again with the bands beside the
+    decision read settled, as the logic counts them, until all three are; returns the band and the
+    settled reads."""
+    reads = {}
+    band = search_bands(lambda b: reads[b] if b in reads else fast(b), word, bits)
+    while True:
+        near = [b for b in (band - 1, band, band + 1) if 0 <= b < 2 ** bits and b not in reads]
+        if not near:
+            return band, reads
+        reads.update({b: settled(b) for b in near})
+        band = search_bands(lambda b: reads[b] if b in reads else fast(b), word, bits)
 
 
 def choose_band(bands, word):
@@ -1046,8 +1062,10 @@ def fit_oscillator(corner, bias, word):
     One transient takes every band at the three presets, through which each band's gain and
     curvature pass; a second takes the tuning curve of the band that the search keeps for word at
     the presets and up to four more points, whose cubic term serves every band and whose own gain
-    and curvature that band keeps. The band table is scaled to the curve's frequency at vref, as
-    the two transients leave the ring's bias differently disturbed.
+    and curvature that band keeps. The search band is found as the logic finds it, with the bands
+    beside its decision read alone and settled at vref (settled_search); the table is scaled to the
+    search band's settled read, and those bands take their own, as the sweep's short reads leave the
+    ring's bias differently disturbed.
     """
     vpre = {sel: bias[f"vpre_{sel}"] for sel in ("00", "01", "10")}
     vref = vpre[SEARCH_PRESET]
@@ -1062,7 +1080,11 @@ def fit_oscillator(corner, bias, word):
     table = np.zeros((3, 32))
     for (band, v), frequency in zip(settings, swept):
         table[presets.index(v), band] = frequency
-    search = choose_band(table[presets.index(vref)], word)
+    # the sweep reads up to 0.7 % low, as the ring's bias settles over about 100 ns; the bands
+    # beside the search's decision are read again alone, CURVE_START after the operating point
+    search, settled = settled_search(
+        lambda b: table[presets.index(vref), b],
+        lambda b: ring_sweep(corner, bias, f"ring_settled_b{b:02d}", [(b, vref)], start=CURVE_START)[0], word)
 
     points = tuning_points(vpre, LOCK_WINDOW)
     curve = ring_sweep(corner, bias, "ring_curve", [(search, v) for v in points], settle=20e-9, start=CURVE_START)
@@ -1071,8 +1093,10 @@ def fit_oscillator(corner, bias, word):
     bands, gains, curvatures = fit_bands(presets, table, vref, k3)
     three_point = Fit(corner.vdd, bands, gains, curvatures, vref, k3, points[0], points[-1], 0, 0, 0, 0, 0, 0, 0,
                       0, 0, vpre)
-    scale = curve[index] / bands[search]
-    bands = [f * scale for f in bands]
+    # the table is scaled to the search band's settled read, and the bands beside it take their own
+    scale = settled[search] / bands[search]
+    curve_scale = curve[index] / bands[search]
+    bands = [settled.get(b, f * scale) for b, f in enumerate(bands)]
     gains, curvatures = list(gains), list(curvatures)
     gains[search], curvatures[search] = k1, k2
     fit = Fit(corner.vdd, bands, gains, curvatures, vref, k3, points[0], points[-1], 0, 0, 0, 0, 0, 0, 0, 0, 0, vpre)
@@ -1080,9 +1104,12 @@ def fit_oscillator(corner, bias, word):
         "search_band": search,
         "curve": (points, curve),
         "table": table,
-        "tuning_residual": float(np.max(np.abs(fit.frequency(search, points) / curve - 1))),
-        "three_point_residual": float(np.max(np.abs(three_point.frequency(search, points) * scale / curve - 1))),
-        "sweep_vs_curve": float(np.max(np.abs(table[:, search] * scale / np.interp(presets, points, curve) - 1))),
+        "settled": settled,
+        "settled_vs_curve": float(settled[search] / curve[index] - 1),
+        "tuning_residual": float(np.max(np.abs(fit.frequency(search, points) * curve[index] / settled[search]
+                                               / curve - 1))),
+        "three_point_residual": float(np.max(np.abs(three_point.frequency(search, points) * curve_scale / curve - 1))),
+        "sweep_vs_curve": float(np.max(np.abs(table[:, search] * curve_scale / np.interp(presets, points, curve) - 1))),
     }
     return fit, checks
 
@@ -1102,27 +1129,50 @@ def fit_key(corner, target):
     return digest.hexdigest()[:24]
 
 
-def fit_corner(corner, target, log=print):
-    """The fit of fit_corner_once, shared by the benches of one run at the same corner and word.
-
-    The first bench to ask fits and stores it under build/fit_cache; the others wait on its lock and
-    take the stored fit, which names the folder that holds its simulations.
-    """
-    FIT_CACHE.mkdir(parents=True, exist_ok=True)
-    path = FIT_CACHE / f"{fit_key(corner, target)}.pickle"
+def shared(path, compute, log=print):
+    """compute()'s (result, info), made once under path by the first bench to ask; the others wait
+    on its lock and take the stored one, whose info names the folder that holds its simulations."""
+    path.parent.mkdir(parents=True, exist_ok=True)
     with open(path.with_suffix(".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if path.exists():
             with open(path, "rb") as stored:
-                fit, info = pickle.load(stored)
-            log(f"fit taken from {path}, simulated in {info['fitted_in']}")
-            return fit, info
-        fit, info = fit_corner_once(corner, target, log)
-        info["fitted_in"] = str(corner.work)
+                result, info = pickle.load(stored)
+            log(f"{path.stem} taken from {path}, simulated in {info['made_in']}")
+            return result, info
+        result, info = compute()
         with open(path.with_suffix(".part"), "wb") as stored:
-            pickle.dump((fit, info), stored)
+            pickle.dump((result, info), stored)
         path.with_suffix(".part").rename(path)
-        return fit, info
+        return result, info
+
+
+def fit_corner(corner, target, log=print):
+    """The fit of fit_corner_once, shared by the benches of one run at the same corner and word
+    under build/fit_cache."""
+    def compute():
+        fit, info = fit_corner_once(corner, target, log)
+        return fit, {**info, "fitted_in": str(corner.work), "made_in": str(corner.work)}
+    return shared(FIT_CACHE / f"{fit_key(corner, target)}.pickle", compute, log)
+
+
+def shared_start(corner, fit, target, word, tstop, log=print):
+    """The ring's start from rest (ring_start) and the model's cold start from it (cold_start, lock not
+    required), shared like the fit by the model and noise benches of one run; the key adds the
+    logic's and the oscillator model's builds and the cold start's settings to the fit's."""
+    digest = hashlib.sha256(f"{fit_key(corner, target)} {int(word)} {float(tstop)!r}".encode())
+    for path in (VVP, OSDI):
+        try:
+            digest.update(Path(path).read_bytes())
+        except OSError as error:
+            raise ModelError(f"{path}: {error}") from None
+
+    def compute():
+        ring = ring_start(corner)
+        cold = cold_start(corner, fit, word, tstop=tstop, start_at=ring["start"], require_lock=False)
+        return (ring, cold), {"made_in": str(corner.work)}
+    (ring, cold), _ = shared(FIT_CACHE / f"start_{digest.hexdigest()[:24]}.pickle", compute, log)
+    return ring, cold
 
 
 def fit_corner_once(corner, target, log=print):
@@ -1268,18 +1318,36 @@ def word_modulus(modulus, word):
     return n_int - 4 <= int(modulus) <= n_int + 3
 
 
-def first_feedback_edge(corner, fit, plusargs, preset, after=0.0, word=None):
+def first_feedback_edge(corner, fit, plusargs, preset, after=0.0, word=None, error_word=None):
     """Time of the first divider edge after a time, and its error e, from a run with no reference.
 
-    With word given, the division that starts at the edge must have a modulus of that word.
+    With word given, the division that starts at the edge must have a modulus of that word; with
+    error_word given, it is the first such division whose error word is that one (matching_edge).
     """
-    waves = run_model(corner, fit, "feedback_start", after + 40e-9, plusargs, 1.0, preset=preset, extra=["div"],
+    span = 40e-9 if error_word is None else MATCH_DIVISIONS / F_REF
+    waves = run_model(corner, fit, "feedback_start", after + span, plusargs, 1.0, preset=preset, extra=["div"],
                       resolution=1e-12, enable_at=1.0)
     edges = measure.crossings(waves["t"], waves["div"], 0.5, "rise")
     edges = edges[edges > after]
     if edges.size == 0:
-        raise ModelError(f"no divider edge from {after:.3g} s to {after + 40e-9:.3g} s")
+        raise ModelError(f"no divider edge from {after:.3g} s to {after + span:.3g} s")
+    if error_word is not None:
+        edge = matching_edge(corner.work / "logic.txt", edges, error_word, word)
+        return edge, edge_error(corner.work / "logic.txt", edge, word)
     return float(edges[0]), edge_error(corner.work / "logic.txt", edges[0], word)
+
+
+# the model takes the word a few divisions later than a bench whose logic is configured before
+# its first step, so the same division of the modulator's sequence is found by its error word
+MATCH_DIVISIONS = 16
+
+
+def matching_edge(path, edges, error_word, word=None):
+    """The first of the divider edges whose division has the given error word in the wrapper's log."""
+    for edge in edges:
+        if round(edge_error(path, edge, word) * 65536) == int(error_word):
+            return float(edge)
+    raise ModelError(f"no division with error word {int(error_word)} among {len(edges)} divider edges")
 
 
 def edge_error(path, edge, word=None):
@@ -1312,12 +1380,13 @@ def manual_plusargs(band, icp_code, word, trim=None, cancel=1):
 
 
 def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None, cancel=1, limit_ppm=100,
-               start_cycles=START_CYCLES, gate=True, require_settled=True):
+               start_cycles=START_CYCLES, gate=True, require_settled=True, error_word=None):
     """Run the model from preset band, vctrl, pump code and word with the reference moved by step seconds.
 
     The reference starts at the lock point of the first comparison after the modulator has taken
     the word (start_cycles oscillator periods after reset), r5 less (2 + e) periods, plus the step
-    (positive: reference late). Until then feedback edges and DAC windows are kept off the loop
+    (positive: reference late); with error_word, the first such comparison whose division has that
+    error word, so that a response compared with another run sees the same modulator sequence. Until then feedback edges and DAC windows are kept off the loop
     (gate=False lets them act from the start, as on transistors). The slow tuning path stays
     held, as in the transistor runs that this response is compared with. Returns the record,
     the frequency error and the settling time from the first reference edge, which is nan for a
@@ -1325,7 +1394,8 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
     """
     plusargs = manual_plusargs(band, icp_code, word, trim, cancel)
     period = 1 / (F_REF * word_ratio(word))
-    first, error = first_feedback_edge(corner, fit, plusargs, vctrl, after=start_cycles * period, word=word)
+    first, error = first_feedback_edge(corner, fit, plusargs, vctrl, after=start_cycles * period, word=word,
+                                       error_word=error_word)
     ref_start = first - (2 + error) * period
     record = run_model(corner, fit, "phase_step", tstop, plusargs, ref_start, step, preset=vctrl,
                        enable_at=ref_start - period / 2 if gate else 0.0, slow=False)

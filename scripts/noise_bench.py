@@ -537,8 +537,7 @@ def main():
     # the loop as the cold start leaves it, as the model bench finds it
     fit, info = modellib.fit_corner(corner, target)
     scale = (fit.i_up + fit.i_dn) / 2 / modellib.pump_current(fit.icp_code)
-    ring = modellib.ring_start(corner)
-    cold = modellib.cold_start(corner, fit, word, tstop=COLD_US * 1e-6, start_at=ring["start"], require_lock=False)
+    ring, cold = modellib.shared_start(corner, fit, target, word, COLD_US * 1e-6)
     band, code, trim = cold["band"], cold["icp_code"], cold["gain_trim"]
     vlock, kvco = modellib.lock_point(fit, band, target)
     sweep = info["sweep"]

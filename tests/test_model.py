@@ -422,14 +422,42 @@ def test_logic_choice_steps_toward_the_target():
 
 def test_search_threshold_half_band_below_target():
     word = modellib.frequency_word(19.3125)
-    assert modellib.search_threshold(word, 40) == pytest.approx(965.625e6 * (1 - 1215 / 49440))
-    assert modellib.search_threshold(word, 10) == pytest.approx(965.625e6 * (1 - 303 / 12360))
+    # wanted 48225/128 = 376.76 counts over 40 cycles: kept from 377 counts, in half the starts at 376.5
+    assert modellib.search_threshold(word, 40) == pytest.approx(376.5 * 2 * 50e6 / 40)
+    # wanted 12057/128 = 94.20 counts over 10 cycles: kept from 95, in half the starts at 94.5
+    assert modellib.search_threshold(word, 10) == pytest.approx(945.0e6)
     low = modellib.search_threshold(modellib.frequency_word(11.0), 40) / 550e6
     high = modellib.search_threshold(modellib.frequency_word(22.0), 40) / 1.1e9
-    assert 1 - low == pytest.approx(0.0141, abs=2e-4)
-    assert 1 - high == pytest.approx(0.0282, abs=2e-4)
+    assert 1 - low == pytest.approx(0.0159, abs=2e-4)
+    assert 1 - high == pytest.approx(0.0284, abs=2e-4)
     with pytest.raises(ModelError):
         modellib.search_threshold(word, 20)
+
+
+def test_settled_search_decides_on_settled_reads_beside_the_decision():
+    word = modellib.frequency_word(19.3125)
+    threshold = modellib.search_threshold(word, 40)
+    # band 9, decided in the last 40-cycle step, is 0.2 % above the threshold settled and 0.3 % below on
+    # the fast read, which reads every band 0.5 % low
+    settled = 1.3e9 * 0.95 ** np.arange(32)
+    settled = settled * threshold * 1.002 / settled[9]
+    calls = []
+
+    def slow(band):
+        calls.append(band)
+        return settled[band]
+
+    band, reads = modellib.settled_search(lambda b: settled[b] * 0.995, slow, word)
+    assert band == 9
+    assert modellib.search_bands(lambda b: settled[b] * 0.995, word) == 8
+    assert sorted(reads) == [7, 8, 9, 10] and sorted(calls) == [7, 8, 9, 10]
+    # settled 0.2 % below, band 8 is kept either way
+    lower = settled * 0.996
+    band, reads = modellib.settled_search(lambda b: lower[b] * 0.995, lambda b: lower[b], word)
+    assert band == 8 and sorted(reads) == [7, 8, 9]
+    # band 0 and band 31 have one neighbour
+    assert modellib.settled_search(lambda b: settled[b] * 10, lambda b: settled[b] * 10, word)[1].keys() == {30, 31}
+    assert modellib.settled_search(lambda b: settled[b] / 10, lambda b: settled[b] / 10, word)[1].keys() == {0, 1}
 
 
 def test_choose_band_centres_lock_point():
@@ -607,6 +635,22 @@ def test_edge_error_takes_the_division_before_the_edge(tmp_path):
         modellib.edge_error(path, 41e-9, word=12 * 65536)
     with pytest.raises(ModelError):
         modellib.edge_error(path, 0.0)
+
+
+def test_matching_edge_takes_the_first_division_with_the_error_word(tmp_path):
+    path = tmp_path / "logic.txt"
+    path.write_text("0.000020 17 32 0\n10.0 16 57 52428\n30.0 19 7 -52430\n50.0 17 51 39320\n70.0 17 32 -2\n"
+                    "90.0 16 57 52426\n")
+    edges = [12e-9, 32e-9, 52e-9, 72e-9, 92e-9]
+    assert modellib.matching_edge(path, edges, 39320) == pytest.approx(52e-9)
+    assert modellib.matching_edge(path, edges, -52430) == pytest.approx(32e-9)
+    assert modellib.matching_edge(path, edges[3:], 52426) == pytest.approx(92e-9)
+    with pytest.raises(ModelError):
+        modellib.matching_edge(path, edges, 52427)
+    with pytest.raises(ModelError):
+        modellib.matching_edge(path, edges[:2], 39320)
+    with pytest.raises(ModelError):
+        modellib.matching_edge(tmp_path / "missing.txt", edges, 0)
 
 
 # drift of the free-running oscillator
@@ -833,3 +877,34 @@ def test_fit_corner_fits_once(tmp_path, monkeypatch):
     assert calls == [965.625e6, 550e6]
     assert first == second and first[1]["fitted_in"] == str(corner.work)
     assert third[0] == {"target": 550e6}
+
+
+def test_shared_start_runs_once_per_build_and_settings(tmp_path, monkeypatch):
+    monkeypatch.setattr(modellib, "FIT_CACHE", tmp_path / "cache")
+    vvp, osdi = tmp_path / "pll_cosim.vvp", tmp_path / "vco.osdi"
+    vvp.write_text("logic 1")
+    osdi.write_text("model 1")
+    monkeypatch.setattr(modellib, "VVP", vvp)
+    monkeypatch.setattr(modellib, "OSDI", osdi)
+    calls = []
+    monkeypatch.setattr(modellib, "ring_start", lambda corner: calls.append("ring") or {"start": 1.1e-6})
+
+    def cold(corner, fit, word, tstop, start_at, require_lock):
+        calls.append(("cold", word, tstop, start_at, require_lock))
+        return {"band": 5}
+
+    monkeypatch.setattr(modellib, "cold_start", cold)
+    corner = cache_corner(tmp_path, ".subckt ring a b\n.ends\n")
+    word = modellib.frequency_word(19.3125)
+    quiet = {"log": lambda text: None}
+    first = modellib.shared_start(corner, None, 965.625e6, word, 12e-6, **quiet)
+    assert modellib.shared_start(corner, None, 965.625e6, word, 12e-6, **quiet) == first
+    assert calls == ["ring", ("cold", word, 12e-6, 1.1e-6, False)]
+    modellib.shared_start(corner, None, 965.625e6, word, 10e-6, **quiet)
+    assert len(calls) == 4
+    vvp.write_text("logic 2")
+    modellib.shared_start(corner, None, 965.625e6, word, 10e-6, **quiet)
+    assert len(calls) == 6
+    osdi.unlink()
+    with pytest.raises(ModelError):
+        modellib.shared_start(corner, None, 965.625e6, word, 10e-6, **quiet)
