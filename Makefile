@@ -90,14 +90,15 @@ lock: build
 
 LOOP_WORDS := 11.0625 13.0 15.5 17.6 21.999
 LOOP_CORNERS := tt ss ff
-LOOP_FIGURES := lock_ppm agreement_pct band pump_code vctrl_preset_v ring_kvco_mhz_per_v ref_from_r3_periods
+LOOP_FIGURES := lock_ppm agreement_pct band pump_code vctrl_preset_v ring_kvco_mhz_per_v ref_from_r3_periods first_error_periods
 LOOP_RUN ?= 1
+LOOP_JOBS ?= 3
 
 # three benches at a time; LOOP_RUN=0 writes the record from the last runs
 loop-words: build
 	@mkdir -p build/signoff
 	[ "$(LOOP_RUN)" = 0 ] || for corner in $(LOOP_CORNERS); do for word in $(LOOP_WORDS); do echo $$corner $$word; done; done | \
-		xargs -P 3 -L 1 sh -c '$(SIGNOFF) sim $(CONFIG) loop --corner $$0 -D word=$$1 \
+		xargs -P $(LOOP_JOBS) -L 1 sh -c '$(SIGNOFF) sim $(CONFIG) loop --corner $$0 -D word=$$1 \
 			--out build/signoff/loop_$$0_$$1 > build/signoff/loop_$$0_$$1.log 2>&1; echo "exit status $$?" >> build/signoff/loop_$$0_$$1.log'
 	@{ echo "loop bench away from the nominal word: extracted pump_dac, schematic charge path, behavioural"; \
 	  echo "oscillator and dividers fitted at the corner, against the model fitted at the corner"; \
@@ -159,14 +160,15 @@ COLD_DIR := build/signoff/cold
 # every other word runs on that fit, three benches at a time. A run that fails still leaves its
 # line, with its missing figures as "-"; COLD_RUN=0 writes the record from the last runs
 COLD_RUN ?= 1
+COLD_JOBS ?= 3
 cold-starts: build
 	@mkdir -p $(COLD_DIR)
 	[ "$(COLD_RUN)" = 0 ] || for corner in $(COLD_CORNERS); do echo $$corner; done | \
-		xargs -P 3 -L 1 sh -c '$(SIGNOFF) sim $(CONFIG) model --corner $$0 -D word=$(COLD_NOMINAL) \
+		xargs -P $(COLD_JOBS) -L 1 sh -c '$(SIGNOFF) sim $(CONFIG) model --corner $$0 -D word=$(COLD_NOMINAL) \
 			-D "model_options=--save-fit $(CURDIR)/$(COLD_DIR)/fit_$$0.json" \
 			--out $(COLD_DIR)/$${0}_$(COLD_NOMINAL) > $(COLD_DIR)/$${0}_$(COLD_NOMINAL).log 2>&1; true'
 	[ "$(COLD_RUN)" = 0 ] || for corner in $(COLD_CORNERS); do for word in $(COLD_WORDS); do echo $$corner $$word; done; done | \
-		xargs -P 3 -L 1 sh -c '$(SIGNOFF) sim $(CONFIG) model --corner $$0 -D word=$$1 \
+		xargs -P $(COLD_JOBS) -L 1 sh -c '$(SIGNOFF) sim $(CONFIG) model --corner $$0 -D word=$$1 \
 			-D "model_options=--fit $(CURDIR)/$(COLD_DIR)/fit_$$0.json" \
 			--out $(COLD_DIR)/$${0}_$$1 > $(COLD_DIR)/$${0}_$$1.log 2>&1; true'
 	{ echo "cold starts of the model, model fitted to schematic blocks at each corner"; \

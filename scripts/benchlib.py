@@ -1,3 +1,4 @@
+import hashlib
 import os
 import subprocess
 import sys
@@ -68,6 +69,24 @@ def cpu_seconds():
     """CPU time of this script and of the simulations it has waited for."""
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
+
+
+def deck_digest(lines):
+    """Digest of a deck's lines with each included file's text, less its comment lines, in place of
+    its path."""
+    digest = hashlib.sha256()
+    for line in lines:
+        if line.lower().startswith(".include"):
+            path = Path(line.split(None, 1)[1])
+            try:
+                text = path.read_text()
+            except OSError as error:
+                raise BenchError(f"{path}: {error}") from None
+            digest.update("\n".join(row for row in text.splitlines() if not row.startswith("*")).encode())
+        else:
+            digest.update(line.encode())
+        digest.update(b"\n")
+    return digest.hexdigest()[:24]
 
 
 class Bench:
@@ -160,6 +179,8 @@ class Bench:
         return self.ring_frequencies[key]
 
     def run_ring(self, band, vctrl, settled=False):
+        """One ring read, shared through modellib.shared by the benches of a run whose decks
+        for it are the same, included files and all (deck_digest)."""
         lines = self.prologue(f"ring at band {band}, vctrl {vctrl}") + self.oscillator(band)
         lines += [
             f"cinputs ck vss {INPUT_LOAD}",
@@ -167,13 +188,20 @@ class Bench:
             ".ic v(xring.n1)=0",
         ]
         settle = 12 * 2 * self.word.period + (modellib.CURVE_START if settled else 0.0)
-        waves = self.run(f"ring_b{band}_v{int(round(vctrl * 1000))}{'_settled' if settled else ''}", lines,
-                         ["v(ck)"], settle + 12 * 2 * self.word.period)
-        edges = measure.crossings(*waves["ck"], self.vdd / 2, "rise")
-        edges = edges[edges > settle]
-        if edges.size < 5:
-            raise BenchError(f"ring at band {band}, vctrl {vctrl}: {edges.size} edges after the start")
-        return (edges.size - 1) / (edges[-1] - edges[0])
+        tstop = settle + 12 * 2 * self.word.period
+        name = f"ring_b{band}_v{int(round(vctrl * 1000))}{'_settled' if settled else ''}"
+
+        def compute():
+            waves = self.run(name, lines, ["v(ck)"], tstop)
+            edges = measure.crossings(*waves["ck"], self.vdd / 2, "rise")
+            edges = edges[edges > settle]
+            if edges.size < 5:
+                raise BenchError(f"ring at band {band}, vctrl {vctrl}: {edges.size} edges after the start")
+            return (edges.size - 1) / (edges[-1] - edges[0]), {"made_in": str(self.work)}
+
+        key = deck_digest([self.tied(line) for line in lines] + [f"tran {tstop!r}", f"vdd {self.vdd!r}"])
+        frequency, _ = modellib.shared(modellib.FIT_CACHE / f"ring_{key}.pickle", compute)
+        return frequency
 
     def choose_band(self):
         """Band that the search keeps for the word, on the ring at the middle tap, with the bands

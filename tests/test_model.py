@@ -908,3 +908,18 @@ def test_shared_start_runs_once_per_build_and_settings(tmp_path, monkeypatch):
     osdi.unlink()
     with pytest.raises(ModelError):
         modellib.shared_start(corner, None, 965.625e6, word, 10e-6, **quiet)
+
+
+def test_deck_digest_reads_included_text_without_comments(tmp_path):
+    import benchlib
+    first, second = tmp_path / "a.spice", tmp_path / "b.spice"
+    first.write_text("* The cells of bench loop\n.subckt ring a b\n.ends\n")
+    second.write_text("* The cells of bench cycles\n.subckt ring a b\n.ends\n")
+    assert benchlib.deck_digest(["t", f".include {first}", "vdd vdd 0 1.8"]) == \
+        benchlib.deck_digest(["t", f".include {second}", "vdd vdd 0 1.8"])
+    assert benchlib.deck_digest(["t", f".include {first}", "vdd vdd 0 1.8"]) != \
+        benchlib.deck_digest(["t", f".include {first}", "vdd vdd 0 1.71"])
+    second.write_text("* The cells of bench cycles\n.subckt ring a b c\n.ends\n")
+    assert benchlib.deck_digest([f".include {first}"]) != benchlib.deck_digest([f".include {second}"])
+    with pytest.raises(benchlib.BenchError):
+        benchlib.deck_digest([f".include {tmp_path / 'missing.spice'}"])
