@@ -1803,7 +1803,10 @@ lock point, so that the modulator's first divisions after reset do not add to th
 The model takes the word a few divisions later than the bench's logic, which is configured
 before its first step, so the model's first comparison is the first of its divisions after
 those 145 periods whose error word is that of the transistor run's first comparison
-(``modellib.matching_edge``): both responses then see the same modulator sequence. The
+(``modellib.matching_edge``): both responses then see the same modulator sequence. That first
+comparison is the first after the 145 periods whose division has |e| of at most 1/4, since the
+gate opens while that division's DAC window is already on: the model's DAC then sinks its share
+at once, and the transistor DAC's first window after a long idle does not. The
 transistor run then lasts the model's settling time plus the 1 µs measuring window and
 0.2 µs after the first reference edge, at most 3 µs. It prints lock_ppm (the worst
 frequency error over windows of 16 reference cycles in the last 1 µs, from the feedback

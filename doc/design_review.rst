@@ -356,7 +356,12 @@ against the design's records by working cases by hand. Rows marked pending stand
      - logic bench cases ``band_kept_below`` and ``band_kept_above``, which fail on the old
        search; oscillator bench prints the kept band and judges drift_follow there
        (``runs/ring_oscillator_tt.txt``, ``_ss``, ``_ff``); loop, cycles and pump benches
-       preset it
+       preset it; every bench decides on the logic's whole counts with the bands beside the
+       decision read settled (``modellib.search_threshold``, ``modellib.settled_search``,
+       tests ``test_search_threshold_half_band_below_target`` and
+       ``test_settled_search_decides_on_settled_reads_beside_the_decision``), so the
+       oscillator bench, the model, the loop and the cycles benches keep the same band at tt,
+       ss and ff in CI
    * - E3
      - The pump code cannot trim K_VCO/f over the bands
      - costs bandwidth margin
@@ -394,5 +399,8 @@ against the design's records by working cases by hand. Rows marked pending stand
    * - E10
      - Model and transistors part away from the nominal word
      - blocks agreement
-     - the model fits each band's gain and curvature; agreement shown at more words
-     - ``make loop-words`` (``runs/loop_words.txt``)
+     - the model fits each band's gain and curvature; its step response starts at the same
+       division of the modulator's sequence as the transistor run's, one with |e| of at most 1/4;
+       agreement shown at more words
+     - ``make loop-words`` (``runs/loop_words.txt``), ``make cold-starts``
+       (``runs/model_cold_starts.txt``); attempts at N = 17.6 in ``runs/agreement_attempts.txt``

@@ -1255,7 +1255,12 @@ comparison had e = −0.6 where the transistor run's had +0.6. At 17.6 the error
 by ±0.8 of a period, and each period's mean of vctrl follows the pump and DAC pulses of its
 own e, so the two responses differed by 14 mV in their first period. The model now takes
 the first of its divisions whose error word is the transistor run's
-(``modellib.matching_edge``); at tt the agreement reads 19.8 %.
+(``modellib.matching_edge``), which gave 19.7, 19.5 and 20.1 % at tt, ss and ff. The first
+period still differed by 7.6 to 8.4 mV: the gate that lets the DAC reach cp opens half a
+period before the first comparison, while that division's DAC window is already on, and the
+model's DAC sinks its share of e = 0.6 at once where the transistor DAC, idle until then,
+does not. The first comparison is now one whose division has |e| of at most 1/4: 17.4 % at tt
+and ff (``runs/agreement_attempts.txt``).
 
 Search threshold taken as a frequency
 -------------------------------------
