@@ -213,6 +213,37 @@ def subckt_ports(text, name):
     raise ModelError(f"no .subckt {name} in the netlist")
 
 
+def subckt_blocks(text):
+    """Each .subckt block's text by its lower-case name, repeated definitions joined."""
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.S | re.I):
+        name = match.group(1).lower()
+        blocks[name] = blocks.get(name, "") + match.group(0) + "\n"
+    return blocks
+
+
+def subckt_closure(text, names):
+    """Text of the named subcircuits and of every subcircuit of the netlist that they instance,
+    without comment lines; the kit's cells, not in the netlist, are left to their own file."""
+    blocks = subckt_blocks(text)
+    wanted, found = [name.lower() for name in names], []
+    missing = [name for name in wanted if name not in blocks]
+    if missing:
+        raise ModelError(f"no .subckt {' '.join(missing)} in the netlist")
+    while wanted:
+        name = wanted.pop(0)
+        if name in found or name not in blocks:
+            continue
+        found.append(name)
+        body = blocks[name].replace("\n+", " ")
+        for line in body.splitlines():
+            if line[:1].lower() == "x":
+                tokens = [token for token in line.split() if "=" not in token]
+                wanted.append(tokens[-1].lower())
+    return "\n".join(line for name in sorted(found) for line in blocks[name].splitlines()
+                     if not line.startswith("*"))
+
+
 def connect(instance, name, ports, base, nodes, hold):
     """Instance line of a subcircuit whose ports are base, or base with hold appended last."""
     if len(nodes) != len(base):
@@ -304,7 +335,31 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None,
     for k, bit in enumerate("43210"):
         lines.append(f"vband{bit} band{bit} 0 " + pwl([corner.vdd * bits(band, 5)[k] for band, _ in settings]))
     data = corner.work / f"{name}.txt"
-    run_deck(corner, name, lines, [f"tran 20p {stop:.5e} 0 20p", f"wrdata {data} v(ck)"])
+    control = [f"tran 20p {stop:.5e} 0 20p", f"wrdata {data.name} v(ck)"]
+
+    def compute():
+        run_deck(corner, name, lines, control)
+        return sweep_frequencies(corner, data, settings, starts, settles, stop, periods), {"made_in": str(corner.work)}
+
+    # a sweep depends on the kit's header, the ring and buffer and the cells they hold, and its own
+    # lines: the benches of one run, and a fault that changes none of them, share it
+    digest = hashlib.sha256()
+    try:
+        digest.update("\n".join(line for line in Path(corner.header).read_text().splitlines()
+                                 if not line.startswith("*")).encode())
+        digest.update(subckt_closure(Path(corner.netlist).read_text(), ["ring", "buffer"]).encode())
+        if slow is not None:
+            digest.update((ROOT / "spice/slowtune.spice").read_bytes())
+    except OSError as error:
+        raise ModelError(f"ring sweep {name}: {error}") from None
+    digest.update("\n".join(line for line in lines + control if not line.lower().startswith(".include")).encode())
+    digest.update(f"{corner.vdd!r} {os.environ.get('SIGNOFF_TEMP', '')}".encode())
+    frequencies, _ = shared(FIT_CACHE / f"sweep_{digest.hexdigest()[:24]}.pickle", compute, log=lambda text: None)
+    return frequencies
+
+
+def sweep_frequencies(corner, data, settings, starts, settles, stop, periods):
+    """Each setting's frequency from a ring sweep's record of ck."""
     waves = measure.read_wrdata(data, ["ck"])
     edges = measure.crossings(*waves["ck"], corner.vdd / 2, "rise")
     frequencies = []

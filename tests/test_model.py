@@ -923,3 +923,54 @@ def test_deck_digest_reads_included_text_without_comments(tmp_path):
     assert benchlib.deck_digest([f".include {first}"]) != benchlib.deck_digest([f".include {second}"])
     with pytest.raises(benchlib.BenchError):
         benchlib.deck_digest([f".include {tmp_path / 'missing.spice'}"])
+
+
+def test_subckt_closure_follows_instances_and_drops_comments():
+    text = ("* cells\n.subckt ring a b\nxinv a b inv w=1\n* size\nxm1 a b c d sky130_fd_pr__nfet_01v8 l=0.15\n.ends\n"
+            ".subckt inv a b\nxm a b a a sky130_fd_pr__pfet_01v8\n.ends\n"
+            ".subckt filter a\nr1 a 0 1k\n.ends\n.subckt buffer a b\nxi a b inv\n.ends ring\n")
+    closure = modellib.subckt_closure(text, ["ring", "buffer"])
+    assert ".subckt inv" in closure and ".subckt ring" in closure and ".subckt buffer" in closure
+    assert "filter" not in closure and "* size" not in closure
+    assert modellib.subckt_closure(text.replace("r1 a 0 1k", "r1 a 0 2k"), ["ring", "buffer"]) == closure
+    assert modellib.subckt_closure(text.replace("a b a a", "a b b a"), ["ring", "buffer"]) != closure
+    with pytest.raises(ModelError):
+        modellib.subckt_closure(text, ["ring", "bias"])
+
+
+def test_ring_sweep_measures_each_setting_and_is_shared(tmp_path, monkeypatch):
+    monkeypatch.setattr(modellib, "FIT_CACHE", tmp_path / "cache")
+    runs = []
+    rates = {(3, 0.85): 900e6, (4, 0.85): 870e6}
+
+    def fake_deck(corner, name, lines, control, figures=(), timeout=1200, osdi=False):
+        runs.append(name)
+        stop = float(control[0].split()[2])
+        # ck as a square wave whose rate steps at the second setting's start
+        second = float([line for line in lines if line.startswith("vband0")][0].split("pwl(")[1].split()[2])
+        t = np.arange(0, stop, 2e-12)
+        phase = np.where(t < second, t * rates[(3, 0.85)], second * rates[(3, 0.85)] + (t - second) * rates[(4, 0.85)])
+        ck = np.where(phase % 1 < 0.5, 1.8, 0.0)
+        np.savetxt(corner.work / control[1].split()[1], np.column_stack([t, ck]))
+        return {}, ""
+
+    monkeypatch.setattr(modellib, "run_deck", fake_deck)
+    text = ".subckt ring a b\nxm a b c d sky130_fd_pr__nfet_01v8\n.ends\n.subckt buffer a b\n.ends\n"
+    corner = cache_corner(tmp_path, text)
+    corner.work.mkdir(parents=True, exist_ok=True)
+    bias = {"iref_ring": 20e-6}
+    found = modellib.ring_sweep(corner, bias, "sweep", [(3, 0.85), (4, 0.85)])
+    assert found[0] == pytest.approx(900e6, rel=2e-3) and found[1] == pytest.approx(870e6, rel=2e-3)
+    again = modellib.ring_sweep(corner, bias, "sweep", [(3, 0.85), (4, 0.85)])
+    assert list(again) == list(found) and runs == ["sweep"]
+    # another bench's netlist with the same ring and buffer shares it; a changed ring does not
+    other = cache_corner(tmp_path, "* other bench\n" + text + ".subckt filter a\n.ends\n")
+    other.work = corner.work
+    modellib.ring_sweep(other, bias, "sweep", [(3, 0.85), (4, 0.85)])
+    assert runs == ["sweep"]
+    changed = cache_corner(tmp_path, text.replace("a b c d", "a b c c"))
+    changed.work = corner.work
+    modellib.ring_sweep(changed, bias, "sweep", [(3, 0.85), (4, 0.85)])
+    assert runs == ["sweep", "sweep"]
+    modellib.ring_sweep(corner, {"iref_ring": 21e-6}, "sweep", [(3, 0.85), (4, 0.85)])
+    assert len(runs) == 3
