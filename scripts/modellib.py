@@ -1030,12 +1030,37 @@ def search_threshold(word, cycles):
     length: rtl/band_search.sv keeps it when its whole count of ring/2 edges reaches the target
     less about half a band step (wanted, in 1/128 of a count), and that count is the lower or
     the upper whole number of f cycles / (2 f_ref) as the window falls against the ring."""
+    return (search_count(word, cycles) - 0.5) * 2 * F_REF / cycles
+
+
+def search_count(word, cycles):
+    """Whole count of ring/2 edges that keeps a trial band in a search step of the given length."""
     if cycles not in (10, 40):
         raise ModelError(f"search steps are 10 or 40 cycles, not {cycles}")
     n64, n4 = int(word) >> 10, int(word) >> 14
     centring = (n4 * n4 * 5 * BAND_CENTRE) >> 9
     wanted = n64 * cycles - (centring if cycles == 40 else centring >> 2)
-    return (-(-wanted // 128) - 0.5) * 2 * F_REF / cycles
+    return -(-wanted // 128)
+
+
+def search_outcomes(frequency, word, bits=5):
+    """Every band that the search can keep: a step's count is the lower or the upper whole number
+    of f cycles / (2 f_ref), so a trial band whose count may fall either side of search_count
+    leads both ways."""
+    def walk(band, bit):
+        if bit < 0:
+            return {band}
+        trial = band | 1 << bit
+        cycles = 40 if bit == 0 else 10
+        count = frequency(trial) * cycles / (2 * F_REF)
+        needed = search_count(word, cycles)
+        outcomes = set()
+        if count > needed - 1:
+            outcomes |= walk(trial, bit - 1)
+        if count < needed:
+            outcomes |= walk(band, bit - 1)
+        return outcomes
+    return walk(0, bits - 1)
 
 
 def search_bands(frequency, word, bits=5):

@@ -601,6 +601,55 @@ def phase_noise(bench, band):
     return figures, sensitivity, phases
 
 
+def band_figures(bench, band, f_slow, f_fast, low, high, found):
+    """Gain, drift, pull, slow-path reach and power of one band, at the middle tap and its drift ends."""
+    slow, fast = f_slow[band] / 1.3, f_fast[band] * 1.3
+    drift = [bench.point(f"kvco_b{band}", band, KVCO_POINTS, slow, fast),
+             bench.point(f"supply_low_b{band}", band, (MIDDLE,), slow, fast, vdd=bench.vdd * (1 - SUPPLY_STEP)),
+             bench.point(f"supply_high_b{band}", band, (MIDDLE,), slow, fast, vdd=bench.vdd * (1 + SUPPLY_STEP)),
+             bench.point(f"cold_b{band}", band, (MIDDLE,), slow, fast, temp=TEMPERATURES[0]),
+             bench.point(f"hot_b{band}", band, (MIDDLE,), slow, fast, temp=TEMPERATURES[1])]
+    found.update(bench.run_many(f"drift_b{band}", drift))
+    f_band, power = found[(f"band{band:02d}", MIDDLE)]
+    pull_low, pull_high = pull_pct(low[band], high[band], F_TARGET)
+
+    # the slow path at either end of its swing, alone and with the loop's window, at each drift end
+    conditions = {"nominal": {}, "supply_low": {"vdd": bench.vdd * (1 - SUPPLY_STEP)},
+                  "supply_high": {"vdd": bench.vdd * (1 + SUPPLY_STEP)},
+                  "cold": {"temp": TEMPERATURES[0]}, "hot": {"temp": TEMPERATURES[1]}}
+    reach = []
+    for condition, setting in conditions.items():
+        reach += [bench.point(f"reach_{condition}_down_b{band}", band, (MIDDLE, LOW), slow / 1.2, fast,
+                              offsets=(-SLOW_SWING, -SLOW_SWING), **setting),
+                  bench.point(f"reach_{condition}_up_b{band}", band, (MIDDLE, HIGH), slow, fast * 1.2,
+                              offsets=(SLOW_SWING, SLOW_SWING), **setting)]
+    found.update(bench.run_many(f"reach_b{band}", reach))
+    drifts = [drift_pct(found[(f"supply_low_b{band}", MIDDLE)][0], found[(f"supply_high_b{band}", MIDDLE)][0], f_band),
+              drift_pct(found[(f"cold_b{band}", MIDDLE)][0], found[(f"hot_b{band}", MIDDLE)][0], f_band)]
+    slow_down = 100 * (f_band - found[(f"reach_nominal_down_b{band}", MIDDLE)][0]) / F_TARGET
+    slow_up = 100 * (found[(f"reach_nominal_up_b{band}", MIDDLE)][0] - f_band) / F_TARGET
+    reach_down = [100 * (F_TARGET - found[(f"reach_{c}_down_b{band}", LOW)][0]) / F_TARGET for c in conditions]
+    reach_up = [100 * (found[(f"reach_{c}_up_b{band}", HIGH)][0] - F_TARGET) / F_TARGET for c in conditions]
+    return {
+        "f_band_mhz": f_band / 1e6,
+        "kvco_mhz_per_v": kvco(found[(f"kvco_b{band}", KVCO_POINTS[0])][0], found[(f"kvco_b{band}", KVCO_POINTS[1])][0],
+                               *KVCO_POINTS) / 1e6,
+        "drift_supply_pct": drifts[0],
+        "drift_temp_pct": drifts[1],
+        "pull_low_pct": pull_low,
+        "pull_high_pct": pull_high,
+        "pull_margin_pct": follow_margin_pct(drifts, pull_low, pull_high),
+        "slow_range_down_pct": slow_down,
+        "slow_range_up_pct": slow_up,
+        "follow_low_pct": pull_low + slow_down,
+        "follow_high_pct": pull_high + slow_up,
+        "follow_margin_pct": follow_margin_pct(drifts, pull_low + slow_down, pull_high + slow_up),
+        "follow_combined_margin_pct": follow_margin_pct([sum(np.abs(drifts))], pull_low + slow_down, pull_high + slow_up),
+        "reach_margin_pct": min(min(reach_down), min(reach_up)),
+        "power_mw": power,
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="ring and buffer over every band at one corner")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/oscillator"))
@@ -635,7 +684,7 @@ def main():
         found.update(bench.run_many("bands", runs))
         curves = np.array([[found[(f"band{b:02d}", v)][0] for v in (LOW, MIDDLE, HIGH)] for b in range(BANDS)])
         low, middle, high = curves[:, 0], curves[:, 1], curves[:, 2]
-        overlap, worst = least_overlap_pct(low, high)
+        overlap, worst_pair = least_overlap_pct(low, high)
 
         # the band the search keeps for the target at the middle tap of this supply, then its
         # gain, drift and power
@@ -655,58 +704,26 @@ def main():
             settled.update(near)
             band = kept_band(search, F_TARGET)
         survey = gain_survey(curves, words(*WORD_RANGE, WORD_STEP), search)
-        slow, fast = f_slow[band] / 1.3, f_fast[band] * 1.3
-        drift = [bench.point("kvco", band, KVCO_POINTS, slow, fast),
-                 bench.point("supply_low", band, (MIDDLE,), slow, fast, vdd=bench.vdd * (1 - SUPPLY_STEP)),
-                 bench.point("supply_high", band, (MIDDLE,), slow, fast, vdd=bench.vdd * (1 + SUPPLY_STEP)),
-                 bench.point("cold", band, (MIDDLE,), slow, fast, temp=TEMPERATURES[0]),
-                 bench.point("hot", band, (MIDDLE,), slow, fast, temp=TEMPERATURES[1])]
-        found.update(bench.run_many("drift", drift))
-        f_band, power = found[(f"band{band:02d}", MIDDLE)]
-        pull_low, pull_high = pull_pct(low[band], high[band], F_TARGET)
 
-        # the slow path at either end of its swing, alone and with the loop's window, at each drift end
-        conditions = {"nominal": {}, "supply_low": {"vdd": bench.vdd * (1 - SUPPLY_STEP)},
-                      "supply_high": {"vdd": bench.vdd * (1 + SUPPLY_STEP)},
-                      "cold": {"temp": TEMPERATURES[0]}, "hot": {"temp": TEMPERATURES[1]}}
-        reach = []
-        for condition, setting in conditions.items():
-            reach += [bench.point(f"reach_{condition}_down", band, (MIDDLE, LOW), slow / 1.2, fast,
-                                  offsets=(-SLOW_SWING, -SLOW_SWING), **setting),
-                      bench.point(f"reach_{condition}_up", band, (MIDDLE, HIGH), slow, fast * 1.2,
-                                  offsets=(SLOW_SWING, SLOW_SWING), **setting)]
-        found.update(bench.run_many("reach", reach))
-        drifts = [drift_pct(found[("supply_low", MIDDLE)][0], found[("supply_high", MIDDLE)][0], f_band),
-                  drift_pct(found[("cold", MIDDLE)][0], found[("hot", MIDDLE)][0], f_band)]
-        slow_down = 100 * (f_band - found[("reach_nominal_down", MIDDLE)][0]) / F_TARGET
-        slow_up = 100 * (found[("reach_nominal_up", MIDDLE)][0] - f_band) / F_TARGET
-        reach_down = [100 * (F_TARGET - found[(f"reach_{c}_down", LOW)][0]) / F_TARGET for c in conditions]
-        reach_up = [100 * (found[(f"reach_{c}_up", HIGH)][0] - F_TARGET) / F_TARGET for c in conditions]
+        # a decision whose count may come out either side keeps either band: each is judged, and
+        # the drift row takes the worse
+        possible = sorted(modellib.search_outcomes(lambda b: search[b], modellib.frequency_word(F_TARGET / F_REF)))
+        judged = {b: band_figures(bench, b, f_slow, f_fast, low, high, found) for b in sorted(set(possible) | {band})}
+        worst = min(judged, key=lambda b: judged[b]["follow_combined_margin_pct"])
         figures = {
             "f_low_mhz": low.min() / 1e6,
             "f_high_mhz": high.max() / 1e6,
             "overlap_pct": overlap,
-            "overlap_band": worst,
+            "overlap_band": worst_pair,
             "band": band,
+            "bands_possible": len(possible),
+            "band_other": next((b for b in possible if b != band), band),
             "search_tap_v": bench.vdd * modellib.SEARCH_TAP,
             "f_band_tap_mhz": search[band] / 1e6,
-            "f_band_mhz": f_band / 1e6,
-            "kvco_mhz_per_v": kvco(found[("kvco", KVCO_POINTS[0])][0], found[("kvco", KVCO_POINTS[1])][0],
-                                   *KVCO_POINTS) / 1e6,
-            "drift_supply_pct": drifts[0],
-            "drift_temp_pct": drifts[1],
-            "pull_low_pct": pull_low,
-            "pull_high_pct": pull_high,
-            "pull_margin_pct": follow_margin_pct(drifts, pull_low, pull_high),
-            "slow_range_down_pct": slow_down,
-            "slow_range_up_pct": slow_up,
-            "follow_low_pct": pull_low + slow_down,
-            "follow_high_pct": pull_high + slow_up,
-            "follow_margin_pct": follow_margin_pct(drifts, pull_low + slow_down, pull_high + slow_up),
-            "follow_combined_margin_pct": follow_margin_pct([sum(np.abs(drifts))], pull_low + slow_down,
-                                                            pull_high + slow_up),
-            "reach_margin_pct": min(min(reach_down), min(reach_up)),
-            "power_mw": power,
+            **{name: value for name, value in judged[band].items() if name != "follow_combined_margin_pct"},
+            "follow_combined_margin_kept_pct": judged[band]["follow_combined_margin_pct"],
+            "follow_combined_margin_pct": judged[worst]["follow_combined_margin_pct"],
+            "follow_combined_band": worst,
             **survey,
         }
     except (MeasureError, BenchError) as error:

@@ -974,3 +974,22 @@ def test_ring_sweep_measures_each_setting_and_is_shared(tmp_path, monkeypatch):
     assert runs == ["sweep", "sweep"]
     modellib.ring_sweep(corner, {"iref_ring": 21e-6}, "sweep", [(3, 0.85), (4, 0.85)])
     assert len(runs) == 3
+
+
+def test_search_outcomes_branch_where_a_count_may_fall_either_side():
+    word = modellib.frequency_word(19.3125)
+    assert modellib.search_count(word, 10) == 95 and modellib.search_count(word, 40) == 377
+    bands = 1.3e9 * 0.95 ** np.arange(32)
+    # band 8, decided in a 10-cycle step, counts 94.3 at 943 MHz: 94 or 95 against 95 needed
+    ambiguous = bands * 943e6 / bands[8]
+    assert modellib.search_outcomes(lambda b: ambiguous[b], word) == {7, 8}
+    assert modellib.search_bands(lambda b: ambiguous[b], word) == 7
+    # at 950 MHz it always counts 95 and band 8 is the only outcome; at 939 MHz never
+    assert modellib.search_outcomes(lambda b: ambiguous[b] * 950 / 943, word) == {8}
+    assert 8 not in modellib.search_outcomes(lambda b: ambiguous[b] * 939 / 943, word)
+    # a band far from every threshold leaves one outcome, the search's own
+    for scale in (0.7, 1.0, 1.4):
+        outcomes = modellib.search_outcomes(lambda b: bands[b] * scale, word)
+        assert modellib.search_bands(lambda b: bands[b] * scale, word) in outcomes
+    with pytest.raises(ModelError):
+        modellib.search_count(word, 20)
