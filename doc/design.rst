@@ -1533,9 +1533,12 @@ N = 19.3125), and in none a count below it; ``modellib.search_threshold`` takes 
 at which it is kept in half of the starts (945 MHz there). ``modellib.settled_search`` makes
 the search's decisions on a table of band frequencies, with the bands beside the decision read
 again 120 ns after the ring's start, as the ring's bias settles over about 100 ns. The
-oscillator, model, loop, cycles and pump benches keep their band by it. At ff and
-N = 19.3125 band 8 reads 943.0 MHz settled at the tap, so the logic keeps it in about 30 % of
-its starts and band 7 in the rest; the benches judge band 7. The logic bench checks the kept band on its own band table with the
+oscillator, model, loop, cycles and pump benches keep their band by it. Where a trial band's
+count may fall either side of the whole count it needs, the search can end on either band
+(``modellib.search_outcomes``), and the oscillator bench judges each of them, its drift row
+taking the worse. At ff and N = 19.3125 band 8 reads 943.0 MHz settled at the tap, so the logic
+keeps it in about 30 % of its starts and band 7 in the rest. The loop and cycles benches preset
+band 7, and the model's cold start keeps band 8. The logic bench checks the kept band on its own band table with the
 target 0.6 % either side of the word at which band 12 meets the threshold (cases
 ``band_kept_below`` and ``band_kept_above``); the search without the offset keeps band 11
 and 10 there and fails both.

@@ -359,9 +359,10 @@ against the design's records by working cases by hand. Rows marked pending stand
        preset it; every bench decides on the logic's whole counts with the bands beside the
        decision read settled (``modellib.search_threshold``, ``modellib.settled_search``,
        tests ``test_search_threshold_half_band_below_target`` and
-       ``test_settled_search_decides_on_settled_reads_beside_the_decision``), so the
-       oscillator bench, the model, the loop and the cycles benches keep the same band at tt,
-       ss and ff in CI
+       ``test_settled_search_decides_on_settled_reads_beside_the_decision``); where a count may
+       fall either side of its threshold the oscillator bench judges every band the search can
+       keep (``modellib.search_outcomes``) and drift_follow takes the worse; at ff the model's
+       cold start keeps band 8 of the two (pending ``model_band_ff``)
    * - E3
      - The pump code cannot trim K_VCO/f over the bands
      - costs bandwidth margin

@@ -1274,4 +1274,6 @@ when the count reaches 95, 950 MHz in every start, which 943.0 MHz does in 30 % 
 model, the loop and the cycles benches, whose reads came 0.3 % lower, kept band 7.
 ``modellib.search_threshold`` now gives the frequency at which a band is kept in half of the
 starts, and every bench reads the bands beside the decision settled
-(``modellib.settled_search``).
+(``modellib.settled_search``). A decision that close is the count window's to make, and the
+model's cold start at ff keeps band 8, so the oscillator bench now judges every band that the
+search can keep (``modellib.search_outcomes``) and its drift row takes the worse.
