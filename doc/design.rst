@@ -1695,17 +1695,12 @@ fit takes 1.6 to 2.0 minutes (the 96 ring settings 1.2 at tt) and the ring's sta
 ``make cold-starts`` fits the model once a corner at N = 19.3125 (the model bench with
 ``--save-fit``) and runs the cold start on that fit at every 0.5 of N from 11.0 to 22.0
 (``--fit``), with the filter's impedance taken again at the band and code that the logic
-left; it writes ``runs/model_cold_starts.txt``. At commit 594ce9e the 72 cold starts lock
-within 6.54 to 9.86 µs except ff at N = 11.5, 10.92 µs, where two 16-cycle windows reach
-103 ppm after 3 µs within 100 ppm; fitted at that word (``runs/model_cold_starts_full.txt``)
-the same cold start locks in 7.38 µs. The loops they leave have 1.73 to 2.28 MHz and at least 51.6° of
-margin, with pump codes from 0 to 6. The lock flag rises before the error stays within
-100 ppm in 30 of the 72 runs, with up to 343 ppm after it (ss, N = 11.5). In 15 runs the
-logic's band or code differs from the fit's. In 12 it is one band or one code, from the
-rounding of the search's and the K_VCO count's counts near a threshold. In 3 (tt at 12.5,
-ss at 11.0, ff at 14.5) the logic refuses band 16 and ends on band 15: the first search
-step's 10-cycle count comes out short (61 counts where band 16 gives 63.6 at tt and
-N = 12.5), so band 16 is refused within about 4 % above its threshold.
+left; it writes ``runs/model_cold_starts.txt``. In the runs of commit bff0114 the 72 cold
+starts lock within 6.46 to 9.86 µs (ss, N = 11.5). The loops they leave have 1.70 to 2.28 MHz
+and at least 52.3° of margin, with pump codes from 0 to 9. The lock flag rises before the
+error stays within 100 ppm in 28 of the 72 runs, with up to 358.9 ppm after it (ss,
+N = 11.5). In 9 runs the logic's band or code differs by one from the fit's rule, each where
+a count may fall either side of its threshold.
 
 The oscillator has a second input for the slow path, with the fitted gain and its range as
 hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the
