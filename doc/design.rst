@@ -1699,8 +1699,9 @@ left; it writes ``runs/model_cold_starts.txt``. In the runs of commit bff0114 th
 starts lock within 6.46 to 9.86 µs (ss, N = 11.5). The loops they leave have 1.70 to 2.28 MHz
 and at least 52.3° of margin, with pump codes from 0 to 9. The lock flag rises before the
 error stays within 100 ppm in 28 of the 72 runs, with up to 358.9 ppm after it (ss,
-N = 11.5). In 9 runs the logic's band or code differs by one from the fit's rule, each where
-a count may fall either side of its threshold.
+N = 11.5). In 9 runs the logic's band or code differs by one from the fit's rule, which
+decides on frequencies where the logic compares whole counts; these runs were not traced one
+by one.
 
 The oscillator has a second input for the slow path, with the fitted gain and its range as
 hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the
