@@ -830,10 +830,11 @@ run.
 - K_VCO/f at the lock points of the kept bands spans 0.187 to 0.349 per volt at tt and 0.229
   to 0.343 at ff, beyond the 0.113 to 0.276 that the pump code trims, so words above about
   1 GHz at tt and most words at ff run at pump code 0.
-- At N = 17.6 the model's step response parts from the transistor loop's by 25 to 30 %
-  at every corner, against the 20 % agreement row, while the lock holds.
-- After the lock flag the model's cold start can still read up to 355 ppm in a 16-cycle window
-  (ss, N = 19) before the frequency settles within 100 ppm.
+- After the lock flag the model's cold start can still read up to 358.9 ppm in a 16-cycle
+  window (ss, N = 11.5) before the frequency settles within 100 ppm.
+- Where a band search step's count falls within one count of its threshold, the search keeps
+  either of two bands as the count window falls against the ring. At ff and N = 19.3125 that
+  is band 7 or band 8; both meet the drift row.
 - At ff, 1.71 V and 125 °C the slowest band stops at 583 MHz, so 550 to 583 MHz is not
   reached there. At ss, 1.71 V and −40 °C bands 1 and 2 overlap by 0.75 %.
 - At ss, 1.71 V and −40 °C the divider counts 16 where 14 is asked in every 1.1 GHz division
