@@ -504,8 +504,9 @@ Performance
 -----------
 
 The figures below come from ``signoff run signoff/diptych.toml`` and ``signoff run
-signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit 2bbdb9e, with every band figure at the band
-that the search keeps at the corner. Corners are
+signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit fabb0ed, with every band figure at the band
+that the search keeps at the corner (at ff the search can keep band 7 or 8 there, and
+drift_follow is the worse of the two). Corners are
 tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
 The pump_dac cell is its extracted netlist (capacitance only) in every bench, and the other
 blocks are schematics with estimated wire loads. Model rows come from the behavioural model
@@ -547,28 +548,28 @@ no figure below is random jitter.
      - ≥ 0
      - 8.51
      - 1.27
-     - 8.69
+     - 6.61
      - oscillator bench
      - schematic
    * - bandwidth, open-loop unity gain of the loop left by the cold start, MHz
      - 1.4 to 2.8
      - 2.073
-     - 1.813
-     - 2.250
+     - 1.974
+     - 2.275
      - model bench
      - model
    * - phase_margin, same loop, degrees
      - ≥ 50
      - 54.4
+     - 53.2
      - 55.0
-     - 55.1
      - model bench
      - model
    * - lock_time, reset release with the ring at rest to 100 ppm, µs
      - ≤ 10
-     - 7.70
+     - 7.80
      - 8.98
-     - 7.90
+     - 7.70
      - model bench
      - model
    * - drift_lock, lock held through the drift ramp
@@ -581,22 +582,22 @@ no figure below is random jitter.
    * - jitter, integrated 10 kHz to 25 MHz at 965.625 MHz, ps rms (missed)
      - ≤ 15
      - 19.93
-     - 17.47
-     - 22.20
+     - 17.28
+     - 21.47
      - noise bench
      - model loop, estimate from device noise
    * - cancel_gain, jitter with cancellation off against on, dB (stretch)
      - ≥ 6
      - 9.61
-     - 8.99
-     - 9.91
+     - 9.81
+     - 10.27
      - noise bench
      - model loop, estimate from device noise
    * - frac_spur, dBc (stretch), an upper bound where no line stands out
      - ≤ −40
      - −56.9
-     - −59.3
-     - −55.0
+     - −58.2
+     - −54.6
      - noise bench
      - model
    * - ref_spur, pump ripple with the oscillator gain, dBc
@@ -629,16 +630,16 @@ no figure below is random jitter.
      - the same
    * - lock_typical and lock_corners, transistor loop holds lock, ppm
      - ≤ 100
-     - 34.6
-     - 27.9
-     - 41.4
+     - 29.0
+     - 29.8
+     - 41.1
      - loop bench, 300 ps step from presets
      - extracted pump_dac, schematic charge path, behavioural oscillator and dividers
    * - agreement, model against transistors on the step response, %
      - ≤ 20
-     - 13.9
-     - 12.1
-     - 11.9
+     - 17.4
+     - 15.4
+     - 17.1
      - loop bench
      - the same against the model
    * - cycles_typical and cycles_corners, wrong counts and wrong-signed corrections
@@ -651,7 +652,7 @@ no figure below is random jitter.
    * - power, analog blocks in lock, mW
      - ≤ 22 at tt
      - 5.43
-     - 4.70
+     - 4.75
      - 6.26
      - cycles bench
      - the same, logic excluded
@@ -714,15 +715,15 @@ sinks its half-scale charge but no longer follows e.
      - Cancellation off
      - Run
    * - jitter, ps rms
-     - 19.93 / 17.47 / 22.20
-     - 60.27 / 49.16 / 69.50
-     - noise bench in the ``.ci/run`` of 2bbdb9e, model loop, estimate from device noise
+     - 19.93 / 17.28 / 21.47
+     - 60.27 / 53.47 / 70.01
+     - noise bench in the ``.ci/run`` of fabb0ed, model loop, estimate from device noise
    * - modulator's share of the jitter, ps rms
-     - 2.72 / 2.28 / 3.57
-     - 56.94 / 46.00 / 65.95
+     - 2.72 / 2.47 / 3.27
+     - 56.94 / 50.67 / 66.72
      - the same, the model's quantization noise
    * - lock_ppm, loop bench, last microsecond
-     - 34.6 / 27.9 / 41.4
+     - 29.0 / 29.8 / 41.1
      - 471.6 at tt
      - loop bench with ``-D cancel=0`` at commit d49f621 (``runs/loop_tt_cancel_off.txt``),
        schematic charge path with behavioural oscillator and dividers

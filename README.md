@@ -37,7 +37,7 @@ the kit's filter and `pll_ctrl` through d_cosim.
 ## Results
 
 Figures of `signoff run signoff/diptych.toml` and `signoff run signoff/pump_dac.toml`, run by
-`.ci/run` on a clean clone of commit 2bbdb9e with an empty HOME. Every bench simulates the
+`.ci/run` on a clean clone of commit fabb0ed with an empty HOME. Every bench simulates the
 extracted netlist of the drawn pump_dac (capacitance only, fingers merged) and the schematic of
 every other block, with estimated wire loads. Every band figure is taken at the band that the
 band search keeps for 965.625 MHz at the corner. The model rows come from the model fitted at
@@ -52,38 +52,41 @@ referred to the output through the model's loop (the noise bench).
 | band_low, lowest band at vctrl 0.60 to 1.10 V | at most 550 MHz | 421.0 | 366.9 | 486.9 | oscillator bench | schematic |
 | band_high, highest band at vctrl 0.60 to 1.10 V | at least 1100 MHz | 1390.1 | 1168.4 | 1536.8 | oscillator bench | schematic |
 | band_overlap, least overlap of adjacent bands | at least 3 % | 6.67 | 3.92 | 9.06 | oscillator bench | schematic |
-| drift_follow, supply and temperature drift of the kept band inside the loop's pull and the slow path's range | margin at least 0 % | 8.51 | 1.27 | 8.69 | oscillator bench | schematic |
-| bandwidth, open-loop unity gain of the loop the cold start leaves | 1.4 to 2.8 MHz | 2.073 | 1.813 | 2.250 | model bench | model fitted to the blocks at the corner |
-| phase_margin, of the same loop | at least 50° | 54.4 | 55.0 | 55.1 | model bench | model fitted to the blocks at the corner |
-| lock_time, from reset release with the ring at rest to 100 ppm | at most 10 µs | 7.70 | 8.98 | 7.90 | model bench | model fitted to the blocks at the corner |
+| drift_follow, supply and temperature drift of the kept band inside the loop's pull and the slow path's range | margin at least 0 % | 8.51 | 1.27 | 6.61 | oscillator bench, the worse of bands 7 and 8 at ff | schematic |
+| bandwidth, open-loop unity gain of the loop the cold start leaves | 1.4 to 2.8 MHz | 2.073 | 1.974 | 2.275 | model bench | model fitted to the blocks at the corner |
+| phase_margin, of the same loop | at least 50° | 54.4 | 53.2 | 55.0 | model bench | model fitted to the blocks at the corner |
+| lock_time, from reset release with the ring at rest to 100 ppm | at most 10 µs | 7.80 | 8.98 | 7.70 | model bench | model fitted to the blocks at the corner |
 | drift_lock, lock held through the drift ramp after the cold start | 1 | 1 | 1 | 1 | drift bench, 10 µs ramp standing for 100 µs | model fitted to the blocks at the corner |
 | ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −42.2 | −41.7 | −35.8 | pump bench | extracted pump_dac, schematic blocks |
-| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 34.6 | 27.9 | 41.4 | loop bench, 300 ps step from presets | extracted pump_dac, schematic charge path, behavioural oscillator and dividers fitted at the corner |
-| agreement, model against transistors | at most 20 % | 13.9 | 12.1 | 11.9 | loop bench | the same against the model |
+| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 29.0 | 29.8 | 41.1 | loop bench, 300 ps step from presets | extracted pump_dac, schematic charge path, behavioural oscillator and dividers fitted at the corner |
+| agreement, model against transistors | at most 20 % | 17.4 | 15.4 | 17.1 | loop bench | the same against the model |
 | cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | extracted pump_dac, every other block on transistors |
-| power, analog blocks in lock | at most 22 mW | 5.43 | 4.70 | 6.26 | cycles bench | the same, logic excluded |
+| power, analog blocks in lock | at most 22 mW | 5.43 | 4.75 | 6.26 | cycles bench | the same, logic excluded |
 | duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
 | dac_match, DAC charge step against the pump's after trim, worst of ten mismatch samples | at most 3 % | 2.40 | 2.73 | −2.41 | match bench, trims from −20 and +20 % starts (`signoff/pump_dac.toml`) | extracted pump_dac, schematic sign detector, retimer, PFD and filter |
 | logic_bench, failed checks of 341 | 0 | 0 |  |  | logic bench | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic bench | RTL in Icarus |
-| jitter, 10 kHz to 25 MHz at 965.625 MHz, missed | at most 15 ps | 19.93 | 17.47 | 22.20 | noise bench | model loop fitted at the corner, estimate from device noise |
-| cancel_gain, stretch, jitter with cancellation off against on | at least 6 dB | 9.61 | 8.99 | 9.91 | noise bench, the same runs | the same, with the model's quantization noise |
-| frac_spur, stretch, an upper bound where no line stands out | at most −40 dBc | −56.9 | −59.3 | −55.0 | noise bench, the same runs | model |
+| jitter, 10 kHz to 25 MHz at 965.625 MHz, missed | at most 15 ps | 19.93 | 17.28 | 21.47 | noise bench | model loop fitted at the corner, estimate from device noise |
+| cancel_gain, stretch, jitter with cancellation off against on | at least 6 dB | 9.61 | 9.81 | 10.27 | noise bench, the same runs | the same, with the model's quantization noise |
+| frac_spur, stretch, an upper bound where no line stands out | at most −40 dBc | −56.9 | −58.2 | −54.6 | noise bench, the same runs | model |
 | setup_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.330 |  |  | flow bench | routed logic |
 | hold_slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.086 |  |  | flow bench, the same run | routed logic |
 | route_violations, after detailed routing | 0 | 0 |  |  | flow bench, the same run | routed logic |
 
-The power row is judged at tt; ss and ff are that run's own figures. The cold start keeps
-bands 5, 2 and 7 at tt, ss and ff with pump codes 2, 2 and 0. The oscillator bench keeps
-band 8 at ff, which reaches the search's threshold by 0.12 % (`signoff/pending`,
-model_band_ff). The model bench prints the ring's measured start (1.14, 1.33 and 1.03 µs)
-and the least vctrl after the loop closes (0.849, 0.753 and 0.858 V). The loop bench prints
-the mean reference edge against r3 (−0.068, −0.062 and −0.022 periods at tt, ss and ff,
-against the 0.05 aim, which stays in `signoff/pending`). `make loop-words` runs the loop
-bench at five words at every corner (`runs/loop_words.txt`): lock holds at every one, and the
-agreement misses at N = 17.6 at all three corners (`signoff/pending`). `make cold-starts` runs the model's cold start at every 0.5 of N from 11.0
+The power row is judged at tt; ss and ff are that run's own figures. The band search keeps
+bands 5 and 2 at tt and ss with pump codes 2 and 3 in every bench. At ff band 8 lies within
+one count of its 10-cycle search step, so the logic keeps band 7 or 8 as its count window
+falls against the ring: the loop, cycles and pump benches preset band 7, the oscillator bench
+judges both, and the model's cold start keeps band 8 (`signoff/pending`, model_band_ff). The
+model bench prints the ring's measured start (1.14, 1.33 and 1.03 µs) and the least vctrl
+after the loop closes (0.849, 0.752 and 0.891 V). The loop bench prints the mean reference
+edge against r3 (−0.076, −0.064 and −0.023 periods at tt, ss and ff, against the 0.05 aim,
+which stays in `signoff/pending`). `make loop-words` runs the loop bench at five words at
+every corner (`runs/loop_words.txt`, runs of bff0114): lock holds at every one, within
+69.8 ppm, and the agreement reads 12.3 to 17.4 %. `make cold-starts` runs the model's cold start at every 0.5 of N from 11.0
 to 22.0 and at 19.3125 at every corner, on the model fitted once a corner at 19.3125
-(`runs/model_cold_starts.txt`, schematic pump and DAC). The quiet ring that
+(`runs/model_cold_starts.txt`, runs of bff0114, schematic pump and DAC): every one locks
+within 9.86 µs. The quiet ring that
 meets the phase-noise budget misses the band and drift rows, so it is kept as a record in
 `runs/ring_quiet/` and the ring above is the one of the corner work. Records of runs too long
 for CI and the attempts at the rows still missed are in `runs/`.
@@ -102,13 +105,13 @@ block.
 `signoff run signoff/pump_dac.toml` judges the drawn cell: DRC clean in Magic's full rules
 and the kit's KLayout deck, LVS matched by netgen (212 devices, 30 ports), 19414 µm², 1699 fF
 of extracted wiring, and its planted layout fault caught by LVS. Its row dac_match is met in
-all 30 mismatch samples (the .ci/run of 2bbdb9e; `runs/match_ci_b26ed33.txt` has an earlier run), and that configuration ends SIGNOFF
+all 30 mismatch samples (the .ci/run of fabb0ed; `runs/match_ci_b26ed33.txt` has an earlier run), and that configuration ends SIGNOFF
 PASS. The loop configuration does not run the match bench, whose samples cost about 4 CPU
 minutes each, so its own dac_match row stays in `signoff/pending`.
-That `.ci/run` took 1950 s on eight cores, both configurations side by side, and 212 CPU
-minutes (user and system of every child), over the 200 CPU minutes that a two-core machine
-allows. The run of 5c1804d, with the same figures, took 1810 s and 197.9 CPU minutes, so the
-margin stays thin and stands in `signoff/pending` (ci_cpu_time). The loop configuration ended SIGNOFF
+That `.ci/run` took 1665 s on eight cores, both configurations side by side, and 196.3 CPU
+minutes (user and system of every child), inside the 200 CPU minutes that a two-core machine
+allows. The runs of 5c1804d and 2bbdb9e took 197.9 and 212 CPU minutes, so the margin stays
+thin and stands in `signoff/pending` (ci_cpu_time). The loop configuration ended SIGNOFF
 OPEN, with every failed item in `signoff/pending`, and the analog configuration SIGNOFF PASS.
 
 ![tuning curves](doc/tuning_curves.png)
