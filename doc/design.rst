@@ -942,7 +942,7 @@ range at vctrl 0.85 V to the pull on each side, and ``reach_margin_pct`` is the 
 of the target from the frequencies reached with vctrl and the slow path together at both ends,
 at the corner and at each end of supply and temperature.
 
-.. list-table:: drift against pull at the band that the search keeps, schematic with 5 fF on ringout, ``signoff sim signoff/diptych.toml oscillator --corner tt`` (ss, ff) of commit d17d2ac (``runs/ring_oscillator_tt.txt``, ``_ss``, ``_ff``)
+.. list-table:: drift against pull at the band that the search keeps, schematic with 5 fF on ringout, ``signoff sim signoff/diptych.toml oscillator --corner tt`` (ss) of commit d17d2ac (``runs/ring_oscillator_tt.txt``, ``_ss``) and the ff bench of the ``.ci/run`` of fabb0ed (``runs/ring_oscillator_ff.txt``), band 7 of the two that the search can keep there
    :header-rows: 1
 
    * - Figure
@@ -952,39 +952,39 @@ at the corner and at each end of supply and temperature.
    * - band kept at the middle tap (0.85, 0.8075, 0.8925 V), settled frequency there
      - 5, 949.8 MHz
      - 2, 975.7 MHz
-     - 8, 943.0 MHz
+     - 7, 973.7 MHz
    * - drift_supply_pct, drift_temp_pct
      - −3.44, −4.92
      - +2.66, −5.46
-     - −8.24, +6.71
+     - −8.48, +6.18
    * - pull_low_pct, pull_high_pct
      - 7.66, 4.69
      - 4.03, 8.15
-     - 10.85, 4.45
+     - 7.96, 7.78
    * - pull_margin_pct, loop alone
      - −0.22
      - −1.43
-     - −3.78
+     - −0.70
    * - slow_range_down_pct, slow_range_up_pct
      - 9.20, 15.67
      - 5.35, 9.80
-     - 12.79, 21.13
+     - 13.30, 21.71
    * - follow_low_pct, follow_high_pct
      - 16.86, 20.37
      - 9.38, 17.95
-     - 23.64, 25.58
+     - 21.26, 29.49
    * - follow_margin_pct, loop and slow path
      - +11.95
      - +3.92
-     - +15.40
+     - +12.78
    * - follow_combined_margin_pct, against both drifts together (drift_follow)
      - +8.51
      - +1.27
-     - +8.69
+     - +6.61
    * - reach_margin_pct
      - +13.09
      - +2.55
-     - +14.03
+     - +11.69
 
 The kept band's lock point lies within about half a band step of the middle tap, on either
 side. At ss the target sits 1.0 % below band 2's tap frequency, and the slow path's smaller
@@ -997,7 +997,7 @@ With the held path on pbias the supply drift moved from −2.57 to −3.42 % at 
 +2.40 % at ss and from −7.60 to −8.58 % at ff against the ring alone, so the held path's
 output current moves with the supply by about 1 µA. Once released, the integrator takes that
 up with the rest of the drift (those three pairs come from the bench before the ringout wire).
-At the kept band the loop alone misses by 0.2, 1.4 and 3.8 % at tt, ss and ff, and the slow
+At the kept band the loop alone misses by 0.2, 1.4 and 0.7 % at tt, ss and ff, and the slow
 path covers both drifts together at every corner, with at least 1.27 % in hand.
 The phase noise estimate at tt, band 5, with the held path on pbias is −83.1 dBc/Hz at 1 MHz
 against −83.0 without it (``runs/ring_phase_noise.txt``), so the path leaves the ring's noise
