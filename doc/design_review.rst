@@ -368,7 +368,7 @@ against the design's records by working cases by hand. Rows marked pending stand
      - costs bandwidth margin
      - K_VCO/f within the codes' range at every band a word keeps; the model fits each band's gain
      - oscillator bench prints ``kvco_over_f_least`` and ``kvco_over_f_largest``; pending
-       ``ring_kvco_ff`` (0.349 at tt and 0.343 at ff against 0.276); the model picks the
+       ``ring_kvco_ff`` (0.349 at tt and 0.342 at ff against 0.276); the model picks the
        logic's band and pump code from each band's own chord (``runs/model_bench_corners.txt``)
    * - E4
      - The count measures a chord, the loop runs at a slope
