@@ -829,7 +829,7 @@ run.
   missed at every corner (19.93 ps at tt). A quieter ring that meets the budget misses the
   band and drift rows.
 - K_VCO/f at the lock points of the kept bands spans 0.187 to 0.349 per volt at tt and 0.229
-  to 0.343 at ff, beyond the 0.113 to 0.276 that the pump code trims, so words above about
+  to 0.342 at ff, beyond the 0.113 to 0.276 that the pump code trims, so words above about
   1 GHz at tt and most words at ff run at pump code 0.
 - After the lock flag the model's cold start can still read up to 358.9 ppm in a 16-cycle
   window (ss, N = 11.5) before the frequency settles within 100 ppm.
