@@ -467,7 +467,7 @@ start-up.
 .. image:: lock_transient.png
 
 The lock transient is the loop bench at tt (``make lock`` on a fresh clone of commit
-5a02014 with an empty HOME, 34.6 ppm and 13.9 % agreement), with the extracted pump_dac, the schematic charge path and the behavioural
+a4cf0fb with an empty HOME, 29.0 ppm and 17.4 % agreement), with the extracted pump_dac, the schematic charge path and the behavioural
 oscillator and dividers fitted at the corner, settling from a 300 ps phase step.
 
 Frequency word changes
