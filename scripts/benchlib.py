@@ -199,7 +199,9 @@ class Bench:
                 raise BenchError(f"ring at band {band}, vctrl {vctrl}: {edges.size} edges after the start")
             return (edges.size - 1) / (edges[-1] - edges[0]), {"made_in": str(self.work)}
 
-        key = deck_digest([self.tied(line) for line in lines] + [f"tran {tstop!r}", f"vdd {self.vdd!r}"])
+        # the key holds the measuring code too, so that a tree's stored reads follow its changes
+        key = deck_digest([self.tied(line) for line in lines] + [f"tran {tstop!r}", f"vdd {self.vdd!r}",
+                                                                  f".include {__file__}", f".include {measure.__file__}"])
         frequency, _ = modellib.shared(modellib.FIT_CACHE / f"ring_{key}.pickle", compute)
         return frequency
 

@@ -350,6 +350,8 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None,
         digest.update(subckt_closure(Path(corner.netlist).read_text(), ["ring", "buffer"]).encode())
         if slow is not None:
             digest.update((ROOT / "spice/slowtune.spice").read_bytes())
+        for path in (Path(__file__), Path(measure.__file__)):
+            digest.update(path.read_bytes())
     except OSError as error:
         raise ModelError(f"ring sweep {name}: {error}") from None
     digest.update("\n".join(line for line in lines + control if not line.lower().startswith(".include")).encode())
