@@ -210,7 +210,8 @@ class Bench:
         beside its decision read settled (modellib.settled_search)."""
         tap = self.vdd * modellib.SEARCH_TAP
         band, _ = modellib.settled_search(lambda b: self.ring_frequency(b, tap),
-                                          lambda b: self.ring_frequency(b, tap, settled=True), self.word.value)
+                                          lambda near: [self.ring_frequency(b, tap, settled=True) for b in near],
+                                          self.word.value)
         return band
 
     def fit_ring(self, band):
@@ -231,11 +232,9 @@ class Bench:
         the pump code that the logic's count sets from the searched band's frequencies at the count
         presets, taps 12 and 22 of 36, and the band one step toward the target where the target lies
         outside them."""
-        band = self.choose_band()
-        f_low, f_high = (self.ring_frequency(band, self.vdd * tap / 36) for tap in (12, 22))
-        code = modellib.count_code(f_high - f_low, self.word.value)
-        target = self.word.f_target
-        band = min(band + 1, 31) if target < f_low else max(band - 1, 0) if target > f_high else band
+        search = self.choose_band()
+        f_low, f_high = (self.ring_frequency(search, self.vdd * tap / 36) for tap in (12, 22))
+        band, code = modellib.counted_choice(search, f_low, f_high, self.word.value)
         freqs, vlock, kvco = self.fit_ring(band)
         return band, freqs, vlock, kvco, code
 

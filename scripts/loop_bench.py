@@ -161,15 +161,15 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
 
     # the reference starts at the lock point r5 - (2 + e) periods of the first comparison once the
     # modulator runs the word, plus the step; feedback, dnoff and DAC windows reach the charge path only
-    # from half a period before that lock point, as in the model
-    # the first comparison is one whose division has |e| <= 1/4: the DAC's first window after the
-    # gate carries e, and a window that has not run before does not deliver a settled pulse
+    # from half a period before that lock point, as in the model. That comparison is one whose division
+    # has |e| <= 1/4: the DAC's first window after the gate carries e, and a window that has not run
+    # before does not deliver a settled pulse
     start = modellib.START_CYCLES * period
     lines = bench.prologue("timing of the first comparison") + behavioural(0.0) + [f"vctrl vctrl 0 {vlock:.5f}"]
     first = bench.run("loop_start", lines, ["v(div)"], start + 40 * period + FIRST_DIVISIONS / F_REF)
     div_edges = measure.crossings(*first["div"], bench.vdd / 2, "rise")
     div_edges = div_edges[div_edges > start]
-    errors = [modellib.edge_error(bench.work / "logic.txt", edge, bench.word.value) for edge in div_edges]
+    errors = modellib.edge_errors(bench.work / "logic.txt", div_edges, bench.word.value)
     small = [(edge, error) for edge, error in zip(div_edges, errors) if abs(error) <= FIRST_ERROR]
     if not small:
         raise BenchError(f"no feedback edge with |e| <= {FIRST_ERROR} in {div_edges.size} after {start * 1e9:.0f} ns")

@@ -240,8 +240,7 @@ def subckt_closure(text, names):
             if line[:1].lower() == "x":
                 tokens = [token for token in line.split() if "=" not in token]
                 wanted.append(tokens[-1].lower())
-    return "\n".join(line for name in sorted(found) for line in blocks[name].splitlines()
-                     if not line.startswith("*"))
+    return uncommented("".join(blocks[name] for name in sorted(found)))
 
 
 def connect(instance, name, ports, base, nodes, hold):
@@ -345,8 +344,7 @@ def ring_sweep(corner, bias, name, settings, settle=6e-9, periods=10, slow=None,
     # lines: the benches of one run, and a fault that changes none of them, share it
     digest = hashlib.sha256()
     try:
-        digest.update("\n".join(line for line in Path(corner.header).read_text().splitlines()
-                                 if not line.startswith("*")).encode())
+        digest.update(uncommented(Path(corner.header).read_text()).encode())
         digest.update(subckt_closure(Path(corner.netlist).read_text(), ["ring", "buffer"]).encode())
         if slow is not None:
             digest.update((ROOT / "spice/slowtune.spice").read_bytes())
@@ -1045,6 +1043,11 @@ def search_count(word, cycles):
     return -(-wanted // 128)
 
 
+def search_cycles(bit):
+    """Reference cycles that the search counts when it tries a band bit: 40 for the last."""
+    return 40 if bit == 0 else 10
+
+
 def search_outcomes(frequency, word, bits=5):
     """Every band that the search can keep: a step's count is the lower or the upper whole number
     of f cycles / (2 f_ref), so a trial band whose count may fall either side of search_count
@@ -1053,7 +1056,7 @@ def search_outcomes(frequency, word, bits=5):
         if bit < 0:
             return {band}
         trial = band | 1 << bit
-        cycles = 40 if bit == 0 else 10
+        cycles = search_cycles(bit)
         count = frequency(trial) * cycles / (2 * F_REF)
         needed = search_count(word, cycles)
         outcomes = set()
@@ -1071,23 +1074,27 @@ def search_bands(frequency, word, bits=5):
     band = 0
     for bit in range(bits - 1, -1, -1):
         trial = band | 1 << bit
-        if frequency(trial) >= search_threshold(word, 40 if bit == 0 else 10):
+        if frequency(trial) >= search_threshold(word, search_cycles(bit)):
             band = trial
     return band
 
 
 def settled_search(fast, settled, word, bits=5):
     """Band that the search keeps on fast reads of the ring, taken again with the bands beside the
-    decision read settled, as the logic counts them, until all three are; returns the band and the
-    settled reads."""
+    decision read settled, as the logic counts them, until all three are; settled(bands) gives
+    their reads in order. Returns the band and the settled reads."""
     reads = {}
-    band = search_bands(lambda b: reads[b] if b in reads else fast(b), word, bits)
+
+    def frequency(band):
+        return reads[band] if band in reads else fast(band)
+
+    band = search_bands(frequency, word, bits)
     while True:
         near = [b for b in (band - 1, band, band + 1) if 0 <= b < 2 ** bits and b not in reads]
         if not near:
             return band, reads
-        reads.update({b: settled(b) for b in near})
-        band = search_bands(lambda b: reads[b] if b in reads else fast(b), word, bits)
+        reads.update(zip(near, settled(near)))
+        band = search_bands(frequency, word, bits)
 
 
 def choose_band(bands, word):
@@ -1121,10 +1128,16 @@ def logic_choice(fit, word):
     toward the target where the target lies outside that chord."""
     search = choose_band(fit.bands, word)
     low, high = (float(fit.frequency(search, fit.vpre[sel])) for sel in COUNT_PRESETS)
+    band, code = counted_choice(search, low, high, word)
+    return {"search_band": search, "band": band, "code": code, "difference": high - low, "low": low, "high": high}
+
+
+def counted_choice(search, low, high, word):
+    """Band and pump code after the K_VCO count of the searched band at the two count presets: the
+    code from their difference, and the band one step toward the target where it lies outside them."""
     target = F_REF * (int(word) >> 10) / 64
     band = min(search + 1, 31) if target < low else max(search - 1, 0) if target > high else search
-    return {"search_band": search, "band": band, "code": count_code(high - low, word), "difference": high - low,
-            "low": low, "high": high}
+    return band, count_code(high - low, word)
 
 
 def tuning_points(vpre, window, spacing=0.015):
@@ -1166,7 +1179,8 @@ def fit_oscillator(corner, bias, word):
     # beside the search's decision are read again alone, CURVE_START after the operating point
     search, settled = settled_search(
         lambda b: table[presets.index(vref), b],
-        lambda b: ring_sweep(corner, bias, f"ring_settled_b{b:02d}", [(b, vref)], start=CURVE_START)[0], word)
+        lambda near: [ring_sweep(corner, bias, f"ring_settled_b{b:02d}", [(b, vref)], start=CURVE_START)[0]
+                      for b in near], word)
 
     points = tuning_points(vpre, LOCK_WINDOW)
     curve = ring_sweep(corner, bias, "ring_curve", [(search, v) for v in points], settle=20e-9, start=CURVE_START)
@@ -1196,6 +1210,11 @@ def fit_oscillator(corner, bias, word):
     return fit, checks
 
 
+def uncommented(text):
+    """A netlist's or deck's text without its comment lines, for the digests of stored results."""
+    return "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+
+
 def fit_key(corner, target):
     """Digest of what a fit reads: the corner's kit header and netlist without their comment lines,
     the slow path's cell, the fitting code and the target."""
@@ -1207,7 +1226,7 @@ def fit_key(corner, target):
             text = Path(path).read_text()
         except OSError as error:
             raise ModelError(f"{path}: {error}") from None
-        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+        digest.update(uncommented(text).encode())
     return digest.hexdigest()[:24]
 
 
@@ -1414,8 +1433,7 @@ def first_feedback_edge(corner, fit, plusargs, preset, after=0.0, word=None, err
     if edges.size == 0:
         raise ModelError(f"no divider edge from {after:.3g} s to {after + span:.3g} s")
     if error_word is not None:
-        edge = matching_edge(corner.work / "logic.txt", edges, error_word, word)
-        return edge, edge_error(corner.work / "logic.txt", edge, word)
+        return matching_edge(corner.work / "logic.txt", edges, error_word, word), int(error_word) / 65536
     return float(edges[0]), edge_error(corner.work / "logic.txt", edges[0], word)
 
 
@@ -1426,8 +1444,8 @@ MATCH_DIVISIONS = 16
 
 def matching_edge(path, edges, error_word, word=None):
     """The first of the divider edges whose division has the given error word in the wrapper's log."""
-    for edge in edges:
-        if round(edge_error(path, edge, word) * 65536) == int(error_word):
+    for edge, error in zip(edges, edge_errors(path, edges, word)):
+        if round(error * 65536) == int(error_word):
             return float(edge)
     raise ModelError(f"no division with error word {int(error_word)} among {len(edges)} divider edges")
 
@@ -1437,7 +1455,16 @@ def edge_error(path, edge, word=None):
 
     With word given, that division must have a modulus of that word.
     """
+    return edge_errors(path, [edge], word)[0]
+
+
+def edge_errors(path, edges, word=None):
+    """edge_error at each of the divider edges, from one reading of the log."""
     log = modulator_log(path)
+    return [division_error(log, edge, word) for edge in edges]
+
+
+def division_error(log, edge, word=None):
     earlier = log[log[:, 0] < edge]
     if earlier.size == 0:
         raise ModelError(f"no modulator step before the divider edge at {edge:.4g} s")
@@ -1468,7 +1495,8 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
     The reference starts at the lock point of the first comparison after the modulator has taken
     the word (start_cycles oscillator periods after reset), r5 less (2 + e) periods, plus the step
     (positive: reference late); with error_word, the first such comparison whose division has that
-    error word, so that a response compared with another run sees the same modulator sequence. Until then feedback edges and DAC windows are kept off the loop
+    error word, so that a response compared with another run sees the same modulator sequence.
+    Until then feedback edges and DAC windows are kept off the loop
     (gate=False lets them act from the start, as on transistors). The slow tuning path stays
     held, as in the transistor runs that this response is compared with. Returns the record,
     the frequency error and the settling time from the first reference edge, which is nan for a

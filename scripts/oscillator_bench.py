@@ -690,19 +690,19 @@ def main():
         # gain, drift and power
         tap = bench.vdd * modellib.SEARCH_TAP
         search = np.array([quadratic_at(curve, tap) for curve in curves])
-        band = kept_band(search, F_TARGET)
+        kept_band(search, F_TARGET)
 
         # the sweep reads up to 0.7 % low, because the ring's bias takes about 100 ns to settle
         # after a start; the bands beside the decision are measured again, settled, at the tap
-        settled = set()
-        while not {b for b in (band - 1, band, band + 1) if 0 <= b < BANDS} <= settled:
-            near = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS and b not in settled]
+        def settled(near):
             found.update(bench.run_many("search", [bench.point(f"tap{b:02d}", b, (tap,), f_slow[b], f_fast[b],
                                                                start_ns=SEARCH_SETTLE_NS) for b in near]))
             for b in near:
                 search[b] = found[(f"tap{b:02d}", tap)][0]
-            settled.update(near)
-            band = kept_band(search, F_TARGET)
+            kept_band(search, F_TARGET)
+            return search[near]
+
+        band, _ = modellib.settled_search(lambda b: search[b], settled, modellib.frequency_word(F_TARGET / F_REF))
         survey = gain_survey(curves, words(*WORD_RANGE, WORD_STEP), search)
 
         # a decision whose count may come out either side keeps either band: each is judged, and

@@ -443,9 +443,9 @@ def test_settled_search_decides_on_settled_reads_beside_the_decision():
     settled = settled * threshold * 1.002 / settled[9]
     calls = []
 
-    def slow(band):
-        calls.append(band)
-        return settled[band]
+    def slow(bands):
+        calls.extend(bands)
+        return [settled[band] for band in bands]
 
     band, reads = modellib.settled_search(lambda b: settled[b] * 0.995, slow, word)
     assert band == 9
@@ -453,11 +453,11 @@ def test_settled_search_decides_on_settled_reads_beside_the_decision():
     assert sorted(reads) == [7, 8, 9, 10] and sorted(calls) == [7, 8, 9, 10]
     # settled 0.2 % below, band 8 is kept either way
     lower = settled * 0.996
-    band, reads = modellib.settled_search(lambda b: lower[b] * 0.995, lambda b: lower[b], word)
+    band, reads = modellib.settled_search(lambda b: lower[b] * 0.995, lambda bands: lower[bands], word)
     assert band == 8 and sorted(reads) == [7, 8, 9]
     # band 0 and band 31 have one neighbour
-    assert modellib.settled_search(lambda b: settled[b] * 10, lambda b: settled[b] * 10, word)[1].keys() == {30, 31}
-    assert modellib.settled_search(lambda b: settled[b] / 10, lambda b: settled[b] / 10, word)[1].keys() == {0, 1}
+    assert modellib.settled_search(lambda b: settled[b] * 10, lambda bands: settled[bands] * 10, word)[1].keys() == {30, 31}
+    assert modellib.settled_search(lambda b: settled[b] / 10, lambda bands: settled[bands] / 10, word)[1].keys() == {0, 1}
 
 
 def test_choose_band_centres_lock_point():
