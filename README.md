@@ -110,9 +110,9 @@ PASS. The loop configuration does not run the match bench, whose samples cost ab
 minutes each, so its own dac_match row stays in `signoff/pending`.
 That `.ci/run` took 1665 s on eight cores, both configurations side by side, and 196.3 CPU
 minutes (user and system of every child), inside the 200 CPU minutes that a two-core machine
-allows. The run of 03054f9, with the same figures, took 1710 s and 198.8 CPU minutes, and the
-runs of 5c1804d and 2bbdb9e 197.9 and 212, so the margin stays thin and stands in
-`signoff/pending` (ci_cpu_time). The loop configuration ended SIGNOFF
+allows. The runs of 03054f9 and 34004f4, with the same figures, took 1710 s and 198.8 CPU
+minutes and 1702 s and 201.3 CPU minutes, over the 200 by 1.3, and the runs of 5c1804d and
+2bbdb9e 197.9 and 212, so CI's CPU time stands in `signoff/pending` (ci_cpu_time). The loop configuration ended SIGNOFF
 OPEN, with every failed item in `signoff/pending`, and the analog configuration SIGNOFF PASS.
 
 ![tuning curves](doc/tuning_curves.png)
