@@ -67,20 +67,21 @@ logic-synth:
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
-# the drawn cell's configuration runs beside the loop's at the lowest priority, so that it takes
-# only the cores that the loop's long benches leave idle
+# one configuration after the other, each on every core that the machine gives: signoff's time-outs
+# are wall time, so no bench may wait on the other configuration's CPU
 signoff: build
 	@status=0; \
-	nice -n 19 $(SIGNOFF) run $(ANALOG) > build/signoff_analog.log 2>&1 & analog=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	wait $$analog || status=1; \
-	cat build/signoff_analog.log; \
+	$(SIGNOFF) run $(ANALOG) || status=1; \
 	exit $$status
 
 test: build
 	@bash scripts/stage.sh "python tests" $(MAKE) --no-print-directory test-measure
 	@bash scripts/stage.sh "modulator testbench" $(MAKE) --no-print-directory test-dsm
-	@bash scripts/stage.sh "signoff run" $(MAKE) --no-print-directory signoff
+	@status=0; \
+	bash scripts/stage.sh "signoff run $(CONFIG)" $(SIGNOFF) run $(CONFIG) || status=1; \
+	bash scripts/stage.sh "signoff run $(ANALOG)" $(SIGNOFF) run $(ANALOG) || status=1; \
+	exit $$status
 
 # the plot is drawn from the run even where a row misses; the target still fails then
 lock: build

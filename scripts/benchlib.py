@@ -228,13 +228,13 @@ class Bench:
         return freqs, vlock, kvco
 
     def presets(self):
-        """Band, vctrl and pump code at this corner, as the start-up would leave them (modellib.logic_choice):
-        the pump code that the logic's count sets from the searched band's frequencies at the count
-        presets, taps 12 and 22 of 36, and the band one step toward the target where the target lies
-        outside them."""
+        """Band and pump code that the logic leaves in the model's cold start at this corner
+        (modellib.started_choice), with vctrl and K_VCO at that band on the transistor ring, and the
+        band and code of the settled-read rule (modellib.counted_choice) beside them."""
+        band, code = modellib.started_choice(modellib.Corner.from_environment(self.work / "model"), self.word.value)
         search = self.choose_band()
         f_low, f_high = (self.ring_frequency(search, self.vdd * tap / 36) for tap in (12, 22))
-        band, code = modellib.counted_choice(search, f_low, f_high, self.word.value)
+        self.rule = modellib.counted_choice(search, f_low, f_high, self.word.value)
         freqs, vlock, kvco = self.fit_ring(band)
         return band, freqs, vlock, kvco, code
 

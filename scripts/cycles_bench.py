@@ -154,6 +154,8 @@ def cycles_bench(bench, cycles, step_ps, cancel):
         "charge_last_fc": charge[-1] * 1e15,
         "band": band,
         "pump_code": icp,
+        "band_rule": bench.rule[0],
+        "pump_code_rule": bench.rule[1],
         "ring_kvco_mhz_per_v": kvco / 1e6,
         "vctrl_preset_v": vlock,
         "word_n": bench.word.n,

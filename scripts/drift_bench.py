@@ -15,7 +15,7 @@ from benchlib import cpu_seconds, report  # noqa: E402
 # the drift ramp follows the cold start: 165 C in 100 us is run as 10 us with the slow path's
 # gm ten times larger during the ramp, so that ramp and slow loop keep their ratio within the
 # run's CPU time while the main loop stays 8 to 30 times faster than the slow one
-COLD_US = 12.0
+COLD_US = modellib.COLD_US
 DRIFT_RAMP_US = 10.0
 DRIFT_AFTER_US = 2.0
 DRIFT_BOOST = 10.0

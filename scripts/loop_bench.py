@@ -222,6 +222,8 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         "ref_from_r3_periods": offset,
         "band": band,
         "pump_code": icp,
+        "band_rule": bench.rule[0],
+        "pump_code_rule": bench.rule[1],
         "vctrl_preset_v": vlock,
         "ring_kvco_mhz_per_v": kvco / 1e6,
         "vctrl_end_v": waves["vctrl"][1][-1],

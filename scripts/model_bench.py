@@ -11,7 +11,7 @@ import measure  # noqa: E402
 import modellib  # noqa: E402
 from benchlib import cpu_seconds, report  # noqa: E402
 
-COLD_US = 12.0
+COLD_US = modellib.COLD_US
 
 # the K_VCO count's two 33-cycle counts can be off by 13 % together, and the pump code's rounding
 # adds up to 5 %

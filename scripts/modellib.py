@@ -36,6 +36,8 @@ COUNT_CYCLES = 48
 PUMP_RATIO = 103
 ICP_TARGET = 200e-6 * 150e6
 N_NOMINAL = 19.3125
+# the model's cold start from rest, shared by the benches of a run (shared_start)
+COLD_US = 12.0
 LOCK_WINDOW = (0.60, 1.10)
 SLOW_HELD_RATIO = 0.4738
 SLOW_STEP = 0.1
@@ -1274,6 +1276,19 @@ def shared_start(corner, fit, target, word, tstop, log=print):
         return (ring, cold), {"made_in": str(corner.work)}
     (ring, cold), _ = shared(FIT_CACHE / f"start_{digest.hexdigest()[:24]}.pickle", compute, log)
     return ring, cold
+
+
+def started_choice(corner, word, log=print):
+    """Band and pump code that the logic leaves in the model's cold start at the corner: the fit and
+    the cold start that the model and noise benches share, so that every bench that presets a band
+    judges the one that the logic kept there."""
+    target = F_REF * word_ratio(word)
+    fit, _ = fit_corner(corner, target, log)
+    _, cold = shared_start(corner, fit, target, word, COLD_US * 1e-6, log)
+    band, code = cold.get("band"), cold.get("icp_code")
+    if band is None or code is None or not 0 <= band <= 31 or not 0 <= code <= 15:
+        raise ModelError(f"the cold start left band {band} and pump code {code}")
+    return int(band), int(code)
 
 
 def fit_corner_once(corner, target, log=print):

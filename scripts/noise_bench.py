@@ -14,7 +14,7 @@ import noise_budget as budget  # noqa: E402
 import oscillator_bench  # noqa: E402
 from benchlib import cpu_seconds, report  # noqa: E402
 
-COLD_US = 12.0
+COLD_US = modellib.COLD_US
 STAGES = 3
 KICKS = 8
 KICK_SPACING = 3

@@ -35,7 +35,9 @@ STEP_CYCLES = 1
 MEASURED_CYCLES = 4
 MARGIN_SLOW = 1.1
 MARGIN_FAST = 1.15
-PARALLEL = int(os.environ.get("OSCILLATOR_PARALLEL", "3"))
+# three ngspice at a time, fewer where the machine gives fewer than six cores, so that on two
+# cores no bench of the run waits on these
+PARALLEL = int(os.environ.get("OSCILLATOR_PARALLEL", max(1, min(3, len(os.sched_getaffinity(0)) // 2))))
 HELD_RATIO = 0.4738
 SLOW_SWING = 0.45
 

@@ -129,23 +129,6 @@ def oscillator_gain(points, freqs, target):
     return float(kvco), float(points[0] + (target - freqs[0]) / kvco)
 
 
-def search_band(frequency, bands, word):
-    """Band that the search keeps for the register word (modellib.search_bands) over bands codes,
-    frequency(band) falling as the band code rises, with each frequency taken."""
-    if bands < 2 or bands & (bands - 1):
-        raise MeasureError(f"{bands} bands, not a power of two")
-    tried = {}
-
-    def measured(band):
-        tried[band] = frequency(band)
-        return tried[band]
-
-    band = modellib.search_bands(measured, word, bands.bit_length() - 1)
-    if band not in tried:
-        tried[band] = frequency(band)
-    return band, tried
-
-
 def dac_bits(code):
     """Thermometer units t6..t0 (8 LSB each, filled from t0) and binary b2..b0 of a DAC code."""
     if int(code) != code or not 0 <= code <= 63:
@@ -248,15 +231,16 @@ class Bench:
         return (edges.size - 1) / (edges[-1] - edges[0])
 
     def oscillator(self):
-        band, tried = search_band(lambda b: self.ring_frequency(b, self.vdd * modellib.SEARCH_TAP),
-                                  2 ** len(self.bands), modellib.WORD)
+        """The band that the logic keeps in the model's cold start at this corner (modellib.started_choice),
+        with its gain and lock vctrl on the transistor ring."""
+        band, _ = modellib.started_choice(modellib.Corner.from_environment(self.work / "model"), modellib.WORD)
         points = [VCTRL_BAND - VCTRL_STEP, VCTRL_BAND + VCTRL_STEP]
         freqs = [self.ring_frequency(band, v) for v in points]
         kvco, vlock = oscillator_gain(points, freqs, F_TARGET)
         if not VCTRL_WINDOW[0] <= vlock <= VCTRL_WINDOW[1]:
             raise BenchError(f"band {band} reaches {F_TARGET / 1e6:.3f} MHz at vctrl {vlock:.3f} V,"
                              f" outside {VCTRL_WINDOW[0]} to {VCTRL_WINDOW[1]} V")
-        return band, tried[band], kvco, vlock
+        return band, float(np.interp(VCTRL_BAND, points, freqs)), kvco, vlock
 
     # charge path
 
@@ -442,6 +426,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, KeyError, OSError) as error:
+    except (BenchError, MeasureError, modellib.ModelError, KeyError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

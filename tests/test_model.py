@@ -993,3 +993,29 @@ def test_search_outcomes_branch_where_a_count_may_fall_either_side():
         assert modellib.search_bands(lambda b: bands[b] * scale, word) in outcomes
     with pytest.raises(ModelError):
         modellib.search_count(word, 20)
+
+
+def test_started_choice_takes_the_cold_starts_band_and_code(monkeypatch):
+    asked = {}
+
+    def fit_corner(corner, target, log=print):
+        asked["target"] = target
+        return "fit", {}
+
+    def shared_start(corner, fit, target, word, tstop, log=print):
+        asked.update(fit=fit, word=word, tstop=tstop)
+        return {"start": 1e-6}, {"band": 8, "icp_code": 3, "gain_trim": 1}
+
+    monkeypatch.setattr(modellib, "fit_corner", fit_corner)
+    monkeypatch.setattr(modellib, "shared_start", shared_start)
+    assert modellib.started_choice("corner", 19 * 65536 + 20480) == (8, 3)
+    assert asked == {"target": 965.625e6, "fit": "fit", "word": 19 * 65536 + 20480, "tstop": 12e-6}
+
+
+@pytest.mark.parametrize("cold", [{"band": None, "icp_code": 3}, {"band": 8}, {"band": 32, "icp_code": 3},
+                                  {"band": 8, "icp_code": 16}])
+def test_started_choice_without_a_band_or_code_fails(monkeypatch, cold):
+    monkeypatch.setattr(modellib, "fit_corner", lambda corner, target, log=print: ("fit", {}))
+    monkeypatch.setattr(modellib, "shared_start", lambda *args, **kwargs: ({}, cold))
+    with pytest.raises(modellib.ModelError):
+        modellib.started_choice("corner", 19 * 65536)

@@ -157,29 +157,6 @@ def test_oscillator_gain_bad(points, freqs):
         pump_bench.oscillator_gain(points, freqs, 965.625e6)
 
 
-@pytest.mark.parametrize("n, expected", [(20.0, 15), (20.1, 15), (20.15, 14), (20.5, 13), (21.0, 11),
-                                         (22.0, 7), (15.0, 31)])
-def test_search_band(n, expected):
-    # bands 12 MHz apart from 1.16 GHz down, code 0 fastest; the threshold sits about
-    # 2.6 % below the target at N = 20, so 974.4 MHz keeps band 15 at 980 MHz
-    calls = []
-
-    def frequency(band):
-        calls.append(band)
-        return 1160e6 - 12e6 * band
-
-    word = int(round(n * 65536))
-    band, tried = pump_bench.search_band(frequency, 32, word)
-    assert band == expected
-    assert len(calls) <= 6 and len(set(calls)) == len(calls)
-    assert tried[band] == frequency(band)
-
-
-def test_search_band_bad():
-    with pytest.raises(MeasureError):
-        pump_bench.search_band(lambda band: 1e9, 24, 19 * 65536)
-
-
 def test_dac_bits():
     assert pump_bench.dac_bits(32) == [0, 0, 0, 1, 1, 1, 1, 0, 0, 0]
     assert pump_bench.dac_bits(8) == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0]
