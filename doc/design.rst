@@ -1533,12 +1533,15 @@ N = 19.3125), and in none a count below it; ``modellib.search_threshold`` takes 
 at which it is kept in half of the starts (945 MHz there). ``modellib.settled_search`` makes
 the search's decisions on a table of band frequencies, with the bands beside the decision read
 again 120 ns after the ring's start, as the ring's bias settles over about 100 ns. The
-oscillator, model, loop, cycles and pump benches keep their band by it. Where a trial band's
+oscillator bench and the model's fit keep their band by it. Where a trial band's
 count may fall either side of the whole count it needs, the search can end on either band
 (``modellib.search_outcomes``), and the oscillator bench judges each of them, its drift row
 taking the worse. At ff and N = 19.3125 band 8 reads 943.0 MHz settled at the tap, so the logic
-keeps it in about 30 % of its starts and band 7 in the rest. The loop and cycles benches preset
-band 7, and the model's cold start keeps band 8. The logic bench checks the kept band on its own band table with the
+keeps it in about 30 % of its starts and band 7 in the rest. The loop, cycles and pump benches
+preset the band and pump code that the logic leaves in the model's cold start at the corner
+(``modellib.started_choice``, band 8 and code 0 at ff), the start that the model and noise
+benches share, and the loop and cycles benches print the settled-read rule's band and code
+beside them. The logic bench checks the kept band on its own band table with the
 target 0.6 % either side of the word at which band 12 meets the threshold (cases
 ``band_kept_below`` and ``band_kept_above``); the search without the offset keeps band 11
 and 10 there and fails both.
@@ -1855,8 +1858,9 @@ clocks, and the figures are taken with them.
 Pump and buffer benches
 -----------------------
 
-The pump bench (``scripts/pump_bench.py``) searches the band at vctrl 0.85 V, takes K_VCO
-from 0.80 and 0.90 V on the transistor ring, then runs pll_charge with the transistor
+The pump bench (``scripts/pump_bench.py``) takes the band that the logic keeps in the model's
+cold start at the corner (``modellib.started_choice``), takes K_VCO there from 0.80 and 0.90 V
+on the transistor ring, then runs pll_charge with the transistor
 retimer at 965.625 MHz through two comparisons at each DAC code 16, 40 and 63. Its
 reference period is 19 VCO periods, so every comparison at one code sees the same e. The
 ripple on vctrl is taken by DFT over one whole cycle with the drift removed, and the spur is

@@ -361,8 +361,12 @@ against the design's records by working cases by hand. Rows marked pending stand
        tests ``test_search_threshold_half_band_below_target`` and
        ``test_settled_search_decides_on_settled_reads_beside_the_decision``); where a count may
        fall either side of its threshold the oscillator bench judges every band the search can
-       keep (``modellib.search_outcomes``) and drift_follow takes the worse; at ff the model's
-       cold start keeps band 8 of the two (pending ``model_band_ff``)
+       keep (``modellib.search_outcomes``) and drift_follow takes the worse; the loop, cycles
+       and pump benches preset the band and pump code that the logic leaves in the model's
+       cold start at the corner (``modellib.started_choice``, tests
+       ``test_started_choice_takes_the_cold_starts_band_and_code`` and
+       ``test_started_choice_without_a_band_or_code_fails``), so the model bench's lock band is
+       theirs at every corner (band 8 at ff)
    * - E3
      - The pump code cannot trim K_VCO/f over the bands
      - costs bandwidth margin
@@ -386,7 +390,10 @@ against the design's records by working cases by hand. Rows marked pending stand
      - The ring's estimate in CI costs time
      - CI time
      - the estimate made once, in the noise bench
-     - ``.ci/run`` prints its CPU time beside its stage times
+     - ``.ci/run`` prints every stage's wall and CPU time and its total; the cuts tried and where the
+       time goes are in ``runs/ci_time_attempts.txt``; the two configurations run one after the
+       other, so that on two cores no bench waits on the other's CPU (F7); CI's CPU time stays
+       pending (``ci_cpu_time``)
    * - E7, E8
      - Divider and DAC fail at the slow-cold crossing
      - blocks lock at a legal condition

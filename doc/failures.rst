@@ -1277,3 +1277,26 @@ starts, and every bench reads the bands beside the decision settled
 (``modellib.settled_search``). A decision that close is the count window's to make, and the
 model's cold start at ff keeps band 8, so the oscillator bench now judges every band that the
 search can keep (``modellib.search_outcomes``) and its drift row takes the worse.
+
+Benches preset a band that the logic did not keep
+-------------------------------------------------
+
+At ff and N = 19.3125 the search can keep band 7 or band 8, as its count window falls against
+the ring. The loop, cycles and pump benches preset band 7 by the settled-read rule, while the
+model's cold start, the logic itself on the fitted ring, kept band 8 with pump code 0. The
+benches judged a band that the loop they stand for had not chosen. Every bench that presets
+a band now takes the band and pump code that the logic leaves in the model's cold start at
+the corner (``modellib.started_choice``), the fit and start that the model and noise benches
+share. The loop and cycles benches print the rule's band and code beside them
+(``band_rule``, ``pump_code_rule``). The pump bench lists every cell, so that its netlist is
+the model bench's and it shares the same fit.
+
+Analog configuration starved on two cores
+-----------------------------------------
+
+``make test`` ran ``signoff/pump_dac.toml`` at nice 19 beside ``signoff/diptych.toml``, so that
+its match samples took the cores that the loop configuration's long benches left idle. On two
+cores its first sample got almost no CPU for 80 minutes, signoff's time-out, which counts wall
+time, and pump_dac ended SIGNOFF FAIL. The two configurations now run one after the other,
+each on every core that the machine gives, and the oscillator bench runs at most half as many
+ngspice at a time as there are cores.

@@ -142,8 +142,8 @@ at `$FLOW_HOME` with its sky130hd platform, Python 3 with
 the packages of `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command. `signoff run signoff/diptych.toml` judges every row of the specification,
 and `signoff run signoff/pump_dac.toml` judges the drawn pump and DAC (DRC, LVS, extraction and
-the charge match on the extracted cell). `make test` runs both, the second at the lowest
-priority beside the first. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+the charge match on the extracted cell). `make test` runs both, one after the other,
+each on every core of the machine. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending` with its reason.
 
 Other targets:
