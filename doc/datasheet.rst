@@ -504,9 +504,10 @@ Performance
 -----------
 
 The figures below come from ``signoff run signoff/diptych.toml`` and ``signoff run
-signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit fabb0ed, with every band figure at the band
-that the search keeps at the corner (at ff the search can keep band 7 or 8 there, and
-drift_follow is the worse of the two). Corners are
+signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit f523269, with every band figure at the band
+that the logic keeps in the model's cold start at the corner (bands 5, 2 and 8 with pump codes
+2, 3 and 0 at tt, ss and ff; at ff the search can keep band 7 as well, and drift_follow is the
+worse of the two). Corners are
 tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C).
 The pump_dac cell is its extracted netlist (capacitance only) in every bench, and the other
 blocks are schematics with estimated wire loads. Model rows come from the behavioural model
@@ -604,7 +605,7 @@ no figure below is random jitter.
      - ≤ −32
      - −42.2
      - −41.7
-     - −35.8
+     - −36.2
      - pump bench
      - extracted pump_dac, schematic blocks
    * - duty, worst of ten mismatch samples, %
@@ -632,14 +633,14 @@ no figure below is random jitter.
      - ≤ 100
      - 29.0
      - 29.8
-     - 41.1
+     - 41.6
      - loop bench, 300 ps step from presets
      - extracted pump_dac, schematic charge path, behavioural oscillator and dividers
-   * - agreement, model against transistors on the step response, %
+   * - agreement, model against transistors on the step response, % (missed at ff)
      - ≤ 20
      - 17.4
      - 15.4
-     - 17.1
+     - 21.6
      - loop bench
      - the same against the model
    * - cycles_typical and cycles_corners, wrong counts and wrong-signed corrections
@@ -653,7 +654,7 @@ no figure below is random jitter.
      - ≤ 22 at tt
      - 5.43
      - 4.75
-     - 6.26
+     - 6.33
      - cycles bench
      - the same, logic excluded
    * - logic_bench, failed checks of 341
@@ -717,13 +718,13 @@ sinks its half-scale charge but no longer follows e.
    * - jitter, ps rms
      - 19.93 / 17.28 / 21.47
      - 60.27 / 53.47 / 70.01
-     - noise bench in the ``.ci/run`` of fabb0ed, model loop, estimate from device noise
+     - noise bench in the ``.ci/run`` of fabb0ed and of f523269, model loop, estimate from device noise
    * - modulator's share of the jitter, ps rms
      - 2.72 / 2.47 / 3.27
      - 56.94 / 50.67 / 66.72
      - the same, the model's quantization noise
    * - lock_ppm, loop bench, last microsecond
-     - 29.0 / 29.8 / 41.1
+     - 29.0 / 29.8 / 41.6
      - 471.6 at tt
      - loop bench with ``-D cancel=0`` at commit d49f621 (``runs/loop_tt_cancel_off.txt``),
        schematic charge path with behavioural oscillator and dividers
@@ -835,7 +836,10 @@ run.
   window (ss, N = 11.5) before the frequency settles within 100 ppm.
 - Where a band search step's count falls within one count of its threshold, the search keeps
   either of two bands as the count window falls against the ring. At ff and N = 19.3125 that
-  is band 7 or band 8; both meet the drift row.
+  is band 7 or band 8; both meet the drift row. The transistor benches judge band 8, which the
+  logic keeps in the model's cold start there, and at band 8 the model parts from the
+  transistor loop by 21.6 % on the step response, over the 20 % agreement row (17.1 % at
+  band 7).
 - At ff, 1.71 V and 125 °C the slowest band stops at 583 MHz, so 550 to 583 MHz is not
   reached there. At ss, 1.71 V and −40 °C bands 1 and 2 overlap by 0.75 %.
 - At ss, 1.71 V and −40 °C the divider counts 16 where 14 is asked in every 1.1 GHz division
