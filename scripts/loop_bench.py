@@ -18,10 +18,13 @@ RETIMER_EDGES = [("sa", "rise", "sa_delay"), ("sb", "rise", "sb_delay"), ("div",
                  ("dacen", "rise", "dacen_rise"), ("dacen", "fall", "dacen_fall")]
 DIVRAW_PERIODS = 20
 WINDOW = 1e-6
-MODEL_TSTOP = 2.5e-6
 AGREEMENT_SPAN = 0.5e-6
 FIRST_DIVISIONS = 8
 FIRST_ERROR = 0.25
+# reference cycles in lock before the step, so that the DAC's windows have run and each loop sits at its
+# own static offset when the step comes
+STEP_AFTER = 25
+MODEL_TSTOP = 2.5e-6 + STEP_AFTER / F_REF
 
 
 def fit_retimer(bench, band, vlock):
@@ -129,7 +132,8 @@ def model_response(bench, band, icp, step_ps, cancel, trim, error_word):
     fit, _ = modellib.fit_corner(corner, bench.word.f_target)
     model_vlock, _ = modellib.lock_point(fit, band, bench.word.f_target)
     return modellib.phase_step(corner, fit, band, model_vlock, icp, bench.word.value, step_ps * 1e-12, MODEL_TSTOP,
-                               trim=trim, cancel=cancel, require_settled=bool(cancel), error_word=error_word)
+                               trim=trim, cancel=cancel, require_settled=bool(cancel), error_word=error_word,
+                               step_after=STEP_AFTER)
 
 
 def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
@@ -175,7 +179,8 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         raise BenchError(f"no feedback edge with |e| <= {FIRST_ERROR} in {div_edges.size} after {start * 1e9:.0f} ns")
     first_edge, error = small[0]
     t_lock = first_edge - (2 + error) * period
-    t_ref0 = t_lock + step_ps * 1e-12
+    t_step = t_lock + STEP_AFTER / F_REF
+    t_ref0 = t_step + step_ps * 1e-12
     model = model_response(bench, band, icp, step_ps, cancel, trim, round(error * 65536))
     # with cancellation off the model need not settle, and the transistor loop then runs its whole limit
     settling = model["settling"]
@@ -190,7 +195,8 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
         "xcharge vdd vss ref div dnoff dacen sa sb pd sel1 sel0 hold icp3 icp2 icp1 icp0"
         " g5 g4 g3 g2 g1 g0 t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 iref_ring sign cp vctrl o5 o4 o3 o2 o1 o0 pll_charge",
         "xring_load vdd vss iref_ring ring_bias_load",
-        f"vref refsource 0 pulse(0 {bench.vdd} {t_ref0:.6e} 50p 50p 9.95n 20n)",
+        modellib.reference_source("refsource", t_lock, step_ps * 1e-12, STEP_AFTER, t_ref0 + tstop, bench.vdd, 50e-12,
+                                  9.95e-9),
         "rref refsource ref 200",
         f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f} "
         + " ".join(node for flop in ("xfup", "xfdn", "xfoff") for node in flop_low(f"xcharge.xpfd.{flop}", bench.vdd)),
@@ -200,7 +206,7 @@ def loop_bench(bench, tstop_limit, step_ps, cancel, trim):
     shift = t_ref0 - model["ref_start"]
     agreement = modellib.agreement_pct(model["t"] + shift, model["vctrl"], *waves["vctrl"], t_ref0,
                                        t_ref0 + (max(settling, AGREEMENT_SPAN) if settled else tstop - WINDOW),
-                                       baseline=t_lock - period)
+                                       baseline=t_step - period)
     div_edges = measure.crossings(*waves["div"], bench.vdd / 2, "rise")
     counted = div_edges[div_edges > t_stop - WINDOW - 2 / F_REF]
     lock_ppm, _ = measure.frequency_error_ppm(ring_edges(counted, bench.work / "logic.txt"), bench.word.f_target,

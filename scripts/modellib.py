@@ -880,8 +880,20 @@ def lock_point(fit, band, target):
     return vlock, slope
 
 
+def reference_source(node, ref_start, step, step_after, tstop, high, edge, width):
+    """The reference from ref_start, its edges moved by step from the edge step_after on; a pulse
+    where every edge moves, a pwl to tstop otherwise."""
+    if step_after <= 0:
+        return f"vref {node} 0 pulse(0 {high} {ref_start + step:.6e} {edge:.4g} {edge:.4g} {width:.4g} 20n)"
+    points = ["0 0"]
+    for k in range(int(np.ceil((tstop - ref_start) * F_REF)) + 1):
+        t = ref_start + k / F_REF + (step if k >= step_after else 0.0)
+        points += [f"{t:.9e} 0", f"{t + edge:.9e} {high}", f"{t + edge + width:.9e} {high}", f"{t + 2 * edge + width:.9e} 0"]
+    return f"vref {node} 0 pwl(" + " ".join(points) + ")"
+
+
 def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at=0.0, drift=None, slow=True,
-                boost=None, start_at=0.0):
+                boost=None, start_at=0.0, step_after=0, tstop=0.0):
     """Deck of the behavioural loop around pll_ctrl; preset gives vctrl for cp, zero and vctrl.
 
     Feedback edges and DAC windows act on the loop only from enable_at, so that a run from
@@ -933,7 +945,7 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
         "ack [vco] [ck_d] to_digital",
 
         "* reference",
-        f"vref refsrc 0 pulse(0 1 {ref_start + phase_step:.6e} 1p 1p 9.999n 20n)",
+        reference_source("refsrc", ref_start, phase_step, step_after, tstop, 1.0, 1e-12, 9.999e-9),
         "aref [refsrc] [ref_d] to_digital",
 
         "* pll_ctrl with divider, retimer and counter",
@@ -1008,13 +1020,14 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
 
 
 def run_model(corner, fit, name, tstop, plusargs, ref_start, phase_step=0.0, preset=None, extra=(),
-              resolution=1e-9, enable_at=0.0, drift=None, slow=True, boost=None, start_at=0.0):
+              resolution=1e-9, enable_at=0.0, drift=None, slow=True, boost=None, start_at=0.0, step_after=0):
     """Transient of the behavioural loop: phase of the oscillator in cycles, vctrl and cp on a fixed grid."""
     data = corner.work / f"{name}.txt"
     if data.exists():
         data.unlink()
     lines = corner.prologue(f"behavioural loop, {name}") + model_lines(fit, plusargs, ref_start, phase_step, preset,
-                                                                     enable_at, drift, slow, boost, start_at)
+                                                                     enable_at, drift, slow, boost, start_at,
+                                                                     step_after, tstop)
     vectors = ["v(nvco#phase)", "v(vctrl)", "v(cp)"] + [f"v({name})" for name in extra]
     control = [f"tran {resolution:.4e} {tstop:.6e} 0 100p", "linearize " + " ".join(vectors),
                f"wrdata {data} " + " ".join(vectors)]
@@ -1504,18 +1517,20 @@ def manual_plusargs(band, icp_code, word, trim=None, cancel=1):
 
 
 def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None, cancel=1, limit_ppm=100,
-               start_cycles=START_CYCLES, gate=True, require_settled=True, error_word=None):
+               start_cycles=START_CYCLES, gate=True, require_settled=True, error_word=None, step_after=0):
     """Run the model from preset band, vctrl, pump code and word with the reference moved by step seconds.
 
     The reference starts at the lock point of the first comparison after the modulator has taken
     the word (start_cycles oscillator periods after reset), r5 less (2 + e) periods, plus the step
-    (positive: reference late); with error_word, the first such comparison whose division has that
-    error word, so that a response compared with another run sees the same modulator sequence.
+    (positive: reference late), or with step_after the step from that many reference cycles later,
+    so that the loop runs in lock, its DAC windows and static offset settled, before the step; with
+    error_word, the first such comparison whose division has that error word, so that a response
+    compared with another run sees the same modulator sequence.
     Until then feedback edges and DAC windows are kept off the loop
     (gate=False lets them act from the start, as on transistors). The slow tuning path stays
     held, as in the transistor runs that this response is compared with. Returns the record,
-    the frequency error and the settling time from the first reference edge, which is nan for a
-    record that does not settle where require_settled is false.
+    the frequency error and the settling time from the stepped reference edge (ref_start), which is
+    nan for a record that does not settle where require_settled is false.
     """
     plusargs = manual_plusargs(band, icp_code, word, trim, cancel)
     period = 1 / (F_REF * word_ratio(word))
@@ -1523,11 +1538,12 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
                                        error_word=error_word)
     ref_start = first - (2 + error) * period
     record = run_model(corner, fit, "phase_step", tstop, plusargs, ref_start, step, preset=vctrl,
-                       enable_at=ref_start - period / 2 if gate else 0.0, slow=False)
+                       enable_at=ref_start - period / 2 if gate else 0.0, slow=False, step_after=step_after)
     ends, ppm = frequency_ppm(record["t"], record["phase"], F_REF * word_ratio(word), 16 / F_REF)
-    record.update({"ref_start": ref_start + step, "ppm_t": ends, "ppm": ppm})
+    stepped = ref_start + step_after / F_REF + step
+    record.update({"ref_start": stepped, "ppm_t": ends, "ppm": ppm})
     try:
-        record["settling"] = settled_at(ends, ppm, limit_ppm, 0.5e-6) - (ref_start + step)
+        record["settling"] = settled_at(ends, ppm, limit_ppm, 0.5e-6) - stepped
     except NotSettled:
         if require_settled:
             raise

@@ -1019,3 +1019,24 @@ def test_started_choice_without_a_band_or_code_fails(monkeypatch, cold):
     monkeypatch.setattr(modellib, "shared_start", lambda *args, **kwargs: ({}, cold))
     with pytest.raises(modellib.ModelError):
         modellib.started_choice("corner", 19 * 65536)
+
+
+def reference_edges(line):
+    values = [float(x) for x in line[line.index("pwl(") + 4:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rising = np.flatnonzero((levels[1:] > levels[:-1]))
+    return times[rising]
+
+
+def test_reference_source_steps_after_the_lock_cycles():
+    line = modellib.reference_source("ref", 100e-9, 300e-12, 3, 100e-9 + 6 / modellib.F_REF, 1.8, 50e-12, 9.95e-9)
+    edges = reference_edges(line)
+    expected = 100e-9 + np.arange(7) / modellib.F_REF + np.where(np.arange(7) >= 3, 300e-12, 0.0)
+    assert edges.size == 7 and np.allclose(edges, expected, rtol=0, atol=1e-15)
+    late = reference_edges(modellib.reference_source("ref", 100e-9, -300e-12, 3, 200e-9, 1.8, 50e-12, 9.95e-9))
+    assert late[3] - late[2] == pytest.approx(1 / modellib.F_REF - 300e-12, abs=1e-15)
+
+
+def test_reference_source_without_lock_cycles_is_one_pulse():
+    line = modellib.reference_source("refsrc", 100e-9, 300e-12, 0, 1e-6, 1.0, 1e-12, 9.999e-9)
+    assert line == "vref refsrc 0 pulse(0 1.0 1.003000e-07 1e-12 1e-12 9.999e-09 20n)"
