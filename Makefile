@@ -87,7 +87,7 @@ test: build
 lock: build
 	status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt || status=$$?; \
 	$(PYTHON) scripts/plot_lock.py build/signoff/diptych.sim.loop/spec/loop/tt doc/lock_transient.png \
-		"loop bench, extracted pump_dac, 300 ps step" && exit $$status
+		"loop bench, 300 ps step after 25 cycles in lock" && exit $$status
 
 LOOP_WORDS := 11.0625 13.0 15.5 17.6 21.999
 LOOP_CORNERS := tt ss ff

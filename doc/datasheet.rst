@@ -504,7 +504,7 @@ Performance
 -----------
 
 The figures below come from ``signoff run signoff/diptych.toml`` and ``signoff run
-signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit f523269, with every band figure at the band
+signoff/pump_dac.toml``, run by ``.ci/run`` on a clean clone of commit 225d567, with every band figure at the band
 that the logic keeps in the model's cold start at the corner (bands 5, 2 and 8 with pump codes
 2, 3 and 0 at tt, ss and ff; at ff the search can keep band 7 as well, and drift_follow is the
 worse of the two). Corners are
@@ -631,16 +631,16 @@ no figure below is random jitter.
      - the same
    * - lock_typical and lock_corners, transistor loop holds lock, ppm
      - ≤ 100
-     - 29.0
-     - 29.8
-     - 41.6
-     - loop bench, 300 ps step from presets
+     - 28.3
+     - 25.9
+     - 32.6
+     - loop bench, 300 ps step after 25 cycles in lock from presets
      - extracted pump_dac, schematic charge path, behavioural oscillator and dividers
-   * - agreement, model against transistors on the step response, % (missed at ff)
+   * - agreement, model against transistors on the step response, %
      - ≤ 20
-     - 17.4
-     - 15.4
-     - 21.6
+     - 5.1
+     - 4.6
+     - 8.2
      - loop bench
      - the same against the model
    * - cycles_typical and cycles_corners, wrong counts and wrong-signed corrections
@@ -718,13 +718,13 @@ sinks its half-scale charge but no longer follows e.
    * - jitter, ps rms
      - 19.93 / 17.28 / 21.47
      - 60.27 / 53.47 / 70.01
-     - noise bench in the ``.ci/run`` of fabb0ed and of f523269, model loop, estimate from device noise
+     - noise bench in the ``.ci/run`` of fabb0ed and of 225d567, model loop, estimate from device noise
    * - modulator's share of the jitter, ps rms
      - 2.72 / 2.47 / 3.27
      - 56.94 / 50.67 / 66.72
      - the same, the model's quantization noise
    * - lock_ppm, loop bench, last microsecond
-     - 29.0 / 29.8 / 41.6
+     - 28.3 / 25.9 / 32.6
      - 471.6 at tt
      - loop bench with ``-D cancel=0`` at commit d49f621 (``runs/loop_tt_cancel_off.txt``),
        schematic charge path with behavioural oscillator and dividers
@@ -837,9 +837,7 @@ run.
 - Where a band search step's count falls within one count of its threshold, the search keeps
   either of two bands as the count window falls against the ring. At ff and N = 19.3125 that
   is band 7 or band 8; both meet the drift row. The transistor benches judge band 8, which the
-  logic keeps in the model's cold start there, and at band 8 the model parts from the
-  transistor loop by 21.6 % on the step response, over the 20 % agreement row (17.1 % at
-  band 7).
+  logic keeps in the model's cold start there.
 - At ff, 1.71 V and 125 °C the slowest band stops at 583 MHz, so 550 to 583 MHz is not
   reached there. At ss, 1.71 V and −40 °C bands 1 and 2 overlap by 0.75 %.
 - At ss, 1.71 V and −40 °C the divider counts 16 where 14 is asked in every 1.1 GHz division

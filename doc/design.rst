@@ -1799,7 +1799,9 @@ only the modulator's outputs, once a reference cycle, cross it. The bench first 
 model at the corner and runs it from the same band and pump code, at the model's own lock
 vctrl, with the same phase step. Both runs start the reference at the lock point of the
 first comparison 145 VCO periods after reset (150 ns at N = 19.3125), once the modulator
-runs the word, at r5 − (2 + e)·T_VCO, plus the step, and keep the feedback
+runs the word, at r5 − (2 + e)·T_VCO, run 25 reference cycles in lock, and move every
+reference edge from the 26th on by the step, so that the DAC's windows have run and each
+loop sits at its own static offset when the step comes. They keep the feedback
 edge, dnoff and the DAC window away from the charge path until half a period before that
 lock point, so that the modulator's first divisions after reset do not add to the step.
 The model takes the word a few divisions later than the bench's logic, which is configured
@@ -1808,18 +1810,19 @@ those 145 periods whose error word is that of the transistor run's first compari
 (``modellib.matching_edge``): both responses then see the same modulator sequence. That first
 comparison is the first after the 145 periods whose division has |e| of at most 1/4, since the
 gate opens while that division's DAC window is already on: the model's DAC then sinks its share
-at once, and the transistor DAC's first window after a long idle does not. The
+at once, and the transistor DAC's first window after a long idle does not; the 25 cycles in
+lock keep that first window out of the response. The
 transistor run then lasts the model's settling time plus the 1 µs measuring window and
-0.2 µs after the first reference edge, at most 3 µs. It prints lock_ppm (the worst
+0.2 µs after the stepped reference edge, at most 3 µs after it. It prints lock_ppm (the worst
 frequency error over windows of 16 reference cycles in the last 1 µs, from the feedback
 edges with each division's ring periods spread evenly between them), the cp swing around
 vctrl, the mean reference edge against r3 in VCO periods (ref_from_r3_periods), and
 agreement_pct.
 
 agreement_pct compares the two responses to the phase step on vctrl. Each response is vctrl
-averaged over whole reference periods from the first reference edge and taken from its value
-one VCO period before the first comparison's lock point, before that comparison's DAC window
-reaches cp. The model's time axis is shifted so that both reference trains start together. The figure is
+averaged over whole reference periods from the stepped reference edge and taken from its value
+one VCO period before that comparison's lock point. The model's time axis is shifted so that
+both stepped edges fall together. The figure is
 the RMS difference of the two over the settling window, at least 0.5 µs, divided by the
 peak excursion of the transistor response, in percent.
 

@@ -408,7 +408,7 @@ against the design's records by working cases by hand. Rows marked pending stand
      - Model and transistors part away from the nominal word
      - blocks agreement
      - the model fits each band's gain and curvature; its step response starts at the same
-       division of the modulator's sequence as the transistor run's, one with |e| of at most 1/4;
-       agreement shown at more words
+       division of the modulator's sequence as the transistor run's, one with |e| of at most 1/4,
+       and the step comes after 25 reference cycles in lock; agreement shown at more words
      - ``make loop-words`` (``runs/loop_words.txt``), ``make cold-starts``
        (``runs/model_cold_starts.txt``); attempts at N = 17.6 in ``runs/agreement_attempts.txt``

@@ -1300,3 +1300,18 @@ cores its first sample got almost no CPU for 80 minutes, signoff's time-out, whi
 time, and pump_dac ended SIGNOFF FAIL. The two configurations now run one after the other,
 each on every core that the machine gives, and the oscillator bench runs at most half as many
 ngspice at a time as there are cores.
+
+Step response from a gated start
+--------------------------------
+
+Once the loop bench judged band 8 at ff, its agreement read 21.6 % against the 20 % row
+(17.1 % at band 7). Both runs began the reference at the first comparison's lock point with
+the step already on it, and let the feedback edge, dnoff and the DAC window reach the charge
+path only from half a period before. The model's DAC sank its share of that first window at
+once, 12 mV on cp by the reference edge, while the transistor DAC, idle until then, sank
+nothing, and the transistor loop then swung about twice as far as the model over the next
+five cycles. Measuring the pump and the DAC again at band 8's lock point, and giving band 8
+its own tuning curve in the fit, changed nothing (21.61 %). Both runs now keep the reference
+at the lock point for 25 cycles and move it by the step from the 26th edge on, so that the
+DAC's windows have run and each loop sits at its own static offset when the step comes
+(``runs/agreement_attempts.txt``).

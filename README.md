@@ -37,7 +37,7 @@ the kit's filter and `pll_ctrl` through d_cosim.
 ## Results
 
 Figures of `signoff run signoff/diptych.toml` and `signoff run signoff/pump_dac.toml`, run by
-`.ci/run` on a clean clone of commit f523269 with an empty HOME. Every bench simulates the
+`.ci/run` on a clean clone of commit 225d567 with an empty HOME. Every bench simulates the
 extracted netlist of the drawn pump_dac (capacitance only, fingers merged) and the schematic of
 every other block, with estimated wire loads. Every band figure is taken at the band that the
 band search keeps for 965.625 MHz at the corner. The model rows come from the model fitted at
@@ -58,8 +58,8 @@ referred to the output through the model's loop (the noise bench).
 | lock_time, from reset release with the ring at rest to 100 ppm | at most 10 µs | 7.80 | 8.98 | 7.70 | model bench | model fitted to the blocks at the corner |
 | drift_lock, lock held through the drift ramp after the cold start | 1 | 1 | 1 | 1 | drift bench, 10 µs ramp standing for 100 µs | model fitted to the blocks at the corner |
 | ref_spur, pump ripple with the oscillator gain | at most −32 dBc | −42.2 | −41.7 | −36.2 | pump bench | extracted pump_dac, schematic blocks |
-| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 29.0 | 29.8 | 41.6 | loop bench, 300 ps step from presets | extracted pump_dac, schematic charge path, behavioural oscillator and dividers fitted at the corner |
-| agreement, model against transistors, missed at ff | at most 20 % | 17.4 | 15.4 | 21.6 | loop bench | the same against the model |
+| lock_typical, lock_corners, transistor loop holds lock | at most 100 ppm | 28.3 | 25.9 | 32.6 | loop bench, 300 ps step after 25 cycles in lock from presets | extracted pump_dac, schematic charge path, behavioural oscillator and dividers fitted at the corner |
+| agreement, model against transistors | at most 20 % | 5.1 | 4.6 | 8.2 | loop bench | the same against the model |
 | cycles_typical, cycles_corners, wrong counts and wrong-signed corrections | 0 | 0 | 0 | 0 | cycles bench, ten reference cycles from lock | extracted pump_dac, every other block on transistors |
 | power, analog blocks in lock | at most 22 mW | 5.43 | 4.75 | 6.33 | cycles bench | the same, logic excluded |
 | duty, worst of ten mismatch samples | 47 to 53 % | 48.34 | 47.77 | 49.05 | buffer bench | schematic |
@@ -78,13 +78,15 @@ benches preset the band and pump code that the logic leaves in the model's cold 
 corner: bands 5, 2 and 8 with pump codes 2, 3 and 0 at tt, ss and ff, the model bench's lock
 band at every corner. At ff band 8 lies within one count of its 10-cycle search step, so the
 logic may keep band 7 there as well, as the settled-read rule does; the oscillator bench judges
-both. At band 8 the agreement at ff reads 21.6 %, where band 7 read 17.1 %, so that row stands
-in `signoff/pending` with what its first cycles show. The
+both. At band 8 the agreement at ff first read 21.6 % (17.1 % at band 7), because the step
+came at the first comparison after a gated start, where the model's DAC sank its share and the
+idle transistor DAC did not; both runs now take the step after 25 reference cycles in lock
+(`runs/agreement_attempts.txt`). The
 model bench prints the ring's measured start (1.14, 1.33 and 1.03 µs) and the least vctrl
 after the loop closes (0.849, 0.752 and 0.891 V). The loop bench prints the mean reference
-edge against r3 (−0.076, −0.064 and −0.072 periods at tt, ss and ff, against the 0.05 aim,
+edge against r3 (−0.074, −0.063 and −0.079 periods at tt, ss and ff, against the 0.05 aim,
 which stays in `signoff/pending`). `make loop-words` runs the loop bench at five words at
-every corner (`runs/loop_words.txt`, runs of bff0114): lock holds at every one, within
+every corner (`runs/loop_words.txt`, runs of bff0114, before the step from lock): lock holds at every one, within
 69.8 ppm, and the agreement reads 12.3 to 17.4 %. `make cold-starts` runs the model's cold start at every 0.5 of N from 11.0
 to 22.0 and at 19.3125 at every corner, on the model fitted once a corner at 19.3125
 (`runs/model_cold_starts.txt`, runs of bff0114, schematic pump and DAC): every one locks
@@ -107,16 +109,18 @@ block.
 `signoff run signoff/pump_dac.toml` judges the drawn cell: DRC clean in Magic's full rules
 and the kit's KLayout deck, LVS matched by netgen (212 devices, 30 ports), 19414 µm², 1699 fF
 of extracted wiring, and its planted layout fault caught by LVS. Its row dac_match is met in
-all 30 mismatch samples (the .ci/run of f523269, as in that of fabb0ed; `runs/match_ci_b26ed33.txt`
+all 30 mismatch samples (the .ci/run of 225d567, as in those of f523269 and fabb0ed; `runs/match_ci_b26ed33.txt`
 has an earlier run), and that configuration ends SIGNOFF PASS. The loop configuration does not
 run the match bench, whose samples cost about 2 CPU minutes each, so its own dac_match row
 stays in `signoff/pending`.
-That `.ci/run` took 2771 s on eight cores, the two configurations one after the other (2212 s
-and 513 s), and 260.2 CPU minutes (user and system of every child, 202.8 and 56.6 of them in the
-two configurations), over the 200 CPU minutes that a two-core machine allows. Earlier clean
-clones took 196.3 to 201.3 CPU minutes on the machine of those sessions; on this one the cycles
-bench at tt alone took 16.6 CPU minutes, where their records give about 12 minutes a corner. The cuts tried and where the time goes are in `runs/ci_time_attempts.txt`, and
-CI's CPU time stands in `signoff/pending` (ci_cpu_time). The loop configuration ended SIGNOFF
+That `.ci/run` took 1956 s on eight cores, the two configurations one after the other (1566 s
+and 356 s), and 191.5 CPU minutes (user and system of every child, 152.4 and 38.5 of them in the
+two configurations). The run of f523269 before it, with every other figure the same and the
+loop bench's step taken without the 25 cycles in lock, took 2771 s and 260.2 CPU minutes on
+the same machine, and earlier clean clones 196.3 to 201.3 CPU minutes, so CI's CPU time is not
+reliably under the 200 CPU minutes that a two-core machine allows and stands in
+`signoff/pending` (ci_cpu_time); the cuts tried and where the time goes are in
+`runs/ci_time_attempts.txt`. The loop configuration ended SIGNOFF
 OPEN, with every failed item in `signoff/pending`, and the analog configuration SIGNOFF PASS.
 
 ![tuning curves](doc/tuning_curves.png)
