@@ -1322,16 +1322,16 @@ A binary bank of single plates out of order
 The first 64-band ring drew each bit of its bank as one MIM plate, band4's 16 units as one
 square and band5's as two. At ss band 16 ran 1.6 MHz faster than band 15, and so did bands
 32 and 48 against 31 and 47, so the band table did not fall with the code and the oscillator
-bench's search stopped. A MIM capacitor's perimeter adds to its area term, so the small
-plates of bits 0 to 3 together hold more than the one plate of bit 4. Every bit is now made of
-whole copies of one unit plate, as the drawing will place them, and the table falls with the
-code at every condition (``runs/ring64/ring_attempts.txt``, attempts 1 and 2).
+bench's search stopped in attempts 1 and 2. A MIM capacitor's perimeter adds to its area term, so the small
+plates of bits 0 to 3 together hold more than the one plate of bit 4. In attempt 3 every bit is
+made of whole copies of one unit plate, as the drawing will place them, and the table falls
+with the code at every condition (``runs/ring64/ring_attempts.txt``, attempts 1 and 2).
 
 A band plan on a guessed device load
 ------------------------------------
 
 The band plan took the quiet ring's device load on each ring node as 27 fF, and the ring built
-to it topped out at 902 MHz at ss against the 1210 MHz aim, with 27 fF fixed on each node. The
-fixed capacitor was cut to 10 fF, at least half of the 16 fF of sketched wire, and the stage
-current raised 1.4 times, which brought ss to 1280 MHz and above. The plan's model keeps its
+to it topped out at 902 MHz at ss against the 1210 MHz aim, with 27 fF fixed on each node. Attempt 3
+cut the fixed capacitor to 10 fF, at least half of the 16 fF of sketched wire, and raised the
+stage current 1.4 times, which brought ss to 1280 MHz and above. The plan's model keeps its
 fitted spreads but its load must be read from the ring's measured band table, not guessed.
