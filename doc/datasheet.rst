@@ -702,6 +702,11 @@ configuration does not run the match bench, so its own dac_match row stands open
 reason. The drawn pump_dac is DRC clean, matches its
 schematic in LVS (212 devices, 30 ports) and covers 19414 µm².
 
+The PFD rows pfd_reset_clear and pfd_false_sets came after that run. In ``signoff sim
+signoff/diptych.toml pfd_windows`` (schematic, every corner and crossing of the rows) the
+phase flip-flops' reset ends 1025.7 to 1407.7 ps before div falls at 1.1 GHz, against at
+least 200 ps, and the DN flip-flop never sets again after its reset.
+
 Cancellation off
 ~~~~~~~~~~~~~~~~
 
@@ -761,8 +766,8 @@ deck at a time, and repeated the tt figures of the band and drift rows above.
      - 1.232
      - ring_block, 260 fF on ck
    * - retimer
-     - 0.321
-     - retimer_block, at 1.1 GHz (0.159 at 550 MHz)
+     - 0.347
+     - retimer_block, at 1.1 GHz (0.172 at 550 MHz), rerun at tt with div from r5 to r7
    * - slowtune
      - 0.153
      - slowtune_block, held at its set point
@@ -779,7 +784,7 @@ deck at a time, and repeated the tt figures of the band and drift rows above.
      - 0.014
      - fcount_block, idle as in lock (7.76 µA), 0.306 while counting
    * - sum of the blocks above
-     - 4.60
+     - 4.63
      -
    * - divider, pump_dac, filter
      - not measured
@@ -794,7 +799,7 @@ deck at a time, and repeated the tt figures of the band and drift rows above.
        at 18 ns (flow bench in the ``.ci/run`` of 2bbdb9e, 5786 cells), not part of the
        transistor figure
 
-The 0.83 mW between the cycles bench and the sum of the blocks holds the divider, the pump
+The 0.80 mW between the cycles bench and the sum of the blocks holds the divider, the pump
 and DAC and the filter's hold gates, which no block bench measures, and the difference
 between each block bench's operating point and the loop's.
 
@@ -863,7 +868,7 @@ run.
   The phase margin peaks at 0.42 to 0.57 times the aimed gain rather than at it.
 - The PFD reset loop is 334.8 ps at ss, 1.71 V and −40 °C against a 150 to 250 ps window,
   and its lock offset is −14.4 ps at tt.
-- The retimer's windows spread 32.9 ps at 1.1 GHz at ss, 1.71 V and −40 °C, against 30 ps.
+- The retimer's windows spread 33.3 ps at 1.1 GHz at ss, 1.71 V and −40 °C, against 30 ps.
 - The sign detector's kickback peaks at 1.09 mV on cp at tt against a 0.5 mV aim, and its
   offset under mismatch is 11.0 to 11.5 mV sigma, inside the trim's reach of +38.3 and
   −36.3 mV at tt.

@@ -34,8 +34,8 @@ number of VCO periods and tracks T_VCO.
      - r4 to r5, one period
      - fixed DN offset, ORed into DN in the PFD
    * - div
-     - rising at r5
-     - PFD feedback edge
+     - r5 to r7, two periods
+     - PFD feedback edge, high until the PFD's reset has ended
    * - sb, dck
      - rising at r7
      - second sample of v(cp), and the clock of the modulator
@@ -293,7 +293,7 @@ pfd
      - reference edge
    * - div
      - input
-     - feedback edge from the retimer (r5)
+     - feedback edge from the retimer (r5 to r7)
    * - dnoff
      - input
      - one-period DN offset from the retimer, ORed into DN
@@ -406,6 +406,60 @@ path makes that flop clear 76 ps after q_n, past the 56 ps that the reset loop l
 it ends DN (see failures). The reset loop grew by 3.9 ps, mostly the hold NMOS on rstb.
 
 The reset loop misses the 150 to 250 ps window at ss, where it is 341 ps.
+
+The pfd_windows bench drives the PFD from the transistor retimer on a clock through the
+buffer, with the reference at r3 as lock places it, through 200 Ω with 50 ps edges, for three
+comparisons at each of 1100, 966 and 550 MHz. It reads the end of the phase flip-flops'
+reset against the first falling edge of div or ref, the start of the dnoff flop's reset
+against dnoff's falling edge, and dnq halfway to the next reference edge. Rows pfd_reset_clear
+hold the first margin to at least 200 ps, room for a drawn PFD's wiring and for mismatch, at
+every corner and at the crossings, and rows pfd_false_sets hold dnq low.
+
+.. list-table:: pfd against the retimed windows, schematic, ``signoff sim signoff/diptych.toml pfd_windows``, end of the reset to the first fall of div or ref, ps, ``runs/pfd_windows.txt``
+   :header-rows: 1
+
+   * - Condition
+     - 1100 MHz
+     - 966 MHz
+     - 550 MHz
+     - dnoff flop, ps
+     - dnq set again
+   * - tt
+     - 1266.5
+     - 1514.7
+     - 3084.3
+     - 340.0
+     - 0
+   * - ss
+     - 1045.8
+     - 1297.9
+     - 2856.2
+     - 481.8
+     - 0
+   * - ff
+     - 1407.7
+     - 1655.0
+     - 3217.7
+     - 250.7
+     - 0
+   * - ss, 1.71 V, −40 °C
+     - 1025.7
+     - 1278.1
+     - 2847.5
+     - 485.9
+     - 0
+   * - ss, 1.89 V, −40 °C
+     - 1198.5
+     - 1457.0
+     - 3023.9
+     - 377.9
+     - 0
+   * - ff, 1.71 V, 125 °C
+     - 1331.1
+     - 1582.3
+     - 3143.1
+     - 299.9
+     - 0
 
 pump and DAC
 ~~~~~~~~~~~~
@@ -1197,7 +1251,7 @@ retimer
      - divider output, one period wide
    * - div
      - output
-     - PFD feedback edge, r5
+     - PFD feedback edge, r5 to r7
    * - dnoff
      - output
      - r4 to r5
@@ -1214,13 +1268,20 @@ retimer
      - input
      - high keeps dacen low
 
-Nine kit flip-flops make the windows. Eight shift the one-period pulse into taps r0 to r7,
-and the ninth makes dacen from the OR of r0 to r3, so dacen runs from r1 to r5 and leaves a
-flip-flop like every other window. The OR settles 424 ps after the clock at ss and 1.1 GHz.
-Every window leaves its flop through the same two-inverter driver with hvt PMOS, the lighter
-outputs are padded with MOS capacitance up to the dacen load, and r5 and the dacen flop
-carry dummy inputs so that each driving tap loads like r0. The windows then leave within
-15 ps of each other at tt, ss and ff.
+Ten kit flip-flops make the windows. Eight shift the one-period pulse into taps r0 to r7,
+the ninth makes dacen from the OR of r0 to r3, so dacen runs from r1 to r5, and the tenth
+makes div from the OR of r4 and r5, so div runs from r5 to r7. Each window leaves a
+flip-flop. The dacen OR settles 424 ps after the clock at ss and 1.1 GHz. Every window
+leaves its flop through the same two-inverter driver with hvt PMOS, the lighter outputs are
+padded with MOS capacitance up to the dacen load, and the div and dacen flops carry dummy
+inputs so that each driving tap loads like r0. The windows then leave within 15 ps of each
+other at tt, ss and ff.
+
+div is two periods wide because the PFD's reset ends up to 0.8 ns after div rises (ss,
+−40 °C), close to one period at 1.1 GHz, and a phase flip-flop must not see its clock fall
+while it is being reset. The div OR is a nand2_1 of stopb, which is r4 NOR hold, and an
+inv_1 on r5, so no window tap carries an extra gate and div stays high under hold, as every
+tap does.
 
 hold and r4 gate the D input of the dacen flop through a nor2_1 and an a21boi_1, so dacen
 falls at the first clock edge after hold rises and stays low. The nor2_1 takes the place of
@@ -1230,7 +1291,7 @@ hold falls the taps clear from r0 upwards, and r4 clears only after r0 to r3, so
 pulse comes from the flush. The retimer bench raises hold after its fourth window and reads
 dacen over the two windows that follow.
 
-.. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt`` (ss, ff), ps after the clock edge at 1100 and 550 MHz, real next-stage loads; tt with the hold gate, ss and ff from the bench before it
+.. list-table:: retimer, schematic, ``signoff sim signoff/diptych.toml retimer_block --corner tt,ss,ff``, ps after the clock edge at 1100 and 550 MHz, real next-stage loads
    :header-rows: 1
 
    * - Figure
@@ -1238,43 +1299,43 @@ dacen over the two windows that follow.
      - ss
      - ff
    * - sa_rise
-     - 371.1, 373.0
-     - 497.9, 501.1
-     - 290.8, 297.3
+     - 371.2, 373.0
+     - 498.0, 501.1
+     - 290.9, 297.5
    * - dacen_rise, dacen_fall
-     - 371.1, 368.5
+     - 371.2, 368.6
      - 496.2, 491.6
      - 292.1, 296.3
    * - dnoff_rise, dnoff_fall
-     - 369.5, 364.7
-     - 495.3, 487.9
-     - 288.7, 291.9
+     - 368.9, 364.6
+     - 495.3, 486.9
+     - 288.8, 291.3
    * - div_rise
-     - 368.2, 371.1
-     - 494.4, 497.8
-     - 288.0, 291.7
+     - 366.6, 369.8
+     - 492.7, 496.1
+     - 286.5, 289.9
    * - sb_rise, dck_rise
-     - 365.5, 369.0
-     - 491.4, 495.7
+     - 365.5, 369.1
+     - 491.5, 495.8
      - 285.4, 288.6
    * - window_spread_ps, larger of the two frequencies
-     - 6.59
-     - 9.94
-     - 14.87
+     - 6.60
+     - 11.12
+     - 14.78
    * - power at 1.1 GHz, µW
-     - 321
-     - 287
-     - 353
+     - 347
+     - 312
+     - 385
    * - hold_dacen_peak_mv, two windows under hold
      - 0.0015
-     -
-     -
+     - 0.0014
+     - 0.0019
 
-At the crossings, with the hold gate (``--corner ss --at temp=-40`` at 1.71 V and
-``--corner ff --at vdd=1.71 --at temp=125``), the windows leave 492 to 530 ps and 344 to
-362 ps after the clock, with spreads of 32.9 and 19.2 ps, and dacen stays below 0.003 mV
-under hold. At ss and −40 °C the falling edges of dacen and dnoff lead the rising ones by
-about 30 ps, over the 30 ps aim (see failures).
+At the crossings (``--corner ss --at temp=-40 --at vdd=1.71`` and ``--corner ff --at
+vdd=1.71 --at temp=125``) the windows leave 491 to 530 ps and 344 to 372 ps after the clock,
+with spreads of 33.3 and 19.2 ps, and dacen stays below 0.003 mV under hold. At ss and
+−40 °C the falling edges of dacen and dnoff lead the rising ones by about 30 ps, over the
+30 ps aim (see failures).
 
 Before this change dacen left 514 ps after the clock at tt against 285 to 335 ps for the
 other windows, a spread of 227 ps.

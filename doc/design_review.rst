@@ -412,3 +412,8 @@ against the design's records by working cases by hand. Rows marked pending stand
        and the step comes after 25 reference cycles in lock; agreement shown at more words
      - ``make loop-words`` (``runs/loop_words.txt``), ``make cold-starts``
        (``runs/model_cold_starts.txt``); attempts at N = 17.6 in ``runs/agreement_attempts.txt``
+   * - E11
+     - div one period wide: at ss, −40 °C the PFD's reset ends 115 ps before div falls at 1.1 GHz
+     - risks lock at the slow-cold crossing
+     - div from r5 to r7 through its own flip-flop
+     - pfd_windows bench, rows ``pfd_reset_clear`` and ``pfd_false_sets``

@@ -533,6 +533,17 @@ Falling window edges drift against rising ones
    and dnoff 20 ps late at ff. The driver's PMOS are now hvt like the flop's, with a wider
    first-stage PMOS, and the rise-to-fall difference stays within 9 ps at every corner.
 
+Feedback window shorter than the PFD's reset
+   div was r5 alone, one VCO period wide. At ss, 1.71 V and −40 °C the PFD's reset starts
+   0.43 ns and ends 0.77 ns after div rises, so it ended only 115 ps before div fell at
+   1.1 GHz (135 ps at ss), with no room for a drawn PFD's wiring or for mismatch. A
+   charge-path deck made earlier at that crossing showed the reset ending 1.19 ns after div
+   rose and the dn flip-flop setting again, after which the PFD ran one comparison behind.
+   That set was not reproduced with the design's own retimer, charge path and core
+   (``runs/pfd_windows.txt``). div now runs from r5 to r7 through a flip-flop of its own, and
+   the reset ends at least 1025 ps before div falls at every corner and crossing
+   (``signoff sim signoff/diptych.toml pfd_windows``, schematic).
+
 Window spread at ss and −40 °C (open)
    At the slow-cold crossing (ss, 1.71 V, −40 °C) the falling edges of dacen and dnoff leave
    about 30 ps before the rising ones, and the window spread is 32.9 ps at 1.1 GHz and

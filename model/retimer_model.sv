@@ -36,7 +36,7 @@ module retimer_model (
   always @(posedge tap[4]) dnoff <= #(dnoff_rise) 1'b1;
   always @(posedge tap[5]) dnoff <= #(dnoff_fall) 1'b0;
   always @(posedge tap[5]) div <= #(div_delay) 1'b1;
-  always @(negedge tap[5]) div <= #(div_delay) 1'b0;
+  always @(negedge tap[6]) div <= #(div_delay) 1'b0;
   always @(posedge tap[7]) {sb, dck} <= #(sb_delay) 2'b11;
   always @(negedge tap[7]) {sb, dck} <= #(sb_delay) 2'b00;
 endmodule

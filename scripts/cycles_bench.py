@@ -34,10 +34,11 @@ def divider_start(prefix, vdd, pfd=True):
     """Divider, retimer and PFD node voltages of a division boundary."""
     nodes = [f"v({prefix}xdivider.xc{k}.qz)={vdd}" for k in range(1, 5)]
     nodes += [f"v({prefix}xdivider.xc{k}.mz)=0" for k in range(1, 5)]
-    nodes += [f"v({prefix}xdivider.pr3)=0", f"v({prefix}xdivider.pr4)={vdd}", f"v({prefix}xretimer.latq)=0"]
+    nodes += [f"v({prefix}xdivider.pr3)=0", f"v({prefix}xdivider.pr4)={vdd}", f"v({prefix}xretimer.latq)=0",
+              f"v({prefix}xretimer.divq)=0"]
     nodes += [f"v({prefix}xdivider.hs)=0", f"v({prefix}xdivider.hsb)={vdd}"]
     nodes += [f"v({prefix}xretimer.r{k})=0" for k in range(8)]
-    for flop in [f"xr{k}" for k in range(8)] + ["xen"]:
+    for flop in [f"xr{k}" for k in range(8)] + ["xen", "xdv"]:
         nodes += flop_low(f"{prefix}xretimer.{flop}", vdd)
     if pfd:
         for flop in ("xfup", "xfdn", "xfoff"):

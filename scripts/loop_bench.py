@@ -116,7 +116,9 @@ def digital_timing(delays):
     lines += [
         delayed("sa", delays["sa_delay"], delays["sa_delay"]), "asa tap0 sa_x sa_delay",
         delayed("dnoff", delays["dnoff_rise"], delays["dnoff_fall"]), "adnoff tap4 dnoff_x dnoff_delay",
-        delayed("div", delays["div_delay"], delays["div_delay"]), "adiv tap5 div_x div_delay",
+        f".model div_delay d_or(rise_delay={max(delays['div_delay'] - flop, flop):.4e}"
+        f" fall_delay={max(delays['div_delay'] - flop, flop):.4e})",
+        "adiv [tap5 tap6] div_x div_delay",
         delayed("sb", delays["sb_delay"], delays["sb_delay"]), "asb tap7 sb_x sb_delay", "adck tap7 dck_d sb_delay",
         f".model dacen_delay d_or(rise_delay={max(delays['dacen_rise'] - flop, flop):.4e}"
         f" fall_delay={max(delays['dacen_fall'] - flop, flop):.4e})",

@@ -459,7 +459,7 @@ class MatchBench:
         presets = [f"v(xretimer.xr0.a_466_413#)=0", f"v(xretimer.xr0.a_634_159#)={vdd}",
                    f"v(xretimer.xr0.a_891_413#)=0", f"v(xretimer.xr0.a_1059_315#)={vdd}"]
         presets += [node for k in range(1, 8) for node in flop_low(f"xretimer.xr{k}", vdd)]
-        presets += flop_low("xretimer.xen", vdd)
+        presets += flop_low("xretimer.xen", vdd) + flop_low("xretimer.xdv", vdd)
         presets += [node for flop in ("xfup", "xfdn", "xfoff") for node in flop_low(f"xpfd.{flop}", vdd)]
         fall = self.clock(0.5)
         lines = self.prologue("retimer and pfd windows at the lock point", ("retimer", "pfd")) + [

@@ -295,7 +295,7 @@ class Bench:
             "cdn dn vss 10f",
             "cdnb dnb vss 10f",
             "cdacen dacen vss 38f",
-            ".nodeset v(xretimer.latq)=0 " + " ".join(f"v(xretimer.r{k})=0" for k in range(8)),
+            ".nodeset v(xretimer.latq)=0 v(xretimer.divq)=0 " + " ".join(f"v(xretimer.r{k})=0" for k in range(8)),
         ]
         waves = self.run("window_timing", lines, ["v(ck)", "v(div)"], self.t_div + 1.5e-9)
         div = measure.crossings(*waves["div"], self.vdd / 2, "rise")
@@ -335,7 +335,7 @@ class Bench:
             "cw_dacen dacen vss 8f",
             "csign sign vss 5f",
             f".ic v(cp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xcharge.xfilter.zero)={vlock:.5f}",
-            ".nodeset v(xretimer.latq)=0 " + " ".join(f"v(xretimer.r{k})=0" for k in range(8)),
+            ".nodeset v(xretimer.latq)=0 v(xretimer.divq)=0 " + " ".join(f"v(xretimer.r{k})=0" for k in range(8)),
         ]
         tstop = self.t_div + (len(leads) - 1) * ref_period + (self.n_int - 4) * period
         waves = self.run("comparisons", lines, ["v(ref)", "v(div)", "v(cp)", "v(vctrl)", "v(xcharge.xfilter.zero)"],

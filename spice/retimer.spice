@@ -12,7 +12,7 @@ xr7 ck r6 vss vss vdd vdd r7 sky130_fd_sc_hd__dfxtp_1
 
 * dacen state, set at the r1 edge and cleared at the r5 edge
 * dacen leaves a flop through the same driver as every other window, not through a latch
-xany01 r0 r1 vss vss vdd vdd none01 sky130_fd_sc_hd__nor2_1  $ r5 and latq carry a dummy of this input
+xany01 r0 r1 vss vss vdd vdd none01 sky130_fd_sc_hd__nor2_1  $ divq and latq carry a dummy of this input
 xany23 r2 r3 vss vss vdd vdd none23 sky130_fd_sc_hd__nor2_1
 xany none01 none23 stopb vss vss vdd vdd anyb sky130_fd_sc_hd__a21boi_1  $ a and b stacks as the nand2_1 before
 xen ck anyb vss vss vdd vdd latq sky130_fd_sc_hd__dfxtp_1  $ named latq because the loop benches preset it low
@@ -22,9 +22,18 @@ xen ck anyb vss vss vdd vdd latq sky130_fd_sc_hd__dfxtp_1  $ named latq because 
 * so every tap is high when hold falls; r4 keeps dacen low until they have all cleared.
 xstop r4 hold vss vss vdd vdd stopb sky130_fd_sc_hd__nor2_1  $ the r4 load that its dummy gave before
 
+* div state, set at the r5 edge and cleared at the r7 edge
+* two periods wide, so the pfd's reset has ended before div falls at every corner. the OR of
+* r4 and r5 is taken from stopb, so no window tap carries an extra gate.
+xr5n r5 vss vss vdd vdd r5n sky130_fd_sc_hd__inv_1  $ r5 drives no window now
+xdivset stopb r5n vss vss vdd vdd divset sky130_fd_sc_hd__nand2_1  $ r4 or r5, high under hold
+xdv ck divset vss vss vdd vdd divq sky130_fd_sc_hd__dfxtp_1  $ same flop as the taps
+
 * dummy inputs, so that every tap with a driver carries the load of r0 (r7 drives two drivers instead)
-xmgn_r5 vss r5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as a nor2_1 input
-xmgp_r5 vdd r5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgn_divq vss divq vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ as a nor2_1 input
+xmgp_divq vdd divq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdn_divq vss divq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the next flop's d input
+xmdp_divq vdd divq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmgn_latq vss latq vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmgp_latq vdd latq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdn_latq vss latq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the next flop's d input
@@ -49,8 +58,8 @@ xbn_dnoff dnoff dnoffb vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=
 xbp_dnoff dnoff dnoffb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xpadn_dnoff vss dnoff vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88  $ pads an inv_1 input and 6 fF
 xpadp_dnoff vdd dnoff vdd vdd sky130_fd_pr__pfet_01v8 w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-xan_div divb r5 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xap_div divb r5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xan_div divb divq vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xap_div divb divq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 xbn_div div divb vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xbp_div div divb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xpadn_div vss div vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88  $ pads a flop clock and 6 fF
@@ -77,7 +86,10 @@ cw_r4 r4 vss 1f
 cw_r5 r5 vss 1f
 cw_r6 r6 vss 1f
 cw_r7 r7 vss 1f
-cw_stopb stopb vss 1f
+cw_stopb stopb vss 1.5f
+cw_r5n r5n vss 0.5f
+cw_divset divset vss 0.5f
+cw_divq divq vss 1f
 cw_sa sa vss 3f
 cw_dacen dacen vss 3f
 cw_dnoff dnoff vss 3f
