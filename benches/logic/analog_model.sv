@@ -220,7 +220,7 @@ module analog_model (
   always @(posedge tap[4]) dnoff <= #0.05 1'b1;
   always @(posedge tap[5]) dnoff <= #0.05 1'b0;
   always @(posedge tap[5]) div <= #0.05 1'b1;
-  always @(negedge tap[5]) div <= #0.05 1'b0;
+  always @(negedge tap[6]) div <= #0.05 1'b0;
   always @(posedge tap[7]) {sb, dck} <= #0.05 2'b11;
   always @(negedge tap[7]) {sb, dck} <= #0.05 2'b00;
 
