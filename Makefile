@@ -157,7 +157,7 @@ behavioural: build
 	$(SIGNOFF) sim $(CONFIG) behavioural_loop --corner tt
 
 COLD_NOMINAL := 19.3125
-COLD_WORDS := 11.0 11.5 12.0 12.5 13.0 13.5 14.0 14.5 15.0 15.5 16.0 16.5 17.0 17.5 18.0 18.5 19.0 19.5 \
+COLD_WORDS := 11.0 11.1 11.2 11.25 11.3 11.35 11.4 11.5 11.7 12.0 12.2 12.5 13.0 13.5 14.0 14.5 15.0 15.5 16.0 16.5 17.0 17.5 18.0 18.5 19.0 19.5 \
 	20.0 20.5 21.0 21.5 22.0
 COLD_CORNERS := tt ss ff
 COLD_DIR := build/signoff/cold
@@ -190,7 +190,8 @@ cold-starts: build
 	  echo "  at every other N the cold start runs on that fit, and the filter's impedance is taken again"; \
 	  echo "  at the band and pump code that the logic left, at that band's lock point, for the loop figures"; \
 	  echo "band_fit, icp_code_fit: band and pump code that the fitted curves give through the logic's rules"; \
-	  echo "ppm_after_lock_worst: worst 16-cycle frequency error over the windows from the lock flag to 12 us"; \
+	  echo "lock_time_us: the record runs until calibration has frozen and 1 us more, and every window of it is judged"; \
+	  echo "ppm_after_lock_worst: worst 16-cycle frequency error over the windows from the lock flag to the end"; \
 	  echo; \
 	  $(PYTHON) scripts/cold_starts.py $(foreach corner,$(COLD_CORNERS),$(foreach word,$(sort $(COLD_WORDS) $(COLD_NOMINAL)),\
 		$(corner):$(word):$(COLD_DIR)/$(corner)_$(word)/spec/model/$(corner))); } > runs/model_cold_starts.txt

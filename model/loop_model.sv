@@ -9,7 +9,7 @@ module loop_model (
   logic [2:0] bin;
   logic [4:0] p;
   logic [5:0] code;
-  logic [27:0] control;
+  logic [28:0] control;
   real ref_start;
 
   initial begin

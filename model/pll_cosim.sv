@@ -2,7 +2,7 @@
 module pll_cosim #(parameter bit EARLY = 1'b0) (
   input  logic [9:0]  ins,
   output logic [21:0] timing_out,
-  output logic [27:0] control_out
+  output logic [28:0] control_out
 );
   logic ck, ref_in, dck_in, sign, dacen_in;
   logic [4:0] count_in;
@@ -18,7 +18,7 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
   logic [23:0] reg_wdata = 24'd0;
   logic [23:0] reg_rdata;
 
-  logic pd, hold, fcount_en, lock, tune_release;
+  logic pd, hold, fcount_en, lock, tune_release, frozen;
   logic [1:0] sel;
   logic [4:0] band, p, count;
   logic [3:0] icp;
@@ -76,7 +76,8 @@ module pll_cosim #(parameter bit EARLY = 1'b0) (
 
   // the Icarus shim handles ports of at most 32 bits, so the outputs are two ports in a row
   assign timing_out = {div, dnoff, dacen, sa, sb, dck, divraw, therm, bin, p};
-  assign control_out = {band, icp, gain_trim, hold, pd, sel, fcount_en, lock, offset_trim, tune_release};
+  assign frozen = ctrl.state == ctrl.control.FROZEN;
+  assign control_out = {frozen, band, icp, gain_trim, hold, pd, sel, fcount_en, lock, offset_trim, tune_release};
 
   // an output that the logic makes between the simulator's own events can make ngspice
   // shorten a step behind the logic's time, so register writes and reset follow ck edges;

@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import modellib  # noqa: E402
 
 FIGURES = ["lock_time_us", "lock_flag_us", "lock_band", "lock_icp_code", "band_fit", "icp_code_fit",
-           "ppm_after_lock_worst", "bandwidth_mhz", "phase_margin_deg", "lock_vctrl_v", "vctrl_min_after_close_v"]
+           "ppm_after_lock_worst", "bandwidth_mhz", "phase_margin_deg", "lock_vctrl_v", "vctrl_min_after_close_v",
+           "calibration_frozen_us"]
 
 
 def run_figures(text, names=FIGURES):

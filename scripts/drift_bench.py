@@ -15,7 +15,8 @@ from benchlib import cpu_seconds, report  # noqa: E402
 # the drift ramp follows the cold start: 165 C in 100 us is run as 10 us with the slow path's
 # gm ten times larger during the ramp, so that ramp and slow loop keep their ratio within the
 # run's CPU time while the main loop stays 8 to 30 times faster than the slow one
-COLD_US = modellib.COLD_US
+# the ramp starts 12 us after the reset release, as calibration still runs
+RAMP_START_US = 12.0
 DRIFT_RAMP_US = 10.0
 DRIFT_AFTER_US = 2.0
 DRIFT_BOOST = 10.0
@@ -60,7 +61,7 @@ def main():
     ring = modellib.ring_start(corner)
     report({"ring_start_us": ring["start"] * 1e6})
     ramp = args.drift_ramp_us * 1e-6
-    start = COLD_US * 1e-6
+    start = RAMP_START_US * 1e-6
     cold = modellib.cold_start(corner, fit, word, tstop=start + ramp + DRIFT_AFTER_US * 1e-6,
                                start_at=ring["start"], drift=(total / ramp, start, start + ramp),
                                boost=(DRIFT_BOOST, start, start + ramp), lock_until=start, require_lock=False)

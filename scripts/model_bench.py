@@ -75,20 +75,24 @@ def main():
     parser.add_argument("--save-fit", default=None, help="write the fit and the ring's start to this JSON file")
     parser.add_argument("--fit", default=None,
                         help="take the fit and the ring's start from a file of --save-fit at this corner")
+    parser.add_argument("--fit-at", type=float, default=None,
+                        help="fit at this division ratio, as make cold-starts does, and start at --word")
     args = parser.parse_args()
 
     corner = modellib.Corner.from_environment(args.work)
     word = modellib.frequency_word(args.word)
     n = modellib.word_ratio(word)
     target = modellib.F_REF * n
+    fit_n = n if args.fit_at is None else modellib.word_ratio(modellib.frequency_word(args.fit_at))
+    fit_target = modellib.F_REF * fit_n
 
     if args.fit is None:
-        fit, info = modellib.fit_corner(corner, target)
+        fit, info = modellib.fit_corner(corner, fit_target)
         bias = info["bias"]
-        fit_figures(fit, info, n)
+        fit_figures(fit, info, fit_n)
 
         # the ring's own start from rest, on transistors, and the cold start from it
-        ring, cold = modellib.shared_start(corner, fit, target, word, COLD_US * 1e-6)
+        ring, cold = modellib.shared_start(corner, fit, fit_target, word, COLD_US * 1e-6)
         report({"ring_start_us": ring["start"] * 1e6, "ring_start_mhz": ring["frequency"] / 1e6,
                 "ring_start_cpu_s": cpu_seconds()})
         if args.save_fit:
@@ -116,6 +120,10 @@ def main():
         "close_us": cold["close"] * 1e6,
         "vctrl_min_after_close_v": cold["vctrl_min_after_close"],
     })
+    if math.isnan(cold["frozen_at"]):
+        print("calibration_frozen_us not measured: calibration did not freeze", file=sys.stderr)
+    else:
+        report({"calibration_frozen_us": cold["frozen_at"] * 1e6})
     if math.isnan(cold["ppm_after_lock"]):
         print("ppm_after_lock_worst not measured: the lock flag did not rise a window before the end",
               file=sys.stderr)
@@ -125,7 +133,7 @@ def main():
     # the loop as the cold start left it: band and pump code chosen by the logic, K_VCO of that
     # band at its lock point, the filter loaded as at that band and code
     vlock, kvco = modellib.lock_point(fit, cold["band"], target)
-    if args.fit is None and (cold["band"], cold["icp_code"]) == (info["band"], fit.icp_code):
+    if args.fit is None and fit_n == n and (cold["band"], cold["icp_code"]) == (info["band"], fit.icp_code):
         sweep = info["sweep"]
     else:
         sweep = modellib.measure_filter(corner, bias, cold["band"], vlock, cold["icp_code"])
@@ -139,8 +147,7 @@ def main():
 
     # a cold start that does not settle is a measured result: its figure is left out, so its row fails
     if math.isnan(cold["lock_time"]):
-        print(f"lock_time_us not measured: the cold start did not settle within 100 ppm by {COLD_US} us",
-              file=sys.stderr)
+        print(f"lock_time_us not measured in the cold start of {COLD_US} us: {cold['lock_note']}", file=sys.stderr)
     else:
         report({"lock_time_us": cold["lock_time"] * 1e6})
     report({"cpu_s": cpu_seconds()})

@@ -37,7 +37,7 @@ PUMP_RATIO = 103
 ICP_TARGET = 200e-6 * 150e6
 N_NOMINAL = 19.3125
 # the model's cold start from rest, shared by the benches of a run (shared_start)
-COLD_US = 12.0
+COLD_US = 24.0
 LOCK_WINDOW = (0.60, 1.10)
 SLOW_HELD_RATIO = 0.4738
 SLOW_STEP = 0.1
@@ -52,7 +52,7 @@ RING_PORTS = ("vdd", "vss", "vctrl", "band4", "band3", "band2", "band1", "band0"
 # d_cosim output vector of model/pll_cosim.sv, first name is the most significant bit
 COSIM_OUTPUTS = (["div", "dnoff", "dacen", "sa", "sb", "dck", "divraw"]
                  + [f"t{k}" for k in range(6, -1, -1)] + [f"b{k}" for k in range(2, -1, -1)]
-                 + [f"p{k}" for k in range(4, -1, -1)] + [f"band{k}" for k in range(4, -1, -1)]
+                 + [f"p{k}" for k in range(4, -1, -1)] + ["frozen"] + [f"band{k}" for k in range(4, -1, -1)]
                  + [f"icp{k}" for k in range(3, -1, -1)] + [f"g{k}" for k in range(5, -1, -1)]
                  + ["hold", "pd", "sel1", "sel0", "fcount_en", "lock"]
                  + [f"o{k}" for k in range(5, -1, -1)] + ["release"])
@@ -914,7 +914,7 @@ def model_lines(fit, plusargs, ref_start, phase_step=0.0, preset=None, enable_at
     unit = ["div", "up", "dn", "dacen", "t6", "t5", "t4", "t3", "t2", "t1", "t0", "b2", "b1", "b0",
             "g5", "g4", "g3", "g2", "g1", "g0", "icp3", "icp2", "icp1", "icp0",
             "band4", "band3", "band2", "band1", "band0", "pd", "sel1", "sel0", "sa", "sb", "lock", "fcount_en",
-            "release"]
+            "release", "frozen"]
     if not len(fit.bands) == len(fit.gains) == len(fit.curvatures) == 32:
         raise ModelError("band table, gains and curvatures need 32 values each")
     band_table = ["+ " + " ".join(f"{name}{b}={value:.7e}" for b, value in enumerate(values))
@@ -1364,6 +1364,22 @@ def settled_at(times, ppm, limit, margin):
     return float(start)
 
 
+def first_high(t, level):
+    """First time a 0 to 1 level is above one half, nan where it never is."""
+    t, level = measure._wave(t, level, "level")
+    high = np.flatnonzero(level > 0.5)
+    return float(t[high[0]]) if high.size else math.nan
+
+
+def settled_after(times, ppm, limit, margin, event):
+    """settled_at over a record that must run on for margin after event (nan: it never came)."""
+    times = measure._edges(times, "times", 2)
+    if not event + margin <= times[-1] + 1e-15:
+        raise NotSettled(f"the record ends at {times[-1]:.4g} s, less than {margin:.3g} s after calibration froze"
+                         + (" (it never did)" if math.isnan(event) else f" at {event:.4g} s"))
+    return settled_at(times, ppm, limit, margin)
+
+
 def worst_after(ends, ppm, start, window):
     """Largest |ppm| over the windows, stamped at their ends, that begin at or after start."""
     ends = measure._edges(ends, "ends", 1)
@@ -1551,11 +1567,15 @@ def phase_step(corner, fit, band, vctrl, icp_code, word, step, tstop, trim=None,
     return record
 
 
-def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, start_at=0.0, drift=None,
+def cold_start(corner, fit, word=WORD, tstop=COLD_US * 1e-6, limit_ppm=100, margin=1e-6, start_at=0.0, drift=None,
                boost=None, lock_until=None, name="cold_start", require_lock=True):
-    """Run the model from rest through reset, bias settle, band search, K_VCO count and acquisition;
-    returns the record, the lock time from the reset release, the band and pump code that the
-    logic chose, and the worst 16-cycle frequency error from the lock flag on.
+    """Run the model from rest through reset, bias settle, band search, K_VCO count, acquisition
+    and calibration; returns the record, the lock time from the reset release, the band, pump code
+    and gain trim that the logic left, the time calibration froze, and the worst 16-cycle frequency
+    error from the lock flag on.
+
+    Without lock_until the lock time is judged over the whole record, which must run on for
+    margin after calibration has frozen: a record that ends sooner has no lock time.
 
     Reset and the register writes are made in the first femtoseconds (+early), since the ring that
     paces them otherwise stays silent until start_at, so the reset release is the time origin.
@@ -1567,7 +1587,7 @@ def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, 
     if word != WORD:
         plusargs.append(f"+word={int(word)}")
     extra = ["lock", "hold", "band4", "band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0",
-             "g5", "g4", "g3", "g2", "g1", "g0", "vint"]
+             "g5", "g4", "g3", "g2", "g1", "g0", "vint", "frozen"]
     record = run_model(corner, fit, name, tstop, plusargs, 1e-9, preset=0.0, extra=extra, drift=drift,
                        boost=boost, start_at=start_at)
     target = F_REF * word_ratio(word)
@@ -1575,12 +1595,17 @@ def cold_start(corner, fit, word=WORD, tstop=12e-6, limit_ppm=100, margin=1e-6, 
     record.update({"ppm_t": ends, "ppm": ppm})
     until = tstop if lock_until is None else lock_until
     inside = ends <= until + 1e-12
+    record["frozen_at"] = first_high(record["t"], record["frozen"])
     try:
-        record["lock_time"] = settled_at(ends[inside], ppm[inside], limit_ppm, margin)
-    except ModelError:
+        if lock_until is None:
+            record["lock_time"] = settled_after(ends, ppm, limit_ppm, margin, record["frozen_at"])
+        else:
+            record["lock_time"] = settled_at(ends[inside], ppm[inside], limit_ppm, margin)
+        record["lock_note"] = ""
+    except ModelError as error:
         if require_lock:
             raise
-        record["lock_time"] = math.nan
+        record["lock_time"], record["lock_note"] = math.nan, str(error)
     last = np.flatnonzero(record["t"] <= until)[-1]
     level = lambda name: int(record[name][last] > 0.5)
     record["band"] = sum(level(f"band{k}") << k for k in range(5))

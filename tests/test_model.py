@@ -517,6 +517,33 @@ def test_settled_at_fails_without_margin():
         modellib.settled_at(times, [0] * 9 + [200], 100, 2e-6)
 
 
+def test_settled_after_judges_the_whole_record_once_frozen():
+    times = np.arange(10) * 1e-6
+    ppm = [500, 20, 0, 0, 0, 150, 0, 0, 0, 0]
+    # an excursion after the first settling, before the freeze, sets the lock time
+    assert modellib.settled_after(times, ppm, 100, 2e-6, 4e-6) == 6e-6
+    assert modellib.settled_after(times, ppm, 200, 2e-6, 4e-6) == 1e-6
+    assert modellib.settled_after(times, [0] * 10, 100, 2e-6, 7e-6) == 0.0
+
+
+def test_settled_after_fails_without_record_after_the_freeze():
+    times = np.arange(10) * 1e-6
+    with pytest.raises(ModelError):
+        modellib.settled_after(times, [0] * 10, 100, 2e-6, 7.5e-6)
+    with pytest.raises(ModelError):
+        modellib.settled_after(times, [0] * 10, 100, 1e-6, math.nan)
+    with pytest.raises(measure.MeasureError):
+        modellib.settled_after(times[::-1], [0] * 10, 100, 1e-6, 2e-6)
+
+
+def test_first_high_finds_the_first_rise():
+    t = np.arange(6) * 1e-6
+    assert modellib.first_high(t, [0, 0, 0.9, 1, 0, 1]) == 2e-6
+    assert math.isnan(modellib.first_high(t, [0, 0.4, 0, 0, 0, 0]))
+    with pytest.raises(measure.MeasureError):
+        modellib.first_high(t, [0, 1])
+
+
 def test_worst_after_takes_whole_windows_from_the_start():
     ends = np.arange(1, 21) * 1e-6
     ppm = np.array([900, -700, 50, 60, -120, 30, 20, 10, 5, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, -40.0])
@@ -1009,7 +1036,7 @@ def test_started_choice_takes_the_cold_starts_band_and_code(monkeypatch):
     monkeypatch.setattr(modellib, "fit_corner", fit_corner)
     monkeypatch.setattr(modellib, "shared_start", shared_start)
     assert modellib.started_choice("corner", 19 * 65536 + 20480) == (8, 3)
-    assert asked == {"target": 965.625e6, "fit": "fit", "word": 19 * 65536 + 20480, "tstop": 12e-6}
+    assert asked == {"target": 965.625e6, "fit": "fit", "word": 19 * 65536 + 20480, "tstop": 24e-6}
 
 
 @pytest.mark.parametrize("cold", [{"band": None, "icp_code": 3}, {"band": 8}, {"band": 32, "icp_code": 3},

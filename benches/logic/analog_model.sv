@@ -158,8 +158,11 @@ module analog_model (
       @(ring_off == 1'b0);
       advance();
     end
+    // a silent ring starts low at its start time, whatever its phase before, so that
+    // no case depends on how long the cases before it ran
     if ($realtime < silent_until) begin
-      while ($realtime < silent_until) #1;
+      while ($realtime < silent_until) #(silent_until - $realtime < 1.0 ? silent_until - $realtime : 1.0);
+      ck = 1'b0;
       advance();
     end
     advance();

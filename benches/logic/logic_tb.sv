@@ -188,9 +188,9 @@ module logic_tb;
 
   logic signed [5:0] gain_before;
   always @(posedge dck) begin
-    gain_before = gain_trim;
+    gain_before = dut.calibration.gain;
     #0.01;
-    if (gain_watch && $signed(gain_trim) < gain_before) gain_falls++;
+    if (gain_watch && $signed(dut.calibration.gain) < gain_before) gain_falls++;
   end
 
   // lms rule: one update for each comparison with |e| >= 0.25 while running
@@ -209,7 +209,7 @@ module logic_tb;
         expected = 0;
       else if (dut.calibration.run && !dut.calibration.counted && (e >= 16384 || e <= -16384)
                && (expected == 0 || e[17] != dut.calibration.last_negative))
-        expected = expected + 1;
+        expected = expected == 255 && dut.calibration.travelled ? 9'd129 : expected + 1;
       #0.01;
       lms_edges++;
       if (dut.calibration.updates !== expected) lms_mismatches++;
@@ -331,10 +331,12 @@ module logic_tb;
     first_code_count++;
   end
 
-  // gain trim steps: at least 16 comparisons apart, and a span of at most one step in any
-  // 16 comparisons
+  // gain trim steps of the lms: at least 16 comparisons apart, and a span of at most one step
+  // in any 16 comparisons; the trim at the DAC within one step of the lms's, and equal to it
+  // once calibration is done
   int  trim_rate_errors = 0;
   int  trim_span_errors = 0;
+  int  trim_ramp_errors = 0;
   int  trim_steps = 0;
   int  trim_since_step = 1000;
   int  trim_history[$];
@@ -344,9 +346,12 @@ module logic_tb;
   end
   always @(posedge dck) begin
     int trim_old, trim_new, low, high;
-    trim_old = $signed(gain_trim);
+    trim_old = $signed(dut.calibration.gain);
     #0.01;
-    trim_new = $signed(gain_trim);
+    trim_new = $signed(dut.calibration.gain);
+    if (rst_n && dut.dck_rst_n && ($signed(gain_trim) - trim_new > 1 || trim_new - $signed(gain_trim) > 1
+        || (dut.calibration.done && $signed(gain_trim) != trim_new)))
+      trim_ramp_errors++;
     if (!(rst_n && dut.dck_rst_n) || dut.calibration.start != dut.calibration.started) begin
       trim_history.delete();
       trim_since_step = 1000;
@@ -985,6 +990,7 @@ module logic_tb;
     case_name = "trim_rate";
     check(trim_rate_errors == 0, $sformatf("%0d gain-trim steps within 16 comparisons of the one before", trim_rate_errors));
     check(trim_span_errors == 0, $sformatf("%0d windows of 16 comparisons spanning two trim steps", trim_span_errors));
+    check(trim_ramp_errors == 0, $sformatf("%0d comparisons with the DAC's trim off the lms's", trim_ramp_errors));
     check(trim_steps > 100, $sformatf("%0d gain-trim steps in the bench", trim_steps));
     $display("trim_steps = %0d", trim_steps);
 
