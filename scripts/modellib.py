@@ -1371,11 +1371,19 @@ def first_high(t, level):
     return float(t[high[0]]) if high.size else math.nan
 
 
+def last_change(t, values):
+    """Time of the last change of a sampled value, the record's start where it never changes."""
+    t, values = measure._wave(t, values, "values")
+    changes = np.flatnonzero(values[1:] != values[:-1])
+    return float(t[changes[-1] + 1]) if changes.size else float(t[0])
+
+
 def settled_after(times, ppm, limit, margin, event):
-    """settled_at over a record that must run on for margin after event (nan: it never came)."""
+    """settled_at over a record that must run on for margin after event, calibration's end (nan: it
+    never came)."""
     times = measure._edges(times, "times", 2)
     if not event + margin <= times[-1] + 1e-15:
-        raise NotSettled(f"the record ends at {times[-1]:.4g} s, less than {margin:.3g} s after calibration froze"
+        raise NotSettled(f"the record ends at {times[-1]:.4g} s, less than {margin:.3g} s after calibration ended"
                          + (" (it never did)" if math.isnan(event) else f" at {event:.4g} s"))
     return settled_at(times, ppm, limit, margin)
 
@@ -1596,9 +1604,13 @@ def cold_start(corner, fit, word=WORD, tstop=COLD_US * 1e-6, limit_ppm=100, marg
     until = tstop if lock_until is None else lock_until
     inside = ends <= until + 1e-12
     record["frozen_at"] = first_high(record["t"], record["frozen"])
+    trims = sum((record[f"g{k}"] > 0.5).astype(int) << k for k in range(6))
+    record["trim_settled_at"] = last_change(record["t"], trims)
     try:
         if lock_until is None:
-            record["lock_time"] = settled_after(ends, ppm, limit_ppm, margin, record["frozen_at"])
+            # where calibration stays pending (an integer N), from the gain trim's last step
+            event = record["frozen_at"] if not math.isnan(record["frozen_at"]) else record["trim_settled_at"]
+            record["lock_time"] = settled_after(ends, ppm, limit_ppm, margin, event)
         else:
             record["lock_time"] = settled_at(ends[inside], ppm[inside], limit_ppm, margin)
         record["lock_note"] = ""

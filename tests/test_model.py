@@ -536,6 +536,15 @@ def test_settled_after_fails_without_record_after_the_freeze():
         modellib.settled_after(times[::-1], [0] * 10, 100, 1e-6, 2e-6)
 
 
+def test_last_change_finds_the_last_step():
+    t = np.arange(6) * 1e-6
+    assert modellib.last_change(t, [0, 0, 1, 1, 2, 2]) == 4e-6
+    assert modellib.last_change(t, [3, 2, 3, 3, 3, 3]) == 2e-6
+    assert modellib.last_change(t, [1] * 6) == 0.0
+    with pytest.raises(measure.MeasureError):
+        modellib.last_change(t, [0, 1])
+
+
 def test_first_high_finds_the_first_rise():
     t = np.arange(6) * 1e-6
     assert modellib.first_high(t, [0, 0, 0.9, 1, 0, 1]) == 2e-6
