@@ -2162,7 +2162,7 @@ the kit's full-adder chains left its start path 0.29 ns short at the slow corner
      - next divider edge: three periods of 1.67 ns below N = 12, less the retimer's delay
    * - gain_trim, offset_trim
      - within half a dck period
-     - at most one step in 16 comparisons
+     - at most one step in 32 comparisons, reaching the DAC over the next 32
    * - count, dacen, rst_n
      - at most 1.5, 1.0 and 20 ns, no hold check
      - synchronisers; Gray step of two VCO periods, lock window of two periods

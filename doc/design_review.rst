@@ -402,8 +402,8 @@ against the design's records by working cases by hand. Rows marked pending stand
    * - E9
      - Calibration wanders after the lock flag at the low end of the range
      - blocks lock time
-     - trim steps that leave the frequency inside 100 ppm
-     - pending: ``calibration_step_margin``, ``cold_start_after_lock``
+     - a step on a vote margin of three, one per 32 comparisons, ramped onto the DAC
+     - rows ``lock_time_n11p1``, ``lock_time_n11p7`` judged until the freeze; ``make cold-starts``
    * - E10
      - Model and transistors part away from the nominal word
      - blocks agreement

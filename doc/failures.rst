@@ -692,6 +692,19 @@ Gain trim held back by free steps back
    from where it began. The trim now takes one step at most every 16 comparisons, the way
    most of the votes since the last step went, and reached 5 there.
 
+Frequency out of 100 ppm until calibration froze
+   The model's cold start ended at 12 µs, while calibration stepped the gain trim until 17
+   to 19 µs, so lock_time never saw the later windows. Run until the freeze, at ss on the fit
+   at N = 19.3125, N = 11.1 and 11.7 locked only at 17.12 and 15.02 µs: single steps and
+   pairs of steps one way within 32 comparisons read 98 to 123 ppm in a 16-cycle window,
+   against 22 to 56 ppm once the trim froze. A step moves the locked phase by 0.01 T_VCO, and
+   near the match a vote won by one kept the trim wandering over two or three steps. Ramping
+   each step onto the DAC over 16 comparisons, or a vote margin of three alone, left one of
+   the two words over 10 µs. A step now needs a margin of three in a window of 32
+   comparisons and reaches the DAC over the next 32, and the mean is counted again while the
+   trim still travels, so the rails are still reached. Both words lock in 8.16 and 9.42 µs
+   with windows after 10 µs within 78 ppm (``runs/model_cold_starts.txt``).
+
 Model
 -----
 

@@ -229,22 +229,26 @@ gave at the previous edge, so e is held for one dck cycle and paired with that d
      - Rule
    * - gain_trim
      - an update for \|e\| ≥ 0.25 when the sign of e differs from that of the previous
-       update, a vote up when sign(Δv)·sign(e) is positive and down otherwise; one step
-       at most every 16 comparisons, the way most votes since the last step went, none
-       on a tie; held within ±20
+       update, a vote up when sign(Δv)·sign(e) is positive and down otherwise; at most one
+       step in a window of 32 comparisons, the way the window's votes went where they
+       differ by three or more; each step reaches the DAC over the next 32 comparisons;
+       held within ±20
    * - offset_trim
      - one step down on a high decision and one up on a low one, every comparison; held
        within ±31
 
 The gain updates alternate in the sign of e, so that the parts of the charge pair that are
-even in e cancel in pairs. Each step moves the locked phase by about 10 ps, about 31 ppm of
-a 16-cycle window, so the trim takes at most one step in any 16 reference cycles. Every
-update counts toward the 256, whether it steps or only votes. Calibration takes about
-11 µs from the lock flag (10.8 to 11.4 µs at N = 11.3 to 20.1 in the logic bench).
-At an integer N the large values of e can keep one sign for a long time, and calibration
-then stays pending. After 256 gain updates both trims are frozen at their mean over the
-last 128 updates, rounded. The offset trim takes its mean at once, and the gain trim walks
-to its mean at the same rate of one step per 16 comparisons before calibration is done. A gain trim frozen at +20 or −20 raises the
+even in e cancel in pairs. Each step moves the locked phase by 0.01 T_VCO, which the loop's
+settling would put into one 16-cycle window, up to about 100 ppm at the low end of the range.
+The DAC therefore takes the new trim in a share of the 32 comparisons after a step that rises
+by 1/32 a comparison (a first-order accumulator), and the window's vote margin of three keeps
+the trim from wandering near the match. Every update counts toward the 256, whether it steps
+or only votes. Calibration takes 10.5 to 12.3 µs from the lock flag (N = 11.3 to 20.1 in the
+logic bench). At an integer N the large values of e can keep one sign for a long time, and
+calibration then stays pending. After 256 gain updates both trims are frozen at their mean over
+the last 128 updates, rounded, unless the gain trim has moved three steps or more since those
+128 began: the last 128 are then counted again. The offset trim takes its mean at once, and
+the gain trim walks to its mean at one step per 32 comparisons before calibration is done. A gain trim frozen at +20 or −20 raises the
 rail flag. The loop stays locked with the trim at its rail. The trims stay frozen until the
 next start-up sequence (a re-run, a loss of lock or a word move beyond the band).
 
