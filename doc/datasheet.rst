@@ -456,10 +456,13 @@ must take the lock output. A loss of lock, or an acquisition without lock within
 cycles, returns the sequencer to hold, the band search and the K_VCO count, and lock stays
 low until the loop has locked again.
 
-Calibration takes about 11 µs from the lock flag (10.8 to 11.4 µs at N = 11.3 to 20.1 in the
-logic bench). A gain update is made for \|e\| ≥ 0.25 when the sign of e differs from that of
-the previous update, and the trim moves by at most one step every 16 comparisons, because
-each step moves the locked phase by about 10 ps. At an integer N the error can keep one sign
+Calibration takes 10.5 to 12.3 µs from the lock flag (N = 11.3 to 20.1 in the logic bench). A
+gain update is made for \|e\| ≥ 0.25 when the sign of e differs from that of the previous
+update. The trim takes at most one step in a window of 32 comparisons, and only where that
+window's updates voted one way by three or more, and each step reaches the DAC over the next
+32 comparisons in a rising share of them, because a step moves the locked phase by 0.01 T_VCO.
+The mean of the last 128 updates is counted again while the trim has moved three steps or more
+since that count began, so a trim that needs many steps reaches them before it is frozen. At an integer N the error can keep one sign
 for a long time, and calibration then stays pending with lock high. A gain trim frozen at
 +20 or −20 sets the rail bit, and the loop stays locked. The trims stay frozen until the next
 start-up.
@@ -843,8 +846,13 @@ run.
   either of two bands as the count window falls against the ring. At ff and N = 19.3125 that
   is band 7 or band 8; both meet the drift row. The transistor benches judge band 8, which the
   logic keeps in the model's cold start there.
-- At ff, 1.71 V and 125 °C the slowest band stops at 583 MHz, so 550 to 583 MHz is not
-  reached there. At ss, 1.71 V and −40 °C bands 1 and 2 overlap by 0.75 %.
+- At ff and 125 °C the bottom of the range is not reached at either end of the supply range.
+  The slowest band stops at 583 MHz at 1.71 V, and at 1.89 V it also stays above 550 MHz at
+  vctrl 0.60 V with the ring driven by the bias block and the slow path, as in pll_core. At
+  ss, 1.71 V and −40 °C bands 1 and 2 overlap by 0.75 %.
+- The drift row holds at tt, ss and ff. On slow silicon a band kept at 1.71 V and −40 °C
+  does not reach the target inside the 0.60 to 1.10 V lock window once the supply rises to
+  1.89 V, and lock counts as held only inside that window.
 - At ss, 1.71 V and −40 °C the divider counts 16 where 14 is asked in every 1.1 GHz division
   of its block bench. The 550 MHz divisions are right. The cause is not known yet.
 - At ss, 1.71 V and −40 °C the untrimmed DAC gives 80.6 % of the pump's charge at code 32,

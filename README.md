@@ -8,8 +8,11 @@ DAC sinks the charge that the pump delivers because of the divider's accumulated
 I_CP·T_VCO = I_DAC·T_DAC. A retiming divider sets the DAC pulse to four VCO periods, overlapping
 the pump pulse, and a fixed one-period DN offset keeps the pump on one side of its
 characteristic. Once the loop has closed, a slow integrator (`spice/slowtune.spice`) holds
-vctrl near 0.85 V through a second tuning input on the ring, so that the band chosen at
-start-up still suits as the supply and the die temperature drift.
+vctrl near 0.85 V through a second tuning input on the ring, so that at the tt, ss and ff
+corners (the drift row) the band chosen at start-up still suits as the supply and the die
+temperature drift. On slow silicon a band kept at 1.71 V and −40 °C does not reach the target
+inside the 0.60 to 1.10 V lock window once the supply rises to 1.89 V, a limitation listed in
+the datasheet.
 
 ```
  ref ──►┌─────┐ up ┌──────┐ cp ┌────────┐ vctrl ┌──────┐   ┌────────┐
