@@ -850,6 +850,10 @@ run.
   The slowest band stops at 583 MHz at 1.71 V, and at 1.89 V it also stays above 550 MHz at
   vctrl 0.60 V with the ring driven by the bias block and the slow path, as in pll_core. At
   ss, 1.71 V and −40 °C bands 1 and 2 overlap by 0.75 %.
+- With ff transistors at 1.89 V and −40 °C and the high resistor and capacitor corner, the ring
+  does not start from rest in its fastest bands (bands 0 to 13, and band 0 after a supply ramp), and a ring that
+  stops there stays stopped while the band is kept. It starts from rest in every band at tt,
+  ss and ff.
 - The drift row holds at tt, ss and ff. On slow silicon a band kept at 1.71 V and −40 °C
   does not reach the target inside the 0.60 to 1.10 V lock window once the supply rises to
   1.89 V, and lock counts as held only inside that window.

@@ -417,3 +417,8 @@ against the design's records by working cases by hand. Rows marked pending stand
      - risks lock at the slow-cold crossing
      - div from r5 to r7 through its own flip-flop
      - pfd_windows bench, rows ``pfd_reset_clear`` and ``pfd_false_sets``
+   * - E12
+     - The ring rests in its fastest bands with ff transistors, cold, high passives
+     - blocks a start at a legal condition
+     - none kept: switches that start it miss band_high at ss
+     - rows ``ring_start_bands``, ``ring_start_ramp``; ``make ring-start-crossings``; pending

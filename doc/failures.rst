@@ -383,6 +383,16 @@ PTAT mirror of another length broke the temperature drift
    nominal band grew from −4.7 to −9.9 % (tt) and from −3.2 to −7.9 % (ss). The mirror is
    back at 46.4/2 µm with a separate MOS capacitor on its gate.
 
+Ring at rest with fast transistors and high passives (open)
+   With ff transistors at 1.89 V and −40 °C and the high resistor and capacitor corner, the
+   ring has a stable rest point in its fastest bands: from the operating point a small kick
+   dies away, and in band 0 a larger one leaves a 3.77 GHz oscillation of 0.19 V that the
+   buffer does not slice. The ring and oscillator benches started the ring with n1 low and n2
+   high, and its start from rest was measured in band 16 alone. At the rest point each stage
+   carries 366 µA with its sinks in triode. Standard-Vt switches in place of the lvt ones
+   start every band there, but slow the fastest band at ss to 865 to 1037 MHz against
+   1100 MHz, so none is kept (``runs/ring_start_attempts.txt``).
+
 Quiet ring attempt
 ------------------
 
