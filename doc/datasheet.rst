@@ -623,7 +623,8 @@ no figure below is random jitter.
      - 2.40
      - 2.73
      - −2.41
-     - match bench, ``signoff/pump_dac.toml``
+     - match bench, ``signoff/pump_dac.toml``, which follows the two trims' decisions by its own
+       search on transistors, not by the logic's update rule
      - extracted pump_dac, schematic sign detector, retimer, PFD and filter
    * - dac_untrimmed, the same before trim, % (printed only)
      -

@@ -1224,7 +1224,9 @@ Calibration settles short of the match
 In the noise bench's cold start at tt the sign-LMS leaves the gain trim toggling between 0
 and 1, while the model's DAC matches the pump near trim 5.6. The 4.4 % gain error left adds
 about 0.6 ps to the modulator's residue (2.92 ps at trim 1 against 2.32 ps at trim 5,
-``runs/modulator_noise.txt``). The cause is not traced.
+``runs/modulator_noise.txt``). The cold start's record ended at 12 µs, in the middle of
+calibration. Run until the trim freezes, the cold start leaves trims 5, 5 and 7 at tt, ss and
+ff, within 0.6, 1.0 and 0.1 % of the model's match at code 32 (``runs/model_cold_starts.txt``).
 
 Block benches sized for tt
 --------------------------
