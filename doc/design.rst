@@ -1757,15 +1757,16 @@ code of the fit at every corner. The bench takes 3 to 4 CPU minutes a corner, of
 fit takes 1.6 to 2.0 minutes (the 96 ring settings 1.2 at tt) and the ring's start 0.3 to 0.7.
 
 ``make cold-starts`` fits the model once a corner at N = 19.3125 (the model bench with
-``--save-fit``) and runs the cold start on that fit at every 0.5 of N from 11.0 to 22.0
-(``--fit``), with the filter's impedance taken again at the band and code that the logic
-left; it writes ``runs/model_cold_starts.txt``. In the runs of commit bff0114 the 72 cold
-starts lock within 6.46 to 9.86 µs (ss, N = 11.5). The loops they leave have 1.70 to 2.28 MHz
-and at least 52.3° of margin, with pump codes from 0 to 9. The lock flag rises before the
-error stays within 100 ppm in 28 of the 72 runs, with up to 358.9 ppm after it (ss,
-N = 11.5). In 9 runs the logic's band or code differs by one from the fit's rule, which
-decides on frequencies where the logic compares whole counts; these runs were not traced one
-by one.
+``--save-fit``) and runs the cold start on that fit at every 0.5 of N from 11.0 to 22.0, at
+11.1, 11.2, 11.25, 11.3, 11.35, 11.4, 11.7 and 12.2 (``--fit``), with the filter's impedance
+taken again at the band and code that the logic left; it writes
+``runs/model_cold_starts.txt``. Each record runs 24 µs, and its lock time is judged over all of
+it, which must run on for 1 µs after calibration froze or, at an integer N where calibration
+stays pending, after the gain trim's last step. In the runs of commit dc7a46d the 32 cold
+starts at ss lock within 6.80 to 9.42 µs. At tt and ff 13 runs miss 10 µs (pending
+cold_start_words): at integer N, at 11.5 and at 17.5 a single window of about 100 to 126 ppm
+comes 20.6 to 20.9 µs after the reset release with the trim constant, and at ff, N = 11.7 two
+trim steps read 144 ppm. The loops they leave have at least 52.0° of margin.
 
 The oscillator has a second input for the slow path, with the fitted gain and its range as
 hard limits. The integrator is a tanh transconductor (weak-inversion pair, 70 mV) on the

@@ -91,9 +91,11 @@ edge against r3 (−0.074, −0.063 and −0.079 periods at tt, ss and ff, again
 which stays in `signoff/pending`). `make loop-words` runs the loop bench at five words at
 every corner (`runs/loop_words.txt`, runs of bff0114, before the step from lock): lock holds at every one, within
 69.8 ppm, and the agreement reads 12.3 to 17.4 %. `make cold-starts` runs the model's cold start at every 0.5 of N from 11.0
-to 22.0 and at 19.3125 at every corner, on the model fitted once a corner at 19.3125
-(`runs/model_cold_starts.txt`, runs of bff0114, schematic pump and DAC): every one locks
-within 9.86 µs. The quiet ring that
+to 22.0, at eight more words from 11.1 to 12.2 and at 19.3125 at every corner, on the model
+fitted once a corner at 19.3125, each record running until calibration has frozen and 1 µs
+more (`runs/model_cold_starts.txt`, runs of dc7a46d, schematic pump and DAC): at ss every one
+locks within 9.42 µs, and at tt and ff 13 of 64 miss, listed in `signoff/pending`
+(cold_start_words). The quiet ring that
 meets the phase-noise budget misses the band and drift rows, so it is kept as a record in
 `runs/ring_quiet/` and the ring above is the one of the corner work. Records of runs too long
 for CI and the attempts at the rows still missed are in `runs/`.
@@ -166,7 +168,8 @@ Other targets:
 | `make oscillator` | the oscillator bench at tt, and `doc/tuning_curves.png` |
 | `make logic-bench`, `make logic-synth` | the logic bench, and Yosys synthesis of pll_ctrl |
 | `make loop-words` | the loop bench at N = 11.0625, 13.0, 15.5, 17.6 and 21.999 at tt, ss and ff, `runs/loop_words.txt` |
-| `make cold-starts` | the model's cold start at every 0.5 of N from 11.0 to 22.0 and at 19.3125 at every corner, `runs/model_cold_starts.txt` |
+| `make cold-starts` | the model's cold start at every 0.5 of N from 11.0 to 22.0, at eight words from 11.1 to 12.2 and at 19.3125 at every corner, `runs/model_cold_starts.txt` |
+| `make ring-start-crossings` | the ring's start from rest in every band at ss and ff and at the passive crossings, `runs/ring_start_crossings.txt` |
 | `make cycles-words` | the cycles bench at N = 15.5 and 11.3 at tt, records in `runs/` |
 | `make match-words` | the match bench at N = 11.3 and 22 at tt, records in `runs/` |
 | `make loop-trim TRIM=1` | the loop bench at tt with a DAC gain trim, record in `runs/` |
