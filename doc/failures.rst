@@ -1170,6 +1170,19 @@ such an la as a decision and then fails on the sign output. The clear still come
 delay after the latch clock. A clear that waits for la or lb, with the delay chain as a
 time-out, would let every decision inside the match bench's 3 ns complete; it is not built.
 
+Undecided latch in the match bench at ss
+----------------------------------------
+
+Once div ran from r5 to r7, the match bench stopped at ss in samples 1, 6 and 7 of ten: at a
+trim pair next to the split, la and lb rose to about 0.1 V and fell back at the fixed clear,
+and the bench waited for a decision that never came. The windows it records moved with div:
+in its deck at ss the old one-period div fell 3 ps before the PFD's outputs and their reset
+ended, and the UP pulse now ends 84 ps later and the DN pulse 17 ps sooner, so its searches
+visit other trims. A latch cleared without deciding leaves the sign output held, and the
+logic reads that. The bench now takes the held sign as the decision there and prints how many
+it took (held_decisions, 1 in each of those samples); the ten samples at ss then trim to
+−1.22 to 2.64 % (``signoff sim signoff/pump_dac.toml match --corner ss --samples 10``).
+
 Flow constraints taken from the wrong edge
 ------------------------------------------
 

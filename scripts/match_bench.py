@@ -319,6 +319,22 @@ def latch_decision(t, la, lb, sign, after, vdd):
     return decision, float(rose)
 
 
+def held_decision(t, la, lb, sign, after, vdd):
+    """Decision that the logic reads where the latch was cleared without deciding: the sign
+    output's held level. None while la or lb still stands above a tenth of vdd at the end."""
+    t, la = measure._wave(t, la, "la")
+    _, lb = measure._wave(t, lb, "lb")
+    _, sign = measure._wave(t, sign, "sign")
+    late = t > after
+    if not np.any(late):
+        raise MeasureError(f"record ends at {t[-1]:.4g} s, before the sb edge at {after:.4g} s")
+    if la[late].max() > vdd / 2 or lb[late].max() > vdd / 2:
+        raise MeasureError(f"latch outputs rose after {after:.4g} s: a decision, not a held one")
+    if la[-1] > vdd / 10 or lb[-1] > vdd / 10:
+        return None
+    return int(sign[-1] > vdd / 2)
+
+
 def sampled_difference(t, cp, track_a, track_b, vdd):
     """v(cp) when the b switch opened less v(cp) when the a switch opened."""
     t, cp = measure._wave(t, cp, "cp")
@@ -432,6 +448,7 @@ class MatchBench:
         self.header, self.netlist, self.vdd = signoff_environment()
         self.period = word.period
         self.transients = 0
+        self.held = 0
         self.wait = DECISION_WAIT
         self.charges = {}
         self.centring = None
@@ -680,7 +697,16 @@ class MatchBench:
                 self.charges[side, offset, gain] = self.integrate(waves)
                 self.predictor.add(side, offset, gain, difference, decision)
                 return decision
-        raise BenchError(f"{name}: the latch has not decided {DECISION_WAIT * 1e9:.1f} ns after sb")
+        # a latch cleared next to its threshold leaves the sign output as it was
+        held = held_decision(waves["la"][0], waves["la"][1], waves["lb"][1], waves["sign"][1], self.t_sb, self.vdd)
+        if held is None:
+            raise BenchError(f"{name}: the latch has not decided {DECISION_WAIT * 1e9:.1f} ns after sb")
+        self.held += 1
+        difference = sampled_difference(waves["cp"][0], waves["cp"][1], waves["tra"][1], waves["trb"][1], self.vdd)
+        self.decisions.append((side, offset, gain, held, difference))
+        self.charges[side, offset, gain] = self.integrate(waves)
+        self.predictor.add(side, offset, gain, difference, held)
+        return held
 
     def pair(self, offset, gain):
         return self.decide(1, offset, gain), self.decide(-1, offset, gain)
@@ -742,6 +768,7 @@ def main():
     figures["reference_shift_per_step_ps"] = bench.centring[1] * 1e12
     figures["decisions"] = len(bench.decisions)
     figures["transients"] = bench.transients
+    figures["held_decisions"] = bench.held
     figures["cpu_s"] = cpu_seconds()
     figures["starts_beyond_reach"] = len(failed)
     for name, value in figures.items():

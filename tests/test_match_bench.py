@@ -272,6 +272,29 @@ def test_latch_decision_sign_still_following():
     assert match_bench.latch_decision(*latch(None, 2e-9, True), 1e-9, 1.8) is None
 
 
+def test_held_decision_reads_the_sign_output():
+    t, la, lb, sign = latch(None, None, True)
+    la[1500:1600] = 0.12
+    assert match_bench.held_decision(t, la, lb, sign, 1e-9, 1.8) == 1
+    assert match_bench.held_decision(*latch(None, None, False), 1e-9, 1.8) == 0
+
+
+def test_held_decision_waits_for_the_clear_and_refuses_a_decision():
+    t, la, lb, sign = latch(None, None, True)
+    lb[-10:] = 0.4
+    assert match_bench.held_decision(t, la, lb, sign, 1e-9, 1.8) is None
+    with pytest.raises(MeasureError):
+        match_bench.held_decision(*latch(2e-9, None, True), 1e-9, 1.8)
+    with pytest.raises(MeasureError):
+        match_bench.held_decision(*latch(None, 2e-9, False), 1e-9, 1.8)
+    with pytest.raises(MeasureError):
+        match_bench.held_decision(*latch(None, None, True), 4e-9, 1.8)
+    t, la, lb, sign = latch(None, None, True)
+    sign[5] = np.nan
+    with pytest.raises(MeasureError):
+        match_bench.held_decision(t, la, lb, sign, 1e-9, 1.8)
+
+
 def test_latch_decision_faults():
     with pytest.raises(MeasureError):
         match_bench.latch_decision(*latch(2e-9, 2e-9, True), 1e-9, 1.8)
