@@ -99,12 +99,14 @@ Operating conditions
      - MHz
    * - Lock time from reset release, within 100 ppm
      -
-     - 7.70
+     - 7.80
      - 10
      - µs
 
 The typical bandwidth and lock time are the model bench's at tt in the run named under
-Performance. The benches drive the reference through 200 Ω with 50 ps edges, and the jitter
+Performance. The 10 µs maximum holds at ss, where the rows at N = 11.1 and 11.7 are taken,
+at every word recorded, and at tt, ss and ff at N = 19.3125; at tt and ff some words miss it
+(Limitations). The benches drive the reference through 200 Ω with 50 ps edges, and the jitter
 budget takes the reference as noiseless.
 
 Ports
@@ -841,8 +843,11 @@ run.
 - K_VCO/f at the lock points of the kept bands spans 0.187 to 0.349 per volt at tt and 0.229
   to 0.342 at ff, beyond the 0.113 to 0.276 that the pump code trims, so words above about
   1 GHz at tt and most words at ff run at pump code 0.
-- After the lock flag the model's cold start can still read up to 358.9 ppm in a 16-cycle
-  window (ss, N = 11.5) before the frequency settles within 100 ppm.
+- The lock flag can rise before the frequency has settled within 100 ppm. After the flag the
+  worst 16-cycle window reads 326.3 ppm in the model's cold starts (ss, N = 18, ``make
+  cold-starts``, runs of dc7a46d), and 104.5 ppm, 0.32 µs after the flag, in the logic bench
+  (N = 20.1, RTL in Icarus, run of 52f0d21); from 2 µs after the flag the logic bench's worst
+  is 78.5 ppm (N = 11.3).
 - Where a band search step's count falls within one count of its threshold, the search keeps
   either of two bands as the count window falls against the ring. At ff and N = 19.3125 that
   is band 7 or band 8; both meet the drift row. The transistor benches judge band 8, which the
@@ -866,14 +871,15 @@ run.
 - At N = 11.3 (565 MHz) one of ten mismatch samples at tt trims to −3.53 %, outside the
   specification's 3 %. The match bench has not been run at N = 22 with the present sign
   detector.
-- After the lock flag the logic bench's worst 16-cycle window reads 98.9 ppm at N = 11.3,
-  inside the 100 ppm lock criterion by about 1 ppm.
 - In the loop bench the mean reference edge sits −0.068, −0.062 and −0.022 VCO periods from
   r3 at tt, ss and ff, against an aim of 0.05 periods, so the static phase offset misses
   that aim at tt and ss.
 - The ring starts 1.0 to 1.3 µs after the supply ramp, over the 0.5 µs that the cold-start
-  budget allows. The model's cold start locks in 6.48 to 9.84 µs at every 0.5 of N from 11.0
-  to 22.0 at every corner, inside the 10 µs row but over the 7.7 µs budget.
+  budget allows. In ``make cold-starts`` (model, runs of dc7a46d, 32 words from 11.0 to 22.0
+  a corner, each record judged until calibration has frozen and 1 µs more) every cold start at
+  ss locks within 9.42 µs, over the 7.7 µs budget at 24 of the 32 words. At tt and ff the
+  cold start misses 10 µs at some words: 12 of 64 runs, up to 20.94 µs (ff, N = 11 and 12),
+  and at ff, N = 15.5 calibration still steps at the record's end, so no lock time is read.
 - K_VCO is 310 MHz/V at ff at the kept band, above the 100 to 250 MHz/V aim, so the pump code
   is 0 there.
 - Two 48-cycle K_VCO counts leave the loop gain within 8.3 to 9.8 % instead of 6 %. The

@@ -322,9 +322,9 @@ hand. Rows marked pending stand in ``signoff/pending`` with their reasons.
    * - D11
      - Runs of same-way gain-trim steps pushed the frequency past 100 ppm after the lock flag
      - blocks lock time away from the nominal word
-     - at most one step every 16 comparisons, the way most votes went
-     - logic bench checks the 16-cycle frequency during calibration; pending: the worst window
-       reads 98.9 ppm at N = 11.3, inside the row but with about 1 ppm to spare
+     - at most one step in 32 comparisons, on a vote margin of three (E9)
+     - logic bench checks every 16-cycle window from 2 µs after the lock flag (78.5 ppm at
+       worst, N = 11.3); pending ``cold_start_after_lock``
 
 Review of the band and noise work
 ---------------------------------
