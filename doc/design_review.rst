@@ -391,9 +391,10 @@ against the design's records by working cases by hand. Rows marked pending stand
      - CI time
      - the estimate made once, in the noise bench
      - ``.ci/run`` prints every stage's wall and CPU time and its total; the cuts tried and where the
-       time goes are in ``runs/ci_time_attempts.txt``; the two configurations run one after the
-       other, so that on two cores no bench waits on the other's CPU (F7); CI's CPU time stays
-       pending (``ci_cpu_time``)
+       time goes are in ``runs/ci_time_attempts.txt``; the two configurations run side by side on
+       eight cores or more and one after the other on fewer, so that on two cores no bench waits on
+       the other's CPU (F7); time-outs tripled for a slower machine; CI's CPU time stays pending
+       (``ci_cpu_time``)
    * - E7, E8
      - Divider and DAC fail at the slow-cold crossing
      - blocks lock at a legal condition

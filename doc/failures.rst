@@ -1384,3 +1384,13 @@ to it topped out at 902 MHz at ss against the 1210 MHz aim, with 27 fF fixed on 
 cut the fixed capacitor to 10 fF, at least half of the 16 fF of sketched wire, and raised the
 stage current 1.4 times, which brought ss to 1280 MHz and above. The plan's model keeps its
 fitted spreads but its load must be read from the ring's measured band table, not guessed.
+
+Bench time-outs on a slower machine
+-----------------------------------
+
+On a machine about twice as slow as the one the benches were timed on, the clean-clone
+``.ci/run`` of e0b48e8 stopped the model bench after 15 minutes and the noise bench and the
+flow after 30, so the rows they judge had no value and the configuration failed with no limit
+missed. The time-outs were set for the faster machine. ``signoff/diptych.toml`` now triples
+them (patience = 3), and on eight cores or more ``make test`` runs the analog configuration
+beside the loop configuration, which leaves about two cores idle (``runs/ci_time_attempts.txt``).

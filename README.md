@@ -127,6 +127,10 @@ reliably under the 200 CPU minutes that a two-core machine allows and stands in
 `signoff/pending` (ci_cpu_time); the cuts tried and where the time goes are in
 `runs/ci_time_attempts.txt`. The loop configuration ended SIGNOFF
 OPEN, with every failed item in `signoff/pending`, and the analog configuration SIGNOFF PASS.
+On a machine about twice as slow (its model fit 315 to 387 CPU s against 97.5), the clean-clone
+`.ci/run` of e0b48e8 took 97 minutes and 588 CPU minutes (118 and 684 beside a `make lock`), and the model,
+noise and flow benches ran past their time-outs; `signoff/diptych.toml` now sets patience = 3,
+which triples every bench's time-out, as `signoff/pump_dac.toml` sets 4.
 
 ![tuning curves](doc/tuning_curves.png)
 
@@ -155,8 +159,9 @@ at `$FLOW_HOME` with its sky130hd platform, Python 3 with
 the packages of `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command. `signoff run signoff/diptych.toml` judges every row of the specification,
 and `signoff run signoff/pump_dac.toml` judges the drawn pump and DAC (DRC, LVS, extraction and
-the charge match on the extracted cell). `make test` runs both, one after the other,
-each on every core of the machine. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+the charge match on the extracted cell). `make test` runs both on every core of the machine:
+side by side where it has eight cores or more, the analog configuration at nice 5, and one after
+the other on fewer, so that on two cores no bench waits on the other's CPU. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending` with its reason.
 
 Other targets:
