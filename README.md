@@ -130,7 +130,9 @@ OPEN, with every failed item in `signoff/pending`, and the analog configuration 
 On a machine about twice as slow (its model fit 315 to 387 CPU s against 97.5), the clean-clone
 `.ci/run` of e0b48e8 took 97 minutes and 588 CPU minutes (118 and 684 beside a `make lock`), and the model,
 noise and flow benches ran past their time-outs; `signoff/diptych.toml` now sets patience = 3,
-which triples every bench's time-out, as `signoff/pump_dac.toml` sets 4.
+which triples every bench's time-out, as `signoff/pump_dac.toml` sets 4. So set, with the two
+configurations side by side, the clean-clone `.ci/run` of 7be0776 on that machine took 88 minutes
+and 606 CPU minutes and exited 0, SIGNOFF OPEN and SIGNOFF PASS.
 
 ![tuning curves](doc/tuning_curves.png)
 
