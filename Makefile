@@ -75,18 +75,20 @@ signoff: build
 	$(SIGNOFF) run $(ANALOG) || status=1; \
 	exit $$status
 
+RUN_ANALOG = bash scripts/stage.sh "signoff run $(ANALOG)" $(SIGNOFF) run $(ANALOG)
+
 test: build
 	@bash scripts/stage.sh "python tests" $(MAKE) --no-print-directory test-measure
 	@bash scripts/stage.sh "modulator testbench" $(MAKE) --no-print-directory test-dsm
 	@status=0; analog=; mkdir -p build; \
 	if [ "$$(nproc)" -ge 8 ]; then \
-	  nice -n 5 bash scripts/stage.sh "signoff run $(ANALOG)" $(SIGNOFF) run $(ANALOG) > build/signoff_analog.log 2>&1 & analog=$$!; \
+	  nice -n 5 $(RUN_ANALOG) > build/signoff_analog.log 2>&1 & analog=$$!; \
 	fi; \
 	bash scripts/stage.sh "signoff run $(CONFIG)" $(SIGNOFF) run $(CONFIG) || status=1; \
 	if [ -n "$$analog" ]; then \
 	  wait $$analog || status=1; cat build/signoff_analog.log; \
 	else \
-	  bash scripts/stage.sh "signoff run $(ANALOG)" $(SIGNOFF) run $(ANALOG) || status=1; \
+	  $(RUN_ANALOG) || status=1; \
 	fi; \
 	exit $$status
 
